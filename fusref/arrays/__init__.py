@@ -1,0 +1,1 @@
+"""Capacitor array compiler: unit MiM cell, binary DACs and the decoupling array."""

@@ -1,0 +1,21 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture
+def run_fusref(tmp_path):
+    """Runs the fusref command line with every view written under tmp_path."""
+    from fusref.cli import main
+
+    def run(*words):
+        args = list(words) + ["--gds-dir", str(tmp_path / "gds"), "--spice-dir", str(tmp_path / "cells"),
+                              "--lef-dir", str(tmp_path / "lef")]
+        return main(args)
+
+    run.folder = tmp_path
+    return run
