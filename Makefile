@@ -1,7 +1,7 @@
 PYTHON ?= python3
 FUSREF = $(PYTHON) -m fusref
 
-.PHONY: all arrays views test clean
+.PHONY: all arrays views coupling test clean
 
 all: arrays
 
@@ -15,6 +15,12 @@ arrays:
 views: arrays
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
+
+# weights of the extracted DACs and the DNL and INL that their coupling to the top plate gives
+coupling: arrays
+	signoff extract signoff/fusref.toml cdac8 cdac10
+	$(FUSREF) weights build/extracted/cdac8.spice --bits 8
+	$(FUSREF) weights build/extracted/cdac10.spice --bits 10
 
 test: all
 	$(PYTHON) -m pytest -q tests

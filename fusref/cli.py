@@ -3,6 +3,7 @@
 import argparse
 import sys
 
+from . import weights
 from .arrays import compile as compiling
 from .arrays.rules import ArrayError
 
@@ -30,11 +31,23 @@ def parser():
     array.add_argument("--gds-dir", default="build/gds")
     array.add_argument("--spice-dir", default="build/cells")
     array.add_argument("--lef-dir", default="build/lef")
+    linear = commands.add_parser("weights", help="DAC weights and DNL from an extracted netlist")
+    linear.add_argument("netlist")
+    linear.add_argument("--bits", type=int, required=True)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    if args.command == "weights":
+        try:
+            lines = weights.report(args.netlist, args.bits)
+        except weights.NetlistError as error:
+            print(f"fusref: error: {error}", file=sys.stderr)
+            return 2
+        for line in lines:
+            print(line)
+        return 0
     if args.command == "array":
         if args.cell == "cdac" and args.bits is None:
             parser().error("argument --bits: required for cdac")

@@ -25,22 +25,25 @@ def test_dummy_ring(bits, dummies):
         assert r in (-1, layout.rows) or c in (-1, layout.cols)
 
 
-def test_lsb_and_terminating_unit_at_centre():
+def test_small_bits_at_the_ends_of_the_centre_columns():
     layout = placement.place(10)
-    centre = {(15, 15), (15, 16), (16, 15), (16, 16)}
-    assert set(layout.units("b0")) | set(layout.units("bt")) | set(layout.units("b1")) == centre
+    assert layout.units("b0") == [(0, 15)]
+    assert layout.units("bt") == [(31, 16)]
+    assert layout.units("b1") == [(0, 16), (31, 15)]
+    assert layout.units("b2") == [(1, 15), (1, 16), (30, 15), (30, 16)]
+    assert {r for r, c in layout.units("b5")} == set(range(8, 24))
 
 
 @pytest.mark.parametrize("bits", [4, 5, 6, 7, 8, 9, 10])
 def test_drawn_centroids_on_centre(bits):
-    cell, _ = cdac.draw(bits)
+    cell, layout = cdac.draw(bits)
     rows = [line.split() for line in cell.report[2:]]
     offsets = {net: (float(dx), float(dy)) for net, _, _, dx, dy in rows}
+    end = (layout.rows - 1) * 3.48 / 2
+    assert offsets.pop("b0") == (-3.75 / 2, pytest.approx(-end))
+    assert offsets.pop("bt") == (3.75 / 2, pytest.approx(end))
     for net, (dx, dy) in offsets.items():
-        if net in ("b0", "bt"):
-            assert (abs(dx), abs(dy)) == (3.75 / 2, 3.48 / 2)
-        else:
-            assert (dx, dy) == (0, 0), net
+        assert (dx, dy) == (0, 0), net
 
 
 def pair(offset_x, offset_y=0):

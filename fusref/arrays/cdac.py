@@ -1,4 +1,14 @@
-"""Binary DAC array: placement, plates, drops to the routing channels, and the top plate."""
+"""Binary DAC array: placement, plates, drops to the routing channels, and the top plate.
+
+The top-plate coupling to each bottom plate adds to that bit's weight, so
+every unit is given the same surroundings as far as the routing allows.
+Bottom plates of one net are joined by narrow met3 bridges, top plates by a
+narrow met4 strap down the middle of each column, and the met2 lines keep
+out from under the straps.  A bridge under a full-width met4 stripe added
+0.29 fF to a unit in a test structure extracted by Magic, against 0.04 fF
+for the narrow bridge and strap, and the difference between whole columns
+and the centre columns was 0.67 LSB of DNL at the MSB carry of cdac10.
+"""
 
 from dataclasses import dataclass
 
@@ -7,21 +17,36 @@ from . import rules
 from . import unit as unit_cell
 from .cell import Box, Capacitor, Cell, centred, middle
 
+# narrow joins, placed relative to the capm of each unit
+BRIDGE = 500
+BRIDGE_X = 100          # left edge of a bridge between rows
+STRAP = 400             # met4 strap between rows, on the column's centre line
+TAB_HEIGHT = rules.VIA2 + 2 * 100
+RIGHT_TRACK = 280       # from the capm's right edge, so that a landing beside it keeps met2 spacing
+
 
 @dataclass(frozen=True)
 class Drop:
-    """A via2 from one plate group to met2, and the met2 line to a channel."""
+    """A via2 from one plate group to met2, and the met2 line to a channel.
+
+    A drop whose via lands away from its line's track has a met2 jog at the
+    via's height out to the track.
+    """
     net: str
     x: int
     y: int
     side: str          # "south" or "north"
+    track: int | None = None
+
+    @property
+    def line_x(self):
+        return self.x if self.track is None else self.track
 
 
 class Frame:
-    """Grid coordinates of the array, in nm, with the dummy ring at rows and columns -1 and R or C."""
+    """Grid coordinates of the array in nm, with the dummy ring at rows and columns -1 and R or C."""
 
-    def __init__(self, layout, unit, pitch_x, pitch_y):
-        self.layout = layout
+    def __init__(self, unit, pitch_x, pitch_y):
         self.unit = unit
         self.px = pitch_x
         self.py = pitch_y
@@ -40,13 +65,21 @@ class Frame:
         c = self.capm(row, col)
         return Box(c.x1 - e, c.y1 - e, c.x2 + e, c.y2 + e)
 
-    @property
-    def gap_x(self):
-        return self.px - self.unit
+    def gap_middle(self, row):
+        """Height of the middle of the gap above a row."""
+        return middle(self.capm(row, 0).y2, self.capm(row + 1, 0).y1)
 
-    @property
-    def gap_y(self):
-        return self.py - self.unit
+    def left_track(self, col):
+        """Met2 track under the bridges between rows of a column."""
+        return self.x(col) + BRIDGE_X + BRIDGE // 2
+
+    def right_track(self, col):
+        """Met2 track under the right side of a column, clear of the strap and of a landing beside it."""
+        return self.x(col) + self.unit - RIGHT_TRACK
+
+    def strap(self, col):
+        mx = self.capm(0, col).centre[0]
+        return mx - STRAP // 2, mx + STRAP // 2
 
 
 def ring(rows, cols):
@@ -64,16 +97,24 @@ def net_map(layout):
 
 
 def draw_plates(cell, frame, nets):
-    """Met3 bridges between neighbours of one net, so that each group is one plate."""
+    """Met3 bridges between neighbours of one net, so that each group is one plate.
+
+    The dummy ring is joined with full-width bridges, the DAC units with narrow ones.
+    """
     for (r, c), net in nets.items():
         for dr, dc in ((0, 1), (1, 0)):
-            if nets.get((r + dr, c + dc)) == net:
-                a, b = frame.plate(r, c), frame.plate(r + dr, c + dc)
+            if nets.get((r + dr, c + dc)) != net:
+                continue
+            a, b = frame.plate(r, c), frame.plate(r + dr, c + dc)
+            if net == "vss":
                 cell.add("met3", Box(a.x1, a.y1, b.x2, b.y2))
-        quad = [(r, c), (r + 1, c), (r, c + 1), (r + 1, c + 1)]
-        if all(nets.get(q) == net for q in quad):
-            a, b = frame.capm(r, c), frame.capm(r + 1, c + 1)
-            cell.add("met3", Box(a.x1, a.y1, b.x2, b.y2))
+            elif dr:
+                x = frame.x(c) + BRIDGE_X
+                cell.add("met3", Box(x, a.y2 - 1, x + BRIDGE, b.y1 + 1))
+            elif nets.get((r - 1, c)) != net or nets.get((r - 1, c + 1)) != net:
+                # one bridge across the gap is enough where the columns are bridged between rows
+                my = frame.capm(r, c).centre[1]
+                cell.add("met3", Box(a.x2 - 1, my - BRIDGE // 2, b.x1 + 1, my + BRIDGE // 2))
 
 
 def draw_dummy_ties(cell, frame, rows, cols):
@@ -102,75 +143,66 @@ def draw_dummy_ties(cell, frame, rows, cols):
                              max(met3.x2, capm.x2 - 100), max(met3.y2, capm.y2 - 100)))
 
 
-def centre_tracks(frame, layout, centre_x, landing, needed):
-    """Met2 tracks for the centre-column blocks, clear of the landing tracks and of each other.
-
-    A block's via sits in a gap between its rows, so its track may lie anywhere
-    under the two centre columns that keeps the via inside the block's met3.
-    """
-    left, right = layout.cols // 2 - 1, layout.cols // 2
-    reach = rules.M3_ENCLOSE_CAPM - rules.VIA2_ENCLOSE_M3 - rules.VIA2 // 2
-    limit = min(centre_x - frame.capm(0, left).x1, frame.capm(0, right).x2 - centre_x) + reach
-    tracks = []
-    offset = rules.snap(landing + rules.M2_PITCH)
-    while offset <= limit and len(tracks) < needed:
-        tracks += [-offset, offset]
-        offset += rules.M2_PITCH
-    if len(tracks) < needed:
-        raise rules.ArrayError("pitch", f"the centre columns have room for {len(tracks)} met2 tracks, "
-                               f"{needed} are needed")
-    return tracks[:needed]
+def land(cell, frame, row, col, side):
+    """A via2 landing beside the capm, on its left or right side; returns the cut centre."""
+    capm = frame.capm(row, col)
+    my = capm.centre[1]
+    reach = rules.VIA2_TO_CAPM + rules.VIA2 // 2
+    if side == "right":
+        cell.add("met3", Box(capm.x2 - 1, my - TAB_HEIGHT // 2, capm.x2 + rules.TAB, my + TAB_HEIGHT // 2))
+        return capm.x2 + reach, my
+    cell.add("met3", Box(capm.x1 - rules.TAB, my - TAB_HEIGHT // 2, capm.x1 + 1, my + TAB_HEIGHT // 2))
+    return capm.x1 - reach, my
 
 
 def plan_drops(cell, frame, layout):
-    """One via2 for each plate group, with the side of the channel its met2 line runs to."""
+    """One via2 for each plate group, with the side of the channel its met2 line runs to.
+
+    Every line keeps out from under the met4 straps and runs under bottom
+    plates where it can, since the plates shield it from the top plate.
+    Whole columns land on the bridge above row 0 and run under their own
+    column to the south channel.  In the centre columns the groups of each
+    half land as listed below and run to the nearer channel, except the
+    middle block, which has a single line to the south.
+
+    ============================  =========================================
+    group                         landing and track
+    ============================  =========================================
+    end unit, left column         beside the capm, in the gap between the columns
+    end unit, right column        beside the capm, in the gap between the columns
+    bit 2                         on its bridge across that gap, on the middle line
+    bit 3                         on the bridge between its rows, left column
+    bit 4                         on the bridge between its rows, right column
+    middle block                  beside its lowest left unit, then the right track of the left column
+    ============================  =========================================
+    """
     rows, cols = layout.rows, layout.cols
     left, right = cols // 2 - 1, cols // 2
-    centre_x = middle(frame.capm(0, left).x2, frame.capm(0, right).x1)
     drops = []
-    # whole columns: via in the gap above row 0, line to the south channel
-    gap_y0 = middle(frame.capm(0, 0).y2, frame.capm(1, 0).y1)
     for col in range(cols):
-        if col in (left, right):
-            continue
-        drops.append(Drop(layout.grid[0, col], frame.capm(0, col).centre[0], gap_y0, "south"))
-    centre_row = rows // 2
-    reach = rules.VIA2_TO_CAPM + rules.VIA2 // 2
-    tab_height = rules.VIA2 + 2 * 100
-
-    def landing(row, col, side, net):
-        capm = frame.capm(row, col)
-        my = capm.centre[1]
-        if col == left:
-            cell.add("met3", Box(capm.x2, my - tab_height // 2, capm.x2 + rules.TAB, my + tab_height // 2))
-            x = capm.x2 + reach
-        else:
-            cell.add("met3", Box(capm.x1 - rules.TAB, my - tab_height // 2, capm.x1, my + tab_height // 2))
-            x = capm.x1 - reach
-        drops.append(Drop(net, x, my, side))
-        return abs(x - centre_x)
-
-    # single units beside the centre row, landed in the gap between the centre columns
-    landed = max(landing(centre_row - 1, left, "south", "b0"),
-                 landing(centre_row - 1, right, "south", "b1"),
-                 landing(centre_row, left, "north", "b1"),
-                 landing(centre_row, right, "north", "bt"))
-    if landed < rules.M2_PITCH:
-        raise rules.ArrayError("pitch-x", "the gap between the centre columns is too narrow for three met2 lines")
-    # bit 2: one row each side, via in the bridge between the two centre columns
-    drops.append(Drop("b2", centre_x, frame.capm(centre_row - 2, left).centre[1], "south"))
-    drops.append(Drop("b2", centre_x, frame.capm(centre_row + 1, left).centre[1], "north"))
-    # larger centre bits: via in the gap nearest the channel
-    blocks = [b for b in layout.centre_bits if b >= 3]
-    tracks = centre_tracks(frame, layout, centre_x, landed, 2 * len(blocks))
-    for i, bit in enumerate(blocks):
-        net = f"b{bit}"
-        low = min(r for r, c in layout.units(net) if r < centre_row)
-        high = max(r for r, c in layout.units(net) if r >= centre_row)
-        y_south = middle(frame.capm(low, left).y2, frame.capm(low + 1, left).y1)
-        y_north = middle(frame.capm(high - 1, left).y2, frame.capm(high, left).y1)
-        drops.append(Drop(net, centre_x + tracks[2 * i], y_south, "south"))
-        drops.append(Drop(net, centre_x + tracks[2 * i + 1], y_north, "north"))
+        if col not in (left, right):
+            drops.append(Drop(layout.grid[0, col], frame.left_track(col), frame.gap_middle(0), "south"))
+    top = rows.bit_length() - 1
+    if top > 5:
+        raise rules.ArrayError("bits", "the centre columns have tracks for bits up to 4 at their ends")
+    centre_x = middle(frame.capm(0, left).x2, frame.capm(0, right).x1)
+    for side, end, step in (("south", 0, 1), ("north", rows - 1, -1)):
+        for col, towards in ((left, "right"), (right, "left")):
+            x, y = land(cell, frame, end, col, towards)
+            drops.append(Drop(layout.grid[end, col], x, y, side))
+        for bit in range(2, top):
+            outer = end + step * (1 << (bit - 2))
+            if bit == 2:
+                drops.append(Drop("b2", centre_x, frame.capm(outer, left).centre[1], side))
+            else:
+                col = left if bit == 3 else right
+                drops.append(Drop(f"b{bit}", frame.left_track(col), frame.gap_middle(min(outer, outer + step)), side))
+    lowest = 1 << (top - 2)
+    x, y = land(cell, frame, lowest, left, "right")
+    drops.append(Drop(f"b{top}", x, y, "south", frame.right_track(left)))
+    for drop in drops:
+        if drop.line_x != centre_x and abs(drop.line_x - centre_x) < rules.M2_PITCH:
+            raise rules.ArrayError("pitch-x", "the gap between the centre columns is too narrow for three met2 lines")
     return drops
 
 
@@ -192,7 +224,7 @@ def draw(bits, unit=2000, pitch_x=None, pitch_y=None, name=None, command=""):
         raise rules.ArrayError("pitch-y", f"{pitch_y / 1000:g} um is below {min_y / 1000:g} um, "
                                "which capm.11 and capm.2b allow")
     name = name or f"cdac{bits}"
-    frame = Frame(layout, unit, pitch_x, pitch_y)
+    frame = Frame(unit, pitch_x, pitch_y)
     units = {net: [frame.capm(r, c).centre for r, c in layout.units(net)] for net in layout.nets()}
     low, high = frame.capm(0, 0), frame.capm(layout.rows - 1, layout.cols - 1)
     offsets = placing.check_centroids(units, (middle(low.x1, high.x2), middle(low.y1, high.y2)), pitch_x, pitch_y)
@@ -209,11 +241,14 @@ def draw(bits, unit=2000, pitch_x=None, pitch_y=None, name=None, command=""):
 
     # channels of met1 buses, south below the dummy row, north above it
     clearance = rules.VIA3_TO_CAPM + rules.VIA3 + rules.VIA3_ENCLOSE_M3 + 400
-    south_nets = [f"b{k}" for k in range(bits - 1, -1, -1)]
-    north_nets = [f"b{k}" for k in layout.centre_bits] + ["bt"]
+    order = ports[1:-1]
+    south_nets = [n for n in reversed(order) if any(d.net == n and d.side == "south" for d in drops)]
+    north_nets = [n for n in order if any(d.net == n and d.side == "north" for d in drops)]
     south = bus_layout(south_nets, frame.capm(-1, 0).y1 - clearance - rules.M1_BUS // 2, -rules.M1_PITCH)
     north = bus_layout(north_nets, frame.capm(rows, 0).y2 + clearance + rules.M1_BUS // 2, rules.M1_PITCH)
-    joined = [f"b{k}" for k in layout.centre_bits]
+    joined = [n for n in north_nets if n in south]
+    if set(south_nets) | set(north_nets) != set(order):
+        raise AssertionError("a net of the DAC has no line to a channel")
     west = frame.capm(0, -1).x1 - clearance
     connector = {net: west - rules.M2_LINE // 2 - i * rules.M2_PITCH for i, net in enumerate(joined)}
     edge = min(connector.values()) - rules.M2_LINE // 2 - 600
@@ -228,37 +263,43 @@ def draw(bits, unit=2000, pitch_x=None, pitch_y=None, name=None, command=""):
     east = {}
     for drop in drops:
         cell.add("via2", centred(drop.x, drop.y, rules.VIA2, rules.VIA2))
+        x = drop.line_x
+        if x != drop.x:
+            cell.add("met2", Box(min(x, drop.x) - line, drop.y - line, max(x, drop.x) + line, drop.y + line))
         bus_y = (south if drop.side == "south" else north)[drop.net]
         if drop.side == "south":
-            cell.add("met2", Box(drop.x - line, bus_y - end1, drop.x + line, drop.y + line))
+            cell.add("met2", Box(x - line, bus_y - end1, x + line, drop.y + line))
         else:
-            cell.add("met2", Box(drop.x - line, drop.y - line, drop.x + line, bus_y + end1))
-        via1(drop.x, bus_y)
+            cell.add("met2", Box(x - line, drop.y - line, x + line, bus_y + end1))
+        via1(x, bus_y)
         key = (drop.side, drop.net)
-        east[key] = max(east.get(key, drop.x), drop.x)
+        east[key] = max(east.get(key, x), x)
 
     half_bus = rules.M1_BUS // 2
     for net, y in south.items():
         cell.add("met1", Box(edge, y - half_bus, east["south", net] + end1, y + half_bus))
         cell.pin(net, "met1", Box(edge, y - half_bus, edge + 600, y + half_bus))
     for net, y in north.items():
-        start = edge if net == "bt" else connector[net] - end1
+        start = connector[net] - end1 if net in connector else edge
         cell.add("met1", Box(start, y - half_bus, east["north", net] + end1, y + half_bus))
-        if net == "bt":
+        if net not in connector:
             cell.pin(net, "met1", Box(edge, y - half_bus, edge + 600, y + half_bus))
     for net, x in connector.items():
         cell.add("met2", Box(x - line, south[net] - end1, x + line, north[net] + end1))
         via1(x, south[net])
         via1(x, north[net])
 
-    # top plate: met4 stripes on each column joined by a bar in the gap under the north dummy row
-    bar_low = frame.capm(rows - 1, 0).y2 + 500
-    bar_high = frame.capm(rows, 0).y1 - 500
+    # top plate: a strap down each column between bars in the gaps beside the dummy rows
+    # The north bar leaves by the east side, where no met2 line passes under it.
+    east_edge = frame.capm(0, cols).x2 + rules.VIA3_TO_CAPM + rules.VIA3 + rules.VIA3_ENCLOSE_M3 + 600
+    south_bar = Box(frame.strap(0)[0], frame.capm(-1, 0).y2 + 500, frame.strap(cols - 1)[1], frame.capm(0, 0).y1 - 500)
+    north_bar = Box(frame.strap(0)[0], frame.capm(rows - 1, 0).y2 + 500, east_edge, frame.capm(rows, 0).y1 - 500)
+    cell.add("met4", south_bar)
+    cell.add("met4", north_bar)
     for col in range(cols):
-        capm = frame.capm(0, col)
-        cell.add("met4", Box(capm.x1 + 100, capm.y1 + 100, capm.x2 - 100, bar_high))
-    cell.add("met4", Box(edge, bar_low, frame.capm(0, cols - 1).x2 - 100, bar_high))
-    cell.pin("top", "met4", Box(edge, bar_low, edge + 600, bar_high))
+        x1, x2 = frame.strap(col)
+        cell.add("met4", Box(x1, south_bar.y1, x2, north_bar.y2))
+    cell.pin("top", "met4", Box(east_edge - 600, north_bar.y1, east_edge, north_bar.y2))
 
     # vss: the west tie of the dummy beside row 0, carried to the edge
     tie = frame.capm(0, -1)

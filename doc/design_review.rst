@@ -1,0 +1,200 @@
+Design review findings
+======================
+
+This is the project's table of the findings of the design review of the plan, with the test or run that covers each.
+The findings are those of Design review of the architecture, and the parts named below follow fusref architecture, section Order of work.
+
+The capacitor array compiler in ``fusref/arrays/`` is built, with the cells ``mim_unit``, ``decap``, ``cdac8`` and ``cdac10``.
+The ``decap`` cell is drawn at 20 pF until the sizing sets its value.
+``signoff run signoff/fusref.toml`` signs these cells off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
+The fault ``mim_spacing`` must fail DRC and the fault ``cdac_bottom_short`` must fail LVS.
+Both are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off catches both.
+The load model, the sizing, the buffer, the switch bank, the benches and the start-up circuit are not built yet.
+Most findings therefore have no test yet, and for each of them the table names the part that will bring it.
+
+The last column of each table begins with the state of the cover.
+Covered means that a test or a sign-off check of the finding runs today.
+Partly means that some of the fix is in place and the rest waits for a part not built yet.
+Not built yet means that the part that carries the fix and its test does not exist, and nothing covers the finding today.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 8 8 30 27 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - DR1
+     - serious
+     - At ``tt`` with 100 pF of decap and a G_m of 5 mS, the single-pole model predicts -0.60 mV at the decision instant 78 ns after the worst edge.
+       The same loop with its second pole at only 1.7 times the crossover ends at +1.38 mV.
+       That fails ``ref_error`` and reads 143 % on ``model_agreement``.
+     - The loop is kept overdamped, with the second pole at least 4.5 times the crossover at every corner and load.
+       The model takes its single pole from the closed-loop dominant pole of the sized loop, with its residue.
+     - Not built yet.
+       The load model and sizing bring a hand-check test against the two-pole closed form.
+       The conversion bench on the buffer schematic then measures ``model_agreement``, whose row stands in ``signoff/pending``.
+   * - DR2
+     - serious
+     - At the worst edge the gate of a pfet_01v8 of 10 um by 0.15 um, biased at 41 uA, moves by 0.34 V.
+       The device then carries 307 uA where a linear transconductor gives 171 uA.
+       The linear model therefore predicts -0.60 mV at the decision instant where the device recovers to -0.27 mV, 2.2 times too pessimistic.
+     - The model is large-signal.
+       The pass device follows its I_D(V_SG) from the device tables at each corner, the input pair follows its tanh, and the model clips where the current runs out.
+     - Not built yet.
+       The load model, device tables and sizing bring the large-signal model.
+       A transistor-level run of one worst edge tests it once the buffer schematic exists.
+   * - DR3
+     - serious
+     - Halving the decap from 100 pF to 50 pF at the same G_m makes the loop faster, and the error at the decision instant falls.
+       At ``ss_hot`` it falls from 0.84 mV to 0.02 mV with one pole.
+       The phase margin at ``ff_cold`` drops to 48.6 degrees and still meets 45 degrees.
+       The error row therefore cannot catch the fault ``half_decap_error``.
+     - No fix, by design.
+       The design is never made weaker so that a fault is caught.
+       ``half_decap_error`` stays a planned fault with this reason, and ``half_decap_lvs`` catches the same patch in LVS.
+     - Not built yet, and expected to stay a miss.
+       ``half_decap_error`` waits for the conversion bench, under the row ``unbuilt:fault:half_decap_error`` in ``signoff/pending``.
+       ``half_decap_lvs`` waits for the buffer layout, under the row ``unbuilt:fault:half_decap_lvs``.
+   * - DR4
+     - serious
+     - At a pitch of 3.48 um on both axes, a via2 landing beside a capm reaches 0.405 um past it, because Magic keeps via2 0.10 um from capm (capm.8).
+       Magic also keeps unrelated met3 1.34 um from capm (capm.11).
+       The units that have no neighbour of their own bit, which are the LSB, the terminating unit and the two units of bit 1, then cannot reach met2.
+       The KLayout deck has neither rule, so only Magic's full DRC finds this.
+     - The compiler's default pitch is 3.75 um on the axis of the via2 landings and 3.48 um on the other.
+       It refuses a pitch below 3.745 um on the first axis or below 3.48 um on the second.
+     - Covered.
+       ``tests/test_refusals.py`` tests the refusal.
+       Sign-off's Magic DRC of ``cdac8`` and ``cdac10`` passes with those units landed beside their capm.
+       They now sit at the ends of the centre columns rather than at the centre, for the reason given in Capacitor arrays, section Placement.
+       A run outside CI at 3.74 um by 3.48 um gave 20 Magic capm.11 errors on ``cdac8``.
+       A run at 3.75 um by 3.475 um gave capm.11 errors and KLayout capm.2b errors.
+       The limits are therefore the rules' own.
+   * - DR5
+     - serious
+     - With the least current as the only cost, the smallest G_m that meets 0.8 LSB falls from 4.66 mS at 100 pF to 0.76 mS at 10 pF, so the search runs to the smallest decap.
+       At 10 pF the worst edge pulls ``vref`` down by 296 mV, six times the linear range of the input pair, and the circuit slews where the model assumed small signals.
+     - The decap has a lower bound, so that the worst droop stays within 50 mV.
+       The sizing uses the large-signal model of DR2, and the wake after a 1 ms sleep enters its cost.
+     - Not built yet.
+       The load model and sizing bring the bound and its tests against hand calculations.
+       Until then the ``decap`` cell stays at 20 pF.
+   * - DR6
+     - serious
+     - Every fault aimed at a specification row reruns that row's bench at all four corners, so the conversion bench would run 16 times, each over 100 us of simulated time with about 100 000 time points and 1 200 capacitors.
+       The benches alone would need at least 74 CPU minutes before DRC, LVS and extraction, and more than two hours in a realistic estimate.
+       The start-up bench with a finely stepped 1 ms sleep would cost about 3 minutes a run over 44 runs.
+     - The coherent sine moves to its own bench, which no fault reruns.
+       The conversion bench keeps a 16-code ramp and the 8 conversions that the model ranks worst, from an initial condition.
+       The start-up bench steps coarsely through the sleep.
+       The arrays are extracted with capacitance only, and the MOS part of the decap is drawn as a few large devices.
+       The short form of the conversion bench is sized so that its 16 runs fit in 20 minutes on 2 cores.
+     - Partly covered.
+       The arrays are extracted with capacitance only, by ``parasitics = "c"`` in ``signoff/fusref.toml``.
+       The ``sar``, ``sine`` and ``wake`` benches and their short forms are not built yet.
+       The buffer issue that first runs ``sar`` measures it on 2 cores.
+       The second case of the second review, below, adds to this finding.
+   * - DR7
+     - serious
+     - If ``settle_us`` is taken against the final mean of ``vref`` and the DAC stays idle after the wake, a bias generator stuck at zero current leaves ``vref`` on the decap within 0.3 mV of where it was.
+       The figure then reads 0 at every corner and sample for a buffer that never wakes.
+     - The band is taken around V_q, measured before ``en`` falls.
+       Conversions resume at the rising edge of ``en``, and a ``vref`` still outside the band at the end of the run reads as the full 6 us.
+       The fault ``no_bias_startup`` removes the start-up branch and must fail ``enable_time``.
+     - Not built yet.
+       The ``wake`` bench comes with the buffer schematic.
+       The fault ``no_bias_startup`` waits for the bias generator, under the row ``unbuilt:fault:no_bias_startup`` in ``signoff/pending``.
+   * - DR8
+     - moderate
+     - At ``ff_hot`` a pfet_01v8 leaks 35 nA per um at a length of 0.15 um and 20 pA per um at 0.25 um.
+       A 40 um pass device and a series switch at minimum length put about 120 nA into 100 pF, so ``vref`` climbs towards 1.8 V over a 1 ms sleep.
+       At wake only a 34 uA bleeder pulls it back, which takes 2.4 us.
+       Every minimum-length logic pfet also takes about 0.2 uA per um of the 1 uA sleep budget.
+     - Every pfet with ``vdd`` across it in sleep is drawn at a length of at least 0.35 um.
+       The sleep drift is budgeted with its sign, and the boost raises the bleeder together with the tail.
+     - Not built yet.
+       The buffer schematic brings the device lengths and the ``wake`` bench, which measures ``pd_current`` and ``enable_time`` at ``ff_hot``.
+       The duty-cycled start-up brings the boost of the bleeder.
+   * - DR9
+     - moderate
+     - A pfet passing 1.0 V with its gate at 0 V has an on-resistance times width of 15.9 kohm um at ``ss_hot``, 90 kohm um at ``ff_cold`` and 341 kohm um at ``ss``, 1.62 V and -40 C.
+       A 50 um series hold switch then needs its source at 1.17 V to pass 200 uA at that crossing, which leaves the pass device 0.45 V.
+       The reference switches of the DAC suffer the same way, and the MSB time constant grows from 5 ns at ``tt`` to 55 ns at the cold crossing.
+     - The output path has no series switch.
+       The power-down switch pulls the gate of the pass device to ``vdd``, and the decap is held by the devices that are off.
+       The DAC switches are sized at the cold corners.
+     - Not built yet.
+       The buffer schematic and the duty-cycled start-up bring the buffer half.
+       The switch bank ``cdac10_sw`` brings the DAC half, with the ``carry`` bench, under the row ``unbuilt:cell:cdac10_sw`` in ``signoff/pending``.
+       The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``.
+   * - DR10
+     - moderate
+     - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
+       It is longest at ``ss`` with high passives at -40 C, not at ``ss_hot``, where it is 0.99 times typical.
+       A boost sized at ``ss_hot`` above 1.26 us then runs past 2 us at the cold crossing.
+       A boost that raises only the tail also unbalances the amplifier by about 11 mV while it lasts.
+     - The boost time is set so that the wake row holds from 0.6 to 1.54 times the typical RC.
+       The crossing ``ss`` at 1.62 V and 125 C with low passives is added, and the boost scales the tail and the load together.
+     - Not built yet.
+       The buffer schematic brings the one-shot.
+       The duty-cycled start-up brings the boost timing by the tool and its runs at the corners and crossings.
+   * - DR11
+     - moderate
+     - A met row must leave ``signoff/pending``, since sign-off fails a row that covers nothing.
+       If a later change breaks the row and it is put back, the locked list still allows it, the verdict reads OPEN and CI exits 0.
+     - ``signoff/met`` lists the rows that have been met, and CI fails when ``signoff/pending`` names one of them.
+     - Covered.
+       ``.ci/run`` runs ``python3 -m fusref.met signoff/met signoff/pending`` before sign-off, and ``tests/test_met.py`` tests the check.
+       No row is met yet, so ``signoff/met`` lists none.
+   * - DR12
+     - moderate
+     - The on-resistance of a series hold switch sits in series with the high-impedance drain of the pass device, so it does not change the current into ``vref``.
+       It adds a pole at the drain and no zero with the decap.
+       The 5.3 MHz zero in the plan credited about 54 degrees of phase that the circuit does not have.
+     - The series switch is gone, as in DR9.
+       The only zero counted is the one of the decap's own series resistance, which is extracted.
+     - Not built yet.
+       The buffer brings the ``loop`` bench and its rows ``pm_min_load`` and ``pm_max_load``, which stand in ``signoff/pending``.
+       The decap's series resistance is not extracted today, since the arrays are extracted with capacitance only.
+   * - MSB trial charge
+     - not confirmed
+     - The claim put the worst edge at the MSB trial, with a charge of (C_tot / 2)(V_ref / 2 + V_in - V_cm), 4.73 pC at full scale, and charge returned to ``vref`` at any V_cm above 0.
+       That formula is the charge on the MSB plate after the edge, not the charge that ``vref`` supplies, because the plate keeps its sampled charge when it moves from the input to ``vref``.
+       The review's check with ideal switches found C_tot V_ref / 4 drawn from ``vref`` at the MSB trial for any input.
+     - No fix, since the finding does not hold.
+       The worst edge stays at 5/16 C_tot V_ref.
+       The plan now states V_cm and adds the term of the top-plate parasitic capacitance.
+     - Not built yet.
+       The load model and sizing bring a test of the load sequence against the same ideal-switch run.
+       The fault ``load_sign_flip`` waits for the sizing model, under the row ``unbuilt:fault:load_sign_flip`` in ``signoff/pending``.
+
+A second review of the plan added the two cases below.
+Both concern parts that are not built yet, and each stands in the reason of its row in ``signoff/pending``.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 6 38 32 24
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - Test or run
+   * - 1
+     - The wake is sized and tested only after a 1 ms sleep, but the ADC may sleep for any time.
+       With 10 nA of net leakage into 100 pF at ``ff_hot``, ``vref`` is 100 mV high after 1 ms.
+       After a long sleep it can reach ``vdd`` at 1.98 V, or 0 V with net leakage downwards or at first power-up.
+       A boost sized to remove 10 pC cannot then remove about 98 pC within 2 us.
+     - The ``wake`` bench also starts with ``vref`` at 0 V and at ``vdd``.
+       The boosted bleeder, the amplifier and the one-shot are sized for both starts, and the worst of all starts is reported as ``settle_us``.
+     - Not built yet.
+       It stands in the reason of the row ``fusref:spec:enable_time``.
+   * - 2
+     - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
+       At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
+     - Every sample, sine and fault run is budgeted before the short forms are fixed.
+       For ``wake``, the parallel units of each DAC bit and their parasitics may be merged into one equivalent capacitor, and one sample run is timed then.
+     - Not built yet.
+       It stands in the reason of the row ``fusref:spec:enable_time_mc``.

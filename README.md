@@ -13,6 +13,8 @@ On a fresh clone two commands do all the set-up.
 
 `make views` copies the fresh SPICE and LEF views over the committed ones in `cells/` and `lef/` after a change to the compiler. Sign-off fails while a committed view differs from a fresh build.
 
+`make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give. It is a study of the layout and gates nothing.
+
 ## Tools the project needs
 
 The machine provides `signoff`, Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in `signoff/pending`, which are not met yet. The Python packages are klayout and pytest. `.ci/run` installs them and the Debian packages that CI uses.
