@@ -20,7 +20,7 @@ def test_dummy_ring(bits, dummies):
     ring = cdac.ring(layout.rows, layout.cols)
     assert len(ring) == len(set(ring)) == dummies
     assert not set(ring) & set(layout.grid)
-    # every dummy touches the core or another dummy on a side, and lies just outside the core
+    # every dummy lies in the ring just outside the core
     for r, c in ring:
         assert r in (-1, layout.rows) or c in (-1, layout.cols)
 

@@ -1,6 +1,7 @@
 import pytest
 
 from fusref.arrays import decap
+from fusref.arrays.rules import ArrayError
 
 
 def refused(run_fusref, capsys, *words):
@@ -60,3 +61,29 @@ def test_garbled_option(run_fusref, capsys, words, field):
 @pytest.mark.parametrize("text, farad", [("20p", 20e-12), ("20pF", 20e-12), ("2e-11", 20e-12), ("0.1n", 100e-12)])
 def test_capacitance_forms(text, farad):
     assert decap.parse_capacitance(text) == pytest.approx(farad)
+
+
+def test_dac_unit_too_small_for_its_met2_lines(run_fusref, capsys):
+    err = refused(run_fusref, capsys, "array", "cdac", "--bits", "10", "--unit", "1.1")
+    assert "unit" in err and "met2" in err
+
+
+def test_dac_unit_that_fits_its_met2_lines_is_taken(run_fusref):
+    assert run_fusref("array", "cdac", "--bits", "10", "--unit", "1.15") == 0
+
+
+@pytest.mark.parametrize("gap, fits", [(139, False), (140, True)])
+def test_met2_spacing_check(gap, fits):
+    from fusref.arrays.cdac import check_spacing
+    from fusref.arrays.cell import Box
+    wires = [("b1", Box(0, 0, 370, 5000)), ("b2", Box(370 + gap, 0, 740 + gap, 5000)),
+             ("b1", Box(200, 4000, 2000, 4370))]
+    if fits:
+        check_spacing(wires[:2], 140)
+        check_spacing(list(reversed(wires[:2])), 140)
+    else:
+        for order in (wires[:2], list(reversed(wires[:2]))):
+            with pytest.raises(ArrayError):
+                check_spacing(order, 140)
+    # the same net may overlap itself
+    check_spacing([wires[0], wires[2]], 140)

@@ -1,13 +1,12 @@
-"""Binary DAC array: placement, plates, drops to the routing channels, and the top plate.
+"""Binary DAC arrays of unit MiM capacitors.
 
-The top-plate coupling to each bottom plate adds to that bit's weight, so
-every unit is given the same surroundings as far as the routing allows.
-Bottom plates of one net are joined by narrow met3 bridges, top plates by a
-narrow met4 strap down the middle of each column, and the met2 lines keep
-out from under the straps.  A bridge under a full-width met4 stripe added
-0.29 fF to a unit in a test structure extracted by Magic, against 0.04 fF
-for the narrow bridge and strap, and the difference between whole columns
-and the centre columns was 0.67 LSB of DNL at the MSB carry of cdac10.
+Capacitance from a bit's plates and routing to the top plate adds to that
+bit's weight, so every unit is given the same surroundings as far as the
+routing allows.  Bottom plates of one net are joined by narrow met3 bridges,
+top plates by a narrow met4 strap down the middle of each column, and the
+met2 lines keep out from under the straps.  Full-width bridges under
+full-width met4 stripes coupled far more to the top plate, and unequally
+between whole columns and the centre columns.
 """
 
 from dataclasses import dataclass
@@ -206,6 +205,16 @@ def plan_drops(cell, frame, layout):
     return drops
 
 
+def check_spacing(wires, space):
+    """Refuse met2 of two nets closer than the spacing rule, which a small unit or pitch can cause."""
+    for i, (net, a) in enumerate(wires):
+        for other, b in wires[i + 1:]:
+            if net != other and a.x1 < b.x2 + space and b.x1 < a.x2 + space \
+                    and a.y1 < b.y2 + space and b.y1 < a.y2 + space:
+                raise rules.ArrayError("unit", f"the met2 lines of {net} and {other} do not fit "
+                                       "under the centre columns at this unit and pitch")
+
+
 def bus_layout(nets, first, step):
     return {net: first + i * step for i, net in enumerate(nets)}
 
@@ -260,17 +269,18 @@ def draw(bits, unit=2000, pitch_x=None, pitch_y=None, name=None, command=""):
     def via1(x, y):
         cell.add("via1", centred(x, y, rules.VIA1, rules.VIA1))
 
+    wires = []
     east = {}
     for drop in drops:
         cell.add("via2", centred(drop.x, drop.y, rules.VIA2, rules.VIA2))
         x = drop.line_x
         if x != drop.x:
-            cell.add("met2", Box(min(x, drop.x) - line, drop.y - line, max(x, drop.x) + line, drop.y + line))
+            wires.append((drop.net, Box(min(x, drop.x) - line, drop.y - line, max(x, drop.x) + line, drop.y + line)))
         bus_y = (south if drop.side == "south" else north)[drop.net]
         if drop.side == "south":
-            cell.add("met2", Box(x - line, bus_y - end1, x + line, drop.y + line))
+            wires.append((drop.net, Box(x - line, bus_y - end1, x + line, drop.y + line)))
         else:
-            cell.add("met2", Box(x - line, drop.y - line, x + line, bus_y + end1))
+            wires.append((drop.net, Box(x - line, drop.y - line, x + line, bus_y + end1)))
         via1(x, bus_y)
         key = (drop.side, drop.net)
         east[key] = max(east.get(key, x), x)
@@ -285,9 +295,13 @@ def draw(bits, unit=2000, pitch_x=None, pitch_y=None, name=None, command=""):
         if net not in connector:
             cell.pin(net, "met1", Box(edge, y - half_bus, edge + 600, y + half_bus))
     for net, x in connector.items():
-        cell.add("met2", Box(x - line, south[net] - end1, x + line, north[net] + end1))
+        wires.append((net, Box(x - line, south[net] - end1, x + line, north[net] + end1)))
         via1(x, south[net])
         via1(x, north[net])
+
+    check_spacing(wires, rules.M2_SPACE)
+    for _, box in wires:
+        cell.add("met2", box)
 
     # top plate: a strap down each column between bars in the gaps beside the dummy rows
     # The north bar leaves by the east side, where no met2 line passes under it.

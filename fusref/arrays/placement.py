@@ -10,9 +10,7 @@ hold bit 0 and the terminating unit with the two units of bit 1.
 The small bits sit at the ends of the centre columns so that their met2
 lines to the routing channels cross few gaps between rows.  In a gap a line
 sees the edges of the top plates, and that coupling adds to its bit's
-weight.  With bit 0 and the terminating unit at the centre of the array,
-as first drawn, the lines crossed half the array and the extracted cdac10
-had 0.3 LSB of DNL at the MSB carry from this alone.
+weight, which is largest in proportion for the smallest bits.
 """
 
 from dataclasses import dataclass
