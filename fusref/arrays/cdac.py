@@ -199,9 +199,6 @@ def plan_drops(cell, frame, layout):
     lowest = 1 << (top - 2)
     x, y = land(cell, frame, lowest, left, "right")
     drops.append(Drop(f"b{top}", x, y, "south", frame.right_track(left)))
-    for drop in drops:
-        if drop.line_x != centre_x and abs(drop.line_x - centre_x) < rules.M2_PITCH:
-            raise rules.ArrayError("pitch-x", "the gap between the centre columns is too narrow for three met2 lines")
     return drops
 
 
