@@ -8,13 +8,13 @@ plate when the bottom plates are driven, so it is left out.  Mismatch is not
 modelled here.
 """
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import quantity
+from .arrays.rules import mim_farad
+
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)")
 
 
 class NetlistError(ValueError):
@@ -22,10 +22,10 @@ class NetlistError(ValueError):
 
 
 def number(text, where):
-    match = NUMBER.fullmatch(text.lower())
-    if not match:
+    value = quantity.parse(text)
+    if value is None:
         raise NetlistError(f"{where}: {text!r} is not a number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return value
 
 
 @dataclass
@@ -74,7 +74,7 @@ def read(path, top="top"):
                 continue
             net = nets.setdefault(second, Net())
             net.units += count
-            net.model += count * 2e-15 * (w + 0.15) * (l + 0.15)
+            net.model += count * mim_farad(w, l)
         elif kind == "C" and len(words) == 4:
             a, b = words[1], words[2]
             value = number(words[3], where)
@@ -119,7 +119,7 @@ def report(path, bits, top="top"):
     if missing:
         raise NetlistError(f"{path}: no MiM capacitor to the top plate on {', '.join(missing)}")
     lines = [f"{'net':<4} {'units':>5} {'coupled (fF)':>13} {'per unit (fF)':>14}"]
-    for name in names + (["bt"] if "bt" in nets else []):
+    for name in names + (["bt"] if nets.get("bt", Net()).units else []):
         net = nets[name]
         lines.append(f"{name:<4} {net.units:>5} {net.coupling * 1e15:>13.3f} {net.coupling * 1e15 / net.units:>14.4f}")
     dnl, inl = linearity([nets[n].weight for n in names])

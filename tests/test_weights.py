@@ -78,3 +78,11 @@ def test_missing_bit_fails():
 def test_linearity_refuses_bad_weights(bad):
     with pytest.raises(weights.NetlistError):
         weights.linearity(bad)
+
+
+def test_terminating_net_with_coupling_only_is_left_out(tmp_path):
+    path = tmp_path / "stray.spice"
+    text = (CASES / "two_bit_extracted.spice").read_text().replace(".ends", "Cw9 bt top 1f\n.ends")
+    path.write_text(text)
+    lines = weights.report(path, 2)
+    assert not any(line.startswith("bt ") for line in lines)

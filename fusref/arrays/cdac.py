@@ -181,24 +181,28 @@ def plan_drops(cell, frame, layout):
     for col in range(cols):
         if col not in (left, right):
             drops.append(Drop(layout.grid[0, col], frame.left_track(col), frame.gap_middle(0), "south"))
-    top = rows.bit_length() - 1
-    if top > 5:
-        raise rules.ArrayError("bits", "the centre columns have tracks for bits up to 4 at their ends")
     centre_x = middle(frame.capm(0, left).x2, frame.capm(0, right).x1)
+    middle_net = layout.grid[rows // 2, left]
     for side, end, step in (("south", 0, 1), ("north", rows - 1, -1)):
         for col, towards in ((left, "right"), (right, "left")):
             x, y = land(cell, frame, end, col, towards)
             drops.append(Drop(layout.grid[end, col], x, y, side))
-        for bit in range(2, top):
-            outer = end + step * (1 << (bit - 2))
-            if bit == 2:
-                drops.append(Drop("b2", centre_x, frame.capm(outer, left).centre[1], side))
+        # each band's row nearest the end, taken from the placement
+        bands = {}
+        for row in range(end + step, rows // 2 if step > 0 else rows // 2 - 1, step):
+            bands.setdefault(layout.grid[row, left], row)
+        bands.pop(middle_net, None)
+        for net, outer in bands.items():
+            if net == "b2":
+                drops.append(Drop(net, centre_x, frame.capm(outer, left).centre[1], side))
             else:
-                col = left if bit == 3 else right
-                drops.append(Drop(f"b{bit}", frame.left_track(col), frame.gap_middle(min(outer, outer + step)), side))
-    lowest = 1 << (top - 2)
+                # bit 3 lands in the left column and bit 4 in the right, and a further band would share
+                # a track, which check_spacing refuses
+                col = left if net == "b3" else right
+                drops.append(Drop(net, frame.left_track(col), frame.gap_middle(min(outer, outer + step)), side))
+    lowest = min(r for r, c in layout.units(middle_net))
     x, y = land(cell, frame, lowest, left, "right")
-    drops.append(Drop(f"b{top}", x, y, "south", frame.right_track(left)))
+    drops.append(Drop(middle_net, x, y, "south", frame.right_track(left)))
     return drops
 
 

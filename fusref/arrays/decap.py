@@ -2,6 +2,7 @@
 
 import math
 
+from .. import quantity
 from . import rules
 from . import unit as unit_cell
 from .cell import Box, Capacitor, Cell
@@ -13,17 +14,9 @@ VIA_PITCH = 800
 
 def parse_capacitance(text, field="capacitance"):
     """A capacitance such as 20p, 20e-12 or 2.5n, in farad; refuses anything that is not positive."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    value = str(text).strip().lower()
-    if value.endswith("f") and len(value) > 1 and value[-2] in scale:
-        value = value[:-1]
-    factor = 1.0
-    if value and value[-1] in scale:
-        factor, value = scale[value[-1]], value[:-1]
-    try:
-        farad = float(value) * factor
-    except ValueError:
-        raise rules.ArrayError(field, f"{text!r} is not a capacitance") from None
+    farad = quantity.parse(text)
+    if farad is None:
+        raise rules.ArrayError(field, f"{text!r} is not a capacitance")
     if not math.isfinite(farad) or farad <= 0:
         raise rules.ArrayError(field, f"{text!r} is not a positive capacitance")
     return farad

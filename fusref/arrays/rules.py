@@ -76,14 +76,18 @@ def minimum_pitch(unit):
     return snap(x), snap(y)
 
 
+def mim_farad(width, length):
+    """Nominal capacitance of one cap_mim_m3_1 of sides in um, by the kit model (2 fF/um2, dw 0.15 um)."""
+    return 2e-15 * (width + 0.15) * (length + 0.15)
+
+
 @dataclass(frozen=True)
 class UnitSize:
     width: int
     length: int
 
     def farad(self):
-        """Nominal capacitance of one cap_mim_m3_1 by the kit model (2 fF/um2, dw 0.15 um)."""
-        return 2e-15 * (self.width / 1000 + 0.15) * (self.length / 1000 + 0.15)
+        return mim_farad(self.width / 1000, self.length / 1000)
 
 
 def to_nm(value, field):
