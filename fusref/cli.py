@@ -1,7 +1,9 @@
 """Command line of fusref."""
 
 import argparse
+import shlex
 import sys
+from pathlib import Path
 
 from . import weights
 from .arrays import compile as compiling
@@ -34,11 +36,140 @@ def parser():
     linear = commands.add_parser("weights", help="DAC weights and DNL from an extracted netlist")
     linear.add_argument("netlist")
     linear.add_argument("--bits", type=int, required=True)
+    loading = commands.add_parser("load", help="charge that each edge of the DAC draws from vref, for a ramp or a sine")
+    loading.add_argument("design", help="design file, such as designs/sar10.toml")
+    inputs = loading.add_mutually_exclusive_group()
+    inputs.add_argument("--ramp", type=int, metavar="N", help="ramp of N conversions (default sizing.ramp_conversions)")
+    inputs.add_argument("--sine", type=int, nargs=2, metavar=("N", "M"), help="coherent sine of N points and M cycles")
+    loading.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                         help="override a value of the design file, such as converter.clock='10 MHz'")
+    loading.add_argument("--out", metavar="FILE.csv", help="write the table of every edge")
+    characterising = commands.add_parser("tables", help="device tables of nfet_01v8 and pfet_01v8 from ngspice")
+    characterising.add_argument("design", help="design file whose conditions set the processes and temperatures")
+    characterising.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    characterising.add_argument("--folder", default="tables", help="folder of the CSV tables")
+    sizing = commands.add_parser("size", help="size the reference buffer and decoupling of a design at every condition")
+    sizing.add_argument("design", help="design file, such as designs/sar10.toml")
+    sizing.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                        help="override a value of the design file")
+    sizing.add_argument("--out", default="build/sizing/refbuf.json", help="sizing result (default %(default)s)")
+    modelling = commands.add_parser("model", help="reference error at every decision instant of a sized design")
+    modelling.add_argument("design", help="design file, such as designs/sar10.toml")
+    modelling.add_argument("--sizing", default="build/sizing/refbuf.json", help="sizing result (default %(default)s)")
+    runs = modelling.add_mutually_exclusive_group()
+    runs.add_argument("--ramp", type=int, metavar="N", help="ramp of N conversions (default sizing.ramp_conversions)")
+    runs.add_argument("--sine", type=int, nargs=2, metavar=("N", "M"), help="coherent sine of N points and M cycles")
+    modelling.add_argument("--condition", action="append", default=[], metavar="NAME",
+                           help="a corner or crossing of the design (default every one)")
+    modelling.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                           help="override a value of the design file")
     return top
 
 
+def run_size(args, words):
+    import json
+
+    from . import buffer, design as designs, kit, load, model, sizing, tables
+
+    try:
+        design = designs.load(args.design, args.set)
+        if Path(args.out).suffix != ".json":
+            raise sizing.SizingError("--out", f"{args.out} is not a .json file")
+        result = sizing.size(design, log=lambda line: print(f"size: {line}", flush=True))
+        data = sizing.summary(result, "python3 -m fusref " + shlex.join(words))
+    except (designs.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
+            model.ModelError, sizing.SizingError) as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    for line in sizing.report(data):
+        print(line)
+    path = Path(args.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {path}")
+    return 0
+
+
+def run_model(args):
+    import time
+
+    from . import buffer, design as designs, kit, load, model, sizing, tables
+
+    try:
+        design = designs.load(args.design, args.set)
+        data = sizing.read_result(args.sizing, design)
+        context = sizing.Context(design)
+        if args.sine:
+            inputs, name = load.sine(args.sine[0], args.sine[1], design.vref), f"sine of {args.sine[0]} points"
+        else:
+            count = design.sizing.ramp_conversions if args.ramp is None else args.ramp
+            inputs, name = load.ramp(count, design.vref), f"ramp of {count} conversions"
+        chosen = sizing.pick_conditions(context, args.condition)
+        started = time.process_time()
+        lines = sizing.model_report(context, data, inputs, chosen)
+        spent = time.process_time() - started
+    except (designs.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
+            model.ModelError, sizing.SizingError) as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    print(f"model of {args.sizing} on a {name}")
+    for line in lines:
+        print(line)
+    print(f"model time {spent:.2f} s of processor")
+    return 0
+
+
+def run_tables(args):
+    from . import design as designs
+    from . import kit, tables
+
+    words = [args.design] + (["--folder", args.folder] if args.folder != "tables" else [])
+    command = "python3 -m fusref tables " + " ".join(words)
+    try:
+        paths = tables.build(args.design, args.jobs, args.folder, command=command)
+    except (designs.DesignError, tables.TableError, kit.KitError) as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def run_load(args, words):
+    from . import design as designs
+    from . import load
+
+    try:
+        design = designs.load(args.design, args.set)
+        if args.sine:
+            inputs = load.sine(args.sine[0], args.sine[1], design.vref)
+        else:
+            inputs = load.ramp(design.sizing.ramp_conversions if args.ramp is None else args.ramp, design.vref)
+        if args.out is not None and (Path(args.out).suffix != ".csv" or not Path(args.out).parent.is_dir()):
+            raise load.LoadError("--out", f"{args.out} is not a .csv file in a folder that exists")
+        result = load.sequence(design, inputs)
+    except (designs.DesignError, load.LoadError) as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    for line in load.summary(design, result):
+        print(line)
+    if args.out is not None:
+        load.write_table(args.out, design, result, "python3 -m fusref " + shlex.join(words))
+        print(f"wrote {args.out}")
+    return 0
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    args = parser().parse_args(words)
+    if args.command == "tables":
+        return run_tables(args)
+    if args.command == "size":
+        return run_size(args, words)
+    if args.command == "model":
+        return run_model(args)
+    if args.command == "load":
+        return run_load(args, words)
     if args.command == "weights":
         try:
             lines = weights.report(args.netlist, args.bits)

@@ -1,0 +1,378 @@
+"""The reference buffer as a circuit: its devices from a few choices, and its loop at each condition."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit as kits
+from .arrays import decap as decap_array
+from .arrays import rules
+from . import model
+from . import tables as device_tables
+
+NFET, PFET = "nfet_01v8", "pfet_01v8"
+
+# lengths by role; every pfet of the buffer has vdd across it in some mode, so none is below 0.35 um (DR8)
+INPUT_LENGTH = 0.5
+PASS_LENGTH = 0.35
+LOAD_LENGTH = 0.5
+MIRROR_LENGTH = 1.0
+SWITCH_LENGTH = 0.35
+DECAP_LENGTH = 1.0
+LEAST_PFET_LENGTH = 0.35
+
+# densities by role, as gm/Id at tt (1/V)
+INPUT_GM_ID = 18.0
+MIRROR_GM_ID = 8.0
+# the constant-gm cell's nfets near weak inversion, where its current follows U_T / R and not 1 / (mu R^2):
+# over the conditions with the kit's tc it spans 0.60 to 1.99 times tt, against 0.49 to 3.24 at gm/Id 8
+BIAS_GM_ID = 18.0
+
+# bias generator: a constant-gm cell of two branches, the wide nfet K times the diode nfet
+BIAS_CURRENT = 2.5e-6
+BIAS_RATIO = 8
+RESISTOR_WIDTH = 1.0
+DECAP_UNIT = 20.0
+LARGEST_FINGER = 5.0
+
+# grids on which the model reads the devices
+GRID_STEP = 0.005
+SURFACE_STEP = 0.045
+GRID_END = 1.98
+
+
+class BufferError(ValueError):
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    count: int = 1
+
+    def json(self):
+        return {"device": self.kind, "w": round(self.w, 3), "l": self.l, "fingers": self.fingers, "count": self.count}
+
+
+def device(kind, width, length, count=1):
+    """A device of total width `width` um in fingers of at most LARGEST_FINGER, widths on a 0.01 um grid."""
+    fingers = max(1, math.ceil(width / LARGEST_FINGER - 1e-9))
+    finger = max(0.42, math.ceil(width / fingers * 100 - 1e-6) / 100)
+    return Device(kind, finger * fingers, length, fingers, count)
+
+
+@dataclass(frozen=True)
+class Choices:
+    """The free choices of one candidate; every other size follows from them by rule."""
+
+    decap: float       # F, total decoupling at typical passives
+    quiescent: float   # A, pass device and bleeder at tt
+    tail: float        # A, tail current of the input pair at tt
+    width: float       # um, total width of the pass device
+    resistance: float  # ohm, gate resistor R1 at tt
+    boost: float = 1.0
+    boost_time: float = 0.0
+
+
+class Library:
+    """Device tables of the design's kit, loaded once each."""
+
+    def __init__(self, folder, kit="sky130A"):
+        self.folder, self.kit = folder, kit
+        self.loaded = {}
+
+    def table(self, kind, condition):
+        key = (kind, condition.process, condition.temp)
+        if key not in self.loaded:
+            self.loaded[key] = device_tables.load(kind, condition.process, condition.temp, self.folder, self.kit)
+        return self.loaded[key]
+
+
+def diode_vgs(table, length, current, vds_guess=0.6):
+    """V_GS of a diode-connected device carrying `current` A per um."""
+    vgs = float(table.vgs_at(length, current, vds_guess))
+    for _ in range(3):
+        vgs = float(table.vgs_at(length, current, vgs))
+    return vgs
+
+
+def density(table, length, gm_id, vds):
+    """Current per um at which the device has the given gm/Id, by bisection in V_GS."""
+    low, high = 0.05, 1.8
+    for _ in range(60):
+        middle = (low + high) / 2
+        ratio = float(table.gm(length, middle, vds) / table.current(length, middle, vds))
+        low, high = (middle, high) if ratio > gm_id else (low, middle)
+    return float(table.current(length, (low + high) / 2, vds))
+
+
+def bias_current(table, diode_width, resistance, ratio=BIAS_RATIO):
+    """Current of the constant-gm cell: V_GS of the diode nfet = V_GS of the wide nfet + I R."""
+    # the bracket stays inside the table, which ends at V_GS 1.98 V
+    low, high = math.log(1e-12 * diode_width), math.log(0.5 * diode_width * float(table.current(MIRROR_LENGTH, 1.5, 1.5)))
+    for _ in range(80):
+        middle = (low + high) / 2
+        current = math.exp(middle)
+        narrow = diode_vgs(table, MIRROR_LENGTH, current / diode_width)
+        wide = float(table.vgs_at(MIRROR_LENGTH, current / (ratio * diode_width), narrow))
+        low, high = (middle, high) if narrow - wide > current * resistance else (low, middle)
+    return math.exp((low + high) / 2)
+
+
+def bias_resistance(table, diode_width, current, ratio=BIAS_RATIO):
+    """Resistance that sets the constant-gm cell to `current`."""
+    narrow = diode_vgs(table, MIRROR_LENGTH, current / diode_width)
+    wide = float(table.vgs_at(MIRROR_LENGTH, current / (ratio * diode_width), narrow))
+    if narrow <= wide:
+        raise BufferError("bias", "the wide nfet needs no less V_GS than the diode, so the cell has no operating point")
+    return (narrow - wide) / current
+
+
+@dataclass
+class Buffer:
+    """Sizes at tt of one candidate: devices, currents, resistor and decoupling."""
+
+    choices: Choices
+    devices: dict
+    currents: dict
+    resistors: dict
+    decap: dict
+    typical_vsg: float
+
+
+@dataclass
+class Bias:
+    """The bias generator at one condition, the same for every candidate."""
+
+    current: float
+    vgs: float
+    vsg: float
+    resistance: float
+
+
+class Setting:
+    """A design's conditions with the fixed bias generator, and the device curves the model reads at each."""
+
+    def __init__(self, design, library, conditions=None, temperature_coefficient=True):
+        self.design, self.library = design, library
+        self.conditions = list(conditions or design.conditions)
+        self.typical = design.conditions[0]
+        self.temperature_coefficient = temperature_coefficient
+        nfet, pfet = library.table(NFET, self.typical), library.table(PFET, self.typical)
+        self.nfet_diode = BIAS_CURRENT / density(nfet, MIRROR_LENGTH, BIAS_GM_ID, 0.6)
+        self.pfet_diode = BIAS_CURRENT / density(pfet, MIRROR_LENGTH, MIRROR_GM_ID, 0.6)
+        self.resistance = bias_resistance(nfet, self.nfet_diode, BIAS_CURRENT)
+        self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
+        self.load_density = density(pfet, LOAD_LENGTH, MIRROR_GM_ID, 0.6)
+        self.bias, self.resistor_factor = [], []
+        for condition in self.conditions:
+            factor = resistor_factor(design, condition, self.typical, temperature_coefficient)
+            n, p = library.table(NFET, condition), library.table(PFET, condition)
+            current = bias_current(n, self.nfet_diode, self.resistance * factor)
+            self.resistor_factor.append(factor)
+            self.bias.append(Bias(current, diode_vgs(n, MIRROR_LENGTH, current / self.nfet_diode),
+                                  diode_vgs(p, MIRROR_LENGTH, current / self.pfet_diode), self.resistance * factor))
+        self.typical_bias = Bias(BIAS_CURRENT, diode_vgs(nfet, MIRROR_LENGTH, BIAS_CURRENT / self.nfet_diode),
+                                 diode_vgs(pfet, MIRROR_LENGTH, BIAS_CURRENT / self.pfet_diode), self.resistance)
+        # nfet mirrors of the bias at each condition against tt, at the V_DS of the tail and of the bleeder
+        per_um = lambda n, b, vds: float(n.current(MIRROR_LENGTH, b.vgs, vds))
+        tables = [(library.table(NFET, c), library.table(PFET, c)) for c in self.conditions]
+        self.tail_scale = np.array([per_um(n, b, 0.3) for (n, _), b in zip(tables, self.bias)]) \
+            / per_um(nfet, self.typical_bias, 0.3)
+        self.sink_scale = np.array([per_um(n, b, design.vref) for (n, _), b in zip(tables, self.bias)]) \
+            / per_um(nfet, self.typical_bias, design.vref)
+        # the mirror of the input pair's load: its output device's current against its diode, over its V_SD
+        grid = np.linspace(0.0, GRID_END, int(round(GRID_END / GRID_STEP)) + 1)
+        surface = np.linspace(0.0, GRID_END, int(round(GRID_END / SURFACE_STEP)) + 1)
+        rows = []
+        for (n, p), scale in zip(tables, self.tail_scale):
+            vsg = diode_vgs(p, LOAD_LENGTH, self.load_density * scale)
+            rows.append(p.current(LOAD_LENGTH, vsg, grid) / float(p.current(LOAD_LENGTH, vsg, vsg)))
+        self.curves = (
+            model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
+                          np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for _, p in tables])),
+            model.Curve(0.0, GRID_STEP, np.array(rows)),
+            model.Curve(0.0, GRID_STEP, np.array([n.current(MIRROR_LENGTH, b.vgs, grid)
+                                                  for (n, _), b in zip(tables, self.bias)])))
+        # inverse curves of the devices whose bias follows a candidate, so that a loop is built without searches
+        self.fine = np.linspace(0.0, GRID_END, int(round(GRID_END / 0.002)) + 1)
+        self.replica_current = [rising(p.current(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)))
+                                for _, p in tables]
+        self.input_current = [rising(n.current(INPUT_LENGTH, self.fine, 0.4)) for n, _ in tables]
+        self.input_gm = [n.gm(INPUT_LENGTH, self.fine, 0.4) for n, _ in tables]
+        self.pass_cgg = [p.cgg(PASS_LENGTH, self.fine, c.vdd - design.vref) for (_, p), c in zip(tables, self.conditions)]
+        self.mim_factor = np.array([mim_factor(design, c, DECAP_UNIT) for c in self.conditions])
+        self.dac_factor = np.array([dac_factor(design, c) for c in self.conditions])
+        self.gate_factor = np.array([gate_capacitor_factor(design, library, c) for c in self.conditions])
+
+    def build(self, choices):
+        """The devices of a candidate at tt from its choices."""
+        design = self.design
+        nfet, pfet = self.library.table(NFET, self.typical), self.library.table(PFET, self.typical)
+        if not (choices.decap > 0 and choices.tail > 0 and choices.quiescent > 0 and choices.width > 0
+                and choices.resistance > 0 and choices.boost >= 1):
+            raise BufferError("choices", f"cannot size {choices}")
+        bias = self.typical_bias
+        passing = device(PFET, choices.width, PASS_LENGTH)
+        replica = Device(PFET, passing.w / passing.fingers, PASS_LENGTH, 1)
+        replica_current = choices.quiescent / passing.fingers
+        sink_per_um = float(nfet.current(MIRROR_LENGTH, bias.vgs, design.vref))
+        devices = {
+            "input_pair": device(NFET, choices.tail / 2 / self.input_density, INPUT_LENGTH, 2),
+            "tail": device(NFET, choices.tail / float(nfet.current(MIRROR_LENGTH, bias.vgs, 0.3)), MIRROR_LENGTH),
+            "load_mirror": device(PFET, choices.tail / 2 / self.load_density, LOAD_LENGTH, 2),
+            "pass_device": passing,
+            "replica": replica,
+            "replica_sink": device(NFET, replica_current / sink_per_um, MIRROR_LENGTH),
+            "bleeder": device(NFET, choices.quiescent / sink_per_um, MIRROR_LENGTH),
+            "power_down": device(PFET, 1.0, SWITCH_LENGTH),
+            "bias_diode": device(NFET, self.nfet_diode, MIRROR_LENGTH),
+            "bias_wide": device(NFET, self.nfet_diode * BIAS_RATIO, MIRROR_LENGTH),
+            "bias_mirror": device(PFET, self.pfet_diode, MIRROR_LENGTH, 2),
+        }
+        if choices.boost > 1:
+            for name in ("tail", "replica_sink", "bleeder"):
+                base = devices[name]
+                devices[name + "_boost"] = device(base.kind, base.w * (choices.boost - 1), base.l, base.count)
+        check_lengths(devices)
+        sheet = kits.sheet_resistance("typ", design.kit)
+        resistors = {name: {"device": "res_xhigh_po", "w": RESISTOR_WIDTH,
+                            "l": round(value * RESISTOR_WIDTH / sheet, 2), "ohm": value}
+                     for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
+        currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
+                    "replica": replica_current}
+        vsg = diode_vgs(pfet, PASS_LENGTH, replica_current / replica.w)
+        return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap), vsg)
+
+    def along(self, current, values, want):
+        """values at the V_GS of the fine grid where the rising current equals `want`, geometric in the current."""
+        rise, start = current
+        if not rise[0] <= want <= rise[-1]:
+            raise BufferError("bias", f"{want:g} A/um is outside the table's {rise[0]:g} to {rise[-1]:g} A/um")
+        position = np.interp(math.log(want), np.log(rise), np.arange(rise.size)) + start
+        index = min(int(position), values.size - 2)
+        return float(values[index] + (position - index) * (values[index + 1] - values[index]))
+
+    def loop(self, buffers, sink=0.0):
+        """One model.Loop with a row for each buffer at each condition, buffers outermost."""
+        design, library = self.design, self.library
+        names = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
+                 "gate_bias_boost", "curve_row", "pass_width", "bleeder_width")
+        rows = {name: [] for name in names}
+        for buffer in buffers:
+            devices, choices = buffer.devices, buffer.choices
+            for index, condition in enumerate(self.conditions):
+                tail = choices.tail * self.tail_scale[index]
+                pair = devices["input_pair"]
+                gm = self.along(self.input_current[index], self.input_gm[index], tail / 2 / pair.w) * pair.w
+                replica = devices["replica"]
+                current = buffer.currents["replica"] * self.sink_scale[index]
+                bias = self.along(self.replica_current[index], self.fine, current / replica.w)
+                boosted = self.along(self.replica_current[index], self.fine, current * choices.boost / replica.w)
+                drains = design.sizing.drain_capacitance * 1e-6 * (pair.w + devices["load_mirror"].w
+                                                                   + devices["power_down"].w)
+                c_gate = float(np.interp(bias, self.fine, self.pass_cgg[index])) * devices["pass_device"].w + drains
+                c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index]
+                values = (tail, tail / gm, c_gate, c_out, condition.vdd, design.vref,
+                          choices.resistance * self.resistor_factor[index], bias, boosted, index,
+                          devices["pass_device"].w, devices["bleeder"].w)
+                for name, value in zip(names, values):
+                    rows[name].append(value)
+        return model.Loop(*self.curves, sink=sink, **{name: np.array(values) for name, values in rows.items()})
+
+
+def mim_density():
+    """Capacitance per area of the decap array's MiM, from the compiler's unit and pitch, in F/m2."""
+    pitch = (DECAP_UNIT + decap_array.SPACE / 1000) * 1e-6
+    return rules.mim_farad(DECAP_UNIT, DECAP_UNIT) / pitch ** 2
+
+
+def split_decap(design, total):
+    """The MiM and MOS shares of a decap of `total` F stacked over one area, and that area in um2."""
+    mim, mos = mim_density(), design.sizing.mos_cap_density
+    return {"total": total, "mim": total * mim / (mim + mos), "mos": total * mos / (mim + mos),
+            "area": total / (mim + mos) * 1e12}
+
+
+def rising(current):
+    """The part of a current over the fine V_GS grid that rises to its top, and where it starts."""
+    current = np.asarray(current, dtype=float)
+    falls = np.nonzero((np.diff(current) <= 0) | (current[1:] <= 0))[0]
+    start = int(falls[-1]) + 1 if len(falls) else 0
+    return current[start:], start
+
+
+def check_lengths(devices):
+    """Refuses a pfet shorter than 0.35 um, which would leak from vdd in sleep at ff_hot (DR8)."""
+    for name, part in devices.items():
+        if part.kind == PFET and part.l < LEAST_PFET_LENGTH - 1e-9:
+            raise BufferError(name, f"a pfet with vdd across it in sleep needs L of at least {LEAST_PFET_LENGTH} um, "
+                                    f"not {part.l} um")
+
+
+def resistor_factor(design, condition, typical, temperature_coefficient=True):
+    """res_xhigh_po at a condition against tt: its sheet at the passive corner and, when asked, the kit's tc1 and tc2."""
+    sheet = kits.sheet_resistance(condition.passives, design.kit) / kits.sheet_resistance(typical.passives, design.kit)
+    if not temperature_coefficient:
+        return sheet
+    return sheet * (kits.resistor_factor(condition.temp, condition.passives, design.kit)
+                    / kits.resistor_factor(typical.temp, typical.passives, design.kit))
+
+
+def mim_factor(design, condition, side):
+    """A cap_mim_m3_1 of the given side at a condition against typical passives."""
+    return kits.mim_farad(side, side, condition.passives, design.kit) / kits.mim_farad(side, side, "typ", design.kit)
+
+
+def dac_factor(design, condition):
+    """A DAC unit with its routing coupling at a condition against typical passives; the coupling does not move."""
+    side = design.unit_side
+    typical = kits.mim_farad(side, side, "typ", design.kit)
+    return (typical * mim_factor(design, condition, side) + design.unit_coupling) / (typical + design.unit_coupling)
+
+
+def switch_resistances(design, library, condition):
+    """On-resistance of each plate's reference pfet (gate at 0 V, source at vref) and ground nfet (gate at vdd)."""
+    nfet, pfet = library.table(NFET, condition), library.table(PFET, condition)
+    names = [f"b{k}" for k in range(design.bits)] + ["bt"]
+    reference, ground = [], []
+    for name in names:
+        switch = design.switches[name]
+        part = switch.reference
+        reference.append(np.inf if part is None else
+                         1 / (part.w * float(pfet.gds(part.l, design.vref, 0.0))))
+        part = switch.ground
+        ground.append(1 / (part.w * float(nfet.gds(part.l, condition.vdd, 0.0))))
+    return np.array(reference), np.array(ground)
+
+
+def edges(design, library, condition, sequence, factor=1.0):
+    """Charge, ceq and the first-order time constant of every edge at a condition.
+
+    The plates on vref after the edge charge through their reference pfets in
+    parallel, against the other plates through their ground nfets, with the
+    top-plate parasitic beside them and no resistance of its own.
+    """
+    reference, ground = switch_resistances(design, library, condition)
+    capacitances = np.array(design.capacitances) * factor
+    on = sequence.on_reference
+    conductance_on = on @ (1 / reference)
+    conductance_off = (~on) @ (1 / ground)
+    rest = (~on) @ capacitances
+    ceq = sequence.ceq * factor
+    tau = ceq * (1 / conductance_on + rest / (rest + design.top_parasitic) / conductance_off)
+    return sequence.charge * factor, ceq, tau
+
+
+def gate_capacitor_factor(design, library, condition):
+    """C_gg of an nfet with its gate on vref and its channel on vss, at a condition against tt."""
+    typical = design.conditions[0]
+    here = library.table(NFET, condition).cgg(DECAP_LENGTH, design.vref, 0.0)
+    there = library.table(NFET, typical).cgg(DECAP_LENGTH, design.vref, 0.0)
+    return float(here / there)

@@ -1,0 +1,383 @@
+"""The design file: the converter, its switches, the conditions and the sizing targets."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field as dataclass_field
+from pathlib import Path
+
+from . import kit, quantity
+from . import load as load_sequence
+from .arrays import rules
+
+PROCESSES = ("tt", "ss", "ff")
+PASSIVES = ("typ", "low", "high")
+DEVICES = {"reference": "pfet_01v8", "ground": "nfet_01v8", "input_nfet": "nfet_01v8", "input_pfet": "pfet_01v8"}
+# least width of a finger and least length of the 1.8 V devices in the kit
+LEAST_FINGER_WIDTH = 0.42
+LEAST_LENGTH = 0.15
+
+TOP_KEYS = {"kit", "limits", "tables", "converter", "crossing", "switch", "sizing"}
+CONVERTER_KEYS = {"resolution", "unit", "unit_coupling", "top_parasitic", "parasitic_run", "clock", "sampling_cycles",
+                  "decision_before_end", "vcm", "vref", "vdd"}
+SIZING_KEYS = {"error_target", "droop_limit", "pole_ratio", "mos_cap_density", "buffer_area", "drain_capacitance",
+               "sleep", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
+CONDITION_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+DEVICE_KEYS = {"w", "l", "fingers"}
+
+
+class DesignError(ValueError):
+    """A design file or override that the tool refuses, naming the field at fault."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+    kind: str
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    w: float
+    l: float
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Switch:
+    reference: Device | None
+    ground: Device
+    input_nfet: Device
+    input_pfet: Device
+
+
+@dataclass(frozen=True)
+class Sizing:
+    error_target: float        # V
+    droop_limit: float         # V
+    pole_ratio: float
+    mos_cap_density: float     # F/m2
+    buffer_area: float         # m2
+    drain_capacitance: float   # F/m of width
+    sleep: float               # s
+    boost_span: tuple
+    ramp_conversions: int
+    sine_points: int
+    sine_cycles: int
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    kit: str
+    limits_path: Path
+    tables_path: Path
+    bits: int
+    unit_side: float           # um
+    unit_coupling: float       # F
+    top_parasitic: float       # F
+    parasitic_run: str
+    clock: float               # Hz
+    sampling_cycles: int
+    decision_before_end: float  # s
+    vcm: float
+    vref: float
+    vdd: float
+    switches: dict
+    conditions: list
+    limits: dict
+    sizing: Sizing
+    overrides: tuple = dataclass_field(default=())
+
+    @property
+    def unit_farad(self):
+        return rules.mim_farad(self.unit_side, self.unit_side) + self.unit_coupling
+
+    @property
+    def capacitances(self):
+        return [2 ** k * self.unit_farad for k in range(self.bits)] + [self.unit_farad]
+
+    @property
+    def total_capacitance(self):
+        return sum(self.capacitances)
+
+    @property
+    def bit_period(self):
+        return 1 / self.clock
+
+    @property
+    def bit_cycles(self):
+        return self.bits
+
+    @property
+    def conversion_period(self):
+        return (self.sampling_cycles + self.bits) / self.clock
+
+    @property
+    def decision_delay(self):
+        return self.bit_period - self.decision_before_end
+
+    @property
+    def lsb(self):
+        return self.vref / 2 ** self.bits
+
+
+def read_toml(path, field):
+    path = Path(path)
+    named = "" if field == str(path) else f"{path}: "
+    if not path.is_file():
+        raise DesignError(field, f"{named}no such file")
+    try:
+        return tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(field, f"{named}not a TOML file that can be read ({error})") from None
+
+
+def override(data, text):
+    """Apply one SECTION.KEY=VALUE to the file's tables; the value is TOML, or else a string."""
+    key, equals, value = text.partition("=")
+    path = key.strip().split(".")
+    if not equals or not all(word.strip() for word in path):
+        raise DesignError("--set", f"{text!r} is not SECTION.KEY=VALUE")
+    path = [word.strip() for word in path]
+    try:
+        value = tomllib.loads(f"value = {value.strip()}")["value"]
+    except tomllib.TOMLDecodeError:
+        value = value.strip()
+    table = data
+    for depth, word in enumerate(path[:-1]):
+        table = table.setdefault(word, {})
+        if not isinstance(table, dict):
+            raise DesignError(".".join(path[:depth + 1]), "is not a table that --set can reach into")
+    table[path[-1]] = value
+
+
+def table(data, where, keys, optional=()):
+    """The table at where, refusing a key that is unknown or missing."""
+    if not isinstance(data, dict):
+        raise DesignError(where, f"must be a table, not {data!r}")
+    prefix = f"{where}." if where else ""
+    for key in data:
+        if key not in keys:
+            raise DesignError(prefix + key, "unknown key")
+    for key in sorted(keys):
+        if key not in data and key not in optional:
+            raise DesignError(prefix + key, "missing")
+    return data
+
+
+def measure(data, where, key, unit, sign="positive"):
+    try:
+        return quantity.read(data[key], unit, sign)
+    except quantity.QuantityError as error:
+        raise DesignError(f"{where}.{key}", str(error)) from None
+
+
+def count(data, where, key, least=1):
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError(f"{where}.{key}", f"{value!r} is not a whole number")
+    if value < least:
+        raise DesignError(f"{where}.{key}", f"{value} is below {least}")
+    return value
+
+
+def number(value, field, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(field, f"{value!r} is not a number")
+    if not math.isfinite(value):
+        raise DesignError(field, f"{value!r} is not a finite number")
+    if positive and not value > 0:
+        raise DesignError(field, f"{value!r} must be above zero")
+    return float(value)
+
+
+def text(data, where, key):
+    value = data[key]
+    field = f"{where}.{key}" if where else key
+    if not isinstance(value, str) or not value.strip():
+        raise DesignError(field, f"{value!r} is not a name")
+    return value
+
+
+def condition(data, where, kind):
+    """A [[corner]] of the limits file or a [[crossing]] of the design file."""
+    table(data, where, CONDITION_KEYS, optional=("res", "cap"))
+    name = text(data, where, "name")
+    process = data["process"]
+    if process not in PROCESSES:
+        raise DesignError(f"{where}.process",
+                          f"{process!r} is not one of the processes that the tool takes, {', '.join(PROCESSES)}")
+    vdd = number(data["vdd"], f"{where}.vdd", positive=True)
+    temp = number(data["temp"], f"{where}.temp")
+    res, cap = data.get("res", "typ"), data.get("cap", "typ")
+    for key, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise DesignError(f"{where}.{key}", f"{value!r} is not one of {', '.join(PASSIVES)}")
+    if res != cap:
+        raise DesignError(f"{where}.cap", f"res {res!r} and cap {cap!r} differ, and they move together in this kit")
+    return Condition(name, process, vdd, temp, res, kind)
+
+
+def read_limits(path):
+    """Corners and [[spec]] rows of the limits file."""
+    data = read_toml(path, "limits")
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise DesignError("limits.corner", f"{path} has no [[corner]] tables")
+    conditions = []
+    for number_, row in enumerate(corners):
+        name = row.get("name") if isinstance(row, dict) else None
+        conditions.append(condition(row, f"limits.corner.{name or number_}", "corner"))
+    limits = {}
+    for number_, row in enumerate(data.get("spec", [])):
+        name = row.get("name") if isinstance(row, dict) else None
+        where = f"limits.spec.{name or number_}"
+        if not isinstance(name, str) or not isinstance(row.get("unit"), str):
+            raise DesignError(where, "a [[spec]] row needs a name and a unit")
+        least, most = row.get("min"), row.get("max")
+        if least is None and most is None:
+            raise DesignError(where, "a [[spec]] row needs a min or a max")
+        limits[name] = tuple(None if value is None else number(value, f"{where}.{key}")
+                             for key, value in (("min", least), ("max", most))) + (row["unit"],)
+    return conditions, limits
+
+
+def device(data, where, kind):
+    table(data, where, DEVICE_KEYS)
+    w = measure(data, where, "w", "um")
+    l = measure(data, where, "l", "um")
+    fingers = count(data, where, "fingers")
+    if l < LEAST_LENGTH - 1e-9:
+        raise DesignError(f"{where}.l", f"{l:g} um is below the least length of {kind}, {LEAST_LENGTH} um")
+    if w / fingers < LEAST_FINGER_WIDTH - 1e-9:
+        raise DesignError(f"{where}.w", f"{w:g} um in {fingers} fingers is below the least finger width of "
+                                        f"{kind}, {LEAST_FINGER_WIDTH} um")
+    return Device(kind, w, l, fingers)
+
+
+def switches(data, bits):
+    if not isinstance(data, dict):
+        raise DesignError("switch", "must hold the tables [switch.b0] and onwards")
+    names = [f"b{k}" for k in range(bits)] + ["bt"]
+    for name in data:
+        if name not in names:
+            raise DesignError(f"switch.{name}", f"unknown switch, the converter has {names[0]} to {names[-2]} and bt")
+    bank = {}
+    for name in names:
+        where = f"switch.{name}"
+        if name not in data:
+            raise DesignError(where, "missing")
+        keys = set(DEVICES) - ({"reference"} if name == "bt" else set())
+        entry = table(data[name], where, keys)
+        devices = {key: device(entry[key], f"{where}.{key}", DEVICES[key]) for key in sorted(keys)}
+        bank[name] = Switch(reference=devices.get("reference"), ground=devices["ground"],
+                            input_nfet=devices["input_nfet"], input_pfet=devices["input_pfet"])
+    return bank
+
+
+def sizing(data, lsb):
+    where = "sizing"
+    table(data, where, SIZING_KEYS)
+    span = data["boost_span"]
+    if not isinstance(span, list) or len(span) != 2:
+        raise DesignError(f"{where}.boost_span", f"{span!r} is not a pair of numbers")
+    span = tuple(number(value, f"{where}.boost_span", positive=True) for value in span)
+    if not span[0] < span[1]:
+        raise DesignError(f"{where}.boost_span", f"{list(span)} does not rise")
+    result = Sizing(
+        error_target=measure(data, where, "error_target", "LSB") * lsb,
+        droop_limit=measure(data, where, "droop_limit", "V"),
+        pole_ratio=number(data["pole_ratio"], f"{where}.pole_ratio", positive=True),
+        mos_cap_density=measure(data, where, "mos_cap_density", "F/m2"),
+        buffer_area=measure(data, where, "buffer_area", "m2"),
+        drain_capacitance=measure(data, where, "drain_capacitance", "F/m", "nonnegative"),
+        sleep=measure(data, where, "sleep", "s"),
+        boost_span=span,
+        ramp_conversions=count(data, where, "ramp_conversions"),
+        sine_points=count(data, where, "sine_points", least=2),
+        sine_cycles=count(data, where, "sine_cycles"),
+    )
+    try:
+        load_sequence.check_sine(result.sine_points, result.sine_cycles)
+    except load_sequence.LoadError as error:
+        raise DesignError(f"{where}.sine_cycles", str(error)) from None
+    return result
+
+
+def check_kit(name):
+    try:
+        kit.kit_root(name)
+    except kit.KitError as error:
+        raise DesignError("kit", str(error).removeprefix("kit: ")) from None
+    return name
+
+
+def load(path, overrides=None):
+    """The design of a file, with SECTION.KEY=VALUE overrides applied before it is read."""
+    path = Path(path)
+    data = read_toml(path, str(path))
+    overrides = tuple(overrides or ())
+    for entry in overrides:
+        override(data, entry)
+    table(data, "", TOP_KEYS, optional=("crossing",))
+    kit_name = check_kit(text(data, "", "kit"))
+    limits_path = Path(text(data, "", "limits"))
+    tables_path = Path(text(data, "", "tables"))
+
+    where = "converter"
+    converter = table(data[where], where, CONVERTER_KEYS)
+    bits = count(converter, where, "resolution", least=2)
+    if bits > 16:
+        raise DesignError(f"{where}.resolution", f"{bits} is above 16 bits")
+    side = measure(converter, where, "unit", "um")
+    if not rules.CAPM_MIN_WIDTH <= side * 1000 <= rules.CAPM_MAX_WIDTH:
+        raise DesignError(f"{where}.unit", f"{side:g} um is outside the cap_mim_m3_1 range of "
+                                           f"{rules.CAPM_MIN_WIDTH / 1000:g} to {rules.CAPM_MAX_WIDTH / 1000:g} um")
+    clock = measure(converter, where, "clock", "Hz")
+    before_end = measure(converter, where, "decision_before_end", "s")
+    if not before_end < 1 / clock:
+        raise DesignError(f"{where}.decision_before_end", f"{before_end * 1e9:g} ns is not inside the bit cycle "
+                                                          f"of {1e9 / clock:g} ns")
+    vdd = measure(converter, where, "vdd", "V")
+    vref = measure(converter, where, "vref", "V")
+    vcm = measure(converter, where, "vcm", "V")
+    if not vref < vdd:
+        raise DesignError(f"{where}.vref", f"{vref:g} V is not below vdd, {vdd:g} V")
+    if not vcm < vdd:
+        raise DesignError(f"{where}.vcm", f"{vcm:g} V is not below vdd, {vdd:g} V")
+
+    conditions, limits = read_limits(limits_path)
+    crossings = data.get("crossing", [])
+    if not isinstance(crossings, list):
+        raise DesignError("crossing", "must be [[crossing]] tables")
+    for number_, row in enumerate(crossings):
+        name = row.get("name") if isinstance(row, dict) else None
+        conditions.append(condition(row, f"crossing.{name if isinstance(name, str) else number_}", "crossing"))
+    seen = set()
+    for item in conditions:
+        if item.name in seen:
+            raise DesignError(f"{item.kind}.{item.name}.name", "names a condition twice")
+        seen.add(item.name)
+
+    return Design(
+        path=path, kit=kit_name, limits_path=limits_path, tables_path=tables_path,
+        bits=bits, unit_side=side,
+        unit_coupling=measure(converter, where, "unit_coupling", "F", "nonnegative"),
+        top_parasitic=measure(converter, where, "top_parasitic", "F", "nonnegative"),
+        parasitic_run=text(converter, where, "parasitic_run"),
+        clock=clock, sampling_cycles=count(converter, where, "sampling_cycles"),
+        decision_before_end=before_end, vcm=vcm, vref=vref, vdd=vdd,
+        switches=switches(data["switch"], bits),
+        conditions=conditions, limits=limits,
+        sizing=sizing(data["sizing"], vref / 2 ** bits),
+        overrides=overrides,
+    )

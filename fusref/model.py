@@ -1,0 +1,484 @@
+"""The large-signal model of the reference loop: the error of vref at every decision instant."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class ModelError(ValueError):
+    """A model input that cannot be simulated, or a run that did not settle, naming the field."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+class Curve:
+    """Values of one variable on a uniform grid, a row for each loop row."""
+
+    def __init__(self, start, step, values):
+        values = np.atleast_2d(np.asarray(values, dtype=float))
+        if values.shape[1] < 2 or not step > 0 or not np.all(np.isfinite(values)):
+            raise ModelError("curve", "needs two or more finite points on a rising grid")
+        self.start, self.step = float(start), float(step)
+        self.rows, self.points = values.shape
+        slopes = np.diff(values, axis=1) / self.step
+        self.values = values
+        self.flat = values.ravel()
+        self.flat_slopes = np.concatenate([slopes, slopes[:, -1:]], axis=1).ravel()
+
+    @classmethod
+    def linear(cls, offset, slope, start=0.0, stop=2.0):
+        """offset + slope x for each row, exactly."""
+        offset, slope = np.atleast_1d(offset).astype(float), np.atleast_1d(slope).astype(float)
+        x = np.array([start, stop])
+        return cls(start, stop - start, offset[:, None] + slope[:, None] * x[None, :])
+
+    def at(self, x, rows):
+        """Value and slope at x; x is held to the grid's ends."""
+        position = np.clip((x - self.start) / self.step, 0.0, self.points - 1.0)
+        index = np.minimum(position.astype(np.int64), self.points - 2)
+        fraction = position - index
+        base = rows * self.points + index
+        slope = self.flat_slopes[base]
+        return self.flat[base] + fraction * self.step * slope, slope
+
+
+class Surface:
+    """Values of two variables on a uniform grid, a row for each loop row."""
+
+    def __init__(self, start_x, step_x, start_y, step_y, values):
+        values = np.asarray(values, dtype=float)
+        if values.ndim == 2:
+            values = values[None]
+        if min(values.shape[1:]) < 2 or not (step_x > 0 and step_y > 0) or not np.all(np.isfinite(values)):
+            raise ModelError("surface", "needs two or more finite points on each rising grid")
+        self.start_x, self.step_x = float(start_x), float(step_x)
+        self.start_y, self.step_y = float(start_y), float(step_y)
+        self.rows, self.points_y, self.points_x = values.shape
+        self.values = values
+        self.flat = values.ravel()
+
+    def at(self, x, y, rows):
+        """Value and its slopes in x and y, bilinear; x and y are held to the grid's ends."""
+        px = np.clip((x - self.start_x) / self.step_x, 0.0, self.points_x - 1.0)
+        py = np.clip((y - self.start_y) / self.step_y, 0.0, self.points_y - 1.0)
+        ix = np.minimum(px.astype(np.int64), self.points_x - 2)
+        iy = np.minimum(py.astype(np.int64), self.points_y - 2)
+        fx, fy = px - ix, py - iy
+        base = (rows * self.points_y + iy) * self.points_x + ix
+        v00, v01 = self.flat[base], self.flat[base + 1]
+        v10, v11 = self.flat[base + self.points_x], self.flat[base + self.points_x + 1]
+        low = v00 + fx * (v01 - v00)
+        high = v10 + fx * (v11 - v10)
+        value = low + fy * (high - low)
+        slope_x = ((1 - fy) * (v01 - v00) + fy * (v11 - v10)) / self.step_x
+        return value, slope_x, (high - low) / self.step_y
+
+
+@dataclass
+class Loop:
+    """The reference loop at each of its rows, a condition or a condition and a candidate.
+
+    The input pair steers its tail current with a tanh of the error whose
+    small-signal slope is gm1: its output side pulls the pass gate down and
+    the mirror of its other side pushes it up, as far as the mirror's output
+    device has V_SD left (its compliance, a curve of the gate's V_SG).  The
+    gate resistor R1 returns the gate to the replica's V_SG, the one at which
+    the pass device carries the bleeder's current, and C_gate loads it.  The
+    pass device sources vref from its table at the gate's V_SG and its own
+    V_SD, and the bleeder sinks vref.  Pass and bleeder curves hold currents
+    per um of width, a curve row for each condition; curve_row maps a loop row
+    to its curve row and the widths scale them.  Tail and bleeder come from
+    the bias generator and are multiplied by the bias scale of the moment: 1
+    while converting, 0 before the bias has started (the gate then returns to
+    vdd) and the boost factor during the boost, when the replica sits at
+    gate_bias_boost.  With linear set, the pair is a linear transconductor.
+    """
+
+    pass_current: Surface
+    compliance: Curve
+    bleeder: Curve
+    tail: np.ndarray
+    linear_range: np.ndarray
+    c_gate: np.ndarray
+    c_out: np.ndarray
+    vdd: np.ndarray
+    vref_in: np.ndarray
+    gate_resistance: np.ndarray
+    gate_bias: np.ndarray
+    gate_bias_boost: np.ndarray = None
+    curve_row: np.ndarray = None
+    pass_width: np.ndarray = 1.0
+    bleeder_width: np.ndarray = 1.0
+    sink: np.ndarray = 0.0
+    linear: bool = False
+    transconductance: np.ndarray = 0.0
+
+    ROWS = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
+            "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance")
+
+    def __post_init__(self):
+        if self.gate_bias_boost is None:
+            self.gate_bias_boost = self.gate_bias
+        values = {name: np.atleast_1d(np.asarray(getattr(self, name), dtype=float)) for name in self.ROWS}
+        count = max(value.size for value in values.values())
+        for name, value in values.items():
+            if not np.all(np.isfinite(value)):
+                raise ModelError(name, "is not finite")
+            if value.size not in (1, count):
+                raise ModelError(name, f"has {value.size} rows where the loop has {count}")
+            setattr(self, name, np.broadcast_to(value, (count,)).copy())
+        self.count = count
+        for name in ("c_gate", "c_out", "linear_range", "gate_resistance"):
+            if np.any(getattr(self, name) <= 0):
+                raise ModelError(name, "must be positive")
+        if self.curve_row is None:
+            self.curve_row = np.arange(count) if self.pass_current.rows == count else np.zeros(count, np.int64)
+        self.curve_row = np.broadcast_to(np.asarray(self.curve_row, dtype=np.int64), (count,)).copy()
+        for curve in (self.pass_current, self.compliance, self.bleeder):
+            if self.curve_row.max() >= curve.rows or self.curve_row.min() < 0:
+                raise ModelError("curve_row", "names a curve row that does not exist")
+        if self.linear and not np.all(self.transconductance > 0):
+            raise ModelError("transconductance", "a linear input pair needs a positive transconductance")
+
+    def gate(self, v, s, rows, scale):
+        """Net current that pulls the pass gate down (raising its V_SG), with its slopes in vref and in V_SG."""
+        curve = self.curve_row[rows]
+        difference = self.vref_in[rows] - v
+        room, room_s = self.compliance.at(s, curve)
+        if self.linear:
+            slope = self.transconductance[rows]
+            drive, drive_v, drive_s = slope * difference, -slope + 0 * v, 0 * v
+        else:
+            half = scale * self.tail[rows] / 2
+            width = self.linear_range[rows]
+            steer = np.tanh(difference / width)
+            push = half * (1 - steer)
+            drive = half * (1 + steer) - push * room
+            drive_v = -half / width * (1 - steer * steer) * (1 + room)
+            drive_s = -push * room_s
+        bias = np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias[rows], self.gate_bias_boost[rows]))
+        resistance = self.gate_resistance[rows]
+        return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance
+
+    def output(self, v, s, rows, scale):
+        """Pass current less the bleeder's, with its slopes in vref and in V_SG, and the pass current alone."""
+        curve = self.curve_row[rows]
+        pass_, pass_s, pass_d = self.pass_current.at(s, self.vdd[rows] - v, curve)
+        bleed, bleed_v = self.bleeder.at(v, curve)
+        wp, wb = self.pass_width[rows], scale * self.bleeder_width[rows]
+        return wp * pass_ - wb * bleed, -wp * pass_d - wb * bleed_v, wp * pass_s, wp * pass_
+
+    def equilibrium(self, scale=1.0, count=80):
+        """Quiescent vref and pass-gate V_SG of every row, by Newton's method from the replica's V_SG."""
+        rows = np.arange(self.count)
+        v = self.vref_in.copy()
+        s = np.where(scale == 1, self.gate_bias, self.gate_bias_boost) + 0 * v
+        for _ in range(count):
+            f1, a11, a12, _ = self.output(v, s, rows, scale)
+            f1 = f1 - self.sink
+            f2, a21, a22 = self.gate(v, s, rows, scale)
+            det = a11 * a22 - a12 * a21
+            if np.any(det == 0):
+                raise ModelError("loop", "the operating point is singular")
+            dv = (f1 * a22 - f2 * a12) / det
+            ds = (a11 * f2 - a21 * f1) / det
+            v = v - np.clip(dv, -0.02, 0.02)
+            s = s - np.clip(ds, -0.05, 0.05)
+            if np.all(np.abs(dv) < 1e-12) and np.all(np.abs(ds) < 1e-12):
+                return v, s
+        raise ModelError("loop", f"no operating point after {count} Newton steps")
+
+    def small_signal(self, v=None, s=None):
+        """G_m, the pass-gate pole p2, the crossover G_m / C_D and the output conductance at the operating point."""
+        rows = np.arange(self.count)
+        if v is None:
+            v, s = self.equilibrium()
+        _, output_v, pass_s, _ = self.output(v, s, rows, 1.0)
+        _, drive_v, gate_s = self.gate(v, s, rows, 1.0)
+        gate_conductance = -gate_s
+        transconductance = -drive_v / gate_conductance * pass_s
+        return Small(transconductance, gate_conductance / self.c_gate, transconductance / self.c_out, -output_v)
+
+
+@dataclass
+class Small:
+    transconductance: np.ndarray
+    gate_pole: np.ndarray
+    crossover: np.ndarray
+    output_conductance: np.ndarray
+
+    def poles(self, c_out):
+        """Closed-loop poles (s1 dominant) and the residue of s1 in the response to a charge step."""
+        a = self.gate_pole
+        b = self.output_conductance / c_out
+        wc = self.transconductance / c_out
+        trace, det = -(a + b), a * b + a * wc
+        disc = trace * trace / 4 - det
+        root = np.sqrt(np.abs(disc))
+        s1 = np.where(disc >= 0, trace / 2 + root, trace / 2)
+        s2 = np.where(disc >= 0, trace / 2 - root, trace / 2)
+        residue = np.where(disc > 0, (s2 + b) / np.where(disc > 0, s2 - s1, 1.0), np.nan)
+        return s1, s2, residue
+
+
+@dataclass
+class Timing:
+    bit_period: float
+    decision_delay: float
+    idle: float
+    bits: int
+
+    def __post_init__(self):
+        if not 0 < self.decision_delay <= self.bit_period:
+            raise ModelError("timing", "the decision instant must fall inside the bit cycle")
+        if self.idle < 0 or self.bits < 1:
+            raise ModelError("timing", "needs one or more bit cycles and no negative idle time")
+
+
+def cycle_steps(timing, fineness=1):
+    """Step lengths of one bit cycle, fine after the edge and coarse later; the decision instant ends a step."""
+    # the first steps are short so that a pulse much faster than a step is not delayed by half a step
+    head = [0.1e-9] * 5 + [0.5e-9] * 7 + [1e-9] * 8
+    if sum(head) >= timing.decision_delay:
+        head = []
+    head = head + _even(timing.decision_delay - sum(head), 2.5e-9)
+    after = _even(timing.bit_period - timing.decision_delay, 2.5e-9)
+    return ([d / fineness for d in head for _ in range(fineness)],
+            [d / fineness for d in after for _ in range(fineness)])
+
+
+def _even(length, longest):
+    if length <= 0:
+        return []
+    count = int(np.ceil(length / longest - 1e-9))
+    return [length / count] * count
+
+
+def phi_one(x):
+    """(exp(x) - 1) / x for real x, with its limit at 0."""
+    small = np.abs(x) < 1e-6
+    safe = np.where(small, 1.0, x)
+    return np.where(small, 1 + x / 2, np.expm1(safe) / safe)
+
+
+def exponential_step(a11, a12, a21, a22, f1, f2):
+    """phi1(A) f for the 2 by 2 matrix A, element by element.
+
+    phi1(A) = u I + w (A - m I), with m half the trace, from the integral of
+    exp(tA) over 0 to 1, whose eigenvalues are m +- q (real q) or m +- iq.
+    """
+    m = (a11 + a22) / 2
+    disc = ((a11 - a22) / 2) ** 2 + a12 * a21
+    q = np.sqrt(np.abs(disc))
+    real = disc >= 0
+    # real eigenvalues
+    upper, lower = phi_one(m + q), phi_one(m - q)
+    close = q < 1e-5 * (1 + np.abs(m))
+    qs = np.where(close, 1.0, q)
+    derivative = _phi_one_slope(m)
+    u_real = (upper + lower) / 2
+    w_real = np.where(close, derivative, (upper - lower) / (2 * qs))
+    # complex pair
+    em = np.exp(np.minimum(m, 50.0))
+    cosine, sine = np.cos(q), np.sin(q)
+    size = m * m + q * q
+    tiny = size < 1e-12
+    size = np.where(tiny, 1.0, size)
+    numerator_real = em * cosine - 1
+    numerator_imag = em * sine
+    re = np.where(tiny, 1 + m / 2, (numerator_real * m + numerator_imag * q) / size)
+    im = (numerator_imag * m - numerator_real * q) / size
+    w_complex = np.where(close, derivative, im / qs)
+    u = np.where(real, u_real, re)
+    w = np.where(real, w_real, w_complex)
+    g1 = (a11 - m) * f1 + a12 * f2
+    g2 = a21 * f1 + (a22 - m) * f2
+    return u * f1 + w * g1, u * f2 + w * g2
+
+
+def _phi_one_slope(x):
+    small = np.abs(x) < 1e-4
+    safe = np.where(small, 1.0, x)
+    return np.where(small, 0.5 + x / 3, (np.exp(np.minimum(safe, 50.0)) * (safe - 1) + 1) / (safe * safe))
+
+
+class Stepper:
+    """One step of the exponential Rosenbrock-Euler method on vref and the pass-gate V_SG."""
+
+    def __init__(self, loop, rows):
+        self.loop, self.rows = loop, rows
+        self.c_gate = loop.c_gate[rows]
+        self.sink = loop.sink[rows]
+
+    def step(self, v, s, dt, force, c_total, scale):
+        loop, rows = self.loop, self.rows
+        out, out_v, out_s, pass_ = loop.output(v, s, rows, scale)
+        gate, gate_v, gate_s = loop.gate(v, s, rows, scale)
+        f1 = (out - self.sink - force) / c_total * dt
+        f2 = gate / self.c_gate * dt
+        d1, d2 = exponential_step(out_v / c_total * dt, out_s / c_total * dt, gate_v / self.c_gate * dt,
+                                  gate_s / self.c_gate * dt, f1, f2)
+        return v + d1, s + d2, pass_
+
+
+def pulse(charge, tau, t0, t1):
+    """Mean current over (t0, t1) of a first-order pulse of the given charge and time constant."""
+    safe = np.maximum(tau, 1e-15)
+    return charge * (np.exp(-t0 / safe) - np.exp(-t1 / safe)) / (t1 - t0)
+
+
+@dataclass
+class Run:
+    errors: np.ndarray
+    quiescent: np.ndarray
+    peak_pass: np.ndarray
+    passes: int
+
+
+def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, tolerance=1e-9, passes=8):
+    """Errors of vref at the decision instants of each conversion, with residues carried between conversions.
+
+    Each element is one conversion at one loop row: charge, ceq and tau are
+    (elements, bits) arrays for the edge that starts each bit cycle.
+    previous[n] is the element converted just before n, or -1 where n starts
+    from the operating point.  Conversions are simulated side by side and the
+    carry from the one before is found by repeated passes, until no starting
+    state moves by more than the tolerance.
+    """
+    rows = np.asarray(rows, dtype=np.int64)
+    charge, ceq, tau = (np.asarray(a, dtype=float) for a in (charge, ceq, tau))
+    previous = np.asarray(previous, dtype=np.int64)
+    count = rows.size
+    if charge.shape != (count, timing.bits) or ceq.shape != charge.shape or tau.shape != charge.shape:
+        raise ModelError("edges", f"charge, ceq and tau must be ({count}, {timing.bits}) arrays")
+    if previous.shape != (count,) or np.any(previous >= count) or np.any(previous < -1):
+        raise ModelError("previous", "must name an element or -1 for each element")
+    if np.any(tau < 0) or np.any(ceq < 0):
+        raise ModelError("edges", "ceq and tau cannot be negative")
+    v_q, s_q = loop.equilibrium()
+    start_v, start_s = v_q[rows].copy(), s_q[rows].copy()
+    errors = np.zeros((count, timing.bits))
+    peak = np.zeros(count)
+    todo = np.arange(count)
+    end_v, end_s = start_v.copy(), start_s.copy()
+    for number in range(1, passes + 1):
+        sub = Stepper(loop, rows[todo])
+        out = _conversions(sub, start_v[todo], start_s[todo], charge[todo], ceq[todo], tau[todo],
+                           loop.c_out[rows[todo]], v_q[rows[todo]], timing, fineness)
+        errors[todo], peak[todo], end_v[todo], end_s[todo] = out
+        has = previous >= 0
+        new_v = np.where(has, end_v[np.maximum(previous, 0)], v_q[rows])
+        new_s = np.where(has, end_s[np.maximum(previous, 0)], s_q[rows])
+        moved = (np.abs(new_v - start_v) > tolerance) | (np.abs(new_s - start_s) > tolerance)
+        start_v, start_s = new_v, new_s
+        if not moved.any():
+            return Run(errors, v_q, peak, number)
+        todo = np.flatnonzero(moved)
+    raise ModelError("residue", f"the carry between conversions still moved after {passes} passes")
+
+
+def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness):
+    head, after = cycle_steps(timing, fineness)
+    errors = np.zeros(charge.shape)
+    peak = np.zeros(v.shape)
+    left, left_tau = np.zeros(v.shape), np.ones(v.shape)
+    for bit in range(timing.bits):
+        c_total = c_out + ceq[:, bit]
+        q, t_q = charge[:, bit], tau[:, bit]
+        t = 0.0
+        for number, dt in enumerate(head + after):
+            force = pulse(q, t_q, t, t + dt) + pulse(left, left_tau, t, t + dt)
+            v, s, pass_ = stepper.step(v, s, dt, force, c_total, 1.0)
+            np.maximum(peak, pass_, out=peak)
+            t += dt
+            if number == len(head) - 1:
+                errors[:, bit] = v - v_q
+        # what the pulses have not delivered by the next edge goes on flowing
+        left = q * np.exp(-t / np.maximum(t_q, 1e-15)) + left * np.exp(-t / np.maximum(left_tau, 1e-15))
+        left_tau = t_q
+    # at the end of the conversion the plates leave vref for the input, and what is left is not drawn
+    if timing.idle > 0:
+        steps = max(2, int(np.ceil(timing.idle / 10e-9)))
+        for _ in range(steps * fineness):
+            v, s, _ = stepper.step(v, s, timing.idle / (steps * fineness), 0.0, c_out, 1.0)
+    return errors, peak, v, s
+
+
+def worst(errors):
+    """The error of largest magnitude with its sign, and its index; the first one where two are equal."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ModelError("errors", "no finite errors to rank")
+    flat = np.abs(errors).ravel()
+    index = int(np.flatnonzero(flat == flat.max())[0])
+    place = np.unravel_index(index, errors.shape)
+    return float(errors[place]), tuple(int(i) for i in place)
+
+
+def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boost, window, fineness=1):
+    """Errors of vref at the decision instants after en rises, with conversions running from that edge.
+
+    Each element starts with vref at `start` and the pass gate at vdd, as the
+    power-down switch leaves it.  The bias currents are off until bias_start,
+    then multiplied by `boost` until the element's boost_end, then nominal.
+    charge, ceq and tau are (elements, conversions, bits) arrays of the
+    conversions that run one after the other.  Returns the times of the
+    decision instants and the errors against the quiescent vref of each row.
+    """
+    rows = np.asarray(rows, dtype=np.int64)
+    start = np.asarray(start, dtype=float)
+    boost_end = np.broadcast_to(np.asarray(boost_end, dtype=float), rows.shape)
+    charge, ceq, tau = (np.asarray(a, dtype=float) for a in (charge, ceq, tau))
+    if charge.ndim != 3 or charge.shape[0] != rows.size or ceq.shape != charge.shape or tau.shape != charge.shape:
+        raise ModelError("edges", "charge, ceq and tau must be (elements, conversions, bits) arrays")
+    period = timing.idle + timing.bits * timing.bit_period
+    if charge.shape[1] * period < window * (1 - 1e-9):
+        raise ModelError("window", f"{charge.shape[1]} conversions do not fill {window * 1e6:g} us")
+    v_q, _ = loop.equilibrium()
+    v_q = v_q[rows]
+    stepper = Stepper(loop, rows)
+    c_out = loop.c_out[rows]
+    v, s = start.copy(), np.zeros(rows.size)
+    head, after = cycle_steps(timing, fineness)
+    idle = [d / fineness for d in _even(timing.idle, 2.5e-9) for _ in range(fineness)]
+    times, errors = [], []
+    t = 0.0
+
+    def scale(now):
+        return np.where(now < bias_start, 0.0, np.where(now < boost_end, boost, 1.0))
+
+    for conversion in range(charge.shape[1]):
+        if t >= window * (1 - 1e-9):
+            break
+        for dt in idle:
+            v, s, _ = stepper.step(v, s, dt, 0.0, c_out, scale(t))
+            t += dt
+        left, left_tau = np.zeros(rows.size), np.ones(rows.size)
+        for bit in range(timing.bits):
+            c_total = c_out + ceq[:, conversion, bit]
+            q, t_q = charge[:, conversion, bit], tau[:, conversion, bit]
+            elapsed = 0.0
+            for number, dt in enumerate(head + after):
+                force = pulse(q, t_q, elapsed, elapsed + dt) + pulse(left, left_tau, elapsed, elapsed + dt)
+                v, s, _ = stepper.step(v, s, dt, force, c_total, scale(t))
+                t += dt
+                elapsed += dt
+                if number == len(head) - 1:
+                    times.append(t)
+                    errors.append(v - v_q)
+            left = q * np.exp(-elapsed / np.maximum(t_q, 1e-15)) + left * np.exp(-elapsed / np.maximum(left_tau, 1e-15))
+            left_tau = t_q
+    return np.array(times), np.array(errors).T
+
+
+def settle_time(times, errors, band, window):
+    """Time of the last decision instant at which |e| exceeds the band; the window where the last one still does."""
+    times, errors = np.asarray(times, dtype=float), np.atleast_2d(np.asarray(errors, dtype=float))
+    if times.size == 0 or errors.shape[-1] != times.size or not np.all(np.isfinite(errors)):
+        raise ModelError("errors", "no finite errors at the decision instants")
+    outside = np.abs(errors) > band
+    last = np.where(outside.any(axis=-1), times.size - 1 - np.argmax(outside[..., ::-1], axis=-1), -1)
+    settle = np.where(last >= 0, times[np.maximum(last, 0)], 0.0)
+    return np.where(outside[..., -1], window, settle)

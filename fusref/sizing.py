@@ -1,0 +1,571 @@
+"""Sizing of the decoupling, the loop and the wake of the reference buffer over every condition."""
+
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from . import buffer as circuit
+from . import load as load_sequence
+from . import model
+
+# candidates of the search
+QUIESCENT = (15e-6, 25e-6, 40e-6, 60e-6)
+DECAP_STEPS = (1.0, 1.3, 1.7, 2.2)
+POLE_MARGIN = 1.02
+SHAPE_ROUNDS = 3
+TAIL_GRID = 8
+TAIL_ROUNDS = 3
+SUBSET = 3
+BOOSTS = (1.5, 2.0, 3.0, 4.0, 6.0)
+BOOST_TIMES = tuple(t * 1e-7 for t in range(2, 13))
+PEAK_ROUNDS = 4
+
+# the stated figures that stand in until the buffer has a schematic
+BIAS_START = 150e-9
+SATURATION_MARGIN = 0.05
+ONESHOT_CAPACITANCE = 1e-12
+MAXIMUM_LOAD_SINK = 20e-6
+WAKE_WINDOW = 3e-6
+
+
+CHOICES = ("decap", "quiescent", "tail", "width", "resistance", "boost", "boost_time")
+
+
+class SizingError(ValueError):
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+@dataclass
+class Load:
+    """One input of the sizing, a ramp or a sine, with its edges at each condition."""
+
+    name: str
+    sequence: load_sequence.Sequence
+    charge: list
+    ceq: list
+    tau: list
+
+
+class Context:
+    """A design with its conditions, load sequences and limits, ready for the search."""
+
+    def __init__(self, design, library=None, temperature_coefficient=True):
+        self.design = design
+        self.library = library or circuit.Library(design.tables_path, design.kit)
+        self.setting = circuit.Setting(design, self.library, temperature_coefficient=temperature_coefficient)
+        self.conditions = self.setting.conditions
+        sizing = design.sizing
+        self.timing = model.Timing(design.bit_period, design.decision_delay,
+                                   design.sampling_cycles * design.bit_period, design.bits)
+        inputs = {"ramp": load_sequence.ramp(sizing.ramp_conversions, design.vref),
+                  "sine": load_sequence.sine(sizing.sine_points, sizing.sine_cycles, design.vref)}
+        self.loads = []
+        for name, values in inputs.items():
+            sequence = load_sequence.sequence(design, values)
+            per = [circuit.edges(design, self.library, condition, sequence, self.setting.dac_factor[index])
+                   for index, condition in enumerate(self.conditions)]
+            self.loads.append(Load(name, sequence, [p[0] for p in per], [p[1] for p in per], [p[2] for p in per]))
+        self.saturation_density = None
+        self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "ref_error",
+                                                                   "pd_current")}
+
+
+def limit_of(design, row):
+    """The greatest value that a row of the specification allows, in SI units."""
+    if row not in design.limits:
+        raise SizingError("limits", f"the specification has no row {row}")
+    entry = design.limits[row]
+    lowest, highest, unit = entry if isinstance(entry, tuple) else (entry["min"], entry["max"], entry["unit"])
+    scale = {"um2": 1e-12, "uA": 1e-6, "us": 1e-6, "mV": 1e-3, "V": 1.0, "A": 1.0, "s": 1.0}
+    if highest is None or unit not in scale:
+        raise SizingError("limits", f"row {row} has no greatest value in a unit the sizing reads ({unit})")
+    return highest * scale[unit]
+
+
+def decap_bounds(context):
+    """Least C_D that keeps the worst droop within the limit at every condition, and most that the area leaves."""
+    design, setting = context.design, context.setting
+    sizing = design.sizing
+    share = circuit.split_decap(design, 1.0)
+    factor = share["mim"] * setting.mim_factor + share["mos"] * setting.gate_factor
+    least = 0.0
+    for item in context.loads:
+        for index in range(len(context.conditions)):
+            need = (item.charge[index] / sizing.droop_limit - item.ceq[index]) / factor[index]
+            least = max(least, float(need.max()))
+    area = context.limits["area"] - sizing.buffer_area
+    most = area * 1e12 / share["area"] if area > 0 else 0.0
+    if most < least:
+        raise SizingError("decap", f"the area left for the decap, {area * 1e12:.0f} um2, holds {most * 1e12:.1f} pF, "
+                                   f"below the {least * 1e12:.1f} pF that keeps the droop within "
+                                   f"{sizing.droop_limit * 1e3:g} mV")
+    return least, most
+
+
+def check_pole_ratio(ratio, least, where="loop"):
+    """Refuses a loop whose pass-gate pole is below `least` times the crossover anywhere."""
+    ratio = np.atleast_1d(ratio)
+    if not np.all(np.isfinite(ratio)) or ratio.min() < least:
+        raise SizingError(where, f"the pass-gate pole is {ratio.min():.3f} times the crossover, below {least:g}")
+    return float(ratio.min())
+
+
+def keep(currents, limit):
+    """True where the active current meets the limit at every condition (DR17); currents maps condition to A."""
+    if not currents:
+        raise SizingError("current", "no condition to judge")
+    values = list(currents.values())
+    if not all(math.isfinite(v) for v in values):
+        raise SizingError("current", "a predicted current is not finite")
+    return max(values) <= limit
+
+
+def simulate(context, buffers, picks=None, carry=False):
+    """Worst |e| by buffer and condition over the chosen conversions, and the errors by load.
+
+    picks maps a load's name to the conversions to run (all when None).
+    Without carry every conversion starts from the operating point.
+    """
+    loop = context.setting.loop(buffers)
+    conditions = len(context.conditions)
+    results = {}
+    for item in context.loads:
+        chosen = np.arange(item.sequence.codes.size) if picks is None else np.asarray(picks[item.name])
+        count = chosen.size
+        rows = np.repeat(np.arange(len(buffers) * conditions), count)
+        condition = np.tile(np.repeat(np.arange(conditions), count), len(buffers))
+        conversion = np.tile(chosen, len(buffers) * conditions)
+        charge = np.array(item.charge)[condition, conversion]
+        ceq = np.array(item.ceq)[condition, conversion]
+        tau = np.array(item.tau)[condition, conversion]
+        previous = np.full(rows.size, -1)
+        if carry:
+            within = np.arange(rows.size) % count
+            previous = np.where(within > 0, np.arange(rows.size) - 1, -1)
+        run = model.convert(loop, rows, charge, ceq, tau, previous, context.timing)
+        results[item.name] = (run.errors.reshape(len(buffers), conditions, count, -1),
+                              run.peak_pass.reshape(len(buffers), conditions, count), chosen)
+    worst = np.max([np.abs(r[0]).max(axis=(2, 3)) for r in results.values()], axis=0)
+    return worst, results, loop
+
+
+def pick_conversions(results, per_condition=SUBSET):
+    """The conversions that give the largest |e| at each condition, for each load."""
+    picks = {}
+    for name, (errors, _, chosen) in results.items():
+        scores = np.abs(errors).max(axis=3)
+        best = set()
+        for b in range(scores.shape[0]):
+            for c in range(scores.shape[1]):
+                best.update(chosen[np.argsort(-scores[b, c])[:per_condition]].tolist())
+        picks[name] = np.array(sorted(best))
+    return picks
+
+
+def least_headroom(context):
+    """The condition with the least supply and, of those, the hottest, and the pass device's V_SD there at full droop."""
+    design = context.design
+    condition = min(context.conditions, key=lambda c: (c.vdd, -c.temp))
+    return condition, condition.vdd - design.vref - design.sizing.droop_limit
+
+
+def pass_width(context, peak):
+    """Width of the pass device that carries `peak` A in saturation at the least headroom, V_SD >= 2 I / gm + margin."""
+    if context.saturation_density is None:
+        condition, headroom = least_headroom(context)
+        pfet = context.library.table(circuit.PFET, condition)
+        context.saturation_density = circuit.density(pfet, circuit.PASS_LENGTH, 2 / (headroom - SATURATION_MARGIN),
+                                                     headroom)
+    return peak / context.saturation_density
+
+
+def saturated(context, buffer, peak):
+    """True where the pass device carries `peak` A in saturation at the least headroom."""
+    condition, headroom = least_headroom(context)
+    pfet = context.library.table(circuit.PFET, condition)
+    width = buffer.devices["pass_device"].w
+    vsg = float(pfet.vgs_at(circuit.PASS_LENGTH, peak / width, headroom))
+    gm = float(pfet.gm(circuit.PASS_LENGTH, vsg, headroom))
+    return headroom >= 2 * peak / width / gm + SATURATION_MARGIN
+
+
+def worst_ratio(context, buffer):
+    """Least pass-gate pole over crossover of any condition at either load."""
+    return min(float((small.gate_pole / small.crossover).min()) for small in loop_checks(context, buffer).values())
+
+
+def shape(context, decap, quiescent, tail, boost=1.0, boost_time=0.0):
+    """A candidate from its decap, quiescent and tail currents, by rule.
+
+    The pass device is as narrow as saturation at the estimated peak current
+    allows, the peak being the quiescent current plus 0.75 Q wc of the
+    two-pole recovery from the largest charge.  R1 is as large as keeps the
+    pass-gate pole POLE_MARGIN times the design's ratio above the crossover at
+    every condition and both loads; the ratio falls as R1 squared, since G_m
+    rises with R1 and p2 falls with it.
+    """
+    design = context.design
+    charge = max(float(np.max(item.charge[0])) for item in context.loads)
+    target = design.sizing.pole_ratio * POLE_MARGIN
+    crossover = 4e7
+    resistance = 50e3
+    for _ in range(SHAPE_ROUNDS):
+        width = max(pass_width(context, quiescent + 0.75 * charge * crossover), 0.42)
+        choices = circuit.Choices(decap, quiescent, tail, width, resistance, boost, boost_time)
+        for _ in range(2):
+            buffer = context.setting.build(choices)
+            resistance = resistance * math.sqrt(worst_ratio(context, buffer) / target)
+            choices = replace(choices, resistance=resistance)
+        buffer = context.setting.build(choices)
+        small = loop_checks(context, buffer)["minimum"]
+        crossover = float(small.crossover.max())
+    return buffer
+
+
+def least_tail(context, decap, quiescent, picks, target):
+    """Least tail current that keeps the worst |e| at the target at every condition, for one decap and quiescent current."""
+    low, high = 2e-6, 400e-6
+    best = None
+    for _ in range(TAIL_ROUNDS):
+        tails = np.geomspace(low, high, TAIL_GRID)
+        buffers = [shape(context, decap, quiescent, float(tail)) for tail in tails]
+        worst, _, _ = simulate(context, buffers, picks)
+        meets = worst.max(axis=1) <= target
+        if not meets.any():
+            return None
+        first = int(np.argmax(meets))
+        best = buffers[first]
+        if first == 0:
+            return best
+        low, high = tails[first - 1], tails[first]
+    return best
+
+
+def loop_checks(context, buffer):
+    """Pass-gate pole against the crossover at both loads, and G_m, at every condition."""
+    out = {}
+    for name, sink in (("minimum", 0.0), ("maximum", MAXIMUM_LOAD_SINK)):
+        loop = context.setting.loop([buffer], sink=sink)
+        small = loop.small_signal()
+        out[name] = small
+    return out
+
+
+def active_currents(context, buffer):
+    """Predicted vdd current of the buffer while converting at each condition, with its parts."""
+    loop = context.setting.loop([buffer])
+    v, s = loop.equilibrium()
+    pass_ = loop.output(v, s, np.arange(loop.count), 1.0)[3]
+    design = context.design
+    mean_charge = float(np.mean([item.sequence.charge.sum(axis=1).mean() for item in context.loads]))
+    out = {}
+    for index, condition in enumerate(context.conditions):
+        bias = 2 * context.setting.bias[index].current
+        replica = buffer.currents["replica"] * context.setting.sink_scale[index]
+        dac = mean_charge * context.setting.dac_factor[index] / design.conversion_period
+        parts = {"bias": bias, "tail": float(loop.tail[index]), "pass": float(pass_[index]), "replica": replica,
+                 "dac": dac}
+        parts["total"] = sum(parts.values())
+        out[condition.name] = parts
+    return out
+
+
+def sleep_drift(context, buffer, duration=None, steps=2000):
+    """vref after a sleep from the operating point, by condition; leakage of the pass device up and the bleeders down.
+
+    The DAC's reference pfets have their gates at vdd in sleep, so their V_SG
+    is negative and their leakage is left out; the tables start at V_GS = 0.
+    """
+    design, setting = context.design, context.setting
+    duration = design.sizing.sleep if duration is None else duration
+    loop = setting.loop([buffer])
+    v_q, _ = loop.equilibrium()
+    bleeders = sum(buffer.devices[name].w * buffer.devices[name].count for name in ("bleeder", "bleeder_boost")
+                   if name in buffer.devices)
+    out = {}
+    for index, condition in enumerate(context.conditions):
+        nfet = context.library.table(circuit.NFET, condition)
+        pfet = context.library.table(circuit.PFET, condition)
+        width = buffer.devices["pass_device"].w
+        v = float(v_q[index])
+        c_out = float(loop.c_out[index])
+        dt = duration / steps
+
+        def net(x):
+            up = width * float(pfet.current(circuit.PASS_LENGTH, 0.0, max(condition.vdd - x, 0.0)))
+            down = bleeders * float(nfet.current(circuit.MIRROR_LENGTH, 0.0, max(x, 0.0)))
+            return (up - down) / c_out
+
+        for _ in range(steps):
+            half = v + net(v) * dt / 2
+            v = min(max(v + net(half) * dt, 0.0), condition.vdd)
+        out[condition.name] = {"start": float(v_q[index]), "end": v, "drift": v - float(v_q[index])}
+    return out
+
+
+def sleep_current(context, buffer):
+    """vdd current in sleep by condition: pfets off with vdd across them (pass device, mirrors, current sources)."""
+    out = {}
+    for condition in context.conditions:
+        pfet = context.library.table(circuit.PFET, condition)
+        total = 0.0
+        for name, part in buffer.devices.items():
+            if part.kind == circuit.PFET and name != "power_down":
+                total += part.w * part.count * float(pfet.current(part.l, 0.0, condition.vdd - context.design.vref
+                                                                    if name == "pass_device" else condition.vdd))
+        out[condition.name] = total
+    return out
+
+
+def wake(context, buffer, starts, boost, boost_times, conversions):
+    """settle time of every condition, start and one-shot time, with conversions running from the rising edge of en."""
+    design, setting = context.design, context.setting
+    loop = setting.loop([buffer])
+    conditions = len(context.conditions)
+    item = context.loads[0]
+    combos = [(c, s, t) for t in range(len(boost_times)) for s in range(len(starts)) for c in range(conditions)]
+    rows = np.array([c for c, _, _ in combos])
+    start = np.array([starts[s][c] for c, s, _ in combos])
+    ends = np.array([boost_times[t][c] for c, _, t in combos])
+    charge = np.array(item.charge)[rows][:, conversions]
+    ceq = np.array(item.ceq)[rows][:, conversions]
+    tau = np.array(item.tau)[rows][:, conversions]
+    times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, BIAS_START, ends, boost,
+                               WAKE_WINDOW)
+    band = context.limits["ref_error"]
+    settle = model.settle_time(times, errors, band, WAKE_WINDOW)
+    return settle.reshape(len(boost_times), len(starts), conditions)
+
+
+def boost_design(context, buffer):
+    """Least boost factor and a one-shot time with which every wake settles within the enable limit."""
+    design = context.design
+    span = design.sizing.boost_span
+    drift = sleep_drift(context, buffer)
+    names = [c.name for c in context.conditions]
+    starts = [[drift[n]["end"] for n in names], [0.0] * len(names), [c.vdd for c in context.conditions]]
+    limit = context.limits["enable_time"]
+    worst = context.loads[0].charge
+    order = np.argsort(-np.abs(np.array(worst[0])).max(axis=1))
+    conversions = np.sort(order[:int(round(WAKE_WINDOW / design.conversion_period))])
+    tried = []
+    for boost in BOOSTS:
+        choices = replace(buffer.choices, boost=boost)
+        boosted = context.setting.build(choices)
+        times = [[t * s for _ in names] for t in BOOST_TIMES for s in span]
+        settle = wake(context, boosted, starts, boost, times, conversions)
+        settle = settle.reshape(len(BOOST_TIMES), len(span), len(starts), len(names))
+        worst_by_time = settle.max(axis=(1, 2, 3))
+        tried.append((boost, worst_by_time))
+        good = np.flatnonzero(worst_by_time <= limit)
+        if good.size:
+            chosen = good[good.size // 2]
+            return boost, BOOST_TIMES[chosen], settle[chosen], drift, tried
+    return None, None, None, drift, tried
+
+
+def size(design, library=None, log=None):
+    """The sized buffer and decoupling of a design, with every figure of its report."""
+    log = log or (lambda text: None)
+    context = Context(design, library)
+    least, most = decap_bounds(context)
+    log(f"decap between {least * 1e12:.1f} pF (droop) and {most * 1e12:.1f} pF (area)")
+    target = design.sizing.error_target
+    limit = context.limits["active_current"]
+    decaps = [least * step for step in DECAP_STEPS if least * step <= most]
+    # conversions that matter, from a first candidate run over every conversion
+    first = shape(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6)
+    _, results, _ = simulate(context, [first], None)
+    picks = pick_conversions(results)
+    log(f"conversions ranked worst: {', '.join(f'{k} {len(v)}' for k, v in picks.items())}")
+    candidates = []
+    for decap in decaps:
+        for quiescent in QUIESCENT:
+            found = least_tail(context, decap, quiescent, picks, target)
+            if found is None:
+                log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: no tail meets the target")
+                continue
+            totals = {name: value["total"] for name, value in active_currents(context, found).items()}
+            ratio = worst_ratio(context, found)
+            fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
+            candidates.append((max(totals.values()), found, fits, ratio))
+            log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: tail "
+                f"{found.choices.tail * 1e6:6.2f} uA, pass {found.choices.width:5.1f} um, R1 "
+                f"{found.choices.resistance / 1e3:5.1f} kohm, worst current {max(totals.values()) * 1e6:6.1f} uA"
+                f"{'' if fits else ', refused'}")
+    kept = sorted((c for c in candidates if c[2]), key=lambda c: c[0])
+    if not kept:
+        raise SizingError("search", "no candidate meets the error target, the pole ratio and the active current "
+                                    "at every condition")
+    chosen = kept[0][1]
+    # the pass device at the peak current of the worst edge, from the model over every conversion
+    for _ in range(PEAK_ROUNDS):
+        worst, results, _ = simulate(context, [chosen], None, carry=True)
+        peak = max(float(r[1].max()) for r in results.values())
+        if saturated(context, chosen, peak):
+            break
+        chosen = context.setting.build(replace(chosen.choices, width=chosen.choices.width * 1.25))
+    else:
+        raise SizingError("pass_device", f"not in saturation at the peak current {peak * 1e6:.1f} uA "
+                                         f"after {PEAK_ROUNDS} widenings")
+    if worst.max() > target:
+        raise SizingError("search", f"the chosen candidate reads {worst.max() * 1e3:.3f} mV over every conversion, "
+                                    f"above the target of {target * 1e3:.3f} mV")
+    boost, boost_time, settle, drift, tried = boost_design(context, chosen)
+    if boost is None:
+        raise SizingError("boost", f"no boost of {', '.join(map(str, BOOSTS))} and no one-shot time lets every wake "
+                                   f"settle within {context.limits['enable_time'] * 1e6:g} us")
+    chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
+    return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates)
+
+
+@dataclass
+class Result:
+    context: Context
+    buffer: circuit.Buffer
+    worst: np.ndarray
+    runs: dict
+    peak: float
+    settle: np.ndarray
+    drift: dict
+    boost_time: float
+    candidates: list
+
+
+def oneshot(design, time):
+    """Resistor and MiM of the one-shot for a typical time `time`, the RC reaching half of vdd (ln 2)."""
+    side = math.sqrt(ONESHOT_CAPACITANCE / 2e-15) - 0.15
+    side = math.ceil(side * 100) / 100
+    capacitance = circuit.rules.mim_farad(side, side)
+    resistance = time / (capacitance * math.log(2))
+    sheet = circuit.kits.sheet_resistance("typ", design.kit)
+    return {"time": time, "capacitor": {"device": "cap_mim_m3_1", "w": side, "l": side, "farad": capacitance},
+            "resistor": {"device": "res_xhigh_po", "w": circuit.RESISTOR_WIDTH,
+                         "l": round(resistance * circuit.RESISTOR_WIDTH / sheet, 2), "ohm": resistance}}
+
+
+def summary(result, command):
+    """The sizing result as the dictionary written to refbuf.json."""
+    context, buffer = result.context, result.buffer
+    design = context.design
+    checks = loop_checks(context, buffer)
+    currents = active_currents(context, buffer)
+    sleep = sleep_current(context, buffer)
+    names = [c.name for c in context.conditions]
+    conditions = {}
+    for index, name in enumerate(names):
+        entry = {"kind": context.conditions[index].kind,
+                 "gm_ms": float(checks["minimum"].transconductance[index] * 1e3),
+                 "gbw_mhz": float(checks["minimum"].crossover[index] / (2 * math.pi) / 1e6),
+                 "pole_ratio_minimum_load": float(checks["minimum"].gate_pole[index] / checks["minimum"].crossover[index]),
+                 "pole_ratio_maximum_load": float(checks["maximum"].gate_pole[index] / checks["maximum"].crossover[index]),
+                 "bias_ua": context.setting.bias[index].current * 1e6,
+                 "active_ua": currents[name]["total"] * 1e6,
+                 "sleep_ua": sleep[name] * 1e6,
+                 "sleep_drift_mv": result.drift[name]["drift"] * 1e3,
+                 "settle_us": {start: float(result.settle[:, k, index].max() * 1e6)
+                               for k, start in enumerate(("after_sleep", "from_0v", "from_vdd"))}}
+        for load_name, (errors, _, chosen) in result.runs.items():
+            value, (conversion, bit) = model.worst(errors[0, index])
+            entry[f"error_{load_name}_mv"] = value * 1e3
+            entry[f"error_{load_name}_at"] = {"conversion": int(chosen[conversion]), "bit_cycle": bit}
+        conditions[name] = entry
+    return {
+        "written_by": command,
+        "design": str(design.path),
+        "overrides": list(design.overrides),
+        "choices": {key: getattr(buffer.choices, key) for key in CHOICES},
+        "decap": buffer.decap,
+        "currents": buffer.currents,
+        "resistors": buffer.resistors,
+        "oneshot": oneshot(design, result.boost_time),
+        "boost": {"factor": buffer.choices.boost, "tail_ua": buffer.choices.boost * buffer.currents["tail"] * 1e6,
+                  "sink_ua": buffer.choices.boost * buffer.currents["quiescent"] * 1e6},
+        "devices": {name: part.json() for name, part in buffer.devices.items()},
+        "peak_pass_ua": result.peak * 1e6,
+        "conditions": conditions,
+    }
+
+
+def report(data):
+    """Lines of the printed sizing report."""
+    choices, decap, currents = data["choices"], data["decap"], data["currents"]
+    lines = [f"refbuf sized from {data['design']}",
+             f"C_D {decap['total'] * 1e12:.1f} pF ({decap['mim'] * 1e12:.1f} pF MiM over {decap['mos'] * 1e12:.1f} pF "
+             f"nfet gate), {decap['area']:.0f} um2",
+             f"bias {currents['bias'] * 1e6:.2f} uA a branch, tail {currents['tail'] * 1e6:.2f} uA, "
+             f"pass device and bleeder {currents['quiescent'] * 1e6:.2f} uA, replica {currents['replica'] * 1e6:.2f} uA "
+             f"(at tt)",
+             *[f"{name.replace('_', ' ')} {part['ohm'] / 1e3:.1f} kohm, res_xhigh_po {part['w']} by {part['l']} um"
+               for name, part in data["resistors"].items()],
+             f"boost x{data['boost']['factor']:g} of tail, bleeder and replica for {data['oneshot']['time'] * 1e6:.2f} us "
+             f"typical (one-shot {data['oneshot']['resistor']['ohm'] / 1e3:.0f} kohm and "
+             f"{data['oneshot']['capacitor']['farad'] * 1e12:.2f} pF): tail {data['boost']['tail_ua']:.0f} uA, "
+             f"sink {data['boost']['sink_ua']:.0f} uA",
+             f"peak pass-device current of the worst edge {data['peak_pass_ua']:.1f} uA",
+             "",
+             f"{'device':<18} {'kind':<10} {'W um':>8} {'L um':>6} {'fingers':>7} {'count':>5}"]
+    for name, part in data["devices"].items():
+        lines.append(f"{name:<18} {part['device']:<10} {part['w']:>8.2f} {part['l']:>6.2f} {part['fingers']:>7d} "
+                     f"{part['count']:>5d}")
+    lines += ["", f"{'condition':<13} {'G_m mS':>7} {'GBW MHz':>8} {'p2/wc':>6} {'p2/wc max':>9} {'ramp mV':>8} "
+                  f"{'sine mV':>8} {'active uA':>9} {'sleep uA':>8} {'drift mV':>9} {'settle us':>9}"]
+    for name, entry in data["conditions"].items():
+        settle = max(entry["settle_us"].values())
+        lines.append(f"{name:<13} {entry['gm_ms']:>7.3f} {entry['gbw_mhz']:>8.2f} {entry['pole_ratio_minimum_load']:>6.2f} "
+                     f"{entry['pole_ratio_maximum_load']:>9.2f} {entry['error_ramp_mv']:>+8.3f} "
+                     f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_ua']:>8.3f} "
+                     f"{entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
+    return lines
+
+
+def read_result(path, design):
+    """A sizing result of the same design and overrides; refuses a missing, garbled or foreign one."""
+    import json
+    from pathlib import Path
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError("--sizing", f"{path}: no such file; run fusref size first")
+    try:
+        data = json.loads(path.read_text())
+        choices = data["choices"]
+        fields = {key: float(choices[key]) for key in CHOICES}
+    except (ValueError, KeyError, TypeError) as error:
+        raise SizingError("--sizing", f"{path}: not a sizing result ({error})") from None
+    if data.get("design") != str(design.path) or list(data.get("overrides", [])) != list(design.overrides):
+        raise SizingError("--sizing", f"{path} sized {data.get('design')} with overrides {data.get('overrides')}, "
+                                      f"not {design.path} with {list(design.overrides)}")
+    data["choices"] = circuit.Choices(**fields)
+    return data
+
+
+def pick_conditions(context, names):
+    """The conditions named, in the design's order; every one when none is named."""
+    known = [c.name for c in context.conditions]
+    for name in names:
+        if name not in known:
+            raise SizingError("--condition", f"{name} is none of {', '.join(known)}")
+    return [i for i, name in enumerate(known) if not names or name in names]
+
+
+def model_report(context, data, inputs, chosen):
+    """Worst error per condition of the sized buffer on the inputs, with where it falls."""
+    design = context.design
+    buffer = context.setting.build(data["choices"])
+    sequence = load_sequence.sequence(design, inputs)
+    loop = context.setting.loop([buffer])
+    lines = [f"{'condition':<13} {'worst mV':>9} {'conversion':>10} {'bit cycle':>9} {'time us':>9}"]
+    for index in chosen:
+        condition = context.conditions[index]
+        charge, ceq, tau = circuit.edges(design, context.library, condition, sequence, context.setting.dac_factor[index])
+        count = charge.shape[0]
+        run = model.convert(loop, np.full(count, index), charge, ceq, tau, np.arange(count) - 1, context.timing)
+        value, (conversion, bit) = model.worst(run.errors)
+        when = conversion * design.conversion_period + design.sampling_cycles * design.bit_period \
+            + bit * design.bit_period + design.decision_delay
+        lines.append(f"{condition.name:<13} {value * 1e3:>+9.4f} {conversion:>10d} {bit:>9d} {when * 1e6:>9.4f}")
+    return lines

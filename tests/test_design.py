@@ -1,0 +1,257 @@
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from fusref import design as designs
+from fusref import quantity
+from fusref.arrays.rules import mim_farad
+from fusref.cli import main
+
+ROOT = Path(__file__).resolve().parent.parent
+SAR10 = ROOT / "designs" / "sar10.toml"
+LIMITS = ROOT / "signoff" / "fusref.limits.toml"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    # the design files name the limits file from the top of the repository
+    monkeypatch.chdir(ROOT)
+
+
+@pytest.mark.parametrize("text, unit, value", [
+    ("12 MHz", "Hz", 12e6), ("12MHz", "Hz", 12e6), ("83.3 ns", "s", 83.3e-9), ("83.3ns", "s", 83.3e-9),
+    ("0.5 V", "V", 0.5), ("0.5V", "V", 0.5), ("2.0 um", "um", 2.0), ("2.0um", "um", 2.0), ("2000 nm", "um", 2.0),
+    ("95.57 fF", "F", 95.57e-15), ("95.57fF", "F", 95.57e-15), ("5 fF/um2", "F/m2", 5e-3), ("5fF/um2", "F/m2", 5e-3),
+    ("3000 um2", "m2", 3e-9), ("3000um2", "m2", 3e-9), ("1 ms", "s", 1e-3), ("1ms", "s", 1e-3),
+    ("50 mV", "V", 0.05), ("50mV", "V", 0.05), ("0.65 LSB", "LSB", 0.65), ("0.65LSB", "LSB", 0.65),
+    ("1 fF/um", "F/m", 1e-9), ("1e-3 s", "s", 1e-3), ("-40 mV", "V", -0.04),
+])
+def test_quantity_forms(text, unit, value):
+    assert quantity.read(text, unit) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, unit, sign, words", [
+    ("12 MHz", "s", None, "not in s"), ("0.5 V", "LSB", None, "not in LSB"), ("5 fF/um2", "F", None, "not in F"),
+    ("12", "Hz", None, "no unit"), (12.0, "Hz", None, "needs a unit"), (12, "Hz", None, "needs a unit"),
+    (True, "V", None, "needs a unit"), ("nan V", "V", None, "finite"), ("inf Hz", "Hz", None, "finite"),
+    ("-12 MHz", "Hz", "positive", "above zero"), ("0 Hz", "Hz", "positive", "above zero"),
+    ("-1 fF", "F", "nonnegative", "negative"), ("12 MHz MHz", "Hz", None, "unknown unit"),
+    ("12 mLSB", "LSB", None, "unknown unit"), ("", "V", None, "not a number"), ("V", "V", None, "not a number"),
+])
+def test_quantity_refused(text, unit, sign, words):
+    with pytest.raises(quantity.QuantityError) as caught:
+        quantity.read(text, unit, sign)
+    assert words in str(caught.value)
+
+
+def test_zero_is_taken_where_the_field_allows_it():
+    assert quantity.read("0 fF", "F", "nonnegative") == 0
+
+
+def test_spice_numbers_still_read():
+    assert quantity.parse("20p") == pytest.approx(20e-12)
+    assert quantity.parse("20 p") is None
+
+
+def test_default_design():
+    design = designs.load(SAR10)
+    assert design.bits == 10 and design.kit == "sky130A"
+    assert design.unit_farad == pytest.approx(mim_farad(2.0, 2.0) + 0.5455e-15, rel=1e-12)
+    assert design.capacitances[9] == pytest.approx(512 * design.unit_farad)
+    assert design.capacitances[-1] == design.unit_farad and len(design.capacitances) == 11
+    assert design.total_capacitance == pytest.approx(1024 * design.unit_farad)
+    assert design.top_parasitic == pytest.approx(95.57e-15)
+    assert "make coupling" in design.parasitic_run
+    assert design.bit_period == pytest.approx(1 / 12e6)
+    assert design.conversion_period == pytest.approx(1e-6)
+    assert design.decision_delay == pytest.approx(1 / 12e6 - 5e-9)
+    assert (design.vcm, design.vref, design.vdd) == (0.5, 1.0, 1.8)
+    assert design.lsb == pytest.approx(1 / 1024)
+    assert design.sizing.error_target == pytest.approx(0.65 / 1024)
+    assert design.sizing.mos_cap_density == pytest.approx(5e-3)
+    assert design.sizing.buffer_area == pytest.approx(3000e-12)
+    assert design.sizing.boost_span == (0.6, 1.54)
+
+
+def test_conditions_come_from_the_limits_file_then_the_crossings():
+    design = designs.load(SAR10)
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = [c for c in design.conditions if c.kind == "corner"]
+    assert [c.name for c in corners] == [row["name"] for row in limits["corner"]]
+    assert [c.vdd for c in corners] == [row["vdd"] for row in limits["corner"]]
+    assert [c.passives for c in corners] == [row.get("res", "typ") for row in limits["corner"]]
+    assert design.conditions[:len(corners)] == corners
+    crossings = [(c.name, c.process, c.vdd, c.temp, c.passives) for c in design.conditions[len(corners):]]
+    assert crossings == [
+        ("ss_cold", "ss", 1.62, -40, "high"), ("ff_hot_low", "ff", 1.62, 125, "low"),
+        ("ss_hot_low", "ss", 1.62, 125, "low"), ("ss_room_low", "ss", 1.80, 27, "low"),
+        ("ss_room_high", "ss", 1.80, 27, "high"), ("ff_room_low", "ff", 1.80, 27, "low"),
+        ("ff_room_high", "ff", 1.80, 27, "high")]
+    rows = {row["name"]: (row.get("min"), row.get("max"), row["unit"]) for row in limits["spec"]}
+    assert design.limits == rows
+
+
+def test_switches_follow_the_provisional_rule():
+    design = designs.load(SAR10)
+    assert sorted(design.switches) == sorted([f"b{k}" for k in range(10)] + ["bt"])
+
+    def up(width):
+        return math.ceil(round(width * 100, 6)) / 100
+
+    for k in range(11):
+        name = "bt" if k == 10 else f"b{k}"
+        switch = design.switches[name]
+        width = up(max(0.42, 0.1155 * 2 ** (0 if k == 10 else k)))
+        expected = {"ground": up(max(0.42, width / 4)), "input_nfet": up(max(0.42, width / 2)),
+                    "input_pfet": up(max(0.42, width / 2))}
+        if k < 10:
+            expected["reference"] = width
+        else:
+            assert switch.reference is None
+        for role, w in expected.items():
+            device = getattr(switch, role)
+            assert (device.w, device.l) == (pytest.approx(w), pytest.approx(0.15)), (name, role)
+            assert device.fingers == math.ceil(w / 5 - 1e-9), (name, role)
+            assert device.kind == ("pfet_01v8" if role in ("reference", "input_pfet") else "nfet_01v8")
+    assert design.switches["b9"].reference.w == pytest.approx(59.14)
+    assert design.switches["b9"].reference.fingers == 12
+
+
+def test_overrides_are_read_like_the_file():
+    design = designs.load(SAR10, ["converter.clock=10 MHz", "sizing.pole_ratio=5", 'converter.vcm="0.6 V"'])
+    assert design.clock == pytest.approx(10e6) and design.sizing.pole_ratio == 5.0 and design.vcm == 0.6
+
+
+@pytest.mark.parametrize("before_end, taken", [("83.3 ns", True), ("83.34 ns", False)])
+def test_decision_just_inside_the_bit_cycle(before_end, taken):
+    overrides = [f"converter.decision_before_end={before_end}"]
+    if taken:
+        assert designs.load(SAR10, overrides).decision_delay == pytest.approx(1 / 12e6 - 83.3e-9)
+    else:
+        with pytest.raises(designs.DesignError) as caught:
+            designs.load(SAR10, overrides)
+        assert caught.value.field == "converter.decision_before_end"
+
+
+@pytest.mark.parametrize("side, taken", [("0.995 um", False), ("1.0 um", True), ("30 um", True), ("30.005 um", False)])
+def test_unit_inside_the_cap_mim_range(side, taken):
+    overrides = [f"converter.unit={side}"]
+    if taken:
+        assert designs.load(SAR10, overrides).unit_side == pytest.approx(float(side.split()[0]))
+    else:
+        with pytest.raises(designs.DesignError) as caught:
+            designs.load(SAR10, overrides)
+        assert caught.value.field == "converter.unit"
+
+
+def garbled(tmp_path, old, new, count=1):
+    text = SAR10.read_text()
+    assert old in text
+    path = tmp_path / "design" / "garbled.toml"
+    path.parent.mkdir()
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def refused(tmp_path, capsys, path, *words):
+    out = tmp_path / "out"
+    out.mkdir()
+    status = main(["load", str(path), "--out", str(out / "edges.csv"), *words])
+    assert status == 2
+    assert not list(out.iterdir()), "a refused request wrote a file"
+    return capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ('clock = "12 MHz"', 'clock = "12 ms"', "converter.clock"),
+    ('clock = "12 MHz"', 'clock = "-12 MHz"', "converter.clock"),
+    ('clock = "12 MHz"', 'clock = "0 MHz"', "converter.clock"),
+    ('clock = "12 MHz"', "clock = 12e6", "converter.clock"),
+    ('clock = "12 MHz"', 'clock = "nan MHz"', "converter.clock"),
+    ('clock = "12 MHz"', "", "converter.clock"),
+    ('clock = "12 MHz"', 'clock = "12 MHz"\ncolour = "red"', "converter.colour"),
+    ('vref = "1.0 V"', 'vref = "1.0 LSB"', "converter.vref"),
+    ('top_parasitic = "95.57 fF"', 'top_parasitic = "-95.57 fF"', "converter.top_parasitic"),
+    ("resolution = 10", "resolution = 10.0", "converter.resolution"),
+    ("resolution = 10", "resolution = 1", "converter.resolution"),
+    ('kit = "sky130A"', 'kit = "nokit"', "kit"),
+    ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/absent.limits.toml"', "limits"),
+    ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/fusref.toml"', "limits.corner"),
+    ('process = "ss"', 'process = "fs"', "crossing.ss_cold.process"),
+    ('res = "high"\ncap = "high"', 'res = "high"\ncap = "low"', "crossing.ss_cold.cap"),
+    ('res = "high"\ncap = "high"', 'res = "high"', "crossing.ss_cold.cap"),
+    ('name = "ff_hot_low"', 'name = "tt"', "crossing.tt.name"),
+    ("vdd = 1.62", 'vdd = "1.62 V"', "crossing.ss_cold.vdd"),
+    ("[switch.b3]", "[switch.b13]", "switch.b13"),
+    ("[switch.bt]", "[switch.b10]", "switch.b10"),
+    ('[switch.b0]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n', "[switch.b0]\n",
+     "switch.b0.reference"),
+    ('[switch.bt]\n', '[switch.bt]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n',
+     "switch.bt.reference"),
+    ('reference = { w = "59.14 um"', 'reference = { w = "59.14 nF"', "switch.b9.reference.w"),
+    ('reference = { w = "59.14 um", l = "0.15 um"', 'reference = { w = "59.14 um", l = "0.145 um"',
+     "switch.b9.reference.l"),
+    ("fingers = 12", "fingers = 200", "switch.b9.reference.w"),
+    ("fingers = 12", "fingers = 0", "switch.b9.reference.fingers"),
+    ('error_target = "0.65 LSB"', 'error_target = "0.65 mV"', "sizing.error_target"),
+    ('mos_cap_density = "5 fF/um2"', 'mos_cap_density = "5 fF/um"', "sizing.mos_cap_density"),
+    ("sine_cycles = 31", "sine_cycles = 32", "sizing.sine_cycles"),
+    ("boost_span = [0.6, 1.54]", "boost_span = [1.54, 0.6]", "sizing.boost_span"),
+    ("pole_ratio = 4.5", 'pole_ratio = "4.5"', "sizing.pole_ratio"),
+])
+def test_garbled_design_file_is_refused(tmp_path, capsys, old, new, field):
+    err = refused(tmp_path, capsys, garbled(tmp_path, old, new), "--ramp", "16")
+    assert err.startswith(f"fusref: error: {field}: "), err
+
+
+def test_file_that_is_not_toml_is_refused(tmp_path, capsys):
+    path = garbled(tmp_path, "[converter]", "[converter")
+    err = refused(tmp_path, capsys, path)
+    assert err.startswith(f"fusref: error: {path}: ") and "not a TOML file" in err
+
+
+def test_missing_design_file_is_refused(tmp_path, capsys):
+    path = tmp_path / "absent.toml"
+    err = refused(tmp_path, capsys, path)
+    assert err.startswith(f"fusref: error: {path}: no such file")
+
+
+@pytest.mark.parametrize("words, field", [
+    (["--sine", "1024", "32"], "sine"),
+    (["--sine", "1024", "512"], "sine"),
+    (["--ramp", "0"], "ramp"),
+    (["--set", "converter.clock"], "--set"),
+    (["--set", "=5"], "--set"),
+    (["--set", "converter.clock=-10 MHz"], "converter.clock"),
+    (["--set", "converter.clock=10"], "converter.clock"),
+    (["--set", "converter.colour=red"], "converter.colour"),
+    (["--set", "kit.name=sky130A"], "kit"),
+])
+def test_garbled_option_is_refused(tmp_path, capsys, words, field):
+    err = refused(tmp_path, capsys, SAR10, *words)
+    assert err.startswith(f"fusref: error: {field}: "), err
+
+
+def test_output_that_is_not_a_csv_file_is_refused(tmp_path, capsys):
+    assert main(["load", str(SAR10), "--ramp", "16", "--out", str(tmp_path / "edges.txt")]) == 2
+    assert capsys.readouterr().err.startswith("fusref: error: --out: ")
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("words", [["--ramp", "ten"], ["--ramp", "4", "--sine", "16", "3"], ["--sine", "16"]])
+def test_option_that_argparse_refuses(tmp_path, capsys, words):
+    with pytest.raises(SystemExit) as stop:
+        main(["load", str(SAR10), "--out", str(tmp_path / "edges.csv"), *words])
+    assert stop.value.code == 2
+    assert not list(tmp_path.iterdir())
+    err = capsys.readouterr().err
+    assert "--ramp" in err or "--sine" in err
+
+
+def test_help(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["load", "--help"])
+    assert stop.value.code == 0
+    assert "--set SECTION.KEY=VALUE" in capsys.readouterr().out

@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from fusref import model
+
+C_D = 100e-12
+BIT = 83.333e-9
+DECISION = 78.333e-9
+
+
+def linear_loop(pole_ratio=4.5, transconductance=5e-3, c_out=C_D, c_gate=0.2e-12, pass_gm=0.6e-3, quiescent=40e-6):
+    """A VCCS into R1 and C_gate at the pass gate, a linear pass device and a constant bleeder."""
+    crossover = transconductance / c_out
+    r1 = 1 / (pole_ratio * crossover * c_gate)
+    drive = transconductance / (r1 * pass_gm)
+    vsg = 0.7
+    # linear about the operating point and never below zero
+    grid = np.linspace(0.0, 2.0, 401)
+    row = np.maximum(quiescent + pass_gm * (grid - vsg), 0.0)
+    return model.Loop(model.Surface(0.0, 0.005, 0.0, 2.0, [row, row]), model.Curve.linear(1.0, 0.0),
+                      model.Curve.linear(quiescent, 0.0), tail=0.0, linear_range=1.0, c_gate=c_gate, c_out=c_out,
+                      vdd=1.8, vref_in=1.0, gate_resistance=r1, gate_bias=vsg, linear=True, transconductance=drive)
+
+
+def one_edge(loop, charge, tau=1e-13, fineness=1):
+    timing = model.Timing(BIT, DECISION, 0.0, 1)
+    run = model.convert(loop, [0], [[charge]], [[0.0]], [[tau]], [-1], timing, fineness=fineness)
+    return float(run.errors[0, 0])
+
+
+def two_pole(droop, s1, s2, t):
+    """Closed-form response of the loop with no output conductance to a charge step, from e(0) = -droop, e'(0) = 0."""
+    return -droop * (s2 * np.exp(s1 * t) - s1 * np.exp(s2 * t)) / (s2 - s1)
+
+
+def test_closed_loop_poles_at_the_design_ratio():
+    small = linear_loop().small_signal()
+    s1, s2, residue = small.poles(C_D)
+    crossover = 5e-3 / C_D
+    # hand values: p2 = 4.5 wc gives poles at 1.5 wc and 3 wc, and the slow one carries twice the step
+    assert s1[0] == pytest.approx(-1.5 * crossover, rel=1e-9)
+    assert s2[0] == pytest.approx(-3.0 * crossover, rel=1e-9)
+    assert residue[0] == pytest.approx(2.0, rel=1e-9)
+    assert small.gate_pole[0] / small.crossover[0] == pytest.approx(4.5)
+
+
+def test_one_edge_against_the_two_pole_closed_form():
+    # DR1: one edge, second pole at 4.5 times the crossover
+    charge = 2.96e-12
+    loop = linear_loop()
+    crossover = 5e-3 / C_D
+    expected = two_pole(charge / C_D, -1.5 * crossover, -3 * crossover, DECISION)
+    assert one_edge(loop, charge) == pytest.approx(expected, rel=0.02)
+    # the single dominant pole with its residue agrees too, and the naive G_m / C_D pole does not
+    assert expected == pytest.approx(-charge / C_D * 2 * np.exp(-1.5 * crossover * DECISION), rel=0.01)
+    assert abs(expected / (-charge / C_D * np.exp(-crossover * DECISION))) < 0.5
+
+
+def test_ringing_loop_against_the_closed_form():
+    # p2 at 1.7 times the crossover gives complex poles and an overshoot of the other sign (DR1's failing case)
+    charge = 2.96e-12
+    loop = linear_loop(pole_ratio=1.7)
+    s1, s2, _ = loop.small_signal().poles(C_D)
+    crossover = 5e-3 / C_D
+    a, wc = 1.7 * crossover, crossover
+    root = np.sqrt(complex(a * a / 4 - a * wc))
+    expected = two_pole(charge / C_D, -a / 2 + root, -a / 2 - root, DECISION).real
+    value = one_edge(loop, charge)
+    assert value > 0
+    assert value == pytest.approx(expected, rel=0.02)
+
+
+def test_finer_steps_move_the_error_little():
+    loop = linear_loop()
+    coarse, fine = one_edge(loop, 2.96e-12, tau=2e-9), one_edge(loop, 2.96e-12, tau=2e-9, fineness=4)
+    assert coarse == pytest.approx(fine, rel=0.01)
+
+
+def test_slew_of_the_bleeder_against_the_hand_slope():
+    # vref starts 0.3 V high with the pass gate at vdd: only the bleeder pulls it down, at I / C
+    loop = linear_loop()
+    timing = model.Timing(BIT, DECISION, 0.0, 1)
+    zeros = np.zeros((1, 1, 1))
+    times, errors = model.wake(loop, [0], [1.3], zeros, zeros, zeros + 1e-12, timing, 0.0, 0.0, 1.0, BIT)
+    expected = 0.3 - 40e-6 * times[0] / C_D
+    assert errors[0, 0] == pytest.approx(expected, rel=0.01)
+
+
+def test_slew_where_the_pass_device_runs_out():
+    # the pass device gives at most 400 uA however hard its gate is driven
+    limit, bleed = 400e-6, 40e-6
+    x = np.linspace(0.0, 2.0, 401)
+    current = np.clip(bleed + 2e-3 * (x - 0.7), 0.0, limit)
+    surface = model.Surface(0.0, 0.005, 0.0, 2.0, np.array([current, current]))
+    loop = model.Loop(surface, model.Curve.linear(1.0, 0.0), model.Curve.linear(bleed, 0.0), tail=0.0,
+                      linear_range=1.0, c_gate=0.05e-12, c_out=C_D, vdd=1.8, vref_in=1.0, gate_resistance=2e4,
+                      gate_bias=0.7, linear=True, transconductance=1e-3)
+    timing = model.Timing(BIT, DECISION, 0.0, 1)
+    zeros = np.zeros((1, 1, 1))
+    v_q, s_q = loop.equilibrium()
+    assert v_q[0] == pytest.approx(1.0, abs=1e-6)
+    times, errors = model.wake(loop, [0], [0.5], zeros, zeros, zeros + 1e-12, timing, 0.0, 0.0, 1.0, BIT)
+    # the gate reaches the clip within a few ns, after which vref rises at (limit - bleed) / C_D
+    expected = -0.5 + (limit - bleed) * times[0] / C_D
+    assert errors[0, 0] == pytest.approx(expected, rel=0.03)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([[1e-4, -3e-4]], (-3e-4, (0, 1))), ([[-3e-4, 1e-4]], (-3e-4, (0, 0))),
+    ([[3e-4, -1e-4]], (3e-4, (0, 0))), ([[-1e-4, 3e-4]], (3e-4, (0, 1))),
+    ([[2e-4, -2e-4]], (2e-4, (0, 0))),
+])
+def test_worst_keeps_the_sign_of_the_larger_error(values, expected):
+    assert model.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [[np.nan, 1e-4]]])
+def test_worst_of_nothing_fails(values):
+    with pytest.raises(model.ModelError):
+        model.worst(values)
+
+
+def test_garbled_edges_are_refused():
+    loop = linear_loop()
+    timing = model.Timing(BIT, DECISION, 0.0, 2)
+    with pytest.raises(model.ModelError, match="edges"):
+        model.convert(loop, [0], [[1e-12]], [[0.0]], [[1e-9]], [-1], timing)
+    with pytest.raises(model.ModelError, match="previous"):
+        model.convert(loop, [0], [[1e-12, 1e-12]], [[0.0, 0.0]], [[1e-9, 1e-9]], [3], timing)
+    with pytest.raises(model.ModelError, match="edges"):
+        model.convert(loop, [0], [[1e-12, 1e-12]], [[0.0, 0.0]], [[-1e-9, 1e-9]], [-1], timing)
+
+
+def test_carry_that_does_not_settle_fails():
+    # a loop far too slow to recover within a conversion, with one pass allowed
+    loop = linear_loop(transconductance=5e-6)
+    timing = model.Timing(BIT, DECISION, 2 * BIT, 1)
+    with pytest.raises(model.ModelError, match="residue"):
+        model.convert(loop, [0, 0], [[3e-12], [3e-12]], [[0.0], [0.0]], [[1e-9], [1e-9]], [-1, 0], timing, passes=1)
+
+
+def test_residue_carries_into_the_next_conversion():
+    loop = linear_loop(transconductance=1e-3)
+    timing = model.Timing(BIT, DECISION, 2 * BIT, 1)
+    alone = model.convert(loop, [0], [[3e-12]], [[0.0]], [[1e-9]], [-1], timing).errors[0, 0]
+    after = model.convert(loop, [0, 0], [[3e-12], [3e-12]], [[0.0], [0.0]], [[1e-9], [1e-9]], [-1, 0], timing)
+    assert after.errors[0, 0] == pytest.approx(alone)
+    assert after.errors[1, 0] < alone < 0
+    assert after.passes >= 2
+
+
+@pytest.mark.parametrize("times, errors, expected", [
+    ([1.0, 2.0, 3.0], [[2e-3, 5e-4, 1e-4]], 1.0),
+    ([1.0, 2.0, 3.0], [[5e-4, -2e-3, 1e-4]], 2.0),
+    ([1.0, 2.0, 3.0], [[1e-4, 1e-4, 1e-4]], 0.0),
+    ([1.0, 2.0, 3.0], [[1e-4, 1e-4, 2e-3]], 6.0),
+])
+def test_settle_time(times, errors, expected):
+    assert model.settle_time(times, errors, 0.98e-3, 6.0)[0] == expected
+
+
+def test_settle_time_of_nothing_fails():
+    with pytest.raises(model.ModelError):
+        model.settle_time([], [[]], 0.98e-3, 6.0)
