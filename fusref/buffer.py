@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 from . import kit as kits
 from .arrays import decap as decap_array
@@ -32,7 +33,8 @@ BIAS_GM_ID = 18.0
 # bias generator: a constant-gm cell of two branches, the wide nfet K times the diode nfet
 BIAS_CURRENT = 2.5e-6
 BIAS_RATIO = 8
-RESISTOR_WIDTH = 1.0
+# res_xhigh_po comes in fixed widths; the bias and gate resistors take 0.69 um
+RESISTOR_WIDTH = 0.69
 DECAP_UNIT = 20.0
 LARGEST_FINGER = 5.0
 
@@ -103,26 +105,30 @@ def diode_vgs(table, length, current, vds_guess=0.6):
 
 
 def density(table, length, gm_id, vds):
-    """Current per um at which the device has the given gm/Id, by bisection in V_GS."""
-    low, high = 0.05, 1.8
-    for _ in range(60):
-        middle = (low + high) / 2
-        ratio = float(table.gm(length, middle, vds) / table.current(length, middle, vds))
-        low, high = (middle, high) if ratio > gm_id else (low, middle)
-    return float(table.current(length, (low + high) / 2, vds))
+    """Current per um at which the device has the given gm/Id, from a root of gm/Id - target in V_GS."""
+    def excess(vgs):
+        return float(table.gm(length, vgs, vds) / table.current(length, vgs, vds)) - gm_id
+    # from the peak of gm/Id, below which leakage flattens it, up into strong inversion
+    grid = np.linspace(0.1, 1.8, 171)
+    start = float(grid[np.argmax(table.gm(length, grid, vds) / table.current(length, grid, vds))])
+    if excess(start) <= 0 or excess(1.8) >= 0:
+        raise BufferError("density", f"gm/Id of {gm_id:g} is out of the table's reach at L {length} um")
+    return float(table.current(length, optimize.brentq(excess, start, 1.8, xtol=1e-9), vds))
 
 
 def bias_current(table, diode_width, resistance, ratio=BIAS_RATIO):
     """Current of the constant-gm cell: V_GS of the diode nfet = V_GS of the wide nfet + I R."""
-    # the bracket stays inside the table, which ends at V_GS 1.98 V
-    low, high = math.log(1e-12 * diode_width), math.log(0.5 * diode_width * float(table.current(MIRROR_LENGTH, 1.5, 1.5)))
-    for _ in range(80):
-        middle = (low + high) / 2
-        current = math.exp(middle)
+    def excess(logarithm):
+        current = math.exp(logarithm)
         narrow = diode_vgs(table, MIRROR_LENGTH, current / diode_width)
         wide = float(table.vgs_at(MIRROR_LENGTH, current / (ratio * diode_width), narrow))
-        low, high = (middle, high) if narrow - wide > current * resistance else (low, middle)
-    return math.exp((low + high) / 2)
+        return narrow - wide - current * resistance
+    # the bracket stays inside the table, which ends at V_GS 1.98 V
+    low = math.log(1e-9 * diode_width)
+    high = math.log(0.5 * diode_width * float(table.current(MIRROR_LENGTH, 1.5, 1.5)))
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise BufferError("bias", f"the constant-gm cell has no operating point with {resistance:.0f} ohm")
+    return math.exp(optimize.brentq(excess, low, high, xtol=1e-12))
 
 
 def bias_resistance(table, diode_width, current, ratio=BIAS_RATIO):
@@ -168,6 +174,7 @@ class Setting:
         self.nfet_diode = BIAS_CURRENT / density(nfet, MIRROR_LENGTH, BIAS_GM_ID, 0.6)
         self.pfet_diode = BIAS_CURRENT / density(pfet, MIRROR_LENGTH, MIRROR_GM_ID, 0.6)
         self.resistance = bias_resistance(nfet, self.nfet_diode, BIAS_CURRENT)
+        self.sheet = kits.sheet_resistance("typ", design.kit)
         self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
         self.load_density = density(pfet, LOAD_LENGTH, MIRROR_GM_ID, 0.6)
         self.bias, self.resistor_factor = [], []
@@ -190,23 +197,31 @@ class Setting:
         # the mirror of the input pair's load: its output device's current against its diode, over its V_SD
         grid = np.linspace(0.0, GRID_END, int(round(GRID_END / GRID_STEP)) + 1)
         surface = np.linspace(0.0, GRID_END, int(round(GRID_END / SURFACE_STEP)) + 1)
-        rows = []
-        for (n, p), scale in zip(tables, self.tail_scale):
+        rows, floors, self.tail_node = [], [], []
+        for (n, p), scale, condition in zip(tables, self.tail_scale, self.conditions):
             vsg = diode_vgs(p, LOAD_LENGTH, self.load_density * scale)
             rows.append(p.current(LOAD_LENGTH, vsg, grid) / float(p.current(LOAD_LENGTH, vsg, vsg)))
+            # the input nfet that pulls the gate down runs out of V_DS as the gate nears the tail node
+            vgs = float(n.vgs_at(INPUT_LENGTH, self.input_density * scale, 0.4))
+            tail_node = design.vref - vgs
+            self.tail_node.append(tail_node)
+            room = np.clip(condition.vdd - grid - tail_node, 0.0, GRID_END)
+            floors.append(n.current(INPUT_LENGTH, vgs, room) / float(n.current(INPUT_LENGTH, vgs, 0.4)))
         self.curves = (
             model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
                           np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for _, p in tables])),
             model.Curve(0.0, GRID_STEP, np.array(rows)),
             model.Curve(0.0, GRID_STEP, np.array([n.current(MIRROR_LENGTH, b.vgs, grid)
-                                                  for (n, _), b in zip(tables, self.bias)])))
+                                                  for (n, _), b in zip(tables, self.bias)])),
+            model.Curve(0.0, GRID_STEP, np.array(floors)),
+            model.Curve(0.0, GRID_STEP, np.array([p.cgg(PASS_LENGTH, grid, c.vdd - design.vref)
+                                                  for (_, p), c in zip(tables, self.conditions)])))
         # inverse curves of the devices whose bias follows a candidate, so that a loop is built without searches
         self.fine = np.linspace(0.0, GRID_END, int(round(GRID_END / 0.002)) + 1)
         self.replica_current = [rising(p.current(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)))
                                 for _, p in tables]
         self.input_current = [rising(n.current(INPUT_LENGTH, self.fine, 0.4)) for n, _ in tables]
         self.input_gm = [n.gm(INPUT_LENGTH, self.fine, 0.4) for n, _ in tables]
-        self.pass_cgg = [p.cgg(PASS_LENGTH, self.fine, c.vdd - design.vref) for (_, p), c in zip(tables, self.conditions)]
         self.mim_factor = np.array([mim_factor(design, c, DECAP_UNIT) for c in self.conditions])
         self.dac_factor = np.array([dac_factor(design, c) for c in self.conditions])
         self.gate_factor = np.array([gate_capacitor_factor(design, library, c) for c in self.conditions])
@@ -241,9 +256,8 @@ class Setting:
                 base = devices[name]
                 devices[name + "_boost"] = device(base.kind, base.w * (choices.boost - 1), base.l, base.count)
         check_lengths(devices)
-        sheet = kits.sheet_resistance("typ", design.kit)
         resistors = {name: {"device": "res_xhigh_po", "w": RESISTOR_WIDTH,
-                            "l": round(value * RESISTOR_WIDTH / sheet, 2), "ohm": value}
+                            "l": round(value * RESISTOR_WIDTH / self.sheet, 2), "ohm": value}
                      for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
         currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
                     "replica": replica_current}
@@ -277,14 +291,16 @@ class Setting:
                 boosted = self.along(self.replica_current[index], self.fine, current * choices.boost / replica.w)
                 drains = design.sizing.drain_capacitance * 1e-6 * (pair.w + devices["load_mirror"].w
                                                                    + devices["power_down"].w)
-                c_gate = float(np.interp(bias, self.fine, self.pass_cgg[index])) * devices["pass_device"].w + drains
+                c_gate = drains
                 c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index]
                 values = (tail, tail / gm, c_gate, c_out, condition.vdd, design.vref,
                           choices.resistance * self.resistor_factor[index], bias, boosted, index,
                           devices["pass_device"].w, devices["bleeder"].w)
                 for name, value in zip(names, values):
                     rows[name].append(value)
-        return model.Loop(*self.curves, sink=sink, **{name: np.array(values) for name, values in rows.items()})
+        surface, push, bleeder, pull, gate = self.curves
+        return model.Loop(surface, push, bleeder, sink=sink, pull_compliance=pull, gate_capacitance=gate,
+                          **{name: np.array(values) for name, values in rows.items()})
 
 
 def mim_density():

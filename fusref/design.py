@@ -20,7 +20,7 @@ TOP_KEYS = {"kit", "limits", "tables", "converter", "crossing", "switch", "sizin
 CONVERTER_KEYS = {"resolution", "unit", "unit_coupling", "top_parasitic", "parasitic_run", "clock", "sampling_cycles",
                   "decision_before_end", "vcm", "vref", "vdd"}
 SIZING_KEYS = {"error_target", "droop_limit", "pole_ratio", "mos_cap_density", "buffer_area", "drain_capacitance",
-               "sleep", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
+               "sleep", "bias_start", "wake_margin", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
 CONDITION_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 DEVICE_KEYS = {"w", "l", "fingers"}
 
@@ -68,6 +68,8 @@ class Sizing:
     buffer_area: float         # m2
     drain_capacitance: float   # F/m of width
     sleep: float               # s
+    bias_start: float          # s
+    wake_margin: float         # s
     boost_span: tuple
     ramp_conversions: int
     sine_points: int
@@ -301,6 +303,8 @@ def sizing(data, lsb):
         buffer_area=measure(data, where, "buffer_area", "m2"),
         drain_capacitance=measure(data, where, "drain_capacitance", "F/m", "nonnegative"),
         sleep=measure(data, where, "sleep", "s"),
+        bias_start=measure(data, where, "bias_start", "s", "nonnegative"),
+        wake_margin=measure(data, where, "wake_margin", "s", "nonnegative"),
         boost_span=span,
         ramp_conversions=count(data, where, "ramp_conversions"),
         sine_points=count(data, where, "sine_points", least=2),

@@ -82,8 +82,9 @@ class Loop:
 
     The input pair steers its tail current with a tanh of the error whose
     small-signal slope is gm1: its output side pulls the pass gate down and
-    the mirror of its other side pushes it up, as far as the mirror's output
-    device has V_SD left (its compliance, a curve of the gate's V_SG).  The
+    the mirror of its other side pushes it up, each as far as its device has
+    V_DS left (the compliances, curves of the gate's V_SG that fall from 1
+    as the pulling nfet nears the tail node or the pushing pfet nears vdd).  The
     gate resistor R1 returns the gate to the replica's V_SG, the one at which
     the pass device carries the bleeder's current, and C_gate loads it.  The
     pass device sources vref from its table at the gate's V_SG and its own
@@ -114,6 +115,8 @@ class Loop:
     sink: np.ndarray = 0.0
     linear: bool = False
     transconductance: np.ndarray = 0.0
+    pull_compliance: Curve = None
+    gate_capacitance: Curve = None
 
     ROWS = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
             "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance")
@@ -136,7 +139,12 @@ class Loop:
         if self.curve_row is None:
             self.curve_row = np.arange(count) if self.pass_current.rows == count else np.zeros(count, np.int64)
         self.curve_row = np.broadcast_to(np.asarray(self.curve_row, dtype=np.int64), (count,)).copy()
-        for curve in (self.pass_current, self.compliance, self.bleeder):
+        rows = self.compliance.rows
+        if self.pull_compliance is None:
+            self.pull_compliance = Curve.linear(np.ones(rows), np.zeros(rows))
+        if self.gate_capacitance is None:
+            self.gate_capacitance = Curve.linear(np.zeros(rows), np.zeros(rows))
+        for curve in (self.pass_current, self.compliance, self.bleeder, self.pull_compliance, self.gate_capacitance):
             if self.curve_row.max() >= curve.rows or self.curve_row.min() < 0:
                 raise ModelError("curve_row", "names a curve row that does not exist")
         if self.linear and not np.all(self.transconductance > 0):
@@ -151,16 +159,21 @@ class Loop:
             slope = self.transconductance[rows]
             drive, drive_v, drive_s = slope * difference, -slope + 0 * v, 0 * v
         else:
+            floor, floor_s = self.pull_compliance.at(s, curve)
             half = scale * self.tail[rows] / 2
             width = self.linear_range[rows]
             steer = np.tanh(difference / width)
-            push = half * (1 - steer)
-            drive = half * (1 + steer) - push * room
-            drive_v = -half / width * (1 - steer * steer) * (1 + room)
-            drive_s = -push * room_s
+            push, pull = half * (1 - steer), half * (1 + steer)
+            drive = pull * floor - push * room
+            drive_v = -half / width * (1 - steer * steer) * (floor + room)
+            drive_s = pull * floor_s - push * room_s
         bias = np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias[rows], self.gate_bias_boost[rows]))
         resistance = self.gate_resistance[rows]
         return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance
+
+    def gate_load(self, s, rows):
+        """Capacitance at the pass gate: the fixed part and the pass device's own C_gg at its V_SG, per um times its width."""
+        return self.c_gate[rows] + self.pass_width[rows] * self.gate_capacitance.at(s, self.curve_row[rows])[0]
 
     def output(self, v, s, rows, scale):
         """Pass current less the bleeder's, with its slopes in vref and in V_SG, and the pass current alone."""
@@ -199,7 +212,8 @@ class Loop:
         _, drive_v, gate_s = self.gate(v, s, rows, 1.0)
         gate_conductance = -gate_s
         transconductance = -drive_v / gate_conductance * pass_s
-        return Small(transconductance, gate_conductance / self.c_gate, transconductance / self.c_out, -output_v)
+        return Small(transconductance, gate_conductance / self.gate_load(s, rows), transconductance / self.c_out,
+                     -output_v)
 
 
 @dataclass
@@ -309,17 +323,17 @@ class Stepper:
 
     def __init__(self, loop, rows):
         self.loop, self.rows = loop, rows
-        self.c_gate = loop.c_gate[rows]
         self.sink = loop.sink[rows]
 
     def step(self, v, s, dt, force, c_total, scale):
         loop, rows = self.loop, self.rows
         out, out_v, out_s, pass_ = loop.output(v, s, rows, scale)
         gate, gate_v, gate_s = loop.gate(v, s, rows, scale)
+        c_gate = loop.gate_load(s, rows)
         f1 = (out - self.sink - force) / c_total * dt
-        f2 = gate / self.c_gate * dt
-        d1, d2 = exponential_step(out_v / c_total * dt, out_s / c_total * dt, gate_v / self.c_gate * dt,
-                                  gate_s / self.c_gate * dt, f1, f2)
+        f2 = gate / c_gate * dt
+        d1, d2 = exponential_step(out_v / c_total * dt, out_s / c_total * dt, gate_v / c_gate * dt,
+                                  gate_s / c_gate * dt, f1, f2)
         return v + d1, s + d2, pass_
 
 

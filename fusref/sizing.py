@@ -10,8 +10,8 @@ from . import load as load_sequence
 from . import model
 
 # candidates of the search
-QUIESCENT = (15e-6, 25e-6, 40e-6, 60e-6)
-DECAP_STEPS = (1.0, 1.3, 1.7, 2.2)
+QUIESCENT = (10e-6, 15e-6, 25e-6, 40e-6)
+DECAP_STEPS = (1.0, 1.4, 2.0)
 POLE_MARGIN = 1.02
 SHAPE_ROUNDS = 3
 TAIL_GRID = 8
@@ -20,11 +20,13 @@ SUBSET = 3
 BOOSTS = (1.5, 2.0, 3.0, 4.0, 6.0)
 BOOST_TIMES = tuple(t * 1e-7 for t in range(2, 13))
 PEAK_ROUNDS = 4
+WAKE_CANDIDATES = 4
 
 # the stated figures that stand in until the buffer has a schematic
-BIAS_START = 150e-9
 SATURATION_MARGIN = 0.05
-ONESHOT_CAPACITANCE = 1e-12
+SWING_MARGIN = 0.15
+ONESHOT_CAPACITANCE = 2e-12
+ONESHOT_RESISTOR_WIDTH = 0.35
 MAXIMUM_LOAD_SINK = 20e-6
 WAKE_WINDOW = 3e-6
 
@@ -69,6 +71,8 @@ class Context:
                    for index, condition in enumerate(self.conditions)]
             self.loads.append(Load(name, sequence, [p[0] for p in per], [p[1] for p in per], [p[2] for p in per]))
         self.saturation_density = None
+        # the error, the pole and the saturation are sized at the sign-off corners; the current at every condition
+        self.corners = np.array([c.kind == "corner" for c in self.conditions])
         self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "ref_error",
                                                                    "pd_current")}
 
@@ -123,21 +127,25 @@ def keep(currents, limit):
     return max(values) <= limit
 
 
-def simulate(context, buffers, picks=None, carry=False):
+def simulate(context, buffers, picks=None, carry=False, only=None):
     """Worst |e| by buffer and condition over the chosen conversions, and the errors by load.
 
-    picks maps a load's name to the conversions to run (all when None).
-    Without carry every conversion starts from the operating point.
+    picks maps a load's name to the conversions to run (all when None), and
+    only lists the conditions to run (all when None); the figures come in
+    the order of the conditions run.  Without carry every conversion starts
+    from the operating point.
     """
     loop = context.setting.loop(buffers)
     conditions = len(context.conditions)
+    chosen_conditions = np.arange(conditions) if only is None else np.asarray(only)
     results = {}
     for item in context.loads:
         chosen = np.arange(item.sequence.codes.size) if picks is None else np.asarray(picks[item.name])
         count = chosen.size
-        rows = np.repeat(np.arange(len(buffers) * conditions), count)
-        condition = np.tile(np.repeat(np.arange(conditions), count), len(buffers))
-        conversion = np.tile(chosen, len(buffers) * conditions)
+        pairs = [(b, c) for b in range(len(buffers)) for c in chosen_conditions]
+        rows = np.repeat([b * conditions + c for b, c in pairs], count)
+        condition = np.repeat([c for _, c in pairs], count)
+        conversion = np.tile(chosen, len(pairs))
         charge = np.array(item.charge)[condition, conversion]
         ceq = np.array(item.ceq)[condition, conversion]
         tau = np.array(item.tau)[condition, conversion]
@@ -146,55 +154,78 @@ def simulate(context, buffers, picks=None, carry=False):
             within = np.arange(rows.size) % count
             previous = np.where(within > 0, np.arange(rows.size) - 1, -1)
         run = model.convert(loop, rows, charge, ceq, tau, previous, context.timing)
-        results[item.name] = (run.errors.reshape(len(buffers), conditions, count, -1),
-                              run.peak_pass.reshape(len(buffers), conditions, count), chosen)
+        shape = (len(buffers), chosen_conditions.size)
+        results[item.name] = (run.errors.reshape(*shape, count, -1), run.peak_pass.reshape(*shape, count), chosen)
     worst = np.max([np.abs(r[0]).max(axis=(2, 3)) for r in results.values()], axis=0)
     return worst, results, loop
 
 
-def pick_conversions(results, per_condition=SUBSET):
-    """The conversions that give the largest |e| at each condition, for each load."""
+def pick_conversions(results, corners, per_condition=SUBSET):
+    """The conversions that give the largest |e| at each corner, for each load."""
     picks = {}
     for name, (errors, _, chosen) in results.items():
         scores = np.abs(errors).max(axis=3)
         best = set()
         for b in range(scores.shape[0]):
-            for c in range(scores.shape[1]):
+            for c in np.flatnonzero(corners):
                 best.update(chosen[np.argsort(-scores[b, c])[:per_condition]].tolist())
         picks[name] = np.array(sorted(best))
     return picks
 
 
-def least_headroom(context):
-    """The condition with the least supply and, of those, the hottest, and the pass device's V_SD there at full droop."""
-    design = context.design
-    condition = min(context.conditions, key=lambda c: (c.vdd, -c.temp))
-    return condition, condition.vdd - design.vref - design.sizing.droop_limit
+def swing_limit(context, index):
+    """Greatest V_SG that the amplifier gives the pass gate at a condition: its input nfet needs SWING_MARGIN of V_DS
+    above the tail node."""
+    condition = context.conditions[index]
+    return condition.vdd - context.setting.tail_node[index] - SWING_MARGIN
 
 
 def pass_width(context, peak):
-    """Width of the pass device that carries `peak` A in saturation at the least headroom, V_SD >= 2 I / gm + margin."""
+    """Least width of the pass device that gives `peak` A at every corner.
+
+    At each corner the gate reaches no further than the amplifier's swing,
+    and the V_SD is the supply less vref and the droop limit; the device must
+    carry the peak there, and in saturation, V_SD >= 2 I / gm + margin.
+    """
     if context.saturation_density is None:
-        condition, headroom = least_headroom(context)
-        pfet = context.library.table(circuit.PFET, condition)
-        context.saturation_density = circuit.density(pfet, circuit.PASS_LENGTH, 2 / (headroom - SATURATION_MARGIN),
-                                                     headroom)
+        design = context.design
+        least = []
+        for index in np.flatnonzero(context.corners):
+            condition = context.conditions[index]
+            pfet = context.library.table(circuit.PFET, condition)
+            headroom = condition.vdd - design.vref - design.sizing.droop_limit
+            saturation = circuit.density(pfet, circuit.PASS_LENGTH, 2 / (headroom - SATURATION_MARGIN), headroom)
+            swing = float(pfet.current(circuit.PASS_LENGTH, swing_limit(context, index), headroom))
+            least.append(min(saturation, swing))
+        context.saturation_density = min(least)
     return peak / context.saturation_density
 
 
-def saturated(context, buffer, peak):
-    """True where the pass device carries `peak` A in saturation at the least headroom."""
-    condition, headroom = least_headroom(context)
-    pfet = context.library.table(circuit.PFET, condition)
+def saturated(context, buffer, peaks):
+    """Conditions at which the pass device does not carry its peak current in saturation, V_SD >= 2 I / gm + margin.
+
+    peaks holds the peak pass current of each condition; the V_SD is the
+    condition's supply less vref and the droop limit.
+    """
+    design = context.design
     width = buffer.devices["pass_device"].w
-    vsg = float(pfet.vgs_at(circuit.PASS_LENGTH, peak / width, headroom))
-    gm = float(pfet.gm(circuit.PASS_LENGTH, vsg, headroom))
-    return headroom >= 2 * peak / width / gm + SATURATION_MARGIN
+    failing = []
+    for condition, peak, corner in zip(context.conditions, peaks, context.corners):
+        if not corner:
+            continue
+        headroom = condition.vdd - design.vref - design.sizing.droop_limit
+        pfet = context.library.table(circuit.PFET, condition)
+        vsg = float(pfet.vgs_at(circuit.PASS_LENGTH, peak / width, headroom))
+        gm = float(pfet.gm(circuit.PASS_LENGTH, vsg, headroom))
+        if headroom < 2 * peak / width / gm + SATURATION_MARGIN:
+            failing.append(condition.name)
+    return failing
 
 
 def worst_ratio(context, buffer):
-    """Least pass-gate pole over crossover of any condition at either load."""
-    return min(float((small.gate_pole / small.crossover).min()) for small in loop_checks(context, buffer).values())
+    """Least pass-gate pole over crossover of any corner at either load."""
+    return min(float((small.gate_pole / small.crossover)[context.corners].min())
+               for small in loop_checks(context, buffer).values())
 
 
 def shape(context, decap, quiescent, tail, boost=1.0, boost_time=0.0):
@@ -225,22 +256,43 @@ def shape(context, decap, quiescent, tail, boost=1.0, boost_time=0.0):
     return buffer
 
 
-def least_tail(context, decap, quiescent, picks, target):
-    """Least tail current that keeps the worst |e| at the target at every condition, for one decap and quiescent current."""
-    low, high = 2e-6, 400e-6
-    best = None
+def shape_width(context, choices, width):
+    """A candidate with a wider pass device and R1 set again by the pole rule."""
+    target = context.design.sizing.pole_ratio * POLE_MARGIN
+    choices = replace(choices, width=width)
+    for _ in range(2):
+        buffer = context.setting.build(choices)
+        choices = replace(choices, resistance=choices.resistance * math.sqrt(worst_ratio(context, buffer) / target))
+    return context.setting.build(choices)
+
+
+def least_tails(context, pairs, picks, target):
+    """Least tail current that keeps the worst |e| at the target at every corner, for each (decap, quiescent) pair.
+
+    Every pair is searched at once on a geometric grid of tails, refined
+    around the first tail that meets the target; None where no tail does.
+    """
+    brackets = [(2e-6, 400e-6) for _ in pairs]
+    best = [None] * len(pairs)
+    open_pairs = list(range(len(pairs)))
     for _ in range(TAIL_ROUNDS):
-        tails = np.geomspace(low, high, TAIL_GRID)
-        buffers = [shape(context, decap, quiescent, float(tail)) for tail in tails]
-        worst, _, _ = simulate(context, buffers, picks)
-        meets = worst.max(axis=1) <= target
-        if not meets.any():
-            return None
-        first = int(np.argmax(meets))
-        best = buffers[first]
-        if first == 0:
-            return best
-        low, high = tails[first - 1], tails[first]
+        grids = {k: np.geomspace(*brackets[k], TAIL_GRID) for k in open_pairs}
+        buffers = [shape(context, pairs[k][0], pairs[k][1], float(tail)) for k in open_pairs for tail in grids[k]]
+        worst, _, _ = simulate(context, buffers, picks, only=np.flatnonzero(context.corners))
+        meets = (worst.max(axis=1) <= target).reshape(len(open_pairs), TAIL_GRID)
+        still = []
+        for row, k in enumerate(open_pairs):
+            if not meets[row].any():
+                best[k] = None
+                continue
+            first = int(np.argmax(meets[row]))
+            best[k] = buffers[row * TAIL_GRID + first]
+            if first > 0:
+                brackets[k] = (grids[k][first - 1], grids[k][first])
+                still.append(k)
+        open_pairs = still
+        if not open_pairs:
+            break
     return best
 
 
@@ -306,16 +358,28 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
     return out
 
 
+SLEEP_PATHS = {"pass_device": "vref", "bias_mirror": "vdd", "tail": "vdd", "tail_boost": "vdd",
+               "replica_sink": "vdd", "replica_sink_boost": "vdd"}
+
+
 def sleep_current(context, buffer):
-    """vdd current in sleep by condition: pfets off with vdd across them (pass device, mirrors, current sources)."""
+    """vdd current in sleep by condition, the leakage of the devices that are off with a supply across them.
+
+    The power-down switch holds the pass gate, the replica and the input
+    pair's drains at vdd, so the tail and replica sinks have vdd across them;
+    the pass device has vdd less vref, and the bias generator's pfets vdd.
+    """
     out = {}
     for condition in context.conditions:
-        pfet = context.library.table(circuit.PFET, condition)
+        tables = {circuit.PFET: context.library.table(circuit.PFET, condition),
+                  circuit.NFET: context.library.table(circuit.NFET, condition)}
         total = 0.0
-        for name, part in buffer.devices.items():
-            if part.kind == circuit.PFET and name != "power_down":
-                total += part.w * part.count * float(pfet.current(part.l, 0.0, condition.vdd - context.design.vref
-                                                                    if name == "pass_device" else condition.vdd))
+        for name, across in SLEEP_PATHS.items():
+            if name not in buffer.devices:
+                continue
+            part = buffer.devices[name]
+            vds = condition.vdd - context.design.vref if across == "vref" else condition.vdd
+            total += part.w * part.count * float(tables[part.kind].current(part.l, 0.0, vds))
         out[condition.name] = total
     return out
 
@@ -333,32 +397,45 @@ def wake(context, buffer, starts, boost, boost_times, conversions):
     charge = np.array(item.charge)[rows][:, conversions]
     ceq = np.array(item.ceq)[rows][:, conversions]
     tau = np.array(item.tau)[rows][:, conversions]
-    times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, BIAS_START, ends, boost,
+    times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, design.sizing.bias_start, ends, boost,
                                WAKE_WINDOW)
-    band = context.limits["ref_error"]
-    settle = model.settle_time(times, errors, band, WAKE_WINDOW)
+    # the band is the error target, not the row's 1 LSB, for the same margin as the conversions have
+    settle = model.settle_time(times, errors, design.sizing.error_target, WAKE_WINDOW)
     return settle.reshape(len(boost_times), len(starts), conditions)
 
 
+def saturate(context, chosen, log):
+    """The candidate, widened until its pass device carries the model's peak current in saturation at every corner."""
+    for _ in range(PEAK_ROUNDS):
+        worst, results, _ = simulate(context, [chosen], None, carry=True)
+        peaks = np.max([r[1][0].max(axis=1) for r in results.values()], axis=0)
+        failing = saturated(context, chosen, peaks)
+        if not failing:
+            break
+        log(f"pass device of {chosen.choices.width:.1f} um leaves saturation at {', '.join(failing)}; widened")
+        chosen = shape_width(context, chosen.choices, chosen.choices.width * 1.25)
+    peak = dict(zip([c.name for c in context.conditions], peaks.tolist()))
+    return chosen, worst, results, peak, failing
+
+
 def boost_design(context, buffer):
-    """Least boost factor and a one-shot time with which every wake settles within the enable limit."""
+    """Least boost factor, and the middle one-shot time of those with which every wake at every corner settles
+    within the enable limit at both ends of the RC span; wakes after the sleep, from 0 V and from vdd."""
     design = context.design
     span = design.sizing.boost_span
     drift = sleep_drift(context, buffer)
     names = [c.name for c in context.conditions]
     starts = [[drift[n]["end"] for n in names], [0.0] * len(names), [c.vdd for c in context.conditions]]
-    limit = context.limits["enable_time"]
-    worst = context.loads[0].charge
-    order = np.argsort(-np.abs(np.array(worst[0])).max(axis=1))
-    conversions = np.sort(order[:int(round(WAKE_WINDOW / design.conversion_period))])
+    limit = context.limits["enable_time"] - design.sizing.wake_margin
+    order = np.argsort(-np.abs(np.array(context.loads[0].charge[0])).max(axis=1))
+    conversions = np.sort(order[:int(math.ceil(WAKE_WINDOW / design.conversion_period))])
     tried = []
     for boost in BOOSTS:
-        choices = replace(buffer.choices, boost=boost)
-        boosted = context.setting.build(choices)
+        boosted = context.setting.build(replace(buffer.choices, boost=boost))
         times = [[t * s for _ in names] for t in BOOST_TIMES for s in span]
         settle = wake(context, boosted, starts, boost, times, conversions)
         settle = settle.reshape(len(BOOST_TIMES), len(span), len(starts), len(names))
-        worst_by_time = settle.max(axis=(1, 2, 3))
+        worst_by_time = settle[..., context.corners].max(axis=(1, 2, 3))
         tried.append((boost, worst_by_time))
         good = np.flatnonzero(worst_by_time <= limit)
         if good.size:
@@ -379,45 +456,46 @@ def size(design, library=None, log=None):
     # conversions that matter, from a first candidate run over every conversion
     first = shape(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6)
     _, results, _ = simulate(context, [first], None)
-    picks = pick_conversions(results)
+    picks = pick_conversions(results, context.corners)
     log(f"conversions ranked worst: {', '.join(f'{k} {len(v)}' for k, v in picks.items())}")
+    pairs = [(decap, quiescent) for decap in decaps for quiescent in QUIESCENT]
     candidates = []
-    for decap in decaps:
-        for quiescent in QUIESCENT:
-            found = least_tail(context, decap, quiescent, picks, target)
-            if found is None:
-                log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: no tail meets the target")
-                continue
-            totals = {name: value["total"] for name, value in active_currents(context, found).items()}
-            ratio = worst_ratio(context, found)
-            fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
-            candidates.append((max(totals.values()), found, fits, ratio))
-            log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: tail "
-                f"{found.choices.tail * 1e6:6.2f} uA, pass {found.choices.width:5.1f} um, R1 "
-                f"{found.choices.resistance / 1e3:5.1f} kohm, worst current {max(totals.values()) * 1e6:6.1f} uA"
-                f"{'' if fits else ', refused'}")
+    for (decap, quiescent), found in zip(pairs, least_tails(context, pairs, picks, target)):
+        if found is None:
+            log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: no tail meets the target")
+            continue
+        totals = {name: value["total"] for name, value in active_currents(context, found).items()}
+        ratio = worst_ratio(context, found)
+        fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
+        candidates.append((max(totals.values()), found, fits, ratio))
+        log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: tail "
+            f"{found.choices.tail * 1e6:6.2f} uA, pass {found.choices.width:5.1f} um, R1 "
+            f"{found.choices.resistance / 1e3:5.1f} kohm, worst current {max(totals.values()) * 1e6:6.1f} uA"
+            f"{'' if fits else ', refused'}")
     kept = sorted((c for c in candidates if c[2]), key=lambda c: c[0])
     if not kept:
         raise SizingError("search", "no candidate meets the error target, the pole ratio and the active current "
                                     "at every condition")
-    chosen = kept[0][1]
-    # the pass device at the peak current of the worst edge, from the model over every conversion
-    for _ in range(PEAK_ROUNDS):
-        worst, results, _ = simulate(context, [chosen], None, carry=True)
-        peak = max(float(r[1].max()) for r in results.values())
-        if saturated(context, chosen, peak):
+    # the candidates in order of current, until one keeps its pass device in saturation and wakes in time (DR5)
+    refusals = []
+    for _, chosen, _, _ in kept[:WAKE_CANDIDATES]:
+        chosen, worst, results, peak, failing = saturate(context, chosen, log)
+        if failing:
+            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: pass device out of saturation at "
+                            f"{', '.join(failing)}")
+            continue
+        if worst[:, context.corners].max() > target:
+            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[:, context.corners].max() * 1e3:.3f} mV "
+                            f"at a corner over every conversion")
+            continue
+        boost, boost_time, settle, drift, tried = boost_design(context, chosen)
+        if boost is not None:
             break
-        chosen = context.setting.build(replace(chosen.choices, width=chosen.choices.width * 1.25))
+        refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: no boost wakes every corner within "
+                        f"{(context.limits['enable_time'] - design.sizing.wake_margin) * 1e6:g} us")
+        log(refusals[-1])
     else:
-        raise SizingError("pass_device", f"not in saturation at the peak current {peak * 1e6:.1f} uA "
-                                         f"after {PEAK_ROUNDS} widenings")
-    if worst.max() > target:
-        raise SizingError("search", f"the chosen candidate reads {worst.max() * 1e3:.3f} mV over every conversion, "
-                                    f"above the target of {target * 1e3:.3f} mV")
-    boost, boost_time, settle, drift, tried = boost_design(context, chosen)
-    if boost is None:
-        raise SizingError("boost", f"no boost of {', '.join(map(str, BOOSTS))} and no one-shot time lets every wake "
-                                   f"settle within {context.limits['enable_time'] * 1e6:g} us")
+        raise SizingError("search", "no candidate is left: " + "; ".join(refusals))
     chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
     return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates)
 
@@ -443,8 +521,8 @@ def oneshot(design, time):
     resistance = time / (capacitance * math.log(2))
     sheet = circuit.kits.sheet_resistance("typ", design.kit)
     return {"time": time, "capacitor": {"device": "cap_mim_m3_1", "w": side, "l": side, "farad": capacitance},
-            "resistor": {"device": "res_xhigh_po", "w": circuit.RESISTOR_WIDTH,
-                         "l": round(resistance * circuit.RESISTOR_WIDTH / sheet, 2), "ohm": resistance}}
+            "resistor": {"device": "res_xhigh_po", "w": ONESHOT_RESISTOR_WIDTH,
+                         "l": round(resistance * ONESHOT_RESISTOR_WIDTH / sheet, 2), "ohm": resistance}}
 
 
 def summary(result, command):
@@ -464,7 +542,7 @@ def summary(result, command):
                  "pole_ratio_maximum_load": float(checks["maximum"].gate_pole[index] / checks["maximum"].crossover[index]),
                  "bias_ua": context.setting.bias[index].current * 1e6,
                  "active_ua": currents[name]["total"] * 1e6,
-                 "sleep_ua": sleep[name] * 1e6,
+                 "sleep_na": sleep[name] * 1e9,
                  "sleep_drift_mv": result.drift[name]["drift"] * 1e3,
                  "settle_us": {start: float(result.settle[:, k, index].max() * 1e6)
                                for k, start in enumerate(("after_sleep", "from_0v", "from_vdd"))}}
@@ -485,7 +563,7 @@ def summary(result, command):
         "boost": {"factor": buffer.choices.boost, "tail_ua": buffer.choices.boost * buffer.currents["tail"] * 1e6,
                   "sink_ua": buffer.choices.boost * buffer.currents["quiescent"] * 1e6},
         "devices": {name: part.json() for name, part in buffer.devices.items()},
-        "peak_pass_ua": result.peak * 1e6,
+        "peak_pass_ua": {name: value * 1e6 for name, value in result.peak.items()},
         "conditions": conditions,
     }
 
@@ -505,19 +583,20 @@ def report(data):
              f"typical (one-shot {data['oneshot']['resistor']['ohm'] / 1e3:.0f} kohm and "
              f"{data['oneshot']['capacitor']['farad'] * 1e12:.2f} pF): tail {data['boost']['tail_ua']:.0f} uA, "
              f"sink {data['boost']['sink_ua']:.0f} uA",
-             f"peak pass-device current of the worst edge {data['peak_pass_ua']:.1f} uA",
+             f"peak pass-device current {max(data['peak_pass_ua'].values()):.1f} uA, at "
+             f"{max(data['peak_pass_ua'], key=data['peak_pass_ua'].get)}",
              "",
              f"{'device':<18} {'kind':<10} {'W um':>8} {'L um':>6} {'fingers':>7} {'count':>5}"]
     for name, part in data["devices"].items():
         lines.append(f"{name:<18} {part['device']:<10} {part['w']:>8.2f} {part['l']:>6.2f} {part['fingers']:>7d} "
                      f"{part['count']:>5d}")
     lines += ["", f"{'condition':<13} {'G_m mS':>7} {'GBW MHz':>8} {'p2/wc':>6} {'p2/wc max':>9} {'ramp mV':>8} "
-                  f"{'sine mV':>8} {'active uA':>9} {'sleep uA':>8} {'drift mV':>9} {'settle us':>9}"]
+                  f"{'sine mV':>8} {'active uA':>9} {'sleep nA':>8} {'drift mV':>9} {'settle us':>9}"]
     for name, entry in data["conditions"].items():
         settle = max(entry["settle_us"].values())
         lines.append(f"{name:<13} {entry['gm_ms']:>7.3f} {entry['gbw_mhz']:>8.2f} {entry['pole_ratio_minimum_load']:>6.2f} "
                      f"{entry['pole_ratio_maximum_load']:>9.2f} {entry['error_ramp_mv']:>+8.3f} "
-                     f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_ua']:>8.3f} "
+                     f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_na']:>8.3f} "
                      f"{entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
     return lines
 

@@ -31,7 +31,8 @@ DEVICES = ("nfet_01v8", "pfet_01v8")
 LENGTHS = (0.15, 0.35, 0.5, 1.0)
 FINGER_WIDTH = 5.0
 VGS = tuple(round(0.02 * step, 2) for step in range(100))
-VDS = (0.0, 0.02, 0.1, 0.25, 0.5, 1.0, 1.5, 1.8, 1.98)
+# every 0.1 V from 0.4 to 1.0 V, where the pass device works between the knee and saturation
+VDS = (0.0, 0.02, 0.1, 0.25, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.5, 1.8, 1.98)
 FREQUENCY = 1e6
 GMIN = 1e-15
 COLUMNS = ("length_um", "vds", "vgs", "id", "gm", "gds", "cgg")

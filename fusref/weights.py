@@ -125,4 +125,13 @@ def report(path, bits, top="top"):
     dnl, inl = linearity([nets[n].weight for n in names])
     (d, i), (e, j) = worst(dnl), worst(inl)
     lines.append(f"worst DNL {d:+.3f} LSB from code {i} to {i + 1}, worst INL {e:+.3f} LSB at code {j}")
+    # the figures that the design file takes for the load sequence
+    plates = [n for n in nets.values() if n.units]
+    units = sum(n.units for n in plates)
+    routing = sum(n.coupling for n in plates)
+    grounds = {name: net.coupling for name, net in nets.items() if not net.units}
+    lines.append(f"top plate to ground {sum(grounds.values()) * 1e15:.2f} fF ("
+                 + ", ".join(f"{value * 1e15:.2f} fF to {name}" for name, value in sorted(grounds.items()))
+                 + f"), bottom-plate routing to the top plate {routing * 1e15:.1f} fF over {units} units, "
+                 f"{routing / units * 1e15:.4f} fF a unit")
     return lines

@@ -98,7 +98,8 @@ def test_committed_tables_cover_the_design():
 @pytest.mark.parametrize("process, temp", PAIRS)
 def test_committed_table_is_small_and_names_its_command(device, process, temp):
     path = TABLES / tables.file_name(device, process, temp)
-    assert path.stat().st_size < 200_000
+    # 15 V_DS points, seven of them where the pass device works, make a table about 300 KB
+    assert path.stat().st_size < 320_000
     assert path.read_text().splitlines()[0] == "# written by: python3 -m fusref tables designs/sar10.toml"
     table = tables.load(device, process, temp, TABLES)
     assert table.lengths == (0.15, 0.35, 0.5, 1.0)
@@ -157,8 +158,8 @@ def test_current_is_geometric_in_vgs_and_linear_in_vds():
     table = tables.load("nfet_01v8", "tt", 27, TABLES)
     low, high = table.current(0.5, 0.30, 1.0), table.current(0.5, 0.32, 1.0)
     assert table.current(0.5, 0.31, 1.0) == pytest.approx(math.sqrt(low * high), rel=1e-12)
-    near, far = table.current(0.5, 0.9, 0.5), table.current(0.5, 0.9, 1.0)
-    assert table.current(0.5, 0.9, 0.6) == pytest.approx(near + 0.2 * (far - near), rel=1e-12)
+    near, far = table.current(0.5, 0.9, 1.0), table.current(0.5, 0.9, 1.2)
+    assert table.current(0.5, 0.9, 1.04) == pytest.approx(near + 0.2 * (far - near), rel=1e-12)
     low, high = table.cgg(0.5, 0.30, 1.0), table.cgg(0.5, 0.32, 1.0)
     assert table.cgg(0.5, 0.31, 1.0) == pytest.approx((low + high) / 2, rel=1e-12)
 

@@ -46,7 +46,10 @@ def test_cli_report(capsys):
     assert main(["weights", str(CASES / "two_bit_extracted.spice"), "--bits", "2"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[1].split() == ["b0", "1", "1.000", "1.0000"]
-    assert out[-1].startswith("worst DNL ")
+    assert out[-2].startswith("worst DNL ")
+    # hand values: 3 fF from the top plate to vss, 1 + 2 fF of routing over three units
+    assert out[-1] == ("top plate to ground 3.00 fF (3.00 fF to vss), bottom-plate routing to the top plate 3.0 fF "
+                       "over 3 units, 1.0000 fF a unit")
 
 
 @pytest.mark.parametrize("text", [

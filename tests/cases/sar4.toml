@@ -53,6 +53,10 @@ mos_cap_density = "5 fF/um2"
 buffer_area = "3000 um2"
 drain_capacitance = "1 fF/um"
 sleep = "1 ms"
+# the bias generator's start-up after en rises, an estimate until the bias generator is drawn
+bias_start = "150 ns"
+# a wake must settle this long before the enable limit, for the model's error against ngspice
+wake_margin = "0.25 us"
 boost_span = [0.6, 1.54]
 ramp_conversions = 16
 sine_points = 16

@@ -1,0 +1,220 @@
+Load model
+==========
+
+The load model predicts the error of ``vref`` at every bit-decision instant of the SAR ADC from the codes it converts.
+It joins three parts.
+The load sequence gives the charge that each switching edge of the DAC draws from ``vref``.
+The device tables give the currents and capacitances of nfet_01v8 and pfet_01v8 at each condition.
+The loop model turns each edge into the recovery of ``vref`` through the reference buffer, with large-signal devices.
+The sizing in Sizing of the reference buffer calls the model for every candidate, and the conversion benches of a later issue hold it to ngspice.
+
+The model follows the sample-variant loading of the reference paper (Reference voltage fluctuation in pipelined ADCs, section II.B).
+The paper's equivalent loading per half period becomes the load of each bit cycle, and its single-pole recovery with a slew branch becomes the two-node loop below.
+
+Running the model
+-----------------
+
+``python3 -m fusref load DESIGN`` prints the load sequence of a ramp or a sine, and ``--out FILE.csv`` writes every edge.
+``python3 -m fusref model DESIGN`` runs the sized buffer of ``build/sizing/refbuf.json`` on a ramp or a sine at every condition of the design and prints the worst error at each, with the conversion, bit cycle and time where it falls.
+Both take ``--ramp N`` or ``--sine N M``, and ``--set SECTION.KEY=VALUE`` to override a value of the design file.
+``model`` also takes ``--condition NAME``, once for each condition to run, and ``--sizing FILE``.
+It refuses a sizing result of another design file or of other overrides.
+Either command refuses a garbled design file, option or result with an error that names the field and exit status 2, and writes nothing.
+
+The design file
+---------------
+
+``designs/sar10.toml`` describes the client's converter.
+The unit capacitance comes from the compiler's kit formula for the side given, and the corners from the locked limits file, so neither is retyped.
+The top-plate parasitic and the routing coupling come from the extracted ``cdac10``, and ``make coupling`` prints both.
+
+.. list-table:: Converter of ``designs/sar10.toml``
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Meaning
+   * - ``resolution``
+     - 10
+     - bits, with one terminating unit
+   * - ``unit``
+     - 2.0 um
+     - side of the cap_mim_m3_1 unit, 9.245 fF by the kit formula
+   * - ``unit_coupling``
+     - 0.5455 fF
+     - routing of the bottom plates to the top plate, a unit, from ``make coupling``
+   * - ``top_parasitic``
+     - 95.57 fF
+     - top plate to ground, from ``make coupling``
+   * - ``clock``
+     - 12 MHz
+     - bit clock, one bit cycle of 83.3 ns
+   * - ``sampling_cycles``
+     - 2
+     - bit cycles of sampling before the conversion
+   * - ``decision_before_end``
+     - 5 ns
+     - the comparator decides this long before the end of each bit cycle
+   * - ``vcm``, ``vref``, ``vdd``
+     - 0.5 V, 1.0 V, 1.8 V
+     - top-plate sampling voltage, reference and nominal supply
+
+The switch of each bit is given as devices, a reference pfet, a ground nfet and a transmission gate to the input, each with W, L and fingers.
+The model takes each switch's on-resistance at the condition from the device tables (DR15).
+The sizes are provisional until the switch bank is sized at the cold corners, and the file says so.
+The crossings of the architecture are ``[[crossing]]`` tables of the same form as the limits file's corners.
+The ``[sizing]`` section holds the targets of the sizing, described there.
+
+The design file refuses, with the field named, an unknown or missing key, a value of the wrong unit or sign, a bare number where a unit is needed, an unreadable file and a missing limits file.
+
+Load sequence
+-------------
+
+An ideal SAR converts each input with conventional switching and bottom-plate sampling.
+During sampling every bottom plate is on the input and the top plate on ``vcm``.
+The edge that starts bit cycle k sets the trial of bit 9 - k on ``vref`` and, when the comparator rejected the bit before, returns that bit to ground.
+The top plate floats from the first edge on, with its parasitic C_p to ground.
+Charge conservation on the top plate gives, for the plates S on ``vref`` after an edge, with bottom-plate voltages b and top-plate voltage V_t before and after,
+
+.. math::
+
+   Q = \sum_{i \in S} C_i \left[ (b_i' - b_i) - (V_t' - V_t) \right], \qquad
+   V_t' - V_t = \frac{\sum_i C_i (b_i' - b_i)}{C_{tot} + C_p}.
+
+Seen from ``vref``, the edge connects C_eq = C_S (C_tot + C_p - C_S) / (C_tot + C_p), with C_S the capacitance on ``vref``, precharged to V_pre = V_ref - Q / C_eq.
+
+.. list-table:: Load of the default design, C_tot 10.03 pF, from ``python3 -m fusref load designs/sar10.toml``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst edge, the return of the MSB with the trial of bit 8, below mid-scale
+     - 3.127 pC, 0.3119 C_tot V_ref
+   * - mean over a 1024-code ramp
+     - 6.68 pC a conversion, 6.68 uA at 1 MS/s
+
+The tests hold the sequence to hand values and to ngspice.
+Without C_p the trial of the MSB draws C_tot V_ref / 4 at any input, and the worst edge 5/16 C_tot V_ref.
+Bit cycle k draws 2^-k (1 - 2^-k) C_tot V_ref on average over a full ramp, 0.6657 C_tot V_ref a conversion for 10 bits.
+An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasitic gives every edge's charge within 0.005 % of the sequence, in ``tests/test_load.py``.
+
+Device tables
+-------------
+
+``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 14 tables in all, and writes them to ``tables/``.
+The tables are committed, and ``make`` reads them without rebuilding them.
+Each run has its own folder under ``build/tables/`` and one ngspice thread, and eight run side by side.
+
+A table holds, per um of width of one 5 um finger, I_D, g_m, g_ds and C_gg against V_GS at 15 values of V_DS from 0 to 1.98 V, seven of them between 0.4 and 1.0 V where the pass device works, at lengths of 0.15, 0.35, 0.5 and 1.0 um.
+Values of the pfet are magnitudes.
+g_m, g_ds and C_gg come from a small AC run at each point, C_gg as Im(I_g) / omega at 1 MHz, because the BSIM4 instance's own values leave out the overlap capacitance and the diffusion resistance.
+The reader interpolates linearly in V_DS and geometrically in V_GS where the current is positive, and refuses a length that is not characterised, a missing table, a table of another device and a kit that is not on the machine.
+A test re-simulates one point of each table in ngspice within 1 %.
+
+Loop model
+----------
+
+The buffer of Sizing of the reference buffer has two nodes that matter between edges, ``vref`` and the pass gate.
+The model integrates both with the devices at their large-signal values.
+
+.. math::
+
+   C_{out} \frac{dv}{dt} = I_P(V_{SG}, V_{DD} - v) - I_B(v) - i_{DAC}(t)
+
+   C_G(V_{SG}) \frac{dV_{SG}}{dt} = \frac{I_T}{2}(1 + \tanh x)\, c_N(V_{SG}) - \frac{I_T}{2}(1 - \tanh x)\, c_P(V_{SG})
+   - \frac{V_{SG} - V_R}{R_1}, \qquad x = \frac{V_{REF,IN} - v}{I_T / g_{m1}}
+
+.. list-table:: Terms of the loop model
+   :header-rows: 1
+
+   * - Term
+     - Meaning and source
+   * - C_out
+     - the decap at the condition's passives and the edge's C_eq
+   * - I_P
+     - pass device current from the pfet table at its V_SG and V_SD
+   * - I_B
+     - bleeder current from the nfet table at the bias generator's V_GS and V_DS = v
+   * - i_DAC
+     - the edge's charge as a first-order pulse, Q e^(-t/tau) / tau
+   * - I_T, g_m1
+     - tail current and input-pair g_m at the condition, so that the pair's tanh has the small-signal slope g_m1
+   * - c_N, c_P
+     - the room left to the pulling input nfet above the tail node and to the pushing mirror pfet below vdd, from the tables
+   * - R_1, V_R
+     - gate resistor and the replica's V_SG, at which the pass device carries the bleeder's current
+   * - C_G
+     - pass device's C_gg at its V_SG from the table, and the drains at the gate
+
+The switch time constant is tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)), with R_S the reference pfets of the plates on ``vref`` in parallel, R_G the ground nfets of the others in parallel and C_G' their capacitance, each R from the table's g_ds at V_DS = 0.
+Residues carry from edge to edge, and a pulse not finished at the next edge goes on.
+At the end of a conversion the plates leave ``vref``, and the rest of the pulse is not drawn.
+The error is e = v - V_q at each decision instant, with V_q the operating point of the loop with the DAC idle.
+The worst error is the largest |e| with its sign, and the model reports where it falls.
+
+Linearised about the operating point, the loop has G_m = g_m1 R_1 g_mP, the pass-gate pole p2 = 1 / (R_1 C_G) and the crossover omega_c = G_m / C_D.
+Its closed-loop poles are the roots of s^2 + (p2 + b) s + p2 (b + omega_c) = 0, with b the output conductance over C_out.
+With p2 at 4.5 omega_c and b small they are 1.5 omega_c and 3 omega_c, and the dominant pole s1 carries twice the step, so at a decision instant the error is 2 (Q / C_D) e^(s1 t) and s2 has died out (DR1).
+Large-signal, the gate swings further than the linear loop assumes, the pass device gives more current than g_mP predicts, and the recovery is faster (DR2).
+Where a current runs out the error moves at I / C_out, the bleeder's current for an error upwards and the pass device at the amplifier's swing limit for one downwards.
+
+Integration
+~~~~~~~~~~~
+
+Each step is an exponential Rosenbrock-Euler step of the two nodes, exact for a linear loop and of second order otherwise.
+A bit cycle has 49 steps, short after the edge so that a pulse faster than a step is not delayed, and the decision instant ends a step.
+Conversions run side by side.
+The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
+The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
+
+Checks of the model
+-------------------
+
+.. list-table:: Tests of the model
+   :header-rows: 1
+
+   * - Test
+     - Case
+     - Agreement
+   * - ``tests/test_model.py``
+     - a linear loop with p2 at 4.5 omega_c, one edge, against the two-pole closed form (DR1)
+     - within 2 %
+   * - ``tests/test_model.py``
+     - a linear loop with p2 at 1.7 omega_c, whose error at the decision instant has the other sign
+     - within 2 %
+   * - ``tests/test_model.py``
+     - slew of the bleeder and of a pass device that runs out of current, against I / C
+     - within 1 % and 3 %
+   * - ``tests/test_model_spice.py``
+     - one worst edge in ngspice, an ideal VCCS into R_1 and C at the gate, the kit's pass pfet and bleeder nfet and 100 pF, at ``tt`` and ``ss_hot`` (DR2)
+     - within 10 %
+
+The ngspice comparison of one worst edge gave these figures.
+
+.. list-table:: One worst edge against ngspice, from ``tests/test_model_spice.py``
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - ngspice
+     - Difference
+     - Model with a linear pass device
+   * - ``tt``
+     - -33.94 uV
+     - -34.46 uV
+     - -1.5 %
+     - -204.3 uV
+   * - ``ss_hot``
+     - -142.5 uV
+     - -133.8 uV
+     - +6.5 %
+     - -428.2 uV
+
+With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
+The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
+
+What the model leaves out
+-------------------------
+
+The model leaves out the tail node's own settling and the pole of the input pair's mirror, the replica's settling, the parasitic capacitance of R_1, the body effect of the reference pfets, whose n-well sits at vdd, and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
+It takes G_m, p2 and C_D from the tables and the stated drain capacitance until the buffer has a schematic, whose operating-point and AC run then gives them (DR14).
