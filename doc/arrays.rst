@@ -175,6 +175,7 @@ Capacitance to the top plate from a bit's routing adds to that bit's weight.
 The narrow bridges and straps keep that coupling nearly the same for every unit, and the small bits sit at the ends of the centre columns so that their lines cross few gaps between rows, where a line sees the edges of the top plates.
 ``make coupling`` extracts both DACs with Magic and reports each bit's coupling to the top plate and the DNL and INL that the weights give with the kit's nominal unit value.
 It leaves out mismatch, the switches and the comparator.
+Its last line gives the capacitance of the top plate to ground and the routing coupling a unit, which the design file of the load model takes: 95.57 fF and 0.5455 fF for ``cdac10``.
 The weight bench, which is not built yet, measures the DNL and INL rows with mismatch samples.
 
 .. list-table:: Coupling to the top plate and linearity from the weights, from ``make coupling``

@@ -5,11 +5,12 @@ This is the project's table of the findings of the design review of the plan, wi
 The findings are those of Design review of the architecture, and the parts named below follow fusref architecture, section Order of work.
 
 The capacitor array compiler in ``fusref/arrays/`` is built, with the cells ``mim_unit``, ``decap``, ``cdac8`` and ``cdac10``.
-The ``decap`` cell is drawn at 20 pF until the sizing sets its value.
+The ``decap`` cell is drawn at 20 pF until the buffer layout draws the MOS part of the decoupling.
+The load sequence, the device tables, the load model and the sizing are built, as Load model and Sizing of the reference buffer describe.
 ``signoff run signoff/fusref.toml`` signs these cells off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
 The fault ``mim_spacing`` must fail DRC and the fault ``cdac_bottom_short`` must fail LVS.
 Both are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off catches both.
-The load model, the sizing, the buffer, the switch bank, the benches and the start-up circuit are not built yet.
+The buffer, the switch bank, the benches and the start-up circuit are not built yet.
 Most findings therefore have no test yet, and for each of them the table names the part that will bring it.
 
 The last column of each table begins with the state of the cover.
@@ -33,8 +34,9 @@ Not built yet means that the part that carries the fix and its test does not exi
        That fails ``ref_error`` and reads 143 % on ``model_agreement``.
      - The loop is kept overdamped, with the second pole at least 4.5 times the crossover at every corner and load.
        The model takes its single pole from the closed-loop dominant pole of the sized loop, with its residue.
-     - Not built yet.
-       The load model and sizing bring a hand-check test against the two-pole closed form.
+     - Partly covered.
+       The model integrates the pass gate and ``vref`` together, so the second pole is in it, and ``tests/test_model.py`` holds one edge of a linear loop with p2 at 4.5 times the crossover to the two-pole closed form within 2 %, and the dominant pole with its residue of 2 to the same within 1 %.
+       The sizing keeps p2 at 4.5 times the crossover or more at every corner and both loads, and ``tests/test_sizing.py`` refuses 4.49.
        The conversion bench on the buffer schematic then measures ``model_agreement``, whose row stands in ``signoff/pending``.
    * - DR2
      - serious
@@ -43,9 +45,10 @@ Not built yet means that the part that carries the fix and its test does not exi
        The linear model therefore predicts -0.60 mV at the decision instant where the device recovers to -0.27 mV, 2.2 times too pessimistic.
      - The model is large-signal.
        The pass device follows its I_D(V_SG) from the device tables at each corner, the input pair follows its tanh, and the model clips where the current runs out.
-     - Not built yet.
-       The load model, device tables and sizing bring the large-signal model.
-       A transistor-level run of one worst edge tests it once the buffer schematic exists.
+     - Partly covered.
+       The model takes the pass device from its table at V_SG and V_SD and the input pair as a tanh, with the swing limits of both output devices.
+       ``tests/test_model_spice.py`` runs one worst edge in ngspice with an ideal VCCS into R1 and C at the gate, the kit's pfet_01v8 and nfet_01v8 and 100 pF, and the model agrees within 1.5 % at ``tt`` and 6.5 % at ``ss_hot``, where the model with a linear pass device reads 6 and 3 times too high.
+       The run of one worst edge of the real buffer comes with its schematic.
    * - DR3
      - serious
      - Halving the decap from 100 pF to 50 pF at the same G_m makes the loop faster, and the error at the decision instant falls.
@@ -79,9 +82,11 @@ Not built yet means that the part that carries the fix and its test does not exi
        At 10 pF the worst edge pulls ``vref`` down by 296 mV, six times the linear range of the input pair, and the circuit slews where the model assumed small signals.
      - The decap has a lower bound, so that the worst droop stays within 50 mV.
        The sizing uses the large-signal model of DR2, and the wake after a 1 ms sleep enters its cost.
-     - Not built yet.
-       The load model and sizing bring the bound and its tests against hand calculations.
-       Until then the ``decap`` cell stays at 20 pF.
+     - Covered in the sizing.
+       The sizing bounds C_D from below by the droop at every condition and from above by the area, and refuses a design whose bounds cross.
+       ``tests/test_sizing.py`` holds the droop bound to a hand value, refuses a buffer area that leaves no decap above it, and checks that the sized result keeps the droop within 50 mV at every condition.
+       The search uses the large-signal model, and a candidate that no boost wakes in time after the 1 ms sleep is dropped for the next.
+       The ``decap`` cell stays at 20 pF until the buffer layout.
    * - DR6
      - serious
      - Every fault aimed at a specification row reruns that row's bench at all four corners, so the conversion bench would run 16 times, each over 100 us of simulated time with about 100 000 time points and 1 200 capacitors.
@@ -130,6 +135,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The buffer schematic and the duty-cycled start-up bring the buffer half.
        The switch bank ``cdac10_sw`` brings the DAC half, with the ``carry`` bench, under the row ``unbuilt:cell:cdac10_sw`` in ``signoff/pending``.
        The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``.
+       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 1.25 uA/um, and the model predicts -4.16 mV there.
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -167,9 +173,10 @@ Not built yet means that the part that carries the fix and its test does not exi
      - No fix, since the finding does not hold.
        The worst edge stays at 5/16 C_tot V_ref.
        The plan now states V_cm and adds the term of the top-plate parasitic capacitance.
-     - Not built yet.
-       The load model and sizing bring a test of the load sequence against the same ideal-switch run.
-       The fault ``load_sign_flip`` waits for the sizing model, under the row ``unbuilt:fault:load_sign_flip`` in ``signoff/pending``.
+     - Covered in the load sequence.
+       ``tests/test_load.py`` holds the trial of the MSB to C_tot V_ref / 4 at inputs near zero, mid-scale and full scale, and the worst edge to 5/16 C_tot V_ref.
+       An ngspice run of a 4-bit DAC with ideal switches and a top-plate parasitic gives every edge's charge within 0.005 % of the sequence.
+       The fault ``load_sign_flip`` waits for the conversion bench, whose ``model_agreement`` it must fail, under the row ``unbuilt:fault:load_sign_flip`` in ``signoff/pending``.
 
 A second review of the plan added the two cases below.
 Both concern parts that are not built yet, and each stands in the reason of its row in ``signoff/pending``.
@@ -189,8 +196,9 @@ Both concern parts that are not built yet, and each stands in the reason of its 
        A boost sized to remove 10 pC cannot then remove about 98 pC within 2 us.
      - The ``wake`` bench also starts with ``vref`` at 0 V and at ``vdd``.
        The boosted bleeder, the amplifier and the one-shot are sized for both starts, and the worst of all starts is reported as ``settle_us``.
-     - Not built yet.
-       It stands in the reason of the row ``fusref:spec:enable_time``.
+     - Partly covered.
+       The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the one-shot's RC span, and sizes the boost so that every wake settles in time.
+       The ``wake`` bench with the three starts comes with the buffer schematic, and the rule stands in the reason of the row ``fusref:spec:enable_time``.
    * - 2
      - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
        At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
@@ -198,3 +206,56 @@ Both concern parts that are not built yet, and each stands in the reason of its 
        For ``wake``, the parallel units of each DAC bit and their parasitics may be merged into one equivalent capacitor, and one sample run is timed then.
      - Not built yet.
        It stands in the reason of the row ``fusref:spec:enable_time_mc``.
+
+The review of the buffer phase added the five findings below.
+The sizing carries the parts of them that belong to the tool.
+
+.. list-table:: Findings of the review of the buffer phase
+   :header-rows: 1
+   :widths: 8 8 30 27 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - DR13
+     - serious
+     - ngspice ignores the kit's tc1 and tc2 of res_xhigh_po, whose body is an expression of its voltage, so a resistor reads the same at -40, 27 and 125 C.
+       No corner then shows the one-shot's span or the bias current's rise at 125 C.
+     - The sizing reads tc1 and tc2 from the kit and applies them to the bias generator's resistor, to R1 and to the one-shot's span.
+       Own runs with the resistors scaled by the kit's factor stand in for the missing corners.
+     - Partly covered.
+       ``tests/test_kit.py`` holds the kit's factor to 0.78 at 125 C and 1.17 at -40 C against 25 C.
+       The sizing predicts the bias current, G_m and the active current with the factor, and the bias current spans 0.60 to 1.99 times its ``tt`` value.
+       The own runs of ``wake`` and of the active current come with the buffer schematic, and the item ``kit:res_xhigh_po:temperature`` joins ``signoff/pending`` when a bench first simulates a resistor.
+   * - DR14
+     - serious
+     - With p2 at 4.5 times the crossover, a 3 % error in the crossover moves the predicted error at the fast corners by about 20 %, and an estimate from three table lookups will not hold 3 %.
+       A sizing target of 0.8 LSB read 30 % low also fails the error row.
+     - The sizing aims at 0.65 LSB, and the model takes G_m, p2 and C_D from the tool's own operating-point and AC run of the sized schematic.
+     - Partly covered.
+       The sizing aims at 0.65 LSB at every corner, on the ramp and on the sine.
+       Until the schematic exists, G_m, p2 and C_D come from the tables, and the test that holds them to the schematic's run within 3 % comes with the netlister.
+   * - DR15
+     - serious
+     - A pfet passing 1.0 V has an R_on W of 14.4 kohm um at ``tt`` and 62.4 at ss, -40 C, so one switch resistance cannot serve every corner.
+     - The design file gives the switch devices, and the model takes each switch's resistance at the condition from the tables.
+     - Covered in the model.
+       ``designs/sar10.toml`` gives W, L and fingers of every switch, and the model takes R from the table's g_ds at V_DS of 0 for each condition.
+       ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %.
+   * - DR16
+     - moderate
+     - The mean of ``vref`` while converting sits I_avg / G_m below its idle level, and a start transient biases V_q.
+     - V_q is taken with the DAC idle, from a computed operating point, and a run whose halves of the V_q window differ by more than 2 uV fails.
+     - Partly covered.
+       The model measures every error against the loop's operating point with the DAC idle.
+       The benches' V_q window comes with the benches.
+   * - DR17
+     - moderate
+     - Every quiescent current follows the constant-gm cell, which draws more at the hot corners, so a current met at ``tt`` can break 150 uA at ``ff_hot``.
+     - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
+     - Covered in the sizing.
+       ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
+       The sized buffer draws 63.2 uA at ``tt`` and 117.3 uA at ``ss_hot_low``, its worst condition.
+       The ``sar`` bench measures the row on the schematic.

@@ -353,8 +353,16 @@ def dac_factor(design, condition):
     return (typical * mim_factor(design, condition, side) + design.unit_coupling) / (typical + design.unit_coupling)
 
 
+SWITCH_PROBE = 0.02
+
+
 def switch_resistances(design, library, condition):
-    """On-resistance of each plate's reference pfet (gate at 0 V, source at vref) and ground nfet (gate at vdd)."""
+    """On-resistance of each plate's reference pfet (gate at 0 V, source at vref) and ground nfet (gate at vdd).
+
+    Each is V / I at a V_DS of 20 mV, a point of the tables: near threshold,
+    as a pfet passing 1.0 V is at the cold corners, the slope at 0 V reads up
+    to 14 % lower.
+    """
     nfet, pfet = library.table(NFET, condition), library.table(PFET, condition)
     names = [f"b{k}" for k in range(design.bits)] + ["bt"]
     reference, ground = [], []
@@ -362,9 +370,9 @@ def switch_resistances(design, library, condition):
         switch = design.switches[name]
         part = switch.reference
         reference.append(np.inf if part is None else
-                         1 / (part.w * float(pfet.gds(part.l, design.vref, 0.0))))
+                         SWITCH_PROBE / (part.w * float(pfet.current(part.l, design.vref, SWITCH_PROBE))))
         part = switch.ground
-        ground.append(1 / (part.w * float(nfet.gds(part.l, condition.vdd, 0.0))))
+        ground.append(SWITCH_PROBE / (part.w * float(nfet.current(part.l, condition.vdd, SWITCH_PROBE))))
     return np.array(reference), np.array(ground)
 
 

@@ -187,3 +187,14 @@ def test_model_prints_the_worst_error_of_a_short_ramp(here, capsys, result):
     assert main(["model", "designs/sar10.toml", "--sizing", str(RESULT), "--ramp", "16", "--condition", "tt"]) == 0
     out = capsys.readouterr().out
     assert "ramp of 16 conversions" in out and "\ntt " in out
+
+
+@pytest.mark.parametrize("name, review", [("tt", 14.4), ("ss_hot", 10.7), ("ff_cold", 24.3), ("ff_hot", 7.6),
+                                          ("ss_cold", 62.4)])
+def test_switch_resistance_against_the_design_review(context, name, review):
+    # DR15: a pfet at L 0.15 passing 1.0 V with its gate at 0 V, in kohm um, from the review's own runs
+    index = [c.name for c in context.conditions].index(name)
+    reference, _ = circuit.switch_resistances(context.design, context.library, context.conditions[index])
+    part = context.design.switches["b9"].reference
+    assert part.l == 0.15
+    assert reference[9] * part.w / 1e3 == pytest.approx(review, rel=0.05)

@@ -8,16 +8,20 @@ On a fresh clone two commands do all the set-up.
 
 | Command | Result |
 |---|---|
-| `make` | compiles `mim_unit`, `cdac8`, `cdac10` and `decap` into `build/gds`, `build/cells` and `build/lef`, and prints each array's report |
+| `make` | compiles `mim_unit`, `cdac8`, `cdac10` and `decap` into `build/gds`, `build/cells` and `build/lef`, prints each array's report, and sizes the reference buffer and decoupling of `designs/sar10.toml` into `build/sizing/refbuf.json`, printing the sizing report |
 | `make test` | runs the tests with pytest, then `signoff run signoff/fusref.toml` on what `make` built |
 
 `make views` copies the fresh SPICE and LEF views over the committed ones in `cells/` and `lef/` after a change to the compiler. Sign-off fails while a committed view differs from a fresh build.
 
-`make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give. It is a study of the layout and gates nothing.
+`make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give, and the top-plate parasitic and routing coupling that the design file takes. It is a study of the layout and gates nothing.
+
+`make tables` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature of the design's conditions and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
+
+The tool's commands are `python3 -m fusref load`, `model` and `size`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, and `size` sizes the buffer. Each takes the design file and `--set SECTION.KEY=VALUE` overrides.
 
 ## Tools the project needs
 
-The machine provides `signoff`, Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in `signoff/pending`, which are not met yet. The Python packages are klayout and pytest. `.ci/run` installs them and the Debian packages that CI uses.
+The machine provides `signoff`, Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in `signoff/pending`, which are not met yet. The Python packages are klayout, numpy, scipy and pytest. `.ci/run` installs them and the Debian packages that CI uses.
 
 ## Open rows
 
@@ -28,4 +32,6 @@ The machine provides `signoff`, Magic, Netgen, KLayout and ngspice with the sky1
 | Document | Contents |
 |---|---|
 | `doc/arrays.rst` | the array compiler and the cells `mim_unit`, `cdac8`, `cdac10` and `decap` |
+| `doc/model.rst` | the design file, the load sequence, the device tables and the load model |
+| `doc/sizing.rst` | the sizing of the reference buffer and decoupling, with the default design's result |
 | `doc/design_review.rst` | the findings of the design review, with the test or run that covers each |
