@@ -10,6 +10,7 @@ from . import kit as kits
 from .arrays import decap as decap_array
 from .arrays import rules
 from . import model
+from .design import Device
 from . import tables as device_tables
 
 NFET, PFET = "nfet_01v8", "pfet_01v8"
@@ -48,18 +49,6 @@ class BufferError(ValueError):
     def __init__(self, field, message):
         super().__init__(f"{field}: {message}")
         self.field = field
-
-
-@dataclass(frozen=True)
-class Device:
-    kind: str
-    w: float
-    l: float
-    fingers: int = 1
-    count: int = 1
-
-    def json(self):
-        return {"device": self.kind, "w": round(self.w, 3), "l": self.l, "fingers": self.fingers, "count": self.count}
 
 
 def device(kind, width, length, count=1):

@@ -48,7 +48,11 @@ class Device:
     kind: str
     w: float
     l: float
-    fingers: int
+    fingers: int = 1
+    count: int = 1
+
+    def json(self):
+        return {"device": self.kind, "w": round(self.w, 3), "l": self.l, "fingers": self.fingers, "count": self.count}
 
 
 @dataclass(frozen=True)

@@ -73,16 +73,14 @@ class Context:
         self.saturation_density = None
         # the error, the pole and the saturation are sized at the sign-off corners; the current at every condition
         self.corners = np.array([c.kind == "corner" for c in self.conditions])
-        self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "ref_error",
-                                                                   "pd_current")}
+        self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "pd_current")}
 
 
 def limit_of(design, row):
     """The greatest value that a row of the specification allows, in SI units."""
     if row not in design.limits:
         raise SizingError("limits", f"the specification has no row {row}")
-    entry = design.limits[row]
-    lowest, highest, unit = entry if isinstance(entry, tuple) else (entry["min"], entry["max"], entry["unit"])
+    _, highest, unit = design.limits[row]
     scale = {"um2": 1e-12, "uA": 1e-6, "us": 1e-6, "mV": 1e-3, "V": 1.0, "A": 1.0, "s": 1.0}
     if highest is None or unit not in scale:
         raise SizingError("limits", f"row {row} has no greatest value in a unit the sizing reads ({unit})")
@@ -135,6 +133,8 @@ def simulate(context, buffers, picks=None, carry=False, only=None):
     the order of the conditions run.  Without carry every conversion starts
     from the operating point.
     """
+    if carry and picks is not None:
+        raise SizingError("carry", "a carry between conversions needs every conversion, in order")
     loop = context.setting.loop(buffers)
     conditions = len(context.conditions)
     chosen_conditions = np.arange(conditions) if only is None else np.asarray(only)
@@ -228,15 +228,15 @@ def worst_ratio(context, buffer):
                for small in loop_checks(context, buffer).values())
 
 
-def shape(context, decap, quiescent, tail, boost=1.0, boost_time=0.0):
+def shape(context, decap, quiescent, tail):
     """A candidate from its decap, quiescent and tail currents, by rule.
 
-    The pass device is as narrow as saturation at the estimated peak current
-    allows, the peak being the quiescent current plus 0.75 Q wc of the
-    two-pole recovery from the largest charge.  R1 is as large as keeps the
-    pass-gate pole POLE_MARGIN times the design's ratio above the crossover at
-    every condition and both loads; the ratio falls as R1 squared, since G_m
-    rises with R1 and p2 falls with it.
+    The pass device is as narrow as pass_width allows at the estimated peak
+    current, the quiescent current plus 0.75 Q wc of the two-pole recovery
+    from the largest charge.  R1 is as large as keeps the pass-gate pole
+    POLE_MARGIN times the design's ratio above the crossover at every corner
+    and both loads; the ratio falls as R1 squared, since G_m rises with R1 and
+    p2 falls with it.
     """
     design = context.design
     charge = max(float(np.max(item.charge[0])) for item in context.loads)
@@ -245,7 +245,7 @@ def shape(context, decap, quiescent, tail, boost=1.0, boost_time=0.0):
     resistance = 50e3
     for _ in range(SHAPE_ROUNDS):
         width = max(pass_width(context, quiescent + 0.75 * charge * crossover), 0.42)
-        choices = circuit.Choices(decap, quiescent, tail, width, resistance, boost, boost_time)
+        choices = circuit.Choices(decap, quiescent, tail, width, resistance)
         for _ in range(2):
             buffer = context.setting.build(choices)
             resistance = resistance * math.sqrt(worst_ratio(context, buffer) / target)
@@ -497,6 +497,12 @@ def size(design, library=None, log=None):
     else:
         raise SizingError("search", "no candidate is left: " + "; ".join(refusals))
     chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
+    checks = loop_checks(context, chosen)
+    check_pole_ratio(np.concatenate([(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]),
+                     design.sizing.pole_ratio, "pole_ratio")
+    sleep = sleep_current(context, chosen)
+    if max(sleep.values()) > context.limits["pd_current"]:
+        raise SizingError("sleep", f"the predicted sleep current {max(sleep.values()) * 1e6:.3f} uA is over the limit")
     return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates)
 
 
@@ -598,6 +604,8 @@ def report(data):
                      f"{entry['pole_ratio_maximum_load']:>9.2f} {entry['error_ramp_mv']:>+8.3f} "
                      f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_na']:>8.3f} "
                      f"{entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
+    lines.append("settle is the worst wake after the sleep, from 0 V and from vdd, at both ends of the RC span, "
+                 "into the band of the error target")
     return lines
 
 

@@ -112,23 +112,24 @@ def test_garbled_resistor_model_is_refused(copied_kit, old, new, field):
     assert error.value.field == field
 
 
+def edit_section(folder, name, old, new):
+    """Replaces text inside one section of the copied library."""
+    library = folder / "sky130.lib.spice"
+    text = library.read_text()
+    start = text.index(f".lib {name}")
+    section = text[start:text.index(f".endl {name}")]
+    library.write_text(text[:start] + section.replace(old, new) + text[start + len(section):])
+
+
 def test_corner_factor_is_read_from_the_library(copied_kit):
     # a corner factor of 2 doubles the shift of the high corner, 300 ohm per square
-    library = copied_kit / "sky130.lib.spice"
-    text = library.read_text()
-    start = text.index(".lib hh")
-    section = text[start:text.index(".endl hh")]
-    library.write_text(text[:start] + section.replace("corner_factor=1", "corner_factor=2") + text[start + len(section):])
+    edit_section(copied_kit, "hh", "corner_factor=1", "corner_factor=2")
     assert kit.sheet_resistance("high") == pytest.approx(2600)
     assert kit.sheet_resistance("typ") == pytest.approx(2000)
 
 
 def test_missing_corner_factor_is_refused(copied_kit):
-    library = copied_kit / "sky130.lib.spice"
-    text = library.read_text()
-    start = text.index(".lib ll")
-    section = text[start:text.index(".endl ll")]
-    library.write_text(text[:start] + section.replace(".param corner_factor=1", "") + text[start + len(section):])
+    edit_section(copied_kit, "ll", ".param corner_factor=1", "")
     with pytest.raises(kit.KitError) as error:
         kit.sheet_resistance("low")
     assert error.value.field.endswith("corner_factor")

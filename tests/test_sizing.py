@@ -198,3 +198,11 @@ def test_switch_resistance_against_the_design_review(context, name, review):
     part = context.design.switches["b9"].reference
     assert part.l == 0.15
     assert reference[9] * part.w / 1e3 == pytest.approx(review, rel=0.05)
+
+
+@pytest.mark.parametrize("command", ["load", "model", "size"])
+def test_each_command_has_help(capsys, command):
+    with pytest.raises(SystemExit) as stop:
+        main([command, "--help"])
+    assert stop.value.code == 0
+    assert "--set" in capsys.readouterr().out
