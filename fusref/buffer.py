@@ -138,7 +138,6 @@ class Buffer:
     currents: dict
     resistors: dict
     decap: dict
-    typical_vsg: float
 
 
 @dataclass
@@ -218,7 +217,7 @@ class Setting:
     def build(self, choices):
         """The devices of a candidate at tt from its choices."""
         design = self.design
-        nfet, pfet = self.library.table(NFET, self.typical), self.library.table(PFET, self.typical)
+        nfet = self.library.table(NFET, self.typical)
         if not (choices.decap > 0 and choices.tail > 0 and choices.quiescent > 0 and choices.width > 0
                 and choices.resistance > 0 and choices.boost >= 1):
             raise BufferError("choices", f"cannot size {choices}")
@@ -250,8 +249,7 @@ class Setting:
                      for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
         currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
                     "replica": replica_current}
-        vsg = diode_vgs(pfet, PASS_LENGTH, replica_current / replica.w)
-        return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap), vsg)
+        return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap))
 
     def along(self, current, values, want):
         """values at the V_GS of the fine grid where the rising current equals `want`, geometric in the current."""
@@ -322,7 +320,7 @@ def check_lengths(devices):
 
 
 def resistor_factor(design, condition, typical, temperature_coefficient=True):
-    """res_xhigh_po at a condition against tt: its sheet at the passive corner and, when asked, the kit's tc1 and tc2."""
+    """res_xhigh_po at a condition against tt: its corner's sheet and, when asked, the kit's tc1 and tc2."""
     sheet = kits.sheet_resistance(condition.passives, design.kit) / kits.sheet_resistance(typical.passives, design.kit)
     if not temperature_coefficient:
         return sheet

@@ -64,7 +64,8 @@ def evaluate(text, names, field):
             if isinstance(node.op, ast.Div) and right == 0:
                 raise KitError(field, f"{text!r} divides by zero")
             return OPERATORS[type(node.op)](left, right)
-        raise KitError(field, f"{text!r} holds {ast.unparse(node)!r}, which is not a number, an operator or a known name")
+        raise KitError(field, f"{text!r} holds {ast.unparse(node)!r}, "
+                              "which is not a number, an operator or a known name")
 
     return value(tree.body)
 

@@ -14,7 +14,7 @@ class ModelError(ValueError):
 
 
 class Curve:
-    """Values of one variable on a uniform grid, a row for each loop row."""
+    """Values of one variable on a uniform grid, a row for each curve row."""
 
     def __init__(self, start, step, values):
         values = np.atleast_2d(np.asarray(values, dtype=float))
@@ -35,7 +35,7 @@ class Curve:
         return cls(start, stop - start, offset[:, None] + slope[:, None] * x[None, :])
 
     def at(self, x, rows):
-        """Value and slope at x; x is held to the grid's ends."""
+        """Value and slope at x; beyond the grid the value is held at its end and the slope is the end segment's."""
         position = np.clip((x - self.start) / self.step, 0.0, self.points - 1.0)
         index = np.minimum(position.astype(np.int64), self.points - 2)
         fraction = position - index
@@ -45,7 +45,7 @@ class Curve:
 
 
 class Surface:
-    """Values of two variables on a uniform grid, a row for each loop row."""
+    """Values of two variables on a uniform grid, a row for each curve row."""
 
     def __init__(self, start_x, step_x, start_y, step_y, values):
         values = np.asarray(values, dtype=float)
@@ -60,7 +60,7 @@ class Surface:
         self.flat = values.ravel()
 
     def at(self, x, y, rows):
-        """Value and its slopes in x and y, bilinear; x and y are held to the grid's ends."""
+        """Value and its slopes in x and y, bilinear; beyond the grid the value is held and the slopes are the end's."""
         px = np.clip((x - self.start_x) / self.step_x, 0.0, self.points_x - 1.0)
         py = np.clip((y - self.start_y) / self.step_y, 0.0, self.points_y - 1.0)
         ix = np.minimum(px.astype(np.int64), self.points_x - 2)
@@ -172,7 +172,7 @@ class Loop:
         return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance
 
     def gate_load(self, s, rows):
-        """Capacitance at the pass gate: the fixed part and the pass device's own C_gg at its V_SG, per um times its width."""
+        """Capacitance at the pass gate: the fixed part and the pass device's own C_gg at its V_SG times its width."""
         return self.c_gate[rows] + self.pass_width[rows] * self.gate_capacitance.at(s, self.curve_row[rows])[0]
 
     def output(self, v, s, rows, scale):
@@ -375,13 +375,13 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
     start_v, start_s = v_q[rows].copy(), s_q[rows].copy()
     errors = np.zeros((count, timing.bits))
     peak = np.zeros(count)
-    todo = np.arange(count)
+    unsettled = np.arange(count)
     end_v, end_s = start_v.copy(), start_s.copy()
     for number in range(1, passes + 1):
-        sub = Stepper(loop, rows[todo])
-        out = _conversions(sub, start_v[todo], start_s[todo], charge[todo], ceq[todo], tau[todo],
-                           loop.c_out[rows[todo]], v_q[rows[todo]], timing, fineness)
-        errors[todo], peak[todo], end_v[todo], end_s[todo] = out
+        sub = Stepper(loop, rows[unsettled])
+        out = _conversions(sub, start_v[unsettled], start_s[unsettled], charge[unsettled], ceq[unsettled],
+                           tau[unsettled], loop.c_out[rows[unsettled]], v_q[rows[unsettled]], timing, fineness)
+        errors[unsettled], peak[unsettled], end_v[unsettled], end_s[unsettled] = out
         has = previous >= 0
         new_v = np.where(has, end_v[np.maximum(previous, 0)], v_q[rows])
         new_s = np.where(has, end_s[np.maximum(previous, 0)], s_q[rows])
@@ -389,7 +389,7 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
         start_v, start_s = new_v, new_s
         if not moved.any():
             return Run(errors, v_q, peak, number)
-        todo = np.flatnonzero(moved)
+        unsettled = np.flatnonzero(moved)
     raise ModelError("residue", f"the carry between conversions still moved after {passes} passes")
 
 

@@ -397,7 +397,8 @@ def wake(context, buffer, starts, boost, boost_times, conversions):
     charge = np.array(item.charge)[rows][:, conversions]
     ceq = np.array(item.ceq)[rows][:, conversions]
     tau = np.array(item.tau)[rows][:, conversions]
-    times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, design.sizing.bias_start, ends, boost,
+    times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, design.sizing.bias_start, ends,
+                               boost,
                                WAKE_WINDOW)
     # the band is the error target, not the row's 1 LSB, for the same margin as the conversions have
     settle = model.settle_time(times, errors, design.sizing.error_target, WAKE_WINDOW)
@@ -498,8 +499,8 @@ def size(design, library=None, log=None):
         raise SizingError("search", "no candidate is left: " + "; ".join(refusals))
     chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
     checks = loop_checks(context, chosen)
-    check_pole_ratio(np.concatenate([(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]),
-                     design.sizing.pole_ratio, "pole_ratio")
+    ratios = [(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]
+    check_pole_ratio(np.concatenate(ratios), design.sizing.pole_ratio, "pole_ratio")
     sleep = sleep_current(context, chosen)
     if max(sleep.values()) > context.limits["pd_current"]:
         raise SizingError("sleep", f"the predicted sleep current {max(sleep.values()) * 1e6:.3f} uA is over the limit")
@@ -531,6 +532,10 @@ def oneshot(design, time):
                          "l": round(resistance * ONESHOT_RESISTOR_WIDTH / sheet, 2), "ohm": resistance}}
 
 
+def ratio(small, index):
+    return float(small.gate_pole[index] / small.crossover[index])
+
+
 def summary(result, command):
     """The sizing result as the dictionary written to refbuf.json."""
     context, buffer = result.context, result.buffer
@@ -544,8 +549,8 @@ def summary(result, command):
         entry = {"kind": context.conditions[index].kind,
                  "gm_ms": float(checks["minimum"].transconductance[index] * 1e3),
                  "gbw_mhz": float(checks["minimum"].crossover[index] / (2 * math.pi) / 1e6),
-                 "pole_ratio_minimum_load": float(checks["minimum"].gate_pole[index] / checks["minimum"].crossover[index]),
-                 "pole_ratio_maximum_load": float(checks["maximum"].gate_pole[index] / checks["maximum"].crossover[index]),
+                 "pole_ratio_minimum_load": ratio(checks["minimum"], index),
+                 "pole_ratio_maximum_load": ratio(checks["maximum"], index),
                  "bias_ua": context.setting.bias[index].current * 1e6,
                  "active_ua": currents[name]["total"] * 1e6,
                  "sleep_na": sleep[name] * 1e9,
@@ -581,11 +586,13 @@ def report(data):
              f"C_D {decap['total'] * 1e12:.1f} pF ({decap['mim'] * 1e12:.1f} pF MiM over {decap['mos'] * 1e12:.1f} pF "
              f"nfet gate), {decap['area']:.0f} um2",
              f"bias {currents['bias'] * 1e6:.2f} uA a branch, tail {currents['tail'] * 1e6:.2f} uA, "
-             f"pass device and bleeder {currents['quiescent'] * 1e6:.2f} uA, replica {currents['replica'] * 1e6:.2f} uA "
+             f"pass device and bleeder {currents['quiescent'] * 1e6:.2f} uA, "
+             f"replica {currents['replica'] * 1e6:.2f} uA "
              f"(at tt)",
              *[f"{name.replace('_', ' ')} {part['ohm'] / 1e3:.1f} kohm, res_xhigh_po {part['w']} by {part['l']} um"
                for name, part in data["resistors"].items()],
-             f"boost x{data['boost']['factor']:g} of tail, bleeder and replica for {data['oneshot']['time'] * 1e6:.2f} us "
+             f"boost x{data['boost']['factor']:g} of tail, bleeder and replica "
+             f"for {data['oneshot']['time'] * 1e6:.2f} us "
              f"typical (one-shot {data['oneshot']['resistor']['ohm'] / 1e3:.0f} kohm and "
              f"{data['oneshot']['capacitor']['farad'] * 1e12:.2f} pF): tail {data['boost']['tail_ua']:.0f} uA, "
              f"sink {data['boost']['sink_ua']:.0f} uA",
@@ -600,7 +607,8 @@ def report(data):
                   f"{'sine mV':>8} {'active uA':>9} {'sleep nA':>8} {'drift mV':>9} {'settle us':>9}"]
     for name, entry in data["conditions"].items():
         settle = max(entry["settle_us"].values())
-        lines.append(f"{name:<13} {entry['gm_ms']:>7.3f} {entry['gbw_mhz']:>8.2f} {entry['pole_ratio_minimum_load']:>6.2f} "
+        lines.append(f"{name:<13} {entry['gm_ms']:>7.3f} {entry['gbw_mhz']:>8.2f} "
+                     f"{entry['pole_ratio_minimum_load']:>6.2f} "
                      f"{entry['pole_ratio_maximum_load']:>9.2f} {entry['error_ramp_mv']:>+8.3f} "
                      f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_na']:>8.3f} "
                      f"{entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
@@ -648,7 +656,8 @@ def model_report(context, data, inputs, chosen):
     lines = [f"{'condition':<13} {'worst mV':>9} {'conversion':>10} {'bit cycle':>9} {'time us':>9}"]
     for index in chosen:
         condition = context.conditions[index]
-        charge, ceq, tau = circuit.edges(design, context.library, condition, sequence, context.setting.dac_factor[index])
+        charge, ceq, tau = circuit.edges(design, context.library, condition, sequence,
+                                         context.setting.dac_factor[index])
         count = charge.shape[0]
         run = model.convert(loop, np.full(count, index), charge, ceq, tau, np.arange(count) - 1, context.timing)
         value, (conversion, bit) = model.worst(run.errors)
