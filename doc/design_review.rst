@@ -135,7 +135,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The buffer schematic and the duty-cycled start-up bring the buffer half.
        The switch bank ``cdac10_sw`` brings the DAC half, with the ``carry`` bench, under the row ``unbuilt:cell:cdac10_sw`` in ``signoff/pending``.
        The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``.
-       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 1.25 uA/um, and the model predicts -4.16 mV there.
+       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 1.25 uA/um, and the model predicts -3.88 mV there.
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -144,9 +144,11 @@ Not built yet means that the part that carries the fix and its test does not exi
        A boost that raises only the tail also unbalances the amplifier by about 11 mV while it lasts.
      - The boost time is set so that the wake row holds from 0.6 to 1.54 times the typical RC.
        The crossing ``ss`` at 1.62 V and 125 C with low passives is added, and the boost scales the tail and the load together.
-     - Not built yet.
-       The buffer schematic brings the one-shot.
-       The duty-cycled start-up brings the boost timing by the tool and its runs at the corners and crossings.
+     - Partly covered.
+       The sizing takes the one-shot's RC at every condition from the kit's sheet resistance, tc1 and tc2 and MiM, 0.60 to 1.53 times typical and 0.99 at ``ss_hot``, refuses a span of the design file that leaves any out, and sizes the boost time so that every wake holds at both ends of the span.
+       The boost raises the tail, the bleeder and the replica together.
+       ``tests/test_sizing.py`` holds the RC at ``ss_hot``, ``ff_hot`` and ``ss_cold`` to the review's figures within 0.01.
+       The buffer schematic brings the one-shot, and the duty-cycled start-up its runs at the corners and crossings.
    * - DR11
      - moderate
      - A met row must leave ``signoff/pending``, since sign-off fails a row that covers nothing.
@@ -257,5 +259,5 @@ The sizing carries the parts of them that belong to the tool.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
      - Covered in the sizing.
        ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
-       The sized buffer draws 63.2 uA at ``tt`` and 117.3 uA at ``ss_hot_low``, its worst condition.
+       The sized buffer draws 76.1 uA at ``tt`` and 143.2 uA at ``ss_hot_low``, its worst condition.
        The ``sar`` bench measures the row on the schematic.

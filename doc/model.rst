@@ -95,7 +95,7 @@ Seen from ``vref``, the edge connects C_eq = C_S (C_tot + C_p - C_S) / (C_tot + 
 
 The tests hold the sequence to hand values and to ngspice.
 Without C_p the trial of the MSB draws C_tot V_ref / 4 at any input, and the worst edge 5/16 C_tot V_ref.
-Bit cycle k draws 2^-k (1 - 2^-k) C_tot V_ref on average over a full ramp, 0.6657 C_tot V_ref a conversion for 10 bits.
+The k-th bit cycle, counted from 1, draws 2^-k (1 - 2^-k) C_tot V_ref on average over a full ramp, 0.6657 C_tot V_ref a conversion for 10 bits.
 An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasitic gives every edge's charge within 0.005 % of the sequence, in ``tests/test_load.py``.
 
 Device tables
@@ -142,19 +142,21 @@ The model integrates both with the devices at their large-signal values.
    * - c_N, c_P
      - the room left to the pulling input nfet above the tail node and to the pushing mirror pfet below vdd, from the tables
    * - R_1, V_R
-     - gate resistor and the replica's V_SG, at which the pass device carries the bleeder's current
+     - gate resistor with the replica's own 1 / g_m in series, and the replica's V_SG, at which the pass device carries the bleeder's current
    * - C_G
      - pass device's C_gg at its V_SG from the table, and the drains at the gate
 
-The switch time constant is tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)), with R_S the reference pfets of the plates on ``vref`` in parallel, R_G the ground nfets of the others in parallel and C_G' their capacitance, each R from the table's g_ds at V_DS = 0.
+The switch time constant is tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)), with R_S the reference pfets of the plates on ``vref`` in parallel, R_G the ground nfets of the others in parallel and C_G' their capacitance, each R as V / I at a V_DS of 20 mV from the tables.
+The tables hold the body at the source, so the reference pfets are taken in an n-well on ``vref``, which the switch bank must draw (DR15's figures).
+In an n-well on ``vdd`` they would be 2 to 6 times more resistive at the cold corners (DR9's figures).
 Residues carry from edge to edge, and a pulse not finished at the next edge goes on.
 At the end of a conversion the plates leave ``vref``, and the rest of the pulse is not drawn.
 The error is e = v - V_q at each decision instant, with V_q the operating point of the loop with the DAC idle.
 The worst error is the largest |e| with its sign, and the model reports where it falls.
 
-Linearised about the operating point, the loop has G_m = g_m1 R_1 g_mP, the pass-gate pole p2 = 1 / (R_1 C_G) and the crossover omega_c = G_m / C_D.
+Linearised about the operating point, the loop has G_m = g_m1 R_1 g_mP and the pass-gate pole p2 = 1 / (R_1 C_G), with R_1 in parallel with the output conductance of the amplifier, and the crossover omega_c = G_m / C_D.
 Its closed-loop poles are the roots of s^2 + (p2 + b) s + p2 (b + omega_c) = 0, with b the output conductance over C_out.
-With p2 at 4.5 omega_c and b small they are 1.5 omega_c and 3 omega_c, and the dominant pole s1 carries twice the step, so at a decision instant the error is 2 (Q / C_D) e^(s1 t) and s2 has died out (DR1).
+With p2 at 4.5 omega_c and b small they are -1.5 omega_c and -3 omega_c, and the dominant pole s1 carries twice the step, so at a decision instant the error is -2 (Q / C_D) e^(s1 t) and s2 has died out (DR1).
 Large-signal, the gate swings further than the linear loop assumes, the pass device gives more current than g_mP predicts, and the recovery is faster (DR2).
 Where a current runs out the error moves at I / C_out, the bleeder's current for an error upwards and the pass device at the amplifier's swing limit for one downwards.
 
@@ -218,5 +220,6 @@ The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 What the model leaves out
 -------------------------
 
-The model leaves out the tail node's own settling and the pole of the input pair's mirror, the replica's settling, the parasitic capacitance of R_1, the body effect of the reference pfets, whose n-well sits at vdd, and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
+The model leaves out the tail node's own settling and the pole of the input pair's mirror, the parasitic capacitance of R_1, the leakage of the DAC's reference pfets in sleep, whose gates are at vdd, and the body effect of the input pair, whose sources sit on the tail node about 0.3 V above their bodies, since the tables hold the body at the source.
+The compliance curves and the tail node are built at the nominal tail current, so the model's offset while the boost lasts is only an estimate.
 It takes G_m, p2 and C_D from the tables and the stated drain capacitance until the buffer has a schematic, whose operating-point and AC run then gives them (DR14).

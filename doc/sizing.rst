@@ -13,7 +13,8 @@ The buffer is a single stage.
 An nfet input pair with a pfet mirror load drives the gate of the pfet pass device, and a gate resistor R1 returns the gate to the V_SG of a replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
 The nfet bleeder sinks the pass device's quiescent current.
 A constant-gm bias generator of two branches, with an res_xhigh_po resistor, feeds the tail, the bleeder and the replica's sink through nfet mirrors.
-During the boost that follows a rising ``en``, parallel devices raise the tail, the bleeder and the replica's sink together by the boost factor, so the loop stays balanced.
+The diode of the load mirror sits at the pass device's V_SG, 1.0 V at ``tt``, so that both sides of the mirror see one V_SD and the amplifier has little offset of its own.
+During the boost that follows a rising ``en``, parallel devices raise the tail, the bleeder and the replica's sink together by the boost factor, so that an upward error has a sink and the pass device's current follows its bleeder.
 The power-down switch pulls the pass gate to ``vdd`` in sleep.
 The decoupling is MiM over nfet gate capacitors on one area.
 
@@ -35,7 +36,7 @@ The resistor of the bias generator and R1 are of the same kind, so g_m1 R1 moves
      - mirrors of the bias generator's nfet, by width
    * - ``load_mirror``
      - pfet_01v8, 0.5 um, two
-     - at g_m / I_D of 8 at ``tt``
+     - its diode at a V_SG of 1.0 V at ``tt``
    * - ``pass_device``, ``replica``
      - pfet_01v8, 0.35 um
      - fingers of at most 5 um, the replica one of them
@@ -67,7 +68,8 @@ The model's error at the crossings is reported but not sized, because the crossi
 ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
 The resistor then ranges from 0.68 times its ``tt`` value at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.37 times at ``ss_cold``.
-The one-shot is sized over the RC span of the design file, 0.6 to 1.54 times typical (DR10).
+With the MiM of the passive corner as well, the one-shot's RC runs from 0.60 times typical at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.53 times at ``ss_cold``, and 0.99 times at ``ss_hot``.
+The sizing refuses a design whose span, 0.6 to 1.54 times typical in ``designs/sar10.toml``, leaves out the RC of any condition, and sizes the one-shot at both ends of the span (DR10).
 
 Bounds of the decap
 -------------------
@@ -122,17 +124,17 @@ The search
 
 1. The decap runs from the droop bound up by factors of 1.4 and 2 while it fits the area bound.
    The quiescent current of the pass device takes 10, 15, 25 and 40 uA.
-2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined three times.
-   The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input.
+2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined twice.
+   The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input, and every pair at once.
 3. Each tail gives one candidate by rule.
    The pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every corner, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, 0.15 V above the tail node.
-   R1 is as large as keeps p2 at 1.02 times the pole ratio at every corner and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared.
+   R1, with the replica's own 1 / g_m in series, is as large as keeps p2 at 1.02 times the pole ratio at every corner and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared.
 4. A candidate is kept only if its predicted active current meets 150 uA at every corner and crossing and its pole ratio holds.
 5. The kept candidates are taken in order of their worst current.
    The model then runs every conversion of the ramp and the sine, with the carry between conversions, and the pass device is widened by a quarter until it carries the model's own peak current in saturation at every corner.
 6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every corner within the enable limit less the margin, at both ends of the RC span.
    The wakes start after the 1 ms sleep, from 0 V and from ``vdd`` (SR1), with conversions running from the rising edge of ``en``.
-   The one-shot time is the middle of the typical times, 0.2 to 1.2 us, that meet this.
+   The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
 
 The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
@@ -142,7 +144,7 @@ The sleep current sums the leakage of the devices that are off with a supply acr
 Result for the default design
 -----------------------------
 
-These figures come from ``make``, which ran ``python3 -m fusref size designs/sar10.toml`` on the committed tables.
+These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the committed tables.
 
 .. list-table:: Sized values at ``tt``
    :header-rows: 1
@@ -154,17 +156,17 @@ These figures come from ``make``, which ran ``python3 -m fusref size designs/sar
    * - bias generator
      - 2.5 uA a branch, 40.2 kohm of res_xhigh_po 0.69 um by 13.86 um
    * - tail and pass device's quiescent current
-     - 20.29 uA and 25.0 uA
+     - 33.26 uA and 25.0 uA
    * - replica
      - 6.25 uA
    * - R1
-     - 67.7 kohm, res_xhigh_po 0.69 um by 23.35 um
+     - 25.9 kohm, res_xhigh_po 0.69 um by 8.94 um
    * - boost
-     - 3 times the tail, bleeder and replica for 1.10 us typical, 61 uA of tail and 75 uA of sink
+     - 3 times the tail, bleeder and replica for 1.10 us typical, 100 uA of tail and 75 uA of sink
    * - one-shot
-     - 793 kohm of res_xhigh_po 0.35 um wide and 2.0 pF of MiM, the RC to half of vdd
+     - 793 kohm of res_xhigh_po 0.35 um by 138.8 um and 2.0 pF of MiM, the RC to half of vdd
    * - peak pass-device current
-     - 282 uA, at ``ff_room_high``
+     - 267 uA, at ``ff_room_high``
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -175,38 +177,38 @@ These figures come from ``make``, which ran ``python3 -m fusref size designs/sar
      - Fingers
      - Count
    * - ``input_pair``
-     - 7.66
+     - 12.57
      - 0.5
-     - 2
+     - 3
      - 2
    * - ``tail``
-     - 28.98
-     - 1.0
-     - 6
+     - 47.60
+     - 1
+     - 10
      - 1
    * - ``load_mirror``
-     - 2.79
+     - 41.22
      - 0.5
-     - 1
+     - 9
      - 2
    * - ``pass_device``
-     - 18.36
+     - 19.44
      - 0.35
      - 4
      - 1
    * - ``replica``
-     - 4.59
+     - 4.86
      - 0.35
      - 1
      - 1
    * - ``replica_sink``
      - 8.20
-     - 1.0
+     - 1
      - 2
      - 1
    * - ``bleeder``
      - 32.83
-     - 1.0
+     - 1
      - 7
      - 1
    * - ``power_down``
@@ -216,18 +218,18 @@ These figures come from ``make``, which ran ``python3 -m fusref size designs/sar
      - 1
    * - ``bias_diode``, ``bias_wide``
      - 3.41, 27.30
-     - 1.0
+     - 1
      - 1, 6
      - 1
    * - ``bias_mirror``
      - 1.30
-     - 1.0
+     - 1
      - 1
      - 2
    * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 57.96, 16.40, 65.66
-     - 1.0
-     - 12, 4, 14
+     - 95.20, 16.40, 65.66
+     - 1
+     - 20, 4, 14
      - 1
 
 .. list-table:: Predicted figures by condition, from the same run
@@ -237,98 +239,112 @@ These figures come from ``make``, which ran ``python3 -m fusref size designs/sar
      - G_m (mS)
      - GBW (MHz)
      - p2 / omega_c, minimum and maximum load
-     - Worst error, ramp and sine (mV)
+     - Worst error (mV)
+     - Offset (mV)
      - Active current (uA)
      - Sleep drift (mV)
    * - ``tt``
-     - 3.35
-     - 7.43
-     - 8.01, 5.73
-     - -0.191
-     - 63.2
-     - -0.03
+     - 3.26
+     - 7.24
+     - 7.44, 5.25
+     - -0.252
+     - -0.80
+     - 76.1
+     - -0.09
    * - ``ss_hot``
-     - 3.31
-     - 7.21
-     - 10.25, 7.59
-     - -0.610
-     - 90.5
-     - -3.42
+     - 3.17
+     - 6.91
+     - 9.43, 7.06
+     - -0.634
+     - -1.47
+     - 109.7
+     - -10.31
    * - ``ff_cold``
-     - 3.70
-     - 8.39
-     - 6.91, 4.61
-     - -0.072
-     - 53.5
-     - 0.00
+     - 3.50
+     - 7.94
+     - 6.80, 4.60
+     - -0.118
+     - -0.48
+     - 64.3
+     - -0.00
    * - ``ff_hot``
-     - 4.53
-     - 10.47
-     - 8.56, 6.72
-     - -0.055
-     - 116.6
-     - -7.12
+     - 4.27
+     - 9.85
+     - 7.98, 6.34
+     - -0.070
+     - -0.49
+     - 142.3
+     - -21.50
    * - ``ss_cold``
-     - 2.18
-     - 4.67
-     - 10.42, 5.35
-     - -4.157
-     - 41.5
-     - 0.00
+     - 2.16
+     - 4.62
+     - 9.77, 5.08
+     - -3.884
+     - -1.50
+     - 49.1
+     - -0.00
    * - ``ff_hot_low``
-     - 3.94
-     - 9.09
-     - 10.74, 8.57
-     - -0.195
-     - 116.6
-     - -7.13
+     - 3.84
+     - 8.88
+     - 9.72, 7.70
+     - -0.209
+     - -1.63
+     - 142.3
+     - -21.50
    * - ``ss_hot_low``
-     - 3.89
-     - 9.04
-     - 10.60, 8.50
-     - -0.215
-     - 117.3
-     - -3.65
+     - 3.78
+     - 8.79
+     - 9.55, 7.69
+     - -0.217
+     - -1.83
+     - 143.2
+     - -10.99
    * - ``ss_room_low``
-     - 3.86
-     - 8.87
-     - 7.77, 5.71
-     - -0.111
-     - 73.5
-     - -0.02
+     - 3.58
+     - 8.22
+     - 7.55, 5.54
+     - -0.144
+     - -0.93
+     - 89.2
+     - -0.06
    * - ``ss_room_high``
-     - 2.91
-     - 6.27
-     - 8.29, 5.03
-     - -0.341
-     - 56.4
-     - -0.02
+     - 2.81
+     - 6.07
+     - 7.74, 5.01
+     - -0.448
+     - -0.79
+     - 67.5
+     - -0.06
    * - ``ff_room_low``
-     - 3.79
-     - 8.66
-     - 8.11, 5.87
-     - -0.107
-     - 73.4
-     - -0.05
+     - 3.49
+     - 7.97
+     - 7.98, 5.77
+     - -0.146
+     - -0.82
+     - 89.0
+     - -0.15
    * - ``ff_room_high``
-     - 3.02
-     - 6.48
-     - 8.18, 5.25
-     - -0.325
-     - 56.4
-     - -0.05
+     - 2.90
+     - 6.21
+     - 7.76, 5.27
+     - -0.427
+     - -0.69
+     - 67.5
+     - -0.14
 
-The worst error of the ramp and of the sine falls on the same conversion at every condition, so the two columns agree.
-The worst corner error is -0.610 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 117.3 uA at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 1.9 nA, at ``ff_hot``.
+The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
+Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at every condition but ``ff_cold``, where it is the trial of bit 0.
+The worst corner error is -0.634 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 143.2 uA at ``ss_hot_low``.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.83 mV at ``ss_hot_low``.
+The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 2.9 nA, at ``ff_hot``.
 Every wake at every corner settles within the band of the error target 1.66 us after ``en`` rises, after the sleep, from 0 V and from ``vdd``.
-While the boost lasts, its own offset keeps the error outside that band, so the settling ends with the boost at the long end of the RC span.
+That is the last decision instant before the boost ends at the long end of the RC span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
 
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -4.16 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, where no wake settles either.
-There the pfet's threshold is near 1.0 V, and the amplifier's swing, 0.15 V above a tail node at 0.30 V, gives the 18.4 um pass device only about 1.25 uA/um.
+The model predicts -3.88 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, where no wake settles either.
+There the pfet's threshold is near 1.0 V, and the amplifier's swing, 0.15 V above a tail node at 0.30 V, gives the pass device only about 1.25 uA/um.
 A pass device wide enough for that crossing would load the gate several times more and would not meet the active current at ``ss_hot_low``.
 The crossing stays open under ``unbuilt:study:corner_crossings`` with this prediction.
 

@@ -27,6 +27,7 @@ LEAST_PFET_LENGTH = 0.35
 # densities by role, as gm/Id at tt (1/V)
 INPUT_GM_ID = 18.0
 MIRROR_GM_ID = 8.0
+LOAD_VSG = 1.0
 # the constant-gm cell's nfets near weak inversion, where its current follows U_T / R and not 1 / (mu R^2):
 # over the conditions with the kit's tc it spans 0.60 to 1.99 times tt, against 0.49 to 3.24 at gm/Id 8
 BIAS_GM_ID = 18.0
@@ -164,7 +165,8 @@ class Setting:
         self.resistance = bias_resistance(nfet, self.nfet_diode, BIAS_CURRENT)
         self.sheet = kits.sheet_resistance("typ", design.kit)
         self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
-        self.load_density = density(pfet, LOAD_LENGTH, MIRROR_GM_ID, 0.6)
+        # the load's diode at the pass device's V_SG, so that both sides of the mirror see one V_SD
+        self.load_density = float(pfet.current(LOAD_LENGTH, LOAD_VSG, LOAD_VSG))
         self.bias, self.resistor_factor = [], []
         for condition in self.conditions:
             factor = resistor_factor(design, condition, self.typical, temperature_coefficient)
@@ -189,12 +191,14 @@ class Setting:
         for (n, p), scale, condition in zip(tables, self.tail_scale, self.conditions):
             vsg = diode_vgs(p, LOAD_LENGTH, self.load_density * scale)
             rows.append(p.current(LOAD_LENGTH, vsg, grid) / float(p.current(LOAD_LENGTH, vsg, vsg)))
-            # the input nfet that pulls the gate down runs out of V_DS as the gate nears the tail node
+            # the input nfet that pulls the gate down runs out of V_DS as the gate nears the tail node; against
+            # its twin, whose drain sits on the load's diode, so that both sides balance where the V_SDs are equal
             vgs = float(n.vgs_at(INPUT_LENGTH, self.input_density * scale, 0.4))
             tail_node = design.vref - vgs
             self.tail_node.append(tail_node)
+            twin = condition.vdd - vsg - tail_node
             room = np.clip(condition.vdd - grid - tail_node, 0.0, GRID_END)
-            floors.append(n.current(INPUT_LENGTH, vgs, room) / float(n.current(INPUT_LENGTH, vgs, 0.4)))
+            floors.append(n.current(INPUT_LENGTH, vgs, room) / float(n.current(INPUT_LENGTH, vgs, twin)))
         self.curves = (
             model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
                           np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for _, p in tables])),
@@ -208,6 +212,7 @@ class Setting:
         self.fine = np.linspace(0.0, GRID_END, int(round(GRID_END / 0.002)) + 1)
         self.replica_current = [rising(p.current(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)))
                                 for _, p in tables]
+        self.replica_gm = [p.gm(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)) for _, p in tables]
         self.input_current = [rising(n.current(INPUT_LENGTH, self.fine, 0.4)) for n, _ in tables]
         self.input_gm = [n.gm(INPUT_LENGTH, self.fine, 0.4) for n, _ in tables]
         self.mim_factor = np.array([mim_factor(design, c, DECAP_UNIT) for c in self.conditions])
@@ -275,13 +280,16 @@ class Setting:
                 replica = devices["replica"]
                 current = buffer.currents["replica"] * self.sink_scale[index]
                 bias = self.along(self.replica_current[index], self.fine, current / replica.w)
+                # the replica is a diode, so its own 1 / gm stands in series with R1
+                diode = 1 / (self.along(self.replica_current[index], self.replica_gm[index], current / replica.w)
+                             * replica.w)
                 boosted = self.along(self.replica_current[index], self.fine, current * choices.boost / replica.w)
                 drains = design.sizing.drain_capacitance * 1e-6 * (pair.w + devices["load_mirror"].w
                                                                    + devices["power_down"].w)
                 c_gate = drains
                 c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index]
                 values = (tail, tail / gm, c_gate, c_out, condition.vdd, design.vref,
-                          choices.resistance * self.resistor_factor[index], bias, boosted, index,
+                          choices.resistance * self.resistor_factor[index] + diode, bias, boosted, index,
                           devices["pass_device"].w, devices["bleeder"].w)
                 for name, value in zip(names, values):
                     rows[name].append(value)
@@ -300,7 +308,7 @@ def split_decap(design, total):
     """The MiM and MOS shares of a decap of `total` F stacked over one area, and that area in um2."""
     mim, mos = mim_density(), design.sizing.mos_cap_density
     return {"total": total, "mim": total * mim / (mim + mos), "mos": total * mos / (mim + mos),
-            "area": total / (mim + mos) * 1e12}
+            "area_um2": total / (mim + mos) * 1e12}
 
 
 def rising(current):

@@ -14,6 +14,7 @@ QUIESCENT = (10e-6, 15e-6, 25e-6, 40e-6)
 DECAP_STEPS = (1.0, 1.4, 2.0)
 POLE_MARGIN = 1.02
 SHAPE_ROUNDS = 3
+RESISTANCE_ROUNDS = 3
 TAIL_GRID = 8
 TAIL_ROUNDS = 3
 SUBSET = 3
@@ -99,7 +100,7 @@ def decap_bounds(context):
             need = (item.charge[index] / sizing.droop_limit - item.ceq[index]) / factor[index]
             least = max(least, float(need.max()))
     area = context.limits["area"] - sizing.buffer_area
-    most = area * 1e12 / share["area"] if area > 0 else 0.0
+    most = area * 1e12 / share["area_um2"] if area > 0 else 0.0
     if most < least:
         raise SizingError("decap", f"the area left for the decap, {area * 1e12:.0f} um2, holds {most * 1e12:.1f} pF, "
                                    f"below the {least * 1e12:.1f} pF that keeps the droop within "
@@ -246,7 +247,7 @@ def shape(context, decap, quiescent, tail):
     for _ in range(SHAPE_ROUNDS):
         width = max(pass_width(context, quiescent + 0.75 * charge * crossover), 0.42)
         choices = circuit.Choices(decap, quiescent, tail, width, resistance)
-        for _ in range(2):
+        for _ in range(RESISTANCE_ROUNDS):
             buffer = context.setting.build(choices)
             resistance = resistance * math.sqrt(worst_ratio(context, buffer) / target)
             choices = replace(choices, resistance=resistance)
@@ -260,7 +261,7 @@ def shape_width(context, choices, width):
     """A candidate with a wider pass device and R1 set again by the pole rule."""
     target = context.design.sizing.pole_ratio * POLE_MARGIN
     choices = replace(choices, width=width)
-    for _ in range(2):
+    for _ in range(RESISTANCE_ROUNDS):
         buffer = context.setting.build(choices)
         choices = replace(choices, resistance=choices.resistance * math.sqrt(worst_ratio(context, buffer) / target))
     return context.setting.build(choices)
@@ -335,8 +336,9 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
     duration = design.sizing.sleep if duration is None else duration
     loop = setting.loop([buffer])
     v_q, _ = loop.equilibrium()
-    bleeders = sum(buffer.devices[name].w * buffer.devices[name].count for name in ("bleeder", "bleeder_boost")
-                   if name in buffer.devices)
+    # the boost's bleeder is there only in a boosted buffer, whose drift is the one a wake starts from
+    bleeders = sum(part.w * part.count for part in [buffer.devices["bleeder"], buffer.devices.get("bleeder_boost")]
+                   if part is not None)
     out = {}
     for index, condition in enumerate(context.conditions):
         nfet = context.library.table(circuit.NFET, condition)
@@ -376,7 +378,10 @@ def sleep_current(context, buffer):
         total = 0.0
         for name, across in SLEEP_PATHS.items():
             if name not in buffer.devices:
-                continue
+                # the boost's devices are there only in a boosted buffer
+                if name.endswith("_boost"):
+                    continue
+                raise SizingError("sleep", f"the buffer has no {name}")
             part = buffer.devices[name]
             vds = condition.vdd - context.design.vref if across == "vref" else condition.vdd
             total += part.w * part.count * float(tables[part.kind].current(part.l, 0.0, vds))
@@ -419,30 +424,73 @@ def saturate(context, chosen, log):
     return chosen, worst, results, peak, failing
 
 
+def oneshot_side():
+    """Side in um of the square MiM of the one-shot."""
+    return math.ceil((math.sqrt(ONESHOT_CAPACITANCE / 2e-15) - 0.15) * 100) / 100
+
+
+def oneshot_factors(context):
+    """The one-shot's RC at each condition against tt: the resistor with the kit's tc1 and tc2 and the MiM (DR10)."""
+    side = oneshot_side()
+    return {condition.name: factor * circuit.mim_factor(context.design, condition, side)
+            for condition, factor in zip(context.conditions, context.setting.resistor_factor)}
+
+
+def check_span(factors, span):
+    """Refuses a design whose RC span leaves out the one-shot's RC at a condition."""
+    low, high = min(factors.values()), max(factors.values())
+    if low < span[0] or high > span[1]:
+        raise SizingError("sizing.boost_span", f"the one-shot's RC spans {low:.3f} to {high:.3f} times typical over "
+                                               f"the conditions, outside {span[0]:g} to {span[1]:g}")
+    return low, high
+
+
+def fitting_times(settle, corners, limit):
+    """Indices of the one-shot times with which every wake at every corner settles within the limit.
+
+    settle is shaped (times, span ends, starts, conditions); the crossings are left out.
+    """
+    settle = np.asarray(settle, dtype=float)
+    if settle.ndim != 4 or settle.shape[-1] != len(corners) or not np.all(np.isfinite(settle)):
+        raise SizingError("wake", "the settling times are not a finite (times, ends, starts, conditions) array")
+    return np.flatnonzero(settle[..., np.asarray(corners)].max(axis=(1, 2, 3)) <= limit)
+
+
+def check_sleep(currents, limit):
+    """Refuses a buffer whose predicted sleep current is over the limit at a condition."""
+    values = list(currents.values())
+    if not values or not all(math.isfinite(v) for v in values):
+        raise SizingError("sleep", "no finite sleep current to judge")
+    worst = max(currents, key=currents.get)
+    if currents[worst] > limit:
+        raise SizingError("sleep", f"the predicted sleep current is {currents[worst] * 1e6:.4f} uA at {worst}, "
+                                   f"over the limit of {limit * 1e6:g} uA")
+
+
 def boost_design(context, buffer):
     """Least boost factor, and the middle one-shot time of those with which every wake at every corner settles
     within the enable limit at both ends of the RC span; wakes after the sleep, from 0 V and from vdd."""
     design = context.design
     span = design.sizing.boost_span
-    drift = sleep_drift(context, buffer)
+    check_span(oneshot_factors(context), span)
     names = [c.name for c in context.conditions]
-    starts = [[drift[n]["end"] for n in names], [0.0] * len(names), [c.vdd for c in context.conditions]]
     limit = context.limits["enable_time"] - design.sizing.wake_margin
     order = np.argsort(-np.abs(np.array(context.loads[0].charge[0])).max(axis=1))
     conversions = np.sort(order[:int(math.ceil(WAKE_WINDOW / design.conversion_period))])
     tried = []
     for boost in BOOSTS:
         boosted = context.setting.build(replace(buffer.choices, boost=boost))
+        drift = sleep_drift(context, boosted)
+        starts = [[drift[n]["end"] for n in names], [0.0] * len(names), [c.vdd for c in context.conditions]]
         times = [[t * s for _ in names] for t in BOOST_TIMES for s in span]
         settle = wake(context, boosted, starts, boost, times, conversions)
         settle = settle.reshape(len(BOOST_TIMES), len(span), len(starts), len(names))
-        worst_by_time = settle[..., context.corners].max(axis=(1, 2, 3))
-        tried.append((boost, worst_by_time))
-        good = np.flatnonzero(worst_by_time <= limit)
+        good = fitting_times(settle, context.corners, limit)
+        tried.append((boost, settle))
         if good.size:
             chosen = good[good.size // 2]
             return boost, BOOST_TIMES[chosen], settle[chosen], drift, tried
-    return None, None, None, drift, tried
+    return None, None, None, None, tried
 
 
 def size(design, library=None, log=None):
@@ -501,9 +549,7 @@ def size(design, library=None, log=None):
     checks = loop_checks(context, chosen)
     ratios = [(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]
     check_pole_ratio(np.concatenate(ratios), design.sizing.pole_ratio, "pole_ratio")
-    sleep = sleep_current(context, chosen)
-    if max(sleep.values()) > context.limits["pd_current"]:
-        raise SizingError("sleep", f"the predicted sleep current {max(sleep.values()) * 1e6:.3f} uA is over the limit")
+    check_sleep(sleep_current(context, chosen), context.limits["pd_current"])
     return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates)
 
 
@@ -522,8 +568,7 @@ class Result:
 
 def oneshot(design, time):
     """Resistor and MiM of the one-shot for a typical time `time`, the RC reaching half of vdd (ln 2)."""
-    side = math.sqrt(ONESHOT_CAPACITANCE / 2e-15) - 0.15
-    side = math.ceil(side * 100) / 100
+    side = oneshot_side()
     capacitance = circuit.rules.mim_farad(side, side)
     resistance = time / (capacitance * math.log(2))
     sheet = circuit.kits.sheet_resistance("typ", design.kit)
@@ -544,6 +589,8 @@ def summary(result, command):
     currents = active_currents(context, buffer)
     sleep = sleep_current(context, buffer)
     names = [c.name for c in context.conditions]
+    factors = oneshot_factors(context)
+    v_q, _ = context.setting.loop([buffer]).equilibrium()
     conditions = {}
     for index, name in enumerate(names):
         entry = {"kind": context.conditions[index].kind,
@@ -552,9 +599,11 @@ def summary(result, command):
                  "pole_ratio_minimum_load": ratio(checks["minimum"], index),
                  "pole_ratio_maximum_load": ratio(checks["maximum"], index),
                  "bias_ua": context.setting.bias[index].current * 1e6,
+                 "offset_mv": (v_q[index] - design.vref) * 1e3,
                  "active_ua": currents[name]["total"] * 1e6,
                  "sleep_na": sleep[name] * 1e9,
                  "sleep_drift_mv": result.drift[name]["drift"] * 1e3,
+                 "oneshot_us": factors[name] * result.boost_time * 1e6,
                  "settle_us": {start: float(result.settle[:, k, index].max() * 1e6)
                                for k, start in enumerate(("after_sleep", "from_0v", "from_vdd"))}}
         for load_name, (errors, _, chosen) in result.runs.items():
@@ -584,7 +633,7 @@ def report(data):
     choices, decap, currents = data["choices"], data["decap"], data["currents"]
     lines = [f"refbuf sized from {data['design']}",
              f"C_D {decap['total'] * 1e12:.1f} pF ({decap['mim'] * 1e12:.1f} pF MiM over {decap['mos'] * 1e12:.1f} pF "
-             f"nfet gate), {decap['area']:.0f} um2",
+             f"nfet gate), {decap['area_um2']:.0f} um2",
              f"bias {currents['bias'] * 1e6:.2f} uA a branch, tail {currents['tail'] * 1e6:.2f} uA, "
              f"pass device and bleeder {currents['quiescent'] * 1e6:.2f} uA, "
              f"replica {currents['replica'] * 1e6:.2f} uA "
@@ -604,14 +653,14 @@ def report(data):
         lines.append(f"{name:<18} {part['device']:<10} {part['w']:>8.2f} {part['l']:>6.2f} {part['fingers']:>7d} "
                      f"{part['count']:>5d}")
     lines += ["", f"{'condition':<13} {'G_m mS':>7} {'GBW MHz':>8} {'p2/wc':>6} {'p2/wc max':>9} {'ramp mV':>8} "
-                  f"{'sine mV':>8} {'active uA':>9} {'sleep nA':>8} {'drift mV':>9} {'settle us':>9}"]
+                  f"{'sine mV':>8} {'offset mV':>9} {'active uA':>9} {'sleep nA':>8} {'drift mV':>9} {'settle us':>9}"]
     for name, entry in data["conditions"].items():
         settle = max(entry["settle_us"].values())
         lines.append(f"{name:<13} {entry['gm_ms']:>7.3f} {entry['gbw_mhz']:>8.2f} "
                      f"{entry['pole_ratio_minimum_load']:>6.2f} "
                      f"{entry['pole_ratio_maximum_load']:>9.2f} {entry['error_ramp_mv']:>+8.3f} "
-                     f"{entry['error_sine_mv']:>+8.3f} {entry['active_ua']:>9.1f} {entry['sleep_na']:>8.3f} "
-                     f"{entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
+                     f"{entry['error_sine_mv']:>+8.3f} {entry['offset_mv']:>+9.3f} {entry['active_ua']:>9.1f} "
+                     f"{entry['sleep_na']:>8.3f} {entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
     lines.append("settle is the worst wake after the sleep, from 0 V and from vdd, at both ends of the RC span, "
                  "into the band of the error target")
     return lines

@@ -162,3 +162,16 @@ def test_settle_time(times, errors, expected):
 def test_settle_time_of_nothing_fails():
     with pytest.raises(model.ModelError):
         model.settle_time([], [[]], 0.98e-3, 6.0)
+
+
+def test_tanh_pair_gives_gm1_r1_gm_p():
+    # the pair's tanh has the slope gm1 at balance, so G_m = gm1 R1 gm_p as in the linear loop
+    tail, gm1, r1, pass_gm = 20e-6, 0.2e-3, 60e3, 0.5e-3
+    grid = np.linspace(0.0, 2.0, 401)
+    row = np.maximum(40e-6 + pass_gm * (grid - 0.7), 0.0)
+    loop = model.Loop(model.Surface(0.0, 0.005, 0.0, 2.0, [row, row]), model.Curve.linear(1.0, 0.0),
+                      model.Curve.linear(40e-6, 0.0), tail=tail, linear_range=tail / gm1, c_gate=0.2e-12, c_out=C_D,
+                      vdd=1.8, vref_in=1.0, gate_resistance=r1, gate_bias=0.7)
+    small = loop.small_signal()
+    assert small.transconductance[0] == pytest.approx(gm1 * r1 * pass_gm, rel=1e-6)
+    assert small.gate_pole[0] == pytest.approx(1 / (r1 * 0.2e-12), rel=1e-6)

@@ -8,6 +8,7 @@ import pytest
 
 from fusref import buffer as circuit
 from fusref import design as designs
+from fusref import load
 from fusref import sizing
 from fusref.cli import main
 
@@ -82,7 +83,7 @@ def test_droop_bound_against_a_hand_value(context):
     ceq = scale * total / 4 * (floating - total / 4) / floating
     assert least == pytest.approx((charge / 0.05 - ceq) / factor, rel=0.01)
     # and the area bound: what 50000 um2 less the buffer's 3000 um2 holds at the stated densities
-    assert most == pytest.approx(47000 / share["area"], rel=1e-9)
+    assert most == pytest.approx(47000 / share["area_um2"], rel=1e-9)
 
 
 def test_saturation_just_past_the_limit(context, result):
@@ -94,7 +95,8 @@ def test_saturation_just_past_the_limit(context, result):
     condition = context.conditions[index]
     pfet = context.library.table(circuit.PFET, condition)
     headroom = condition.vdd - context.design.vref - context.design.sizing.droop_limit
-    low, high = 1e-6, 0.9 * buffer.devices["pass_device"].w * float(pfet.current(circuit.PASS_LENGTH, 1.98, headroom))
+    width = buffer.devices["pass_device"].w
+    low, high = 1e-6, 0.9 * width * float(pfet.current(circuit.PASS_LENGTH, 1.98, headroom))
     for _ in range(60):
         middle = (low + high) / 2
         peaks[index] = middle
@@ -103,6 +105,13 @@ def test_saturation_just_past_the_limit(context, result):
     assert sizing.saturated(context, buffer, peaks) == []
     peaks[index] = low * 1.01
     assert sizing.saturated(context, buffer, peaks) == ["ss_hot"]
+    # hand value at the threshold: 2 I / gm, with gm from the table's current 1 mV either side, leaves the
+    # stated 50 mV of the 0.57 V headroom
+    per_um = low / width
+    vsg = float(pfet.vgs_at(circuit.PASS_LENGTH, per_um, headroom))
+    slope = (float(pfet.current(circuit.PASS_LENGTH, vsg + 1e-3, headroom))
+             - float(pfet.current(circuit.PASS_LENGTH, vsg - 1e-3, headroom))) / 2e-3
+    assert headroom - 2 * per_um / slope == pytest.approx(0.05, abs=0.005)
 
 
 def test_result_keeps_the_droop_within_the_limit(context, result):
@@ -206,3 +215,85 @@ def test_each_command_has_help(capsys, command):
         main([command, "--help"])
     assert stop.value.code == 0
     assert "--set" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("factors", [{"a": 0.599, "b": 1.0}, {"b": 1.0, "a": 0.599}, {"a": 1.0, "b": 1.541},
+                                     {"b": 1.541, "a": 1.0}])
+def test_oneshot_outside_the_span_is_refused(factors):
+    with pytest.raises(sizing.SizingError, match="boost_span"):
+        sizing.check_span(factors, (0.6, 1.54))
+
+
+def test_oneshot_at_the_ends_of_the_span_is_taken():
+    assert sizing.check_span({"a": 0.6, "b": 1.54}, (0.6, 1.54)) == (0.6, 1.54)
+
+
+@pytest.mark.parametrize("name, review", [("ss_hot", 0.99), ("ff_hot", 0.60), ("ss_cold", 1.54)])
+def test_oneshot_factor_against_the_design_review(context, name, review):
+    # DR10: the RC of res_xhigh_po and MiM against tt, with the kit's tc1 and tc2
+    assert sizing.oneshot_factors(context)[name] == pytest.approx(review, abs=0.01)
+
+
+def settle_of(values):
+    """A (times, ends, starts, conditions) array of one time, one end and one start, from settling times by condition."""
+    return np.array(values, dtype=float).reshape(1, 1, 1, -1)
+
+
+@pytest.mark.parametrize("values", [[1.7501, 1.0, 0.5], [1.0, 1.7501, 0.5]])
+def test_wake_just_past_the_limit_at_one_corner_does_not_fit(values):
+    assert sizing.fitting_times(settle_of(values), [True, True, False], 1.75).size == 0
+
+
+def test_wake_at_the_limit_fits_and_a_crossing_does_not_count():
+    assert sizing.fitting_times(settle_of([1.75, 1.0, 6.0]), [True, True, False], 1.75).tolist() == [0]
+
+
+def test_garbled_settling_times_fail():
+    with pytest.raises(sizing.SizingError):
+        sizing.fitting_times(settle_of([1.0, np.nan]), [True, True], 1.75)
+    with pytest.raises(sizing.SizingError):
+        sizing.fitting_times(np.ones(3), [True, True, True], 1.75)
+
+
+@pytest.mark.parametrize("currents", [{"tt": 0.5e-6, "ff_hot": 1.0001e-6}, {"ff_hot": 1.0001e-6, "tt": 0.5e-6}])
+def test_sleep_current_just_past_the_limit_is_refused(currents):
+    with pytest.raises(sizing.SizingError, match="ff_hot"):
+        sizing.check_sleep(currents, 1e-6)
+
+
+def test_sleep_current_at_the_limit_is_taken():
+    sizing.check_sleep({"tt": 1e-6, "ff_hot": 0.5e-6}, 1e-6)
+
+
+def test_active_current_at_tt_against_a_hand_sum(context, result):
+    # the bias generator's two branches, the tail, the pass device at the bleeder's current, the replica,
+    # and the DAC's mean charge of the ramp and the sine at one conversion a microsecond
+    buffer = context.setting.build(sizing.read_result(RESULT, context.design)["choices"])
+    choices = buffer.choices
+    fingers = buffer.devices["pass_device"].fingers
+    design = context.design
+    charges = [load.sequence(design, inputs).charge.sum(axis=1).mean()
+               for inputs in (load.ramp(1024, design.vref), load.sine(1024, 31, design.vref))]
+    hand = 2 * 2.5e-6 + choices.tail + choices.quiescent * (1 + 1 / fingers) + np.mean(charges) / 1e-6
+    assert sizing.active_currents(context, buffer)["tt"]["total"] == pytest.approx(hand, rel=0.01)
+
+
+def test_sleep_current_and_drift_at_ff_hot_against_hand_values(context, result):
+    buffer = context.setting.build(sizing.read_result(RESULT, context.design)["choices"])
+    devices = buffer.devices
+    index = [c.name for c in context.conditions].index("ff_hot")
+    condition = context.conditions[index]
+    nfet = context.library.table(circuit.NFET, condition)
+    pfet = context.library.table(circuit.PFET, condition)
+    # off currents at the table's grid points, V_GS of 0, 1.0 V for the pass device's 0.98 V and 1.98 V for vdd
+    pass_leak = devices["pass_device"].w * float(pfet.current(0.35, 0.0, 1.0))
+    hand = (pass_leak + 2 * devices["bias_mirror"].w * float(pfet.current(1.0, 0.0, 1.98))
+            + (devices["tail"].w + devices["tail_boost"].w + devices["replica_sink"].w + devices["replica_sink_boost"].w)
+            * float(nfet.current(1.0, 0.0, 1.98)))
+    assert sizing.sleep_current(context, buffer)["ff_hot"] == pytest.approx(hand, rel=0.1)
+    # the drift: the pass device leaks up, both bleeders down, over the sleep into the decap
+    bleed_leak = (devices["bleeder"].w + devices["bleeder_boost"].w) * float(nfet.current(1.0, 0.0, 1.0))
+    c_out = context.setting.loop([buffer]).c_out[index]
+    drift = (pass_leak - bleed_leak) * context.design.sizing.sleep / c_out
+    assert sizing.sleep_drift(context, buffer)["ff_hot"]["drift"] == pytest.approx(drift, rel=0.1)
+    assert drift < 0
