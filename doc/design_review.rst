@@ -46,9 +46,10 @@ Not built yet means that the part that carries the fix and its test does not exi
      - The model is large-signal.
        The pass device follows its I_D(V_SG) from the device tables at each corner, the input pair follows its tanh, and the model clips where the current runs out.
      - Partly covered.
-       The model takes the pass device from its table at V_SG and V_SD and the input pair as a tanh, with the swing limits of both output devices.
+       The model takes the pass device from its table at V_SG and V_SD, and the input pair's shares of its tail from the tables, with the tail node, the pair's body effect and the swing limits of both output devices.
        ``tests/test_model_spice.py`` runs one worst edge in ngspice with an ideal VCCS into R1 and C at the gate, the kit's pfet_01v8 and nfet_01v8 and 100 pF, and the model agrees within 1.5 % at ``tt`` and 6.5 % at ``ss_hot``, where the model with a linear pass device reads 6 and 3 times too high.
-       The run of one worst edge of the real buffer comes with its schematic.
+       ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice: the model follows it through the large-signal part of the edge and reads 39 % high at ``tt`` and 42 % at ``ss_hot`` at the decision instant, listed as misses, for the reason of DR14.
+       The run of one worst edge of the buffer's schematic comes with the netlister.
    * - DR3
      - serious
      - Halving the decap from 100 pF to 50 pF at the same G_m makes the loop faster, and the error at the decision instant falls.
@@ -135,7 +136,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The buffer schematic and the duty-cycled start-up bring the buffer half.
        The switch bank ``cdac10_sw`` brings the DAC half, with the ``carry`` bench, under the row ``unbuilt:cell:cdac10_sw`` in ``signoff/pending``.
        The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``.
-       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 1.25 uA/um, and the model predicts -3.88 mV there.
+       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 2.4 uA/um, and the model predicts -2.11 mV there.
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -239,6 +240,7 @@ The sizing carries the parts of them that belong to the tool.
      - Partly covered.
        The sizing aims at 0.65 LSB at every corner, on the ramp and on the sine.
        Until the schematic exists, G_m, p2 and C_D come from the tables, and the test that holds them to the schematic's run within 3 % comes with the netlister.
+       ``tests/test_amplifier_spice.py`` shows the case: on the sized amplifier in ngspice, the model's error decays about 8 % slower after the first 30 ns and reads about 40 % high at the decision instant.
    * - DR15
      - serious
      - A pfet passing 1.0 V has an R_on W of 14.4 kohm um at ``tt`` and 62.4 at ss, -40 C, so one switch resistance cannot serve every corner.

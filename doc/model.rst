@@ -111,6 +111,10 @@ g_m, g_ds and C_gg come from a small AC run at each point, C_gg as Im(I_g) / ome
 The reader interpolates linearly in V_DS and geometrically in V_GS where the current is positive, and refuses a length that is not characterised, a missing table, a table of another device and a kit that is not on the machine.
 A test re-simulates one point of each table in ngspice within 1 %.
 
+A follower table beside each nfet table holds the source of the nfet with its gate at 0.8 to 1.2 V, its drain at 1.5 V and its body on ``vss``, against the current forced out of it, 1e-10 to 1e-5 A/um.
+It gives the tail node of the input pair with the pair's body effect, about 60 mV lower than the current tables alone give at ``tt``.
+A test re-simulates one of its points within 1 mV.
+
 Loop model
 ----------
 
@@ -121,8 +125,8 @@ The model integrates both with the devices at their large-signal values.
 
    C_{out} \frac{dv}{dt} = I_P(V_{SG}, V_{DD} - v) - I_B(v) - i_{DAC}(t)
 
-   C_G(V_{SG}) \frac{dV_{SG}}{dt} = \frac{I_T}{2}(1 + \tanh x)\, c_N(V_{SG}) - \frac{I_T}{2}(1 - \tanh x)\, c_P(V_{SG})
-   - \frac{V_{SG} - V_R}{R_1}, \qquad x = \frac{V_{REF,IN} - v}{I_T / g_{m1}}
+   C_G(V_{SG}) \frac{dV_{SG}}{dt} = I_T \left[ p_N(V_{SG}, \Delta) - p_P(V_{SG}, \Delta)\, c_P(V_{SG}) \right]
+   - \frac{V_{SG} - V_R}{R_1}, \qquad \Delta = V_{REF,IN} - v
 
 .. list-table:: Terms of the loop model
    :header-rows: 1
@@ -137,14 +141,22 @@ The model integrates both with the devices at their large-signal values.
      - bleeder current from the nfet table at the bias generator's V_GS and V_DS = v
    * - i_DAC
      - the edge's charge as a first-order pulse, Q e^(-t/tau) / tau
-   * - I_T, g_m1
-     - tail current and input-pair g_m at the condition, so that the pair's tanh has the small-signal slope g_m1
-   * - c_N, c_P
-     - the room left to the pulling input nfet above the tail node and to the pushing mirror pfet below vdd, from the tables
+   * - I_T
+     - tail current at the condition, from the bias generator's mirror
+   * - p_N, p_P
+     - shares of I_T in the input nfet that pulls the gate down and in its twin, whose current the mirror pushes back, solved from the tables for the tail node at each V_SG and Delta
+   * - c_P
+     - the room left to the pushing mirror pfet below vdd, from the table
    * - R_1, V_R
      - gate resistor with the replica's own 1 / g_m in series, and the replica's V_SG, at which the pass device carries the bleeder's current
    * - C_G
      - pass device's C_gg at its V_SG from the table, and the drains at the gate
+
+The shares come from the nfet table at the pair's length.
+The tail node sits where the two nfets together carry what the tail's own nfet gives there.
+The pulling nfet has its drain on the pass gate and needs more V_GS as the gate nears the tail node, which then falls, and the tail's nfet gives less once the node falls under its saturation voltage.
+Both nfets take the body effect that the follower table shows at the balanced pair, since the current tables hold the body at the source.
+At small Delta the pair has the slope g_m1, and near balance it is the tanh of a pair in weak inversion, which the model takes instead where no shares are given.
 
 The switch time constant is tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)), with R_S the reference pfets of the plates on ``vref`` in parallel, R_G the ground nfets of the others in parallel and C_G' their capacitance, each R as V / I at a V_DS of 20 mV from the tables.
 The tables hold the body at the source, so the reference pfets are taken in an n-well on ``vref``, which the switch bank must draw (DR15's figures).
@@ -192,6 +204,9 @@ Checks of the model
    * - ``tests/test_model_spice.py``
      - one worst edge in ngspice, an ideal VCCS into R_1 and C at the gate, the kit's pass pfet and bleeder nfet and 100 pF, at ``tt`` and ``ss_hot`` (DR2)
      - within 10 %
+   * - ``tests/test_amplifier_spice.py``
+     - one worst edge in ngspice with the sized buffer's own input pair, mirror, replica, pass device and bleeder, an ideal tail, R_1 and C_D, at ``tt`` and ``ss_hot``
+     - within 30 %, the limit of ``model_agreement``, a listed miss at both corners
 
 The ngspice comparison of one worst edge gave these figures.
 
@@ -217,9 +232,15 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
+On the sized amplifier the model reads -272.0 uV against ngspice's -195.8 uV at ``tt`` and -625.6 uV against -441.1 uV at ``ss_hot``, 39 % and 42 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+Its static offset agrees within 0.12 mV and its gate and ``vref`` follow ngspice's within a few percent through the first 20 ns of the edge.
+After that its error decays about 8 % slower, which at omega_c t near 6 grows to 40 % at the decision instant, the sensitivity of DR14.
+With the pair's tail node at the current tables' value and no body effect, the model had read 56 % and 97 % high.
+
 What the model leaves out
 -------------------------
 
-The model leaves out the tail node's own settling and the pole of the input pair's mirror, the parasitic capacitance of R_1, the leakage of the DAC's reference pfets in sleep, whose gates are at vdd, and the body effect of the input pair, whose sources sit on the tail node about 0.3 V above their bodies, since the tables hold the body at the source.
-The compliance curves and the tail node are built at the nominal tail current, so the model's offset while the boost lasts is only an estimate.
+The model leaves out the tail node's own settling and the pole of the input pair's mirror, the parasitic capacitance of R_1 and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
+It takes the pair's body effect as the shift at the balanced pair.
+The pair's shares and the mirror's room are built at the nominal tail current, so the model's offset while the boost lasts is only an estimate.
 It takes G_m, p2 and C_D from the tables and the stated drain capacitance until the buffer has a schematic, whose operating-point and AC run then gives them (DR14).

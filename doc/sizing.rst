@@ -156,17 +156,17 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - bias generator
      - 2.5 uA a branch, 40.2 kohm of res_xhigh_po 0.69 um by 13.86 um
    * - tail and pass device's quiescent current
-     - 33.26 uA and 25.0 uA
+     - 33.78 uA and 25.0 uA
    * - replica
      - 6.25 uA
    * - R1
-     - 25.9 kohm, res_xhigh_po 0.69 um by 8.94 um
+     - 27.5 kohm, res_xhigh_po 0.69 um by 9.5 um
    * - boost
-     - 3 times the tail, bleeder and replica for 1.10 us typical, 100 uA of tail and 75 uA of sink
+     - 3 times the tail, bleeder and replica for 1.10 us typical, 101 uA of tail and 75 uA of sink
    * - one-shot
      - 793 kohm of res_xhigh_po 0.35 um by 138.8 um and 2.0 pF of MiM, the RC to half of vdd
    * - peak pass-device current
-     - 267 uA, at ``ff_room_high``
+     - 275 uA, at ``ff_room_high``
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -177,27 +177,27 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Fingers
      - Count
    * - ``input_pair``
-     - 12.57
+     - 12.75
      - 0.5
      - 3
      - 2
    * - ``tail``
-     - 47.60
+     - 48.30
      - 1
      - 10
      - 1
    * - ``load_mirror``
-     - 41.22
+     - 41.85
      - 0.5
      - 9
      - 2
    * - ``pass_device``
-     - 19.44
+     - 15.32
      - 0.35
      - 4
      - 1
    * - ``replica``
-     - 4.86
+     - 3.83
      - 0.35
      - 1
      - 1
@@ -227,7 +227,7 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - 1
      - 2
    * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 95.20, 16.40, 65.66
+     - 96.60, 16.40, 65.66
      - 1
      - 20, 4, 14
      - 1
@@ -244,98 +244,98 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Active current (uA)
      - Sleep drift (mV)
    * - ``tt``
-     - 3.26
-     - 7.24
-     - 7.44, 5.25
-     - -0.252
-     - -0.80
-     - 76.1
+     - 3.05
+     - 6.78
+     - 8.14, 5.39
+     - -0.269
+     - -1.11
+     - 76.6
      - -0.09
    * - ``ss_hot``
-     - 3.17
-     - 6.91
-     - 9.43, 7.06
-     - -0.634
-     - -1.47
-     - 109.7
+     - 3.27
+     - 7.14
+     - 9.31, 7.17
+     - -0.628
+     - -1.78
+     - 110.4
      - -10.31
    * - ``ff_cold``
-     - 3.50
-     - 7.94
-     - 6.80, 4.60
-     - -0.118
-     - -0.48
-     - 64.3
+     - 3.42
+     - 7.75
+     - 7.15, 4.57
+     - -0.127
+     - -0.72
+     - 64.8
      - -0.00
    * - ``ff_hot``
-     - 4.27
-     - 9.85
-     - 7.98, 6.34
-     - -0.070
-     - -0.49
-     - 142.3
-     - -21.50
+     - 4.31
+     - 9.95
+     - 8.07, 6.65
+     - -0.075
+     - -0.99
+     - 143.3
+     - -21.52
    * - ``ss_cold``
-     - 2.16
-     - 4.62
-     - 9.77, 5.08
-     - -3.884
-     - -1.50
-     - 49.1
+     - 2.28
+     - 4.88
+     - 9.53, 5.57
+     - -2.108
+     - -1.83
+     - 49.4
      - -0.00
    * - ``ff_hot_low``
-     - 3.84
-     - 8.88
-     - 9.72, 7.70
-     - -0.209
-     - -1.63
-     - 142.3
-     - -21.50
+     - 3.70
+     - 8.54
+     - 10.35, 8.44
+     - -0.222
+     - -2.14
+     - 143.3
+     - -21.52
    * - ``ss_hot_low``
-     - 3.78
-     - 8.79
-     - 9.55, 7.69
-     - -0.217
-     - -1.83
-     - 143.2
-     - -10.99
+     - 3.63
+     - 8.43
+     - 10.22, 7.84
+     - -0.240
+     - -2.32
+     - 144.3
+     - -11.00
    * - ``ss_room_low``
-     - 3.58
-     - 8.22
-     - 7.55, 5.54
-     - -0.144
-     - -0.93
-     - 89.2
+     - 3.61
+     - 8.30
+     - 7.63, 5.44
+     - -0.139
+     - -1.22
+     - 89.8
      - -0.06
    * - ``ss_room_high``
-     - 2.81
-     - 6.07
-     - 7.74, 5.01
-     - -0.448
-     - -0.79
-     - 67.5
+     - 2.94
+     - 6.34
+     - 7.58, 4.64
+     - -0.418
+     - -1.03
+     - 68.0
      - -0.06
    * - ``ff_room_low``
-     - 3.49
-     - 7.97
-     - 7.98, 5.77
-     - -0.146
-     - -0.82
-     - 89.0
+     - 3.59
+     - 8.20
+     - 7.95, 5.73
+     - -0.134
+     - -1.12
+     - 89.6
      - -0.15
    * - ``ff_room_high``
-     - 2.90
-     - 6.21
-     - 7.76, 5.27
-     - -0.427
-     - -0.69
-     - 67.5
+     - 2.88
+     - 6.17
+     - 8.01, 4.97
+     - -0.377
+     - -0.96
+     - 67.9
      - -0.14
 
 The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
-Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at every condition but ``ff_cold``, where it is the trial of bit 0.
-The worst corner error is -0.634 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 143.2 uA at ``ss_hot_low``.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.83 mV at ``ss_hot_low``.
+Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at most conditions.
+The worst corner error is -0.628 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 144.3 uA at ``ss_hot_low``.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.32 mV at ``ss_hot_low``.
 The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 2.9 nA, at ``ff_hot``.
 Every wake at every corner settles within the band of the error target 1.66 us after ``en`` rises, after the sleep, from 0 V and from ``vdd``.
 That is the last decision instant before the boost ends at the long end of the RC span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
@@ -343,11 +343,13 @@ That is the last decision instant before the boost ends at the long end of the R
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -3.88 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, where no wake settles either.
-There the pfet's threshold is near 1.0 V, and the amplifier's swing, 0.15 V above a tail node at 0.30 V, gives the pass device only about 1.25 uA/um.
+The model predicts -2.11 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, where no wake settles either.
+There the pfet's threshold is near 1.0 V, and the amplifier's swing, 0.15 V above a tail node at 0.25 V, gives the pass device only about 2.4 uA/um.
 A pass device wide enough for that crossing would load the gate several times more and would not meet the active current at ``ss_hot_low``.
 The crossing stays open under ``unbuilt:study:corner_crossings`` with this prediction.
+The model's static offset reaches -2.32 mV at ``ss_hot_low``, a crossing, past the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
-The operating-point and AC run of the buffer's schematic replaces them once the netlister exists (DR14), and a test then holds the estimates to that run within 3 %.
+On one worst edge of the sized amplifier in ngspice the model reads about 40 % high at ``tt`` and at ``ss_hot``, because its error decays about 8 % slower after the first 30 ns (Load model, Checks of the model), so the sizing is conservative.
+The operating-point and AC run of the buffer's schematic replaces the estimates once the netlister exists (DR14), and a test then holds them to that run within 3 %.
 Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid, and the resistor lengths take the body's sheet resistance only.

@@ -44,6 +44,12 @@ LARGEST_FINGER = 5.0
 GRID_STEP = 0.005
 SURFACE_STEP = 0.045
 GRID_END = 1.98
+DIFFERENCE_END = 0.3
+DIFFERENCE_STEP = 0.004
+PAIR_ROUNDS = 32
+PAIR_STEP = 0.01
+# the least current per um of the follower table, which a pair's starved side is held to
+FOLLOWER_FLOOR = 1e-9
 
 
 class BufferError(ValueError):
@@ -78,6 +84,12 @@ class Library:
     def __init__(self, folder, kit="sky130A"):
         self.folder, self.kit = folder, kit
         self.loaded = {}
+
+    def follower(self, condition):
+        key = ("follower", condition.process, condition.temp)
+        if key not in self.loaded:
+            self.loaded[key] = device_tables.load_follower(condition.process, condition.temp, self.folder, self.kit)
+        return self.loaded[key]
 
     def table(self, kind, condition):
         key = (kind, condition.process, condition.temp)
@@ -188,24 +200,22 @@ class Setting:
         grid = np.linspace(0.0, GRID_END, int(round(GRID_END / GRID_STEP)) + 1)
         surface = np.linspace(0.0, GRID_END, int(round(GRID_END / SURFACE_STEP)) + 1)
         rows, floors, self.tail_node = [], [], []
-        for (n, p), scale, condition in zip(tables, self.tail_scale, self.conditions):
+        for index, ((n, p), scale, condition) in enumerate(zip(tables, self.tail_scale, self.conditions)):
             vsg = diode_vgs(p, LOAD_LENGTH, self.load_density * scale)
             rows.append(p.current(LOAD_LENGTH, vsg, grid) / float(p.current(LOAD_LENGTH, vsg, vsg)))
-            # the input nfet that pulls the gate down runs out of V_DS as the gate nears the tail node; against
-            # its twin, whose drain sits on the load's diode, so that both sides balance where the V_SDs are equal
-            vgs = float(n.vgs_at(INPUT_LENGTH, self.input_density * scale, 0.4))
-            tail_node = design.vref - vgs
-            self.tail_node.append(tail_node)
-            twin = condition.vdd - vsg - tail_node
-            room = np.clip(condition.vdd - grid - tail_node, 0.0, GRID_END)
-            floors.append(n.current(INPUT_LENGTH, vgs, room) / float(n.current(INPUT_LENGTH, vgs, twin)))
+            # the tail node from the follower table, whose body sits on vss as the pair's does
+            follower = library.follower(condition)
+            half = self.input_density * scale
+            self.tail_node.append(follower.source(INPUT_LENGTH, design.vref, half))
+            floors.append(self.pair(n, condition, index, half, vsg))
         self.curves = (
             model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
                           np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for _, p in tables])),
             model.Curve(0.0, GRID_STEP, np.array(rows)),
             model.Curve(0.0, GRID_STEP, np.array([n.current(MIRROR_LENGTH, b.vgs, grid)
                                                   for (n, _), b in zip(tables, self.bias)])),
-            model.Curve(0.0, GRID_STEP, np.array(floors)),
+            model.Surface(0.0, PAIR_STEP, -DIFFERENCE_END, DIFFERENCE_STEP, np.array([f[0] for f in floors])),
+            model.Surface(0.0, PAIR_STEP, -DIFFERENCE_END, DIFFERENCE_STEP, np.array([f[1] for f in floors])),
             model.Curve(0.0, GRID_STEP, np.array([p.cgg(PASS_LENGTH, grid, c.vdd - design.vref)
                                                   for (_, p), c in zip(tables, self.conditions)])))
         # inverse curves of the devices whose bias follows a candidate, so that a loop is built without searches
@@ -256,6 +266,50 @@ class Setting:
                     "replica": replica_current}
         return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap))
 
+    def pair(self, nfet, condition, index, half, vsg):
+        """Shares of the nominal tail current in the pulling and the pushing input nfet, over the gate's V_SG and
+        vref_in - vref.
+
+        The tail node sits where the two nfets together carry what the tail's
+        own nfet gives there: the pulling one with its drain on the pass gate,
+        which needs more V_GS as the gate nears the node, and its twin with its
+        drain on the load's diode.  Both take the body effect that the
+        follower table shows at the balanced pair, since the tables hold the
+        body at the source.
+        """
+        design = self.design
+        follower = self.library.follower(condition)
+        body = (design.vref - follower.source(INPUT_LENGTH, design.vref, half)
+                - float(nfet.vgs_at(INPUT_LENGTH, half, 0.4)))
+        gate = np.linspace(0.0, GRID_END, int(round(GRID_END / PAIR_STEP)) + 1)[None, :]
+        difference = np.linspace(-DIFFERENCE_END, DIFFERENCE_END, int(round(2 * DIFFERENCE_END / DIFFERENCE_STEP)) + 1)
+        difference = difference[:, None]
+        bias = self.bias[index].vgs
+        total = 2 * half
+
+        def currents(node):
+            pulling = nfet.current(INPUT_LENGTH, np.clip(design.vref - node - body, 0.0, GRID_END),
+                                   np.clip(condition.vdd - gate - node, 0.0, GRID_END))
+            twin = nfet.current(INPUT_LENGTH, np.clip(design.vref - difference - node - body, 0.0, GRID_END),
+                                np.clip(condition.vdd - vsg - node, 0.0, GRID_END))
+            return pulling, twin
+
+        def excess(node):
+            pulling, twin = currents(node)
+            tail = total * nfet.current(MIRROR_LENGTH, bias, np.clip(node, 0.0, GRID_END)) \
+                / float(nfet.current(MIRROR_LENGTH, bias, 0.3))
+            return pulling + twin - tail
+
+        low = np.full(np.broadcast(gate, difference).shape, -0.5)
+        high = np.full(low.shape, design.vref)
+        for _ in range(PAIR_ROUNDS):
+            middle = (low + high) / 2
+            above = excess(middle) > 0
+            low, high = np.where(above, middle, low), np.where(above, high, middle)
+        pulling, twin = currents((low + high) / 2)
+        # rows of vref_in - vref, columns of the gate's V_SG, as model.Surface holds them
+        return pulling / total, twin / total
+
     def along(self, current, values, want):
         """values at the V_GS of the fine grid where the rising current equals `want`, geometric in the current."""
         rise, start = current
@@ -293,8 +347,9 @@ class Setting:
                           devices["pass_device"].w, devices["bleeder"].w)
                 for name, value in zip(names, values):
                     rows[name].append(value)
-        surface, push, bleeder, pull, gate = self.curves
-        return model.Loop(surface, push, bleeder, sink=sink, pull_compliance=pull, gate_capacitance=gate,
+        surface, push, bleeder, pulling, pushing, gate = self.curves
+        return model.Loop(surface, push, bleeder, sink=sink, pair_pull=pulling, pair_push=pushing,
+                          gate_capacitance=gate,
                           **{name: np.array(values) for name, values in rows.items()})
 
 

@@ -80,11 +80,13 @@ class Surface:
 class Loop:
     """The reference loop at each of its rows, a condition or a condition and a candidate.
 
-    The input pair steers its tail current with a tanh of the error whose
-    small-signal slope is gm1: its output side pulls the pass gate down and
-    the mirror of its other side pushes it up, each as far as its device has
-    V_DS left (the compliances, curves of the gate's V_SG that fall from 1
-    as the pulling nfet nears the tail node or the pushing pfet nears vdd).  The
+    The input pair steers its tail current with the error: its output side
+    pulls the pass gate down and the mirror of its other side pushes it up,
+    the pushing pfet giving less as it nears vdd, a curve of the gate's V_SG.
+    The shares of the two sides are surfaces of the gate's V_SG and of
+    vref_in - vref, solved from the tables for where the tail node sits; with
+    no surfaces the pair is a tanh whose small-signal slope is gm1, and the
+    pulling side's share a surface of the gate's V_SG and of the tanh.  The
     gate resistor R1 returns the gate to the replica's V_SG, the one at which
     the pass device carries the bleeder's current, and C_gate loads it.  The
     pass device sources vref from its table at the gate's V_SG and its own
@@ -117,6 +119,8 @@ class Loop:
     transconductance: np.ndarray = 0.0
     pull_compliance: Curve = None
     gate_capacitance: Curve = None
+    pair_pull: Surface = None
+    pair_push: Surface = None
 
     ROWS = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
             "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance")
@@ -141,10 +145,13 @@ class Loop:
         self.curve_row = np.broadcast_to(np.asarray(self.curve_row, dtype=np.int64), (count,)).copy()
         rows = self.compliance.rows
         if self.pull_compliance is None:
-            self.pull_compliance = Curve.linear(np.ones(rows), np.zeros(rows))
+            self.pull_compliance = Surface(0.0, 2.0, -1.0, 2.0, np.ones((rows, 2, 2)))
         if self.gate_capacitance is None:
             self.gate_capacitance = Curve.linear(np.zeros(rows), np.zeros(rows))
-        for curve in (self.pass_current, self.compliance, self.bleeder, self.pull_compliance, self.gate_capacitance):
+        if (self.pair_pull is None) != (self.pair_push is None):
+            raise ModelError("pair", "the input pair needs both its pulling and its pushing share")
+        for curve in (self.pass_current, self.compliance, self.bleeder, self.pull_compliance, self.gate_capacitance,
+                      *([self.pair_pull, self.pair_push] if self.pair_pull is not None else [])):
             if self.curve_row.max() >= curve.rows or self.curve_row.min() < 0:
                 raise ModelError("curve_row", "names a curve row that does not exist")
         if self.linear and not np.all(self.transconductance > 0):
@@ -158,15 +165,23 @@ class Loop:
         if self.linear:
             slope = self.transconductance[rows]
             drive, drive_v, drive_s = slope * difference, -slope + 0 * v, 0 * v
+        elif self.pair_pull is not None:
+            current = scale * self.tail[rows]
+            pull, pull_s, pull_d = self.pair_pull.at(s, difference, curve)
+            push, push_s, push_d = self.pair_push.at(s, difference, curve)
+            drive = current * (pull - push * room)
+            drive_v = -current * (pull_d - push_d * room)
+            drive_s = current * (pull_s - push_s * room - push * room_s)
         else:
-            floor, floor_s = self.pull_compliance.at(s, curve)
             half = scale * self.tail[rows] / 2
             width = self.linear_range[rows]
             steer = np.tanh(difference / width)
+            floor, floor_s, floor_steer = self.pull_compliance.at(s, steer, curve)
             push, pull = half * (1 - steer), half * (1 + steer)
-            drive = pull * floor - push * room
-            drive_v = -half / width * (1 - steer * steer) * (floor + room)
-            drive_s = pull * floor_s - push * room_s
+            net = pull - push * room
+            drive = floor * net
+            drive_v = -(1 - steer * steer) / width * (floor * half * (1 + room) + floor_steer * net)
+            drive_s = floor_s * net - floor * push * room_s
         bias = np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias[rows], self.gate_bias_boost[rows]))
         resistance = self.gate_resistance[rows]
         return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance

@@ -39,6 +39,12 @@ COLUMNS = ("length_um", "vds", "vgs", "id", "gm", "gds", "cgg")
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 # the drain current of either sign that counts as none at V_DS = 0, in A per um
 NO_CURRENT = 1e-15
+# the nfet as a source follower with its body on vss: its source over a decade grid of current, for the tail
+# node of an input pair, whose sources sit above their bodies
+FOLLOWER_GATES = (0.8, 0.9, 1.0, 1.1, 1.2)
+FOLLOWER_CURRENTS = tuple(10 ** (-10 + 0.1 * step) for step in range(51))
+FOLLOWER_DRAIN = 1.5
+FOLLOWER_COLUMNS = ("length_um", "vg", "id", "vs")
 
 
 class TableError(ValueError):
@@ -71,6 +77,10 @@ def temp_word(temp):
 
 def file_name(device, process, temp):
     return f"{check_device(device)}_{check_process(process)}_{temp_word(temp)}.csv"
+
+
+def follower_name(process, temp):
+    return f"nfet_01v8_follower_{check_process(process)}_{temp_word(temp)}.csv"
 
 
 def number_text(value):
@@ -250,6 +260,47 @@ def characterise(device, process, temp, folder, kit="sky130A"):
     return rows
 
 
+def follower_deck(process, temp, library):
+    """Deck that forces each current per um out of the source of an nfet whose gate and drain are held."""
+    lines = [f"* fusref tables: nfet_01v8 as a source follower at {process}",
+             f'.lib "{library}" {process}',
+             f".temp {temp:g}",
+             f".option gmin={GMIN:g}",
+             f"vd d 0 dc {FOLLOWER_DRAIN:g}"]
+    names = []
+    for i, length in enumerate(LENGTHS):
+        for j, gate in enumerate(FOLLOWER_GATES):
+            tag = f"{i}_{j}"
+            lines += [f"vg_{tag} g_{tag} 0 dc {gate:g}",
+                      f"x_{tag} d g_{tag} s_{tag} 0 sky130_fd_pr__nfet_01v8 w={FINGER_WIDTH:g} l={length:g} nf=1",
+                      f"is_{tag} s_{tag} 0 dc {FOLLOWER_CURRENTS[0] * FINGER_WIDTH:g}"]
+            names.append(tag)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    for current in FOLLOWER_CURRENTS:
+        lines += [f"alter is_{tag} dc = {current * FINGER_WIDTH:g}" for tag in names]
+        lines += ["op", "wrdata follower.txt " + " ".join(f"v(s_{tag})" for tag in names), "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def characterise_follower(process, temp, folder, kit="sky130A"):
+    """Rows (length, vg, id, vs) of the nfet as a source follower at one process and temperature."""
+    folder = prepare(folder)
+    text, names = follower_deck(process, temp, kits.library(kit))
+    ngspice(text, folder, "follower")
+    records = read_records(folder / "follower.txt", [f"v(s_{tag})" for tag in names], len(FOLLOWER_CURRENTS))
+    rows = []
+    for i, length in enumerate(LENGTHS):
+        for j, gate in enumerate(FOLLOWER_GATES):
+            column = [record[i * len(FOLLOWER_GATES) + j] for record in records]
+            # the source falls as more current is forced out of it
+            if any(b >= a for a, b in zip(column, column[1:])):
+                raise TableError("vs", f"the source of nfet_01v8 L {length:g} um at V_G {gate:g} V does not fall "
+                                       f"with its current at {process}, {temp:g} C")
+            rows += [(length, gate, current, source) for current, source in zip(FOLLOWER_CURRENTS, column)]
+    return rows
+
+
 def check_rows(rows, where):
     """Refuse a characterisation whose signs show a wrong sense or a dead run."""
     for length, vds, vgs, current, gm, gds, cgg in rows:
@@ -306,7 +357,7 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
     kits.library(kit)
     pairs = condition_pairs(design.conditions)
     simulator = simulator_version()
-    tasks = [(device, process, temp) for process, temp in pairs for device in DEVICES]
+    tasks = [(device, process, temp) for process, temp in pairs for device in DEVICES + ("follower",)]
     folders = queue.Queue()
     for number in range(min(jobs, len(tasks))):
         folders.put(Path(runs) / f"worker{number}")
@@ -314,6 +365,8 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
     def task(device, process, temp):
         worker = folders.get()
         try:
+            if device == "follower":
+                return characterise_follower(process, temp, worker, kit)
             return characterise(device, process, temp, worker, kit)
         finally:
             folders.put(worker)
@@ -325,8 +378,17 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for (device, process, temp), rows in zip(tasks, results):
-        path = folder / file_name(device, process, temp)
-        write_table(path, header(device, process, temp, kit, command, simulator), rows)
+        if device == "follower":
+            path = folder / follower_name(process, temp)
+            lines = header("nfet_01v8", process, temp, kit, command, simulator)[:6]
+            lines += [f"# follower: w {FINGER_WIDTH:g} um, nf 1, drain at {FOLLOWER_DRAIN:g} V, gate at vg, body on vss, "
+                      f"id forced out of the source, per um of width",
+                      ",".join(FOLLOWER_COLUMNS)]
+            path.write_text("\n".join(lines + [f"{row[0]:g},{row[1]:g},{number_text(row[2])},{row[3]:.5f}"
+                                               for row in rows]) + "\n")
+        else:
+            path = folder / file_name(device, process, temp)
+            write_table(path, header(device, process, temp, kit, command, simulator), rows)
         written.append(path)
     return written
 
@@ -500,3 +562,81 @@ def load(device, process, temp, folder="tables", kit="sky130A"):
         block = data[:, column].reshape(shape)
         values[name] = {length: np.ascontiguousarray(block[i].T) for i, length in enumerate(lengths)}
     return DeviceTable(device, process, float(temp), kit, path, lengths, vgs, vds, values)
+
+
+@dataclass(frozen=True, eq=False)
+class FollowerTable:
+    """The nfet's source against its current per um, with the gate at vg and the body on vss."""
+
+    process: str
+    temp: float
+    path: Path
+    lengths: tuple
+    gates: np.ndarray
+    currents: np.ndarray
+    sources: dict
+
+    def source(self, length, vg, current_per_um):
+        """Source voltage, linear in vg and in the logarithm of the current; refuses a point off the grid."""
+        for known in self.lengths:
+            if isinstance(length, (int, float)) and not isinstance(length, bool) and abs(length - known) < 1e-9:
+                grid = self.sources[known]
+                break
+        else:
+            raise TableError("length", f"{length!r} um is not characterised in {self.path}")
+        current = np.asarray(current_per_um, dtype=float)
+        if np.any(current <= 0):
+            raise TableError("current", "a follower carries a positive current")
+        k, s = between(np.log10(self.currents), np.log10(current), "current")
+        j, t = between(self.gates, np.broadcast_to(np.asarray(vg, dtype=float), current.shape), "vg")
+        low = grid[j, k] * (1 - s) + grid[j, k + 1] * s
+        high = grid[j + 1, k] * (1 - s) + grid[j + 1, k + 1] * s
+        result = low + (high - low) * t
+        return result if result.ndim else float(result)
+
+
+def load_follower(process, temp, folder="tables", kit="sky130A"):
+    """The committed follower table of nfet_01v8 at a process and temperature."""
+    check_process(process)
+    try:
+        kits.kit_root(kit)
+    except kits.KitError as error:
+        raise TableError("kit", str(error).split(": ", 1)[1]) from None
+    path = Path(folder) / follower_name(process, temp)
+    if not path.is_file():
+        raise TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
+    lines = path.read_text().splitlines()
+    notes, at = {}, 0
+    while at < len(lines) and lines[at].startswith("#"):
+        key, colon, value = lines[at][1:].partition(":")
+        if colon:
+            notes[key.strip()] = value.strip()
+        at += 1
+    expected = {"device": "nfet_01v8", "kit": kit, "process": process, "temp": temp_word(temp)}
+    for key, value in expected.items():
+        if notes.get(key) != value:
+            raise TableError(key, f"{path} is written for {key} {notes.get(key)!r}, not {value!r}")
+    if "follower" not in notes or at >= len(lines) or lines[at] != ",".join(FOLLOWER_COLUMNS):
+        raise TableError("table", f"{path}:{at + 1}: not a follower table with columns {','.join(FOLLOWER_COLUMNS)}")
+    data = []
+    for number, line in enumerate(lines[at + 1:], at + 2):
+        words = line.split(",")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(FOLLOWER_COLUMNS) or not all(map(math.isfinite, values)):
+            raise TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
+        data.append(values)
+    data = np.array(data) if data else np.zeros((0, 4))
+    lengths = tuple(sorted(set(data[:, 0])))
+    gates = np.array(sorted(set(data[:, 1])))
+    currents = np.array(sorted(set(data[:, 2])))
+    shape = (len(lengths), len(gates), len(currents))
+    if not data.size or len(data) != math.prod(shape) or len(gates) < 2 or len(currents) < 2:
+        raise TableError("table", f"{path} does not hold every length, gate and current once")
+    order = np.lexsort((data[:, 2], data[:, 1], data[:, 0]))
+    data = data[order]
+    block = data[:, 3].reshape(shape)
+    sources = {length: np.ascontiguousarray(block[i]) for i, length in enumerate(lengths)}
+    return FollowerTable(process, float(temp), path, lengths, gates, currents, sources)

@@ -1,6 +1,7 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fusref import design, tables
+from fusref import design, kit, tables
 from fusref.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,6 +92,7 @@ def test_committed_tables_cover_the_design():
     pairs = tables.condition_pairs(design.load(DESIGN).conditions)
     assert sorted(pairs) == sorted((process, float(temp)) for process, temp in PAIRS)
     expected = {tables.file_name(device, process, temp) for device in tables.DEVICES for process, temp in pairs}
+    expected |= {tables.follower_name(process, temp) for process, temp in pairs}
     assert {path.name for path in TABLES.glob("*.csv")} == expected
 
 
@@ -354,3 +356,37 @@ def test_tables_command_refuses_before_writing(tmp_path, capsys):
 def test_tables_command_is_listed():
     done = subprocess.run(["python3", "-m", "fusref", "tables", "--help"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0 and "--jobs" in done.stdout and "--folder" in done.stdout
+
+
+def test_follower_point_against_a_fresh_run(tmp_path):
+    # the source of an nfet 5 um by 0.5 um, gate 1.0 V, drain 1.5 V, body on vss, with 5 uA forced out of it
+    follower = tables.load_follower("tt", 27, TABLES)
+    stored = follower.source(0.5, 1.0, 1e-6)
+    (tmp_path / ".spiceinit").write_text(tables.SPICEINIT)
+    deck = "\n".join([
+        "* follower point", f'.lib "{kit.library()}" tt', ".temp 27", ".option gmin=1e-15",
+        "vd d 0 dc 1.5", "vg g 0 dc 1.0", "x1 d g s 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1", "is s 0 dc 5e-6",
+        ".control", "op", "print v(s)", ".endc", ".end", ""])
+    (tmp_path / "point.cir").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "point.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    match = re.search(r"v\(s\)\s*=\s*([-+0-9.eE]+)", done.stdout)
+    assert done.returncode == 0 and match, done.stdout[-500:]
+    assert stored == pytest.approx(float(match.group(1)), abs=1e-3)
+    # the body effect: the source sits lower than the table with the body on the source gives
+    plain = tables.load("nfet_01v8", "tt", 27, TABLES)
+    assert stored < 1.0 - plain.vgs_at(0.5, 1e-6, 0.4) - 0.02
+
+
+@pytest.mark.parametrize("damage, field", [("# device: nfet_01v8", "device"), ("length_um,vg,id,vs", "table")])
+def test_garbled_follower_table_is_refused(tmp_path, damage, field):
+    name = tables.follower_name("tt", 27)
+    text = (TABLES / name).read_text().replace(damage, damage.replace("nfet", "pfet").replace("vs", "vx"), 1)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(tables.TableError) as error:
+        tables.load_follower("tt", 27, tmp_path)
+    assert error.value.field == field
+
+
+def test_missing_follower_table_is_refused(tmp_path):
+    with pytest.raises(tables.TableError, match="no such file"):
+        tables.load_follower("tt", 27, tmp_path)
