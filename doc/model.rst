@@ -101,7 +101,8 @@ An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasiti
 Device tables
 -------------
 
-``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 14 tables in all, and writes them to ``tables/``.
+``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 14 tables and 7 follower tables, and writes them to ``tables/``.
+It took 55 s here with eight runs side by side.
 The tables are committed, and ``make`` reads them without rebuilding them.
 Each run has its own folder under ``build/tables/`` and one ngspice thread, and eight run side by side.
 
@@ -179,8 +180,8 @@ Each step is an exponential Rosenbrock-Euler step of the two nodes, exact for a 
 A bit cycle has 49 steps, short after the edge so that a pulse faster than a step is not delayed, and the decision instant ends a step.
 Conversions run side by side.
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
-On the sized design, steps four times finer moved the worst error of a 64-conversion ramp by 0.1 % at ``tt`` and ``ss_hot`` and by 0.9 % at ``ff_cold``, in a run outside CI.
-``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 2.3 s of processor for the two 1024-conversion ramps, about 1.15 s for each.
+On the sized design, steps four times finer moved the worst error of a 64-conversion ramp by 0.3 % at ``tt``, 0.2 % at ``ss_hot`` and 1.2 % at ``ff_cold``, in a run outside CI.
+``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 2.8 s of processor for the two 1024-conversion ramps, about 1.4 s for each.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
 Checks of the model
