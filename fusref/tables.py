@@ -505,6 +505,37 @@ class DeviceTable:
         return result if result.ndim else float(result)
 
 
+def read_table(path, expected, columns):
+    """Rows of a committed table whose header notes hold the expected values (None: the note is there at all)."""
+    if not path.is_file():
+        raise TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
+    lines = path.read_text().splitlines()
+    notes, at = {}, 0
+    while at < len(lines) and lines[at].startswith("#"):
+        key, colon, value = lines[at][1:].partition(":")
+        if colon:
+            notes[key.strip()] = value.strip()
+        at += 1
+    for key, value in expected.items():
+        if key not in notes or (value is not None and notes[key] != value):
+            raise TableError(key, f"{path} is written for {key} {notes.get(key)!r}, not {value!r}")
+    if at >= len(lines) or lines[at] != ",".join(columns):
+        raise TableError("table", f"{path}:{at + 1}: the columns must be {','.join(columns)}")
+    data = []
+    for number, line in enumerate(lines[at + 1:], at + 2):
+        words = line.split(",")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(columns) or not all(map(math.isfinite, values)):
+            raise TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
+        data.append(values)
+    if not data:
+        raise TableError("table", f"{path} holds no rows")
+    return np.array(data)
+
+
 def load(device, process, temp, folder="tables", kit="sky130A"):
     """The committed table of a device at a process and temperature."""
     check_device(device)
@@ -514,35 +545,7 @@ def load(device, process, temp, folder="tables", kit="sky130A"):
     except kits.KitError as error:
         raise TableError("kit", str(error).split(": ", 1)[1]) from None
     path = Path(folder) / file_name(device, process, temp)
-    if not path.is_file():
-        raise TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
-    lines = path.read_text().splitlines()
-    notes = {}
-    at = 0
-    while at < len(lines) and lines[at].startswith("#"):
-        key, colon, value = lines[at][1:].partition(":")
-        if colon:
-            notes[key.strip()] = value.strip()
-        at += 1
-    expected = {"device": device, "kit": kit, "process": process, "temp": temp_word(temp)}
-    for key, value in expected.items():
-        if notes.get(key) != value:
-            raise TableError(key, f"{path} is written for {key} {notes.get(key)!r}, not {value!r}")
-    if at >= len(lines) or lines[at] != ",".join(COLUMNS):
-        raise TableError("table", f"{path}:{at + 1}: the columns must be {','.join(COLUMNS)}")
-    data = []
-    for number, line in enumerate(lines[at + 1:], at + 2):
-        words = line.split(",")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or len(words) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
-        data.append(values)
-    if not data:
-        raise TableError("table", f"{path} holds no rows")
-    data = np.array(data)
+    data = read_table(path, {"device": device, "kit": kit, "process": process, "temp": temp_word(temp)}, COLUMNS)
     lengths = tuple(sorted(set(data[:, 0])))
     vds = np.array(sorted(set(data[:, 1])))
     vgs = np.array(sorted(set(data[:, 2])))
@@ -603,37 +606,13 @@ def load_follower(process, temp, folder="tables", kit="sky130A"):
     except kits.KitError as error:
         raise TableError("kit", str(error).split(": ", 1)[1]) from None
     path = Path(folder) / follower_name(process, temp)
-    if not path.is_file():
-        raise TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
-    lines = path.read_text().splitlines()
-    notes, at = {}, 0
-    while at < len(lines) and lines[at].startswith("#"):
-        key, colon, value = lines[at][1:].partition(":")
-        if colon:
-            notes[key.strip()] = value.strip()
-        at += 1
-    expected = {"device": "nfet_01v8", "kit": kit, "process": process, "temp": temp_word(temp)}
-    for key, value in expected.items():
-        if notes.get(key) != value:
-            raise TableError(key, f"{path} is written for {key} {notes.get(key)!r}, not {value!r}")
-    if "follower" not in notes or at >= len(lines) or lines[at] != ",".join(FOLLOWER_COLUMNS):
-        raise TableError("table", f"{path}:{at + 1}: not a follower table with columns {','.join(FOLLOWER_COLUMNS)}")
-    data = []
-    for number, line in enumerate(lines[at + 1:], at + 2):
-        words = line.split(",")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(FOLLOWER_COLUMNS) or not all(map(math.isfinite, values)):
-            raise TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
-        data.append(values)
-    data = np.array(data) if data else np.zeros((0, 4))
+    data = read_table(path, {"device": "nfet_01v8", "kit": kit, "process": process, "temp": temp_word(temp),
+                             "follower": None}, FOLLOWER_COLUMNS)
     lengths = tuple(sorted(set(data[:, 0])))
     gates = np.array(sorted(set(data[:, 1])))
     currents = np.array(sorted(set(data[:, 2])))
     shape = (len(lengths), len(gates), len(currents))
-    if not data.size or len(data) != math.prod(shape) or len(gates) < 2 or len(currents) < 2:
+    if len(data) != math.prod(shape) or len(gates) < 2 or len(currents) < 2:
         raise TableError("table", f"{path} does not hold every length, gate and current once")
     order = np.lexsort((data[:, 2], data[:, 1], data[:, 0]))
     data = data[order]

@@ -1,9 +1,7 @@
 """The sized buffer's amplifier on one worst edge in ngspice against the large-signal model, at tt and ss_hot."""
 
 import os
-import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,14 +10,14 @@ import numpy as np
 import pytest
 
 from fusref import design as designs
-from fusref import kit, model, sizing, tables
+from fusref import kit, model, sizing
+from spice_runs import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "build" / "sizing" / "refbuf.json"
 CORNERS = ("tt", "ss_hot")
 CLOSE = 5e-9
 TIMEOUT = 300
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 # meas names its result after the vector, so none of these may be the name of a node
 RECORDED = ["start", "quiet", "decided", "tailnode", "gatenode", "gatelow"]
 
@@ -195,23 +193,7 @@ def deck(bench):
 
 def simulate(bench, folder):
     """The recorded figures of one run. A failed run, a time-out or a garbled result fails the test."""
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "edge.cir").write_text(deck(bench))
-    try:
-        done = subprocess.run(["ngspice", "-b", "edge.cir"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"ngspice at {bench.name}: no result after {TIMEOUT} s")
-    output = done.stdout + done.stderr
-    (folder / "edge.out").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if done.returncode != 0 or errors:
-        pytest.fail(f"ngspice at {bench.name}: {errors[0] if errors else f'exit status {done.returncode}'}")
-    try:
-        return tables.read_records(folder / "edge.txt", RECORDED, 1)[0]
-    except tables.TableError as error:
-        pytest.fail(f"ngspice at {bench.name}: {error}")
+    return run_deck(deck(bench), folder, RECORDED, bench.name, TIMEOUT)
 
 
 @pytest.fixture(scope="module")

@@ -1,9 +1,7 @@
 """One worst edge of the reference loop in ngspice against the large-signal model, at tt and ss_hot (DR2)."""
 
-import os
 import re
 import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +10,7 @@ import numpy as np
 import pytest
 
 from fusref import buffer, kit, model, tables
+from spice_runs import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tables"
@@ -43,7 +42,6 @@ GATE_CAPACITOR = 1e-12
 CLOSE = 5e-9
 STOP = CLOSE + DECISION + 1e-9
 TIMEOUT = 300
-SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n"
 RECORDED = ["start", "quiet", "decided"]
 
 
@@ -185,20 +183,7 @@ def deck(here, design):
 
 def simulate(here, design, folder):
     """start, quiet and decided of one run as vref less V_ref. A failed run or a garbled result fails the test."""
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "edge.cir").write_text(deck(here, design))
-    done = subprocess.run(["ngspice", "-b", "edge.cir"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    output = done.stdout + done.stderr
-    (folder / "edge.out").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if done.returncode != 0 or errors:
-        pytest.fail(f"ngspice at {here.name}: {errors[0] if errors else f'exit status {done.returncode}'}")
-    try:
-        return tables.read_records(folder / "edge.txt", RECORDED, 1)[0]
-    except tables.TableError as error:
-        pytest.fail(f"ngspice at {here.name}: {error}")
+    return run_deck(deck(here, design), folder, RECORDED, here.name, TIMEOUT)
 
 
 @pytest.fixture(scope="module")
