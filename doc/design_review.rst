@@ -261,5 +261,5 @@ The sizing carries the parts of them that belong to the tool.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
      - Covered in the sizing.
        ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
-       The sized buffer draws 76.1 uA at ``tt`` and 143.2 uA at ``ss_hot_low``, its worst condition.
+       The sized buffer draws 76.6 uA at ``tt`` and 144.3 uA at ``ss_hot_low``, its worst condition.
        The ``sar`` bench measures the row on the schematic.
