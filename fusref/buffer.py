@@ -48,8 +48,6 @@ DIFFERENCE_END = 0.3
 DIFFERENCE_STEP = 0.004
 PAIR_ROUNDS = 32
 PAIR_STEP = 0.01
-# the least current per um of the follower table, which a pair's starved side is held to
-FOLLOWER_FLOOR = 1e-9
 
 
 class BufferError(ValueError):
@@ -223,8 +221,6 @@ class Setting:
         self.replica_current = [rising(p.current(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)))
                                 for _, p in tables]
         self.replica_gm = [p.gm(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)) for _, p in tables]
-        self.input_current = [rising(n.current(INPUT_LENGTH, self.fine, 0.4)) for n, _ in tables]
-        self.input_gm = [n.gm(INPUT_LENGTH, self.fine, 0.4) for n, _ in tables]
         self.mim_factor = np.array([mim_factor(design, c, DECAP_UNIT) for c in self.conditions])
         self.dac_factor = np.array([dac_factor(design, c) for c in self.conditions])
         self.gate_factor = np.array([gate_capacitor_factor(design, library, c) for c in self.conditions])
@@ -322,7 +318,7 @@ class Setting:
     def loop(self, buffers, sink=0.0):
         """One model.Loop with a row for each buffer at each condition, buffers outermost."""
         design, library = self.design, self.library
-        names = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
+        names = ("tail", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
                  "gate_bias_boost", "curve_row", "pass_width", "bleeder_width")
         rows = {name: [] for name in names}
         for buffer in buffers:
@@ -330,7 +326,6 @@ class Setting:
             for index, condition in enumerate(self.conditions):
                 tail = choices.tail * self.tail_scale[index]
                 pair = devices["input_pair"]
-                gm = self.along(self.input_current[index], self.input_gm[index], tail / 2 / pair.w) * pair.w
                 replica = devices["replica"]
                 current = buffer.currents["replica"] * self.sink_scale[index]
                 bias = self.along(self.replica_current[index], self.fine, current / replica.w)
@@ -342,7 +337,7 @@ class Setting:
                                                                    + devices["power_down"].w)
                 c_gate = drains
                 c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index]
-                values = (tail, tail / gm, c_gate, c_out, condition.vdd, design.vref,
+                values = (tail, c_gate, c_out, condition.vdd, design.vref,
                           choices.resistance * self.resistor_factor[index] + diode, bias, boosted, index,
                           devices["pass_device"].w, devices["bleeder"].w)
                 for name, value in zip(names, values):

@@ -66,10 +66,18 @@ def parser():
     return top
 
 
+def refusals():
+    """The errors of the sizing and the model that name a field and end a command with exit status 2."""
+    from . import buffer, design, kit, load, model, sizing, tables
+
+    return (design.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
+            model.ModelError, sizing.SizingError)
+
+
 def run_size(args, words):
     import json
 
-    from . import buffer, design as designs, kit, load, model, sizing, tables
+    from . import design as designs, sizing
 
     try:
         design = designs.load(args.design, args.set)
@@ -77,8 +85,7 @@ def run_size(args, words):
             raise sizing.SizingError("--out", f"{args.out} is not a .json file")
         result = sizing.size(design, log=lambda line: print(f"size: {line}", flush=True))
         data = sizing.summary(result, "python3 -m fusref " + shlex.join(words))
-    except (designs.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
-            model.ModelError, sizing.SizingError) as error:
+    except refusals() as error:
         print(f"fusref: error: {error}", file=sys.stderr)
         return 2
     for line in sizing.report(data):
@@ -93,7 +100,7 @@ def run_size(args, words):
 def run_model(args):
     import time
 
-    from . import buffer, design as designs, kit, load, model, sizing, tables
+    from . import design as designs, load, sizing
 
     try:
         design = designs.load(args.design, args.set)
@@ -108,8 +115,7 @@ def run_model(args):
         started = time.process_time()
         lines = sizing.model_report(context, data, inputs, chosen)
         spent = time.process_time() - started
-    except (designs.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
-            model.ModelError, sizing.SizingError) as error:
+    except refusals() as error:
         print(f"fusref: error: {error}", file=sys.stderr)
         return 2
     print(f"model of {args.sizing} on a {name}")

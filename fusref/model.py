@@ -97,13 +97,14 @@ class Loop:
     while converting, 0 before the bias has started (the gate then returns to
     vdd) and the boost factor during the boost, when the replica sits at
     gate_bias_boost.  With linear set, the pair is a linear transconductor.
+    linear_range, I_T / gm1, is the width of the tanh and serves no other
+    form of the pair.
     """
 
     pass_current: Surface
     compliance: Curve
     bleeder: Curve
     tail: np.ndarray
-    linear_range: np.ndarray
     c_gate: np.ndarray
     c_out: np.ndarray
     vdd: np.ndarray
@@ -117,6 +118,7 @@ class Loop:
     sink: np.ndarray = 0.0
     linear: bool = False
     transconductance: np.ndarray = 0.0
+    linear_range: np.ndarray = 1.0
     pull_compliance: Curve = None
     gate_capacitance: Curve = None
     pair_pull: Surface = None

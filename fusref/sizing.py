@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy import optimize
 
 from . import buffer as circuit
 from . import load as load_sequence
@@ -426,7 +427,8 @@ def saturate(context, chosen, log):
 
 def oneshot_side():
     """Side in um of the square MiM of the one-shot."""
-    return math.ceil((math.sqrt(ONESHOT_CAPACITANCE / 2e-15) - 0.15) * 100) / 100
+    side = optimize.brentq(lambda w: circuit.rules.mim_farad(w, w) - ONESHOT_CAPACITANCE, 1.0, 100.0, xtol=1e-9)
+    return math.ceil(side * 100) / 100
 
 
 def oneshot_factors(context):

@@ -505,8 +505,13 @@ class DeviceTable:
         return result if result.ndim else float(result)
 
 
-def read_table(path, expected, columns):
-    """Rows of a committed table whose header notes hold the expected values (None: the note is there at all)."""
+def read_table(path, expected, columns, kit):
+    """Rows of a committed table whose header notes hold the expected values (None: the note is there at all),
+    sorted on its first three columns, each combination of their values once."""
+    try:
+        kits.kit_root(kit)
+    except kits.KitError as error:
+        raise TableError("kit", str(error).split(": ", 1)[1]) from None
     if not path.is_file():
         raise TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
     lines = path.read_text().splitlines()
@@ -533,30 +538,26 @@ def read_table(path, expected, columns):
         data.append(values)
     if not data:
         raise TableError("table", f"{path} holds no rows")
-    return np.array(data)
+    data = np.array(data)
+    axes = [np.array(sorted(set(data[:, k]))) for k in range(3)]
+    if any(len(axis) < 2 for axis in axes[1:]) or len(data) != math.prod(len(axis) for axis in axes):
+        raise TableError("table", f"{path} does not hold every {', '.join(columns[:3])} once")
+    data = data[np.lexsort((data[:, 2], data[:, 1], data[:, 0]))]
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 3)
+    if not np.array_equal(data[:, :3], grid):
+        raise TableError("table", f"{path} does not hold every {', '.join(columns[:3])} once")
+    return data, axes
 
 
 def load(device, process, temp, folder="tables", kit="sky130A"):
     """The committed table of a device at a process and temperature."""
     check_device(device)
     check_process(process)
-    try:
-        kits.kit_root(kit)
-    except kits.KitError as error:
-        raise TableError("kit", str(error).split(": ", 1)[1]) from None
     path = Path(folder) / file_name(device, process, temp)
-    data = read_table(path, {"device": device, "kit": kit, "process": process, "temp": temp_word(temp)}, COLUMNS)
-    lengths = tuple(sorted(set(data[:, 0])))
-    vds = np.array(sorted(set(data[:, 1])))
-    vgs = np.array(sorted(set(data[:, 2])))
+    data, (lengths, vds, vgs) = read_table(path, {"device": device, "kit": kit, "process": process,
+                                                  "temp": temp_word(temp)}, COLUMNS, kit)
+    lengths = tuple(lengths)
     shape = (len(lengths), len(vds), len(vgs))
-    if len(data) != math.prod(shape) or len(vgs) < 2 or len(vds) < 2:
-        raise TableError("table", f"{path} does not hold every length, V_DS and V_GS once")
-    order = np.lexsort((data[:, 2], data[:, 1], data[:, 0]))
-    data = data[order]
-    expected_grid = np.stack(np.meshgrid(lengths, vds, vgs, indexing="ij"), axis=-1).reshape(-1, 3)
-    if not np.array_equal(data[:, :3], expected_grid):
-        raise TableError("table", f"{path} does not hold every length, V_DS and V_GS once")
     steps = np.diff(vgs)
     if not np.allclose(steps, steps[0], rtol=0, atol=1e-9):
         raise TableError("table", f"{path}: the V_GS grid is not uniform")
@@ -601,21 +602,12 @@ class FollowerTable:
 def load_follower(process, temp, folder="tables", kit="sky130A"):
     """The committed follower table of nfet_01v8 at a process and temperature."""
     check_process(process)
-    try:
-        kits.kit_root(kit)
-    except kits.KitError as error:
-        raise TableError("kit", str(error).split(": ", 1)[1]) from None
     path = Path(folder) / follower_name(process, temp)
-    data = read_table(path, {"device": "nfet_01v8", "kit": kit, "process": process, "temp": temp_word(temp),
-                             "follower": None}, FOLLOWER_COLUMNS)
-    lengths = tuple(sorted(set(data[:, 0])))
-    gates = np.array(sorted(set(data[:, 1])))
-    currents = np.array(sorted(set(data[:, 2])))
+    data, (lengths, gates, currents) = read_table(path, {"device": "nfet_01v8", "kit": kit, "process": process,
+                                                         "temp": temp_word(temp), "follower": None},
+                                                  FOLLOWER_COLUMNS, kit)
+    lengths = tuple(lengths)
     shape = (len(lengths), len(gates), len(currents))
-    if len(data) != math.prod(shape) or len(gates) < 2 or len(currents) < 2:
-        raise TableError("table", f"{path} does not hold every length, gate and current once")
-    order = np.lexsort((data[:, 2], data[:, 1], data[:, 0]))
-    data = data[order]
     block = data[:, 3].reshape(shape)
     sources = {length: np.ascontiguousarray(block[i]) for i, length in enumerate(lengths)}
     return FollowerTable(process, float(temp), path, lengths, gates, currents, sources)

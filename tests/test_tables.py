@@ -390,3 +390,13 @@ def test_garbled_follower_table_is_refused(tmp_path, damage, field):
 def test_missing_follower_table_is_refused(tmp_path):
     with pytest.raises(tables.TableError, match="no such file"):
         tables.load_follower("tt", 27, tmp_path)
+
+
+def test_follower_table_with_a_row_twice_is_refused(tmp_path):
+    # one point given twice and another left out: the count of rows still agrees
+    name = tables.follower_name("tt", 27)
+    lines = (TABLES / name).read_text().splitlines()
+    lines[-1] = lines[-2]
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match="once"):
+        tables.load_follower("tt", 27, tmp_path)
