@@ -3,9 +3,12 @@ FUSREF = $(PYTHON) -m fusref
 DESIGN = designs/sar10.toml
 SIZING = build/sizing/refbuf.json
 
-.PHONY: all arrays size views coupling tables test clean
+NETLISTS = build/cells/refbuf.spice build/cells/cdac10_sw.spice
+STIMULUS = build/stimulus/wake.spice
 
-all: arrays size
+.PHONY: all arrays size netlist stimulus views coupling tables test clean
+
+all: arrays size netlist stimulus
 
 arrays:
 	$(FUSREF) array mim_unit
@@ -19,10 +22,23 @@ size: $(SIZING)
 $(SIZING): $(DESIGN) signoff/fusref.limits.toml $(wildcard tables/*.csv) $(wildcard fusref/*.py)
 	$(FUSREF) size $(DESIGN) --out $(SIZING)
 
+# schematics of the buffer and the switch bank from the sizing result
+netlist: $(NETLISTS)
+
+$(NETLISTS): $(SIZING) $(DESIGN) $(wildcard tables/*.csv) $(wildcard fusref/*.py)
+	$(FUSREF) netlist $(DESIGN) --sizing $(SIZING) --out-dir build/cells
+
+# switch controls of the converting benches, from the codes that the model uses
+stimulus: $(STIMULUS)
+
+$(STIMULUS): $(DESIGN) signoff/fusref.limits.toml $(wildcard fusref/*.py)
+	$(FUSREF) stimulus $(DESIGN) --bench wake --out-dir build/stimulus
+
 # copy the fresh SPICE and LEF views over the committed ones, after a change to the compiler
-views: arrays
+views: arrays netlist stimulus
 	cp build/cells/*.spice cells/
 	cp build/lef/*.lef lef/
+	cp build/stimulus/* benches/stimulus/
 
 # weights of the extracted DACs and the DNL and INL that their coupling to the top plate gives
 coupling: arrays

@@ -12,6 +12,7 @@ from .arrays import rules
 from . import model
 from .design import Device
 from . import tables as device_tables
+from . import bias as bias_tables
 
 NFET, PFET = "nfet_01v8", "pfet_01v8"
 
@@ -89,6 +90,12 @@ class Library:
             self.loaded[key] = device_tables.load_follower(condition.process, condition.temp, self.folder, self.kit)
         return self.loaded[key]
 
+    def bias(self, condition, parts):
+        key = ("bias", condition.process, condition.temp)
+        if key not in self.loaded:
+            self.loaded[key] = bias_tables.load(condition.process, condition.temp, parts, self.folder, self.kit)
+        return self.loaded[key]
+
     def table(self, kind, condition):
         key = (kind, condition.process, condition.temp)
         if key not in self.loaded:
@@ -116,19 +123,15 @@ def density(table, length, gm_id, vds):
     return float(table.current(length, optimize.brentq(excess, start, 1.8, xtol=1e-9), vds))
 
 
-def bias_current(table, diode_width, resistance, ratio=BIAS_RATIO):
-    """Current of the constant-gm cell: V_GS of the diode nfet = V_GS of the wide nfet + I R."""
-    def excess(logarithm):
-        current = math.exp(logarithm)
-        narrow = diode_vgs(table, MIRROR_LENGTH, current / diode_width)
-        wide = float(table.vgs_at(MIRROR_LENGTH, current / (ratio * diode_width), narrow))
-        return narrow - wide - current * resistance
-    # the bracket stays inside the table, which ends at V_GS 1.98 V
-    low = math.log(1e-9 * diode_width)
-    high = math.log(0.5 * diode_width * float(table.current(MIRROR_LENGTH, 1.5, 1.5)))
-    if excess(low) <= 0 or excess(high) >= 0:
-        raise BufferError("bias", f"the constant-gm cell has no operating point with {resistance:.0f} ohm")
-    return math.exp(optimize.brentq(excess, low, high, xtol=1e-12))
+def bias_geometry(library, typical):
+    """The constant-gm cell's devices, sized from the device tables at tt, and the tables' estimate of its resistor."""
+    nfet, pfet = library.table(NFET, typical), library.table(PFET, typical)
+    nfet_diode = BIAS_CURRENT / density(nfet, MIRROR_LENGTH, BIAS_GM_ID, 0.6)
+    pfet_diode = BIAS_CURRENT / density(pfet, MIRROR_LENGTH, MIRROR_GM_ID, 0.6)
+    parts = {"bias_diode": device(NFET, nfet_diode, MIRROR_LENGTH),
+             "bias_wide": device(NFET, nfet_diode * BIAS_RATIO, MIRROR_LENGTH),
+             "bias_mirror": device(PFET, pfet_diode, MIRROR_LENGTH, 2)}
+    return parts, bias_resistance(nfet, nfet_diode, BIAS_CURRENT)
 
 
 def bias_resistance(table, diode_width, current, ratio=BIAS_RATIO):
@@ -170,23 +173,22 @@ class Setting:
         self.typical = design.conditions[0]
         self.temperature_coefficient = temperature_coefficient
         nfet, pfet = library.table(NFET, self.typical), library.table(PFET, self.typical)
-        self.nfet_diode = BIAS_CURRENT / density(nfet, MIRROR_LENGTH, BIAS_GM_ID, 0.6)
-        self.pfet_diode = BIAS_CURRENT / density(pfet, MIRROR_LENGTH, MIRROR_GM_ID, 0.6)
-        self.resistance = bias_resistance(nfet, self.nfet_diode, BIAS_CURRENT)
-        self.sheet = kits.sheet_resistance("typ", design.kit)
+        parts, _ = bias_geometry(library, self.typical)
+        self.nfet_diode, self.pfet_diode = parts["bias_diode"].w, parts["bias_mirror"].w
+        cells = {(c.process, float(c.temp)): library.bias(c, parts) for c in self.conditions}
+        typical_cell = library.bias(self.typical, parts)
+        self.resistance = typical_cell.resistance(self.typical.vdd, BIAS_CURRENT)
         self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
         # the load's diode at the pass device's V_SG, so that both sides of the mirror see one V_SD
         self.load_density = float(pfet.current(LOAD_LENGTH, LOAD_VSG, LOAD_VSG))
         self.bias, self.resistor_factor = [], []
         for condition in self.conditions:
             factor = resistor_factor(design, condition, self.typical, temperature_coefficient)
-            n, p = library.table(NFET, condition), library.table(PFET, condition)
-            current = bias_current(n, self.nfet_diode, self.resistance * factor)
+            current, vgs, vsg = cells[(condition.process, float(condition.temp))].at(condition.vdd,
+                                                                                     self.resistance * factor)
             self.resistor_factor.append(factor)
-            self.bias.append(Bias(current, diode_vgs(n, MIRROR_LENGTH, current / self.nfet_diode),
-                                  diode_vgs(p, MIRROR_LENGTH, current / self.pfet_diode), self.resistance * factor))
-        self.typical_bias = Bias(BIAS_CURRENT, diode_vgs(nfet, MIRROR_LENGTH, BIAS_CURRENT / self.nfet_diode),
-                                 diode_vgs(pfet, MIRROR_LENGTH, BIAS_CURRENT / self.pfet_diode), self.resistance)
+            self.bias.append(Bias(current, vgs, vsg, self.resistance * factor))
+        self.typical_bias = Bias(*typical_cell.at(self.typical.vdd, self.resistance), self.resistance)
         # nfet mirrors of the bias at each condition against tt, at the V_DS of the tail and of the bleeder
         per_um = lambda n, b, vds: float(n.current(MIRROR_LENGTH, b.vgs, vds))
         tables = [(library.table(NFET, c), library.table(PFET, c)) for c in self.conditions]
@@ -246,9 +248,7 @@ class Setting:
             "replica_sink": device(NFET, replica_current / sink_per_um, MIRROR_LENGTH),
             "bleeder": device(NFET, choices.quiescent / sink_per_um, MIRROR_LENGTH),
             "power_down": device(PFET, 1.0, SWITCH_LENGTH),
-            "bias_diode": device(NFET, self.nfet_diode, MIRROR_LENGTH),
-            "bias_wide": device(NFET, self.nfet_diode * BIAS_RATIO, MIRROR_LENGTH),
-            "bias_mirror": device(PFET, self.pfet_diode, MIRROR_LENGTH, 2),
+            **bias_geometry(self.library, self.typical)[0],
         }
         if choices.boost > 1:
             for name in ("tail", "replica_sink", "bleeder"):
@@ -256,7 +256,7 @@ class Setting:
                 devices[name + "_boost"] = device(base.kind, base.w * (choices.boost - 1), base.l, base.count)
         check_lengths(devices)
         resistors = {name: {"device": "res_xhigh_po", "w": RESISTOR_WIDTH,
-                            "l": round(value * RESISTOR_WIDTH / self.sheet, 2), "ohm": value}
+                            "l": kits.resistor_length(value, RESISTOR_WIDTH, "typ", design.kit), "ohm": value}
                      for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
         currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
                     "replica": replica_current}

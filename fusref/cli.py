@@ -63,6 +63,27 @@ def parser():
                            help="a corner or crossing of the design (default every one)")
     modelling.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
                            help="override a value of the design file")
+    netlisting = commands.add_parser("netlist", help="schematics of the reference buffer and the DAC's switch bank")
+    netlisting.add_argument("design", help="design file, such as designs/sar10.toml")
+    netlisting.add_argument("--sizing", default="build/sizing/refbuf.json", help="sizing result (default %(default)s)")
+    netlisting.add_argument("--out-dir", default="build/cells", help="folder of the netlists (default %(default)s)")
+    stimulating = commands.add_parser("stimulus", help="PWL switch controls and timeline of a converting bench")
+    stimulating.add_argument("design", help="design file, such as designs/sar10.toml")
+    stimulating.add_argument("--bench", required=True, help="bench whose stimulus is written, such as wake")
+    stimulating.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                             help="override a value of the design file")
+    stimulating.add_argument("--out-dir", default="build/stimulus", help="folder of the files (default %(default)s)")
+    calibrating = commands.add_parser("calibrate", help="G_m, p2 and C_D of the netlisted buffer from ngspice (DR14)")
+    calibrating.add_argument("design", help="design file, such as designs/sar10.toml")
+    calibrating.add_argument("--sizing", default="build/sizing/refbuf.json", help="sizing result (default %(default)s)")
+    calibrating.add_argument("--netlist", default="build/cells/refbuf.spice", help="netlist (default %(default)s)")
+    calibrating.add_argument("--decap", default="cells/decap.spice", help="decap cell (default %(default)s)")
+    calibrating.add_argument("--out", default="build/sizing/calibration.json", help="result (default %(default)s)")
+    calibrating.add_argument("--runs", default="build/calibrate", help="folder of the runs (default %(default)s)")
+    calibrating.add_argument("--jobs", type=int, default=1, help="ngspice runs side by side")
+    calibrating.add_argument("--condition", action="append", default=[], metavar="NAME",
+                             help="a corner or crossing of the design (default every one)")
+    calibrating.add_argument("--compare", action="store_true", help="print the sizing's estimates against the runs")
     return top
 
 
@@ -165,6 +186,50 @@ def run_load(args, words):
     return 0
 
 
+def run_netlist(args, words):
+    import json
+
+    from . import design as designs, netlist
+
+    try:
+        design = designs.load(args.design)
+        path = Path(args.sizing)
+        if not path.is_file():
+            raise netlist.NetlistError("--sizing", f"{path}: no such file; run fusref size first")
+        try:
+            data = json.loads(path.read_text())
+        except ValueError as error:
+            raise netlist.NetlistError("--sizing", f"{path}: not a sizing result ({error})") from None
+        if not isinstance(data, dict):
+            raise netlist.NetlistError("--sizing", f"{path}: not a sizing result")
+        # the folder is left out of the command that the netlists name, so the committed copies equal a fresh build
+        named = ["netlist", args.design] + ([] if args.sizing == "build/sizing/refbuf.json" else ["--sizing", args.sizing])
+        paths = netlist.write(design, data, "python3 -m fusref " + shlex.join(named), args.out_dir)
+    except (netlist.NetlistError,) + refusals() as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+def run_stimulus(args):
+    from . import design as designs, stimulus
+
+    # the folder is left out of the command, so that the committed copy equals a fresh build elsewhere
+    words = ["stimulus", args.design, "--bench", args.bench] + [word for entry in args.set for word in ("--set", entry)]
+    try:
+        design = designs.load(args.design, args.set)
+        made = stimulus.describe(design, args.bench, "python3 -m fusref " + shlex.join(words))
+        paths = stimulus.write(made, args.out_dir)
+    except (stimulus.StimulusError,) + refusals() as error:
+        print(f"fusref: error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser().parse_args(words)
@@ -176,6 +241,13 @@ def main(argv=None):
         return run_model(args)
     if args.command == "load":
         return run_load(args, words)
+    if args.command == "stimulus":
+        return run_stimulus(args)
+    if args.command == "netlist":
+        return run_netlist(args, words)
+    if args.command == "calibrate":
+        from . import calibrate
+        return calibrate.run_command(args, words, refusals())
     if args.command == "weights":
         try:
             lines = weights.report(args.netlist, args.bits)

@@ -1,6 +1,7 @@
 """Values read from the kit's own model files: the res_xhigh_po body and the cap_mim_m3_1 density."""
 
 import ast
+import math
 import os
 import re
 from pathlib import Path
@@ -59,6 +60,10 @@ def evaluate(text, names, field):
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             operand = value(node.operand)
             return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in ("max", "min") \
+                and len(node.args) == 2 and not node.keywords:
+            pick = max if node.func.id == "max" else min
+            return pick(value(node.args[0]), value(node.args[1]))
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             left, right = value(node.left), value(node.right)
             if isinstance(node.op, ast.Div) and right == 0:
@@ -176,6 +181,42 @@ def resistor_coefficients(passives="typ", kit="sky130A"):
             raise KitError(f"resbody.{key}", f"{path} gives no {key} for the res_xhigh_po body")
         result.append(evaluate(values[key].strip("{}"), names, f"resbody.{key}"))
     return tuple(result)
+
+
+def resistor_terms(width, passives="typ", kit="sky130A"):
+    """(ohm per um of length, ohm of the rest) of a res_xhigh_po of a width at a passive corner, by the kit's own
+    effective length and width, current-crowding term and two heads; its voltage coefficients are left out."""
+    path = models(kit) / "models_resistors.spice"
+    if not path.is_file():
+        raise KitError("kit", f"{kit!r} has no {path}")
+    values = {}
+    for line in subcircuit(path, "sky130_fd_pr__res_xhigh_po"):
+        if line.split()[0].lower() in (".param", "+"):
+            values.update(assignments(line))
+    names = {SHEET: sheet_resistance(passives, kit), "w": float(width),
+             "sw_polycd": parameter("sw_polycd", "typ", kit, "parameters_fet_"),
+             "sw_poly_head_res": parameter("sw_poly_head_res", passives, kit, "parameters_res_")}
+    for key in ("weff", "rhead0"):
+        if key not in values:
+            raise KitError(f"res_xhigh_po.{key}", f"{path} does not give {key}")
+        names[key] = evaluate(values[key].strip("{}"), names, f"res_xhigh_po.{key}")
+    # rbody0 is the sheet times leff over that width, with leff = l - 0.0592 in the kit
+    lengths = {}
+    for length in (10.0, 20.0):
+        names["l"] = length
+        names["leff"] = evaluate(values["leff"].strip("{}"), names, "res_xhigh_po.leff")
+        lengths[length] = evaluate(values["rbody0"].strip("{}"), names, "res_xhigh_po.rbody0")
+    slope = (lengths[20.0] - lengths[10.0]) / 10.0
+    rest = lengths[10.0] - 10.0 * slope + 2 * names["rhead0"] * names["sw_poly_head_res"]
+    return slope, rest
+
+
+def resistor_length(ohm, width, passives="typ", kit="sky130A"):
+    """Length in um, to 0.01 um, of a res_xhigh_po of a width that reads `ohm` at a passive corner."""
+    slope, rest = resistor_terms(width, passives, kit)
+    if not (math.isfinite(ohm) and ohm > 0 and ohm > rest):
+        raise KitError("resistance", f"{ohm!r} ohm is no resistance that a res_xhigh_po {width} um wide can read")
+    return round((ohm - rest) / slope, 2)
 
 
 def resistor_factor(temp, passives="typ", kit="sky130A"):

@@ -132,6 +132,27 @@ def worst_edge(charge):
     return np.unravel_index(int(np.argmax(np.abs(charge))), charge.shape)
 
 
+def wake_conversions(charge, window, period):
+    """Conversions of a run, in its order, whose largest edge charge is greatest, as many as fill the window.
+
+    charge is (conversions, bits).  The last conversion may run past the
+    window, so that conversions fill it to its end.
+    """
+    charge = np.asarray(charge, dtype=float)
+    if charge.ndim != 2 or not charge.size or not np.all(np.isfinite(charge)):
+        raise LoadError("charge", "need a finite (conversions, bits) array of edge charges")
+    if not (math.isfinite(window) and window > 0 and math.isfinite(period) and period > 0):
+        raise LoadError("window", f"a window of {window!r} s holds no conversion of {period!r} s")
+    count = math.ceil(window / period - 1e-9)
+    if count > charge.shape[0]:
+        raise LoadError("window", f"{window * 1e6:g} us holds {count} conversions, more than the "
+                                  f"{charge.shape[0]} of the run")
+    # many ramp conversions share the greatest peak exactly, and numpy's default sort, which is not stable,
+    # picks among them; a stable sort would pick others and change the sizing's result
+    order = np.argsort(-np.abs(charge).max(axis=1))
+    return np.sort(order[:count])
+
+
 def summary(design, result):
     """Lines that the command line prints: the worst edge and the mean charge per conversion."""
     full = design.total_capacitance * design.vref

@@ -477,8 +477,7 @@ def boost_design(context, buffer):
     check_span(oneshot_factors(context), span)
     names = [c.name for c in context.conditions]
     limit = context.limits["enable_time"] - design.sizing.wake_margin
-    order = np.argsort(-np.abs(np.array(context.loads[0].charge[0])).max(axis=1))
-    conversions = np.sort(order[:int(math.ceil(WAKE_WINDOW / design.conversion_period))])
+    conversions = load_sequence.wake_conversions(context.loads[0].charge[0], WAKE_WINDOW, design.conversion_period)
     tried = []
     for boost in BOOSTS:
         boosted = context.setting.build(replace(buffer.choices, boost=boost))
@@ -573,10 +572,10 @@ def oneshot(design, time):
     side = oneshot_side()
     capacitance = circuit.rules.mim_farad(side, side)
     resistance = time / (capacitance * math.log(2))
-    sheet = circuit.kits.sheet_resistance("typ", design.kit)
     return {"time": time, "capacitor": {"device": "cap_mim_m3_1", "w": side, "l": side, "farad": capacitance},
             "resistor": {"device": "res_xhigh_po", "w": ONESHOT_RESISTOR_WIDTH,
-                         "l": round(resistance * ONESHOT_RESISTOR_WIDTH / sheet, 2), "ohm": resistance}}
+                         "l": circuit.kits.resistor_length(resistance, ONESHOT_RESISTOR_WIDTH, "typ", design.kit),
+                         "ohm": resistance}}
 
 
 def ratio(small, index):

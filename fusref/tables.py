@@ -390,6 +390,9 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
             path = folder / file_name(device, process, temp)
             write_table(path, header(device, process, temp, kit, command, simulator), rows)
         written.append(path)
+    # the constant-gm cell, whose sizes follow from the device tables just written
+    from . import bias
+    written += bias.build(design, folder, runs, jobs, command, simulator)
     return written
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from fusref import design, kit, tables
+from fusref import bias, design, kit, tables
 from fusref.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,6 +93,7 @@ def test_committed_tables_cover_the_design():
     assert sorted(pairs) == sorted((process, float(temp)) for process, temp in PAIRS)
     expected = {tables.file_name(device, process, temp) for device in tables.DEVICES for process, temp in pairs}
     expected |= {tables.follower_name(process, temp) for process, temp in pairs}
+    expected |= {bias.file_name(process, temp) for process, temp in pairs}
     assert {path.name for path in TABLES.glob("*.csv")} == expected
 
 

@@ -1,0 +1,212 @@
+"""PWL switch controls and input of the converting benches, from the codes that the load model uses."""
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import load, quantity
+
+BENCHES = ("wake",)
+
+# wake bench timeline
+QUIET = 2e-6
+WINDOW = 6e-6
+FORCE_LEAD = 20e-6
+FORCE_RELEASE = 1e-9
+SLEEP_WINDOW = 100e-6
+
+# switch timing
+TRANSITION = 100e-12
+DEAD_TIME = 0.5e-9
+# the top plate opens this long before the input switches, and vin moves this long after them
+TOP_PLATE_LEAD = 1e-9
+INPUT_DELAY = 10e-9
+
+HIGH = "{vdd}"
+LOW = "0"
+
+
+class StimulusError(ValueError):
+    """A stimulus that the tool refuses, naming the field at fault."""
+
+    def __init__(self, field, message):
+        super().__init__(f"{field}: {message}")
+        self.field = field
+
+
+class Wave:
+    """PWL points of one node: its level at time 0, then a transition at each change of level."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def move(self, time, level):
+        last_time, last = self.points[-1]
+        if level == last:
+            return
+        if not time > last_time:
+            raise StimulusError("converter.clock", f"a move at {time * 1e9:.3f} ns starts before the one before it "
+                                                   f"has ended, at {last_time * 1e9:.3f} ns")
+        self.points += [(time, last), (time + TRANSITION, level)]
+
+
+@dataclass
+class Stimulus:
+    bench: str
+    command: str
+    waves: dict       # node: Wave, levels True and False for 0 and {vdd}, volts for vin
+    timeline: dict    # the keys of the timeline file after written_by
+
+
+def band(design):
+    """The greatest reference error that the specification allows, in V."""
+    row = design.limits.get("ref_error")
+    if row is None or row[1] is None:
+        raise StimulusError("band", "the specification has no greatest value of ref_error")
+    dimension = quantity.dimension(row[2])
+    if dimension is None or dimension[1] != {"V": 1}:
+        raise StimulusError("band", f"ref_error is given in {row[2]!r}, not in a unit of voltage")
+    return row[1] * dimension[0]
+
+
+def check_timing(design):
+    """Refuses a design whose bit period leaves no room for the moves of the switches."""
+    bit = design.bit_period
+    moves = DEAD_TIME + TRANSITION
+    if not (design.decision_delay > moves and design.sampling_cycles * bit > TOP_PLATE_LEAD + moves
+            and design.bits * bit > INPUT_DELAY + TRANSITION):
+        raise StimulusError("converter.clock", f"a bit period of {bit * 1e9:.4g} ns with the decision "
+                                               f"{design.decision_before_end * 1e9:g} ns before its end leaves no room "
+                                               f"for the {moves * 1e9:g} ns that the plates take to move")
+
+
+def conversion_moves(design, waves, wake, inputs, on_reference):
+    """Conversions one after the other from the wake, each from its sampling to its last bit cycle."""
+    bits, bit = design.bits, design.bit_period
+    sampling = design.sampling_cycles * bit
+    for number, states in enumerate(on_reference):
+        start = wake + number * design.conversion_period
+        # plates leave vref and vss, then join vin
+        for plate in range(bits):
+            waves[f"rb{plate}"].move(start, True)
+            waves[f"g{plate}"].move(start, False)
+        waves["gt"].move(start, False)
+        waves["s"].move(start + DEAD_TIME, True)
+        waves["sb"].move(start + DEAD_TIME, False)
+        waves["t"].move(start + DEAD_TIME, True)
+        # top plate opens, then the input switches
+        waves["t"].move(start + sampling - TOP_PLATE_LEAD, False)
+        waves["s"].move(start + sampling, False)
+        waves["sb"].move(start + sampling, True)
+        if number + 1 < len(inputs):
+            waves["vin"].move(start + sampling + INPUT_DELAY, float(inputs[number + 1]))
+        # bit cycle 0 after the dead time
+        edge = start + sampling + DEAD_TIME
+        waves["gt"].move(edge, True)
+        for plate in range(bits):
+            waves[f"rb{plate}"].move(edge, not states[0, plate])
+            waves[f"g{plate}"].move(edge, not states[0, plate])
+        # later edges break before they make
+        for cycle in range(1, bits):
+            edge = start + sampling + cycle * bit
+            for plate in range(bits):
+                before, after = states[cycle - 1, plate], states[cycle, plate]
+                if before and not after:
+                    waves[f"rb{plate}"].move(edge, True)
+                    waves[f"g{plate}"].move(edge + DEAD_TIME, True)
+                elif after and not before:
+                    waves[f"g{plate}"].move(edge, False)
+                    waves[f"rb{plate}"].move(edge + DEAD_TIME, False)
+
+
+def wake_bench(design, command):
+    """Quiet active, the sleep with the DAC idle, then the conversions of the ramp that the model ranks worst."""
+    limit = band(design)
+    # whole conversions fill the window, so that every decision instant lies inside it
+    share = WINDOW / design.conversion_period
+    if round(share) < 1 or abs(share - round(share)) > 1e-9 * share:
+        raise StimulusError("window", f"the {WINDOW * 1e6:g} us window holds {share:.4g} conversions of "
+                                      f"{design.conversion_period * 1e6:.4g} us, not a whole number of one or more")
+    sleep = design.sizing.sleep
+    if sleep < SLEEP_WINDOW * (1 - 1e-9):
+        raise StimulusError("sizing.sleep", f"a sleep of {sleep * 1e6:g} us is shorter than the "
+                                            f"{SLEEP_WINDOW * 1e6:g} us over which the bench reads its current")
+    ramp = load.sequence(design, load.ramp(design.sizing.ramp_conversions, design.vref))
+    # the sizing ranks the charge at its first condition, tt with typical passives, where the DAC's factor is 1
+    chosen = load.wake_conversions(ramp.charge, WINDOW, design.conversion_period)
+    inputs, codes = ramp.inputs[chosen], ramp.codes[chosen]
+    wake = QUIET + sleep
+
+    # idle DAC, enabled, input at the first conversion's value
+    waves = {"s": Wave(False), "sb": Wave(True), "t": Wave(True)}
+    waves.update({f"rb{plate}": Wave(True) for plate in range(design.bits)})
+    waves.update({f"g{plate}": Wave(True) for plate in range(design.bits)})
+    waves.update({"gt": Wave(True), "en": Wave(True), "force": Wave(False), "vin": Wave(float(inputs[0]))})
+    waves["en"].move(QUIET, False)
+    waves["force"].move(wake - FORCE_LEAD, True)
+    waves["force"].move(wake - FORCE_RELEASE, False)
+    waves["en"].move(wake, True)
+    conversion_moves(design, waves, wake, inputs, ramp.on_reference[chosen])
+
+    bit = design.bit_period
+    decisions = [wake + number * design.conversion_period + (design.sampling_cycles + 1 + cycle) * bit
+                 - design.decision_before_end for number in range(chosen.size) for cycle in range(design.bits)]
+    timeline = {
+        "bench": "wake",
+        "quiet": [0.0, QUIET],
+        "wake": wake,
+        "window": WINDOW,
+        "decisions": decisions,
+        "band": limit,
+        "sleep_window": [wake - SLEEP_WINDOW, wake],
+        "conversions": [{"ramp_index": int(index), "input": float(value), "code": int(code)}
+                        for index, value, code in zip(chosen, inputs, codes)],
+        "force": [wake - FORCE_LEAD, wake - FORCE_RELEASE],
+        "bit_period": bit,
+        "end": wake + chosen.size * design.conversion_period,
+    }
+    return Stimulus("wake", command, waves, timeline)
+
+
+def describe(design, bench, command):
+    """The stimulus of a bench, checked in full before anything is written."""
+    if bench not in BENCHES:
+        raise StimulusError("bench", f"{bench!r} is not a bench with a stimulus, which are {', '.join(BENCHES)}")
+    check_timing(design)
+    return wake_bench(design, command)
+
+
+def level_text(level):
+    if isinstance(level, bool):
+        return HIGH if level else LOW
+    # the shortest form that reads back as the model's input
+    return repr(level)
+
+
+def spice_text(stimulus):
+    lines = [f"* written by: {stimulus.command}"]
+    for node, wave in stimulus.waves.items():
+        lines.append(f"v{node} {node} 0 pwl(")
+        lines += [f"+ {time:.12g} {level_text(level)}" for time, level in wave.points]
+        lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def json_text(stimulus):
+    return json.dumps({"written_by": stimulus.command, **stimulus.timeline}, indent=1) + "\n"
+
+
+def write(stimulus, folder):
+    """The bench's SPICE sources and timeline in the folder; nothing is written into a folder that cannot take them."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise StimulusError("--out-dir", f"{folder} is a file, not a folder")
+    paths = [folder / f"{stimulus.bench}.spice", folder / f"{stimulus.bench}.json"]
+    for path in paths:
+        if path.is_dir():
+            raise StimulusError("--out-dir", f"{path} is a folder")
+    texts = [spice_text(stimulus), json_text(stimulus)]
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in zip(paths, texts):
+        path.write_text(text)
+    return paths
