@@ -5,10 +5,13 @@ SIZING = build/sizing/refbuf.json
 
 NETLISTS = build/cells/refbuf.spice build/cells/cdac10_sw.spice
 STIMULUS = build/stimulus/wake.spice
+CALIBRATION = build/sizing/calibration.json
+JOBS ?= 2
+TEMPCO = ss_hot ff_hot ff_cold
 
-.PHONY: all arrays size netlist stimulus views coupling tables test clean
+.PHONY: all arrays size netlist stimulus calibrate tempco views coupling tables test clean
 
-all: arrays size netlist stimulus
+all: arrays size netlist stimulus calibrate
 
 arrays:
 	$(FUSREF) array mim_unit
@@ -27,6 +30,22 @@ netlist: $(NETLISTS)
 
 $(NETLISTS): $(SIZING) $(DESIGN) $(wildcard tables/*.csv) $(wildcard fusref/*.py)
 	$(FUSREF) netlist $(DESIGN) --sizing $(SIZING) --out-dir build/cells
+
+# G_m, p2 and C_D of the netlisted buffer at every condition, which the model takes in place of the tables' (DR14)
+calibrate: $(CALIBRATION)
+
+$(CALIBRATION): $(NETLISTS) cells/decap.spice
+	$(FUSREF) calibrate $(DESIGN) --sizing $(SIZING) --netlist build/cells/refbuf.spice --out $(CALIBRATION) --jobs $(JOBS)
+
+# own runs of wake and loop with every res_xhigh_po scaled by the kit's temperature factor, which ngspice drops (DR13)
+tempco: netlist stimulus
+	for condition in $(TEMPCO); do \
+	  $(FUSREF) netlist $(DESIGN) --resistors-at $$condition --out-dir build/tempco/$$condition || exit 1; \
+	  signoff sim signoff/fusref.toml wake loop --corner $$condition --samples 0 -j $(JOBS) \
+	    -D refbuf_schematic=build/tempco/$$condition/refbuf.spice --out build/tempco/$$condition/sim \
+	    > build/tempco/$$condition/figures.txt || exit 1; \
+	  cat build/tempco/$$condition/figures.txt; \
+	done
 
 # switch controls of the converting benches, from the codes that the model uses
 stimulus: $(STIMULUS)

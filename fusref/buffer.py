@@ -36,6 +36,9 @@ BIAS_GM_ID = 18.0
 # bias generator: a constant-gm cell of two branches, the wide nfet K times the diode nfet
 BIAS_CURRENT = 2.5e-6
 BIAS_RATIO = 8
+# at L 1 um the cell's threshold mismatch moved its current and the mirrors' by 10 % each way over 12 samples at tt,
+# and a wake sample with 25 % less current missed the enable row; four times the length and width quarter the spread
+BIAS_SCALE = 4
 # res_xhigh_po comes in fixed widths; the bias and gate resistors take 0.69 um
 RESISTOR_WIDTH = 0.69
 DECAP_UNIT = 20.0
@@ -128,9 +131,12 @@ def bias_geometry(library, typical):
     nfet, pfet = library.table(NFET, typical), library.table(PFET, typical)
     nfet_diode = BIAS_CURRENT / density(nfet, MIRROR_LENGTH, BIAS_GM_ID, 0.6)
     pfet_diode = BIAS_CURRENT / density(pfet, MIRROR_LENGTH, MIRROR_GM_ID, 0.6)
-    parts = {"bias_diode": device(NFET, nfet_diode, MIRROR_LENGTH),
-             "bias_wide": device(NFET, nfet_diode * BIAS_RATIO, MIRROR_LENGTH),
-             "bias_mirror": device(PFET, pfet_diode, MIRROR_LENGTH, 2)}
+    # the density is chosen at L 1 um and drawn BIAS_SCALE times longer and wider, for less mismatch; the bias tables
+    # hold the cell as drawn
+    length = MIRROR_LENGTH * BIAS_SCALE
+    parts = {"bias_diode": device(NFET, nfet_diode * BIAS_SCALE, length),
+             "bias_wide": device(NFET, nfet_diode * BIAS_RATIO * BIAS_SCALE, length),
+             "bias_mirror": device(PFET, pfet_diode * BIAS_SCALE, length, 2)}
     return parts, bias_resistance(nfet, nfet_diode, BIAS_CURRENT)
 
 
@@ -174,7 +180,6 @@ class Setting:
         self.temperature_coefficient = temperature_coefficient
         nfet, pfet = library.table(NFET, self.typical), library.table(PFET, self.typical)
         parts, _ = bias_geometry(library, self.typical)
-        self.nfet_diode, self.pfet_diode = parts["bias_diode"].w, parts["bias_mirror"].w
         cells = {(c.process, float(c.temp)): library.bias(c, parts) for c in self.conditions}
         typical_cell = library.bias(self.typical, parts)
         self.resistance = typical_cell.resistance(self.typical.vdd, BIAS_CURRENT)

@@ -63,10 +63,15 @@ def parser():
                            help="a corner or crossing of the design (default every one)")
     modelling.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
                            help="override a value of the design file")
+    modelling.add_argument("--calibration", metavar="FILE.json",
+                           help="G_m, p2 and C_D of each condition from fusref calibrate, in place of the tables' (DR14)")
     netlisting = commands.add_parser("netlist", help="schematics of the reference buffer and the DAC's switch bank")
     netlisting.add_argument("design", help="design file, such as designs/sar10.toml")
     netlisting.add_argument("--sizing", default="build/sizing/refbuf.json", help="sizing result (default %(default)s)")
     netlisting.add_argument("--out-dir", default="build/cells", help="folder of the netlists (default %(default)s)")
+    netlisting.add_argument("--resistors-at", metavar="CONDITION",
+                            help="scale every res_xhigh_po of refbuf by the kit's temperature factor at a condition, "
+                                 "which ngspice drops (DR13), for the own runs that stand in for it")
     stimulating = commands.add_parser("stimulus", help="PWL switch controls and timeline of a converting bench")
     stimulating.add_argument("design", help="design file, such as designs/sar10.toml")
     stimulating.add_argument("--bench", required=True, help="bench whose stimulus is written, such as wake")
@@ -91,8 +96,10 @@ def refusals():
     """The errors of the sizing and the model that name a field and end a command with exit status 2."""
     from . import buffer, design, kit, load, model, sizing, tables
 
+    from . import calibrate
+
     return (design.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
-            model.ModelError, sizing.SizingError)
+            model.ModelError, sizing.SizingError, calibrate.CalibrationError)
 
 
 def run_size(args, words):
@@ -134,7 +141,11 @@ def run_model(args):
             inputs, name = load.ramp(count, design.vref), f"ramp of {count} conversions"
         chosen = sizing.pick_conditions(context, args.condition)
         started = time.process_time()
-        lines = sizing.model_report(context, data, inputs, chosen)
+        measured = None
+        if args.calibration:
+            from . import calibrate
+            measured = calibrate.measured_rows(args.calibration, design, [c.name for c in context.conditions])
+        lines = sizing.model_report(context, data, inputs, chosen, measured)
         spent = time.process_time() - started
     except refusals() as error:
         print(f"fusref: error: {error}", file=sys.stderr)
@@ -204,7 +215,10 @@ def run_netlist(args, words):
             raise netlist.NetlistError("--sizing", f"{path}: not a sizing result")
         # the folder is left out of the command that the netlists name, so the committed copies equal a fresh build
         named = ["netlist", args.design] + ([] if args.sizing == "build/sizing/refbuf.json" else ["--sizing", args.sizing])
-        paths = netlist.write(design, data, "python3 -m fusref " + shlex.join(named), args.out_dir)
+        if args.resistors_at:
+            named += ["--resistors-at", args.resistors_at]
+        paths = netlist.write(design, data, "python3 -m fusref " + shlex.join(named), args.out_dir,
+                              args.resistors_at)
     except (netlist.NetlistError,) + refusals() as error:
         print(f"fusref: error: {error}", file=sys.stderr)
         return 2

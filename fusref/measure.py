@@ -17,6 +17,8 @@ import numpy as np
 HALVES_LIMIT = 2e-6
 # V_q is taken over the last 1 us of the quiet active window
 QUIET_SPAN = 1e-6
+# the wake bench's active current is the mean over its last two conversions
+ACTIVE_SPAN = 2e-6
 # the voltage that the probe's series source injects, and how far the run may read from it, relative to the
 # larger of 1 V and the node voltages, far above wrdata's rounding to 9 digits
 INJECTED = 1.0
@@ -474,7 +476,15 @@ def wake_figures(folder, timeline_path):
     figures = {"settle_us": settle[worst] * 1e6, "settle_fine_us": fine[worst] * 1e6}
     figures.update({f"settle_{copy}_us": settle[copy] * 1e6 for copy, _ in COPIES})
     figures.update({f"vq_{copy}_mv": level[copy] * 1e3 for copy, _ in COPIES})
+    # the active current of the first copy over the last two conversions, long after its wake
+    end = timeline.wake + timeline.window
+    try:
+        active = mean_current(times, record.columns["supply_a"], end - ACTIVE_SPAN, end)
+    except MeasureError as error:
+        field = "supply_a" if error.field in ("current", "time") else error.field
+        raise MeasureError(field, f"{record.path}, supply_a: {error.message}") from None
     figures["sleep_ua"] = sleep * 1e6
+    figures["active_ua"] = active * 1e6
     return figures
 
 

@@ -311,14 +311,31 @@ def cdac10_sw(design, command):
     return schematic
 
 
-def write(design, data, command, folder):
-    """Writes refbuf.spice and the switch bank's netlist into folder; nothing is written when one is refused."""
-    cells = [refbuf(design, data, command), cdac10_sw(design, command)]
+def write(design, data, command, folder, resistors_at=None):
+    """Writes refbuf.spice and the switch bank's netlist into folder; nothing is written when one is refused.
+
+    With resistors_at, the name of a condition, refbuf alone is written, its
+    res_xhigh_po lengths scaled by the kit's temperature factor there.
+    """
+    texts = {"refbuf": refbuf(design, data, command).text()}
+    if resistors_at is None:
+        texts["cdac10_sw"] = cdac10_sw(design, command).text()
+    else:
+        from . import calibrate
+        names = {condition.name: condition for condition in design.conditions}
+        if resistors_at not in names:
+            raise NetlistError("--resistors-at", f"{resistors_at} is none of {', '.join(names)}")
+        factor = calibrate.temperature_factor(design, names[resistors_at])
+        text, _ = calibrate.scaled_netlist(texts["refbuf"], factor, name="refbuf")
+        lines = text.splitlines()
+        lines.insert(1, f"* every res_xhigh_po {factor:.4f} times as long, the kit's tc1 and tc2 at {resistors_at}, "
+                        f"which ngspice drops (DR13)")
+        texts["refbuf"] = "\n".join(lines) + "\n"
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in cells:
-        path = folder / f"{cell.name}.spice"
-        path.write_text(cell.text())
+    for name, text in texts.items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
         paths.append(path)
     return paths

@@ -385,7 +385,9 @@ def sleep_current(context, buffer):
                 raise SizingError("sleep", f"the buffer has no {name}")
             part = buffer.devices[name]
             vds = condition.vdd - context.design.vref if across == "vref" else condition.vdd
-            total += part.w * part.count * float(tables[part.kind].current(part.l, 0.0, vds))
+            # a device longer than the tables go, the bias cell's, leaks no more than at their longest length
+            length = min(part.l, max(tables[part.kind].lengths))
+            total += part.w * part.count * float(tables[part.kind].current(length, 0.0, vds))
         out[condition.name] = total
     return out
 
@@ -697,12 +699,16 @@ def pick_conditions(context, names):
     return [i for i, name in enumerate(known) if not names or name in names]
 
 
-def model_report(context, data, inputs, chosen):
-    """Worst error per condition of the sized buffer on the inputs, with where it falls."""
+def model_report(context, data, inputs, chosen, measured=None):
+    """Worst error per condition of the sized buffer on the inputs, with where it falls; with measured G_m, p2 and
+    C_D of each condition from the schematic's own run, the loop takes those in place of the tables' estimates."""
     design = context.design
     buffer = context.setting.build(data["choices"])
     sequence = load_sequence.sequence(design, inputs)
     loop = context.setting.loop([buffer])
+    if measured is not None:
+        from . import calibrate
+        loop = calibrate.calibrated_loop(loop, measured)
     lines = [f"{'condition':<13} {'worst mV':>9} {'conversion':>10} {'bit cycle':>9} {'time us':>9}"]
     for index in chosen:
         condition = context.conditions[index]

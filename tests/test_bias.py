@@ -1,6 +1,7 @@
 """The constant-gm cell's tables and the kit's res_xhigh_po formula that sizes its resistors."""
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -92,7 +93,7 @@ def test_table_refuses_a_garbled_line(parts, tmp_path):
 
 
 def test_table_refuses_other_sizes(parts, tmp_path):
-    folder = copy_table(tmp_path, lambda text: text.replace("bias_diode 3.41", "bias_diode 3.5"))
+    folder = copy_table(tmp_path, lambda text: re.sub(r"bias_diode [0-9.]+/", "bias_diode 99.9/", text))
     with pytest.raises(tables.TableError, match="cell"):
         bias.load("tt", 27, parts[0], folder)
 

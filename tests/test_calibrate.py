@@ -20,21 +20,23 @@ RESULT = ROOT / "build" / "sizing" / "refbuf.json"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
 FIGURES = ("gm_s", "p2_rad_s", "c_d_f")
 
-# Listed misses of the run of the committed sizing, the sizing's estimate against ngspice, no load and 20 uA.
-DRAINS = ("the sizing puts the stated 1 fF/um of drains, 42.3 fF, on the pass gate beside the pass device's C_gg, "
-          "where the schematic's devices have no junction areas; with the model's own gate conductance the run's "
-          "p2 needs 30 to 34 fF there")
+# Listed misses of the run of the committed sizing, the sizing's estimate against ngspice, no load and 20 uA
+# (python3 -m fusref calibrate designs/sar10.toml --compare).
+DRAINS = ("the sizing puts the stated 1 fF/um of drains on the pass gate beside the pass device's C_gg, more than "
+          "the junctions that the netlister gives the schematic's drains")
+GAIN = "the tables' gate gain and pass-device g_m against the run's operating point"
 MISSES = {
-    ("tt", "p2_rad_s"): f"p2 319.4 against 381.5 Mrad/s (-16.3 %) and 313.4 against 377.9 Mrad/s (-17.1 %): {DRAINS}",
-    ("ss_hot", "gm_s"): "G_m 3.293 against 3.456 mS (-4.7 %) and 4.147 against 4.359 mS (-4.9 %); at no load the "
-                        "gate's gain reads 9.53 against 10.11 (-5.8 %) and the pass device's g_m +1.1 %",
-    ("ss_hot", "p2_rad_s"): f"p2 395.3 against 454.4 Mrad/s (-13.0 %) and 390.8 against 456.5 Mrad/s (-14.4 %): "
-                            f"{DRAINS}",
-    ("ff_cold", "gm_s"): "G_m 3.277 against 3.093 mS (+6.0 %) at no load, 4.760 against 4.770 mS (-0.2 %) at 20 uA; "
-                         "the gate's gain reads +3.1 % and the pass device's g_m +2.8 % at no load",
-    ("ff_cold", "p2_rad_s"): f"p2 316.2 against 376.7 Mrad/s (-16.1 %) and 311.1 against 371.7 Mrad/s (-16.3 %): "
+    ("tt", "gm_s"): f"G_m 2.715 against 2.864 mS (-5.21 %) at no load, 4.163 against 4.163 mS at 20 uA: {GAIN}",
+    ("tt", "p2_rad_s"): f"p2 309.9 against 318.8 Mrad/s (-2.81 %) and 302.9 against 316.1 Mrad/s (-4.15 %): {DRAINS}",
+    ("ss_hot", "gm_s"): f"G_m 3.102 against 3.360 mS (-7.68 %) at no load, 4.182 against 4.238 mS (-1.32 %) at 20 uA: "
+                        f"{GAIN}",
+    ("ff_cold", "gm_s"): f"G_m 2.747 against 2.719 mS (+1.06 %) at no load, 4.561 against 4.255 mS (+7.21 %) at 20 uA: "
+                         f"{GAIN}",
+    ("ff_cold", "p2_rad_s"): f"p2 304.4 against 313.5 Mrad/s (-2.93 %) and 297.8 against 309.7 Mrad/s (-3.84 %): "
                              f"{DRAINS}",
-    ("ff_hot", "p2_rad_s"): f"p2 474.2 against 571.8 Mrad/s (-17.1 %) and 469.2 against 567.6 Mrad/s (-17.3 %): "
+    ("ff_hot", "gm_s"): f"G_m 4.830 against 4.621 mS (+4.52 %) at no load, 5.637 against 5.514 mS (+2.24 %) at 20 uA: "
+                        f"{GAIN}",
+    ("ff_hot", "p2_rad_s"): f"p2 472.6 against 502.1 Mrad/s (-5.89 %) and 466.6 against 499.1 Mrad/s (-6.50 %): "
                             f"{DRAINS}",
 }
 

@@ -386,7 +386,7 @@ def test_wake_post_end_to_end(tmp_path, low, high):
         copies.append((level, errors))
     figures = printed(post("wake_post.py", write_wake(tmp_path, copies), "--timeline", str(TIMELINE)))
     assert list(figures) == ["settle_us", "settle_fine_us", "settle_sleep_us", "settle_low_us", "settle_high_us",
-                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua"]
+                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua", "active_ua"]
     settles = {copy: 0.995 + outside[copy] for copy in outside}
     for copy, value in settles.items():
         assert figures[f"settle_{copy}_us"] == pytest.approx(value, abs=1e-6)
@@ -395,6 +395,8 @@ def test_wake_post_end_to_end(tmp_path, low, high):
     assert figures["settle_fine_us"] == pytest.approx(3.995 + 0.52 / 1.5, abs=1e-5)
     assert figures["vq_low_mv"] == pytest.approx(1000.2, abs=1e-4)
     assert figures["sleep_ua"] == pytest.approx(0.5, rel=1e-6)
+    # the supply steps from 0.5 uA to 60 uA at the wake's first decision, before the last two conversions
+    assert figures["active_ua"] == pytest.approx(60.0, rel=1e-6)
 
 
 def test_wake_post_reads_the_window_for_a_copy_outside_at_the_end(tmp_path):
