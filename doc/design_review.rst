@@ -100,8 +100,8 @@ Not built yet means that the part that carries the fix and its test does not exi
        The short form of the conversion bench is sized so that its 16 runs fit in 20 minutes on 2 cores.
      - Partly covered.
        The arrays are extracted with capacitance only, by ``parasitics = "c"`` in ``signoff/fusref.toml``.
-       The ``sar``, ``sine`` and ``wake`` benches and their short forms are not built yet.
-       The buffer issue that first runs ``sar`` measures it on 2 cores.
+       ``wake`` steps through its sleep at up to 20 us, and one run takes about 35 s on one core, ``loop`` about 3 s (Reference buffer and switch bank, CI budget).
+       The budget there gives ``sar`` 60 s and ``sine`` 150 s a run, which the conversion benches' short forms must meet.
        The second case of the second review, below, adds to this finding.
    * - DR7
      - serious
@@ -110,9 +110,9 @@ Not built yet means that the part that carries the fix and its test does not exi
      - The band is taken around V_q, measured before ``en`` falls.
        Conversions resume at the rising edge of ``en``, and a ``vref`` still outside the band at the end of the run reads as the full 6 us.
        The fault ``no_bias_startup`` removes the start-up branch and must fail ``enable_time``.
-     - Not built yet.
-       The ``wake`` bench comes with the buffer schematic.
-       The fault ``no_bias_startup`` waits for the bias generator, under the row ``unbuilt:fault:no_bias_startup`` in ``signoff/pending``.
+     - Covered on the schematic.
+       ``benches/wake_post.py`` takes V_q before ``en`` falls, the stimulus converts from the rising edge of ``en``, and a ``vref`` outside the band at the last decision instant reads 6 us, which ``tests/test_measure.py`` checks.
+       The fault ``no_bias_startup`` drops the start-up branch from the netlister, and ``wake`` then reads 6 us at every corner, so sign-off's fault run fails ``enable_time``.
    * - DR8
      - moderate
      - At ``ff_hot`` a pfet_01v8 leaks 35 nA per um at a length of 0.15 um and 20 pA per um at 0.25 um.
@@ -121,9 +121,9 @@ Not built yet means that the part that carries the fix and its test does not exi
        Every minimum-length logic pfet also takes about 0.2 uA per um of the 1 uA sleep budget.
      - Every pfet with ``vdd`` across it in sleep is drawn at a length of at least 0.35 um.
        The sleep drift is budgeted with its sign, and the boost raises the bleeder together with the tail.
-     - Not built yet.
-       The buffer schematic brings the device lengths and the ``wake`` bench, which measures ``pd_current`` and ``enable_time`` at ``ff_hot``.
-       The duty-cycled start-up brings the boost of the bleeder.
+     - Covered on the schematic.
+       The netlister refuses a pfet of the buffer shorter than 0.35 um, and ``tests/test_netlist.py`` checks every pfet of ``cells/refbuf.spice``.
+       ``wake`` reads 6.7 nA of sleep current and a wake of 0.66 us at ``ff_hot``, with the bleeder boosted with the tail.
    * - DR9
      - moderate
      - A pfet passing 1.0 V with its gate at 0 V has an on-resistance times width of 15.9 kohm um at ``ss_hot``, 90 kohm um at ``ff_cold`` and 341 kohm um at ``ss``, 1.62 V and -40 C.
@@ -132,11 +132,10 @@ Not built yet means that the part that carries the fix and its test does not exi
      - The output path has no series switch.
        The power-down switch pulls the gate of the pass device to ``vdd``, and the decap is held by the devices that are off.
        The DAC switches are sized at the cold corners.
-     - Not built yet.
-       The buffer schematic and the duty-cycled start-up bring the buffer half.
-       The switch bank ``cdac10_sw`` brings the DAC half, with the ``carry`` bench, under the row ``unbuilt:cell:cdac10_sw`` in ``signoff/pending``.
-       The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``.
-       The sizing already shows its cost to the pass device: at ss, 1.62 V and -40 C a pfet at the amplifier's swing limit carries about 2.4 uA/um, and the model predicts -2.11 mV there.
+     - Partly covered.
+       ``refbuf`` has no series switch, and its power-down pfet pulls the pass gate to ``vdd``.
+       ``cdac10_sw`` takes the switches of the design file, whose reference pfets charge each bit in at most 5.24 ns at ss, 1.62 V and -40 C, the slowest condition, and ``tests/test_netlist.py`` checks that and the MSB's switch resistance against an ngspice run within 5 %.
+       The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``, where the model predicts -3.23 mV.
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -149,7 +148,8 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sizing takes the one-shot's RC at every condition from the kit's sheet resistance, tc1 and tc2 and MiM, 0.60 to 1.53 times typical and 0.99 at ``ss_hot``, refuses a span of the design file that leaves any out, and sizes the boost time so that every wake holds at both ends of the span.
        The boost raises the tail, the bleeder and the replica together.
        ``tests/test_sizing.py`` holds the RC at ``ss_hot``, ``ff_hot`` and ``ss_cold`` to the review's figures within 0.01.
-       The buffer schematic brings the one-shot, and the duty-cycled start-up its runs at the corners and crossings.
+       The schematic's one-shot takes its resistor's length from the kit's formula, and ``make tempco`` runs ``wake`` with the resistors at the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, where it settles in 0.995, 0.495 and 0.995 us.
+       The crossings, where the RC reaches its span's ends, are not run yet.
    * - DR11
      - moderate
      - A met row must leave ``signoff/pending``, since sign-off fails a row that covers nothing.
@@ -158,6 +158,7 @@ Not built yet means that the part that carries the fix and its test does not exi
      - Covered.
        ``.ci/run`` runs ``python3 -m fusref.met signoff/met signoff/pending`` before sign-off, and ``tests/test_met.py`` tests the check.
        No row is met yet, so ``signoff/met`` lists none.
+       A row met on the schematic stays pending only for its layout, and its item ROW/schematic has no pending row, so sign-off fails CI when the schematic misses it again.
    * - DR12
      - moderate
      - The on-resistance of a series hold switch sits in series with the high-impedance drain of the pass device, so it does not change the current into ``vref``.
@@ -165,8 +166,8 @@ Not built yet means that the part that carries the fix and its test does not exi
        The 5.3 MHz zero in the plan credited about 54 degrees of phase that the circuit does not have.
      - The series switch is gone, as in DR9.
        The only zero counted is the one of the decap's own series resistance, which is extracted.
-     - Not built yet.
-       The buffer brings the ``loop`` bench and its rows ``pm_min_load`` and ``pm_max_load``, which stand in ``signoff/pending``.
+     - Covered on the schematic.
+       ``loop`` reads at least 83.2 degrees at the minimum load and 82.0 degrees at the maximum over the corners, without any zero credited.
        The decap's series resistance is not extracted today, since the arrays are extracted with capacitance only.
    * - MSB trial charge
      - not confirmed
@@ -182,7 +183,6 @@ Not built yet means that the part that carries the fix and its test does not exi
        The fault ``load_sign_flip`` waits for the conversion bench, whose ``model_agreement`` it must fail, under the row ``unbuilt:fault:load_sign_flip`` in ``signoff/pending``.
 
 A second review of the plan added the two cases below.
-Both concern parts that are not built yet, and each stands in the reason of its row in ``signoff/pending``.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -199,16 +199,18 @@ Both concern parts that are not built yet, and each stands in the reason of its 
        A boost sized to remove 10 pC cannot then remove about 98 pC within 2 us.
      - The ``wake`` bench also starts with ``vref`` at 0 V and at ``vdd``.
        The boosted bleeder, the amplifier and the one-shot are sized for both starts, and the worst of all starts is reported as ``settle_us``.
-     - Partly covered.
-       The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the one-shot's RC span, and sizes the boost so that every wake settles in time.
-       The ``wake`` bench with the three starts comes with the buffer schematic, and the rule stands in the reason of the row ``fusref:spec:enable_time``.
+     - Covered on the schematic.
+       The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the one-shot's RC span.
+       ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them, 1.245 us at ``ss_hot``.
    * - 2
      - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
        At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
      - Every sample, sine and fault run is budgeted before the short forms are fixed.
        For ``wake``, the parallel units of each DAC bit and their parasitics may be merged into one equivalent capacitor, and one sample run is timed then.
-     - Not built yet.
-       It stands in the reason of the row ``fusref:spec:enable_time_mc``.
+     - Covered.
+       Sign-off runs a row's samples at ``tt`` only, 40 ``wake`` runs and 40 ``loop`` runs.
+       The budget of every run of CI is in Reference buffer and switch bank, CI budget, from runs timed on one core.
+       Merging the DAC's bits saved about a tenth of a ``wake`` run, so the bench keeps the extracted ``cdac10``, and looser tolerances brought it from 52 s to about 35 s a run with the same ``settle_us``.
 
 The review of the buffer phase added the five findings below.
 The sizing carries the parts of them that belong to the tool.
@@ -230,8 +232,9 @@ The sizing carries the parts of them that belong to the tool.
        Own runs with the resistors scaled by the kit's factor stand in for the missing corners.
      - Partly covered.
        ``tests/test_kit.py`` holds the kit's factor to 0.78 at 125 C and 1.17 at -40 C against 25 C.
-       The sizing predicts the bias current, G_m and the active current with the factor, and the bias current spans 0.60 to 1.99 times its ``tt`` value.
-       The own runs of ``wake`` and of the active current come with the buffer schematic, and the item ``kit:res_xhigh_po:temperature`` joins ``signoff/pending`` when a bench first simulates a resistor.
+       The sizing predicts the bias current, G_m and the active current with the factor, and the bias current spans 0.57 to 2.04 times its ``tt`` value.
+       ``make tempco`` runs ``wake`` and ``loop`` on ``refbuf`` with every res_xhigh_po scaled by the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, and ``wake`` reads 102.3, 139.5 and 53.3 uA of active current there, against 98.5 and 138.2 uA that the sizing predicts at the first two.
+       The item ``kit:res_xhigh_po:temperature`` stands in ``signoff/pending`` with its 'tool:' reason.
    * - DR14
      - serious
      - With p2 at 4.5 times the crossover, a 3 % error in the crossover moves the predicted error at the fast corners by about 20 %, and an estimate from three table lookups will not hold 3 %.
@@ -239,7 +242,8 @@ The sizing carries the parts of them that belong to the tool.
      - The sizing aims at 0.65 LSB, and the model takes G_m, p2 and C_D from the tool's own operating-point and AC run of the sized schematic.
      - Partly covered.
        The sizing aims at 0.65 LSB at every corner, on the ramp and on the sine.
-       Until the schematic exists, G_m, p2 and C_D come from the tables, and the test that holds them to the schematic's run within 3 % comes with the netlister.
+       ``fusref calibrate`` measures G_m, p2 and C_D of the netlisted buffer at every condition, and ``fusref model --calibration`` takes them.
+       ``tests/test_calibrate.py`` holds the tables' estimates to that run within 3 %, and C_D holds while G_m misses at every corner and p2 at three, by up to 7.7 %, as listed misses.
        ``tests/test_amplifier_spice.py`` shows the case: on the sized amplifier in ngspice, the model's error decays about 8 % slower after the first 30 ns and reads about 40 % high at the decision instant.
    * - DR15
      - serious
@@ -252,14 +256,15 @@ The sizing carries the parts of them that belong to the tool.
      - moderate
      - The mean of ``vref`` while converting sits I_avg / G_m below its idle level, and a start transient biases V_q.
      - V_q is taken with the DAC idle, from a computed operating point, and a run whose halves of the V_q window differ by more than 2 uV fails.
-     - Partly covered.
+     - Covered for ``wake``.
        The model measures every error against the loop's operating point with the DAC idle.
-       The benches' V_q window comes with the benches.
+       ``wake`` starts from the operating point with the DAC idle, and ``benches/wake_post.py`` refuses halves 2 uV apart, which ``tests/test_measure.py`` checks at 1.9 and 2.1 uV.
+       ``sar`` and ``sine`` take the same rule when they are built.
    * - DR17
      - moderate
      - Every quiescent current follows the constant-gm cell, which draws more at the hot corners, so a current met at ``tt`` can break 150 uA at ``ff_hot``.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
      - Covered in the sizing.
        ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
-       The sized buffer draws 76.6 uA at ``tt`` and 144.3 uA at ``ss_hot_low``, its worst condition.
-       The ``sar`` bench measures the row on the schematic.
+       The sized buffer draws 63.4 uA at ``tt`` and 138.2 uA at ``ff_hot``, its worst condition.
+       ``make tempco`` reads 139.5 uA at ``ff_hot`` on the schematic with the resistors' factor, and the ``sar`` bench will measure the row itself.

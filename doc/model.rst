@@ -18,6 +18,7 @@ Running the model
 ``python3 -m fusref model DESIGN`` runs the sized buffer of ``build/sizing/refbuf.json`` on a ramp or a sine at every condition of the design and prints the worst error at each, with the conversion, bit cycle and time where it falls.
 Both take ``--ramp N`` or ``--sine N M``, and ``--set SECTION.KEY=VALUE`` to override a value of the design file.
 ``model`` also takes ``--condition NAME``, once for each condition to run, and ``--sizing FILE``.
+With ``--calibration build/sizing/calibration.json`` it takes each condition's G_m, p2 and C_D from the run of the netlisted schematic that ``fusref calibrate`` writes (DR14), in place of the tables' estimates, as Loop model describes.
 It refuses a sizing result of another design file or of other overrides.
 Either command refuses a garbled design file, option or result with an error that names the field and exit status 2, and writes nothing.
 
@@ -102,7 +103,8 @@ Device tables
 -------------
 
 ``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 14 tables and 7 follower tables, and writes them to ``tables/``.
-It took 55 s here with eight runs side by side.
+It also writes 7 tables of the bias generator, which Sizing of the reference buffer describes.
+It took 74 s here with eight runs side by side.
 The tables are committed, and ``make`` reads them without rebuilding them.
 Each run has its own folder under ``build/tables/`` and one ngspice thread, and eight run side by side.
 
@@ -165,11 +167,13 @@ In an n-well on ``vdd`` they would be 2 to 6 times more resistive at the cold co
 Residues carry from edge to edge, and a pulse not finished at the next edge goes on.
 At the end of a conversion the plates leave ``vref``, and the rest of the pulse is not drawn.
 The error is e = v - V_q at each decision instant, with V_q the operating point of the loop with the DAC idle.
-The worst error is the largest |e| with its sign, and the model reports where it falls.
+The worst error is the largest ``|e|`` with its sign, and the model reports where it falls.
 
 Linearised about the operating point, the loop has G_m = g_m1 R_1 g_mP and the pass-gate pole p2 = 1 / (R_1 C_G), with R_1 in parallel with the output conductance of the amplifier, and the crossover omega_c = G_m / C_D.
 Its closed-loop poles are the roots of s^2 + (p2 + b) s + p2 (b + omega_c) = 0, with b the output conductance over C_out.
 With p2 at 4.5 omega_c and b small they are -1.5 omega_c and -3 omega_c, and the dominant pole s1 carries twice the step, so at a decision instant the error is -2 (Q / C_D) e^(s1 t) and s2 has died out (DR1).
+With ``--calibration`` the model takes the run's G_m, p2 and C_D at no load instead.
+C_out takes C_D, the tail scales until G_m is the run's, and the fixed capacitance at the gate beside the pass device's C_gg moves until p2 is the run's.
 Large-signal, the gate swings further than the linear loop assumes, the pass device gives more current than g_mP predicts, and the recovery is faster (DR2).
 Where a current runs out the error moves at I / C_out, the bleeder's current for an error upwards and the pass device at the amplifier's swing limit for one downwards.
 
@@ -180,8 +184,8 @@ Each step is an exponential Rosenbrock-Euler step of the two nodes, exact for a 
 A bit cycle has 49 steps, short after the edge so that a pulse faster than a step is not delayed, and the decision instant ends a step.
 Conversions run side by side.
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
-On the sized design, steps four times finer moved the worst error of a 64-conversion ramp by 0.3 % at ``tt``, 0.2 % at ``ss_hot`` and 1.2 % at ``ff_cold``, in a run outside CI.
-``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 2.8 s of processor for the two 1024-conversion ramps, about 1.4 s for each.
+On the sized design, steps four times finer moved the worst error of a 64-conversion ramp by 0.4 % at ``tt``, 0.1 % at ``ss_hot`` and 0.6 % at ``ff_cold``, in a run outside CI.
+``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 3.0 s of processor for the two 1024-conversion ramps, about 1.5 s for each.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
 Checks of the model
@@ -233,10 +237,12 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
-On the sized amplifier the model reads -272.0 uV against ngspice's -195.8 uV at ``tt`` and -625.6 uV against -441.1 uV at ``ss_hot``, 39 % and 42 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
-Its static offset agrees within 0.12 mV and its gate and ``vref`` follow ngspice's within a few percent through the first 20 ns of the edge.
-After that its error decays about 8 % slower, which at omega_c t near 6 grows to 40 % at the decision instant, the sensitivity of DR14.
-With the pair's tail node at the current tables' value and no body effect, the model had read 56 % and 97 % high.
+On the sized amplifier the model reads -424.1 uV against ngspice's -289.3 uV at ``tt`` and -624.4 uV against -379.9 uV at ``ss_hot``, 47 % and 64 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+At the operating point its static offset agrees within 0.06 mV, its tail node within 9 mV and its pass gate's V_SG within 4 mV.
+On the sizing before the bias generator's own tables, whose edge the model read 39 % and 42 % high, its gate and ``vref`` followed ngspice's within a few percent through the first 20 ns of the edge.
+After that its error decayed about 8 % slower, which at omega_c t near 6 grew to 40 % at the decision instant, the sensitivity of DR14.
+That trace has not been repeated on the present sizing.
+With the pair's tail node at the current tables' value and no body effect, the model had read 56 % and 97 % high on an earlier sizing.
 
 What the model leaves out
 -------------------------
@@ -244,4 +250,4 @@ What the model leaves out
 The model leaves out the tail node's own settling and the pole of the input pair's mirror, the parasitic capacitance of R_1 and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
 It takes the pair's body effect as the shift at the balanced pair.
 The pair's shares and the mirror's room are built at the nominal tail current, so the model's offset while the boost lasts is only an estimate.
-It takes G_m, p2 and C_D from the tables and the stated drain capacitance until the buffer has a schematic, whose operating-point and AC run then gives them (DR14).
+Without ``--calibration`` it takes G_m, p2 and C_D from the tables and the stated drain capacitance, where the run of ``fusref calibrate`` gives them from the schematic (DR14).

@@ -3,8 +3,8 @@ Sizing of the reference buffer
 
 ``fusref size`` chooses the decoupling capacitance, the currents and the devices of the reference buffer ``refbuf`` so that the load model of Load model keeps the reference error within its target at every corner, while the active current meets its limit at every corner and crossing.
 It writes the result to ``build/sizing/refbuf.json``, with every device's W, L and fingers, and prints a report.
-``make`` runs it on ``designs/sar10.toml`` from the committed device tables.
-The netlister and the layout generator of later issues read the same file.
+``make`` runs it on ``designs/sar10.toml`` from the committed device tables and bias tables.
+``fusref netlist`` writes the buffer's schematic from the same file, ``fusref calibrate`` runs that schematic (Misses and limits of the sizing), and the layout generator of a later issue reads the file as well.
 
 The buffer
 ----------
@@ -33,7 +33,7 @@ The resistor of the bias generator and R1 are of the same kind, so g_m1 R1 moves
      - at g_m / I_D of 18 at ``tt``
    * - ``tail``, ``bleeder``, ``replica_sink``
      - nfet_01v8, 1.0 um
-     - mirrors of the bias generator's nfet, by width
+     - mirrors of the bias generator's diode at its V_GS, by width
    * - ``load_mirror``
      - pfet_01v8, 0.5 um, two
      - its diode at a V_SG of 1.0 V at ``tt``
@@ -44,18 +44,31 @@ The resistor of the bias generator and R1 are of the same kind, so g_m1 R1 moves
      - pfet_01v8, 0.35 um
      - 1 um
    * - ``bias_diode``, ``bias_wide``
-     - nfet_01v8, 1.0 um, 1 to 8
-     - at g_m / I_D of 18 at ``tt``, 2.5 uA a branch
+     - nfet_01v8, 4.0 um, 1 to 8
+     - at g_m / I_D of 18 at ``tt`` and L 1 um, 2.5 uA a branch, drawn four times longer and wider
    * - ``bias_mirror``
-     - pfet_01v8, 1.0 um, two
-     - at g_m / I_D of 8 at ``tt``
+     - pfet_01v8, 4.0 um, two
+     - at g_m / I_D of 8 at ``tt`` and L 1 um, drawn four times longer and wider
    * - ``*_boost``
      - as the device they double
      - the boost factor less one times its width
 
 Every pfet of the buffer has ``vdd`` across it in some mode, so none is shorter than 0.35 um (DR8), and the sizing refuses one that is.
+
+The bias generator
+------------------
+
 The bias generator's nfets work near weak inversion, where its current follows U_T / R rather than 1 / (mu R^2).
-Over the conditions, with the kit's coefficients of the resistor, its current then spans 0.60 to 1.99 times its ``tt`` value, where nfets at g_m / I_D of 8 span 0.49 to 3.24 times.
+Its devices are drawn four times longer and wider than their density at L 1 um asks (``BIAS_SCALE``), for a quarter of the threshold mismatch.
+At L 1 um that mismatch moved the cell's current and its mirrors' by about 10 % each way over 12 samples at ``tt``, and a wake sample with 25 % less current missed ``enable_time_mc``.
+
+The device tables hold every device with its body at its source, but the bias generator's wide nfet has its body on ``vss`` and its source raised by I R.
+``fusref tables`` therefore also writes ``tables/bias_<process>_<temp>.csv``, an ngspice run of the netlister's own bias block, with its diode, wide nfet, pfet mirror, gating and start-up.
+An ideal resistor in place of the kit's is stepped over a factor of 4 each way of the device tables' estimate, at every supply of the design's conditions.
+The sizing solves the resistor for 2.5 uA at ``tt`` from that table, 31.4 kohm, and takes each condition's current and diode voltages from it.
+The device tables' estimate of the resistor, 40.2 kohm, gives the cell 1.90 uA at ``tt`` in its table, about a quarter less.
+Over the conditions, with the kit's coefficients of the resistor, the current spans 0.57 times its ``tt`` value at ``ss_cold`` to 2.04 times at ``ff_hot``.
+The schematic's own run of ``fusref calibrate`` gives the cell's current within 0.3 % of the table at every condition, 2.501 uA at ``tt``.
 
 Conditions
 ----------
@@ -87,7 +100,7 @@ A design whose area bound leaves no decap above the droop bound is refused.
      - Use
    * - ``error_target``
      - 0.65 LSB
-     - the worst |e| of the model at every corner, on the ramp and on the sine
+     - the worst ``|e|`` of the model at every corner, on the ramp and on the sine
    * - ``droop_limit``
      - 50 mV
      - the lower bound of the decap
@@ -140,6 +153,7 @@ The search
 The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
 The sleep drift integrates the leakage of the pass device up and of the bleeders down over the sleep, from the tables at V_GS of 0.
 The sleep current sums the leakage of the devices that are off with a supply across them.
+A device longer than the tables go, the bias generator's pfets at 4 um, is taken at the tables' longest length of 1 um, an upper bound.
 
 Result for the default design
 -----------------------------
@@ -154,19 +168,19 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - C_D
      - 71.7 pF, 18.7 pF of MiM over 53.0 pF of gate capacitance, 10600 um2
    * - bias generator
-     - 2.5 uA a branch, 40.2 kohm of res_xhigh_po 0.69 um by 13.86 um
+     - 2.5 uA a branch, 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um
    * - tail and pass device's quiescent current
-     - 33.78 uA and 25.0 uA
+     - 20.61 uA and 25.0 uA
    * - replica
      - 6.25 uA
    * - R1
-     - 27.5 kohm, res_xhigh_po 0.69 um by 9.5 um
+     - 44.6 kohm, res_xhigh_po 0.69 um by 14.12 um
    * - boost
-     - 3 times the tail, bleeder and replica for 1.10 us typical, 101 uA of tail and 75 uA of sink
+     - 3 times the tail, bleeder and replica for 1.10 us typical, 62 uA of tail and 75 uA of sink
    * - one-shot
-     - 793 kohm of res_xhigh_po 0.35 um by 138.8 um and 2.0 pF of MiM, the RC to half of vdd
+     - 793 kohm of res_xhigh_po 0.35 um by 107.56 um and 2.0 pF of MiM, the RC to half of vdd
    * - peak pass-device current
-     - 275 uA, at ``ff_room_high``
+     - 269 uA, at ``ff_hot``
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -177,39 +191,39 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Fingers
      - Count
    * - ``input_pair``
-     - 12.75
+     - 7.78
      - 0.5
-     - 3
+     - 2
      - 2
    * - ``tail``
-     - 48.30
+     - 59.88
      - 1
-     - 10
+     - 12
      - 1
    * - ``load_mirror``
-     - 41.85
+     - 25.50
      - 0.5
-     - 9
+     - 6
      - 2
    * - ``pass_device``
-     - 15.32
+     - 16.44
      - 0.35
      - 4
      - 1
    * - ``replica``
-     - 3.83
+     - 4.11
      - 0.35
      - 1
      - 1
    * - ``replica_sink``
-     - 8.20
+     - 16.48
      - 1
-     - 2
+     - 4
      - 1
    * - ``bleeder``
-     - 32.83
+     - 65.80
      - 1
-     - 7
+     - 14
      - 1
    * - ``power_down``
      - 1.00
@@ -217,19 +231,19 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - 1
      - 1
    * - ``bias_diode``, ``bias_wide``
-     - 3.41, 27.30
-     - 1
-     - 1, 6
+     - 13.65, 109.12
+     - 4
+     - 3, 22
      - 1
    * - ``bias_mirror``
-     - 1.30
-     - 1
-     - 1
+     - 5.18
+     - 4
+     - 2
      - 2
    * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 96.60, 16.40, 65.66
+     - 119.76, 32.97, 131.76
      - 1
-     - 20, 4, 14
+     - 24, 7, 27
      - 1
 
 .. list-table:: Predicted figures by condition, from the same run
@@ -244,112 +258,129 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Active current (uA)
      - Sleep drift (mV)
    * - ``tt``
-     - 3.05
-     - 6.78
-     - 8.14, 5.39
-     - -0.269
-     - -1.11
-     - 76.6
-     - -0.09
+     - 2.72
+     - 6.03
+     - 8.18, 5.21
+     - -0.424
+     - -1.05
+     - 63.4
+     - -0.19
    * - ``ss_hot``
-     - 3.27
-     - 7.14
-     - 9.31, 7.17
+     - 3.10
+     - 6.76
+     - 9.06, 6.62
      - -0.628
-     - -1.78
-     - 110.4
-     - -10.31
+     - -1.77
+     - 98.5
+     - -20.69
    * - ``ff_cold``
-     - 3.42
-     - 7.75
-     - 7.15, 4.57
-     - -0.127
-     - -0.72
-     - 64.8
-     - -0.00
+     - 2.75
+     - 6.23
+     - 7.78, 4.59
+     - -0.285
+     - -0.65
+     - 51.0
+     - -0.01
    * - ``ff_hot``
-     - 4.31
-     - 9.95
-     - 8.07, 6.65
-     - -0.075
-     - -0.99
-     - 143.3
-     - -21.52
+     - 4.83
+     - 11.15
+     - 6.75, 5.71
+     - -0.030
+     - -0.94
+     - 138.2
+     - -43.15
    * - ``ss_cold``
-     - 2.28
-     - 4.88
-     - 9.53, 5.57
-     - -2.108
-     - -1.83
-     - 49.4
-     - -0.00
+     - 1.65
+     - 3.52
+     - 10.94, 5.89
+     - -3.225
+     - -1.68
+     - 37.2
+     - -0.01
    * - ``ff_hot_low``
-     - 3.70
-     - 8.54
-     - 10.35, 8.44
-     - -0.222
-     - -2.14
-     - 143.3
-     - -21.52
+     - 4.26
+     - 9.83
+     - 8.44, 7.21
+     - -0.125
+     - -2.04
+     - 135.4
+     - -43.16
    * - ``ss_hot_low``
-     - 3.63
-     - 8.43
-     - 10.22, 7.84
-     - -0.240
-     - -2.32
-     - 144.3
-     - -11.00
+     - 3.83
+     - 8.90
+     - 9.00, 7.42
+     - -0.188
+     - -2.22
+     - 132.4
+     - -22.06
    * - ``ss_room_low``
-     - 3.61
-     - 8.30
-     - 7.63, 5.44
-     - -0.139
-     - -1.22
-     - 89.8
-     - -0.06
+     - 3.24
+     - 7.45
+     - 7.61, 5.43
+     - -0.248
+     - -1.14
+     - 73.4
+     - -0.13
    * - ``ss_room_high``
-     - 2.94
-     - 6.34
-     - 7.58, 4.64
-     - -0.418
-     - -1.03
-     - 68.0
-     - -0.06
+     - 2.54
+     - 5.49
+     - 7.77, 4.92
+     - -0.701
+     - -0.99
+     - 55.2
+     - -0.12
    * - ``ff_room_low``
-     - 3.59
-     - 8.20
-     - 7.95, 5.73
-     - -0.134
-     - -1.12
-     - 89.6
-     - -0.15
+     - 3.47
+     - 7.92
+     - 7.41, 5.67
+     - -0.182
+     - -1.06
+     - 75.7
+     - -0.30
    * - ``ff_room_high``
-     - 2.88
-     - 6.17
-     - 8.01, 4.97
-     - -0.377
-     - -0.96
-     - 67.9
-     - -0.14
+     - 2.73
+     - 5.86
+     - 7.52, 5.12
+     - -0.524
+     - -0.91
+     - 57.0
+     - -0.28
 
 The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
-Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at most conditions.
-The worst corner error is -0.628 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 144.3 uA at ``ss_hot_low``.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.32 mV at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 2.9 nA, at ``ff_hot``.
-Every wake at every corner settles within the band of the error target 1.66 us after ``en`` rises, after the sleep, from 0 V and from ``vdd``.
+Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at most conditions and the trial of the MSB at ``ff_room_high``.
+The worst corner error is -0.628 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 138.2 uA at ``ff_hot``, against the limit of 150 uA.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.22 mV at ``ss_hot_low``.
+The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 3.97 nA, at ``ff_hot``.
+The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.66 us after ``en`` rises.
 That is the last decision instant before the boost ends at the long end of the RC span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
+The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.745 us, within the 1.75 us of the enable limit less the margin.
 
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -2.11 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, where no wake settles either.
-There the pfet's threshold is near 1.0 V, and the amplifier's swing, 0.15 V above a tail node at 0.25 V, gives the pass device only about 2.4 uA/um.
-A pass device wide enough for that crossing would load the gate several times more and would not meet the active current at ``ss_hot_low``.
-The crossing stays open under ``unbuilt:study:corner_crossings`` with this prediction.
-The model's static offset reaches -2.32 mV at ``ss_hot_low``, a crossing, past the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners.
+The model predicts -3.225 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, and a wake of 2.578 us, past the enable limit of 2 us.
+There the amplifier's swing, 0.15 V above a tail node at 0.26 V, gives the pass device only 2.2 uA/um at the V_SD that the droop limit leaves, where the sizing's rule finds 11.6 uA/um at ``ss_hot``, the least of the corners.
+A pass device wide enough for that crossing by the same rule would be about five times as wide, with about five times the gate capacitance.
+At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, the model predicts a wake of 2.328 us and -0.701 mV, past the error target, which the crossings are not sized to.
+Both crossings stay open under ``unbuilt:study:corner_crossings``.
+The model's static offset reaches -2.22 mV at ``ss_hot_low`` and -2.04 mV at ``ff_hot_low``, both crossings, past the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
-On one worst edge of the sized amplifier in ngspice the model reads about 40 % high at ``tt`` and at ``ss_hot``, because its error decays about 8 % slower after the first 30 ns (Load model, Checks of the model), so the sizing is conservative.
-The operating-point and AC run of the buffer's schematic replaces the estimates once the netlister exists (DR14), and a test then holds them to that run within 3 %.
-Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid, and the resistor lengths take the body's sheet resistance only.
+``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
+``make`` writes them to ``build/sizing/calibration.json``.
+In ``python3 -m fusref calibrate designs/sar10.toml --compare``, 21 of the 66 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
+C_D holds within 0.5 % at every condition.
+G_m misses by -5.21 % at ``tt`` and by -7.68 % at ``ss_hot`` with no load, by +7.21 % at ``ff_cold`` with the sink and by +4.52 % at ``ff_hot`` with no load, from the tables' gate gain and pass-device g_m against the run's operating point.
+p2 misses with the sink by -4.15 % at ``tt``, by -3.84 % at ``ff_cold`` and by -6.50 % at ``ff_hot``, and by -5.89 % at ``ff_hot`` with no load, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains.
+At ``ss_hot`` p2 holds, +0.96 % with no load and -0.85 % with the sink.
+The largest miss is G_m at ``ss_cold``, -10.74 % with no load.
+A test holds the estimates at the four corners to the run within 3 % and lists these misses.
+
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, p2 and C_D with no load from the run, in place of the estimates (Load model, Loop model).
+With them the worst corner error on the ramp is -0.438 mV at ``ss_hot``, ``ss_cold`` reads -2.310 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.752 mV and -0.774 mV, past the error target.
+The sizing itself runs on the estimates.
+On one worst edge of the sized amplifier in ngspice, with an ideal tail, R1 and C_D, the model reads 47 % high at ``tt`` and 64 % high at ``ss_hot`` (Load model, Checks of the model), so the sizing is conservative there.
+
+Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid.
+The resistor lengths come from the kit's own formula of res_xhigh_po, the sheet resistance times leff / weff with weff = w - 0.056 + 2 sw_polycd, the current-crowding term below 0.69 um and two heads, and leave out its voltage coefficients.
+The sheet over the drawn width alone would make the one-shot's resistor 138.8 um long, which reads 1.02 Mohm in the kit's model rather than 793 kohm.

@@ -21,14 +21,12 @@ TIMEOUT = 300
 # meas names its result after the vector, so none of these may be the name of a node
 RECORDED = ["start", "quiet", "decided", "tailnode", "gatenode", "gatelow"]
 
-# Both corners miss by about 40 %. The model follows ngspice's gate and vref within a few percent through the
-# first 20 ns of the edge, where the pair's tail node and swing limit act, and then decays about 8 % slower.
+# Both corners miss. The model follows ngspice's operating point (offset, tail node, pass-gate V_SG) closely and reads
+# the error at the decision instant high; this test runs the tables' loop, not the loop that fusref calibrate gives.
 MISSES = {
-    "tt": "model -272.04 uV against ngspice -195.78 uV (difference -39.0 %): after 30 ns the model's error decays "
-          "about 8 % slower than ngspice's, and at omega_c t near 6 that is 40 % at the decision instant (DR14); "
-          "G_m, p2 and C_D from the schematic's operating-point and AC run come with its netlister",
-    "ss_hot": "model -625.56 uV against ngspice -441.14 uV (difference -41.8 %), the same slower decay after 30 ns "
-              "(DR14)",
+    "tt": "model -424.1 uV against ngspice -289.3 uV (difference -46.6 %): the model's error decays slower than "
+          "ngspice's after the edge, which at omega_c t near 6 grows large at the decision instant (DR14)",
+    "ss_hot": "model -624.4 uV against ngspice -379.9 uV (difference -64.3 %), the same slower decay (DR14)",
 }
 
 

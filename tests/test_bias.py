@@ -118,3 +118,18 @@ def test_table_matches_a_fresh_run(parts, tmp_path):
     table = bias.load("tt", 27, cells, TABLES)
     for vdd, ohm, current, vgs, vsg in rows[::10]:
         assert table.at(vdd, ohm) == pytest.approx((current, vgs, vsg), rel=1e-5)
+
+
+@pytest.mark.parametrize("width, length", [(0.69, 9.95), (0.35, 107.56)])
+def test_resistor_formula_against_ngspice(tmp_path, width, length):
+    # 10 mV across, where the kit's voltage coefficients move the resistance by far less than the 1 % held here
+    from spice_runs import run_deck
+    model = f"sky130_fd_pr__res_xhigh_po_{'0p69' if width == 0.69 else '0p35'}"
+    deck = "\n".join([f"* res_xhigh_po {width} by {length} um", f'.lib "{kit.library()}" tt', ".temp 25",
+                      "vfeed feed 0 0.01", f"xresistor feed 0 0 {model} l={length:g}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "op",
+                      "let resistance = 0.01 / abs(i(vfeed))", "setplot new", "let resistance = op1.resistance",
+                      "wrdata edge.txt resistance", ".endc", ".end", ""])
+    found = run_deck(deck, tmp_path / "run", ["resistance"], f"{width} um", 120)[0]
+    slope, rest = kit.resistor_terms(width)
+    assert slope * length + rest == pytest.approx(found, rel=0.01)
