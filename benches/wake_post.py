@@ -1,7 +1,6 @@
-"""Settling and sleep current of a wake run, from wake.txt in $SIGNOFF_DIR and the bench's timeline."""
+"""Settling, sleep and active current of a wake run, from wake.txt in $SIGNOFF_DIR and the bench's timeline."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -16,17 +15,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="wake_post", description=__doc__)
     parser.add_argument("--timeline", default=TIMELINE, help="timeline of the wake bench (default %(default)s)")
     args = parser.parse_args(argv)
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise measure.MeasureError("SIGNOFF_DIR", "not set, so there is no run folder to read")
-        figures = measure.wake_figures(folder, args.timeline)
-    except measure.MeasureError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {measure.figure_text(value)}")
-    return 0
+    return measure.run_post("wake_post", measure.wake_figures, (args.timeline,))
 
 
 if __name__ == "__main__":

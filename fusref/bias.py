@@ -160,31 +160,9 @@ class BiasTable:
 def load(process, temp, parts, folder="tables", kit="sky130A"):
     """The committed table of the cell at a process and temperature; refuses one written for other sizes."""
     path = Path(folder) / file_name(process, temp)
-    if not path.is_file():
-        raise device_tables.TableError("table", f"{path}: no such file (python3 -m fusref tables writes it)")
     expected = {"device": "constant-gm cell", "kit": kit, "process": process, "temp": device_tables.temp_word(temp),
                 "cell": geometry_note(parts)}
-    lines = path.read_text().splitlines()
-    notes, at = {}, 0
-    while at < len(lines) and lines[at].startswith("#"):
-        key, colon, value = lines[at][1:].partition(":")
-        if colon:
-            notes[key.strip()] = value.strip()
-        at += 1
-    for key, value in expected.items():
-        if notes.get(key) != value:
-            raise device_tables.TableError(key, f"{path} is written for {key} {notes.get(key)!r}, not {value!r}")
-    if at >= len(lines) or lines[at] != ",".join(COLUMNS):
-        raise device_tables.TableError("table", f"{path}:{at + 1}: the columns must be {','.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[at + 1:], at + 2):
-        try:
-            values = [float(word) for word in line.split(",")]
-        except ValueError:
-            values = []
-        if len(values) != len(COLUMNS) or not all(map(math.isfinite, values)):
-            raise device_tables.TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
-        rows.append(values)
+    rows = device_tables.read_rows(path, expected, COLUMNS, kit)
     supplies = {}
     for vdd in sorted({row[0] for row in rows}):
         block = np.array(sorted(row[1:] for row in rows if row[0] == vdd))

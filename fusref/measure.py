@@ -8,6 +8,8 @@ printed units.
 
 import json
 import math
+import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -491,3 +493,19 @@ def wake_figures(folder, timeline_path):
 def figure_text(value):
     """Six significant digits, never in exponent form, so that no figure seems to lack its unit's prefix."""
     return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="-")
+
+
+def run_post(name, figures, argv_figures=()):
+    """The body of a bench's post script: figures(folder, *argv_figures) of the run folder in $SIGNOFF_DIR, printed
+    as name = value, or one line on stderr and exit status 1 for any refusal."""
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR", "not set, so there is no run folder to read")
+        values = figures(folder, *argv_figures)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in values.items():
+        print(f"{key} = {figure_text(value)}")
+    return 0

@@ -508,9 +508,9 @@ class DeviceTable:
         return result if result.ndim else float(result)
 
 
-def read_table(path, expected, columns, kit):
-    """Rows of a committed table whose header notes hold the expected values (None: the note is there at all),
-    sorted on its first three columns, each combination of their values once."""
+def read_rows(path, expected, columns, kit):
+    """Rows of numbers of a committed table whose header notes hold the expected values (None: the note is there at
+    all), under a line that names its columns."""
     try:
         kits.kit_root(kit)
     except kits.KitError as error:
@@ -539,6 +539,13 @@ def read_table(path, expected, columns, kit):
         if len(values) != len(columns) or not all(map(math.isfinite, values)):
             raise TableError("table", f"{path}:{number}: cannot read {line[:80]!r}")
         data.append(values)
+    return data
+
+
+def read_table(path, expected, columns, kit):
+    """Rows of a committed table whose header notes hold the expected values (None: the note is there at all),
+    sorted on its first three columns, each combination of their values once."""
+    data = read_rows(path, expected, columns, kit)
     if not data:
         raise TableError("table", f"{path} holds no rows")
     data = np.array(data)
