@@ -39,13 +39,15 @@ $(CALIBRATION): $(NETLISTS) cells/decap.spice
 
 # own runs of wake and loop with every res_xhigh_po scaled by the kit's temperature factor, which ngspice drops (DR13)
 tempco: netlist stimulus
+	status=0; \
 	for condition in $(TEMPCO); do \
 	  $(FUSREF) netlist $(DESIGN) --resistors-at $$condition --out-dir build/tempco/$$condition || exit 1; \
 	  signoff sim signoff/fusref.toml wake loop --corner $$condition --samples 0 -j $(JOBS) \
 	    -D refbuf_schematic=build/tempco/$$condition/refbuf.spice --out build/tempco/$$condition/sim \
-	    > build/tempco/$$condition/figures.txt || exit 1; \
+	    > build/tempco/$$condition/figures.txt || status=1; \
 	  cat build/tempco/$$condition/figures.txt; \
-	done
+	done; \
+	exit $$status
 
 # switch controls of the converting benches, from the codes that the model uses
 stimulus: $(STIMULUS)

@@ -1,6 +1,6 @@
 fusref wake: duty-cycled wake of refbuf after a 1 ms sleep, from vref at 0 V and from vref at vdd
 .param vdd=1.8
-.options reltol=1e-3 vntol=1e-5 abstol=1e-11 method=gear
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
 
 * supplies, one a copy, and the bandgap and common-mode inputs
 vvdd_a vdd_a 0 {vdd}
@@ -39,6 +39,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 1008u 0 20u
 let supply_a = -i(vvdd_a)
-wrdata wake.txt vref_a vref_b vref_c supply_a
+let boost_a = v(xbuffer_a.boosting)
+wrdata wake.txt vref_a vref_b vref_c supply_a boost_a
 .endc
 .end

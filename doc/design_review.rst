@@ -100,7 +100,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The short form of the conversion bench is sized so that its 16 runs fit in 20 minutes on 2 cores.
      - Partly covered.
        The arrays are extracted with capacitance only, by ``parasitics = "c"`` in ``signoff/fusref.toml``.
-       ``wake`` steps through its sleep at up to 20 us, and one run takes about 35 s on one core, ``loop`` about 3 s (Reference buffer and switch bank, CI budget).
+       ``wake`` steps through its sleep at up to 20 us, and one run takes about 70 s on one core, ``loop`` about 3 s (Reference buffer and switch bank, CI budget).
        The budget there gives ``sar`` 60 s and ``sine`` 150 s a run, which the conversion benches' short forms must meet.
        The second case of the second review, below, adds to this finding.
    * - DR7
@@ -123,7 +123,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sleep drift is budgeted with its sign, and the boost raises the bleeder together with the tail.
      - Covered on the schematic.
        The netlister refuses a pfet of the buffer shorter than 0.35 um, and ``tests/test_netlist.py`` checks every pfet of ``cells/refbuf.spice``.
-       ``wake`` reads 6.7 nA of sleep current and a wake of 0.66 us at ``ff_hot``, with the bleeder boosted with the tail.
+       ``wake`` reads 6.7 nA of sleep current and a wake of 0.995 us at ``ff_hot``, with the bleeder boosted with the tail.
    * - DR9
      - moderate
      - A pfet passing 1.0 V with its gate at 0 V has an on-resistance times width of 15.9 kohm um at ``ss_hot``, 90 kohm um at ``ff_cold`` and 341 kohm um at ``ss``, 1.62 V and -40 C.
@@ -148,7 +148,8 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sizing takes the one-shot's RC at every condition from the kit's sheet resistance, tc1 and tc2 and MiM, 0.60 to 1.53 times typical and 0.99 at ``ss_hot``, refuses a span of the design file that leaves any out, and sizes the boost time so that every wake holds at both ends of the span.
        The boost raises the tail, the bleeder and the replica together.
        ``tests/test_sizing.py`` holds the RC at ``ss_hot``, ``ff_hot`` and ``ss_cold`` to the review's figures within 0.01.
-       The schematic's one-shot takes its resistor's length from the kit's formula, and ``make tempco`` runs ``wake`` with the resistors at the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, where it settles in 0.995, 0.495 and 0.995 us.
+       The schematic's one-shot takes its resistor's length from the kit's formula, and ``make tempco`` runs ``wake`` with the resistors at the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, where it settles in 1.245, 0.828 and 0.828 us, and the boost lasts 1.266, 0.853 and 0.942 us.
+       The one-shot's first inverter trips at 0.396 to 0.531 of ``vdd`` over the conditions, and the sizing takes the trip into the boost's time.
        The crossings, where the RC reaches its span's ends, are not run yet.
    * - DR11
      - moderate
@@ -200,8 +201,8 @@ A second review of the plan added the two cases below.
      - The ``wake`` bench also starts with ``vref`` at 0 V and at ``vdd``.
        The boosted bleeder, the amplifier and the one-shot are sized for both starts, and the worst of all starts is reported as ``settle_us``.
      - Covered on the schematic.
-       The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the one-shot's RC span.
-       ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them, 1.245 us at ``ss_hot``.
+       The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the span of the one-shot's time.
+       ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them, 1.662 us at ``ss_hot``.
    * - 2
      - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
        At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
@@ -210,7 +211,8 @@ A second review of the plan added the two cases below.
      - Covered.
        Sign-off runs a row's samples at ``tt`` only, 40 ``wake`` runs and 40 ``loop`` runs.
        The budget of every run of CI is in Reference buffer and switch bank, CI budget, from runs timed on one core.
-       Merging the DAC's bits saved about a tenth of a ``wake`` run, so the bench keeps the extracted ``cdac10``, and looser tolerances brought it from 52 s to about 35 s a run with the same ``settle_us``.
+       Merging the DAC's bits saved about a tenth of a ``wake`` run, so the bench keeps the extracted ``cdac10``.
+       Reltol 1e-3 would halve a run but read a false excursion at ``ss_hot`` with the resistors' factor, so the bench keeps 1e-4, and the budget of this issue and the next comes to about 51 minutes on 2 cores, within 60 and over the aim of 30.
 
 The review of the buffer phase added the five findings below.
 The sizing carries the parts of them that belong to the tool.

@@ -31,8 +31,10 @@ The power-down pfet pulls the pass gate to ``vdd``, and nothing drives ``vref``,
 Every pfet is at least 0.35 um long, since each has ``vdd`` across it in some mode (DR8).
 
 The one-shot is a res_xhigh_po resistor from ``en`` into a MiM capacitor, followed by two inverters.
-While its node is below the first inverter's threshold after ``en`` rises, an nfet switch joins the gates of the boost devices to ``nbias``, and the tail, the bleeder and the replica's sink carry three times their current.
+While its node is below the first inverter's trip after ``en`` rises, an nfet switch joins the gates of the boost devices to ``nbias``, and the tail, the bleeder and the replica's sink carry three times their current.
 When the boost ends a second nfet holds those gates at ``vss``.
+The first inverter is a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, and trips at 0.445 of ``vdd`` at ``tt``, 0.396 at ss, 1.62 V and -40 C and 0.531 at ``ff_hot`` by the tables.
+The sizing sets the resistor from the trip at ``tt`` and takes the trip at every condition into the boost's time, which then runs from 0.68 to 1.31 times typical over the conditions.
 
 The decoupling is an instance of the ``decap`` cell, 20.3 pF of MiM, and nfet gate capacitors at a length of 1 um that make up the rest of the sized C_D at ``tt``.
 The netlister takes their C_gg from the nfet table at ``tt``.
@@ -182,7 +184,7 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      -
      - 20.3 pF
 
-The enable inverter, the one-shot's inverters and the gating switches are pfets of 1.0 by 0.35 um or 0.42 by 0.35 um and nfets of 0.42 by 0.15 um.
+The enable inverter, the one-shot's second inverter and the gating switches are pfets of 1.0 by 0.35 um or 0.42 by 0.35 um and nfets of 0.42 by 0.15 um.
 The boost's switches are nfets of 1.0 by 0.15 um.
 The resistor rows give the resistance in the last column, from the kit's formula of res_xhigh_po at typical passives.
 
@@ -239,15 +241,17 @@ A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for 
 ``settle_us`` is the worst copy's time from the rising edge of ``en`` to the last decision instant at which |e| exceeds 0.98 mV, and reads 6 us when the last instant is still outside.
 ``settle_fine_us`` is the time at which |e| comes into the band, interpolated between that instant and the next, so that samples never all print one value.
 ``sleep_ua`` is the first copy's mean supply current over the last 100 us of the sleep, and ``active_ua`` its mean over the last two conversions.
-The sleep current at ``tt`` is a tenth of a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed.
+``boost_us`` is the time from the wake until the first copy's one-shot output falls through half of its level.
+The sleep current at ``tt`` is a tenth of a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
 
-The deck runs with reltol 1e-3, vntol 10 uV, abstol 10 pA and gear integration, and steps through the sleep at up to 20 us.
-Against reltol 1e-4, vntol 1 uV and abstol 1 pA with steps of at most 2 us, ``settle_us`` printed the same at all four corners, and ``settle_fine_us`` moved by 5.4 % at ``ff_cold``, 2.6 % at ``ss_hot`` and less elsewhere (signoff sim of ``wake`` at both settings).
+The deck runs with reltol 1e-4, vntol 1 uV and abstol 1 pA with gear integration, and steps through the sleep at up to 20 us.
+At ``ss_hot`` with the resistors' temperature factor, ten times tighter tolerances gave the same ``settle_us``, with ``settle_fine_us`` 0.2 % and ``active_ua`` 0.3 % apart.
+With reltol 1e-3 the same run read 5.33 us, from a false excursion of +1.6 mV at every decision of bit 8, so the bench keeps 1e-4 (own ngspice runs of the deck that sign-off wrote, at the three tolerances).
 
 Results on the schematic
 ------------------------
 
-These figures come from the sign-off in ``.ci/run`` on a clean clone of commit b9c162a, on the committed schematics with the extracted ``cdac10`` and ``decap``, except ``settle_fine_us``, ``dc_error_max_load_mv`` and ``active_ua``, which no row holds and which come from ``signoff sim signoff/fusref.toml wake loop`` on the same schematics.
+These figures come from ``signoff sim signoff/fusref.toml wake loop`` on the committed schematics, with the extracted ``cdac10`` and ``decap``.
 
 .. list-table:: Figures at the corners
    :header-rows: 1
@@ -284,15 +288,21 @@ These figures come from the sign-off in ``.ci/run`` on a clean clone of commit b
      - none
    * - ``settle_us``
      - 0.662
-     - 1.245
+     - 1.662
+     - 0.745
      - 0.995
-     - 0.662
      - at most 2
    * - ``settle_fine_us``
-     - 0.744
-     - 1.262
-     - 1.180
-     - 0.695
+     - 0.743
+     - 1.701
+     - 0.805
+     - 1.066
+     - none
+   * - ``boost_us``
+     - 1.127
+     - 1.645
+     - 0.807
+     - 1.067
      - none
    * - ``sleep_ua``
      - 0.00012
@@ -301,14 +311,16 @@ These figures come from the sign-off in ``.ci/run`` on a clean clone of commit b
      - 0.0067
      - at most 1
    * - ``active_ua``
-     - 66.0
-     - 76.9
-     - 62.0
-     - 106.4
+     - 66.4
+     - 77.4
+     - 62.2
+     - 106.9
      - none here
 
-Over the 40 mismatch samples at ``tt`` of the same sign-off ``settle_us`` ran from 0.662 to 0.995 us and ``dc_error_mv`` from -7.20 to +7.02 mV, which misses the stretch row ``dc_error_mc`` in 22 samples, with a sigma of 3.4 mV in a ``signoff sim`` of the same samples.
-The input pair of 7.78 by 0.5 um carries most of that offset.
+At ``ss_hot`` and ``ff_hot`` every copy settles at the first decision instant after the boost ends, since while the boost lasts the amplifier sits off V_q by more than the band.
+The boost lasts longest at ``ss_hot`` here, 1.645 us, because ngspice keeps the one-shot's resistor at its 27 C value there.
+
+Over 40 mismatch samples at ``tt`` ``dc_error_mv`` ran from -7.20 to +7.02 mV, which misses the stretch row ``dc_error_mc`` in 22 samples, with a sigma of 3.4 mV.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
 ``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
@@ -321,9 +333,13 @@ ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners
      - ``ff_hot``
      - ``ff_cold``
    * - ``settle_us``
-     - 0.995
-     - 0.495
-     - 0.995
+     - 1.245
+     - 0.828
+     - 0.828
+   * - ``boost_us``
+     - 1.266
+     - 0.853
+     - 0.942
    * - ``active_ua``
      - 102.3
      - 139.5
@@ -365,7 +381,7 @@ CI budget
 ---------
 
 Sign-off runs a bench at the four corners, a row's samples at ``tt`` only, and a bench again at the four corners for every fault aimed at one of its rows.
-One run of ``wake`` took 33 to 37 s and one of ``loop`` 2.8 s, each ngspice alone on one core of this machine, on a deck that sign-off wrote.
+One run of ``wake`` took 68 s at ``tt`` and 76 s at ``ss_hot``, and one of ``loop`` 2.8 s, each ngspice alone on one core of this machine, on a deck that sign-off wrote.
 The conversion benches are not built yet, and the budget below gives them the time a run that their short forms must meet.
 
 .. list-table:: Bench runs of one sign-off in CI
@@ -381,8 +397,8 @@ The conversion benches are not built yet, and the budget below gives them the ti
      - 2
    * - ``wake``
      - 4 corners, the 40 samples of ``enable_time_mc`` and the 4 corners of ``no_bias_startup``, 48
-     - 35 s
-     - 28
+     - 70 s
+     - 56
    * - ``sar``
      - 4 corners and the 4 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 16
      - at most 60 s
@@ -394,11 +410,12 @@ The conversion benches are not built yet, and the budget below gives them the ti
    * - all
      - 112
      -
-     - 56, or 28 minutes on 2 cores
+     - 84, or 42 minutes on 2 cores
 
-One ``.ci/run`` on a clean clone of commit b9c162a, with an empty HOME and pinned to two cores by ``taskset -c 0,1``, took 21.0 minutes.
+One ``.ci/run`` on a clean clone of commit b9c162a, whose ``wake`` ran at reltol 1e-3, with an empty HOME and pinned to two cores by ``taskset -c 0,1``, took 21.0 minutes.
 Its sign-off spent 712 s on the specification's benches, 117 s on the three faults, and under a minute on DRC, LVS, extraction and the committed views, and its tests took 180 s.
-With ``sar`` and ``sine`` at the budget above, the whole run would take about 35 minutes, within the limit of 60 and over the aim of 30, and ``wake`` is the largest part.
+At reltol 1e-4 a ``wake`` run takes about twice as long, so by the table the present run needs about 35 minutes, and with ``sar`` and ``sine`` at their budget about 51, within the limit of 60 and well over the aim of 30.
+``wake`` is the largest part, and its 40 samples the largest of that.
 
 Misses and limits
 -----------------
@@ -414,5 +431,4 @@ No bench runs the corner crossings yet.
 The model predicts -3.23 mV and a wake of 2.58 us at ``ss_cold`` and a wake of 2.33 us at ``ss_room_high``, past the enable row, so the crossings are likely to fail when they are run.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
-The boost's length is not measured on its own, only through ``settle_us``, and the one-shot's inverter switches where its sizes put it at each corner, not at exactly half of ``vdd``.
 The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other corners follows the kit's C_gg and the MiM's passives, 68.4 to 74.7 pF over the conditions in the calibration.

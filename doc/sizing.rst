@@ -82,7 +82,9 @@ ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
 The resistor then ranges from 0.68 times its ``tt`` value at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.37 times at ``ss_cold``.
 With the MiM of the passive corner as well, the one-shot's RC runs from 0.60 times typical at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.53 times at ``ss_cold``, and 0.99 times at ``ss_hot``.
-The sizing refuses a design whose span, 0.6 to 1.54 times typical in ``designs/sar10.toml``, leaves out the RC of any condition, and sizes the one-shot at both ends of the span (DR10).
+The one-shot's first inverter, a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, trips at 0.445 of ``vdd`` at ``tt`` by the tables, 0.396 at ``ss_cold`` and 0.531 at ``ff_hot``, and the boost lasts the RC times ln(1 / (1 - trip)).
+The trip moves against the RC, so the boost's time runs from 0.68 times typical at ``ss_hot_low`` to 1.31 times at ``ss_cold`` and ``ff_room_high``.
+The sizing refuses a design whose span, 0.6 to 1.54 times typical in ``designs/sar10.toml``, leaves out the boost's time at any condition, and sizes the one-shot at both ends of the span (DR10).
 
 Bounds of the decap
 -------------------
@@ -145,7 +147,7 @@ The search
 4. A candidate is kept only if its predicted active current meets 150 uA at every corner and crossing and its pole ratio holds.
 5. The kept candidates are taken in order of their worst current.
    The model then runs every conversion of the ramp and the sine, with the carry between conversions, and the pass device is widened by a quarter until it carries the model's own peak current in saturation at every corner.
-6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every corner within the enable limit less the margin, at both ends of the RC span.
+6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every corner within the enable limit less the margin, at both ends of the span of its time.
    The wakes start after the 1 ms sleep, from 0 V and from ``vdd`` (SR1), with conversions running from the rising edge of ``en``.
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
@@ -178,7 +180,7 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - boost
      - 3 times the tail, bleeder and replica for 1.10 us typical, 62 uA of tail and 75 uA of sink
    * - one-shot
-     - 793 kohm of res_xhigh_po 0.35 um by 107.56 um and 2.0 pF of MiM, the RC to half of vdd
+     - 933 kohm of res_xhigh_po 0.35 um by 126.46 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
    * - peak pass-device current
      - 269 uA, at ``ff_hot``
 
@@ -352,7 +354,7 @@ The worst corner error is -0.628 mV at ``ss_hot``, against the target of 0.635 m
 The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.22 mV at ``ss_hot_low``.
 The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 3.97 nA, at ``ff_hot``.
 The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.66 us after ``en`` rises.
-That is the last decision instant before the boost ends at the long end of the RC span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
+That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
 The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.745 us, within the 1.75 us of the enable limit less the margin.
 
 Misses and limits of the sizing
@@ -383,4 +385,4 @@ On one worst edge of the sized amplifier in ngspice, with an ideal tail, R1 and 
 
 Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid.
 The resistor lengths come from the kit's own formula of res_xhigh_po, the sheet resistance times leff / weff with weff = w - 0.056 + 2 sw_polycd, the current-crowding term below 0.69 um and two heads, and leave out its voltage coefficients.
-The sheet over the drawn width alone would make the one-shot's resistor 138.8 um long, which reads 1.02 Mohm in the kit's model rather than 793 kohm.
+The sheet over the drawn width alone had made the one-shot's resistor of 793 kohm 138.8 um long, which reads 1.02 Mohm in the kit's model.

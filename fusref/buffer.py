@@ -44,6 +44,11 @@ RESISTOR_WIDTH = 0.69
 DECAP_UNIT = 20.0
 LARGEST_FINGER = 5.0
 
+# the one-shot's first inverter, a weak nfet against a strong pfet so that it trips near half of vdd; its trip at each
+# condition sets the boost's length with the RC
+DELAY_PFET = Device(PFET, 3.0, 0.35)
+DELAY_NFET = Device(NFET, 0.42, 1.0)
+
 # grids on which the model reads the devices
 GRID_STEP = 0.005
 SURFACE_STEP = 0.045
@@ -372,6 +377,19 @@ def rising(current):
     falls = np.nonzero((np.diff(current) <= 0) | (current[1:] <= 0))[0]
     start = int(falls[-1]) + 1 if len(falls) else 0
     return current[start:], start
+
+
+def trip_ratio(library, condition, pfet=None, nfet=None):
+    """Input at which the one-shot's first inverter puts its output at half of vdd, over vdd, at a condition."""
+    pfet, nfet = pfet or DELAY_PFET, nfet or DELAY_NFET
+    p, n = library.table(PFET, condition), library.table(NFET, condition)
+    half = condition.vdd / 2
+
+    def excess(vin):
+        return pfet.w * float(p.current(pfet.l, condition.vdd - vin, half)) \
+            - nfet.w * float(n.current(nfet.l, vin, half))
+
+    return optimize.brentq(excess, 0.05, condition.vdd - 0.05, xtol=1e-6) / condition.vdd
 
 
 def check_lengths(devices):

@@ -155,6 +155,14 @@ def temperature_factor(design, condition):
             / circuit.resistor_factor(design, condition, typical, False))
 
 
+def digest(text):
+    """SHA-256 of a netlist's lines without its comments, which name the command that wrote it."""
+    import hashlib
+
+    body = "\n".join(line for line in text.splitlines() if line.strip() and not line.startswith("*"))
+    return hashlib.sha256(body.encode()).hexdigest()
+
+
 def check_netlist(design, data, text, path):
     """Refuses a netlist whose subcircuit is not the one that the sizing result gives."""
     try:
@@ -503,6 +511,7 @@ def calibrate(design, sizing_path, netlist_path, decap_path="cells/decap.spice",
         "design": str(design.path),
         "sizing": str(sizing_path),
         "netlist": str(netlist_path),
+        "netlist_digest": digest(text),
         "decap": str(decap_path),
         "simulator": tables.simulator_version(),
         "method": {
@@ -744,18 +753,22 @@ def calibrated_loop(loop, measured, rounds=CROSSOVER_ROUNDS):
     raise CalibrationError("loop", f"G_m and p2 still moved after {rounds} rounds")
 
 
-def measured_rows(path, design, names, copy="scaled", load="minimum"):
-    """gm_s, p2_rad_s and c_d_f of each named condition, in order, from a calibration of the same design."""
+def measured_rows(path, design, names, data, copy="scaled", load="minimum"):
+    """gm_s, p2_rad_s and c_d_f of each named condition, in order, from a calibration of the netlist that the
+    sizing result `data` gives today."""
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-        conditions = data["conditions"]
+        calibration = json.loads(path.read_text())
+        conditions = calibration["conditions"]
     except FileNotFoundError:
         raise CalibrationError("--calibration", f"{path}: no such file; run fusref calibrate first") from None
     except (ValueError, KeyError, TypeError) as error:
         raise CalibrationError("--calibration", f"{path}: not a calibration ({error})") from None
-    if data.get("design") != str(design.path):
-        raise CalibrationError("--calibration", f"{path} calibrates {data.get('design')}, not {design.path}")
+    if calibration.get("design") != str(design.path):
+        raise CalibrationError("--calibration", f"{path} calibrates {calibration.get('design')}, not {design.path}")
+    if calibration.get("netlist_digest") != digest(netlists.refbuf(design, data, "").text()):
+        raise CalibrationError("--calibration", f"{path} calibrates another netlist than the sizing result gives; "
+                                                f"run fusref netlist and fusref calibrate again")
     rows = {key: [] for key in ("gm_s", "p2_rad_s", "c_d_f")}
     for name in names:
         try:

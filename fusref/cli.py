@@ -126,6 +126,7 @@ def run_size(args, words):
 
 
 def run_model(args):
+    import json
     import time
 
     from . import design as designs, load, sizing
@@ -144,7 +145,8 @@ def run_model(args):
         measured = None
         if args.calibration:
             from . import calibrate
-            measured = calibrate.measured_rows(args.calibration, design, [c.name for c in context.conditions])
+            measured = calibrate.measured_rows(args.calibration, design, [c.name for c in context.conditions],
+                                               json.loads(Path(args.sizing).read_text()))
         lines = sizing.model_report(context, data, inputs, chosen, measured)
         spent = time.process_time() - started
     except refusals() as error:
@@ -198,21 +200,15 @@ def run_load(args, words):
 
 
 def run_netlist(args, words):
-    import json
-
-    from . import design as designs, netlist
+    from . import design as designs, netlist, sizing
 
     try:
         design = designs.load(args.design)
-        path = Path(args.sizing)
-        if not path.is_file():
-            raise netlist.NetlistError("--sizing", f"{path}: no such file; run fusref size first")
-        try:
-            data = json.loads(path.read_text())
-        except ValueError as error:
-            raise netlist.NetlistError("--sizing", f"{path}: not a sizing result ({error})") from None
-        if not isinstance(data, dict):
-            raise netlist.NetlistError("--sizing", f"{path}: not a sizing result")
+        data = sizing.read_result(args.sizing, design)
+        sized_folders = (Path("build/cells").resolve(), Path("cells").resolve())
+        if args.resistors_at and Path(args.out_dir).resolve() in sized_folders:
+            raise netlist.NetlistError("--out-dir", f"{args.out_dir} holds the netlists as sized; a scaled copy goes "
+                                                    f"elsewhere")
         # the folder is left out of the command that the netlists name, so the committed copies equal a fresh build
         named = ["netlist", args.design] + ([] if args.sizing == "build/sizing/refbuf.json" else ["--sizing", args.sizing])
         if args.resistors_at:

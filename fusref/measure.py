@@ -21,13 +21,15 @@ HALVES_LIMIT = 2e-6
 QUIET_SPAN = 1e-6
 # the wake bench's active current is the mean over its last two conversions
 ACTIVE_SPAN = 2e-6
+# a sleep current this far below 0 is a reversed sign or a wrong source, not the few pA that settling nodes give back
+SLEEP_FLOOR = -1e-9
 # the voltage that the probe's series source injects, and how far the run may read from it, relative to the
 # larger of 1 V and the node voltages, far above wrdata's rounding to 9 digits
 INJECTED = 1.0
 INJECTED_TOLERANCE = 1e-6
 LOOP_COLUMNS = ("sense_voltage", "output_voltage", "probe_current")
 OPERATING_COLUMNS = ("vref_in", "vref_min", "vref_max")
-WAKE_COLUMNS = ("vref_a", "vref_b", "vref_c", "supply_a")
+WAKE_COLUMNS = ("vref_a", "vref_b", "vref_c", "supply_a", "boost_a")
 # wake copies by the start they wake from, with their columns
 COPIES = (("sleep", "vref_a"), ("low", "vref_b"), ("high", "vref_c"))
 TIMELINE_KEYS = ("quiet", "wake", "window", "decisions", "band", "sleep_window")
@@ -470,24 +472,52 @@ def wake_figures(folder, timeline_path):
             field = column if error.field in ("vref", "time") else error.field
             raise MeasureError(field, f"{record.path}, {column}: {error.message}") from None
     worst = max((copy for copy, _ in COPIES), key=lambda copy: (settle[copy], fine[copy]))
-    try:
-        sleep = mean_current(times, record.columns["supply_a"], *timeline.sleep_window)
-    except MeasureError as error:
-        field = "supply_a" if error.field in ("current", "time") else error.field
-        raise MeasureError(field, f"{record.path}, supply_a: {error.message}") from None
+    supply = record.columns["supply_a"]
+    sleep = along(record, "supply_a", mean_current, times, supply, *timeline.sleep_window)
+    if sleep < SLEEP_FLOOR:
+        raise MeasureError("supply_a", f"{record.path}: the sleep current reads {sleep * 1e9:.3f} nA, below "
+                                       f"{SLEEP_FLOOR * 1e9:g} nA, so its sign or its source is wrong")
+    # the active current of the first copy over the last two conversions, long after its wake
+    end = timeline.wake + timeline.window
+    active = along(record, "supply_a", mean_current, times, supply, end - ACTIVE_SPAN, end)
+    boost = along(record, "boost_a", boost_time, times, record.columns["boost_a"], timeline.wake, end)
     figures = {"settle_us": settle[worst] * 1e6, "settle_fine_us": fine[worst] * 1e6}
     figures.update({f"settle_{copy}_us": settle[copy] * 1e6 for copy, _ in COPIES})
     figures.update({f"vq_{copy}_mv": level[copy] * 1e3 for copy, _ in COPIES})
-    # the active current of the first copy over the last two conversions, long after its wake
-    end = timeline.wake + timeline.window
-    try:
-        active = mean_current(times, record.columns["supply_a"], end - ACTIVE_SPAN, end)
-    except MeasureError as error:
-        field = "supply_a" if error.field in ("current", "time") else error.field
-        raise MeasureError(field, f"{record.path}, supply_a: {error.message}") from None
     figures["sleep_ua"] = sleep * 1e6
     figures["active_ua"] = active * 1e6
+    figures["boost_us"] = boost * 1e6
     return figures
+
+
+def along(record, column, figure, *arguments):
+    """figure(*arguments) of one column of a record, its refusal naming the column and the file."""
+    try:
+        return figure(*arguments)
+    except MeasureError as error:
+        field = column if error.field in ("current", "time", "boost") else error.field
+        raise MeasureError(field, f"{record.path}, {column}: {error.message}") from None
+
+
+def boost_time(times, boosting, wake, end):
+    """Time from the wake until the one-shot's boost node first falls through half of its level at the wake; 0 when
+    it is already low there, and end - wake when it has not fallen by the end."""
+    times, boosting = waveform(times, boosting, "boost")
+    if not times[0] <= wake < end <= times[-1]:
+        raise MeasureError("boost", f"the record from {times[0]:.6g} to {times[-1]:.6g} s does not hold the wake at "
+                                    f"{wake:.6g} s and the end at {end:.6g} s")
+    level = float(np.interp(wake, times, boosting))
+    if not level > 0:
+        return 0.0
+    half = level / 2
+    after = (times > wake) & (times <= end)
+    low = np.nonzero(after & (boosting < half))[0]
+    if not low.size:
+        return end - wake
+    k = int(low[0])
+    # the point before k is above half, at the wake or inside the window
+    t0, v0 = (wake, level) if times[k - 1] <= wake else (times[k - 1], boosting[k - 1])
+    return float(t0 + (v0 - half) / (v0 - boosting[k]) * (times[k] - t0)) - wake
 
 
 def figure_text(value):

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tables as device_tables
-from .arrays import decap as decap_array
 from .arrays import rules
 from .design import Device
 
@@ -46,6 +45,8 @@ DECAP_DEVICE_WIDTH = 100.0
 # the top-plate sampling switch
 TOP_SWITCH = Device(NFET, 8.0, 0.15, 2)
 
+# the committed decap cell that refbuf instantiates
+DECAP_CELL = "cells/decap.spice"
 # marks the ideal resistor of the bias characterisation, never written into a cell
 IDEAL = "ideal"
 
@@ -147,17 +148,21 @@ def check_device(name, part):
                                  f"{LEAST_WIDTH[part.kind]} um")
 
 
-def sized_device(data, name):
-    """A device of the sizing result, refused with its name when missing or garbled."""
-    record = data.get("devices", {}).get(name)
+def sized_device(data, name, group="devices"):
+    """A device of the sizing result, refused with its name when missing or garbled; group is the dotted path of
+    the record that holds it."""
+    record = data
+    for key in group.split("."):
+        record = record.get(key, {}) if isinstance(record, dict) else {}
+    record = record.get(name) if isinstance(record, dict) else None
     if not isinstance(record, dict):
-        raise NetlistError(f"devices.{name}", "missing from the sizing result")
+        raise NetlistError(f"{group}.{name}", "missing from the sizing result")
     try:
         part = Device(str(record["device"]), float(record["w"]), float(record["l"]), record["fingers"],
                       record["count"])
     except (KeyError, TypeError, ValueError) as error:
-        raise NetlistError(f"devices.{name}", f"not a device record ({error})") from None
-    check_device(f"devices.{name}", part)
+        raise NetlistError(f"{group}.{name}", f"not a device record ({error})") from None
+    check_device(f"{group}.{name}", part)
     return part
 
 
@@ -191,10 +196,24 @@ def gate_capacitors(design, data):
     return width / count, count
 
 
-def decap_cell_farad():
-    """Capacitance of the committed decap cell, from its compiled form at the current unit."""
-    cell = decap_array.draw(20e-12, command="")
-    return sum(rules.mim_farad(c.width / 1000, c.length / 1000) * c.count for c in cell.capacitors)
+def decap_cell_farad(path=DECAP_CELL):
+    """Capacitance at typical passives of the committed decap cell, from its cap_mim_m3_1 instances."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError("decap", f"{path}: no such file; make arrays writes it")
+    total = 0.0
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or PREFIX + MIM not in words:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        try:
+            total += rules.mim_farad(float(values["w"]), float(values["l"])) * int(values.get("m", 1))
+        except (KeyError, ValueError):
+            raise NetlistError("decap", f"{path}: cannot read {line!r}") from None
+    if not total > 0:
+        raise NetlistError("decap", f"{path} holds no cap_mim_m3_1")
+    return total
 
 
 def bias(schematic, parts, resistor, ideal=None):
@@ -224,7 +243,11 @@ def bias(schematic, parts, resistor, ideal=None):
     add("startup_kick", STARTUP_KICK, "pbias", "kick", "vss", "vss")
 
 
-def refbuf(design, data, command):
+def refbuf(design, data, command, resistor_factor=1.0):
+    """The buffer's schematic; resistor_factor lengthens every res_xhigh_po, for the own runs that stand in for the
+    temperature coefficient that ngspice drops (DR13)."""
+    if not (math.isfinite(resistor_factor) and resistor_factor > 0):
+        raise NetlistError("resistor_factor", f"{resistor_factor!r} is not a positive factor")
     schematic = Schematic("refbuf", REFBUF_PORTS, command)
     parts = {name: sized_device(data, name) for name in SIZED}
     for name, part in parts.items():
@@ -233,8 +256,13 @@ def refbuf(design, data, command):
                                                   f"(vdd is across it in sleep), not {part.l} um")
     resistors = {}
     for name in ("bias_resistor", "gate_resistor"):
-        resistors[name] = (sized_value(data, f"resistors.{name}.w"), sized_value(data, f"resistors.{name}.l"))
-    oneshot_resistor = (sized_value(data, "oneshot.resistor.w"), sized_value(data, "oneshot.resistor.l"))
+        resistors[name] = (sized_value(data, f"resistors.{name}.w"),
+                           round(sized_value(data, f"resistors.{name}.l") * resistor_factor, 4))
+    oneshot_resistor = (sized_value(data, "oneshot.resistor.w"),
+                        round(sized_value(data, "oneshot.resistor.l") * resistor_factor, 4))
+    if resistor_factor != 1.0:
+        schematic.notes.append(f"every res_xhigh_po {resistor_factor:.4f} times as long as sized, the kit's tc1 and "
+                               f"tc2 that ngspice drops (DR13)")
     oneshot_capacitor = (sized_value(data, "oneshot.capacitor.w"), sized_value(data, "oneshot.capacitor.l"))
     add = schematic.mos
 
@@ -247,8 +275,8 @@ def refbuf(design, data, command):
     # one-shot boost after en rises
     schematic.resistor("oneshot_resistor", "en", "delay", *oneshot_resistor)
     schematic.mim("oneshot_capacitor", "delay", "vss", *oneshot_capacitor)
-    add("delay_p", LOGIC_PFET, "boosting", "delay", "vdd", "vdd")
-    add("delay_n", LOGIC_NFET, "boosting", "delay", "vss", "vss")
+    add("delay_p", sized_device(data, "pfet", "oneshot.inverter"), "boosting", "delay", "vdd", "vdd")
+    add("delay_n", sized_device(data, "nfet", "oneshot.inverter"), "boosting", "delay", "vss", "vss")
     add("ending_p", LOGIC_PFET, "boosted", "boosting", "vdd", "vdd")
     add("ending_n", LOGIC_NFET, "boosted", "boosting", "vss", "vss")
     add("boost_on", BOOST_SWITCH, "nboost", "boosting", "nbias", "vss")
@@ -317,20 +345,17 @@ def write(design, data, command, folder, resistors_at=None):
     With resistors_at, the name of a condition, refbuf alone is written, its
     res_xhigh_po lengths scaled by the kit's temperature factor there.
     """
-    texts = {"refbuf": refbuf(design, data, command).text()}
     if resistors_at is None:
-        texts["cdac10_sw"] = cdac10_sw(design, command).text()
+        texts = {"refbuf": refbuf(design, data, command).text(), "cdac10_sw": cdac10_sw(design, command).text()}
     else:
-        from . import calibrate
+        from .buffer import resistor_factor
         names = {condition.name: condition for condition in design.conditions}
         if resistors_at not in names:
             raise NetlistError("--resistors-at", f"{resistors_at} is none of {', '.join(names)}")
-        factor = calibrate.temperature_factor(design, names[resistors_at])
-        text, _ = calibrate.scaled_netlist(texts["refbuf"], factor, name="refbuf")
-        lines = text.splitlines()
-        lines.insert(1, f"* every res_xhigh_po {factor:.4f} times as long, the kit's tc1 and tc2 at {resistors_at}, "
-                        f"which ngspice drops (DR13)")
-        texts["refbuf"] = "\n".join(lines) + "\n"
+        condition, typical = names[resistors_at], design.conditions[0]
+        # the part of the factor that the temperature coefficient adds; the sheet's corner is the kit's own
+        factor = resistor_factor(design, condition, typical, True) / resistor_factor(design, condition, typical, False)
+        texts = {"refbuf": refbuf(design, data, command, factor).text()}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

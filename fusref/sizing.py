@@ -440,6 +440,22 @@ def oneshot_factors(context):
             for condition, factor in zip(context.conditions, context.setting.resistor_factor)}
 
 
+def trip_factors(context):
+    """The one-shot's time at each condition against tt for one RC: ln(1 / (1 - trip)) of its first inverter, whose
+    trip over vdd moves with the devices' thresholds."""
+    def logarithm(condition):
+        return -math.log(1 - circuit.trip_ratio(context.library, condition))
+
+    typical = logarithm(context.conditions[0])
+    return {condition.name: logarithm(condition) / typical for condition in context.conditions}
+
+
+def time_factors(context):
+    """The one-shot's time at each condition against tt: its RC and its inverter's trip."""
+    trips = trip_factors(context)
+    return {name: factor * trips[name] for name, factor in oneshot_factors(context).items()}
+
+
 def check_span(factors, span):
     """Refuses a design whose RC span leaves out the one-shot's RC at a condition."""
     low, high = min(factors.values()), max(factors.values())
@@ -476,7 +492,7 @@ def boost_design(context, buffer):
     within the enable limit at both ends of the RC span; wakes after the sleep, from 0 V and from vdd."""
     design = context.design
     span = design.sizing.boost_span
-    check_span(oneshot_factors(context), span)
+    check_span(time_factors(context), span)
     names = [c.name for c in context.conditions]
     limit = context.limits["enable_time"] - design.sizing.wake_margin
     conversions = load_sequence.wake_conversions(context.loads[0].charge[0], WAKE_WINDOW, design.conversion_period)
@@ -569,15 +585,20 @@ class Result:
     candidates: list
 
 
-def oneshot(design, time):
-    """Resistor and MiM of the one-shot for a typical time `time`, the RC reaching half of vdd (ln 2)."""
+def oneshot(context, time):
+    """Resistor, MiM and first inverter of the one-shot for a typical time `time`, the RC reaching the inverter's
+    trip at tt."""
+    design = context.design
     side = oneshot_side()
     capacitance = circuit.rules.mim_farad(side, side)
-    resistance = time / (capacitance * math.log(2))
-    return {"time": time, "capacitor": {"device": "cap_mim_m3_1", "w": side, "l": side, "farad": capacitance},
+    trip = circuit.trip_ratio(context.library, context.conditions[0])
+    resistance = time / (capacitance * -math.log(1 - trip))
+    return {"time": time, "trip": trip,
+            "capacitor": {"device": "cap_mim_m3_1", "w": side, "l": side, "farad": capacitance},
             "resistor": {"device": "res_xhigh_po", "w": ONESHOT_RESISTOR_WIDTH,
                          "l": circuit.kits.resistor_length(resistance, ONESHOT_RESISTOR_WIDTH, "typ", design.kit),
-                         "ohm": resistance}}
+                         "ohm": resistance},
+            "inverter": {"pfet": circuit.DELAY_PFET.json(), "nfet": circuit.DELAY_NFET.json()}}
 
 
 def ratio(small, index):
@@ -592,7 +613,7 @@ def summary(result, command):
     currents = active_currents(context, buffer)
     sleep = sleep_current(context, buffer)
     names = [c.name for c in context.conditions]
-    factors = oneshot_factors(context)
+    factors = time_factors(context)
     v_q, _ = context.setting.loop([buffer]).equilibrium()
     conditions = {}
     for index, name in enumerate(names):
@@ -622,7 +643,7 @@ def summary(result, command):
         "decap": buffer.decap,
         "currents": buffer.currents,
         "resistors": buffer.resistors,
-        "oneshot": oneshot(design, result.boost_time),
+        "oneshot": oneshot(context, result.boost_time),
         "boost": {"factor": buffer.choices.boost, "tail_ua": buffer.choices.boost * buffer.currents["tail"] * 1e6,
                   "sink_ua": buffer.choices.boost * buffer.currents["quiescent"] * 1e6},
         "devices": {name: part.json() for name, part in buffer.devices.items()},

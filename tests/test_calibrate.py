@@ -385,7 +385,8 @@ def test_netlist_of_another_sizing_is_refused(sized, netlist):
     (lambda args: args.__setitem__(args.index("--sizing") + 1, "build/sizing/none.json"), "--sizing"),
     (lambda args: args.__setitem__(args.index("--netlist") + 1, "build/cells/none.spice"), "--netlist"),
     (lambda args: args.__setitem__(args.index("--decap") + 1, "cells/none.spice"), "--decap"),
-    (lambda args: args.__setitem__(args.index("--out") + 1, "calibration.txt"), "--out"),
+    (lambda args: args.__setitem__(args.index("--out") + 1, args[args.index("--out") + 1][:-len(".json")] + ".txt"),
+     "--out"),
     (lambda args: args.extend(["--condition", "nocorner"]), "--condition"),
     (lambda args: args.extend(["--jobs", "0"]), "--jobs"),
 ])
@@ -394,9 +395,10 @@ def test_command_refuses_and_writes_nothing(netlist, tmp_path, capsys, change, f
     args = ["calibrate", "designs/sar10.toml", "--sizing", str(RESULT), "--netlist", str(netlist), "--decap",
             "cells/decap.spice", "--out", str(out), "--runs", str(tmp_path / "runs")]
     change(args)
+    asked = Path(args[args.index("--out") + 1])
     assert main(args) == 2
     assert f"error: {field}" in capsys.readouterr().err
-    assert not out.exists() and not (tmp_path / "runs").exists()
+    assert not out.exists() and not asked.exists() and not (tmp_path / "runs").exists()
 
 
 def test_command_writes_the_calibration(netlist, tmp_path, capsys):
@@ -408,3 +410,17 @@ def test_command_writes_the_calibration(netlist, tmp_path, capsys):
     assert list(data["conditions"]) == ["tt"]
     assert (tmp_path / "runs" / "tt" / "calibrate.cir").is_file()
     assert "tt" in capsys.readouterr().out
+
+
+def test_model_takes_a_calibration_of_todays_netlist_only(sized, calibration, tmp_path):
+    design, data = sized
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps(calibration))
+    rows = calibrate.measured_rows(path, design, list(CORNERS), data)
+    assert rows["c_d_f"][0] == calibration["conditions"]["tt"]["scaled"]["minimum"]["c_d_f"]
+    stale = dict(calibration, netlist_digest="0" * 64)
+    path.write_text(json.dumps(stale))
+    with pytest.raises(calibrate.CalibrationError, match="another netlist"):
+        calibrate.measured_rows(path, design, list(CORNERS), data)
+    with pytest.raises(calibrate.CalibrationError, match="no such file"):
+        calibrate.measured_rows(tmp_path / "none.json", design, list(CORNERS), data)

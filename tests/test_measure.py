@@ -367,8 +367,10 @@ def write_wake(folder, copies):
     for level, errors in copies:
         columns.append([level] * 8 + [level + error for error in errors] + [level + errors[-1]])
     current = [40e-6] * 4 + [0.5e-6] * 4 + [60e-6] * 7
-    lines = [" " + "".join(f"{name:<16}" for name in ("time", "vref_a", "vref_b", "vref_c", "supply_a"))]
-    for row in zip(times, *columns, current):
+    # the boost node high through the sleep, falling from 1.8 V at the wake to 0 at the second decision
+    boost = [0.0] * 4 + [1.8] * 4 + [1.8, 0.0] + [0.0] * 5
+    lines = [" " + "".join(f"{name:<16}" for name in ("time", "vref_a", "vref_b", "vref_c", "supply_a", "boost_a"))]
+    for row in zip(times, *columns, current, boost):
         lines.append("".join(f"{value: .8e} " for value in row))
     (folder / "wake.txt").write_text("\n".join(lines) + "\n")
     return folder
@@ -386,7 +388,7 @@ def test_wake_post_end_to_end(tmp_path, low, high):
         copies.append((level, errors))
     figures = printed(post("wake_post.py", write_wake(tmp_path, copies), "--timeline", str(TIMELINE)))
     assert list(figures) == ["settle_us", "settle_fine_us", "settle_sleep_us", "settle_low_us", "settle_high_us",
-                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua", "active_ua"]
+                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua", "active_ua", "boost_us"]
     settles = {copy: 0.995 + outside[copy] for copy in outside}
     for copy, value in settles.items():
         assert figures[f"settle_{copy}_us"] == pytest.approx(value, abs=1e-6)
@@ -397,6 +399,41 @@ def test_wake_post_end_to_end(tmp_path, low, high):
     assert figures["sleep_ua"] == pytest.approx(0.5, rel=1e-6)
     # the supply steps from 0.5 uA to 60 uA at the wake's first decision, before the last two conversions
     assert figures["active_ua"] == pytest.approx(60.0, rel=1e-6)
+    # hand value: 1.8 V at the first decision, 0.995 us after the wake, falling linearly to 0 over the next 1 us
+    assert figures["boost_us"] == pytest.approx(1.495, abs=1e-6)
+
+
+BOOST_TIMES = np.array([0.0, 1e-6, 2e-6, 3e-6, 9e-6])
+
+
+@pytest.mark.parametrize("boosting, expected", [
+    # high at the wake, crossing 0.9 V halfway from 2 to 3 us: 1.5 us after a wake at 1 us
+    ([1.8, 1.8, 1.8, 0.0, 0.0], 1.5e-6),
+    # already low at the wake
+    ([0.0, 0.0, 0.0, 0.0, 0.0], 0.0),
+    # never falls: the window
+    ([1.8, 1.8, 1.8, 1.8, 1.8], 7e-6),
+])
+def test_boost_time_against_hand_values(boosting, expected):
+    assert measure.boost_time(BOOST_TIMES, np.array(boosting), 1e-6, 8e-6) == pytest.approx(expected, abs=1e-12)
+
+
+def test_boost_time_refuses_a_record_that_misses_the_wake():
+    with pytest.raises(measure.MeasureError, match="does not hold the wake"):
+        measure.boost_time(BOOST_TIMES, np.ones(5), 1e-6, 10e-6)
+
+
+@pytest.mark.parametrize("sleep, refused", [(-1.1e-9, True), (-0.9e-9, False)])
+def test_sleep_current_below_the_floor_is_refused(tmp_path, sleep, refused):
+    copies = [(1.0, [0.0] * 6)] * 3
+    folder = write_wake(tmp_path, copies)
+    text = (folder / "wake.txt").read_text().replace(f"{0.5e-6: .8e}", f"{sleep: .8e}")
+    (folder / "wake.txt").write_text(text)
+    if refused:
+        with pytest.raises(measure.MeasureError, match="sign or its source"):
+            measure.wake_figures(folder, TIMELINE)
+    else:
+        assert measure.wake_figures(folder, TIMELINE)["sleep_ua"] == pytest.approx(sleep * 1e6, rel=1e-6)
 
 
 def test_wake_post_reads_the_window_for_a_copy_outside_at_the_end(tmp_path):

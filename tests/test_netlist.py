@@ -106,11 +106,17 @@ def test_switch_bank_has_the_design_file_switches(design):
     assert found["Xreference_b9"][0] == ["b9", "rb9", "vref", "vref"]
 
 
-def refused(tmp_path, data, field, capsys):
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    """The sizing result names its design file from the top of the repository."""
+    monkeypatch.chdir(ROOT)
+
+
+def refused(tmp_path, data, field, capsys, *words):
     path = tmp_path / "sizing.json"
     path.write_text(data if isinstance(data, str) else json.dumps(data))
     out = tmp_path / "cells"
-    assert main(["netlist", str(DESIGN), "--sizing", str(path), "--out-dir", str(out)]) == 2
+    assert main(["netlist", "designs/sar10.toml", "--sizing", str(path), "--out-dir", str(out), *words]) == 2
     message = capsys.readouterr().err
     assert re.search(rf"error: {re.escape(field)}:", message), message
     assert not out.exists() or not any(out.iterdir())
@@ -153,8 +159,54 @@ def test_refuses_a_garbled_sizing_file(tmp_path, capsys):
 
 def test_refuses_a_missing_sizing_file(tmp_path, capsys):
     out = tmp_path / "cells"
-    assert main(["netlist", str(DESIGN), "--sizing", str(tmp_path / "none.json"), "--out-dir", str(out)]) == 2
+    assert main(["netlist", "designs/sar10.toml", "--sizing", str(tmp_path / "none.json"), "--out-dir", str(out)]) == 2
     assert "--sizing:" in capsys.readouterr().err and not out.exists()
+
+
+def test_refuses_a_sizing_of_another_design_file(tmp_path, sized, capsys):
+    data = copy.deepcopy(sized)
+    data["design"] = "tests/cases/sar4.toml"
+    refused(tmp_path, data, "--sizing", capsys)
+
+
+def test_refuses_a_missing_one_shot_inverter(tmp_path, sized, capsys):
+    data = copy.deepcopy(sized)
+    del data["oneshot"]["inverter"]["nfet"]
+    refused(tmp_path, data, "oneshot.inverter.nfet", capsys)
+
+
+def test_scaled_copy_is_refused_over_the_sized_netlists(tmp_path, sized, capsys):
+    assert main(["netlist", "designs/sar10.toml", "--resistors-at", "ss_hot", "--out-dir", "build/cells"]) == 2
+    assert "--out-dir:" in capsys.readouterr().err
+
+
+def test_scaled_copy_lengthens_every_resistor_by_the_kits_factor(tmp_path, sized, design):
+    from fusref import kit
+    hot = next(c for c in design.conditions if c.name == "ss_hot")
+    # the factor is tc1 and tc2 at 125 C against 27 C with the sheet of high passives; the sheet itself is the kit's
+    tc1, tc2, tnom = kit.resistor_coefficients(hot.passives)
+    typical = kit.resistor_coefficients("typ")
+
+    def scale(temp, tc1, tc2, tnom):
+        return 1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2
+
+    factor = scale(125, tc1, tc2, tnom) / scale(25, tc1, tc2, tnom) / (scale(27, *typical) / scale(25, *typical))
+    assert main(["netlist", "designs/sar10.toml", "--resistors-at", "ss_hot", "--out-dir", str(tmp_path)]) == 0
+    scaled = {name: p for name, _, _, p in instances((tmp_path / "refbuf.spice").read_text())}
+    drawn = {name: p for name, _, _, p in instances((ROOT / "cells" / "refbuf.spice").read_text())}
+    for name in ("Xbias_resistor", "Xgate_resistor", "Xoneshot_resistor"):
+        assert float(scaled[name]["l"]) == pytest.approx(float(drawn[name]["l"]) * factor, abs=1e-4)
+    assert not (tmp_path / "cdac10_sw.spice").exists()
+
+
+def test_decap_cell_is_read_from_its_netlist(tmp_path):
+    assert netlist.decap_cell_farad() == pytest.approx(25 * 2e-15 * 20.15 * 20.15, rel=1e-9)
+    with pytest.raises(netlist.NetlistError, match="no such file"):
+        netlist.decap_cell_farad(tmp_path / "decap.spice")
+    (tmp_path / "decap.spice").write_text(".subckt decap vref vss\nXCvss vref vss sky130_fd_pr__cap_mim_m3_1 w=20\n"
+                                          ".ends decap\n")
+    with pytest.raises(netlist.NetlistError, match="cannot read"):
+        netlist.decap_cell_farad(tmp_path / "decap.spice")
 
 
 def test_reference_switches_are_sized_at_the_cold_crossing(design):
