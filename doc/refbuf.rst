@@ -320,7 +320,8 @@ These figures come from ``signoff sim signoff/fusref.toml wake loop`` on the com
 At ``ss_hot`` and ``ff_hot`` every copy settles at the first decision instant after the boost ends, since while the boost lasts the amplifier sits off V_q by more than the band.
 The boost lasts longest at ``ss_hot`` here, 1.645 us, because ngspice keeps the one-shot's resistor at its 27 C value there.
 
-Over 40 mismatch samples at ``tt`` ``dc_error_mv`` ran from -7.20 to +7.02 mV, which misses the stretch row ``dc_error_mc`` in 22 samples, with a sigma of 3.4 mV.
+Over 40 mismatch samples at ``tt``, ``settle_us`` ran from 0.578 to 0.995 us and ``boost_us`` from 1.103 to 1.151 us (``signoff sim signoff/fusref.toml wake --corner tt --samples 40``).
+Over the same samples ``dc_error_mv`` ran from -7.20 to +7.02 mV, which misses the stretch row ``dc_error_mc`` in 22 samples, with a sigma of 3.4 mV.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
 ``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
