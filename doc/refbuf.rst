@@ -161,8 +161,13 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``oneshot_resistor``, ``oneshot_capacitor``
      - res_xhigh_po_0p35, cap_mim_m3_1
      - 0.35, 31.48
-     - 107.56, 31.48
-     - 793 kohm, 2.0 pF
+     - 126.46, 31.48
+     - 933 kohm, 2.0 pF
+   * - ``delay_p``, ``delay_n``
+     - pfet_01v8, nfet_01v8
+     - 3.0, 0.42
+     - 0.35, 1
+     - 1
    * - ``startup_pull_a`` to ``_c``
      - pfet_01v8
      - 0.42
@@ -238,8 +243,8 @@ Each run starts from the operating point with ``en`` high and the DAC idle, and 
 ``en`` falls at 2 us and rises at 1002 us, and the conversions run from that edge for 6 us.
 A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for the last 20 us of the sleep, so the three copies wake after the sleep, from 0 V and from ``vdd``.
 ``benches/wake_post.py`` refuses a run whose two halves of the V_q window differ by more than 2 uV (DR16).
-``settle_us`` is the worst copy's time from the rising edge of ``en`` to the last decision instant at which |e| exceeds 0.98 mV, and reads 6 us when the last instant is still outside.
-``settle_fine_us`` is the time at which |e| comes into the band, interpolated between that instant and the next, so that samples never all print one value.
+``settle_us`` is the worst copy's time from the rising edge of ``en`` to the last decision instant at which ``|e|`` exceeds 0.98 mV, and reads 6 us when the last instant is still outside.
+``settle_fine_us`` is the time at which ``|e|`` comes into the band, interpolated between that instant and the next, so that samples never all print one value.
 ``sleep_ua`` is the first copy's mean supply current over the last 100 us of the sleep, and ``active_ua`` its mean over the last two conversions.
 ``boost_us`` is the time from the wake until the first copy's one-shot output falls through half of its level.
 The sleep current at ``tt`` is a tenth of a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
