@@ -409,6 +409,13 @@ def resistor_factor(design, condition, typical, temperature_coefficient=True):
                     / kits.resistor_factor(typical.temp, typical.passives, design.kit))
 
 
+def temperature_factor(design, condition):
+    """The kit's tc1 and tc2 factor of res_xhigh_po at a condition against tt, which ngspice drops (DR13): the part
+    of resistor_factor that the temperature coefficient adds, the sheet's corner being the kit's own."""
+    typical = design.conditions[0]
+    return resistor_factor(design, condition, typical, True) / resistor_factor(design, condition, typical, False)
+
+
 def mim_factor(design, condition, side):
     """A cap_mim_m3_1 of the given side at a condition against typical passives."""
     return kits.mim_farad(side, side, condition.passives, design.kit) / kits.mim_farad(side, side, "typ", design.kit)

@@ -145,14 +145,8 @@ def model_header(process, passives, kit="sky130A"):
 # netlist
 
 def temperature_factor(design, condition):
-    """The kit's tc1 and tc2 factor of res_xhigh_po at a condition against tt, which ngspice drops (DR13).
-
-    It is the part of fusref.buffer.resistor_factor that the temperature
-    coefficient adds; the sheet's corner comes from the parameter file.
-    """
-    typical = design.conditions[0]
-    return (circuit.resistor_factor(design, condition, typical, True)
-            / circuit.resistor_factor(design, condition, typical, False))
+    """The kit's tc1 and tc2 factor of res_xhigh_po at a condition against tt, which ngspice drops (DR13)."""
+    return circuit.temperature_factor(design, condition)
 
 
 def digest(text):

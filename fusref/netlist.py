@@ -348,14 +348,11 @@ def write(design, data, command, folder, resistors_at=None):
     if resistors_at is None:
         texts = {"refbuf": refbuf(design, data, command).text(), "cdac10_sw": cdac10_sw(design, command).text()}
     else:
-        from .buffer import resistor_factor
+        from .buffer import temperature_factor
         names = {condition.name: condition for condition in design.conditions}
         if resistors_at not in names:
             raise NetlistError("--resistors-at", f"{resistors_at} is none of {', '.join(names)}")
-        condition, typical = names[resistors_at], design.conditions[0]
-        # the part of the factor that the temperature coefficient adds; the sheet's corner is the kit's own
-        factor = resistor_factor(design, condition, typical, True) / resistor_factor(design, condition, typical, False)
-        texts = {"refbuf": refbuf(design, data, command, factor).text()}
+        texts = {"refbuf": refbuf(design, data, command, temperature_factor(design, names[resistors_at])).text()}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []

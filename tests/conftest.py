@@ -19,3 +19,14 @@ def run_fusref(tmp_path):
 
     run.folder = tmp_path
     return run
+
+
+@pytest.fixture(scope="module")
+def here():
+    """The top of the repository as the working folder, where the design file names its paths from."""
+    import os
+
+    old = os.getcwd()
+    os.chdir(ROOT)
+    yield ROOT
+    os.chdir(old)

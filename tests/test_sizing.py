@@ -1,6 +1,5 @@
 import json
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -14,14 +13,6 @@ from fusref.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "build" / "sizing" / "refbuf.json"
-
-
-@pytest.fixture(scope="module")
-def here():
-    old = os.getcwd()
-    os.chdir(ROOT)
-    yield ROOT
-    os.chdir(old)
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,4 @@
 import json
-import os
 import re
 import shutil
 from pathlib import Path
@@ -21,14 +20,6 @@ BITS = 10
 # hand values: 2 us quiet and 1 ms of sleep, a bit cycle of 1 / 12 MHz
 WAKE = 1002e-6
 BIT = 1e-6 / 12
-
-
-@pytest.fixture(scope="module")
-def here():
-    old = os.getcwd()
-    os.chdir(ROOT)
-    yield ROOT
-    os.chdir(old)
 
 
 @pytest.fixture(scope="module")
