@@ -4,12 +4,12 @@ DESIGN = designs/sar10.toml
 SIZING = build/sizing/refbuf.json
 
 NETLISTS = build/cells/refbuf.spice build/cells/cdac10_sw.spice
-STIMULUS = build/stimulus/wake.spice
+STIMULUS = build/stimulus/wake.spice build/stimulus/sar.spice build/stimulus/sine.spice
 CALIBRATION = build/sizing/calibration.json
 JOBS ?= 2
 TEMPCO = ss_hot ff_hot ff_cold
 
-.PHONY: all arrays size netlist stimulus calibrate tempco views coupling tables test clean
+.PHONY: all arrays size netlist stimulus calibrate tempco speed views coupling tables test clean
 
 all: arrays size netlist stimulus calibrate
 
@@ -49,11 +49,20 @@ tempco: netlist stimulus
 	done; \
 	exit $$status
 
+# the model's time against ngspice's on the sar bench's conversions at tt, and on a full ramp
+speed: all
+	$(PYTHON) benches/speed.py
+
 # switch controls of the converting benches, from the codes that the model uses
 stimulus: $(STIMULUS)
 
-$(STIMULUS): $(DESIGN) signoff/fusref.limits.toml $(wildcard fusref/*.py)
-	$(FUSREF) stimulus $(DESIGN) --bench wake --out-dir build/stimulus
+build/stimulus/wake.spice build/stimulus/sine.spice: build/stimulus/%.spice: $(DESIGN) signoff/fusref.limits.toml \
+    $(wildcard fusref/*.py)
+	$(FUSREF) stimulus $(DESIGN) --bench $* --out-dir build/stimulus
+
+# the sar bench's worst conversions are those that the sized loop's model ranks worst
+build/stimulus/sar.spice: $(SIZING) $(DESIGN) signoff/fusref.limits.toml $(wildcard tables/*.csv) $(wildcard fusref/*.py)
+	$(FUSREF) stimulus $(DESIGN) --bench sar --sizing $(SIZING) --out-dir build/stimulus
 
 # copy the fresh SPICE and LEF views over the committed ones, after a change to the compiler
 views: arrays netlist stimulus

@@ -27,7 +27,7 @@ The design file
 
 ``designs/sar10.toml`` describes the client's converter.
 The unit capacitance comes from the compiler's kit formula for the side given, and the corners from the locked limits file, so neither is retyped.
-The top-plate parasitic and the routing coupling come from the extracted ``cdac10``, and ``make coupling`` prints both.
+The top-plate parasitic, the routing coupling and the bottom plates' own parasitics come from the extracted ``cdac10``, and ``make coupling`` prints them in the design file's form.
 
 .. list-table:: Converter of ``designs/sar10.toml``
    :header-rows: 1
@@ -47,6 +47,12 @@ The top-plate parasitic and the routing coupling come from the extracted ``cdac1
    * - ``top_parasitic``
      - 95.57 fF
      - top plate to ground, from ``make coupling``
+   * - ``bottom_ground``
+     - 3.96 to 123.98 fF
+     - each bottom plate to ground, b0 to b9 and the terminating unit, from ``make coupling``
+   * - ``bottom_coupling``
+     - 20 pairs, 1.02 to 74.45 fF
+     - bottom plates to each other, the pairs of 1 fF or more, from ``make coupling``
    * - ``clock``
      - 12 MHz
      - bit clock, one bit cycle of 83.3 ns
@@ -56,6 +62,9 @@ The top-plate parasitic and the routing coupling come from the extracted ``cdac1
    * - ``decision_before_end``
      - 5 ns
      - the comparator decides this long before the end of each bit cycle
+   * - ``break_before_make``
+     - 0.5 ns
+     - the plates that leave ``vref`` open this long before the ones that join it close
    * - ``vcm``, ``vref``, ``vdd``
      - 0.5 V, 1.0 V, 1.8 V
      - top-plate sampling voltage, reference and nominal supply
@@ -84,17 +93,29 @@ Charge conservation on the top plate gives, for the plates S on ``vref`` after a
 
 Seen from ``vref``, the edge connects C_eq = C_S (C_tot + C_p - C_S) / (C_tot + C_p), with C_S the capacitance on ``vref``, precharged to V_pre = V_ref - Q / C_eq.
 
+The bottom plates also have their own parasitics, C_g,i to ground and C_ij to each other, mostly the met2 lines below the array.
+The plates on ``vref`` charge them too, so the edge draws
+
+.. math::
+
+   Q' = Q + \sum_{i \in S} \Big[ C_{g,i} (b_i' - b_i) + \sum_j C_{ij} \big( (b_i' - b_i) - (b_j' - b_j) \big) \Big]
+
+and C_eq grows by the sum over S of C_g,i and of C_ij to the plates off ``vref``.
+Adjacent bits of the extracted ``cdac10`` are coupled by about 30 fF, and a reset of one with the trial of the next moves the pair 2 V_ref apart, which is most of the charge of the small bits' edges.
+Without these terms the sequence read 81 fC at the trial of bit 3 in code 0, where an ngspice run of the switch bank and the extracted ``cdac10`` on an ideal 1.0 V reference drew 190 fC, and 3.127 pC at the worst edge against 3.360 pC.
+With them it reads 188 fC and 3.345 pC, and every bit cycle of that conversion but the first lies within 3 % of the run (the first within 5 %).
+
 .. list-table:: Load of the default design, C_tot 10.03 pF, from ``python3 -m fusref load designs/sar10.toml``
    :header-rows: 1
 
    * - Figure
      - Value
    * - worst edge, the return of the MSB with the trial of bit 8, below mid-scale
-     - 3.127 pC, 0.3119 C_tot V_ref
+     - 3.345 pC, 0.3336 C_tot V_ref
    * - mean over a 1024-code ramp
-     - 6.68 pC a conversion, 6.68 uA at 1 MS/s
+     - 7.48 pC a conversion, 7.48 uA at 1 MS/s
 
-The tests hold the sequence to hand values and to ngspice.
+The tests hold the sequence to hand values and to ngspice, the hand values of the ideal array with the bottom plates' parasitics set to 0.
 Without C_p the trial of the MSB draws C_tot V_ref / 4 at any input, and the worst edge 5/16 C_tot V_ref.
 The k-th bit cycle, counted from 1, draws 2^-k (1 - 2^-k) C_tot V_ref on average over a full ramp, 0.6657 C_tot V_ref a conversion for 10 bits.
 An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasitic gives every edge's charge within 0.005 % of the sequence, in ``tests/test_load.py``.
@@ -143,7 +164,7 @@ The model integrates both with the devices at their large-signal values.
    * - I_B
      - bleeder current from the nfet table at the bias generator's V_GS and V_DS = v
    * - i_DAC
-     - the edge's charge as a first-order pulse, Q e^(-t/tau) / tau
+     - the edge's charge through the reference switches at their large-signal resistance, below
    * - I_T
      - tail current at the condition, from the bias generator's mirror
    * - p_N, p_P
@@ -161,10 +182,20 @@ The pulling nfet has its drain on the pass gate and needs more V_GS as the gate 
 Both nfets take the body effect that the follower table shows at the balanced pair, since the current tables hold the body at the source.
 At small Delta the pair has the slope g_m1, and near balance it is the tanh of a pair in weak inversion, which the model takes instead where no shares are given.
 
-The switch time constant is tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)), with R_S the reference pfets of the plates on ``vref`` in parallel, R_G the ground nfets of the others in parallel and C_G' their capacitance, each R as V / I at a V_DS of 20 mV from the tables.
-The tables hold the body at the source, so the reference pfets are taken in an n-well on ``vref``, which the switch bank must draw (DR15's figures).
+A reference pfet passing 1.0 V has little overdrive and saturates.
+At ``tt`` it carries 12.7 uA/um at a V_SD of 0.5 V, where its resistance at 20 mV would give 35 uA/um.
+The switches therefore close ``break_before_make`` after the edge, and the charge still to flow, q, follows the V_SD x of the switches, which starts at Q' / C_eq, at most V_ref, and falls as
+
+.. math::
+
+   \frac{dx}{dt} = -\frac{x}{C_x \left( x / I_S(x) + R_G C_G' / (C_G' + C_p) \right)}, \qquad q = C_x x, \quad C_x = Q' / x(0)
+
+with I_S(x) the table's current of the pfets on ``vref`` at V_SG = V_ref, R_G the ground nfets of the other plates in parallel, as V / I at a V_DS of 20 mV, and C_G' their capacitance.
+Each step takes x at the resistance of the step's middle.
+Without the start at V_ref, a plate that leaves ``vref`` drags the lumped edge's V_SD to 1.77 V at the worst edge, where the run shows the joining plate about 0.2 V below ``vss``.
+The tables hold the body at the source, so the reference pfets are taken in an n-well on ``vref``, which the switch bank draws (DR15's figures).
 In an n-well on ``vdd`` they would be 2 to 6 times more resistive at the cold corners (DR9's figures).
-Residues carry from edge to edge, and a pulse not finished at the next edge goes on.
+Residues carry from edge to edge, and charge not delivered at the next edge goes on as a first-order pulse, with tau = C_eq (R_S + R_G C_G' / (C_G' + C_p)) and R_S the mean of x / I_S(x) over the edge's swing.
 At the end of a conversion the plates leave ``vref``, and the rest of the pulse is not drawn.
 The error is e = v - V_q at each decision instant, with V_q the operating point of the loop with the DAC idle.
 The worst error is the largest ``|e|`` with its sign, and the model reports where it falls.
@@ -172,8 +203,14 @@ The worst error is the largest ``|e|`` with its sign, and the model reports wher
 Linearised about the operating point, the loop has G_m = g_m1 R_1 g_mP and the pass-gate pole p2 = 1 / (R_1 C_G), with R_1 in parallel with the output conductance of the amplifier, and the crossover omega_c = G_m / C_D.
 Its closed-loop poles are the roots of s^2 + (p2 + b) s + p2 (b + omega_c) = 0, with b the output conductance over C_out.
 With p2 at 4.5 omega_c and b small they are -1.5 omega_c and -3 omega_c, and the dominant pole s1 carries twice the step, so at a decision instant the error is -2 (Q / C_D) e^(s1 t) and s2 has died out (DR1).
-With ``--calibration`` the model takes the run's G_m, p2 and C_D at no load instead.
-C_out takes C_D, the tail scales until G_m is the run's, and the fixed capacitance at the gate beside the pass device's C_gg moves until p2 is the run's.
+With ``--calibration`` the model takes the run's G_m, gate pole, mirror lag and C_D at no load instead.
+C_out takes C_D, the tail scales until G_m is the run's, and the fixed capacitance at the gate beside the pass device's C_gg moves until the gate pole is the run's.
+
+Half of the pair's drive reaches the pass gate at once and half through the load mirror, whose own node lags.
+``fusref calibrate`` fits the phase of the run's transconductance, from 1 to 60 degrees of lag, with atan(omega / p_g) + atan(omega tau_m) - atan(omega tau_m / 2), and records the gate pole p_g and the lag tau_m beside the one-pole p2.
+At ``tt`` the fit gives p_g = 466 Mrad/s and tau_m = 1.27 ns, within 0.27 degrees at every point, where the one-pole p2, the 45 degree point, is 320 Mrad/s.
+In the model the mirror's pushing current then follows its target through a first-order lag of tau_m.
+The tables' loop of the sizing has no lag.
 Large-signal, the gate swings further than the linear loop assumes, the pass device gives more current than g_mP predicts, and the recovery is faster (DR2).
 Where a current runs out the error moves at I / C_out, the bleeder's current for an error upwards and the pass device at the amplifier's swing limit for one downwards.
 
@@ -181,10 +218,13 @@ Integration
 ~~~~~~~~~~~
 
 Each step is an exponential Rosenbrock-Euler step of the two nodes, exact for a linear loop and of second order otherwise.
+With a mirror lag each step is taken twice, the second time with the mirror's target moving linearly to where the first left it, and the lag is solved exactly over the step.
+The switches' V_SD falls by an exponential step at the resistance of the step's middle.
 A bit cycle has 49 steps, short after the edge so that a pulse faster than a step is not delayed, and the decision instant ends a step.
 Conversions run side by side.
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
-On the sized design, steps four times finer moved the worst error of a 64-conversion ramp by 0.4 % at ``tt``, 0.1 % at ``ss_hot`` and 0.6 % at ``ff_cold``, in a run outside CI.
+On the sized design with the calibrated loop, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.6 % at ``tt``, 0.6 % at ``ss_hot``, 1.2 % at ``ff_cold`` and 1.1 % at ``ff_hot``, in a run outside CI.
+A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
 ``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 3.0 s of processor for the two 1024-conversion ramps, about 1.5 s for each.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
@@ -237,7 +277,8 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
-On the sized amplifier the model reads -424.1 uV against ngspice's -289.3 uV at ``tt`` and -624.4 uV against -379.9 uV at ``ss_hot``, 47 % and 64 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+On the sized amplifier the tables' model reads -429.8 uV against ngspice's -312.9 uV at ``tt`` and -592.1 uV against -382.3 uV at ``ss_hot``, 37 % and 55 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+That bench closes its edge through one ideal switch of the first-order time constant and runs the model without the calibration, so it holds the tables' loop alone, where the conversion benches below hold the calibrated one.
 At the operating point its static offset agrees within 0.06 mV, its tail node within 9 mV and its pass gate's V_SG within 4 mV.
 On the sizing before the bias generator's own tables, whose edge the model read 39 % and 42 % high, its gate and ``vref`` followed ngspice's within a few percent through the first 20 ns of the edge.
 After that its error decayed about 8 % slower, which at omega_c t near 6 grew to 40 % at the decision instant, the sensitivity of DR14.
@@ -247,7 +288,11 @@ With the pair's tail node at the current tables' value and no body effect, the m
 What the model leaves out
 -------------------------
 
-The model leaves out the tail node's own settling and the pole of the input pair's mirror, the parasitic capacitance of R_1 and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
+The model leaves out the tail node's own settling, the parasitic capacitance of R_1 and the leakage of the DAC's reference pfets in sleep, whose gates are at vdd.
+Without ``--calibration`` it also leaves out the mirror's lag.
 It takes the pair's body effect as the shift at the balanced pair.
 The pair's shares and the mirror's room are built at the nominal tail current, so the model's offset while the boost lasts is only an estimate.
 Without ``--calibration`` it takes G_m, p2 and C_D from the tables and the stated drain capacitance, where the run of ``fusref calibrate`` gives them from the schematic (DR14).
+The switch's V_SD starts at the lumped edge's Q' / C_eq, at most V_ref, while the plate that joins ``vref`` is dragged below ``vss`` by the plates that leave it, by about 0.2 V at the worst edge in ngspice.
+A start at V_ref plus the top plate's fall instead made the delivery faster and moved the ``ff_cold`` figure of the ``sar`` bench from 30.6 % to 37.5 % on the one-pole calibration, and was not kept.
+The DAC's charge is scaled by the MiM's corner factor as a whole, its routing parasitics too, although the extracted routing does not follow the MiM's corner.

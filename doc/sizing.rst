@@ -83,7 +83,7 @@ The sizing reads them from the kit and applies them to the bias generator's resi
 The resistor then ranges from 0.68 times its ``tt`` value at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.37 times at ``ss_cold``.
 With the MiM of the passive corner as well, the one-shot's RC runs from 0.60 times typical at ``ff_hot``, ``ff_hot_low`` and ``ss_hot_low`` to 1.53 times at ``ss_cold``, and 0.99 times at ``ss_hot``.
 The one-shot's first inverter, a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, trips at 0.445 of ``vdd`` at ``tt`` by the tables, 0.396 at ``ss_cold`` and 0.531 at ``ff_hot``, and the boost lasts the RC times ln(1 / (1 - trip)).
-The trip moves against the RC, so the boost's time runs from 0.68 times typical at ``ss_hot_low`` to 1.31 times at ``ss_cold`` and ``ff_room_high``.
+The trip moves against the RC, so the boost's time runs from 0.68 times typical at ``ss_hot_low`` to 1.31 times at ``ss_cold``, and 1.30 times at ``ff_room_high``.
 The sizing refuses a design whose span, 0.6 to 1.54 times typical in ``designs/sar10.toml``, leaves out the boost's time at any condition, and sizes the one-shot at both ends of the span (DR10).
 
 Bounds of the decap
@@ -168,21 +168,21 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - Figure
      - Value
    * - C_D
-     - 71.7 pF, 18.7 pF of MiM over 53.0 pF of gate capacitance, 10600 um2
+     - 76.6 pF, 20.0 pF of MiM over 56.7 pF of gate capacitance, 11336 um2
    * - bias generator
      - 2.5 uA a branch, 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um
    * - tail and pass device's quiescent current
-     - 20.61 uA and 25.0 uA
+     - 24.80 uA and 25.0 uA
    * - replica
      - 6.25 uA
    * - R1
-     - 44.6 kohm, res_xhigh_po 0.69 um by 14.12 um
+     - 38.4 kohm, res_xhigh_po 0.69 um by 12.17 um
    * - boost
-     - 3 times the tail, bleeder and replica for 1.10 us typical, 62 uA of tail and 75 uA of sink
+     - 4 times the tail, bleeder and replica for 1.00 us typical, 99 uA of tail and 100 uA of sink
    * - one-shot
-     - 933 kohm of res_xhigh_po 0.35 um by 126.46 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
+     - 848 kohm of res_xhigh_po 0.35 um by 114.97 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
    * - peak pass-device current
-     - 269 uA, at ``ff_hot``
+     - 285 uA, at ``ff_hot``
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -193,27 +193,27 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Fingers
      - Count
    * - ``input_pair``
-     - 7.78
+     - 9.36
      - 0.5
      - 2
      - 2
    * - ``tail``
-     - 59.88
+     - 72.15
      - 1
-     - 12
+     - 15
      - 1
    * - ``load_mirror``
-     - 25.50
+     - 30.73
      - 0.5
-     - 6
+     - 7
      - 2
    * - ``pass_device``
-     - 16.44
+     - 17.72
      - 0.35
      - 4
      - 1
    * - ``replica``
-     - 4.11
+     - 4.43
      - 0.35
      - 1
      - 1
@@ -243,9 +243,9 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - 2
      - 2
    * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 119.76, 32.97, 131.76
+     - 216.48, 49.50, 197.60
      - 1
-     - 24, 7, 27
+     - 44, 10, 40
      - 1
 
 .. list-table:: Predicted figures by condition, from the same run
@@ -260,128 +260,129 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Active current (uA)
      - Sleep drift (mV)
    * - ``tt``
-     - 2.72
-     - 6.03
-     - 8.18, 5.21
-     - -0.424
-     - -1.05
-     - 63.4
-     - -0.19
+     - 3.12
+     - 6.47
+     - 7.62, 5.16
+     - -0.459
+     - -0.91
+     - 68.4
+     - -0.23
    * - ``ss_hot``
-     - 3.10
-     - 6.76
-     - 9.06, 6.62
-     - -0.628
-     - -1.77
-     - 98.5
-     - -20.69
+     - 3.51
+     - 7.16
+     - 8.32, 6.79
+     - -0.630
+     - -1.55
+     - 106.2
+     - -25.79
    * - ``ff_cold``
-     - 2.75
-     - 6.23
-     - 7.78, 4.59
-     - -0.285
-     - -0.65
-     - 51.0
+     - 3.15
+     - 6.68
+     - 7.25, 4.58
+     - -0.340
+     - -0.55
+     - 55.0
      - -0.01
    * - ``ff_hot``
-     - 4.83
-     - 11.15
-     - 6.75, 5.71
-     - -0.030
-     - -0.94
-     - 138.2
-     - -43.15
+     - 5.05
+     - 10.90
+     - 6.93, 5.48
+     - -0.033
+     - -0.77
+     - 148.9
+     - -53.77
    * - ``ss_cold``
-     - 1.65
-     - 3.52
-     - 10.94, 5.89
-     - -3.225
-     - -1.68
-     - 37.2
+     - 1.85
+     - 3.71
+     - 10.41, 5.40
+     - -10.400
+     - -1.50
+     - 40.3
      - -0.01
    * - ``ff_hot_low``
-     - 4.26
-     - 9.83
-     - 8.44, 7.21
-     - -0.125
-     - -2.04
-     - 135.4
-     - -43.16
+     - 4.65
+     - 10.03
+     - 7.95, 7.39
+     - -0.118
+     - -1.75
+     - 145.9
+     - -53.78
    * - ``ss_hot_low``
-     - 3.83
-     - 8.90
-     - 9.00, 7.42
-     - -0.188
-     - -2.22
-     - 132.4
-     - -22.06
+     - 4.25
+     - 9.24
+     - 8.72, 7.14
+     - -0.180
+     - -1.93
+     - 142.6
+     - -27.50
    * - ``ss_room_low``
-     - 3.24
-     - 7.45
-     - 7.61, 5.43
-     - -0.248
-     - -1.14
-     - 73.4
-     - -0.13
+     - 3.48
+     - 7.48
+     - 7.58, 5.22
+     - -0.290
+     - -1.01
+     - 79.1
+     - -0.16
    * - ``ss_room_high``
-     - 2.54
-     - 5.49
-     - 7.77, 4.92
-     - -0.701
-     - -0.99
-     - 55.2
-     - -0.12
+     - 2.55
+     - 5.14
+     - 8.29, 4.75
+     - -0.938
+     - -0.88
+     - 59.6
+     - -0.15
    * - ``ff_room_low``
-     - 3.47
-     - 7.92
-     - 7.41, 5.67
-     - -0.182
-     - -1.06
-     - 75.7
-     - -0.30
+     - 3.72
+     - 7.93
+     - 7.40, 5.20
+     - -0.173
+     - -0.93
+     - 81.6
+     - -0.37
    * - ``ff_room_high``
      - 2.73
-     - 5.86
-     - 7.52, 5.12
-     - -0.524
-     - -0.91
-     - 57.0
-     - -0.28
+     - 5.48
+     - 8.06, 4.72
+     - -0.540
+     - -0.79
+     - 61.6
+     - -0.35
 
 The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
-Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale at most conditions and the trial of the MSB at ``ff_room_high``.
-The worst corner error is -0.628 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 138.2 uA at ``ff_hot``, against the limit of 150 uA.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.22 mV at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 3.97 nA, at ``ff_hot``.
-The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.66 us after ``en`` rises.
-That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
-The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.745 us, within the 1.75 us of the enable limit less the margin.
+Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale, at every condition.
+The worst corner error is -0.630 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 148.9 uA at ``ff_hot``, against the limit of 150 uA.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.93 mV at ``ss_hot_low``.
+The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 6.14 nA, at ``ff_hot``.
+The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.495 us after ``en`` rises.
+That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.00 us, since while the boost lasts the model's loop sits off V_q by more than the band.
+The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.578 us, within the 1.75 us of the enable limit less the margin.
 
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -3.225 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, and a wake of 2.578 us, past the enable limit of 2 us.
-There the amplifier's swing, 0.15 V above a tail node at 0.26 V, gives the pass device only 2.2 uA/um at the V_SD that the droop limit leaves, where the sizing's rule finds 11.6 uA/um at ``ss_hot``, the least of the corners.
-A pass device wide enough for that crossing by the same rule would be about five times as wide, with about five times the gate capacitance.
-At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, the model predicts a wake of 2.328 us and -0.701 mV, past the error target, which the crossings are not sized to.
+The model predicts -10.400 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, and a wake of 2.745 us, past the enable limit of 2 us.
+In the previous sizing run the amplifier's swing there, 0.15 V above a tail node at 0.26 V, gave the pass device only 2.2 uA/um at the V_SD that the droop limit leaves, where the sizing's rule found 11.6 uA/um at ``ss_hot``, the least of the corners.
+A pass device wide enough for that crossing by the same rule would then have been about five times as wide, with about five times the gate capacitance.
+The sizing run does not print these densities, and they have not been worked out again for the present sizing.
+At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, the model predicts a wake of 2.412 us and -0.938 mV, past the error target, which the crossings are not sized to.
 Both crossings stay open under ``unbuilt:study:corner_crossings``.
-The model's static offset reaches -2.22 mV at ``ss_hot_low`` and -2.04 mV at ``ff_hot_low``, both crossings, past the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners.
+The model's static offset stays within the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners, at every condition, and comes closest to it at the crossings ``ss_hot_low`` and ``ff_hot_low``.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
 ``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
 ``make`` writes them to ``build/sizing/calibration.json``.
-In ``python3 -m fusref calibrate designs/sar10.toml --compare``, 21 of the 66 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
+The comparison below is ``python3 -m fusref calibrate designs/sar10.toml --compare`` on the schematic of the present sizing, with the resistors scaled by the kit's factor.
+In it 29 of the 66 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
 C_D holds within 0.5 % at every condition.
-G_m misses by -5.21 % at ``tt`` and by -7.68 % at ``ss_hot`` with no load, by +7.21 % at ``ff_cold`` with the sink and by +4.52 % at ``ff_hot`` with no load, from the tables' gate gain and pass-device g_m against the run's operating point.
-p2 misses with the sink by -4.15 % at ``tt``, by -3.84 % at ``ff_cold`` and by -6.50 % at ``ff_hot``, and by -5.89 % at ``ff_hot`` with no load, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains.
-At ``ss_hot`` p2 holds, +0.96 % with no load and -0.85 % with the sink.
-The largest miss is G_m at ``ss_cold``, -10.74 % with no load.
+At the corners G_m misses by -3.28 % and -4.59 % at ``ss_hot`` with no load and with the sink, by +7.48 % and +5.94 % at ``ff_cold`` and by +6.04 % at ``ff_hot`` with the sink, from the tables' gate gain and pass-device g_m against the run's operating point, and holds within 3 % at ``tt``.
+p2 misses by -3.13 % and -4.86 % at ``tt``, by -3.67 % and -5.05 % at ``ff_cold`` and by -6.23 % and -7.01 % at ``ff_hot``, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains, and holds at ``ss_hot``.
+The largest misses are at ``ss_cold``, -6.77 % in G_m and +7.96 % in p2 with no load.
 A test holds the estimates at the four corners to the run within 3 % and lists these misses.
 
-``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, p2 and C_D with no load from the run, in place of the estimates (Load model, Loop model).
-With them the worst corner error on the ramp is -0.438 mV at ``ss_hot``, ``ss_cold`` reads -2.310 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.752 mV and -0.774 mV, past the error target.
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates (Load model, Loop model).
+With them the worst corner error on the ramp is -0.621 mV at ``ss_hot``, ``ss_cold`` reads -9.594 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.836 mV and -0.666 mV, past the error target.
 The sizing itself runs on the estimates.
-On one worst edge of the sized amplifier in ngspice, with an ideal tail, R1 and C_D, the model reads 47 % high at ``tt`` and 64 % high at ``ss_hot`` (Load model, Checks of the model), so the sizing is conservative there.
+The conversion benches hold the calibrated model to ngspice at the corners (Load model, Against the conversion benches).
 
 Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid.
 The resistor lengths come from the kit's own formula of res_xhigh_po, the sheet resistance times leff / weff with weff = w - 0.056 + 2 sw_polycd, the current-crowding term below 0.69 um and two heads, and leave out its voltage coefficients.

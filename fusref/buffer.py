@@ -451,21 +451,109 @@ def switch_resistances(design, library, condition):
     return np.array(reference), np.array(ground)
 
 
+# grid of V_SD over which the reference pfets' large-signal resistance is averaged
+SWING_STEP = 0.005
+
+
+def reference_currents(design, library, condition, swing):
+    """Current of each plate's reference pfet, gate at 0 V and source at vref, at each V_SD of swing, (points,
+    plates); 0 for the terminating unit, which has no reference switch."""
+    pfet = library.table(PFET, condition)
+    columns = []
+    for name in [f"b{k}" for k in range(design.bits)] + ["bt"]:
+        part = design.switches[name].reference
+        columns.append(np.zeros(swing.size) if part is None else
+                       part.w * np.asarray(pfet.current(part.l, design.vref, swing), dtype=float))
+    return np.array(columns).T
+
+
+def switch_resistance(design, library, condition, on, swing_start):
+    """Large-signal resistance of the reference switches of each edge: R(V) = V / I(V) averaged over the V_SD that
+    the edge sweeps, from swing_start down to 0.
+
+    A pfet passing 1.0 V has little overdrive, so it saturates: at tt it
+    carries 12.7 uA/um at 0.5 V against the 35 uA/um that its resistance at
+    20 mV would give.  A first-order pulse whose time constant is C_eq times
+    this mean resistance delivers its charge with the same mean delay as the
+    switch does, which is what the error a few loop time constants later
+    follows.
+    """
+    swing_start = np.abs(np.asarray(swing_start, dtype=float))
+    highest = float(swing_start.max()) if swing_start.size else 0.0
+    count = max(2, int(np.ceil(highest / SWING_STEP)) + 1)
+    middles = (np.arange(count) + 0.5) * SWING_STEP
+    currents = on.reshape(-1, on.shape[-1]) @ reference_currents(design, library, condition, middles).T
+    if np.any(currents <= 0):
+        raise BufferError("switch", f"an edge at {condition.name} has no reference switch that conducts")
+    # cumulative integral of V / I(V) at the grid's boundaries, 0 at V = 0
+    integral = np.concatenate([np.zeros((currents.shape[0], 1)),
+                               np.cumsum(middles / currents * SWING_STEP, axis=1)], axis=1)
+    flat = swing_start.ravel()
+    position = flat / SWING_STEP
+    index = np.minimum(position.astype(np.int64), count - 1)
+    fraction = position - index
+    rows = np.arange(flat.size)
+    area = integral[rows, index] + fraction * (integral[rows, index + 1] - integral[rows, index])
+    linear = SWITCH_PROBE / (on.reshape(-1, on.shape[-1]) @ reference_currents(design, library, condition,
+                                                                              np.array([SWITCH_PROBE]))[0])
+    mean = np.where(flat > SWING_STEP, area / np.maximum(flat, SWING_STEP), linear)
+    return mean.reshape(swing_start.shape)
+
+
+def reference_length(design):
+    """The one length of the reference pfets, whose current curve the model reads."""
+    lengths = {design.switches[f"b{k}"].reference.l for k in range(design.bits)
+               if design.switches[f"b{k}"].reference is not None}
+    if len(lengths) != 1:
+        raise BufferError("switch", f"the reference pfets have {len(lengths)} lengths, and the model reads one curve "
+                                    f"for all")
+    return lengths.pop()
+
+
+def switch_curve(design, library, conditions):
+    """model.Curve of the reference pfets' current per um against V_SD, gate at 0 V and source at vref, a row for
+    each condition."""
+    length = reference_length(design)
+    swing = np.arange(0.0, GRID_END + SWING_STEP / 2, SWING_STEP)
+    rows = [np.asarray(library.table(PFET, condition).current(length, design.vref, swing), dtype=float)
+            for condition in conditions]
+    return model.Curve(0.0, SWING_STEP, np.array(rows))
+
+
+def switch_drive(design, library, condition, sequence):
+    """Reference pfet width on vref after every edge in um, the resistance of the ground path in series with it, and
+    the V_SD of the switches as they close, all shaped as the edges' charge."""
+    _, ground = switch_resistances(design, library, condition)
+    widths = np.array([0.0 if design.switches[name].reference is None else design.switches[name].reference.w
+                       for name in design.plate_names])
+    on = sequence.on_reference
+    capacitances = np.array(design.capacitances)
+    rest = (~on) @ capacitances
+    series = rest / (rest + design.top_parasitic) / ((~on) @ (1 / ground))
+    # the lumped edge's V_SD, charge over C_eq, exceeds vref where a plate leaving vref drags the one that joins it
+    # below vss, which the real plates, moving one after the other, do much less
+    lumped = np.divide(sequence.charge, sequence.ceq, out=np.zeros_like(sequence.charge), where=sequence.ceq > 0)
+    swing = np.clip(np.abs(lumped), 1e-3, design.vref)
+    return on @ widths, series, swing
+
+
 def edges(design, library, condition, sequence, factor=1.0):
     """Charge, ceq and the first-order time constant of every edge at a condition.
 
     The plates on vref after the edge charge through their reference pfets in
-    parallel, against the other plates through their ground nfets, with the
-    top-plate parasitic beside them and no resistance of its own.
+    parallel, at their large-signal resistance over the edge's swing, against
+    the other plates through their ground nfets, with the top-plate parasitic
+    beside them and no resistance of its own.
     """
-    reference, ground = switch_resistances(design, library, condition)
+    _, ground = switch_resistances(design, library, condition)
     capacitances = np.array(design.capacitances) * factor
     on = sequence.on_reference
-    conductance_on = on @ (1 / reference)
     conductance_off = (~on) @ (1 / ground)
     rest = (~on) @ capacitances
     ceq = sequence.ceq * factor
-    tau = ceq * (1 / conductance_on + rest / (rest + design.top_parasitic) / conductance_off)
+    swing = np.divide(sequence.charge, sequence.ceq, out=np.zeros_like(sequence.charge), where=sequence.ceq > 0)
+    resistance = switch_resistance(design, library, condition, on.astype(float), swing)
+    tau = ceq * (resistance + rest / (rest + design.top_parasitic) / conductance_off)
     return sequence.charge * factor, ceq, tau
 
 

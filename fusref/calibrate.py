@@ -35,6 +35,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from . import buffer as circuit
 from . import kit as kits
@@ -54,6 +55,9 @@ SWEEP = (1e3, 3e8, 50)
 # far enough from the loop's poles that the opened loop keeps less than 1e-6 of its gain at 1 kHz
 CLOSING_INDUCTANCE = 1e6
 HOLDING_CAPACITANCE = 1.0
+# the sense's capacitor competes only with the closing inductance, so it can be smaller; 1 F there left the held
+# sense of ss_cold with 1e-3 of rounding noise near 300 MHz
+DRIVE_CAPACITANCE = 1e-3
 # the held node of each AC run moves by at most this share of the driven one; ff_room_low's maximum load reads
 # 3.8e-4 from 30 MHz, which moves G_m, p2 and C_D by far less than the 3 % they are held to
 HELD = 1e-3
@@ -61,6 +65,11 @@ HELD = 1e-3
 START_PHASE = 0.5
 # the one-pole fit takes the points whose phase has fallen between these, in degrees
 FIT_PHASE = (1.0, 20.0)
+# the fit of the gate pole and the mirror's lag takes the points whose phase has fallen between these, in degrees,
+# and fits them within MIRROR_RESIDUAL degrees; a lag below LAG_FLOOR over the gate pole reads as none
+MIRROR_PHASE = (1.0, 60.0)
+MIRROR_RESIDUAL = 2.0
+LAG_FLOOR = 1e-3
 CROSSOVER_ROUNDS = 20
 # the sizing's table estimates are held to the run within this share (DR14)
 AGREEMENT = 0.03
@@ -241,7 +250,7 @@ def deck(design, condition, header, netlist, decap, currents=CURRENTS):
                       f"ven_{name} en_{name} 0 {condition.vdd:g}",
                       f"x{name} vdd_{name} 0 vref_in en_{name} vref_{name} sense_{name} {cell}",
                       f"lclose_{name} sense_{name} vref_{name} {CLOSING_INDUCTANCE:g}",
-                      f"cdrive_{name} sense_{name} drive_{name} {HOLDING_CAPACITANCE:g}",
+                      f"cdrive_{name} sense_{name} drive_{name} {DRIVE_CAPACITANCE:g}",
                       f"vdrive_{name} drive_{name} 0 dc 0 ac 1",
                       f"chold_{name} vref_{name} hold_{name} {HOLDING_CAPACITANCE:g}",
                       f"vhold_{name} hold_{name} 0 dc 0 ac 0"]
@@ -329,6 +338,47 @@ def transconductance(frequency, response):
     return float(response[0].real), 2 * math.pi * pole_hz, fit, float(gain)
 
 
+def mirror_fit(frequency, response):
+    """(gate pole in rad/s, mirror lag in s, worst residual in degrees) of a transconductance's phase.
+
+    Half of the amplifier's drive reaches the pass gate at once and half
+    through the load mirror, so the phase lag is taken as atan(omega / p_g) +
+    atan(omega tau) - atan(omega tau / 2), fitted by least squares over the
+    points whose lag lies between the bounds of MIRROR_PHASE.  A lag that
+    fits no better than LAG_FLOOR reads as 0 and p_g as the one-pole p2.
+    """
+    frequency, response = checked_response(frequency, response, "transconductance")
+    omega = 2 * math.pi * frequency
+    lag = -np.degrees(np.unwrap(np.angle(response)))
+    chosen = (lag >= MIRROR_PHASE[0]) & (lag <= MIRROR_PHASE[1])
+    if np.count_nonzero(chosen) < 4:
+        raise CalibrationError("transconductance", f"has fewer than 4 points with a phase between "
+                                                   f"{MIRROR_PHASE[0]:g} and {MIRROR_PHASE[1]:g} deg for the fit")
+    w, target = omega[chosen], lag[chosen]
+
+    # the lag is fitted as a share of the gate pole's time constant, bounded below by 0
+    def residual(values):
+        pole = math.exp(values[0])
+        tau = values[1] / pole
+        return np.degrees(np.arctan(w / pole) + np.arctan(w * tau) - np.arctan(w * tau / 2)) - target
+
+    start = [math.log(float(w[np.argmin(np.abs(target - 45.0))])), 0.5]
+    found = optimize.least_squares(residual, start, bounds=([-np.inf, 0.0], [np.inf, 20.0]), x_scale=[1.0, 1.0],
+                                   xtol=1e-14, ftol=1e-14, gtol=1e-14)
+    if not found.success:
+        raise CalibrationError("transconductance", f"the fit of the gate pole and the mirror lag failed: "
+                                                   f"{found.message}")
+    pole = math.exp(float(found.x[0]))
+    tau = float(found.x[1]) / pole
+    worst = float(np.abs(found.fun).max())
+    if worst > MIRROR_RESIDUAL:
+        raise CalibrationError("transconductance", f"the gate pole and mirror lag fit the phase only within "
+                                                   f"{worst:.2f} deg, over {MIRROR_RESIDUAL:g}")
+    if tau * pole < LAG_FLOOR:
+        return pole, 0.0, worst
+    return pole, tau, worst
+
+
 def capacitance(frequency, admittance, gm):
     """(C in F, crossover in Hz) of an admittance, Im(Y) / omega at the frequency where G_m / (2 pi C) falls.
 
@@ -404,9 +454,12 @@ def figures(folder, currents=CURRENTS):
             check_held(small.columns[f"held_vref_{name}"], f"held_vref_{name}")
             check_held(small.columns[f"held_sense_{name}"], f"held_sense_{name}")
             gm, pole, fit, gain = transconductance(small.scale, small.columns[f"gm_{name}"])
+            gate_pole, mirror_lag, residual = mirror_fit(small.scale, small.columns[f"gm_{name}"])
             farad, crossover = capacitance(small.scale, small.columns[f"y_{name}"], gm)
             gate = gate_gain(small.columns[f"gate_{name}"], f"gate_{name}")
-            entry = {"gm_s": gm, "p2_rad_s": pole, "p2_fit_rad_s": fit, "gain_at_p2": gain, "c_d_f": farad,
+            entry = {"gm_s": gm, "p2_rad_s": pole, "p2_fit_rad_s": fit, "gain_at_p2": gain,
+                     "gate_pole_rad_s": gate_pole, "mirror_lag_s": mirror_lag, "mirror_fit_deg": residual,
+                     "c_d_f": farad,
                      "crossover_hz": crossover, "pole_ratio": pole / (2 * math.pi * crossover),
                      "gate_gain": gate, "pass_gm_s": gm / gate}
             entry["offset_v"] = float(operating.columns[f"offset_{name}"][0])
@@ -509,8 +562,9 @@ def calibrate(design, sizing_path, netlist_path, decap_path="cells/decap.spice",
         "decap": str(decap_path),
         "simulator": tables.simulator_version(),
         "method": {
-            "loop": f"vref_sense joined to vref by {CLOSING_INDUCTANCE:g} H and both tied to AC sources by "
-                    f"{HOLDING_CAPACITANCE:g} F, so the operating point is the closed loop's own",
+            "loop": f"vref_sense joined to vref by {CLOSING_INDUCTANCE:g} H, vref tied to an AC source by "
+                    f"{HOLDING_CAPACITANCE:g} F and vref_sense by {DRIVE_CAPACITANCE:g} F, so the operating point is "
+                    f"the closed loop's own",
             "gm_s": "current that the buffer delivers into the held vref over V(vref_sense), real part at the "
                     "sweep's first frequency",
             "gate_gain": "V(gate) / V(vref_sense) at the sweep's first frequency, vref held; pass_gm_s is G_m over it",
@@ -714,42 +768,47 @@ def run_command(args, words, refusals):
 # the model's loop with the run's figures
 
 def calibrated_loop(loop, measured, rounds=CROSSOVER_ROUNDS):
-    """A copy of a model.Loop whose small-signal G_m, p2 and C_D at its operating point are the run's.
+    """A copy of a model.Loop whose small-signal G_m, gate pole and C_D at its operating point are the run's.
 
-    measured holds arrays of gm_s, p2_rad_s and c_d_f with one value a row.
-    c_out takes C_D.  The pair's drive is proportional to its tail, so the
-    tail is scaled until G_m is the run's, and c_gate, the fixed part of the
-    gate's capacitance beside the pass device's own C_gg, moves until
-    g_gate / C_gate is the run's p2.  Both are solved together, in at most
-    `rounds` rounds, and a c_gate that would fall to zero is refused.
+    measured holds arrays of gm_s, p2_rad_s and c_d_f with one value a row,
+    and may hold gate_pole_rad_s and mirror_lag_s.  c_out takes C_D.  The
+    pair's drive is proportional to its tail, so the tail is scaled until G_m
+    is the run's, and c_gate, the fixed part of the gate's capacitance beside
+    the pass device's own C_gg, moves until g_gate / C_gate is the gate pole:
+    the fitted one, with the mirror's lag beside it, where measured holds
+    them, and the one-pole p2 otherwise.  Both are solved together, in at
+    most `rounds` rounds, and a c_gate that would fall to zero is refused.
     """
-    target = {key: np.broadcast_to(np.asarray(measured[key], dtype=float), (loop.count,))
-              for key in ("gm_s", "p2_rad_s", "c_d_f")}
+    keys = ("gm_s", "p2_rad_s", "c_d_f") + (("gate_pole_rad_s", "mirror_lag_s") if "gate_pole_rad_s" in measured
+                                             else ())
+    target = {key: np.broadcast_to(np.asarray(measured[key], dtype=float), (loop.count,)) for key in keys}
     for key, values in target.items():
-        if not (np.all(np.isfinite(values)) and np.all(values > 0)):
-            raise CalibrationError(key, "needs a positive finite value for every row of the loop")
+        if not np.all(np.isfinite(values)) or not np.all(values > 0 if key != "mirror_lag_s" else values >= 0):
+            raise CalibrationError(key, "needs a finite value for every row of the loop, positive but for the lag")
+    pole = target.get("gate_pole_rad_s", target["p2_rad_s"])
     rows = np.arange(loop.count)
-    current = replace(loop, c_out=target["c_d_f"].copy())
+    current = replace(loop, c_out=target["c_d_f"].copy(),
+                      mirror_lag=target.get("mirror_lag_s", np.zeros(loop.count)).copy())
     for _ in range(rounds):
         v, s = current.equilibrium()
         small = current.small_signal(v, s)
         close = (np.abs(small.transconductance / target["gm_s"] - 1) < 1e-9) \
-            & (np.abs(small.gate_pole / target["p2_rad_s"] - 1) < 1e-9)
+            & (np.abs(small.gate_pole / pole - 1) < 1e-9)
         if close.all():
             return current
         conductance = small.gate_pole * current.gate_load(s, rows)
-        c_gate = current.c_gate + conductance * (1 / target["p2_rad_s"] - 1 / small.gate_pole)
+        c_gate = current.c_gate + conductance * (1 / pole - 1 / small.gate_pole)
         if np.any(c_gate <= 0):
             row = int(np.argmax(c_gate <= 0))
-            raise CalibrationError("p2_rad_s", f"row {row}: a pass-gate pole of {target['p2_rad_s'][row]:.4g} "
+            raise CalibrationError("p2_rad_s", f"row {row}: a pass-gate pole of {pole[row]:.4g} "
                                                f"rad/s needs less capacitance than the pass device's own C_gg")
         current = replace(current, tail=current.tail * target["gm_s"] / small.transconductance, c_gate=c_gate)
     raise CalibrationError("loop", f"G_m and p2 still moved after {rounds} rounds")
 
 
 def measured_rows(path, design, names, data, copy="scaled", load="minimum"):
-    """gm_s, p2_rad_s and c_d_f of each named condition, in order, from a calibration of the netlist that the
-    sizing result `data` gives today."""
+    """gm_s, p2_rad_s, c_d_f, gate_pole_rad_s and mirror_lag_s of each named condition, in order, from a
+    calibration of the netlist that the sizing result `data` gives today."""
     path = Path(path)
     try:
         calibration = json.loads(path.read_text())
@@ -763,7 +822,7 @@ def measured_rows(path, design, names, data, copy="scaled", load="minimum"):
     if calibration.get("netlist_digest") != digest(netlists.refbuf(design, data, "").text()):
         raise CalibrationError("--calibration", f"{path} calibrates another netlist than the sizing result gives; "
                                                 f"run fusref netlist and fusref calibrate again")
-    rows = {key: [] for key in ("gm_s", "p2_rad_s", "c_d_f")}
+    rows = {key: [] for key in ("gm_s", "p2_rad_s", "c_d_f", "gate_pole_rad_s", "mirror_lag_s")}
     for name in names:
         try:
             figures = conditions[name][copy][load]

@@ -77,6 +77,8 @@ def parser():
     stimulating.add_argument("--bench", required=True, help="bench whose stimulus is written, such as wake")
     stimulating.add_argument("--set", action="append", default=[], metavar="SECTION.KEY=VALUE",
                              help="override a value of the design file")
+    stimulating.add_argument("--sizing", default="build/sizing/refbuf.json",
+                             help="sizing result, whose model ranks the worst conversions of sar (default %(default)s)")
     stimulating.add_argument("--out-dir", default="build/stimulus", help="folder of the files (default %(default)s)")
     calibrating = commands.add_parser("calibrate", help="G_m, p2 and C_D of the netlisted buffer from ngspice (DR14)")
     calibrating.add_argument("design", help="design file, such as designs/sar10.toml")
@@ -224,13 +226,16 @@ def run_netlist(args, words):
 
 
 def run_stimulus(args):
-    from . import design as designs, stimulus
+    from . import design as designs, sizing, stimulus
 
     # the folder is left out of the command, so that the committed copy equals a fresh build elsewhere
     words = ["stimulus", args.design, "--bench", args.bench] + [word for entry in args.set for word in ("--set", entry)]
+    if args.bench == "sar" and args.sizing != "build/sizing/refbuf.json":
+        words += ["--sizing", args.sizing]
     try:
         design = designs.load(args.design, args.set)
-        made = stimulus.describe(design, args.bench, "python3 -m fusref " + shlex.join(words))
+        data = sizing.read_result(args.sizing, design) if args.bench == "sar" else None
+        made = stimulus.describe(design, args.bench, "python3 -m fusref " + shlex.join(words), data)
         paths = stimulus.write(made, args.out_dir)
     except (stimulus.StimulusError,) + refusals() as error:
         print(f"fusref: error: {error}", file=sys.stderr)

@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass, field as dataclass_field
 from pathlib import Path
 
+import numpy as np
+
 from . import kit, quantity
 from . import load as load_sequence
 from .arrays import rules
@@ -18,7 +20,8 @@ LEAST_LENGTH = 0.15
 
 TOP_KEYS = {"kit", "limits", "tables", "converter", "crossing", "switch", "sizing"}
 CONVERTER_KEYS = {"resolution", "unit", "unit_coupling", "top_parasitic", "parasitic_run", "clock", "sampling_cycles",
-                  "decision_before_end", "vcm", "vref", "vdd"}
+                  "decision_before_end", "vcm", "vref", "vdd", "bottom_ground", "bottom_coupling",
+                  "break_before_make"}
 SIZING_KEYS = {"error_target", "droop_limit", "pole_ratio", "mos_cap_density", "buffer_area", "drain_capacitance",
                "sleep", "bias_start", "wake_margin", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
 CONDITION_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
@@ -102,6 +105,27 @@ class Design:
     limits: dict
     sizing: Sizing
     overrides: tuple = dataclass_field(default=())
+    bottom_ground: tuple = dataclass_field(default=())      # F, one a plate, the terminating unit last
+    bottom_coupling: tuple = dataclass_field(default=())    # (plate, plate, F)
+    break_before_make: float = 0.0                          # s from an edge until the plates to vref close
+
+    @property
+    def plate_names(self):
+        return [f"b{k}" for k in range(self.bits)] + ["bt"]
+
+    @property
+    def bottom_ground_farad(self):
+        """Capacitance of each bottom plate to ground, beside its MiM, as an array; zeros when the file gives none."""
+        return np.array(self.bottom_ground) if self.bottom_ground else np.zeros(self.bits + 1)
+
+    @property
+    def bottom_coupling_farad(self):
+        """Capacitance between bottom plates as a symmetric (plates, plates) array with a zero diagonal."""
+        matrix = np.zeros((self.bits + 1, self.bits + 1))
+        for first, second, value in self.bottom_coupling:
+            matrix[first, second] += value
+            matrix[second, first] += value
+        return matrix
 
     @property
     def unit_farad(self):
@@ -342,7 +366,8 @@ def load(path, overrides=None):
     tables_path = Path(text(data, "", "tables"))
 
     where = "converter"
-    converter = table(data[where], where, CONVERTER_KEYS)
+    converter = table(data[where], where, CONVERTER_KEYS, optional=("bottom_ground", "bottom_coupling",
+                                                                               "break_before_make"))
     bits = count(converter, where, "resolution", least=2)
     if bits > 16:
         raise DesignError(f"{where}.resolution", f"{bits} is above 16 bits")
@@ -388,4 +413,55 @@ def load(path, overrides=None):
         conditions=conditions, limits=limits,
         sizing=sizing(data["sizing"], vref / 2 ** bits),
         overrides=overrides,
+        bottom_ground=bottom_ground(converter, where, bits),
+        bottom_coupling=bottom_coupling(converter, where, bits),
+        break_before_make=break_before_make(converter, where, before_end, clock),
     )
+
+
+def break_before_make(converter, where, before_end, clock):
+    """Time from an edge until the plates that join vref close, after the ones that leave it have opened."""
+    key = "break_before_make"
+    if key not in converter:
+        return 0.0
+    value = measure(converter, where, key, "s", "nonnegative")
+    if not value < 1 / clock - before_end:
+        raise DesignError(f"{where}.{key}", f"{value * 1e9:g} ns does not end before the decision instant")
+    return value
+
+
+def bottom_ground(converter, where, bits):
+    """The bottom plates' capacitance to ground, b0 first and the terminating unit last; none when not given."""
+    key = "bottom_ground"
+    if key not in converter:
+        return ()
+    values = converter[key]
+    if not isinstance(values, list) or len(values) != bits + 1:
+        raise DesignError(f"{where}.{key}", f"needs {bits + 1} capacitances, b0 to b{bits - 1} and bt")
+    try:
+        return tuple(quantity.read(value, "F", "nonnegative") for value in values)
+    except quantity.QuantityError as error:
+        raise DesignError(f"{where}.{key}", str(error)) from None
+
+
+def bottom_coupling(converter, where, bits):
+    """Pairs of bottom plates with the capacitance between them, as (plate, plate, F) with plate indices."""
+    key = "bottom_coupling"
+    if key not in converter:
+        return ()
+    names = [f"b{k}" for k in range(bits)] + ["bt"]
+    entries = converter[key]
+    if not isinstance(entries, list):
+        raise DesignError(f"{where}.{key}", "needs a list of [plate, plate, capacitance]")
+    pairs = []
+    for entry in entries:
+        if not (isinstance(entry, list) and len(entry) == 3 and entry[0] in names and entry[1] in names
+                and entry[0] != entry[1]):
+            raise DesignError(f"{where}.{key}", f"{entry!r} is not [plate, plate, capacitance] of two plates of "
+                                                f"{', '.join(names)}")
+        try:
+            value = quantity.read(entry[2], "F", "nonnegative")
+        except quantity.QuantityError as error:
+            raise DesignError(f"{where}.{key}", str(error)) from None
+        pairs.append((names.index(entry[0]), names.index(entry[1]), value))
+    return tuple(pairs)

@@ -4,7 +4,8 @@ Bottom-plate sampling leaves every bottom plate on the input and the top plate
 on vcm.  The edge that starts bit cycle k sets the trial of bit bits-1-k and,
 unless the previous bit was kept, resets the bit before it.  The top plate
 floats from the first edge on, with its parasitic to ground, so the charge
-that vref supplies follows from charge conservation on the top plate alone.
+that vref supplies follows from charge conservation on the top plate alone.  The bottom plates' own parasitics, to ground and to each
+other, add the charge that their moves draw through the plates on vref.
 """
 
 import math
@@ -119,6 +120,13 @@ def sequence(design, inputs):
     charge = np.where(on_reference, step, 0.0) @ capacitances
     switched = on_reference @ capacitances
     ceq = switched * (floating - switched) / floating
+    # the bottom plates' own parasitics, to ground and to each other, which the plates on vref also charge
+    ground, coupling = design.bottom_ground_farad, design.bottom_coupling_farad
+    moved = after - before
+    own = moved * ground + moved * coupling.sum(axis=1) - moved @ coupling
+    charge = charge + np.where(on_reference, own, 0.0).sum(axis=2)
+    off = (~on_reference).astype(float)
+    ceq = ceq + (on_reference * (ground + off @ coupling)).sum(axis=2)
     vpre = design.vref - charge / ceq
     return Sequence(inputs=inputs, codes=codes, charge=charge, ceq=ceq, vpre=vpre, top=top,
                     on_reference=on_reference)

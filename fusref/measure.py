@@ -391,9 +391,9 @@ def settle_fine(times, vref, level, decisions, band, wake, window):
     return float(decisions[k] + share * (decisions[k + 1] - decisions[k]) - wake)
 
 
-def mean_current(times, current, start, stop):
+def mean_current(times, current, start, stop, window_field="sleep_window"):
     """Mean current in A over [start, stop], weighted by time."""
-    return window_mean(times, current, start, stop, "current", "sleep_window")
+    return window_mean(times, current, start, stop, "current", window_field)
 
 
 @dataclass(frozen=True)

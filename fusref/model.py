@@ -123,9 +123,10 @@ class Loop:
     gate_capacitance: Curve = None
     pair_pull: Surface = None
     pair_push: Surface = None
+    mirror_lag: np.ndarray = 0.0
 
     ROWS = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
-            "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance")
+            "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance", "mirror_lag")
 
     def __post_init__(self):
         if self.gate_bias_boost is None:
@@ -142,6 +143,8 @@ class Loop:
         for name in ("c_gate", "c_out", "linear_range", "gate_resistance"):
             if np.any(getattr(self, name) <= 0):
                 raise ModelError(name, "must be positive")
+        if np.any(self.mirror_lag < 0):
+            raise ModelError("mirror_lag", "cannot be negative")
         if self.curve_row is None:
             self.curve_row = np.arange(count) if self.pass_current.rows == count else np.zeros(count, np.int64)
         self.curve_row = np.broadcast_to(np.asarray(self.curve_row, dtype=np.int64), (count,)).copy()
@@ -159,31 +162,40 @@ class Loop:
         if self.linear and not np.all(self.transconductance > 0):
             raise ModelError("transconductance", "a linear input pair needs a positive transconductance")
 
-    def gate(self, v, s, rows, scale):
-        """Net current that pulls the pass gate down (raising its V_SG), with its slopes in vref and in V_SG."""
+    def parts(self, v, s, rows, scale):
+        """The pair's current that pulls the pass gate down and the mirrored current that pushes it up, each with its
+        slopes in vref and in V_SG."""
         curve = self.curve_row[rows]
         difference = self.vref_in[rows] - v
         room, room_s = self.compliance.at(s, curve)
+        zero = 0 * v
         if self.linear:
             slope = self.transconductance[rows]
-            drive, drive_v, drive_s = slope * difference, -slope + 0 * v, 0 * v
-        elif self.pair_pull is not None:
+            return slope * difference, -slope + zero, zero, zero, zero, zero
+        if self.pair_pull is not None:
             current = scale * self.tail[rows]
             pull, pull_s, pull_d = self.pair_pull.at(s, difference, curve)
             push, push_s, push_d = self.pair_push.at(s, difference, curve)
-            drive = current * (pull - push * room)
-            drive_v = -current * (pull_d - push_d * room)
-            drive_s = current * (pull_s - push_s * room - push * room_s)
+            return (current * pull, -current * pull_d, current * pull_s,
+                    current * push * room, -current * push_d * room, current * (push_s * room + push * room_s))
+        half = scale * self.tail[rows] / 2
+        width = self.linear_range[rows]
+        steer = np.tanh(difference / width)
+        floor, floor_s, floor_steer = self.pull_compliance.at(s, steer, curve)
+        push, pull = half * (1 - steer), half * (1 + steer)
+        steer_v = -(1 - steer * steer) / width
+        return (floor * pull, steer_v * (floor_steer * pull + floor * half), floor_s * pull,
+                floor * push * room, steer_v * (floor_steer * push * room - floor * half * room),
+                floor_s * push * room + floor * push * room_s)
+
+    def gate(self, v, s, rows, scale, lagged=None):
+        """Net current that pulls the pass gate down (raising its V_SG), with its slopes in vref and in V_SG; with
+        lagged, the mirror's pushing current is that, held over the step."""
+        pull, pull_v, pull_s, push, push_v, push_s = self.parts(v, s, rows, scale)
+        if lagged is None:
+            drive, drive_v, drive_s = pull - push, pull_v - push_v, pull_s - push_s
         else:
-            half = scale * self.tail[rows] / 2
-            width = self.linear_range[rows]
-            steer = np.tanh(difference / width)
-            floor, floor_s, floor_steer = self.pull_compliance.at(s, steer, curve)
-            push, pull = half * (1 - steer), half * (1 + steer)
-            net = pull - push * room
-            drive = floor * net
-            drive_v = -(1 - steer * steer) / width * (floor * half * (1 + room) + floor_steer * net)
-            drive_s = floor_s * net - floor * push * room_s
+            drive, drive_v, drive_s = pull - lagged, pull_v, pull_s
         bias = np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias[rows], self.gate_bias_boost[rows]))
         resistance = self.gate_resistance[rows]
         return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance
@@ -268,10 +280,13 @@ class Timing:
             raise ModelError("timing", "needs one or more bit cycles and no negative idle time")
 
 
-def cycle_steps(timing, fineness=1):
-    """Step lengths of one bit cycle, fine after the edge and coarse later; the decision instant ends a step."""
+def cycle_steps(timing, fineness=1, delay=None):
+    """Step lengths of one bit cycle, fine after the edge and coarse later; the decision instant ends a step, and
+    so does a delay before the switches close, when one is given."""
     # the first steps are short so that a pulse much faster than a step is not delayed by half a step
     head = [0.1e-9] * 5 + [0.5e-9] * 7 + [1e-9] * 8
+    if delay:
+        head = [delay / 2] * 2 + head
     if sum(head) >= timing.decision_delay:
         head = []
     head = head + _even(timing.decision_delay - sum(head), 2.5e-9)
@@ -336,16 +351,49 @@ def _phi_one_slope(x):
 
 
 class Stepper:
-    """One step of the exponential Rosenbrock-Euler method on vref and the pass-gate V_SG."""
+    """One step of the exponential Rosenbrock-Euler method on vref and the pass-gate V_SG.
+
+    Where the loop has a mirror lag, the mirror's pushing current follows its
+    target with that time constant, held by the stepper from step to step and
+    taken as settled at the first step; the gate sees its mean over each step.
+    """
 
     def __init__(self, loop, rows):
         self.loop, self.rows = loop, rows
         self.sink = loop.sink[rows]
+        self.lag = loop.mirror_lag[rows]
+        self.mirror = None
+
+    def lagged(self, target, end, dt):
+        """The mirror's mean pushing current over dt, and its value at the end, with its target moving linearly from
+        target to end over the step; the exact solution of the first-order lag."""
+        ratio = dt / np.maximum(self.lag, 1e-18)
+        slope = (end - target) / np.maximum(ratio, 1e-18)
+        decay = np.exp(-ratio)
+        start = self.mirror - target + slope
+        mean = (target + end) / 2 - slope + start * (1 - decay) / np.maximum(ratio, 1e-18)
+        final = end - slope + start * decay
+        lagging = self.lag > 0
+        return np.where(lagging, mean, (target + end) / 2), np.where(lagging, final, end)
 
     def step(self, v, s, dt, force, c_total, scale):
+        """One step; where the loop has a mirror lag, a first pass with the mirror's target held finds where the
+        target ends, and a second takes the target's linear move over the step."""
+        if not np.any(self.lag > 0):
+            return self._step(v, s, dt, force, c_total, scale, None)
+        target = self.loop.parts(v, s, self.rows, scale)[3]
+        if self.mirror is None:
+            self.mirror = target
+        mean, _ = self.lagged(target, target, dt)
+        v_end, s_end, _ = self._step(v, s, dt, force, c_total, scale, mean)
+        end = self.loop.parts(v_end, s_end, self.rows, scale)[3]
+        mean, self.mirror = self.lagged(target, end, dt)
+        return self._step(v, s, dt, force, c_total, scale, mean)
+
+    def _step(self, v, s, dt, force, c_total, scale, pushing):
         loop, rows = self.loop, self.rows
         out, out_v, out_s, pass_ = loop.output(v, s, rows, scale)
-        gate, gate_v, gate_s = loop.gate(v, s, rows, scale)
+        gate, gate_v, gate_s = loop.gate(v, s, rows, scale, pushing)
         c_gate = loop.gate_load(s, rows)
         f1 = (out - self.sink - force) / c_total * dt
         f2 = gate / c_gate * dt
@@ -361,6 +409,40 @@ def pulse(charge, tau, t0, t1):
 
 
 @dataclass
+class Switches:
+    """The reference switches through which each edge's charge reaches the plates.
+
+    current holds the reference pfets' current per um against their V_SD,
+    gate at 0 V and source at vref, a curve row for each condition as the
+    loop's curve_row maps them.  width is the pfet width on vref after each
+    edge, series the resistance of the ground path in series and swing the
+    V_SD of the plate that joins vref as it closes, all shaped as the edges'
+    charge.  The charge still to flow is taken as proportional to that
+    plate's V_SD.  The switches to vref close `delay` after the edge, when
+    the ones that leave vref have opened.
+    """
+
+    current: Curve
+    width: np.ndarray
+    series: np.ndarray
+    swing: np.ndarray
+    delay: float = 0.0
+
+    def resistance(self, x, curve, width, series):
+        """Large-signal resistance V_SD / I of the switches, and the series path, at V_SD x."""
+        value, slope = self.current.at(np.abs(x), curve)
+        conductance = np.where(np.abs(x) > 1e-6, value / np.maximum(np.abs(x), 1e-6), slope)
+        return 1 / np.maximum(width * conductance, 1e-30) + series
+
+    def deliver(self, x, ceq, curve, width, series, dt):
+        """V_SD left after dt and the mean current over it, at the large-signal resistance of the step's middle."""
+        first = self.resistance(x, curve, width, series)
+        middle = x * np.exp(-dt / (2 * ceq * first))
+        after = x * np.exp(-dt / (ceq * self.resistance(middle, curve, width, series)))
+        return after, ceq * (x - after) / dt
+
+
+@dataclass
 class Run:
     errors: np.ndarray
     quiescent: np.ndarray
@@ -368,7 +450,7 @@ class Run:
     passes: int
 
 
-def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, tolerance=1e-9, passes=8):
+def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, tolerance=1e-9, passes=8, switches=None):
     """Errors of vref at the decision instants of each conversion, with residues carried between conversions.
 
     Each element is one conversion at one loop row: charge, ceq and tau are
@@ -376,7 +458,9 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
     previous[n] is the element converted just before n, or -1 where n starts
     from the operating point.  Conversions are simulated side by side and the
     carry from the one before is found by repeated passes, until no starting
-    state moves by more than the tolerance.
+    state moves by more than the tolerance.  With switches, the charge flows
+    through the switches' large-signal resistance; without, as a first-order
+    pulse of time constant tau.
     """
     rows = np.asarray(rows, dtype=np.int64)
     charge, ceq, tau = (np.asarray(a, dtype=float) for a in (charge, ceq, tau))
@@ -396,8 +480,13 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
     end_v, end_s = start_v.copy(), start_s.copy()
     for number in range(1, passes + 1):
         sub = Stepper(loop, rows[unsettled])
+        drive = None if switches is None else (switches, loop.curve_row[rows[unsettled]],
+                                               np.asarray(switches.width, dtype=float)[unsettled],
+                                               np.asarray(switches.series, dtype=float)[unsettled],
+                                               np.asarray(switches.swing, dtype=float)[unsettled])
         out = _conversions(sub, start_v[unsettled], start_s[unsettled], charge[unsettled], ceq[unsettled],
-                           tau[unsettled], loop.c_out[rows[unsettled]], v_q[rows[unsettled]], timing, fineness)
+                           tau[unsettled], loop.c_out[rows[unsettled]], v_q[rows[unsettled]], timing, fineness,
+                           drive)
         errors[unsettled], peak[unsettled], end_v[unsettled], end_s[unsettled] = out
         has = previous >= 0
         new_v = np.where(has, end_v[np.maximum(previous, 0)], v_q[rows])
@@ -410,24 +499,52 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
     raise ModelError("residue", f"the carry between conversions still moved after {passes} passes")
 
 
-def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness):
-    head, after = cycle_steps(timing, fineness)
+def _edge_start(drive, bit, q):
+    """The switches' V_SD as they close, and the capacitance that turns it into the charge still to flow."""
+    if drive is None:
+        return None, None
+    swing = np.maximum(np.abs(drive[4][:, bit]), 1e-3)
+    return swing.copy(), np.abs(q) / swing
+
+
+def _edge_force(drive, bit, q, t_q, x, c_edge, left, left_tau, t, dt):
+    """Mean current drawn from vref over (t, t + dt) after an edge, and the switches' V_SD left."""
+    carried = pulse(left, left_tau, t, t + dt)
+    if drive is None:
+        return pulse(q, t_q, t, t + dt) + carried, x
+    switches, curve, width, series, _ = drive
+    if t + dt <= switches.delay + 1e-18:
+        return carried, x
+    x, current = switches.deliver(x, np.maximum(c_edge, 1e-21), curve, width[:, bit], series[:, bit], dt)
+    return np.sign(q) * current + carried, x
+
+
+def _left_over(drive, q, t_q, x, c_edge, left, left_tau, t):
+    """Charge that an edge and the ones before have not delivered by the next edge, which goes on flowing."""
+    rest = left * np.exp(-t / np.maximum(left_tau, 1e-15))
+    if drive is None:
+        return q * np.exp(-t / np.maximum(t_q, 1e-15)) + rest
+    return np.sign(q) * c_edge * x + rest
+
+
+def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, drive=None):
+    head, after = cycle_steps(timing, fineness, None if drive is None else drive[0].delay)
     errors = np.zeros(charge.shape)
     peak = np.zeros(v.shape)
     left, left_tau = np.zeros(v.shape), np.ones(v.shape)
     for bit in range(timing.bits):
         c_total = c_out + ceq[:, bit]
         q, t_q = charge[:, bit], tau[:, bit]
+        x, c_edge = _edge_start(drive, bit, q)
         t = 0.0
         for number, dt in enumerate(head + after):
-            force = pulse(q, t_q, t, t + dt) + pulse(left, left_tau, t, t + dt)
+            force, x = _edge_force(drive, bit, q, t_q, x, c_edge, left, left_tau, t, dt)
             v, s, pass_ = stepper.step(v, s, dt, force, c_total, 1.0)
             np.maximum(peak, pass_, out=peak)
             t += dt
             if number == len(head) - 1:
                 errors[:, bit] = v - v_q
-        # what the pulses have not delivered by the next edge goes on flowing
-        left = q * np.exp(-t / np.maximum(t_q, 1e-15)) + left * np.exp(-t / np.maximum(left_tau, 1e-15))
+        left = _left_over(drive, q, t_q, x, c_edge, left, left_tau, t)
         left_tau = t_q
     # at the end of the conversion the plates leave vref for the input, and what is left is not drawn
     if timing.idle > 0:
@@ -448,7 +565,8 @@ def worst(errors):
     return float(errors[place]), tuple(int(i) for i in place)
 
 
-def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boost, window, fineness=1):
+def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boost, window, fineness=1,
+         switches=None):
     """Errors of vref at the decision instants after en rises, with conversions running from that edge.
 
     Each element starts with vref at `start` and the pass gate at vdd, as the
@@ -457,6 +575,8 @@ def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boo
     charge, ceq and tau are (elements, conversions, bits) arrays of the
     conversions that run one after the other.  Returns the times of the
     decision instants and the errors against the quiescent vref of each row.
+    switches, when given, holds width and series as (elements, conversions,
+    bits) arrays.
     """
     rows = np.asarray(rows, dtype=np.int64)
     start = np.asarray(start, dtype=float)
@@ -472,7 +592,7 @@ def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boo
     stepper = Stepper(loop, rows)
     c_out = loop.c_out[rows]
     v, s = start.copy(), np.zeros(rows.size)
-    head, after = cycle_steps(timing, fineness)
+    head, after = cycle_steps(timing, fineness, None if switches is None else switches.delay)
     idle = [d / fineness for d in _even(timing.idle, 2.5e-9) for _ in range(fineness)]
     times, errors = [], []
     t = 0.0
@@ -487,19 +607,25 @@ def wake(loop, rows, start, charge, ceq, tau, timing, bias_start, boost_end, boo
             v, s, _ = stepper.step(v, s, dt, 0.0, c_out, scale(t))
             t += dt
         left, left_tau = np.zeros(rows.size), np.ones(rows.size)
+        drive = None if switches is None else (switches, loop.curve_row[rows],
+                                               np.asarray(switches.width, dtype=float)[:, conversion],
+                                               np.asarray(switches.series, dtype=float)[:, conversion],
+                                               np.asarray(switches.swing, dtype=float)[:, conversion])
         for bit in range(timing.bits):
-            c_total = c_out + ceq[:, conversion, bit]
+            c_edge = ceq[:, conversion, bit]
+            c_total = c_out + c_edge
             q, t_q = charge[:, conversion, bit], tau[:, conversion, bit]
+            x, c_switch = _edge_start(drive, bit, q)
             elapsed = 0.0
             for number, dt in enumerate(head + after):
-                force = pulse(q, t_q, elapsed, elapsed + dt) + pulse(left, left_tau, elapsed, elapsed + dt)
+                force, x = _edge_force(drive, bit, q, t_q, x, c_switch, left, left_tau, elapsed, dt)
                 v, s, _ = stepper.step(v, s, dt, force, c_total, scale(t))
                 t += dt
                 elapsed += dt
                 if number == len(head) - 1:
                     times.append(t)
                     errors.append(v - v_q)
-            left = q * np.exp(-elapsed / np.maximum(t_q, 1e-15)) + left * np.exp(-elapsed / np.maximum(left_tau, 1e-15))
+            left = _left_over(drive, q, t_q, x, c_switch, left, left_tau, elapsed)
             left_tau = t_q
     return np.array(times), np.array(errors).T
 

@@ -51,27 +51,35 @@ class Load:
     charge: list
     ceq: list
     tau: list
+    width: list
+    series: list
+    swing: list
 
 
 class Context:
     """A design with its conditions, load sequences and limits, ready for the search."""
 
-    def __init__(self, design, library=None, temperature_coefficient=True):
+    def __init__(self, design, library=None, temperature_coefficient=True, loads=True, conditions=None):
         self.design = design
         self.library = library or circuit.Library(design.tables_path, design.kit)
-        self.setting = circuit.Setting(design, self.library, temperature_coefficient=temperature_coefficient)
+        self.setting = circuit.Setting(design, self.library, conditions, temperature_coefficient)
         self.conditions = self.setting.conditions
         sizing = design.sizing
         self.timing = model.Timing(design.bit_period, design.decision_delay,
                                    design.sampling_cycles * design.bit_period, design.bits)
         inputs = {"ramp": load_sequence.ramp(sizing.ramp_conversions, design.vref),
                   "sine": load_sequence.sine(sizing.sine_points, sizing.sine_cycles, design.vref)}
+        # a model run of other inputs needs no sizing loads
+        if not loads:
+            inputs = {}
         self.loads = []
         for name, values in inputs.items():
             sequence = load_sequence.sequence(design, values)
             per = [circuit.edges(design, self.library, condition, sequence, self.setting.dac_factor[index])
+                   + circuit.switch_drive(design, self.library, condition, sequence)
                    for index, condition in enumerate(self.conditions)]
-            self.loads.append(Load(name, sequence, [p[0] for p in per], [p[1] for p in per], [p[2] for p in per]))
+            self.loads.append(Load(name, sequence, *([p[k] for p in per] for k in range(6))))
+        self.switch_curve = circuit.switch_curve(design, self.library, self.conditions)
         self.saturation_density = None
         # the error, the pole and the saturation are sized at the sign-off corners; the current at every condition
         self.corners = np.array([c.kind == "corner" for c in self.conditions])
@@ -151,11 +159,14 @@ def simulate(context, buffers, picks=None, carry=False, only=None):
         charge = np.array(item.charge)[condition, conversion]
         ceq = np.array(item.ceq)[condition, conversion]
         tau = np.array(item.tau)[condition, conversion]
+        switches = model.Switches(context.switch_curve, np.array(item.width)[condition, conversion],
+                                  np.array(item.series)[condition, conversion],
+                                  np.array(item.swing)[condition, conversion], context.design.break_before_make)
         previous = np.full(rows.size, -1)
         if carry:
             within = np.arange(rows.size) % count
             previous = np.where(within > 0, np.arange(rows.size) - 1, -1)
-        run = model.convert(loop, rows, charge, ceq, tau, previous, context.timing)
+        run = model.convert(loop, rows, charge, ceq, tau, previous, context.timing, switches=switches)
         shape = (len(buffers), chosen_conditions.size)
         results[item.name] = (run.errors.reshape(*shape, count, -1), run.peak_pass.reshape(*shape, count), chosen)
     worst = np.max([np.abs(r[0]).max(axis=(2, 3)) for r in results.values()], axis=0)
@@ -405,9 +416,11 @@ def wake(context, buffer, starts, boost, boost_times, conversions):
     charge = np.array(item.charge)[rows][:, conversions]
     ceq = np.array(item.ceq)[rows][:, conversions]
     tau = np.array(item.tau)[rows][:, conversions]
+    switches = model.Switches(context.switch_curve, np.array(item.width)[rows][:, conversions],
+                              np.array(item.series)[rows][:, conversions], np.array(item.swing)[rows][:, conversions],
+                              design.break_before_make)
     times, errors = model.wake(loop, rows, start, charge, ceq, tau, context.timing, design.sizing.bias_start, ends,
-                               boost,
-                               WAKE_WINDOW)
+                               boost, WAKE_WINDOW, switches=switches)
     # the band is the error target, not the row's 1 LSB, for the same margin as the conversions have
     settle = model.settle_time(times, errors, design.sizing.error_target, WAKE_WINDOW)
     return settle.reshape(len(boost_times), len(starts), conditions)
@@ -720,9 +733,10 @@ def pick_conditions(context, names):
     return [i for i, name in enumerate(known) if not names or name in names]
 
 
-def model_report(context, data, inputs, chosen, measured=None):
-    """Worst error per condition of the sized buffer on the inputs, with where it falls; with measured G_m, p2 and
-    C_D of each condition from the schematic's own run, the loop takes those in place of the tables' estimates."""
+def predict(context, data, inputs, chosen, measured=None):
+    """Errors of the sized buffer at every decision instant, (conditions chosen, conversions, bits), with the
+    inputs converted one after the other from the operating point; with measured G_m, p2 and C_D of each condition
+    from the schematic's own run, the loop takes those in place of the tables' estimates."""
     design = context.design
     buffer = context.setting.build(data["choices"])
     sequence = load_sequence.sequence(design, inputs)
@@ -730,14 +744,27 @@ def model_report(context, data, inputs, chosen, measured=None):
     if measured is not None:
         from . import calibrate
         loop = calibrate.calibrated_loop(loop, measured)
-    lines = [f"{'condition':<13} {'worst mV':>9} {'conversion':>10} {'bit cycle':>9} {'time us':>9}"]
+    runs = []
     for index in chosen:
         condition = context.conditions[index]
         charge, ceq, tau = circuit.edges(design, context.library, condition, sequence,
                                          context.setting.dac_factor[index])
+        switches = model.Switches(context.switch_curve, *circuit.switch_drive(design, context.library, condition,
+                                                                               sequence), design.break_before_make)
         count = charge.shape[0]
-        run = model.convert(loop, np.full(count, index), charge, ceq, tau, np.arange(count) - 1, context.timing)
-        value, (conversion, bit) = model.worst(run.errors)
+        runs.append(model.convert(loop, np.full(count, index), charge, ceq, tau, np.arange(count) - 1,
+                                  context.timing, switches=switches).errors)
+    return np.array(runs)
+
+
+def model_report(context, data, inputs, chosen, measured=None):
+    """Worst error per condition of the sized buffer on the inputs, with where it falls."""
+    design = context.design
+    errors = predict(context, data, inputs, chosen, measured)
+    lines = [f"{'condition':<13} {'worst mV':>9} {'conversion':>10} {'bit cycle':>9} {'time us':>9}"]
+    for index, run in zip(chosen, errors):
+        condition = context.conditions[index]
+        value, (conversion, bit) = model.worst(run)
         when = conversion * design.conversion_period + design.sampling_cycles * design.bit_period \
             + bit * design.bit_period + design.decision_delay
         lines.append(f"{condition.name:<13} {value * 1e3:>+9.4f} {conversion:>10d} {bit:>9d} {when * 1e6:>9.4f}")

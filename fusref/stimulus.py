@@ -4,9 +4,11 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import load, quantity
 
-BENCHES = ("wake",)
+BENCHES = ("wake", "sar", "sine")
 
 # wake bench timeline
 QUIET = 2e-6
@@ -15,9 +17,17 @@ FORCE_LEAD = 20e-6
 FORCE_RELEASE = 1e-9
 SLEEP_WINDOW = 100e-6
 
+# short forms of the converting benches, fixed by the CI budget (doc/refbuf.rst)
+CONVERTING_QUIET = 1e-6
+SAR_RAMP = 16
+SAR_WORST = 8
+SINE_POINTS = 64
+SINE_CYCLES = 7
+# the ranking's errors are rounded to this before ties fall to the earlier conversion
+RANK_RESOLUTION = 1e-7
+
 # switch timing
 TRANSITION = 100e-12
-DEAD_TIME = 0.5e-9
 # the top plate opens this long before the input switches, and vin moves this long after them
 TOP_PLATE_LEAD = 1e-9
 INPUT_DELAY = 10e-9
@@ -72,7 +82,11 @@ def band(design):
 def check_timing(design):
     """Refuses a design whose bit period leaves no room for the moves of the switches."""
     bit = design.bit_period
-    moves = DEAD_TIME + TRANSITION
+    dead = design.break_before_make
+    if not dead > 0:
+        raise StimulusError("converter.break_before_make", "the benches need the plates to break before they make, "
+                                                          "and the design file gives no time for it")
+    moves = dead + TRANSITION
     if not (design.decision_delay > moves and design.sampling_cycles * bit > TOP_PLATE_LEAD + moves
             and design.bits * bit > INPUT_DELAY + TRANSITION):
         raise StimulusError("converter.clock", f"a bit period of {bit * 1e9:.4g} ns with the decision "
@@ -91,9 +105,9 @@ def conversion_moves(design, waves, wake, inputs, on_reference):
             waves[f"rb{plate}"].move(start, True)
             waves[f"g{plate}"].move(start, False)
         waves["gt"].move(start, False)
-        waves["s"].move(start + DEAD_TIME, True)
-        waves["sb"].move(start + DEAD_TIME, False)
-        waves["t"].move(start + DEAD_TIME, True)
+        waves["s"].move(start + design.break_before_make, True)
+        waves["sb"].move(start + design.break_before_make, False)
+        waves["t"].move(start + design.break_before_make, True)
         # top plate opens, then the input switches
         waves["t"].move(start + sampling - TOP_PLATE_LEAD, False)
         waves["s"].move(start + sampling, False)
@@ -101,7 +115,7 @@ def conversion_moves(design, waves, wake, inputs, on_reference):
         if number + 1 < len(inputs):
             waves["vin"].move(start + sampling + INPUT_DELAY, float(inputs[number + 1]))
         # bit cycle 0 after the dead time
-        edge = start + sampling + DEAD_TIME
+        edge = start + sampling + design.break_before_make
         waves["gt"].move(edge, True)
         for plate in range(bits):
             waves[f"rb{plate}"].move(edge, not states[0, plate])
@@ -113,10 +127,10 @@ def conversion_moves(design, waves, wake, inputs, on_reference):
                 before, after = states[cycle - 1, plate], states[cycle, plate]
                 if before and not after:
                     waves[f"rb{plate}"].move(edge, True)
-                    waves[f"g{plate}"].move(edge + DEAD_TIME, True)
+                    waves[f"g{plate}"].move(edge + design.break_before_make, True)
                 elif after and not before:
                     waves[f"g{plate}"].move(edge, False)
-                    waves[f"rb{plate}"].move(edge + DEAD_TIME, False)
+                    waves[f"rb{plate}"].move(edge + design.break_before_make, False)
 
 
 def wake_bench(design, command):
@@ -168,11 +182,115 @@ def wake_bench(design, command):
     return Stimulus("wake", command, waves, timeline)
 
 
-def describe(design, bench, command):
-    """The stimulus of a bench, checked in full before anything is written."""
+def decision_times(design, starts):
+    """Decision instants of conversions starting at the given times, a bit cycle's decision_before_end before its end."""
+    bit = design.bit_period
+    return [start + (design.sampling_cycles + 1 + cycle) * bit - design.decision_before_end
+            for start in starts for cycle in range(design.bits)]
+
+
+def ranked_worst(design, data, count, library=None):
+    """Indices into the sizing's ramp of the conversions that the model ranks worst, in ramp order.
+
+    The sized loop converts the whole ramp at each sign-off corner with the
+    tables' estimates.  The corners take turns, each adding its worst
+    conversion not yet chosen, so that the fast corners, whose errors are
+    tens of uV, have conversions of their own.
+    """
+    from . import sizing
+    if data is None:
+        raise StimulusError("--sizing", "the conversions that the model ranks worst need a sizing result")
+    context = sizing.Context(design, library)
+    corners = [index for index, condition in enumerate(context.conditions) if condition.kind == "corner"]
+    inputs = load.ramp(design.sizing.ramp_conversions, design.vref)
+    errors = sizing.predict(context, data, inputs, corners)
+    if count > inputs.size:
+        raise StimulusError("sizing.ramp_conversions", f"the ramp has {inputs.size} conversions, fewer than the "
+                                                       f"{count} to choose")
+    return worst_in_turn(np.abs(errors).max(axis=2), count), inputs
+
+
+def worst_in_turn(scores, count):
+    """Indices of `count` conversions, sorted, that the rows of scores (rows, conversions) choose in turn, each row
+    its largest score not yet chosen; scores are rounded to RANK_RESOLUTION and ties go to the earlier
+    conversion."""
+    scores = np.asarray(scores, dtype=float)
+    if scores.ndim != 2 or not scores.size or not np.all(np.isfinite(scores)):
+        raise StimulusError("scores", "need a finite (rows, conversions) array")
+    if count > scores.shape[1]:
+        raise StimulusError("scores", f"{count} conversions to choose from {scores.shape[1]}")
+    rounded = np.round(scores / RANK_RESOLUTION)
+    orders = [np.lexsort((np.arange(scores.shape[1]), -row)) for row in rounded]
+    chosen, place = [], [0] * len(orders)
+    while len(chosen) < count:
+        turn = len(chosen) % len(orders)
+        while orders[turn][place[turn]] in chosen:
+            place[turn] += 1
+        chosen.append(int(orders[turn][place[turn]]))
+    return np.sort(chosen)
+
+
+def converting_bench(design, command, bench, inputs, conversions):
+    """1 us quiet with the DAC idle from the operating point, then the conversions one after the other."""
+    inputs = np.asarray(inputs, dtype=float)
+    sequence = load.sequence(design, inputs)
+    first = CONVERTING_QUIET
+    waves = {"s": Wave(False), "sb": Wave(True), "t": Wave(True)}
+    waves.update({f"rb{plate}": Wave(True) for plate in range(design.bits)})
+    waves.update({f"g{plate}": Wave(True) for plate in range(design.bits)})
+    waves.update({"gt": Wave(True), "en": Wave(True), "vin": Wave(float(inputs[0]))})
+    conversion_moves(design, waves, first, inputs, sequence.on_reference)
+    starts = [first + number * design.conversion_period for number in range(inputs.size)]
+    decisions = decision_times(design, starts)
+    # the comparator's strobe rises at each decision instant, which makes every one a breakpoint of the run
+    strobe = Wave(False)
+    for decision in decisions:
+        strobe.move(decision, True)
+        strobe.move(decision + design.decision_before_end / 2, False)
+    waves["strobe"] = strobe
+    timeline = {
+        "bench": bench,
+        "design": str(design.path),
+        "quiet": [0.0, first],
+        "decisions": decisions,
+        "band": band(design),
+        "bit_period": design.bit_period,
+        "conversion_period": design.conversion_period,
+        "converting": [first, first + inputs.size * design.conversion_period],
+        "conversions": conversions,
+        "end": first + inputs.size * design.conversion_period,
+    }
+    return Stimulus(bench, command, waves, timeline)
+
+
+def sar_bench(design, command, data, library=None):
+    """A ramp of 16 conversions over the full scale, then the 8 of the sizing's ramp that the model ranks worst."""
+    worst, ramp = ranked_worst(design, data, SAR_WORST, library)
+    short = load.ramp(SAR_RAMP, design.vref)
+    inputs = np.concatenate([short, ramp[worst]])
+    conversions = [{"ramp": SAR_RAMP, "index": index, "input": float(value)} for index, value in enumerate(short)]
+    conversions += [{"ramp": design.sizing.ramp_conversions, "index": int(index), "input": float(ramp[index])}
+                    for index in worst]
+    return converting_bench(design, command, "sar", inputs, conversions)
+
+
+def sine_bench(design, command):
+    """64 conversions of a coherent sine with 7 cycles."""
+    inputs = load.sine(SINE_POINTS, SINE_CYCLES, design.vref)
+    conversions = [{"sine": [SINE_POINTS, SINE_CYCLES], "index": index, "input": float(value)}
+                   for index, value in enumerate(inputs)]
+    return converting_bench(design, command, "sine", inputs, conversions)
+
+
+def describe(design, bench, command, data=None, library=None):
+    """The stimulus of a bench, checked in full before anything is written; sar needs the sizing result."""
     if bench not in BENCHES:
         raise StimulusError("bench", f"{bench!r} is not a bench with a stimulus, which are {', '.join(BENCHES)}")
     check_timing(design)
+    if bench == "sar":
+        return sar_bench(design, command, data, library)
+    if bench == "sine":
+        return sine_bench(design, command)
     return wake_bench(design, command)
 
 

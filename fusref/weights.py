@@ -8,7 +8,7 @@ plate when the bottom plates are driven, so it is left out.  Mismatch is not
 modelled here.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import quantity
@@ -33,6 +33,8 @@ class Net:
     units: int = 0
     model: float = 0.0
     coupling: float = 0.0
+    # capacitance to every net but the top plate
+    others: dict = field(default_factory=dict)
 
     @property
     def weight(self):
@@ -81,6 +83,10 @@ def read(path, top="top"):
             if top in (a, b) and a != b:
                 other = b if a == top else a
                 nets.setdefault(other, Net()).coupling += value
+            elif a != b:
+                for one, other in ((a, b), (b, a)):
+                    found = nets.setdefault(one, Net()).others
+                    found[other] = found.get(other, 0.0) + value
         elif kind == "R" and len(words) == 4:
             # Magic ties a floating substrate off with a large resistor, which holds no charge
             number(words[3], where)
@@ -129,9 +135,26 @@ def report(path, bits, top="top"):
     plates = [n for n in nets.values() if n.units]
     units = sum(n.units for n in plates)
     routing = sum(n.coupling for n in plates)
-    grounds = {name: net.coupling for name, net in nets.items() if not net.units}
+    grounds = {name: net.coupling for name, net in nets.items() if not net.units and net.coupling}
     lines.append(f"top plate to ground {sum(grounds.values()) * 1e15:.2f} fF ("
                  + ", ".join(f"{value * 1e15:.2f} fF to {name}" for name, value in sorted(grounds.items()))
                  + f"), bottom-plate routing to the top plate {routing * 1e15:.1f} fF over {units} units, "
                  f"{routing / units * 1e15:.4f} fF a unit")
+    lines += bottom_lines(nets, names + ["bt"])
     return lines
+
+
+def bottom_lines(nets, names, least=1e-15):
+    """The design file's bottom_ground and bottom_coupling: each plate's capacitance to every net that is no plate
+    and no top plate, and the pairs of plates coupled by at least `least`."""
+    empty = Net()
+    grounds = [sum(value for other, value in nets.get(name, empty).others.items() if other not in names)
+               for name in names]
+    pairs = []
+    for k, name in enumerate(names):
+        for other in names[k + 1:]:
+            value = nets.get(name, empty).others.get(other, 0.0)
+            if value >= least:
+                pairs.append(f'["{name}", "{other}", "{value * 1e15:.2f} fF"]')
+    return ["bottom_ground = [" + ", ".join(f'"{value * 1e15:.2f} fF"' for value in grounds) + "]",
+            "bottom_coupling = [" + ", ".join(pairs) + "]"]

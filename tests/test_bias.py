@@ -31,14 +31,14 @@ def copy_table(tmp_path, edit=None):
 def test_resistor_slope_is_the_sheet_over_the_effective_width():
     # the kit's rbody0 is rs (l - 0.0592) / (w - 0.056) at w 0.69 um, with rs 2000 ohm at typical passives
     slope, rest = kit.resistor_terms(0.69)
-    assert slope == pytest.approx(2000 / (0.69 - 0.056), rel=1e-9)
+    assert slope == pytest.approx(2000 / (0.69 - 0.056), rel=1e-9, abs=0)
     # two heads of 188.2 / (weff + 1.41) less the 0.0592 um the body loses
     assert rest == pytest.approx(2 * 188.2 / (0.634 + 1.41) - 0.0592 * slope, abs=1e-6)
 
 
 def test_narrow_resistor_has_the_current_crowding_term():
     slope, _ = kit.resistor_terms(0.35)
-    assert slope == pytest.approx(2000 / (0.35 - 0.056 - 0.0672 * (0.69 - 0.35)), rel=1e-9)
+    assert slope == pytest.approx(2000 / (0.35 - 0.056 - 0.0672 * (0.69 - 0.35)), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("ohm", [0.0, -100.0, float("nan")])
@@ -58,7 +58,7 @@ def test_table_gives_the_design_current_at_the_sized_resistor(parts):
     table = bias.load("tt", 27, cells, TABLES)
     ohm = table.resistance(1.8, 2.5e-6)
     current, vgs, vsg = table.at(1.8, ohm)
-    assert current == pytest.approx(2.5e-6, rel=1e-9)
+    assert current == pytest.approx(2.5e-6, rel=1e-9, abs=0)
     assert 0.3 < vgs < 1.0 and 0.5 < vsg < 1.5
 
 
@@ -68,7 +68,7 @@ def test_table_interpolates_geometrically_between_rows(parts, tmp_path):
     ohms, values = table.supplies[1.8]
     middle = math.sqrt(ohms[10] * ohms[11])
     current, _, _ = table.at(1.8, middle)
-    assert current == pytest.approx(math.sqrt(values[10, 0] * values[11, 0]), rel=1e-9)
+    assert current == pytest.approx(math.sqrt(values[10, 0] * values[11, 0]), rel=1e-9, abs=0)
 
 
 def test_table_refuses_a_supply_it_does_not_hold(parts):
@@ -117,7 +117,7 @@ def test_table_matches_a_fresh_run(parts, tmp_path):
     rows = bias.characterise("tt", 27.0, [1.8], cells, guess, tmp_path / "run")
     table = bias.load("tt", 27, cells, TABLES)
     for vdd, ohm, current, vgs, vsg in rows[::10]:
-        assert table.at(vdd, ohm) == pytest.approx((current, vgs, vsg), rel=1e-5)
+        assert table.at(vdd, ohm) == pytest.approx((current, vgs, vsg), rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("width, length", [(0.69, 9.95), (0.35, 107.56)])
@@ -132,4 +132,4 @@ def test_resistor_formula_against_ngspice(tmp_path, width, length):
                       "wrdata edge.txt resistance", ".endc", ".end", ""])
     found = run_deck(deck, tmp_path / "run", ["resistance"], f"{width} um", 120)[0]
     slope, rest = kit.resistor_terms(width)
-    assert slope * length + rest == pytest.approx(found, rel=0.01)
+    assert slope * length + rest == pytest.approx(found, rel=0.01, abs=0)

@@ -26,17 +26,16 @@ DRAINS = ("the sizing puts the stated 1 fF/um of drains on the pass gate beside 
           "the junctions that the netlister gives the schematic's drains")
 GAIN = "the tables' gate gain and pass-device g_m against the run's operating point"
 MISSES = {
-    ("tt", "gm_s"): f"G_m 2.715 against 2.864 mS (-5.21 %) at no load, 4.163 against 4.163 mS at 20 uA: {GAIN}",
-    ("tt", "p2_rad_s"): f"p2 309.9 against 318.8 Mrad/s (-2.81 %) and 302.9 against 316.1 Mrad/s (-4.15 %): {DRAINS}",
-    ("ss_hot", "gm_s"): f"G_m 3.102 against 3.360 mS (-7.68 %) at no load, 4.182 against 4.238 mS (-1.32 %) at 20 uA: "
+    ("tt", "p2_rad_s"): f"p2 309.7 against 319.7 Mrad/s (-3.13 %) and 303.1 against 318.6 Mrad/s (-4.86 %): {DRAINS}",
+    ("ss_hot", "gm_s"): f"G_m 3.512 against 3.632 mS (-3.28 %) at no load, 4.385 against 4.596 mS (-4.59 %) at 20 uA: "
                         f"{GAIN}",
-    ("ff_cold", "gm_s"): f"G_m 2.747 against 2.719 mS (+1.06 %) at no load, 4.561 against 4.255 mS (+7.21 %) at 20 uA: "
+    ("ff_cold", "gm_s"): f"G_m 3.150 against 2.931 mS (+7.48 %) at no load, 4.884 against 4.610 mS (+5.94 %) at 20 uA: "
                          f"{GAIN}",
-    ("ff_cold", "p2_rad_s"): f"p2 304.4 against 313.5 Mrad/s (-2.93 %) and 297.8 against 309.7 Mrad/s (-3.84 %): "
+    ("ff_cold", "p2_rad_s"): f"p2 304.2 against 315.8 Mrad/s (-3.67 %) and 297.9 against 313.8 Mrad/s (-5.05 %): "
                              f"{DRAINS}",
-    ("ff_hot", "gm_s"): f"G_m 4.830 against 4.621 mS (+4.52 %) at no load, 5.637 against 5.514 mS (+2.24 %) at 20 uA: "
+    ("ff_hot", "gm_s"): f"G_m 5.048 against 4.978 mS (+1.41 %) at no load, 6.311 against 5.951 mS (+6.04 %) at 20 uA: "
                         f"{GAIN}",
-    ("ff_hot", "p2_rad_s"): f"p2 472.6 against 502.1 Mrad/s (-5.89 %) and 466.6 against 499.1 Mrad/s (-6.50 %): "
+    ("ff_hot", "p2_rad_s"): f"p2 474.6 against 506.1 Mrad/s (-6.23 %) and 468.8 against 504.2 Mrad/s (-7.01 %): "
                             f"{DRAINS}",
 }
 
@@ -135,14 +134,14 @@ def test_scaled_copy_takes_the_kits_temperature_factor(sized, calibration):
 
         expected = hand(entry["temp"], tc1, tc2, tnom) / hand(25, tc1, tc2, tnom) \
             / (hand(27, *typical) / hand(25, *typical))
-        assert entry["resistor_factor"] == pytest.approx(expected, rel=1e-9)
+        assert entry["resistor_factor"] == pytest.approx(expected, rel=1e-9, abs=0)
     assert hot["resistor_factor"] == pytest.approx(0.78, abs=0.02)
     assert cold["resistor_factor"] == pytest.approx(1.17, abs=0.02)
     for entry in (hot, cold):
         lengths = entry["resistor_lengths_um"]
         assert set(lengths) == {"bias_resistor", "gate_resistor", "oneshot_resistor"}
         for value in lengths.values():
-            assert value["scaled"] == pytest.approx(value["drawn"] * entry["resistor_factor"], rel=1e-5)
+            assert value["scaled"] == pytest.approx(value["drawn"] * entry["resistor_factor"], rel=1e-5, abs=0)
     # at tt the two copies are one netlist, and at 125 C the shorter bias resistor gives more current
     for load, _ in calibrate.LOADS:
         for key, value in tt["scaled"][load].items():
@@ -158,8 +157,8 @@ def test_run_records_its_inputs(calibration, netlist):
         for copy in calibrate.COPIES:
             # the 20 uA sink flows through the pass device on top of the bleeder's current
             minimum, maximum = entry[copy]["minimum"], entry[copy]["maximum"]
-            assert maximum["pass_a"] - maximum["bleeder_a"] == pytest.approx(20e-6, rel=0.01)
-            assert minimum["pass_a"] == pytest.approx(minimum["bleeder_a"], rel=1e-3)
+            assert maximum["pass_a"] - maximum["bleeder_a"] == pytest.approx(20e-6, rel=0.01, abs=0)
+            assert minimum["pass_a"] == pytest.approx(minimum["bleeder_a"], rel=1e-3, abs=0)
 
 
 def test_calibrated_loop_takes_the_runs_figures(setting, calibration):
@@ -168,15 +167,61 @@ def test_calibrated_loop_takes_the_runs_figures(setting, calibration):
     measured = {key: [calibration["conditions"][name]["scaled"]["minimum"][key] for name in CORNERS]
                 for key in FIGURES}
     small = calibrate.calibrated_loop(loop, measured).small_signal()
-    assert small.transconductance == pytest.approx(measured["gm_s"], rel=1e-6)
-    assert small.gate_pole == pytest.approx(measured["p2_rad_s"], rel=1e-6)
-    assert small.transconductance / small.crossover == pytest.approx(measured["c_d_f"], rel=1e-9)
+    assert small.transconductance == pytest.approx(measured["gm_s"], rel=1e-6, abs=0)
+    assert small.gate_pole == pytest.approx(measured["p2_rad_s"], rel=1e-6, abs=0)
+    assert small.transconductance / small.crossover == pytest.approx(measured["c_d_f"], rel=1e-9, abs=0)
     with pytest.raises(calibrate.CalibrationError) as raised:
         calibrate.calibrated_loop(loop, {**measured, "p2_rad_s": [10 * value for value in measured["p2_rad_s"]]})
     assert raised.value.field == "p2_rad_s"
     with pytest.raises(calibrate.CalibrationError) as raised:
         calibrate.calibrated_loop(loop, {**measured, "gm_s": 0.0})
     assert raised.value.field == "gm_s"
+
+
+def test_calibrated_loop_takes_the_gate_pole_and_the_lag(setting, calibration):
+    buffer_setting, built = setting
+    loop = buffer_setting.loop([built])
+    keys = FIGURES + ("gate_pole_rad_s", "mirror_lag_s")
+    measured = {key: [calibration["conditions"][name]["scaled"]["minimum"][key] for name in CORNERS] for key in keys}
+    calibrated = calibrate.calibrated_loop(loop, measured)
+    small = calibrated.small_signal()
+    assert small.transconductance == pytest.approx(measured["gm_s"], rel=1e-6, abs=0)
+    assert small.gate_pole == pytest.approx(measured["gate_pole_rad_s"], rel=1e-6, abs=0)
+    assert calibrated.mirror_lag.tolist() == measured["mirror_lag_s"]
+    with pytest.raises(calibrate.CalibrationError) as raised:
+        calibrate.calibrated_loop(loop, {**measured, "mirror_lag_s": [-1e-9] * len(CORNERS)})
+    assert raised.value.field == "mirror_lag_s"
+
+
+def lagged_response(frequency, pole, lag, gm=3e-3):
+    omega = 2 * np.pi * np.asarray(frequency)
+    return gm * (1 + 1 / (1 + 1j * omega * lag)) / 2 / (1 + 1j * omega / pole)
+
+
+def test_mirror_fit_recovers_a_known_pole_and_lag():
+    frequency = np.logspace(3, np.log10(3e8), 200)
+    pole, lag, worst = calibrate.mirror_fit(frequency, lagged_response(frequency, 4.7e8, 1.3e-9))
+    assert pole == pytest.approx(4.7e8, rel=1e-6, abs=0)
+    assert lag == pytest.approx(1.3e-9, rel=1e-6, abs=0)
+    assert worst < 1e-6
+
+
+def test_mirror_fit_of_one_pole_reads_no_lag():
+    frequency = np.logspace(3, np.log10(3e8), 200)
+    pole, lag, _ = calibrate.mirror_fit(frequency, lagged_response(frequency, 3.2e8, 0.0))
+    assert pole == pytest.approx(3.2e8, rel=1e-3, abs=0) and lag == 0.0
+
+
+@pytest.mark.parametrize("response", [
+    # too few points between 1 and 60 degrees of lag
+    lambda f: lagged_response(f, 1e12, 0.0),
+    # a second pole close by that the lag cannot fit within 2 degrees
+    lambda f: lagged_response(f, 4e8, 0.0) / (1 + 2j * np.pi * np.asarray(f) / 4e8) ** 2,
+])
+def test_mirror_fit_refuses(response):
+    frequency = np.logspace(3, np.log10(3e8), 200)
+    with pytest.raises(calibrate.CalibrationError):
+        calibrate.mirror_fit(frequency, response(frequency))
 
 
 # the method on an ideal buffer in ngspice, with known figures
@@ -200,16 +245,16 @@ def test_ideal_buffer_gives_its_known_figures(ideal):
     loop_gain = gm * OUTPUT_RESISTANCE
     for load, sink in calibrate.LOADS:
         entry = found["scaled"][load]
-        assert entry["gm_s"] == pytest.approx(gm, rel=1e-4)
-        assert entry["gate_gain"] == pytest.approx(PAIR * GATE_RESISTANCE, rel=1e-4)
+        assert entry["gm_s"] == pytest.approx(gm, rel=1e-4, abs=0)
+        assert entry["gate_gain"] == pytest.approx(PAIR * GATE_RESISTANCE, rel=1e-4, abs=0)
         # p2 in rad/s, not Hz
-        assert entry["p2_rad_s"] == pytest.approx(1 / (GATE_RESISTANCE * GATE_CAPACITANCE), rel=2e-3)
-        assert entry["p2_fit_rad_s"] == pytest.approx(1 / (GATE_RESISTANCE * GATE_CAPACITANCE), rel=2e-3)
-        assert entry["gain_at_p2"] == pytest.approx(1 / math.sqrt(2), rel=2e-3)
-        assert entry["c_d_f"] == pytest.approx(DECAP, rel=1e-4)
-        assert entry["crossover_hz"] == pytest.approx(gm / (2 * math.pi * DECAP), rel=1e-4)
+        assert entry["p2_rad_s"] == pytest.approx(1 / (GATE_RESISTANCE * GATE_CAPACITANCE), rel=2e-3, abs=0)
+        assert entry["p2_fit_rad_s"] == pytest.approx(1 / (GATE_RESISTANCE * GATE_CAPACITANCE), rel=2e-3, abs=0)
+        assert entry["gain_at_p2"] == pytest.approx(1 / math.sqrt(2), rel=2e-3, abs=0)
+        assert entry["c_d_f"] == pytest.approx(DECAP, rel=1e-4, abs=0)
+        assert entry["crossover_hz"] == pytest.approx(gm / (2 * math.pi * DECAP), rel=1e-4, abs=0)
         # vref sits below vref_in by (vref_in + sink R_out) / (1 + G_m R_out)
-        assert entry["offset_v"] == pytest.approx(-(1.0 + sink * OUTPUT_RESISTANCE) / (1 + loop_gain), rel=1e-4)
+        assert entry["offset_v"] == pytest.approx(-(1.0 + sink * OUTPUT_RESISTANCE) / (1 + loop_gain), rel=1e-4, abs=0)
         assert abs(entry["supply_a"]) < 1e-12
 
 
@@ -250,10 +295,10 @@ def one_pole(gm=3.1e-3, pole=3.8e8):
 
 def test_one_pole_transconductance_gives_its_gm_and_pole():
     gm, pole, fit, gain = calibrate.transconductance(FREQUENCY, one_pole())
-    assert gm == pytest.approx(3.1e-3, rel=1e-6)
-    assert pole == pytest.approx(3.8e8, rel=1e-3)
-    assert fit == pytest.approx(3.8e8, rel=1e-4)
-    assert gain == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert gm == pytest.approx(3.1e-3, rel=1e-6, abs=0)
+    assert pole == pytest.approx(3.8e8, rel=1e-3, abs=0)
+    assert fit == pytest.approx(3.8e8, rel=1e-4, abs=0)
+    assert gain == pytest.approx(1 / math.sqrt(2), rel=1e-3, abs=0)
 
 
 def test_transconductance_of_the_wrong_sense_or_sweep_is_refused():
@@ -268,12 +313,12 @@ def test_transconductance_of_the_wrong_sense_or_sweep_is_refused():
 def test_capacitor_gives_its_capacitance_at_the_crossover():
     admittance = 7e-6 + 1j * 2 * np.pi * FREQUENCY * 71.7e-12
     farad, crossover = calibrate.capacitance(FREQUENCY, admittance, 3.1e-3)
-    assert farad == pytest.approx(71.7e-12, rel=1e-9)
-    assert crossover == pytest.approx(3.1e-3 / (2 * np.pi * 71.7e-12), rel=1e-9)
+    assert farad == pytest.approx(71.7e-12, rel=1e-9, abs=0)
+    assert crossover == pytest.approx(3.1e-3 / (2 * np.pi * 71.7e-12), rel=1e-9, abs=0)
     # a capacitance that falls with frequency is read at the crossover, not at the sweep's start
     falling = 1j * 2 * np.pi * FREQUENCY * 70e-12 * (1 + 0.1 * 1e6 / (FREQUENCY + 1e6))
     farad, crossover = calibrate.capacitance(FREQUENCY, falling, 3.1e-3)
-    assert farad == pytest.approx(70e-12 * (1 + 0.1 * 1e6 / (crossover + 1e6)), rel=1e-3)
+    assert farad == pytest.approx(70e-12 * (1 + 0.1 * 1e6 / (crossover + 1e6)), rel=1e-3, abs=0)
 
 
 def test_admittance_that_is_not_a_capacitor_is_refused():
@@ -287,7 +332,7 @@ def test_admittance_that_is_not_a_capacitor_is_refused():
 
 
 def test_held_node_just_past_its_limit_is_refused():
-    assert calibrate.check_held([0.99 * calibrate.HELD, 0.0], "held") == pytest.approx(0.99 * calibrate.HELD)
+    assert calibrate.check_held([0.99 * calibrate.HELD, 0.0], "held") == pytest.approx(0.99 * calibrate.HELD, rel=1e-6, abs=0)
     with pytest.raises(calibrate.CalibrationError):
         calibrate.check_held([0.0, 1.01 * calibrate.HELD * 1j], "held")
 
@@ -318,14 +363,14 @@ def test_worst_row_in_both_orders():
 
 def test_misses_just_past_the_limit():
     found = calibrate.misses(rows(0.0301, 0.0299, -0.0301))
-    assert [row.difference for row in found] == pytest.approx([0.0301, -0.0301])
+    assert [row.difference for row in found] == pytest.approx([0.0301, -0.0301], rel=1e-6, abs=0)
     with pytest.raises(calibrate.CalibrationError):
         calibrate.misses(rows(0.01), limit=0.0)
 
 
 def test_difference_is_the_estimate_against_the_run():
     row = calibrate.Row("tt", "minimum", "p2_rad_s", 3.194e8, 3.815e8)
-    assert row.difference == pytest.approx(3.194 / 3.815 - 1)
+    assert row.difference == pytest.approx(3.194 / 3.815 - 1, rel=1e-6, abs=0)
 
 
 # the model header and the netlist

@@ -11,7 +11,7 @@ def reported(cell):
 
 
 def test_hand_value_of_the_unit():
-    assert UNIT_FF == pytest.approx(9.245)
+    assert UNIT_FF == pytest.approx(9.245, rel=1e-6, abs=0)
 
 
 def test_cdac10_capacitance_per_bit():
@@ -20,8 +20,8 @@ def test_cdac10_capacitance_per_bit():
     for k in range(10):
         units, femtofarad = table[f"b{k}"]
         assert units == 2 ** k
-        assert femtofarad == pytest.approx(2 ** k * UNIT_FF, rel=1e-4)
-    assert table["bt"] == (1, pytest.approx(UNIT_FF, rel=1e-4))
+        assert femtofarad == pytest.approx(2 ** k * UNIT_FF, rel=1e-4, abs=0)
+    assert table["bt"] == (1, pytest.approx(UNIT_FF, rel=1e-4, abs=0))
 
 
 def test_cdac10_netlist_counts_match_the_report():

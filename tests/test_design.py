@@ -29,7 +29,7 @@ def at_root(monkeypatch):
     ("1 fF/um", "F/m", 1e-9), ("1e-3 s", "s", 1e-3), ("-40 mV", "V", -0.04),
 ])
 def test_quantity_forms(text, unit, value):
-    assert quantity.read(text, unit) == pytest.approx(value, rel=1e-12)
+    assert quantity.read(text, unit) == pytest.approx(value, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, unit, sign, words", [
@@ -51,27 +51,27 @@ def test_zero_is_taken_where_the_field_allows_it():
 
 
 def test_spice_numbers_still_read():
-    assert quantity.parse("20p") == pytest.approx(20e-12)
+    assert quantity.parse("20p") == pytest.approx(20e-12, rel=1e-6, abs=0)
     assert quantity.parse("20 p") is None
 
 
 def test_default_design():
     design = designs.load(SAR10)
     assert design.bits == 10 and design.kit == "sky130A"
-    assert design.unit_farad == pytest.approx(mim_farad(2.0, 2.0) + 0.5455e-15, rel=1e-12)
-    assert design.capacitances[9] == pytest.approx(512 * design.unit_farad)
+    assert design.unit_farad == pytest.approx(mim_farad(2.0, 2.0) + 0.5455e-15, rel=1e-12, abs=0)
+    assert design.capacitances[9] == pytest.approx(512 * design.unit_farad, rel=1e-6, abs=0)
     assert design.capacitances[-1] == design.unit_farad and len(design.capacitances) == 11
-    assert design.total_capacitance == pytest.approx(1024 * design.unit_farad)
-    assert design.top_parasitic == pytest.approx(95.57e-15)
+    assert design.total_capacitance == pytest.approx(1024 * design.unit_farad, rel=1e-6, abs=0)
+    assert design.top_parasitic == pytest.approx(95.57e-15, rel=1e-6, abs=0)
     assert "make coupling" in design.parasitic_run
-    assert design.bit_period == pytest.approx(1 / 12e6)
-    assert design.conversion_period == pytest.approx(1e-6)
-    assert design.decision_delay == pytest.approx(1 / 12e6 - 5e-9)
+    assert design.bit_period == pytest.approx(1 / 12e6, rel=1e-6, abs=0)
+    assert design.conversion_period == pytest.approx(1e-6, rel=1e-6, abs=0)
+    assert design.decision_delay == pytest.approx(1 / 12e6 - 5e-9, rel=1e-6, abs=0)
     assert (design.vcm, design.vref, design.vdd) == (0.5, 1.0, 1.8)
-    assert design.lsb == pytest.approx(1 / 1024)
-    assert design.sizing.error_target == pytest.approx(0.65 / 1024)
-    assert design.sizing.mos_cap_density == pytest.approx(5e-3)
-    assert design.sizing.buffer_area == pytest.approx(3000e-12)
+    assert design.lsb == pytest.approx(1 / 1024, rel=1e-6, abs=0)
+    assert design.sizing.error_target == pytest.approx(0.65 / 1024, rel=1e-6, abs=0)
+    assert design.sizing.mos_cap_density == pytest.approx(5e-3, rel=1e-6, abs=0)
+    assert design.sizing.buffer_area == pytest.approx(3000e-12, rel=1e-6, abs=0)
     assert design.sizing.boost_span == (0.6, 1.54)
 
 
@@ -112,34 +112,47 @@ def test_switches_follow_the_provisional_rule():
             assert switch.reference is None
         for role, w in expected.items():
             device = getattr(switch, role)
-            assert (device.w, device.l) == (pytest.approx(w), pytest.approx(0.15)), (name, role)
+            assert (device.w, device.l) == (pytest.approx(w, rel=1e-6, abs=0), pytest.approx(0.15, rel=1e-6, abs=0)), (name, role)
             assert device.fingers == math.ceil(w / 5 - 1e-9), (name, role)
             assert device.kind == ("pfet_01v8" if role in ("reference", "input_pfet") else "nfet_01v8")
-    assert design.switches["b9"].reference.w == pytest.approx(59.14)
+    assert design.switches["b9"].reference.w == pytest.approx(59.14, rel=1e-6, abs=0)
     assert design.switches["b9"].reference.fingers == 12
 
 
 def test_overrides_are_read_like_the_file():
     design = designs.load(SAR10, ["converter.clock=10 MHz", "sizing.pole_ratio=5", 'converter.vcm="0.6 V"'])
-    assert design.clock == pytest.approx(10e6) and design.sizing.pole_ratio == 5.0 and design.vcm == 0.6
+    assert design.clock == pytest.approx(10e6, rel=1e-6, abs=0) and design.sizing.pole_ratio == 5.0 and design.vcm == 0.6
 
 
 @pytest.mark.parametrize("before_end, taken", [("83.3 ns", True), ("83.34 ns", False)])
 def test_decision_just_inside_the_bit_cycle(before_end, taken):
-    overrides = [f"converter.decision_before_end={before_end}"]
+    # with no break before make, which would otherwise end after so early a decision
+    overrides = [f"converter.decision_before_end={before_end}", "converter.break_before_make=0 ns"]
     if taken:
-        assert designs.load(SAR10, overrides).decision_delay == pytest.approx(1 / 12e6 - 83.3e-9)
+        assert designs.load(SAR10, overrides).decision_delay == pytest.approx(1 / 12e6 - 83.3e-9, rel=1e-6, abs=0)
     else:
         with pytest.raises(designs.DesignError) as caught:
             designs.load(SAR10, overrides)
         assert caught.value.field == "converter.decision_before_end"
 
 
+@pytest.mark.parametrize("gap, taken", [("78.3 ns", True), ("78.34 ns", False)])
+def test_break_before_make_ends_before_the_decision(gap, taken):
+    # the decision instant lies 83.333 - 5 = 78.333 ns after the edge
+    overrides = [f"converter.break_before_make={gap}"]
+    if taken:
+        assert designs.load(SAR10, overrides).break_before_make == pytest.approx(78.3e-9, rel=1e-6, abs=0)
+    else:
+        with pytest.raises(designs.DesignError) as caught:
+            designs.load(SAR10, overrides)
+        assert caught.value.field == "converter.break_before_make"
+
+
 @pytest.mark.parametrize("side, taken", [("0.995 um", False), ("1.0 um", True), ("30 um", True), ("30.005 um", False)])
 def test_unit_inside_the_cap_mim_range(side, taken):
     overrides = [f"converter.unit={side}"]
     if taken:
-        assert designs.load(SAR10, overrides).unit_side == pytest.approx(float(side.split()[0]))
+        assert designs.load(SAR10, overrides).unit_side == pytest.approx(float(side.split()[0]), rel=1e-6, abs=0)
     else:
         with pytest.raises(designs.DesignError) as caught:
             designs.load(SAR10, overrides)
@@ -174,6 +187,13 @@ def refused(tmp_path, capsys, path, *words):
     ('clock = "12 MHz"', 'clock = "12 MHz"\ncolour = "red"', "converter.colour"),
     ('vref = "1.0 V"', 'vref = "1.0 LSB"', "converter.vref"),
     ('top_parasitic = "95.57 fF"', 'top_parasitic = "-95.57 fF"', "converter.top_parasitic"),
+    ('bottom_ground = ["3.96 fF", ', 'bottom_ground = [', "converter.bottom_ground"),
+    ('bottom_ground = ["3.96 fF", ', 'bottom_ground = ["-3.96 fF", ', "converter.bottom_ground"),
+    ('["b0", "b1", "7.63 fF"]', '["b0", "b10", "7.63 fF"]', "converter.bottom_coupling"),
+    ('["b0", "b1", "7.63 fF"]', '["b0", "b0", "7.63 fF"]', "converter.bottom_coupling"),
+    ('["b0", "b1", "7.63 fF"]', '["b0", "b1"]', "converter.bottom_coupling"),
+    ('["b0", "b1", "7.63 fF"]', '["b0", "b1", "7.63 fV"]', "converter.bottom_coupling"),
+    ('break_before_make = "0.5 ns"', 'break_before_make = "-0.5 ns"', "converter.break_before_make"),
     ("resolution = 10", "resolution = 10.0", "converter.resolution"),
     ("resolution = 10", "resolution = 1", "converter.resolution"),
     ('kit = "sky130A"', 'kit = "nokit"', "kit"),

@@ -30,7 +30,7 @@ def damage(path, old, new):
 
 def test_resistor_factor_against_hand_values():
     # hand calculation with tc1 -2.47e-3 and tc2 2.7e-6 about 25 C
-    assert 1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2 == pytest.approx(0.780)
+    assert 1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2 == pytest.approx(0.780, rel=1e-6, abs=0)
     assert 1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2 == pytest.approx(1.172, abs=1e-3)
     assert kit.resistor_factor(125) == pytest.approx(0.78, abs=3e-3)
     assert kit.resistor_factor(-40) == pytest.approx(1.17, abs=3e-3)
@@ -38,22 +38,22 @@ def test_resistor_factor_against_hand_values():
 
 
 def test_resistor_coefficients_follow_the_sheet_resistance():
-    assert kit.resistor_coefficients("typ") == pytest.approx((-2.47e-3, 2.7e-6, 25.0))
+    assert kit.resistor_coefficients("typ") == pytest.approx((-2.47e-3, 2.7e-6, 25.0), rel=1e-6, abs=0)
     # tc1 = -1.47e-3 - 5e-7 rs at 1700 and 2300 ohm per square
-    assert kit.resistor_coefficients("low")[0] == pytest.approx(-2.32e-3)
-    assert kit.resistor_coefficients("high")[0] == pytest.approx(-2.62e-3)
-    assert [kit.sheet_resistance(corner) for corner in ("low", "typ", "high")] == pytest.approx([1700, 2000, 2300])
+    assert kit.resistor_coefficients("low")[0] == pytest.approx(-2.32e-3, rel=1e-6, abs=0)
+    assert kit.resistor_coefficients("high")[0] == pytest.approx(-2.62e-3, rel=1e-6, abs=0)
+    assert [kit.sheet_resistance(corner) for corner in ("low", "typ", "high")] == pytest.approx([1700, 2000, 2300], rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("w, l", [(2.0, 2.0), (1.0, 30.0), (20.0, 20.0)])
 def test_nominal_mim_matches_the_array_rules(w, l):
-    assert kit.mim_farad(w, l) == pytest.approx(rules.mim_farad(w, l), rel=1e-12)
+    assert kit.mim_farad(w, l) == pytest.approx(rules.mim_farad(w, l), rel=1e-12, abs=0)
 
 
 def test_mim_density_at_each_passive_corner():
-    assert kit.mim_density("typ") == pytest.approx((2e-15, 0.15))
-    assert kit.mim_density("low") == pytest.approx((1.78e-15, 0.055))
-    assert kit.mim_density("high") == pytest.approx((2.23e-15, 0.245))
+    assert kit.mim_density("typ") == pytest.approx((2e-15, 0.15), rel=1e-6, abs=0)
+    assert kit.mim_density("low") == pytest.approx((1.78e-15, 0.055), rel=1e-6, abs=0)
+    assert kit.mim_density("high") == pytest.approx((2.23e-15, 0.245), rel=1e-6, abs=0)
 
 
 def test_unknown_kit_is_refused():
@@ -72,7 +72,7 @@ def test_unknown_passive_corner_is_refused():
 
 def test_copied_kit_reads_the_same(copied_kit):
     assert kit.resistor_factor(125) == pytest.approx(0.78, abs=3e-3)
-    assert kit.mim_density("high") == pytest.approx((2.23e-15, 0.245))
+    assert kit.mim_density("high") == pytest.approx((2.23e-15, 0.245), rel=1e-6, abs=0)
 
 
 def test_missing_sheet_resistance_is_refused(copied_kit):
@@ -124,8 +124,8 @@ def edit_section(folder, name, old, new):
 def test_corner_factor_is_read_from_the_library(copied_kit):
     # a corner factor of 2 doubles the shift of the high corner, 300 ohm per square
     edit_section(copied_kit, "hh", "corner_factor=1", "corner_factor=2")
-    assert kit.sheet_resistance("high") == pytest.approx(2600)
-    assert kit.sheet_resistance("typ") == pytest.approx(2000)
+    assert kit.sheet_resistance("high") == pytest.approx(2600, rel=1e-6, abs=0)
+    assert kit.sheet_resistance("typ") == pytest.approx(2000, rel=1e-6, abs=0)
 
 
 def test_missing_corner_factor_is_refused(copied_kit):
@@ -138,7 +138,7 @@ def test_missing_corner_factor_is_refused(copied_kit):
 @pytest.mark.parametrize("text, value", [("2000.0+1*300.0", 2300.0), ("-1.47e-3-5e-7*2000", -2.47e-3),
                                          ("(1+2)/4", 0.75), ("-(-3)", 3.0)])
 def test_evaluator_arithmetic(text, value):
-    assert kit.evaluate(text, {}, "x") == pytest.approx(value)
+    assert kit.evaluate(text, {}, "x") == pytest.approx(value, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text", ["__import__('os')", "2**3", "x.y", "[1]", "1/0", "abs(1)", "1 if 1 else 2", ""])

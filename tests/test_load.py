@@ -16,7 +16,9 @@ from fusref.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 SAR10 = ROOT / "designs" / "sar10.toml"
 SAR4 = ROOT / "tests" / "cases" / "sar4.toml"
-NO_PARASITIC = ["converter.top_parasitic=0 fF"]
+# the bottom plates' own parasitics, zero, for the hand values of the ideal array
+NO_BOTTOM = ["converter.bottom_ground=[" + ", ".join(['"0 fF"'] * 11) + "]", "converter.bottom_coupling=[]"]
+NO_PARASITIC = ["converter.top_parasitic=0 fF"] + NO_BOTTOM
 
 
 @pytest.fixture(autouse=True)
@@ -33,7 +35,7 @@ def full_scale(design):
 def test_msb_trial_draws_a_quarter_whatever_the_input(fraction):
     design = designs.load(SAR10, NO_PARASITIC)
     result = load.sequence(design, [fraction * design.vref])
-    assert result.charge[0, 0] == pytest.approx(full_scale(design) / 4, rel=1e-12)
+    assert result.charge[0, 0] == pytest.approx(full_scale(design) / 4, rel=1e-12, abs=0)
 
 
 def test_worst_edge_is_the_msb_reset_with_the_trial_of_bit_8():
@@ -41,10 +43,10 @@ def test_worst_edge_is_the_msb_reset_with_the_trial_of_bit_8():
     result = load.sequence(design, load.ramp(1024, design.vref))
     conversion, cycle = load.worst_edge(result.charge)
     assert cycle == 1 and result.codes[conversion] < 512
-    assert result.charge[conversion, cycle] == pytest.approx(5 / 16 * full_scale(design), rel=1e-12)
+    assert result.charge[conversion, cycle] == pytest.approx(5 / 16 * full_scale(design), rel=1e-12, abs=0)
     # every conversion below mid-scale draws the same 5/16 there, and none draws more anywhere
-    assert result.charge[:512, 1] == pytest.approx(np.full(512, 5 / 16 * full_scale(design)), rel=1e-12)
-    assert result.charge.max() == pytest.approx(5 / 16 * full_scale(design), rel=1e-12)
+    assert result.charge[:512, 1] == pytest.approx(np.full(512, 5 / 16 * full_scale(design)), rel=1e-12, abs=0)
+    assert result.charge.max() == pytest.approx(5 / 16 * full_scale(design), rel=1e-12, abs=0)
 
 
 def test_mean_charge_of_a_full_ramp():
@@ -54,35 +56,52 @@ def test_mean_charge_of_a_full_ramp():
     assert exact == Fraction(698027, 1048576)
     result = load.sequence(design, load.ramp(1024, design.vref))
     assert sorted(result.codes) == list(range(1024))
-    assert result.charge.sum(axis=1).mean() == pytest.approx(float(exact) * full_scale(design), rel=1e-12)
+    assert result.charge.sum(axis=1).mean() == pytest.approx(float(exact) * full_scale(design), rel=1e-12, abs=0)
     assert result.charge.min() > 0
 
 
 def test_top_plate_steps_shrink_with_the_parasitic():
-    design = designs.load(SAR10)
+    design = designs.load(SAR10, NO_BOTTOM)
     total, parasitic, vref = design.total_capacitance, design.top_parasitic, design.vref
     share = total / (total + parasitic)
-    assert parasitic == pytest.approx(95.57e-15)
+    assert parasitic == pytest.approx(95.57e-15, rel=1e-6, abs=0)
     vin = 0.1 * vref
     result = load.sequence(design, [vin])
     # first edge: the MSB leaves the input for vref and the rest for ground
-    assert result.top[0, 0] - design.vcm == pytest.approx(share * (vref / 2 - vin), rel=1e-12)
-    assert result.charge[0, 0] == pytest.approx(total / 2 * (vref * (1 - share / 2) - vin * (1 - share)), rel=1e-12)
+    assert result.top[0, 0] - design.vcm == pytest.approx(share * (vref / 2 - vin), rel=1e-12, abs=0)
+    assert result.charge[0, 0] == pytest.approx(total / 2 * (vref * (1 - share / 2) - vin * (1 - share)), rel=1e-12, abs=0)
     # second edge: the MSB resets and bit 8 is tried, the top plate falls by share V_ref / 4
-    assert result.top[0, 1] - result.top[0, 0] == pytest.approx(-share * vref / 4, rel=1e-12)
-    assert result.charge[0, 1] == pytest.approx(total / 4 * vref * (1 + share / 4), rel=1e-12)
+    assert result.top[0, 1] - result.top[0, 0] == pytest.approx(-share * vref / 4, rel=1e-12, abs=0)
+    assert result.charge[0, 1] == pytest.approx(total / 4 * vref * (1 + share / 4), rel=1e-12, abs=0)
     switched = total / 4
-    assert result.ceq[0, 1] == pytest.approx(switched * (total + parasitic - switched) / (total + parasitic), rel=1e-12)
-    assert result.charge[0, 1] == pytest.approx(result.ceq[0, 1] * (vref - result.vpre[0, 1]), rel=1e-12)
+    assert result.ceq[0, 1] == pytest.approx(switched * (total + parasitic - switched) / (total + parasitic), rel=1e-12, abs=0)
+    assert result.charge[0, 1] == pytest.approx(result.ceq[0, 1] * (vref - result.vpre[0, 1]), rel=1e-12, abs=0)
 
 
 def test_mean_charge_with_the_parasitic():
     # the MSB trial averages C_tot V_ref / 4 over the ramp, and bit cycle k >= 2 draws 2^-k - share 4^-k
-    design = designs.load(SAR10)
+    design = designs.load(SAR10, NO_BOTTOM)
     share = design.total_capacitance / (design.total_capacitance + design.top_parasitic)
     exact = 0.25 + sum(2.0 ** -k - share * 4.0 ** -k for k in range(2, 11))
     result = load.sequence(design, load.ramp(1024, design.vref))
-    assert result.charge.sum(axis=1).mean() == pytest.approx(exact * full_scale(design), rel=1e-12)
+    assert result.charge.sum(axis=1).mean() == pytest.approx(exact * full_scale(design), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("ground, coupling", [(10e-15, 0.0), (0.0, 30e-15), (10e-15, 30e-15)])
+def test_bottom_plate_parasitics_by_hand(ground, coupling):
+    # code 0: the second edge resets bit 9 and tries bit 8; bit 8's plate rises by V_ref against ground and by
+    # 2 V_ref against bit 9's, which falls, so the edge draws (C_g + 2 C_c) V_ref more, with C_g + C_c more C_eq
+    bare = designs.load(SAR10, NO_BOTTOM)
+    grounds = ", ".join('"0 fF"' if k != 8 else f'"{ground * 1e15:g} fF"' for k in range(11))
+    design = designs.load(SAR10, [f"converter.bottom_ground=[{grounds}]",
+                                  f'converter.bottom_coupling=[["b8", "b9", "{coupling * 1e15:g} fF"]]'])
+    plain, loaded = load.sequence(bare, [0.01]), load.sequence(design, [0.01])
+    assert loaded.codes[0] == 10
+    extra = (ground + 2 * coupling) * design.vref
+    assert loaded.charge[0, 1] - plain.charge[0, 1] == pytest.approx(extra, rel=1e-9, abs=0)
+    assert loaded.ceq[0, 1] - plain.ceq[0, 1] == pytest.approx(ground + coupling, rel=1e-9, abs=0)
+    # the first edge takes bit 9 from the input to vref and bit 8 from the input to vss, V_ref apart
+    assert loaded.charge[0, 0] - plain.charge[0, 0] == pytest.approx(coupling * design.vref, rel=1e-9, abs=0)
 
 
 def test_plates_on_reference_follow_conventional_switching():
@@ -146,7 +165,7 @@ def test_command_line_table(tmp_path, capsys):
     result = load.sequence(design, load.ramp(16, design.vref))
     row = rows[5 * 4 + 1]
     assert int(row["code"]) == result.codes[5] == 5
-    assert float(row["charge_c"]) == pytest.approx(result.charge[5, 1], rel=1e-8)
+    assert float(row["charge_c"]) == pytest.approx(result.charge[5, 1], rel=1e-8, abs=0)
     assert int(row["plates_on_reference"]) == 0b00100
 
 
@@ -213,7 +232,7 @@ def test_load_sequence_against_ngspice(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     design = designs.load(SAR4)
-    assert design.top_parasitic == pytest.approx(40e-15)
+    assert design.top_parasitic == pytest.approx(40e-15, rel=1e-6, abs=0)
     inputs = [0.02 * design.vref, 0.30 * design.vref, 0.47 * design.vref, 0.53 * design.vref, 0.98 * design.vref]
     codes = [math.floor(value / design.vref * 16) for value in inputs]
     assert codes == [0, 4, 7, 8, 15]

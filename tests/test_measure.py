@@ -127,7 +127,7 @@ def test_probe_margin_against_closed_form(loop_run, load):
     crossover, margin, _ = closed_form(**LOOPS[load])
     found_crossover, found_margin = measure.loop_margin(loop_run / f"loop_{load}.txt")
     assert found_margin == pytest.approx(margin, abs=1.0)
-    assert found_crossover == pytest.approx(crossover, rel=0.01)
+    assert found_crossover == pytest.approx(crossover, rel=0.01, abs=0)
     # the voltage return ratio alone misses the sense impedance by far more than the tolerance
     record = measure.read_columns(loop_run / f"loop_{load}.txt", measure.LOOP_COLUMNS, "frequency", True)
     alone = -record.columns["output_voltage"] / record.columns["sense_voltage"]
@@ -140,8 +140,8 @@ def test_loop_post_end_to_end(loop_run):
     for load in LOOPS:
         assert figures[f"pm_{load}_deg"] == pytest.approx(closed_form(**LOOPS[load])[1], abs=1.0)
     # hand values: V(vref) = 1 V * 1000 / 1001 at the minimum load and 1 V * 500 / 501 at the maximum
-    assert figures["dc_error_mv"] == pytest.approx(-1e3 / 1001, rel=1e-4)
-    assert figures["dc_error_max_load_mv"] == pytest.approx(-1e3 / 501, rel=1e-4)
+    assert figures["dc_error_mv"] == pytest.approx(-1e3 / 1001, rel=1e-4, abs=0)
+    assert figures["dc_error_max_load_mv"] == pytest.approx(-1e3 / 501, rel=1e-4, abs=0)
 
 
 def test_reversed_probe_is_refused(loop_run):
@@ -176,7 +176,7 @@ def test_phase_margin_of_a_synthetic_loop():
     # 1000 with poles at 1 kHz and 1 MHz: crossover at 786 kHz, 51.9 deg by the closed form
     crossover, margin, _ = closed_form(1e-3, 1e6, 1 / (2e6 * math.pi * 1e3), 1.0, 1.0, 1 / (2 * math.pi * 1e6))
     found = measure.phase_margin(FREQUENCY, two_pole(FREQUENCY, 1000.0, 1e3, 1e6))
-    assert found[1] == pytest.approx(margin, abs=0.1) and found[0] == pytest.approx(crossover, rel=1e-3)
+    assert found[1] == pytest.approx(margin, abs=0.1) and found[0] == pytest.approx(crossover, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("vref, expected", [(0.9985, -1.5), (1.0015, 1.5)])
@@ -237,7 +237,7 @@ def test_settle_on_either_side_of_2_us(index, expected):
 
 def test_settle_of_a_vref_outside_at_the_end_reads_the_window():
     errors = errors_at({k: -1.2e-3 for k in range(40, 60)})
-    assert settling(errors) == (pytest.approx(6e-6), pytest.approx(6e-6))
+    assert settling(errors) == (pytest.approx(6e-6, rel=1e-6, abs=0), pytest.approx(6e-6, rel=1e-6, abs=0))
 
 
 def test_settle_of_a_vref_inside_throughout():
@@ -309,7 +309,7 @@ def sleep_record():
 ])
 def test_mean_current_against_hand_value(start, stop, expected):
     times, current = sleep_record()
-    assert measure.mean_current(times, current, start, stop) * 1e6 == pytest.approx(expected, rel=1e-9)
+    assert measure.mean_current(times, current, start, stop) * 1e6 == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("start, stop", [(870e-6, 1000e-6), (950e-6, 1003e-6), (1000e-6, 950e-6)])
@@ -396,9 +396,9 @@ def test_wake_post_end_to_end(tmp_path, low, high):
     # hand value: |e| falls from 1.5 mV to 0 over 1 us and meets 0.98 mV at 0.52 / 1.5 of it
     assert figures["settle_fine_us"] == pytest.approx(3.995 + 0.52 / 1.5, abs=1e-5)
     assert figures["vq_low_mv"] == pytest.approx(1000.2, abs=1e-4)
-    assert figures["sleep_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["sleep_ua"] == pytest.approx(0.5, rel=1e-6, abs=0)
     # the supply steps from 0.5 uA to 60 uA at the wake's first decision, before the last two conversions
-    assert figures["active_ua"] == pytest.approx(60.0, rel=1e-6)
+    assert figures["active_ua"] == pytest.approx(60.0, rel=1e-6, abs=0)
     # hand value: 1.8 V at the first decision, 0.995 us after the wake, falling linearly to 0 over the next 1 us
     assert figures["boost_us"] == pytest.approx(1.495, abs=1e-6)
 
@@ -433,7 +433,7 @@ def test_sleep_current_below_the_floor_is_refused(tmp_path, sleep, refused):
         with pytest.raises(measure.MeasureError, match="sign or its source"):
             measure.wake_figures(folder, TIMELINE)
     else:
-        assert measure.wake_figures(folder, TIMELINE)["sleep_ua"] == pytest.approx(sleep * 1e6, rel=1e-6)
+        assert measure.wake_figures(folder, TIMELINE)["sleep_ua"] == pytest.approx(sleep * 1e6, rel=1e-6, abs=0)
 
 
 def test_wake_post_reads_the_window_for_a_copy_outside_at_the_end(tmp_path):

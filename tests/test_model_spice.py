@@ -208,8 +208,8 @@ def test_amplifier_puts_the_loop_at_the_design_point():
     design = amplifier()
     small = corner("tt", design).loop.small_signal()
     # the model's G_m takes gm_p from the surface's slope, the amplifier from the table's g_m
-    assert small.transconductance[0] == pytest.approx(TRANSCONDUCTANCE, rel=0.01)
-    assert small.gate_pole[0] / small.crossover[0] == pytest.approx(POLE_RATIO, rel=0.01)
+    assert small.transconductance[0] == pytest.approx(TRANSCONDUCTANCE, rel=0.01, abs=0)
+    assert small.gate_pole[0] / small.crossover[0] == pytest.approx(POLE_RATIO, rel=0.01, abs=0)
 
 
 def test_edge_runs_start_settled_and_differ_between_corners(edges):

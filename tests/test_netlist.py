@@ -66,11 +66,11 @@ def test_every_pfet_of_the_buffer_is_at_least_035_long():
 def test_sized_devices_are_written_as_sized(sized):
     found = {name: p for name, _, _, p in instances((ROOT / "cells" / "refbuf.spice").read_text())}
     part = sized["devices"]["pass_device"]
-    assert float(found["Xpass"]["w"]) == pytest.approx(part["w"]) and int(found["Xpass"]["nf"]) == part["fingers"]
+    assert float(found["Xpass"]["w"]) == pytest.approx(part["w"], rel=1e-6, abs=0) and int(found["Xpass"]["nf"]) == part["fingers"]
     assert float(found["Xpass"]["l"]) == part["l"]
     # the input pair's count of 2 is two devices, each at the sized width
     pair = sized["devices"]["input_pair"]
-    assert float(found["Xpull"]["w"]) == float(found["Xsense"]["w"]) == pytest.approx(pair["w"])
+    assert float(found["Xpull"]["w"]) == float(found["Xsense"]["w"]) == pytest.approx(pair["w"], rel=1e-6, abs=0)
 
 
 def test_start_up_branch_is_there():
@@ -87,7 +87,7 @@ def test_decoupling_adds_up_to_the_sized_capacitance(sized, design):
     table = tables.load("nfet_01v8", "tt", 27, ROOT / "tables")
     per_um = float(table.cgg(1.0, 1.0, 0.0))
     total = cell + per_um * float(gate["w"]) * int(gate["m"])
-    assert total == pytest.approx(sized["decap"]["total"], rel=2e-3)
+    assert total == pytest.approx(sized["decap"]["total"], rel=2e-3, abs=0)
 
 
 def test_switch_bank_has_the_design_file_switches(design):
@@ -100,7 +100,7 @@ def test_switch_bank_has_the_design_file_switches(design):
                 assert f"X{role}_{key}" not in found
                 continue
             nodes, model, p = found[f"X{role}_{key}"]
-            assert model.endswith(part.kind) and float(p["w"]) == pytest.approx(part.w)
+            assert model.endswith(part.kind) and float(p["w"]) == pytest.approx(part.w, rel=1e-6, abs=0)
             assert float(p["l"]) == part.l and int(p["nf"]) == part.fingers
     # the reference pfets' n-well is on vref, as the model's tables take them
     assert found["Xreference_b9"][0] == ["b9", "rb9", "vref", "vref"]
@@ -200,7 +200,7 @@ def test_scaled_copy_lengthens_every_resistor_by_the_kits_factor(tmp_path, sized
 
 
 def test_decap_cell_is_read_from_its_netlist(tmp_path):
-    assert netlist.decap_cell_farad() == pytest.approx(25 * 2e-15 * 20.15 * 20.15, rel=1e-9)
+    assert netlist.decap_cell_farad() == pytest.approx(25 * 2e-15 * 20.15 * 20.15, rel=1e-9, abs=0)
     with pytest.raises(netlist.NetlistError, match="no such file"):
         netlist.decap_cell_farad(tmp_path / "decap.spice")
     (tmp_path / "decap.spice").write_text(".subckt decap vref vss\nXCvss vref vss sky130_fd_pr__cap_mim_m3_1 w=20\n"
@@ -244,4 +244,4 @@ def test_reference_switch_resistance_against_ngspice(tmp_path, design):
         ".control", "set wr_singlescale", "set wr_vecnames", "op", "let resistance = 0.02 / abs(i(vplate))",
         "setplot new", "let resistance = op1.resistance", "wrdata edge.txt resistance", ".endc", ".end", ""])
     found = run_deck(deck, tmp_path / "run", ["resistance"], "ss_cold", 120)[0]
-    assert reference[9] == pytest.approx(found, rel=0.05)
+    assert reference[9] == pytest.approx(found, rel=0.05, abs=0)

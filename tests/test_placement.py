@@ -40,8 +40,8 @@ def test_drawn_centroids_on_centre(bits):
     rows = [line.split() for line in cell.report[2:]]
     offsets = {net: (float(dx), float(dy)) for net, _, _, dx, dy in rows}
     end = (layout.rows - 1) * 3.48 / 2
-    assert offsets.pop("b0") == (-3.75 / 2, pytest.approx(-end))
-    assert offsets.pop("bt") == (3.75 / 2, pytest.approx(end))
+    assert offsets.pop("b0") == (-3.75 / 2, pytest.approx(-end, rel=1e-6, abs=0))
+    assert offsets.pop("bt") == (3.75 / 2, pytest.approx(end, rel=1e-6, abs=0))
     for net, (dx, dy) in offsets.items():
         assert (dx, dy) == (0, 0), net
 

@@ -60,7 +60,7 @@ def test_garbled_option(run_fusref, capsys, words, field):
 
 @pytest.mark.parametrize("text, farad", [("20p", 20e-12), ("20pF", 20e-12), ("2e-11", 20e-12), ("0.1n", 100e-12)])
 def test_capacitance_forms(text, farad):
-    assert decap.parse_capacitance(text) == pytest.approx(farad)
+    assert decap.parse_capacitance(text) == pytest.approx(farad, rel=1e-6, abs=0)
 
 
 def test_dac_unit_too_small_for_its_met2_lines(run_fusref, capsys):

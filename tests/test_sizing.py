@@ -65,16 +65,19 @@ def test_droop_bound_against_a_hand_value(context):
     design = context.design
     share = circuit.split_decap(design, 1.0)
     # hand value: the largest edge, 5/16 C_tot V_ref with the parasitic term, at the high-capacitance corner,
-    # over 50 mV, less its own C_eq, at the decap's own factor there
+    # over 50 mV, less its own C_eq, at the decap's own factor there; bit 8's plate also charges its own
+    # parasitics, V_ref against ground and every other plate and 2 V_ref against bit 9's, which falls
     high = [i for i, c in enumerate(context.conditions) if c.passives == "high"][0]
     factor = share["mim"] * context.setting.mim_factor[high] + share["mos"] * context.setting.gate_factor[high]
     total, floating = design.total_capacitance, design.total_capacitance + design.top_parasitic
     scale = context.setting.dac_factor[high]
-    charge = scale * total / 4 * design.vref * (1 + total / floating / 4)
-    ceq = scale * total / 4 * (floating - total / 4) / floating
-    assert least == pytest.approx((charge / 0.05 - ceq) / factor, rel=0.01)
+    ground, coupling = design.bottom_ground_farad[8], design.bottom_coupling_farad[8]
+    charge = scale * (total / 4 * design.vref * (1 + total / floating / 4)
+                      + (ground + coupling.sum() + coupling[9]) * design.vref)
+    ceq = scale * (total / 4 * (floating - total / 4) / floating + ground + coupling.sum())
+    assert least == pytest.approx((charge / 0.05 - ceq) / factor, rel=0.01, abs=0)
     # and the area bound: what 50000 um2 less the buffer's 3000 um2 holds at the stated densities
-    assert most == pytest.approx(47000 / share["area_um2"], rel=1e-9)
+    assert most == pytest.approx(47000 / share["area_um2"], rel=1e-9, abs=0)
 
 
 def test_saturation_just_past_the_limit(context, result):
@@ -197,7 +200,7 @@ def test_switch_resistance_against_the_design_review(context, name, review):
     reference, _ = circuit.switch_resistances(context.design, context.library, context.conditions[index])
     part = context.design.switches["b9"].reference
     assert part.l == 0.15
-    assert reference[9] * part.w / 1e3 == pytest.approx(review, rel=0.05)
+    assert reference[9] * part.w / 1e3 == pytest.approx(review, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("command", ["load", "model", "size"])
@@ -266,7 +269,7 @@ def test_active_current_at_tt_against_a_hand_sum(context, result):
     charges = [load.sequence(design, inputs).charge.sum(axis=1).mean()
                for inputs in (load.ramp(1024, design.vref), load.sine(1024, 31, design.vref))]
     hand = 2 * 2.5e-6 + choices.tail + choices.quiescent * (1 + 1 / fingers) + np.mean(charges) / 1e-6
-    assert sizing.active_currents(context, buffer)["tt"]["total"] == pytest.approx(hand, rel=0.01)
+    assert sizing.active_currents(context, buffer)["tt"]["total"] == pytest.approx(hand, rel=0.01, abs=0)
 
 
 def test_sleep_current_and_drift_at_ff_hot_against_hand_values(context, result):
@@ -281,10 +284,10 @@ def test_sleep_current_and_drift_at_ff_hot_against_hand_values(context, result):
     hand = (pass_leak + 2 * devices["bias_mirror"].w * float(pfet.current(1.0, 0.0, 1.98))
             + (devices["tail"].w + devices["tail_boost"].w + devices["replica_sink"].w + devices["replica_sink_boost"].w)
             * float(nfet.current(1.0, 0.0, 1.98)))
-    assert sizing.sleep_current(context, buffer)["ff_hot"] == pytest.approx(hand, rel=0.1)
+    assert sizing.sleep_current(context, buffer)["ff_hot"] == pytest.approx(hand, rel=0.1, abs=0)
     # the drift: the pass device leaks up, both bleeders down, over the sleep into the decap
     bleed_leak = (devices["bleeder"].w + devices["bleeder_boost"].w) * float(nfet.current(1.0, 0.0, 1.0))
     c_out = context.setting.loop([buffer]).c_out[index]
     drift = (pass_leak - bleed_leak) * context.design.sizing.sleep / c_out
-    assert sizing.sleep_drift(context, buffer)["ff_hot"]["drift"] == pytest.approx(drift, rel=0.1)
+    assert sizing.sleep_drift(context, buffer)["ff_hot"]["drift"] == pytest.approx(drift, rel=0.1, abs=0)
     assert drift < 0

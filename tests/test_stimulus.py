@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import shutil
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 
 from fusref import buffer
 from fusref import design as designs
-from fusref import load
+from fusref import load, stimulus
 from fusref.cli import main
 from spice_runs import run_deck
 
@@ -78,8 +79,8 @@ def dense(waves, timeline):
 
 def test_timeline_against_hand_values(timeline, waves):
     assert timeline["written_by"] == "python3 -m fusref stimulus designs/sar10.toml --bench wake"
-    assert timeline["wake"] == pytest.approx(WAKE, rel=1e-12)
-    assert timeline["bit_period"] == pytest.approx(83.3333333e-9, rel=1e-8)
+    assert timeline["wake"] == pytest.approx(WAKE, rel=1e-12, abs=0)
+    assert timeline["bit_period"] == pytest.approx(83.3333333e-9, rel=1e-8, abs=0)
     decisions = np.array(timeline["decisions"])
     assert decisions.size == 6 * BITS
     # the first at wake + 3 T - 5 ns, then one each bit cycle, 5 ns before its end
@@ -88,11 +89,11 @@ def test_timeline_against_hand_values(timeline, waves):
     assert decisions[9] == pytest.approx(1002.995e-6, rel=0, abs=1e-15)
     assert decisions[10] == pytest.approx(1003.245e-6, rel=0, abs=1e-15)
     assert decisions[-1] == pytest.approx(1007.995e-6, rel=0, abs=1e-15)
-    assert timeline["end"] == pytest.approx(1008e-6, rel=1e-12)
+    assert timeline["end"] == pytest.approx(1008e-6, rel=1e-12, abs=0)
     assert timeline["window"] == 6e-6 and timeline["quiet"] == [0.0, 2e-6]
-    assert timeline["sleep_window"] == pytest.approx([902e-6, 1002e-6], rel=1e-12)
-    assert timeline["force"] == pytest.approx([982e-6, 1001.999e-6], rel=1e-12)
-    assert timeline["band"] == pytest.approx(0.98e-3, rel=1e-12)
+    assert timeline["sleep_window"] == pytest.approx([902e-6, 1002e-6], rel=1e-12, abs=0)
+    assert timeline["force"] == pytest.approx([982e-6, 1001.999e-6], rel=1e-12, abs=0)
+    assert timeline["band"] == pytest.approx(0.98e-3, rel=1e-12, abs=0)
     # en falls at the end of the quiet window and rises at the wake, force holds over its span
     at = sample(waves, np.array([1.9999e-6, 2.0001e-6, WAKE - 20.0001e-6, WAKE - 19.9999e-6, WAKE - 1.0001e-9,
                                  WAKE - 0.8999e-9, WAKE + 0.1001e-9]))
@@ -231,3 +232,51 @@ def test_written_stimulus_runs_in_spice(written, timeline, tmp_path):
     values = run_deck("\n".join(lines), tmp_path / "run", list(probes), "the wake stimulus", 60)
     for value, (name, (_, _, expected)) in zip(values, probes.items()):
         assert value == pytest.approx(expected, abs=1e-6), name
+
+
+# converting benches
+
+@pytest.mark.parametrize("scores, count, expected", [
+    ([[1e-3, 3e-3, 2e-3]], 2, [1, 2]),
+    ([[3e-3, 1e-3, 2e-3]], 2, [0, 2]),
+    # ties, within the ranking's resolution, go to the earlier conversion
+    ([[2e-3, 1e-3, 2e-3 + 1e-9]], 1, [0]),
+    # the rows take turns, each its largest not yet chosen
+    ([[5e-3, 4e-3, 0.0, 0.0], [0.0, 0.0, 1e-4, 2e-4]], 2, [0, 3]),
+    ([[5e-3, 4e-3, 0.0, 0.0], [5e-3, 0.0, 1e-4, 2e-4]], 2, [0, 3]),
+    ([[5e-3, 4e-3, 0.0, 0.0], [5e-3, 4e-3, 1e-4, 2e-4]], 3, [0, 1, 2]),
+])
+def test_worst_in_turn(scores, count, expected):
+    assert stimulus.worst_in_turn(scores, count).tolist() == expected
+
+
+@pytest.mark.parametrize("scores, count", [([[1.0, math.nan]], 1), ([[1.0, 2.0]], 3), ([], 1)])
+def test_worst_in_turn_refuses(scores, count):
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.worst_in_turn(scores, count)
+
+
+def test_sine_stimulus(here, tmp_path):
+    assert main(["stimulus", "designs/sar10.toml", "--bench", "sine", "--out-dir", str(tmp_path)]) == 0
+    timeline = json.loads((tmp_path / "sine.json").read_text())
+    assert len(timeline["conversions"]) == 64 and len(timeline["decisions"]) == 640
+    design = designs.load("designs/sar10.toml")
+    inputs = [entry["input"] for entry in timeline["conversions"]]
+    assert np.array_equal(inputs, load.sine(64, 7, design.vref))
+    assert timeline["quiet"] == [0.0, 1e-6] and timeline["converting"] == pytest.approx([1e-6, 65e-6], rel=1e-6, abs=0)
+
+
+def test_sar_stimulus_needs_a_sizing(here, tmp_path):
+    assert main(["stimulus", "designs/sar10.toml", "--bench", "sar", "--sizing", str(tmp_path / "none.json"),
+                 "--out-dir", str(tmp_path)]) == 2
+    assert not (tmp_path / "sar.spice").exists()
+
+
+def test_committed_sar_stimulus(here):
+    timeline = json.loads((here / "benches" / "stimulus" / "sar.json").read_text())
+    design = designs.load("designs/sar10.toml")
+    conversions = timeline["conversions"]
+    assert len(conversions) == 24 and len(timeline["decisions"]) == 240
+    assert [entry["input"] for entry in conversions[:16]] == pytest.approx(load.ramp(16, design.vref).tolist(), rel=1e-6, abs=0)
+    ramp = load.ramp(design.sizing.ramp_conversions, design.vref)
+    assert [entry["input"] for entry in conversions[16:]] == [float(ramp[entry["index"]]) for entry in conversions[16:]]

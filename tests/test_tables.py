@@ -117,13 +117,13 @@ def test_each_table_matches_a_fresh_run(simulated):
         stored = (table.current(length, vgs, vds), table.gm(length, vgs, vds), table.gds(length, vgs, vds),
                   table.cgg(length, vgs, vds))
         for name, old, new in zip(("id", "gm", "gds", "cgg"), stored, fresh[(device, process, temp)]):
-            assert old == pytest.approx(new, rel=0.01), f"{name} of {device} {process} {temp} at {length, vgs, vds}"
+            assert old == pytest.approx(new, rel=0.01, abs=0), f"{name} of {device} {process} {temp} at {length, vgs, vds}"
 
 
 def test_cgg_matches_a_gate_ramp(simulated):
     _, ramp = simulated
     table = tables.load("nfet_01v8", "tt", 27, TABLES)
-    assert table.cgg(1.0, 1.0, 0.0) == pytest.approx(ramp, rel=0.01)
+    assert table.cgg(1.0, 1.0, 0.0) == pytest.approx(ramp, rel=0.01, abs=0)
     # a hand bound: the oxide alone, 3.9 eps0 / 4.148 nm over 1 um, is 8.3 fF/um
     assert 0.8 * 8.33e-15 < ramp < 1.2 * 8.33e-15
 
@@ -131,10 +131,10 @@ def test_cgg_matches_a_gate_ramp(simulated):
 def test_gm_is_the_slope_of_the_current():
     table = tables.load("nfet_01v8", "tt", 27, TABLES)
     slope = (table.current(0.35, 0.72, 1.0) - table.current(0.35, 0.68, 1.0)) / 0.04
-    assert table.gm(0.35, 0.7, 1.0) == pytest.approx(slope, rel=0.02)
+    assert table.gm(0.35, 0.7, 1.0) == pytest.approx(slope, rel=0.02, abs=0)
     pfet = tables.load("pfet_01v8", "ss", 125, TABLES)
     slope = (pfet.current(0.5, 1.02, 0.5) - pfet.current(0.5, 0.98, 0.5)) / 0.04
-    assert pfet.gm(0.5, 1.0, 0.5) == pytest.approx(slope, rel=0.02)
+    assert pfet.gm(0.5, 1.0, 0.5) == pytest.approx(slope, rel=0.02, abs=0)
 
 
 def test_gds_is_the_slope_of_the_current_in_triode():
@@ -142,7 +142,7 @@ def test_gds_is_the_slope_of_the_current_in_triode():
         table = tables.load(device, "tt", 27, TABLES)
         chord = (table.current(0.15, vgs, 0.02) - table.current(0.15, vgs, 0.0)) / 0.02
         mean = (table.gds(0.15, vgs, 0.0) + table.gds(0.15, vgs, 0.02)) / 2
-        assert mean == pytest.approx(chord, rel=0.01)
+        assert mean == pytest.approx(chord, rel=0.01, abs=0)
 
 
 def test_reader_gives_the_grid_values_exactly():
@@ -154,17 +154,17 @@ def test_reader_gives_the_grid_values_exactly():
         assert table.current(*args) == pytest.approx(row["id"], rel=1e-12, abs=1e-300)
         assert table.gm(*args) == pytest.approx(row["gm"], rel=1e-12, abs=1e-300)
         assert table.gds(*args) == pytest.approx(row["gds"], rel=1e-12, abs=1e-300)
-        assert table.cgg(*args) == pytest.approx(row["cgg"], rel=1e-12)
+        assert table.cgg(*args) == pytest.approx(row["cgg"], rel=1e-12, abs=0)
 
 
 def test_current_is_geometric_in_vgs_and_linear_in_vds():
     table = tables.load("nfet_01v8", "tt", 27, TABLES)
     low, high = table.current(0.5, 0.30, 1.0), table.current(0.5, 0.32, 1.0)
-    assert table.current(0.5, 0.31, 1.0) == pytest.approx(math.sqrt(low * high), rel=1e-12)
+    assert table.current(0.5, 0.31, 1.0) == pytest.approx(math.sqrt(low * high), rel=1e-12, abs=0)
     near, far = table.current(0.5, 0.9, 1.0), table.current(0.5, 0.9, 1.2)
-    assert table.current(0.5, 0.9, 1.04) == pytest.approx(near + 0.2 * (far - near), rel=1e-12)
+    assert table.current(0.5, 0.9, 1.04) == pytest.approx(near + 0.2 * (far - near), rel=1e-12, abs=0)
     low, high = table.cgg(0.5, 0.30, 1.0), table.cgg(0.5, 0.32, 1.0)
-    assert table.cgg(0.5, 0.31, 1.0) == pytest.approx((low + high) / 2, rel=1e-12)
+    assert table.cgg(0.5, 0.31, 1.0) == pytest.approx((low + high) / 2, rel=1e-12, abs=0)
 
 
 def test_no_current_is_interpolated_linearly():
@@ -197,13 +197,13 @@ def test_vgs_at_broadcasts_and_rises():
     currents = np.array([1e-9, 1e-7, 1e-5])
     found = table.vgs_at(0.35, currents, 0.5)
     assert found.shape == (3,) and np.all(np.diff(found) > 0)
-    assert table.current(0.35, found, 0.5) == pytest.approx(currents, rel=1e-9)
+    assert table.current(0.35, found, 0.5) == pytest.approx(currents, rel=1e-9, abs=0)
 
 
 def test_vgs_at_refuses_an_unreachable_current():
     table = tables.load("nfet_01v8", "tt", 27, TABLES)
     top = table.current(0.5, 1.98, 0.5)
-    assert table.vgs_at(0.5, top, 0.5) == pytest.approx(1.98)
+    assert table.vgs_at(0.5, top, 0.5) == pytest.approx(1.98, rel=1e-6, abs=0)
     for current in (top * 1.001, table.current(0.5, 0.0, 0.5) * 0.999):
         with pytest.raises(tables.TableError) as error:
             table.vgs_at(0.5, current, 0.5)

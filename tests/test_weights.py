@@ -13,8 +13,8 @@ def test_weights_of_a_small_netlist():
     nets = weights.read(CASES / "two_bit_extracted.spice")
     assert nets["b0"].units == 1 and nets["b1"].units == 2
     # hand calculation: 9.245 fF a unit plus the coupling to the top plate, nothing from b0 to b1
-    assert nets["b0"].weight == pytest.approx(9.245e-15 + 1.0e-15)
-    assert nets["b1"].weight == pytest.approx(18.49e-15 + 2.0e-15)
+    assert nets["b0"].weight == pytest.approx(9.245e-15 + 1.0e-15, rel=1e-6, abs=0)
+    assert nets["b1"].weight == pytest.approx(18.49e-15 + 2.0e-15, rel=1e-6, abs=0)
     assert "vss" not in nets or nets["vss"].units == 0
 
 
@@ -22,15 +22,15 @@ def test_linearity_against_hand_calculation():
     # the MSB is half a unit short: levels 0 1 2 3 3.5 4.5 5.5 6.5, LSB 6.5/7
     dnl, inl = weights.linearity([1.0, 2.0, 3.5])
     lsb = 6.5 / 7
-    assert weights.worst(dnl) == (pytest.approx(0.5 / lsb - 1), 3)
-    assert weights.worst(inl) == (pytest.approx(3 / lsb - 3), 3)
-    assert dnl[0] == pytest.approx(1 / lsb - 1)
-    assert inl[0] == inl[7] == pytest.approx(0)
+    assert weights.worst(dnl) == (pytest.approx(0.5 / lsb - 1, rel=1e-6, abs=0), 3)
+    assert weights.worst(inl) == (pytest.approx(3 / lsb - 3, rel=1e-6, abs=0), 3)
+    assert dnl[0] == pytest.approx(1 / lsb - 1, rel=1e-6, abs=0)
+    assert inl[0] == inl[7] == pytest.approx(0, rel=1e-6, abs=0)
 
 
 def test_linearity_of_a_long_msb():
     dnl, _ = weights.linearity([1.0, 2.0, 4.5])
-    assert weights.worst(dnl) == (pytest.approx(1.5 / (7.5 / 7) - 1), 3)
+    assert weights.worst(dnl) == (pytest.approx(1.5 / (7.5 / 7) - 1, rel=1e-6, abs=0), 3)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -46,10 +46,13 @@ def test_cli_report(capsys):
     assert main(["weights", str(CASES / "two_bit_extracted.spice"), "--bits", "2"]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[1].split() == ["b0", "1", "1.000", "1.0000"]
-    assert out[-2].startswith("worst DNL ")
+    assert out[-4].startswith("worst DNL ")
     # hand values: 3 fF from the top plate to vss, 1 + 2 fF of routing over three units
-    assert out[-1] == ("top plate to ground 3.00 fF (3.00 fF to vss), bottom-plate routing to the top plate 3.0 fF "
+    assert out[-3] == ("top plate to ground 3.00 fF (3.00 fF to vss), bottom-plate routing to the top plate 3.0 fF "
                        "over 3 units, 1.0000 fF a unit")
+    # b0 has 0.5 fF to the substrate, b1 4 fF to vss and 0.25 fF to the substrate, and the array no terminating unit
+    assert out[-2] == 'bottom_ground = ["0.50 fF", "4.25 fF", "0.00 fF"]'
+    assert out[-1] == 'bottom_coupling = [["b0", "b1", "5.00 fF"]]'
 
 
 @pytest.mark.parametrize("text", [

@@ -9,5 +9,8 @@ Cw0 b0 top 1.0f
 Cw1 top b1 2e-15
 Cw2 b0 b1 5.0f
 Cw3 top vss 3.0f
+Cw4 b1 vss 4.0f
+Cw5 b0 untied_substrate 0.5f
+Cw6 b1 untied_substrate 0.25f
 Rfloat0 untied_substrate 0 1e15
 .ends

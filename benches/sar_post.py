@@ -1,0 +1,23 @@
+"""Reference error, model agreement and active current of a sar run, from sar.txt in $SIGNOFF_DIR and the bench's
+timeline."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fusref import conversion, measure
+
+TIMELINE = "benches/stimulus/sar.json"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sar_post", description=__doc__)
+    parser.add_argument("--timeline", default=TIMELINE, help="timeline of the sar bench (default %(default)s)")
+    args = parser.parse_args(argv)
+    return measure.run_post("sar_post", conversion.figures, (args.timeline, "sar"))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,62 @@
+"""The model's time against ngspice's on the sar bench's conversions at tt, and the model's time on a full ramp."""
+
+import argparse
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fusref import calibrate, conversion, load, sizing
+from fusref import design as designs
+
+CORNER = "tt"
+
+
+def model_seconds(design, inputs, sizing_path, calibration_path):
+    """Processor seconds of one model run of the inputs at the corner, with the calibrated loop."""
+    data = sizing.read_result(sizing_path, design)
+    raw = json.loads(Path(sizing_path).read_text())
+    condition = next(c for c in design.conditions if c.name == CORNER)
+    started = time.process_time()
+    context = sizing.Context(design, temperature_coefficient=False, loads=False, conditions=[condition])
+    measured = calibrate.measured_rows(calibration_path, design, [CORNER], raw, copy="unscaled")
+    errors = sizing.predict(context, data, inputs, [0], measured)[0]
+    return time.process_time() - started, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="speed", description=__doc__)
+    parser.add_argument("--timeline", default="benches/stimulus/sar.json")
+    parser.add_argument("--sizing", default=conversion.SIZING)
+    parser.add_argument("--calibration", default=conversion.CALIBRATION)
+    parser.add_argument("--out", default="build/speed", help="folder of the ngspice run (default %(default)s)")
+    args = parser.parse_args(argv)
+    timeline = conversion.read_timeline(args.timeline)
+    design = designs.load(timeline.design)
+    bench_seconds, _ = model_seconds(design, timeline.inputs, args.sizing, args.calibration)
+    ramp = load.ramp(design.sizing.ramp_conversions, design.vref)
+    ramp_seconds, errors = model_seconds(design, ramp, args.sizing, args.calibration)
+    # ngspice's own time, from the run that sign-off makes of the bench, one thread
+    folder = Path(args.out)
+    started = time.monotonic()
+    done = subprocess.run(["signoff", "sim", "signoff/fusref.toml", "sar", "--corner", CORNER, "--samples", "0",
+                           "--out", str(folder)], capture_output=True, text=True)
+    spice_seconds = time.monotonic() - started
+    if done.returncode != 0 or "model_error_pct" not in done.stdout:
+        print(done.stdout + done.stderr, file=sys.stderr)
+        print("speed: the ngspice run of sar failed", file=sys.stderr)
+        return 1
+    count = timeline.inputs.size
+    print(f"model, {count} conversions of sar at {CORNER}: {bench_seconds:.2f} s of processor")
+    print(f"ngspice through signoff sim, the same conversions: {spice_seconds:.1f} s")
+    print(f"ratio of ngspice to the model: {spice_seconds / bench_seconds:.0f}")
+    print(f"model, full ramp of {ramp.size} conversions at {CORNER}: {ramp_seconds:.2f} s of processor, "
+          f"worst error {abs(errors).max() * 1e3:.4f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,18 +8,20 @@ On a fresh clone two commands do all the set-up.
 
 | Command | Result |
 |---|---|
-| `make` | compiles `mim_unit`, `cdac8`, `cdac10` and `decap` into `build/gds`, `build/cells` and `build/lef`, prints each array's report, sizes the reference buffer and decoupling of `designs/sar10.toml` into `build/sizing/refbuf.json`, printing the sizing report, writes the schematics of `refbuf` and `cdac10_sw` into `build/cells` and the wake bench's stimulus into `build/stimulus`, and runs the schematic's own operating-point and AC characterisation into `build/sizing/calibration.json` |
+| `make` | compiles `mim_unit`, `cdac8`, `cdac10` and `decap` into `build/gds`, `build/cells` and `build/lef`, prints each array's report, sizes the reference buffer and decoupling of `designs/sar10.toml` into `build/sizing/refbuf.json`, printing the sizing report, writes the schematics of `refbuf` and `cdac10_sw` into `build/cells` and the stimulus of the `wake`, `sar` and `sine` benches into `build/stimulus`, and runs the schematic's own operating-point and AC characterisation into `build/sizing/calibration.json` |
 | `make test` | runs the tests with pytest, then `signoff run signoff/fusref.toml` on what `make` built |
 
 `make views` copies the fresh SPICE and LEF views over the committed ones in `cells/` and `lef/`, and the fresh stimulus over `benches/stimulus/`, after a change to the compiler, the sizing or the netlister. Sign-off fails while a committed view differs from a fresh build.
 
 `make tempco` runs the `wake` and `loop` benches on a copy of `refbuf` whose res_xhigh_po resistors are scaled by the kit's temperature factor at `ss_hot`, `ff_hot` and `ff_cold`, which ngspice leaves out. It stands in for the item `kit:res_xhigh_po:temperature` and gates nothing.
 
-`make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give, and the top-plate parasitic and routing coupling that the design file takes. It is a study of the layout and gates nothing.
+`make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give, and the top-plate parasitic, the routing coupling and the bottom plates' parasitics that the design file takes. It is a study of the layout and gates nothing.
+
+`make speed` times the model against ngspice on the `sar` bench's conversions at `tt`, one `signoff sim` run of the bench, and prints the ratio, with the model's time on a full 1024-conversion ramp. It is a benchmark, not a test, and gates nothing.
 
 `make tables` characterises nfet_01v8, pfet_01v8 and the buffer's constant-gm cell in ngspice at every process and temperature of the design's conditions and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
 
-The tool's commands are `python3 -m fusref load`, `model`, `size`, `netlist`, `stimulus` and `calibrate`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, `size` sizes the buffer, `netlist` writes the schematics from the sizing result, `stimulus` writes a bench's switch controls from the model's codes, and `calibrate` measures G_m, p2 and C_D of the netlisted buffer, which `model --calibration` then takes.
+The tool's commands are `python3 -m fusref load`, `model`, `size`, `netlist`, `stimulus` and `calibrate`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, `size` sizes the buffer, `netlist` writes the schematics from the sizing result, `stimulus` writes a bench's switch controls from the model's codes, and `calibrate` measures G_m, p2, the gate pole with the mirror's lag, and C_D of the netlisted buffer, which `model --calibration` and the conversion benches' post scripts then take.
 
 ## Tools the project needs
 
@@ -34,7 +36,7 @@ The machine provides `signoff`, Magic, Netgen, KLayout and ngspice with the sky1
 | Document | Contents |
 |---|---|
 | `doc/arrays.rst` | the array compiler and the cells `mim_unit`, `cdac8`, `cdac10` and `decap` |
-| `doc/model.rst` | the design file, the load sequence, the device tables and the load model |
+| `doc/model.rst` | the design file, the load sequence, the device tables, the load model and its comparison with the conversion benches |
 | `doc/sizing.rst` | the sizing of the reference buffer and decoupling, with the default design's result |
-| `doc/refbuf.rst` | the buffer and switch-bank schematics, the `loop` and `wake` benches and their figures on the schematic, and the CI budget |
+| `doc/refbuf.rst` | the buffer and switch-bank schematics, the `loop`, `wake`, `sar` and `sine` benches and their figures on the schematic, and the CI budget |
 | `doc/design_review.rst` | the findings of the design review, with the test or run that covers each |
