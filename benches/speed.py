@@ -16,15 +16,17 @@ CORNER = "tt"
 
 
 def model_seconds(design, inputs, sizing_path, calibration_path):
-    """Processor seconds of one model run of the inputs at the corner, with the calibrated loop."""
+    """Processor seconds of the model's set-up at the corner and of its run of the inputs, with the calibrated
+    loop, and the errors."""
     data = sizing.read_result(sizing_path, design)
     raw = json.loads(Path(sizing_path).read_text())
     condition = next(c for c in design.conditions if c.name == CORNER)
     started = time.process_time()
     context = sizing.Context(design, temperature_coefficient=False, loads=False, conditions=[condition])
     measured = calibrate.measured_rows(calibration_path, design, [CORNER], raw, copy="unscaled")
+    ready = time.process_time()
     errors = sizing.predict(context, data, inputs, [0], measured)[0]
-    return time.process_time() - started, errors
+    return ready - started, time.process_time() - ready, errors
 
 
 def main(argv=None):
@@ -36,23 +38,25 @@ def main(argv=None):
     args = parser.parse_args(argv)
     timeline = conversion.read_timeline(args.timeline)
     design = designs.load(timeline.design)
-    bench_seconds, _ = model_seconds(design, timeline.inputs, args.sizing, args.calibration)
+    setup, bench_seconds, _ = model_seconds(design, timeline.inputs, args.sizing, args.calibration)
     ramp = load.ramp(design.sizing.ramp_conversions, design.vref)
-    ramp_seconds, errors = model_seconds(design, ramp, args.sizing, args.calibration)
-    # ngspice's own time, from the run that sign-off makes of the bench, one thread
+    _, ramp_seconds, errors = model_seconds(design, ramp, args.sizing, args.calibration)
     folder = Path(args.out)
-    started = time.monotonic()
     done = subprocess.run(["signoff", "sim", "signoff/fusref.toml", "sar", "--corner", CORNER, "--samples", "0",
                            "--out", str(folder)], capture_output=True, text=True)
-    spice_seconds = time.monotonic() - started
     if done.returncode != 0 or "model_error_pct" not in done.stdout:
         print(done.stdout + done.stderr, file=sys.stderr)
         print("speed: the ngspice run of sar failed", file=sys.stderr)
         return 1
+    # ngspice's own time: from the deck that sign-off wrote to the end of its log, one thread
+    run = folder / "spec" / "sar" / CORNER
+    spice_seconds = (run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime
     count = timeline.inputs.size
-    print(f"model, {count} conversions of sar at {CORNER}: {bench_seconds:.2f} s of processor")
-    print(f"ngspice through signoff sim, the same conversions: {spice_seconds:.1f} s")
-    print(f"ratio of ngspice to the model: {spice_seconds / bench_seconds:.0f}")
+    print(f"model, {count} conversions of sar at {CORNER}: {bench_seconds:.2f} s of processor, after "
+          f"{setup:.2f} s to set up the corner's loop")
+    print(f"ngspice, the same conversions in signoff sim's run: {spice_seconds:.1f} s")
+    print(f"ratio of ngspice to the model's run: {spice_seconds / bench_seconds:.0f}, or "
+          f"{spice_seconds / (bench_seconds + setup):.0f} with the set-up")
     print(f"model, full ramp of {ramp.size} conversions at {CORNER}: {ramp_seconds:.2f} s of processor, "
           f"worst error {abs(errors).max() * 1e3:.4f} mV")
     return 0

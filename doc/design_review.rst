@@ -6,12 +6,17 @@ The findings are those of Design review of the architecture, and the parts named
 
 The capacitor array compiler in ``fusref/arrays/`` is built, with the cells ``mim_unit``, ``decap``, ``cdac8`` and ``cdac10``.
 The ``decap`` cell is drawn at 20 pF until the buffer layout draws the MOS part of the decoupling.
-The load sequence, the device tables, the load model and the sizing are built, as Load model and Sizing of the reference buffer describe.
-``signoff run signoff/fusref.toml`` signs these cells off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
-The fault ``mim_spacing`` must fail DRC and the fault ``cdac_bottom_short`` must fail LVS.
-Both are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off catches both.
-The buffer, the switch bank, the benches and the start-up circuit are not built yet.
-Most findings therefore have no test yet, and for each of them the table names the part that will bring it.
+The load sequence, the device tables, the load model, the sizing and the calibration are built, as Load model and Sizing of the reference buffer describe.
+The netlister writes the schematics of the buffer ``refbuf``, with its start-up circuit, and of the switch bank ``cdac10_sw``, as Reference buffer and switch bank describes.
+Neither has a layout yet.
+The benches ``loop``, ``wake``, ``sar`` and ``sine`` run both schematics at transistor level with the extracted ``cdac10`` and ``decap``.
+``signoff run signoff/fusref.toml`` signs the arrays off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
+It holds the schematics to the specification, and every required row that the benches measure is met on the schematic at every corner and stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
+The stretch row ``dc_error_mc`` misses on the schematic, as Reference buffer and switch bank, section Misses and limits, describes.
+The fault ``mim_spacing`` must fail DRC, ``cdac_bottom_short`` LVS, ``no_bias_startup`` ``enable_time``, ``load_sign_flip`` ``model_agreement`` and ``half_output_device`` ``ref_error``.
+They are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off's fault run caught all five.
+The fault ``half_decap_error`` is an entry too, and its miss is listed for the reason of DR3.
+Where a finding still waits for a part that is not built, such as a layout or the corner crossings, the table names that part.
 
 The last column of each table begins with the state of the cover.
 Covered means that a test or a sign-off check of the finding runs today.
@@ -34,10 +39,13 @@ Not built yet means that the part that carries the fix and its test does not exi
        That fails ``ref_error`` and reads 143 % on ``model_agreement``.
      - The loop is kept overdamped, with the second pole at least 4.5 times the crossover at every corner and load.
        The model takes its single pole from the closed-loop dominant pole of the sized loop, with its residue.
-     - Partly covered.
-       The model integrates the pass gate and ``vref`` together, so the second pole is in it, and ``tests/test_model.py`` holds one edge of a linear loop with p2 at 4.5 times the crossover to the two-pole closed form within 2 %, and the dominant pole with its residue of 2 to the same within 1 %.
+     - Covered on the schematic.
+       The model integrates the pass gate and ``vref`` together, so the second pole is in it, and with the calibration it also carries the lag of the load mirror (DR14).
+       ``tests/test_model.py`` holds one edge of a linear loop with p2 at 4.5 times the crossover to the two-pole closed form within 2 %, and the dominant pole with its residue of 2 to the same within 1 %.
        The sizing keeps p2 at 4.5 times the crossover or more at every corner and both loads, and ``tests/test_sizing.py`` refuses 4.49.
-       The conversion bench on the buffer schematic then measures ``model_agreement``, whose row stands in ``signoff/pending``.
+       ``sar`` and ``sine`` measure ``model_agreement`` and ``model_agreement_sine`` on the whole converting buffer at transistor level, on the schematics of ``refbuf`` and ``cdac10_sw`` with the extracted ``cdac10``.
+       In the sign-off run the model reads within 6.9 to 17.3 % of ngspice at the four corners on both benches, worst at ``ff_cold``, against the 30 % of the rows.
+       Both rows stay in ``signoff/pending`` only because the buffer and the switch bank have no layout, so no run takes an extracted buffer yet.
    * - DR2
      - serious
      - At the worst edge the gate of a pfet_01v8 of 10 um by 0.15 um, biased at 41 uA, moves by 0.34 V.
@@ -45,11 +53,13 @@ Not built yet means that the part that carries the fix and its test does not exi
        The linear model therefore predicts -0.60 mV at the decision instant where the device recovers to -0.27 mV, 2.2 times too pessimistic.
      - The model is large-signal.
        The pass device follows its I_D(V_SG) from the device tables at each corner, the input pair follows its tanh, and the model clips where the current runs out.
-     - Partly covered.
+     - Covered on the schematic.
        The model takes the pass device from its table at V_SG and V_SD, and the input pair's shares of its tail from the tables, with the tail node, the pair's body effect and the swing limits of both output devices.
+       In the model the switches too deliver each edge's charge through the large-signal current of the reference pfets.
+       A pfet passing 1.0 V saturates, and at ``tt`` the pfet table gives it 12.7 uA/um at a V_SD of 0.5 V, where its resistance at 20 mV would give 35 uA/um.
        ``tests/test_model_spice.py`` runs one worst edge in ngspice with an ideal VCCS into R1 and C at the gate, the kit's pfet_01v8 and nfet_01v8 and 100 pF, and the model agrees within 1.5 % at ``tt`` and 6.5 % at ``ss_hot``, where the model with a linear pass device reads 6 and 3 times too high.
-       ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice: the model follows it through the large-signal part of the edge and reads 39 % high at ``tt`` and 42 % at ``ss_hot`` at the decision instant, listed as misses, for the reason of DR14.
-       The run of one worst edge of the buffer's schematic comes with the netlister.
+       ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice, and the tables' loop without the calibration reads 37 % high at ``tt`` and 55 % at ``ss_hot`` at the decision instant, listed as misses for the reason of DR14.
+       On the whole converting buffer the calibrated model reads within 17.3 % of ngspice at every corner, in ``sar`` and in ``sine`` (DR1).
    * - DR3
      - serious
      - Halving the decap from 100 pF to 50 pF at the same G_m makes the loop faster, and the error at the decision instant falls.
@@ -59,8 +69,11 @@ Not built yet means that the part that carries the fix and its test does not exi
      - No fix, by design.
        The design is never made weaker so that a fault is caught.
        ``half_decap_error`` stays a planned fault with this reason, and ``half_decap_lvs`` catches the same patch in LVS.
-     - Not built yet, and expected to stay a miss.
-       ``half_decap_error`` waits for the conversion bench, under the row ``unbuilt:fault:half_decap_error`` in ``signoff/pending``.
+     - Partly covered, and ``half_decap_error`` is a listed miss.
+       ``half_decap_error`` is a ``[[fault]]`` entry, whose patch ``tests/faults/half_decap_error.patch`` makes the netlister build half of the sized C_D.
+       Its build runs ``fusref netlist`` and ``fusref calibrate`` again on the patched netlist, so that the model of the ``sar`` bench takes the patched buffer.
+       In sign-off's fault run ``sar`` read ``ref_error_mv`` of 0.0047, 0.0215, 0.0019 and 0.0033 mV at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``, against 0.519, 0.851, 0.340 and 0.123 mV with the full decap in the sign-off run and the limit of 0.98 mV.
+       The miss stands in ``signoff/pending`` as ``fusref:faults:half_decap_error`` with this reason.
        ``half_decap_lvs`` waits for the buffer layout, under the row ``unbuilt:fault:half_decap_lvs``.
    * - DR4
      - serious
@@ -99,9 +112,14 @@ Not built yet means that the part that carries the fix and its test does not exi
        The arrays are extracted with capacitance only, and the MOS part of the decap is drawn as a few large devices.
        The short form of the conversion bench is sized so that its 16 runs fit in 20 minutes on 2 cores.
      - Partly covered.
-       The arrays are extracted with capacitance only, by ``parasitics = "c"`` in ``signoff/fusref.toml``.
-       ``wake`` steps through its sleep at up to 20 us, and one run takes about 70 s on one core, ``loop`` about 3 s (Reference buffer and switch bank, CI budget).
-       The budget there gives ``sar`` 60 s and ``sine`` 150 s a run, which the conversion benches' short forms must meet.
+       The arrays are extracted with capacitance only, by ``parasitics = "c"`` in ``signoff/fusref.toml``, and ``wake`` steps through its sleep at up to 20 us.
+       The coherent sine has its own bench, ``sine``, which no fault runs again.
+       The short form of ``sar`` is the 16-code ramp and the 8 conversions that the model ranks worst, from the operating point, 25 us of simulated time, and ``sine`` simulates 65 us.
+       In the sign-off run, on a machine of 8 cores under load, one run of ``sar`` took 77 to 85 s, one of ``sine`` 182 to 199 s, one of ``wake`` 56 to 61 s and one of ``loop`` 2 s.
+       On that loaded machine a run of ``sar`` exceeds the 60 s that the previous budget gave it, and a run of ``sine`` the 150 s.
+       CI runs ``sar`` 16 times, at the 4 corners and again at the 4 corners for each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, ``sine`` 4 times, ``wake`` 48 times and ``loop`` 44 times (Reference buffer and switch bank, CI budget).
+       These times do not come from the 2 cores of CI, and the CI time of this issue is given in the issue's closing note.
+       The MOS part of the decap is not drawn yet, since the buffer has no layout.
        The second case of the second review, below, adds to this finding.
    * - DR7
      - serious
@@ -123,7 +141,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sleep drift is budgeted with its sign, and the boost raises the bleeder together with the tail.
      - Covered on the schematic.
        The netlister refuses a pfet of the buffer shorter than 0.35 um, and ``tests/test_netlist.py`` checks every pfet of ``cells/refbuf.spice``.
-       ``wake`` reads 6.7 nA of sleep current and a wake of 0.995 us at ``ff_hot``, with the bleeder boosted with the tail.
+       ``wake`` reads 8.9 nA of sleep current and a wake of 0.995 us at ``ff_hot`` in the sign-off run, with the bleeder boosted with the tail.
    * - DR9
      - moderate
      - A pfet passing 1.0 V with its gate at 0 V has an on-resistance times width of 15.9 kohm um at ``ss_hot``, 90 kohm um at ``ff_cold`` and 341 kohm um at ``ss``, 1.62 V and -40 C.
@@ -135,7 +153,9 @@ Not built yet means that the part that carries the fix and its test does not exi
      - Partly covered.
        ``refbuf`` has no series switch, and its power-down pfet pulls the pass gate to ``vdd``.
        ``cdac10_sw`` takes the switches of the design file, whose reference pfets charge each bit in at most 5.24 ns at ss, 1.62 V and -40 C, the slowest condition, and ``tests/test_netlist.py`` checks that and the MSB's switch resistance against an ngspice run within 5 %.
-       The cold crossing itself is run with the corner crossings, under the row ``unbuilt:study:corner_crossings``, where the model predicts -3.23 mV.
+       No bench runs the cold crossing itself, which stays open with the other corner crossings under the row ``unbuilt:study:corner_crossings``.
+       There the sizing's model predicts -10.400 mV and a wake of 2.745 us in the sizing run of ``make``, and the calibrated model -9.594 mV in ``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json``.
+       An own ngspice run of the ``wake`` deck at that crossing exists only for the previous design, where it read a wake of 5.66 us and -9.3 mV at the decisions of bit 8, and it has not been repeated on the present design.
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -148,7 +168,8 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sizing takes the one-shot's RC at every condition from the kit's sheet resistance, tc1 and tc2 and MiM, 0.60 to 1.53 times typical and 0.99 at ``ss_hot``, refuses a span of the design file that leaves any out, and sizes the boost time so that every wake holds at both ends of the span.
        The boost raises the tail, the bleeder and the replica together.
        ``tests/test_sizing.py`` holds the RC at ``ss_hot``, ``ff_hot`` and ``ss_cold`` to the review's figures within 0.01.
-       The schematic's one-shot takes its resistor's length from the kit's formula, and ``make tempco`` runs ``wake`` with the resistors at the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, where it settles in 1.245, 0.828 and 0.828 us, and the boost lasts 1.266, 0.853 and 0.942 us.
+       The schematic's one-shot takes its resistor's length from the kit's formula, and ``make tempco`` runs ``wake`` with the resistors at the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, where it settles in 0.995, 0.745 and 0.662 us, and the boost lasts 1.152, 0.775 and 0.857 us.
+       Without the factor, in the sign-off run on the committed schematic, the boost lasts 1.025, 1.496, 0.734 and 0.970 us at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``, and ``wake`` settles in 0.995, 1.495, 0.745 and 0.995 us.
        The one-shot's first inverter trips at 0.396 to 0.531 of ``vdd`` over the conditions, and the sizing takes the trip into the boost's time.
        The crossings, where the RC reaches its span's ends, are not run yet.
    * - DR11
@@ -168,7 +189,8 @@ Not built yet means that the part that carries the fix and its test does not exi
      - The series switch is gone, as in DR9.
        The only zero counted is the one of the decap's own series resistance, which is extracted.
      - Covered on the schematic.
-       ``loop`` reads at least 83.2 degrees at the minimum load and 82.0 degrees at the maximum over the corners, without any zero credited.
+       In the sign-off run ``loop`` reads at least 83.2 degrees at the minimum load and 81.9 degrees at the maximum over the corners, without any zero credited.
+       Its ``pm_min_deg`` is 83.77, 83.71, 83.96 and 83.22 degrees and its ``pm_max_deg`` 81.91, 82.41, 81.95 and 82.17 degrees at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``, so the least margin at the maximum load is at ``tt``.
        The decap's series resistance is not extracted today, since the arrays are extracted with capacitance only.
    * - MSB trial charge
      - not confirmed
@@ -181,7 +203,7 @@ Not built yet means that the part that carries the fix and its test does not exi
      - Covered in the load sequence.
        ``tests/test_load.py`` holds the trial of the MSB to C_tot V_ref / 4 at inputs near zero, mid-scale and full scale, and the worst edge to 5/16 C_tot V_ref.
        An ngspice run of a 4-bit DAC with ideal switches and a top-plate parasitic gives every edge's charge within 0.005 % of the sequence.
-       The fault ``load_sign_flip`` waits for the conversion bench, whose ``model_agreement`` it must fail, under the row ``unbuilt:fault:load_sign_flip`` in ``signoff/pending``.
+       The fault ``load_sign_flip`` is a ``[[fault]]`` entry that must fail ``model_agreement``, and in sign-off's fault run ``sar`` read 2753 to 5618 % there, so sign-off catches it.
 
 A second review of the plan added the two cases below.
 
@@ -202,7 +224,8 @@ A second review of the plan added the two cases below.
        The boosted bleeder, the amplifier and the one-shot are sized for both starts, and the worst of all starts is reported as ``settle_us``.
      - Covered on the schematic.
        The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the span of the one-shot's time.
-       ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them, 1.662 us at ``ss_hot``.
+       ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them.
+       In the sign-off run of ``wake`` at the four corners it reads 1.495 us at worst, at ``ss_hot``, and over the 40 mismatch samples at ``tt`` it reads 0.578 to 0.995 us.
    * - 2
      - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
        At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
@@ -210,9 +233,12 @@ A second review of the plan added the two cases below.
        For ``wake``, the parallel units of each DAC bit and their parasitics may be merged into one equivalent capacitor, and one sample run is timed then.
      - Covered.
        Sign-off runs a row's samples at ``tt`` only, 40 ``wake`` runs and 40 ``loop`` runs.
-       The budget of every run of CI is in Reference buffer and switch bank, CI budget, from runs timed on one core.
+       CI runs ``loop`` 44 times, ``wake`` 48 times, ``sar`` 16 times and ``sine`` 4 times, as Reference buffer and switch bank, section CI budget, gives.
+       In the sign-off run, on a machine of 8 cores under load, one run of ``loop`` took about 2 s, one of ``wake`` 56 to 61 s, one of ``sar`` 77 to 85 s and one of ``sine`` 182 to 199 s.
+       At the top of those ranges, with 7 s of post script a run of ``sar`` and ``sine``, that is about 88 processor minutes in all.
+       These times do not come from the 2 cores of CI, and the CI time of this issue is given in the issue's closing note.
        Merging the DAC's bits saved about a tenth of a ``wake`` run, so the bench keeps the extracted ``cdac10``.
-       Reltol 1e-3 would halve a run but read a false excursion at ``ss_hot`` with the resistors' factor, so the bench keeps 1e-4, and the budget of this issue and the next comes to about 51 minutes on 2 cores, within 60 and over the aim of 30.
+       On the previous design reltol 1e-3 would have halved a run but read a false excursion at ``ss_hot`` with the resistors' factor, so the bench keeps 1e-4.
 
 The review of the buffer phase added the five findings below.
 The sizing carries the parts of them that belong to the tool.
@@ -235,38 +261,52 @@ The sizing carries the parts of them that belong to the tool.
      - Partly covered.
        ``tests/test_kit.py`` holds the kit's factor to 0.78 at 125 C and 1.17 at -40 C against 25 C.
        The sizing predicts the bias current, G_m and the active current with the factor, and the bias current spans 0.57 to 2.04 times its ``tt`` value.
-       ``make tempco`` runs ``wake`` and ``loop`` on ``refbuf`` with every res_xhigh_po scaled by the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, and ``wake`` reads 102.3, 139.5 and 53.3 uA of active current there, against 98.5 and 138.2 uA that the sizing predicts at the first two.
+       ``make tempco`` runs ``wake`` and ``loop`` on ``refbuf`` with every res_xhigh_po scaled by the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, and ``wake`` reads 109.15, 149.41 and 56.56 uA of active current there, against 106.2 and 148.9 uA that the sizing predicts at the first two.
+       There ``loop`` reads ``pm_min_deg`` of 84.0, 83.4 and 83.9 degrees, ``pm_max_deg`` of 83.5, 82.9 and 81.3 degrees and ``dc_error_mv`` of -1.853, -0.844 and -0.660 mV, and the wake's times are under DR10.
+       A sign-off simulation of ``sar`` at ``ff_hot`` on the scaled netlist of ``make tempco`` read 148.75 uA of ``active_ua``, 1.25 uA under the limit of 150 uA.
        The item ``kit:res_xhigh_po:temperature`` stands in ``signoff/pending`` with its 'tool:' reason.
    * - DR14
      - serious
      - With p2 at 4.5 times the crossover, a 3 % error in the crossover moves the predicted error at the fast corners by about 20 %, and an estimate from three table lookups will not hold 3 %.
        A sizing target of 0.8 LSB read 30 % low also fails the error row.
      - The sizing aims at 0.65 LSB, and the model takes G_m, p2 and C_D from the tool's own operating-point and AC run of the sized schematic.
-     - Partly covered.
+     - Covered on the schematic, with the tables' estimates as listed misses.
        The sizing aims at 0.65 LSB at every corner, on the ramp and on the sine.
-       ``fusref calibrate`` measures G_m, p2 and C_D of the netlisted buffer at every condition, and ``fusref model --calibration`` takes them.
-       ``tests/test_calibrate.py`` holds the tables' estimates to that run within 3 %, and C_D holds while G_m misses at every corner and p2 at three, by up to 7.7 %, as listed misses.
-       ``tests/test_amplifier_spice.py`` shows the case: on the sized amplifier in ngspice, the model's error decays about 8 % slower after the first 30 ns and reads about 40 % high at the decision instant.
+       ``fusref calibrate`` measures G_m, p2 and C_D of the netlisted buffer at every condition.
+       It also fits the gate pole and the load mirror's lag from the phase of the run's transconductance, and at ``tt`` gives p_g of 466 Mrad/s and tau_m of 1.27 ns, where the one-pole p2 is 320 Mrad/s.
+       ``fusref model --calibration`` takes them, and the post scripts of ``sar`` and ``sine`` run the model with G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy.
+       In ``fusref calibrate --compare`` on the scaled copy, 29 of the 66 estimates of the tables miss the run by more than 3 %, and C_D holds within 0.5 %.
+       At the corners G_m misses by -3.28 and -4.59 % at ``ss_hot``, by +7.48 and +5.94 % at ``ff_cold`` and by +6.04 % at ``ff_hot`` with the sink, and p2 misses at ``tt``, ``ff_cold`` and ``ff_hot`` by up to 7.01 %.
+       ``tests/test_calibrate.py`` holds the estimates at the four corners to the run within 3 % and lists those as strict misses, and G_m at ``tt`` passes.
+       A first form of the lag, which held the mirror's target over each step, moved by 13 to 17 % with steps four times finer, and the present form moves by at most 1.2 % on the ``sar`` conversions (Load model, Integration).
+       With the calibration the model reads within 17.3 % of ngspice on ``sar`` and ``sine`` at every corner (DR1).
    * - DR15
      - serious
      - A pfet passing 1.0 V has an R_on W of 14.4 kohm um at ``tt`` and 62.4 at ss, -40 C, so one switch resistance cannot serve every corner.
      - The design file gives the switch devices, and the model takes each switch's resistance at the condition from the tables.
-     - Covered in the model.
-       ``designs/sar10.toml`` gives W, L and fingers of every switch, and the model takes R from the table's g_ds at V_DS of 0 for each condition.
-       ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %.
+     - Covered in the model, and on the schematic at the four corners.
+       ``designs/sar10.toml`` gives W, L and fingers of every switch.
+       The model takes each reference switch's current curve at the condition from the pfet table, at V_SG equal to ``vref`` and with the body at the source, and the ground nfets' resistance at a V_DS of 20 mV.
+       ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %, and ``tests/test_model.py`` holds the switches' delivery to hand values.
+       ``sar`` and ``sine`` run the switch bank's schematic at the four corners, where the model reads within 17.3 % of ngspice (DR1).
+       The cold crossing, where R_on W is largest, is not run, under the row ``unbuilt:study:corner_crossings``.
    * - DR16
      - moderate
      - The mean of ``vref`` while converting sits I_avg / G_m below its idle level, and a start transient biases V_q.
      - V_q is taken with the DAC idle, from a computed operating point, and a run whose halves of the V_q window differ by more than 2 uV fails.
-     - Covered for ``wake``.
+     - Covered on the schematic.
        The model measures every error against the loop's operating point with the DAC idle.
-       ``wake`` starts from the operating point with the DAC idle, and ``benches/wake_post.py`` refuses halves 2 uV apart, which ``tests/test_measure.py`` checks at 1.9 and 2.1 uV.
-       ``sar`` and ``sine`` take the same rule when they are built.
+       ``wake`` starts from the operating point with the DAC idle, and ``benches/wake_post.py`` refuses halves more than 2 uV apart, which ``tests/test_measure.py`` checks at 1.9 and 2.1 uV.
+       ``sar`` and ``sine`` take the same rule.
+       They start from the operating point with the DAC idle, V_q is the mean of ``vref`` over the quiet microsecond before the conversions, and ``fusref/conversion.py`` refuses halves more than 2 uV apart.
+       ``tests/test_conversion.py`` checks that on a record whose first half is 5 uV off.
    * - DR17
      - moderate
      - Every quiescent current follows the constant-gm cell, which draws more at the hot corners, so a current met at ``tt`` can break 150 uA at ``ff_hot``.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
-     - Covered in the sizing.
+     - Covered on the schematic.
        ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
-       The sized buffer draws 63.4 uA at ``tt`` and 138.2 uA at ``ff_hot``, its worst condition.
-       ``make tempco`` reads 139.5 uA at ``ff_hot`` on the schematic with the resistors' factor, and the ``sar`` bench will measure the row itself.
+       With the kit's resistor factor the sizing predicts 148.9 uA at ``ff_hot``, its worst condition.
+       ``sar`` measures ``active_current`` on the schematic, 69.7, 81.2, 65.4 and 113.6 uA at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot`` in the sign-off run, against the limit of 150 uA, with the resistors at their 27 C value (DR13).
+       ``make tempco``, in own runs with the resistors scaled by the kit's factor, reads ``wake``'s ``active_ua`` at 109.15 uA at ``ss_hot``, 149.41 uA at ``ff_hot`` and 56.56 uA at ``ff_cold``, within 0.6 uA of the limit at ``ff_hot``.
+       A signoff sim of ``sar`` at ``ff_hot`` with the resistors scaled, on the netlist of ``make tempco``, reads 148.75 uA.

@@ -6,7 +6,7 @@ It joins three parts.
 The load sequence gives the charge that each switching edge of the DAC draws from ``vref``.
 The device tables give the currents and capacitances of nfet_01v8 and pfet_01v8 at each condition.
 The loop model turns each edge into the recovery of ``vref`` through the reference buffer, with large-signal devices.
-The sizing in Sizing of the reference buffer calls the model for every candidate, and the conversion benches of a later issue hold it to ngspice.
+The sizing in Sizing of the reference buffer calls the model for every candidate, and the conversion benches hold it to ngspice (Against the conversion benches).
 
 The model follows the sample-variant loading of the reference paper (Reference voltage fluctuation in pipelined ADCs, section II.B).
 The paper's equivalent loading per half period becomes the load of each bit cycle, and its single-pole recovery with a slew branch becomes the two-node loop below.
@@ -225,7 +225,10 @@ Conversions run side by side.
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
 On the sized design with the calibrated loop, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.6 % at ``tt``, 0.6 % at ``ss_hot``, 1.2 % at ``ff_cold`` and 1.1 % at ``ff_hot``, in a run outside CI.
 A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
-``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 3.0 s of processor for the two 1024-conversion ramps, about 1.5 s for each.
+``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 4.9 s of processor for the two 1024-conversion ramps, about 2.5 s for each, and 11.9 s with ``--calibration``, whose mirror lag takes each step twice.
+``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``.
+It printed 2.95 s of processor for the model after 1.10 s to set up the corner's loop, 65.6 s for ngspice, a ratio of 22 (16 with the set-up), and 6.46 s for the model on a full 1024-conversion ramp, on a machine whose other cores were busy.
+The architecture's aim of well under a second for a full ramp is not met.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
 Checks of the model
@@ -252,6 +255,18 @@ Checks of the model
    * - ``tests/test_amplifier_spice.py``
      - one worst edge in ngspice with the sized buffer's own input pair, mirror, replica, pass device and bleeder, an ideal tail, R_1 and C_D, at ``tt`` and ``ss_hot``
      - within 30 %, the limit of ``model_agreement``, a listed miss at both corners
+   * - ``tests/test_model.py``
+     - a loop whose mirror lags, one edge, against the same equations integrated by scipy's Radau with the mirror as a third state
+     - within 2 %, and 0.2 % with steps eight times finer
+   * - ``tests/test_model.py``
+     - the switches' delivery at a current that grows with V_SD and at one that does not, against the exponential and the linear fall by hand
+     - within 1e-9 and 1e-4
+   * - ``tests/test_calibrate.py``
+     - the fit of the gate pole and the mirror's lag on a response of known p_g and tau_m, and on a one-pole response
+     - within 1e-6, and no lag
+   * - ``sar`` and ``sine`` benches
+     - the whole converting buffer at the four corners, ``model_agreement`` and ``model_agreement_sine`` (Against the conversion benches)
+     - within 30 %
 
 The ngspice comparison of one worst edge gave these figures.
 
@@ -284,6 +299,92 @@ On the sizing before the bias generator's own tables, whose edge the model read 
 After that its error decayed about 8 % slower, which at omega_c t near 6 grew to 40 % at the decision instant, the sensitivity of DR14.
 That trace has not been repeated on the present sizing.
 With the pair's tail node at the current tables' value and no body effect, the model had read 56 % and 97 % high on an earlier sizing.
+
+Against the conversion benches
+------------------------------
+
+The ``sar`` and ``sine`` benches of Reference buffer and switch bank run the buffer and the switch bank on their schematics with the extracted ``cdac10``, and their post script runs the model on the same conversions in the same order at the same corner.
+The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy, since ngspice keeps the resistors at their 27 C value.
+``model_error_pct`` is 100 |e_model - e_spice| / |e_spice| of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
+
+.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` on the committed schematics
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Model
+     - ngspice
+     - ``model_error_pct``
+   * - ``tt``
+     - ``sar``
+     - -0.577 mV
+     - -0.519 mV
+     - 11.1
+   * - ``ss_hot``
+     - ``sar``
+     - -0.909 mV
+     - -0.851 mV
+     - 6.9
+   * - ``ff_cold``
+     - ``sar``
+     - -0.281 mV
+     - -0.340 mV
+     - 17.3
+   * - ``ff_hot``
+     - ``sar``
+     - -0.135 mV
+     - -0.123 mV
+     - 9.9
+   * - ``tt``
+     - ``sine``
+     - -0.577 mV
+     - -0.519 mV
+     - 11.1
+   * - ``ss_hot``
+     - ``sine``
+     - -0.909 mV
+     - -0.851 mV
+     - 6.9
+   * - ``ff_cold``
+     - ``sine``
+     - -0.281 mV
+     - -0.340 mV
+     - 17.3
+   * - ``ff_hot``
+     - ``sine``
+     - -0.135 mV
+     - -0.123 mV
+     - 10.0
+
+Both benches find their worst error at the second edge of a conversion below mid-scale, the return of the MSB with the trial of bit 8, so their figures nearly agree.
+
+The first ``sar`` run, on the previous sizing and with the model as it then stood, read -0.590 mV at ``tt`` where the model read -0.330 mV, 44 % apart.
+Three causes were found, each by an own ngspice run of the deck that sign-off wrote, and the model was mended for each.
+
+.. list-table:: Causes of the first disagreement, at ``tt`` on the previous sizing
+   :header-rows: 1
+
+   * - Cause and run that showed it
+     - Mend
+     - Model against ngspice's -0.590 mV
+   * - none
+     - the model of the previous issue
+     - -0.330 mV
+   * - the reference pfets saturate, so the plate of bit 8 took about 8 ns to charge where the switch's resistance at 20 mV gave 1 ns (the node voltages of the edge)
+     - the first-order pulse at the switches' mean large-signal resistance
+     - -0.380 mV
+   * - the bottom plates' parasitics, about 30 fF between adjacent bits, drew 190 fC at an edge of bit 3 where the sequence gave 81 fC (the switch bank and the extracted ``cdac10`` on an ideal 1.0 V reference)
+     - the bottom plates' parasitics in the load sequence
+     - -0.397 mV
+   * - the switches' current falls as their V_SD falls, which a first-order pulse does not follow (the switch bank's current from ``vref``)
+     - the delivery through the switches' current curve, closing at ``break_before_make``
+     - -0.424 mV
+
+On the present sizing the same model, with the one-pole p2, read 3.9 %, 5.3 %, 30.6 % and 9.6 % from ngspice at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``.
+At ``ff_cold`` the model's pass gate rose about 9 mV ahead of ngspice's within the first 2 ns of the worst edge, even with ngspice's own switch current in the model, while the pair's currents, the pass device's current at the same V_SG and C_D agreed within 3 %.
+The transconductance's phase shows the mirror's lag beside the gate pole, and with both from the calibration the model reads the figures of the table above.
+A first form of the lag that held the mirror's target over each step read closer at ``tt`` only through its step error, which Integration describes.
+With the run's tail current in place of the scaled one, and with R_1 alone in place of R_1 and the replica's 1 / g_m, the ``ff_cold`` figure moved by less than 1 %, and neither was kept.
 
 What the model leaves out
 -------------------------

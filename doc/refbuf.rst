@@ -31,13 +31,14 @@ The power-down pfet pulls the pass gate to ``vdd``, and nothing drives ``vref``,
 Every pfet is at least 0.35 um long, since each has ``vdd`` across it in some mode (DR8).
 
 The one-shot is a res_xhigh_po resistor from ``en`` into a MiM capacitor, followed by two inverters.
-While its node is below the first inverter's trip after ``en`` rises, an nfet switch joins the gates of the boost devices to ``nbias``, and the tail, the bleeder and the replica's sink carry three times their current.
+While its node is below the first inverter's trip after ``en`` rises, an nfet switch joins the gates of the boost devices to ``nbias``, and the tail, the bleeder and the replica's sink carry four times their current.
 When the boost ends a second nfet holds those gates at ``vss``.
 The first inverter is a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, and trips at 0.445 of ``vdd`` at ``tt``, 0.396 at ss, 1.62 V and -40 C and 0.531 at ``ff_hot`` by the tables.
 The sizing sets the resistor from the trip at ``tt`` and takes the trip at every condition into the boost's time, which then runs from 0.68 to 1.31 times typical over the conditions.
 
-The decoupling is an instance of the ``decap`` cell, 20.3 pF of MiM, and nfet gate capacitors at a length of 1 um that make up the rest of the sized C_D at ``tt``.
-The netlister takes their C_gg from the nfet table at ``tt``.
+The sized C_D is 76.6 pF at ``tt``, of which the sizing takes 20.0 pF as the MiM of the ``decap`` cell.
+The netlister reads 20.3 pF from the committed cell, instances it, and makes up the rest with nfet gate capacitors at a length of 1 um.
+It takes their C_gg from the nfet table at ``tt``.
 
 .. list-table:: Ports of ``refbuf``
    :header-rows: 1
@@ -77,7 +78,7 @@ The netlister takes their C_gg from the nfet table at ``tt``.
      - driven by the amplifier
    * - wake
      - rising
-     - on, tail, bleeder and replica's sink at three times for the one-shot's time
+     - on, tail, bleeder and replica's sink at four times for the one-shot's time
      - driven by the amplifier
    * - sleep
      - low
@@ -100,39 +101,39 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - Fingers
    * - ``pull``, ``sense``
      - nfet_01v8
-     - 7.78 each
+     - 9.36 each
      - 0.5
      - 2
    * - ``diode``, ``push``
      - pfet_01v8
-     - 25.50 each
+     - 30.73 each
      - 0.5
-     - 6
+     - 7
    * - ``tail``, ``tail_boost``
      - nfet_01v8
-     - 59.88, 119.76
+     - 72.15, 216.48
      - 1
-     - 12, 24
+     - 15, 44
    * - ``pass``
      - pfet_01v8
-     - 16.44
+     - 17.72
      - 0.35
      - 4
    * - ``replica``
      - pfet_01v8
-     - 4.11
+     - 4.43
      - 0.35
      - 1
    * - ``replica_sink``, ``replica_sink_boost``
      - nfet_01v8
-     - 16.48, 32.97
+     - 16.48, 49.50
      - 1
-     - 4, 7
+     - 4, 10
    * - ``bleeder``, ``bleeder_boost``
      - nfet_01v8
-     - 65.80, 131.76
+     - 65.80, 197.60
      - 1
-     - 14, 27
+     - 14, 40
    * - ``bias_diode``, ``bias_wide``
      - nfet_01v8
      - 13.65, 109.12
@@ -151,8 +152,8 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``gate_resistor``
      - res_xhigh_po_0p69
      - 0.69
-     - 14.12
-     - 44.6 kohm
+     - 12.17
+     - 38.4 kohm
    * - ``bias_resistor``
      - res_xhigh_po_0p69
      - 0.69
@@ -161,8 +162,8 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``oneshot_resistor``, ``oneshot_capacitor``
      - res_xhigh_po_0p35, cap_mim_m3_1
      - 0.35, 31.48
-     - 126.46, 31.48
-     - 933 kohm, 2.0 pF
+     - 114.97, 31.48
+     - 848 kohm, 2.0 pF
    * - ``delay_p``, ``delay_n``
      - pfet_01v8, nfet_01v8
      - 3.0, 0.42
@@ -180,7 +181,7 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - 1
    * - ``decap_gate``
      - nfet_01v8
-     - 99.16, 66 of them
+     - 99.71, 72 of them
      - 1
      - 20
    * - ``decap``
@@ -249,16 +250,48 @@ A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for 
 ``boost_us`` is the time from the wake until the first copy's one-shot output falls through half of its level.
 The sleep current at ``tt`` is a tenth of a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
 
-The deck runs with reltol 1e-4, vntol 1 uV and abstol 1 pA with gear integration, and steps through the sleep at up to 20 us.
-At ``ss_hot`` with the resistors' temperature factor, ten times tighter tolerances gave the same ``settle_us``, with ``settle_fine_us`` 0.2 % and ``active_ua`` 0.3 % apart.
+``sar`` and ``sine`` each hold one copy of the buffer with ``cdac10_sw`` and an extracted ``cdac10``, with ``vref_sense`` on ``vref``.
+The switch bank's ``vdd`` port, on which its input pfets sit, has a source of its own, so that ``active_ua`` is the buffer's ``vdd`` current alone.
+The stimulus of each, committed under ``benches/stimulus/``, is written by ``python3 -m fusref stimulus designs/sar10.toml --bench sar`` or ``--bench sine`` from the code in ``fusref/stimulus.py``.
+It holds the switch controls, ``en``, the DAC input and a strobe, with the run's timeline beside it for the post script.
+Each run starts from the operating point with ``en`` high and the DAC idle, and stays quiet for 1 us.
+V_q is the mean of ``vref`` over that microsecond, and the post script refuses a run whose two halves of it differ by more than 2 uV (DR16).
+The conversions follow one a microsecond.
+
+``sar`` converts a ramp of 16 steps over the full scale and then the 8 conversions of the sizing's ramp of 1024 that the tables' model ranks worst.
+The sign-off corners take turns, each adding its worst conversion not yet chosen, so that the fast corners, whose errors are the smallest, have conversions of their own (``ranked_worst`` and ``worst_in_turn`` in ``fusref/stimulus.py``).
+For the present sizing they are conversions 0 to 7 of that ramp, codes below mid-scale whose second edge is the worst.
+``sine`` converts 64 points of a coherent sine with 7 cycles.
+
+The strobe rises at each decision instant, 5 ns before the end of its bit cycle, which makes every decision instant a breakpoint of the run.
+``benches/conversion_post.py`` reads the run of either through ``fusref/conversion.py``.
+They refuse a record whose strobe does not rise once within 0.2 ns after each instant of the timeline, or which holds no point within 1 ps of an instant, since then the run and the timeline differ.
+The error at a decision instant is ``vref`` there less V_q.
+``ref_error_mv`` is the largest ``|e|`` over every decision instant, and ``spice_worst_mv`` is that error with its sign.
+``model_worst_mv`` is the model's signed worst error on the same inputs in the same order, at the run's corner.
+The model takes the calibration's G_m, gate pole, mirror lag and C_D of the unscaled copy there, since ngspice drops the resistors' temperature factor (DR13).
+``model_error_pct`` is ``100 |e_model - e_spice| / |e_spice|`` of the two signed worst errors, so that a reversed sign reads 200 %.
+``vq_mv`` is V_q.
+``sar`` also gives ``active_ua``, the mean of the buffer's supply current over the conversions.
+For ``sfdr_db``, ``sine`` converts the sine again with the reference at its simulated level at each decision instant.
+The figure is the fundamental against the largest other bin of the spectrum of the 64 codes, with the mean removed and no window.
+The post scripts refuse a calibration of another netlist than the sizing result gives.
+
+The decks run with reltol 1e-4, vntol 1 uV and abstol 1 pA with gear integration, and ``wake`` steps through the sleep at up to 20 us.
+On the previous design, at ``ss_hot`` with the resistors' temperature factor, ten times tighter tolerances gave ``wake`` the same ``settle_us``, with ``settle_fine_us`` 0.2 % and ``active_ua`` 0.3 % apart.
 With reltol 1e-3 the same run read 5.33 us, from a false excursion of +1.6 mV at every decision of bit 8, so the bench keeps 1e-4 (own ngspice runs of the deck that sign-off wrote, at the three tolerances).
+Those runs have not been repeated on the present design.
+``tests/test_conversion_spice.py`` runs the first four conversions of ``sar`` at ``ff_hot``, where the error is smallest, on the compiler's ``cdac10`` without its extracted parasitics.
+Against ten times tighter tolerances it holds ``ref_error_mv`` and ``active_ua`` to a move of less than 5 %, and ``model_error_pct`` to a move of less than 5 % of its 30 % limit, since that figure can sit near 0, where a relative move means nothing.
+In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous design, reltol 1e-4 and 1e-6 gave ``ref_error_mv`` of 0.1340 and 0.1346 mV.
 
 Results on the schematic
 ------------------------
 
-These figures come from ``signoff sim signoff/fusref.toml wake loop`` on the committed schematics, with the extracted ``cdac10`` and ``decap``.
+These figures come from one ``signoff run signoff/fusref.toml`` on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``.
+Every binding row that the benches hold is met on the schematic at every corner, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
 
-.. list-table:: Figures at the corners
+.. list-table:: Figures of ``loop`` and ``wake`` at the corners
    :header-rows: 1
 
    * - Figure
@@ -268,65 +301,139 @@ These figures come from ``signoff sim signoff/fusref.toml wake loop`` on the com
      - ``ff_hot``
      - Limit
    * - ``pm_min_deg``
-     - 83.81
      - 83.77
+     - 83.71
      - 83.96
-     - 83.18
+     - 83.22
      - at least 45
    * - ``pm_max_deg``
-     - 82.00
-     - 82.54
-     - 81.99
+     - 81.91
+     - 82.41
+     - 81.95
      - 82.17
      - at least 45
    * - ``dc_error_mv``
-     - -1.164
-     - -1.730
-     - -0.789
-     - -0.751
+     - -1.058
+     - -1.557
+     - -0.720
+     - -0.625
      - within 2, stretch
    * - ``dc_error_max_load_mv``
-     - -6.84
-     - -7.81
-     - -6.00
-     - -5.30
+     - -6.31
+     - -7.20
+     - -5.53
+     - -4.85
      - none
    * - ``settle_us``
-     - 0.662
-     - 1.662
+     - 0.995
+     - 1.495
      - 0.745
      - 0.995
      - at most 2
    * - ``settle_fine_us``
-     - 0.743
-     - 1.701
-     - 0.805
-     - 1.066
+     - 0.999
+     - 1.544
+     - 0.763
+     - 1.084
      - none
    * - ``boost_us``
-     - 1.127
-     - 1.645
-     - 0.807
-     - 1.067
+     - 1.025
+     - 1.496
+     - 0.734
+     - 0.970
      - none
    * - ``sleep_ua``
-     - 0.00012
-     - 0.0043
+     - 0.00013
+     - 0.0057
      - 0.00021
-     - 0.0067
+     - 0.0089
      - at most 1
    * - ``active_ua``
-     - 66.4
-     - 77.4
-     - 62.2
-     - 106.9
+     - 70.7
+     - 82.3
+     - 66.2
+     - 114.3
      - none here
 
-At ``ss_hot`` and ``ff_hot`` every copy settles at the first decision instant after the boost ends, since while the boost lasts the amplifier sits off V_q by more than the band.
-The boost lasts longest at ``ss_hot`` here, 1.645 us, because ngspice keeps the one-shot's resistor at its 27 C value there.
+At every corner the last decision instant outside the band lies within 30 ns of the boost's end, the last before it at ``tt`` and ``ss_hot`` and the first after it at ``ff_cold`` and ``ff_hot``, so ``settle_us`` follows the one-shot's time.
+The boost lasts longest at ``ss_hot`` here, 1.496 us, because ngspice keeps the one-shot's resistor at its 27 C value there.
 
-Over 40 mismatch samples at ``tt``, ``settle_us`` ran from 0.578 to 0.995 us and ``boost_us`` from 1.103 to 1.151 us (``signoff sim signoff/fusref.toml wake --corner tt --samples 40``).
-Over the same samples ``dc_error_mv`` ran from -7.20 to +7.02 mV, which misses the stretch row ``dc_error_mc`` in 22 samples, with a sigma of 3.4 mV.
+.. list-table:: Figures of ``sar`` and ``sine`` at the corners
+   :header-rows: 1
+
+   * - Figure
+     - ``tt``
+     - ``ss_hot``
+     - ``ff_cold``
+     - ``ff_hot``
+     - Limit
+   * - ``sar.ref_error_mv``
+     - 0.519
+     - 0.851
+     - 0.340
+     - 0.123
+     - at most 0.98
+   * - ``sar.spice_worst_mv``
+     - -0.519
+     - -0.851
+     - -0.340
+     - -0.123
+     - none
+   * - ``sar.model_worst_mv``
+     - -0.577
+     - -0.909
+     - -0.281
+     - -0.135
+     - none
+   * - ``sar.model_error_pct``
+     - 11.1
+     - 6.9
+     - 17.3
+     - 9.9
+     - at most 30
+   * - ``sar.active_ua``
+     - 69.7
+     - 81.2
+     - 65.4
+     - 113.6
+     - at most 150
+   * - ``sine.ref_error_mv``
+     - 0.519
+     - 0.851
+     - 0.340
+     - 0.123
+     - at most 0.98
+   * - ``sine.spice_worst_mv``
+     - -0.519
+     - -0.851
+     - -0.340
+     - -0.123
+     - none
+   * - ``sine.model_worst_mv``
+     - -0.577
+     - -0.909
+     - -0.281
+     - -0.135
+     - none
+   * - ``sine.model_error_pct``
+     - 11.1
+     - 6.9
+     - 17.3
+     - 10.0
+     - at most 30
+   * - ``sine.sfdr_db``
+     - 68.6
+     - 68.5
+     - 70.1
+     - 68.5
+     - at least 60, stretch
+
+The two benches' worst errors agree within 0.3 uV at every corner.
+The model reads a larger error than ngspice at ``tt``, ``ss_hot`` and ``ff_hot`` and a smaller one at ``ff_cold``, where it is furthest off.
+``vq_mv`` of ``sar`` and ``sine`` equals the wake's V_q at every corner to the printed digits.
+
+Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 0.578 to 0.995 us and ``boost_us`` from 1.002 to 1.047 us.
+Over the 40 samples of ``loop`` there, ``dc_error_mv`` ran from -6.52 to +6.35 mV, with a standard deviation of 3.07 mV, and 20 samples lie outside 2 mV, which misses the stretch row ``dc_error_mc``.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
 ``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
@@ -339,41 +446,44 @@ ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners
      - ``ff_hot``
      - ``ff_cold``
    * - ``settle_us``
-     - 1.245
-     - 0.828
-     - 0.828
+     - 0.995
+     - 0.745
+     - 0.662
    * - ``boost_us``
-     - 1.266
-     - 0.853
-     - 0.942
+     - 1.152
+     - 0.775
+     - 0.857
    * - ``active_ua``
-     - 102.3
-     - 139.5
-     - 53.3
+     - 109.2
+     - 149.4
+     - 56.6
    * - ``sleep_ua``
-     - 0.0043
-     - 0.0067
+     - 0.0057
+     - 0.0089
      - 0.00021
    * - ``pm_min_deg``, ``pm_max_deg``
-     - 84.08, 83.60
-     - 83.37, 82.89
-     - 83.90, 81.31
+     - 84.00, 83.46
+     - 83.39, 82.87
+     - 83.91, 81.29
    * - ``dc_error_mv``
-     - -2.064
-     - -0.993
-     - -0.723
+     - -1.853
+     - -0.844
+     - -0.660
 
-The sizing predicts 98.5 uA at ``ss_hot`` and 138.2 uA at ``ff_hot`` with the same factor, and 132.4 uA at ``ss_hot_low``, a crossing that no bench runs yet.
-The stretch row ``dc_error`` misses at ``ss_hot`` in this run by 0.06 mV.
+Every row that this run holds is met, and ``dc_error_mv`` stays within the 2 mV of the stretch row ``dc_error``.
+The sizing predicts 106.2 uA at ``ss_hot`` and 148.9 uA at ``ff_hot`` with the same factor, and 142.6 uA at ``ss_hot_low``, a crossing that no bench runs yet.
+At ``ff_hot`` the wake's ``active_ua`` is 0.6 uA below the 150 uA of ``active_current``, a row that ``sar`` holds and that ``make tempco`` does not run.
 
 The model's own figures of the schematic
 -----------------------------------------
 
-``python3 -m fusref calibrate designs/sar10.toml``, which ``make`` runs, takes an operating point and AC run of the netlisted buffer at every condition, with its resistors scaled by the kit's factor, and gives G_m, the pass-gate pole p2 and C_D at no load and at a 20 uA sink.
+``python3 -m fusref calibrate designs/sar10.toml``, which ``make`` runs, takes an operating point and an AC run of the netlisted buffer at every condition, with its resistors scaled by the kit's factor and as drawn.
+It gives G_m, the pass-gate pole p2 and C_D, and from a fit of the transconductance's phase the gate pole and the mirror's lag, at no load and at a 20 uA sink.
 ``fusref model --calibration build/sizing/calibration.json`` runs the model with those in place of the tables' estimates (DR14).
 ``tests/test_calibrate.py`` holds the estimates to the run within 3 % at the four corners.
 C_D holds within 0.5 % everywhere.
-G_m misses by -5.2 % at ``tt``, -7.7 % at ``ss_hot``, +7.2 % at ``ff_cold`` with the sink and +4.5 % at ``ff_hot``, and p2 by -4.2 % at ``tt``, -3.8 % at ``ff_cold`` and -6.5 % at ``ff_hot``, where the stated 1 fF/um of drains is more than the netlisted junctions.
+At the corners G_m misses by up to 7.5 %, at ``ff_cold``, and p2 by up to 7.0 %, at ``ff_hot``.
+Sizing of the reference buffer, Misses and limits of the sizing, gives each miss with its reason.
 Those cases stay in the test as listed misses.
 
 Planted fault
@@ -381,14 +491,16 @@ Planted fault
 
 ``tests/faults/no_bias_startup.patch`` drops the start-up branch from the netlister, and its build writes ``cells/refbuf.spice`` again.
 The operating point still finds the running cell, so V_q is sound, but after the sleep ``pbias`` at ``vdd`` and ``nbias`` at ``vss`` hold the cell at zero current.
-``wake`` then reads 6 us at every corner (signoff sim of ``wake`` on a patched copy), and sign-off's fault run must fail ``enable_time``.
+Sign-off's fault run must then fail ``enable_time``.
+In the sign-off runs of the present design it did, with ``wake`` at 6 us at all four corners.
 
 CI budget
 ---------
 
 Sign-off runs a bench at the four corners, a row's samples at ``tt`` only, and a bench again at the four corners for every fault aimed at one of its rows.
-One run of ``wake`` took 68 s at ``tt`` and 76 s at ``ss_hot``, and one of ``loop`` 2.8 s, each ngspice alone on one core of this machine, on a deck that sign-off wrote.
-The conversion benches are not built yet, and the budget below gives them the time a run that their short forms must meet.
+In the sign-off run of the figures above, on this machine's 8 cores under load, one run of ``sar`` took 77 to 85 s, one of ``sine`` 182 to 199 s, one of ``wake`` 56 to 61 s and one of ``loop`` 2 s.
+The post scripts of ``sar`` and ``sine`` took 6 to 7 s a run.
+The table takes the longest time of each range, and leaves out the post scripts of ``loop`` and ``wake``, whose times are not among these measurements.
 
 .. list-table:: Bench runs of one sign-off in CI
    :header-rows: 1
@@ -399,42 +511,42 @@ The conversion benches are not built yet, and the budget below gives them the ti
      - Processor minutes
    * - ``loop``
      - 4 corners and the 40 samples of ``dc_error_mc``, 44
-     - 3 s
-     - 2
+     - 2 s
+     - 1.5
    * - ``wake``
      - 4 corners, the 40 samples of ``enable_time_mc`` and the 4 corners of ``no_bias_startup``, 48
-     - 70 s
-     - 56
+     - 61 s
+     - 48.8
    * - ``sar``
      - 4 corners and the 4 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 16
-     - at most 60 s
-     - 16
+     - 85 s and 7 s of post script
+     - 24.5
    * - ``sine``
      - 4 corners
-     - at most 150 s
-     - 10
+     - 199 s and 7 s of post script
+     - 13.7
    * - all
      - 112
      -
-     - 84, or 42 minutes on 2 cores
+     - 88.5
 
-One ``.ci/run`` on a clean clone of commit b9c162a, whose ``wake`` ran at reltol 1e-3, with an empty HOME and pinned to two cores by ``taskset -c 0,1``, took 21.0 minutes.
-Its sign-off spent 712 s on the specification's benches, 117 s on the three faults, and under a minute on DRC, LVS, extraction and the committed views, and its tests took 180 s.
-At reltol 1e-4 a ``wake`` run takes about twice as long, so by the table the present run needs about 35 minutes, and with ``sar`` and ``sine`` at their budget about 51, within the limit of 60 and well over the aim of 30.
+These times come from a loaded machine and not from the 2 cores of CI.
+The CI time of this issue's final run on 2 cores is given in the issue's closing note.
 ``wake`` is the largest part, and its 40 samples the largest of that.
 
 Misses and limits
 -----------------
 
-The stretch row ``dc_error_mc`` misses on the schematic, with 22 of 40 samples past 2 mV.
-The input pair is sized for its g_m / I_D at a tail of 20.6 uA, 7.78 by 0.5 um a side, and its threshold mismatch gives most of the 3.4 mV sigma.
-With the resistors' temperature factor ``dc_error_mv`` reads -2.064 mV at ``ss_hot``, 0.06 mV past the same stretch row.
+The stretch row ``dc_error_mc`` misses on the schematic, with 20 of 40 samples past 2 mV.
+The input pair, 9.36 by 0.5 um a side, is sized for its g_m / I_D at a tail of 24.80 uA, and its offset reaches ``vref`` in full, as in any follower.
+With the resistors' temperature factor the wake's ``active_ua`` at ``ff_hot`` comes within 0.6 uA of the 150 uA of ``active_current``, which no run yet measures on ``sar`` with that factor.
 
-The sizing's table estimates miss the schematic's own run by up to 7.7 % in G_m and 6.5 % in p2, the listed misses of ``tests/test_calibrate.py``, so the model takes the run's figures with ``--calibration``.
-On one worst edge of the sized amplifier the tables' model still reads 47 % high at ``tt`` and 64 % high at ``ss_hot`` (Load model, Checks of the model), and ``model_agreement`` waits for the conversion bench.
+The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
+On one worst edge of the sized amplifier the tables' loop still reads 37 % high at ``tt`` and 55 % high at ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
+With the calibration the model reads within 6.9 to 17.3 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
 
 No bench runs the corner crossings yet.
-The model predicts -3.23 mV and a wake of 2.58 us at ``ss_cold`` and a wake of 2.33 us at ``ss_room_high``, past the enable row, so the crossings are likely to fail when they are run.
+The sizing's model predicts a wake of 2.745 us at ``ss_cold`` and of 2.412 us at ``ss_room_high``, past the enable row's 2 us, and -10.400 mV at ``ss_cold``, past ``ref_error``, so those crossings are likely to fail when they are run.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
-The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other corners follows the kit's C_gg and the MiM's passives, 68.4 to 74.7 pF over the conditions in the calibration.
+The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 73.3 to 79.7 pF in the calibration.

@@ -45,27 +45,7 @@ class Timeline:
 def read_timeline(path):
     """A converting bench's timeline: quiet and converting as [start, stop] in s, decisions in s (one a bit cycle of
     every conversion), band in V, and conversions, each with its input in V."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError("timeline", f"{path}: no such file")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise MeasureError("timeline", f"{path}: not a JSON timeline ({error})") from None
-    if not isinstance(data, dict):
-        raise MeasureError("timeline", f"{path}: not a JSON object")
-    missing = [key for key in TIMELINE_KEYS if key not in data]
-    if missing:
-        raise MeasureError(missing[0], f"{path} has no {', '.join(missing)}")
-    pairs = {}
-    for key in ("quiet", "converting"):
-        pair = data[key]
-        if not isinstance(pair, list) or len(pair) != 2:
-            raise MeasureError(key, f"{path}: {pair!r} is not [start, stop]")
-        start, stop = (measure.finite_number(value, key) for value in pair)
-        if not start < stop:
-            raise MeasureError(key, f"{path}: starts at {start:g} s, not before its stop at {stop:g} s")
-        pairs[key] = (start, stop)
+    data, pairs = measure.timeline_data(path, TIMELINE_KEYS, ("quiet", "converting"))
     if pairs["quiet"][1] - pairs["quiet"][0] < measure.QUIET_SPAN * (1 - 1e-9):
         raise MeasureError("quiet", f"{path}: lasts less than the {measure.QUIET_SPAN * 1e6:g} us of V_q")
     if pairs["quiet"][1] > pairs["converting"][0]:

@@ -408,10 +408,9 @@ class Timeline:
     sleep_window: tuple
 
 
-def read_timeline(path):
-    """The wake bench's timeline from its JSON file: quiet (the quiet active window) and sleep_window as
-    [start, stop] in s, wake (the rising edge of en) and window in s, decisions as a list of instants in s,
-    band in V.  Other keys are left alone."""
+def timeline_data(path, keys, windows):
+    """A bench's timeline file as a dict holding every one of keys, with each of windows read as a (start, stop)
+    pair in s, start before stop."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError("timeline", f"{path}: no such file")
@@ -421,11 +420,11 @@ def read_timeline(path):
         raise MeasureError("timeline", f"{path}: not a JSON timeline ({error})") from None
     if not isinstance(data, dict):
         raise MeasureError("timeline", f"{path}: not a JSON object")
-    missing = [key for key in TIMELINE_KEYS if key not in data]
+    missing = [key for key in keys if key not in data]
     if missing:
         raise MeasureError(missing[0], f"{path} has no {', '.join(missing)}")
     pairs = {}
-    for key in ("quiet", "sleep_window"):
+    for key in windows:
         pair = data[key]
         if not isinstance(pair, list) or len(pair) != 2:
             raise MeasureError(key, f"{path}: {pair!r} is not [start, stop]")
@@ -433,6 +432,14 @@ def read_timeline(path):
         if not start < stop:
             raise MeasureError(key, f"{path}: starts at {start:g} s, not before its stop at {stop:g} s")
         pairs[key] = (start, stop)
+    return data, pairs
+
+
+def read_timeline(path):
+    """The wake bench's timeline from its JSON file: quiet (the quiet active window) and sleep_window as
+    [start, stop] in s, wake (the rising edge of en) and window in s, decisions as a list of instants in s,
+    band in V.  Other keys are left alone."""
+    data, pairs = timeline_data(path, TIMELINE_KEYS, ("quiet", "sleep_window"))
     if not isinstance(data["decisions"], list) or not data["decisions"]:
         raise MeasureError("decisions", f"{path}: not a list of instants")
     decisions = tuple(finite_number(value, "decisions") for value in data["decisions"])

@@ -269,3 +269,35 @@ def test_reconvert_follows_a_low_reference(design):
 def test_sfdr_refuses(codes, cycles):
     with pytest.raises(MeasureError):
         conversion.sfdr_db(codes, cycles)
+
+
+def strobe_record(decisions, late, gap=0.0):
+    """Times and a strobe that rises `late` after each decision instant, with the record's point `gap` off it."""
+    times, strobe = [0.0], [0.0]
+    for decision in decisions:
+        times += [decision + gap, decision + late, decision + late + 0.01e-9, decision + 2e-9]
+        strobe += [0.0, 0.0, VDD, 0.0]
+    times.append(decisions[-1] + 10e-9)
+    strobe.append(0.0)
+    return np.array(times), np.array(strobe)
+
+
+@pytest.mark.parametrize("late, gap, taken", [(0.19e-9, 0.0, True), (0.21e-9, 0.0, False),
+                                              (0.1e-9, 0.9e-12, True), (0.1e-9, 1.1e-12, False)])
+def test_strobe_just_inside_and_past_its_limits(late, gap, taken):
+    # the strobe crosses half its level at the first point above it, 0.01 ns after `late`
+    decisions = [10e-9, 93.3e-9, 176.7e-9]
+    times, strobe = strobe_record(decisions, late - 0.01e-9, gap)
+    if taken:
+        conversion.check_strobe(times, strobe, decisions)
+    else:
+        with pytest.raises(MeasureError) as caught:
+            conversion.check_strobe(times, strobe, decisions)
+        assert caught.value.field == "strobe"
+
+
+def test_strobe_that_misses_an_instant_fails():
+    decisions = [10e-9, 93.3e-9, 176.7e-9]
+    times, strobe = strobe_record(decisions[:2], 0.1e-9)
+    with pytest.raises(MeasureError, match="rises 2 times for 3"):
+        conversion.check_strobe(times, strobe, decisions)
