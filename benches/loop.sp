@@ -1,6 +1,6 @@
 fusref loop: Tian double injection in the vref_sense connection of refbuf at minimum and maximum load
 .param vdd=1.8
-.options reltol=1e-6 vntol=1e-9 abstol=1e-14
+.options reltol=1e-6 vntol=1e-9 abstol=1e-14 klu
 
 vvdd vdd 0 {vdd}
 vbandgap vref_in 0 1.0

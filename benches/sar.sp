@@ -1,6 +1,6 @@
 fusref sar: refbuf converting a 16-step ramp and the 8 conversions that the model ranks worst
 .param vdd=1.8
-.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear klu
 
 * the buffer's supply apart from the switch bank's, so that the active current is the buffer's alone
 vvdd vdd 0 {vdd}

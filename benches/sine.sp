@@ -1,6 +1,6 @@
 fusref sine: refbuf converting 64 points of a coherent sine with 7 cycles
 .param vdd=1.8
-.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear klu
 
 * the buffer's supply apart from the switch bank's, so that the active current is the buffer's alone
 vvdd vdd 0 {vdd}

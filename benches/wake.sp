@@ -1,6 +1,6 @@
 fusref wake: duty-cycled wake of refbuf after a 1 ms sleep, from vref at 0 V and from vref at vdd
 .param vdd=1.8
-.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear klu
 
 * supplies, one a copy, and the bandgap and common-mode inputs
 vvdd_a vdd_a 0 {vdd}

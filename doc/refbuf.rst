@@ -278,6 +278,8 @@ The figure is the fundamental against the largest other bin of the spectrum of t
 The post scripts refuse a calibration of another netlist than the sizing result gives.
 
 The decks run with reltol 1e-4, vntol 1 uV and abstol 1 pA with gear integration, and ``wake`` steps through the sleep at up to 20 us.
+Every bench uses ngspice's KLU solver.
+On the first 8 us of ``sar`` at ``tt`` it wrote the same record, point for point, in 16.5 s where the default solver took 20.8 s, and ``wake``, ``loop`` and ``sine`` at ``ss_hot`` printed the same figures within 0.01 % (own runs outside CI).
 On the previous design, at ``ss_hot`` with the resistors' temperature factor, ten times tighter tolerances gave ``wake`` the same ``settle_us``, with ``settle_fine_us`` 0.2 % and ``active_ua`` 0.3 % apart.
 With reltol 1e-3 the same run read 5.33 us, from a false excursion of +1.6 mV at every decision of bit 8, so the bench keeps 1e-4 (own ngspice runs of the deck that sign-off wrote, at the three tolerances).
 Those runs have not been repeated on the present design.
