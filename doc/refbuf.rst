@@ -532,7 +532,8 @@ The table takes the longest time of each range, and leaves out the post scripts 
      -
      - 88.5
 
-These times come from a loaded machine and not from the 2 cores of CI.
+These times come from a loaded machine and not from the 2 cores of CI, and from the decks before they took the KLU solver, which runs each about a fifth faster.
+One ``.ci/run`` of the commit before the KLU solver, on a clean clone under ``taskset -c 0,1`` with an empty HOME, took 53.3 minutes, of which the sign-off's benches took 2015 s and its faults 598 s.
 The CI time of this issue's final run on 2 cores is given in the issue's closing note.
 ``wake`` is the largest part, and its 40 samples the largest of that.
 
