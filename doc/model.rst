@@ -305,7 +305,7 @@ Against the conversion benches
 
 The ``sar`` and ``sine`` benches of Reference buffer and switch bank run the buffer and the switch bank on their schematics with the extracted ``cdac10``, and their post script runs the model on the same conversions in the same order at the same corner.
 The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy, since ngspice keeps the resistors at their 27 C value.
-``model_error_pct`` is 100 |e_model - e_spice| / |e_spice| of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
+``model_error_pct`` is ``100 |e_model - e_spice| / |e_spice|`` of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
 
 .. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` on the committed schematics
    :header-rows: 1
