@@ -62,8 +62,8 @@ def check_device(device):
 
 
 def check_process(process):
-    if process not in ("tt", "ss", "ff"):
-        raise TableError("process", f"{process!r} is not tt, ss or ff")
+    if process not in designs.PROCESSES:
+        raise TableError("process", f"{process!r} is none of the kit's process corners, {', '.join(designs.PROCESSES)}")
     return process
 
 

@@ -88,7 +88,8 @@ def test_conditions_come_from_the_limits_file_then_the_crossings():
         ("ss_cold", "ss", 1.62, -40, "high"), ("ff_hot_low", "ff", 1.62, 125, "low"),
         ("ss_hot_low", "ss", 1.62, 125, "low"), ("ss_room_low", "ss", 1.80, 27, "low"),
         ("ss_room_high", "ss", 1.80, 27, "high"), ("ff_room_low", "ff", 1.80, 27, "low"),
-        ("ff_room_high", "ff", 1.80, 27, "high")]
+        ("ff_room_high", "ff", 1.80, 27, "high"), ("sf_cold", "sf", 1.62, -40, "high"),
+        ("sf_hot", "sf", 1.98, 125, "low"), ("fs_cold", "fs", 1.62, -40, "high"), ("fs_hot", "fs", 1.62, 125, "low")]
     rows = {row["name"]: (row.get("min"), row.get("max"), row["unit"]) for row in limits["spec"]}
     assert design.limits == rows
 
@@ -199,7 +200,7 @@ def refused(tmp_path, capsys, path, *words):
     ('kit = "sky130A"', 'kit = "nokit"', "kit"),
     ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/absent.limits.toml"', "limits"),
     ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/fusref.toml"', "limits.corner"),
-    ('process = "ss"', 'process = "fs"', "crossing.ss_cold.process"),
+    ('process = "ss"', 'process = "nocorner"', "crossing.ss_cold.process"),
     ('res = "high"\ncap = "high"', 'res = "high"\ncap = "low"', "crossing.ss_cold.cap"),
     ('res = "high"\ncap = "high"', 'res = "high"', "crossing.ss_cold.cap"),
     ('name = "ff_hot_low"', 'name = "tt"', "crossing.tt.name"),

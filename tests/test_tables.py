@@ -16,7 +16,8 @@ from fusref.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tables"
 DESIGN = ROOT / "designs" / "sar10.toml"
-PAIRS = [("tt", 27), ("ss", 125), ("ff", -40), ("ff", 125), ("ss", -40), ("ss", 27), ("ff", 27)]
+PAIRS = [("tt", 27), ("ss", 125), ("ff", -40), ("ff", 125), ("ss", -40), ("ss", 27), ("ff", 27), ("sf", -40),
+         ("sf", 125), ("fs", -40), ("fs", 125)]
 # one point a table, (length, vgs, vds), spread over lengths, inversion levels and drain voltages
 POINTS = [(0.15, 0.5, 0.1), (0.35, 0.8, 0.5), (0.5, 1.1, 1.0), (1.0, 1.4, 1.8), (0.15, 1.8, 0.02), (0.35, 0.6, 1.5),
           (0.5, 0.9, 0.25)]
@@ -70,7 +71,7 @@ def simulated(tmp_path_factory):
     root = tmp_path_factory.mktemp("tables")
     chosen = check_points()
     work = []
-    for process in ("tt", "ss", "ff"):
+    for process in design.PROCESSES:
         keys = [key for key in chosen if key[1] == process]
         temps = sorted({key[2] for key in keys})
         groups = [tables.Group(device, (chosen[(device, process, temp)][0],), (chosen[(device, process, temp)][2],),
@@ -290,14 +291,37 @@ def test_garbled_table_is_refused(tmp_path, change):
     assert error.value.field == "table"
 
 
+def test_process_the_kit_does_not_have_is_refused(tmp_path):
+    shutil.copy(TABLES / "nfet_01v8_tt_27.csv", tmp_path / "nfet_01v8_nocorner_27.csv")
+    for attempt in (lambda: tables.load("nfet_01v8", "nocorner", 27, tmp_path),
+                    lambda: tables.load_follower("nocorner", 27, tmp_path),
+                    lambda: tables.characterise("nfet_01v8", "nocorner", 27, tmp_path / "run"),
+                    lambda: tables.file_name("pfet_01v8", "nocorner", -40)):
+        with pytest.raises(tables.TableError) as error:
+            attempt()
+        assert error.value.field == "process" and "nocorner" in str(error.value)
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_skewed_tables_have_the_kit_sense(temp):
+    # sf is the fast nfet with the slow pfet, fs the slow nfet with the fast pfet, at both temperature ends
+    def current(device, process):
+        return tables.load(device, process, temp, TABLES).current(0.5 if device == "nfet_01v8" else 0.35, 0.8, 0.9)
+
+    assert current("nfet_01v8", "sf") > current("nfet_01v8", "ss")
+    assert current("pfet_01v8", "sf") < current("pfet_01v8", "ff")
+    assert current("nfet_01v8", "fs") < current("nfet_01v8", "ff")
+    assert current("pfet_01v8", "fs") > current("pfet_01v8", "ss")
+
+
 def test_temperatures_name_files():
     assert tables.file_name("pfet_01v8", "ss", -40) == "pfet_01v8_ss_m40.csv"
     assert tables.file_name("nfet_01v8", "ff", 125.0) == "nfet_01v8_ff_125.csv"
     for temp in (27.5, float("nan"), "27"):
         with pytest.raises(tables.TableError):
             tables.file_name("nfet_01v8", "tt", temp)
-    with pytest.raises(tables.TableError):
-        tables.file_name("nfet_01v8", "sf", 27)
+    assert tables.file_name("nfet_01v8", "sf", -40) == "nfet_01v8_sf_m40.csv"
 
 
 def test_numbers_keep_four_digits():
