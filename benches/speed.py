@@ -1,4 +1,5 @@
-"""The model's time against ngspice's on the sar bench's conversions at tt, and the model's time on a full ramp."""
+"""The model's time against ngspice's on the sar bench's conversions at tt, the model's time on a full ramp, and the
+sizing's time at every condition of the design."""
 
 import argparse
 import json
@@ -41,6 +42,9 @@ def main(argv=None):
     setup, bench_seconds, _ = model_seconds(design, timeline.inputs, args.sizing, args.calibration)
     ramp = load.ramp(design.sizing.ramp_conversions, design.vref)
     _, ramp_seconds, errors = model_seconds(design, ramp, args.sizing, args.calibration)
+    started = time.process_time()
+    sizing.size(design)
+    sizing_seconds = time.process_time() - started
     folder = Path(args.out)
     done = subprocess.run(["signoff", "sim", "signoff/fusref.toml", "sar", "--corner", CORNER, "--samples", "0",
                            "--out", str(folder)], capture_output=True, text=True)
@@ -59,6 +63,7 @@ def main(argv=None):
           f"{spice_seconds / (bench_seconds + setup):.0f} with the set-up")
     print(f"model, full ramp of {ramp.size} conversions at {CORNER}: {ramp_seconds:.2f} s of processor, "
           f"worst error {abs(errors).max() * 1e3:.4f} mV")
+    print(f"sizing at every one of the {len(design.conditions)} conditions: {sizing_seconds:.1f} s of processor")
     return 0
 
 

@@ -72,7 +72,9 @@ The top-plate parasitic, the routing coupling and the bottom plates' own parasit
 The switch of each bit is given as devices, a reference pfet, a ground nfet and a transmission gate to the input, each with W, L and fingers.
 The model takes each switch's on-resistance at the condition from the device tables (DR15).
 The sizes are provisional until the switch bank is sized at the cold corners, and the file says so.
-The crossings of the architecture are ``[[crossing]]`` tables of the same form as the limits file's corners.
+The crossings of the architecture are ``[[crossing]]`` tables of the same form as the limits file's corners, seven crossings of the sign-off corners' supply, temperature and passives and the four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` (DR26).
+A condition takes one of the kit's five process corners, ``tt``, ``ss``, ``ff``, ``sf`` and ``fs``, and in this kit ``sf`` has the fast nfet with the slow pfet.
+The design file refuses any other process, such as a made-up ``nocorner``.
 The ``[sizing]`` section holds the targets of the sizing, described there.
 
 The design file refuses, with the field named, an unknown or missing key, a value of the wrong unit or sign, a bare number where a unit is needed, an unreadable file and a missing limits file.
@@ -123,17 +125,19 @@ An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasiti
 Device tables
 -------------
 
-``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 14 tables and 7 follower tables, and writes them to ``tables/``.
-It also writes 7 tables of the bias generator, which Sizing of the reference buffer describes.
-It took 74 s here with eight runs side by side.
+``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 22 tables and 11 follower tables, and writes them to ``tables/``.
+The eleven pairs are ``tt`` at 27 C, ``ss`` and ``ff`` at -40, 27 and 125 C, and ``sf`` and ``fs`` at -40 and 125 C.
+It also writes 11 tables of the bias generator, which Sizing of the reference buffer describes.
+It took 84 s here with eight runs side by side, and wrote the tables of ``tt``, ``ss`` and ``ff`` again byte for byte.
 The tables are committed, and ``make`` reads them without rebuilding them.
 Each run has its own folder under ``build/tables/`` and one ngspice thread, and eight run side by side.
 
 A table holds, per um of width of one 5 um finger, I_D, g_m, g_ds and C_gg against V_GS at 15 values of V_DS from 0 to 1.98 V, seven of them between 0.4 and 1.0 V where the pass device works, at lengths of 0.15, 0.35, 0.5 and 1.0 um.
 Values of the pfet are magnitudes.
 g_m, g_ds and C_gg come from a small AC run at each point, C_gg as Im(I_g) / omega at 1 MHz, because the BSIM4 instance's own values leave out the overlap capacitance and the diffusion resistance.
-The reader interpolates linearly in V_DS and geometrically in V_GS where the current is positive, and refuses a length that is not characterised, a missing table, a table of another device and a kit that is not on the machine.
-A test re-simulates one point of each table in ngspice within 1 %.
+The reader interpolates linearly in V_DS and geometrically in V_GS where the current is positive, and refuses a length that is not characterised, a missing table, a table of another device, a process that is not one of the kit's corners and a kit that is not on the machine.
+A test re-simulates one point of each table in ngspice within 1 %, and another holds the skewed tables to the kit's sense, the ``sf`` nfet faster than the ``ss`` nfet and its pfet slower than the ``ff`` pfet, and the other way round for ``fs``.
+At -40 C, a V_GS of 0.8 V and a V_DS of 0.9 V the nfet at L 0.5 um carries 9.81 uA/um at ``sf``, 8.58 at ``ff`` and 5.15 at ``ss`` by the tables, and the pfet at L 0.35 um 0.29 nA/um at ``sf`` against 0.73 nA/um at ``ss``.
 
 A follower table beside each nfet table holds the source of the nfet with its gate at 0.8 to 1.2 V, its drain at 1.5 V and its body on ``vss``, against the current forced out of it, 1e-10 to 1e-5 A/um.
 It gives the tail node of the input pair with the pair's body effect, about 60 mV lower than the current tables alone give at ``tt``.
@@ -219,16 +223,19 @@ Integration
 
 Each step is an exponential Rosenbrock-Euler step of the two nodes, exact for a linear loop and of second order otherwise.
 With a mirror lag each step is taken twice, the second time with the mirror's target moving linearly to where the first left it, and the lag is solved exactly over the step.
+The lagged mirror has no slope in the step's Jacobian, so both passes share one Jacobian and one phi1 of it, and the devices are read once at the step's start.
 The switches' V_SD falls by an exponential step at the resistance of the step's middle.
 A bit cycle has 49 steps, short after the edge so that a pulse faster than a step is not delayed, and the decision instant ends a step.
-Conversions run side by side.
+Conversions run side by side, every conversion at every condition and for every candidate of the sizing in one array, and the loop's values of each element are gathered once for the run.
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
+What an edge draws from ``vref`` does not depend on the loop's state, so in a pass after the first a conversion whose ``vref``, pass-gate V_SG and mirror current (as a voltage across R_1) come within 1 nV of the last pass's at the end of a bit cycle takes the last pass's values from there on.
+On the full ramp at ``tt`` the second pass then runs about 50 steps where the first runs 527, and the worst error moves by less than 1e-12 V.
 On the sized design with the calibrated loop, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.6 % at ``tt``, 0.6 % at ``ss_hot``, 1.2 % at ``ff_cold`` and 1.1 % at ``ff_hot``, in a run outside CI.
 A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
-``python3 -m fusref model designs/sar10.toml --condition tt --condition ss_hot``, pinned to one core, took 4.9 s of processor for the two 1024-conversion ramps, about 2.5 s for each, and 11.9 s with ``--calibration``, whose mirror lag takes each step twice.
-``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``.
-It printed 2.95 s of processor for the model after 1.10 s to set up the corner's loop, 65.6 s for ngspice, a ratio of 22 (16 with the set-up), and 6.46 s for the model on a full 1024-conversion ramp, on a machine whose other cores were busy.
-The architecture's aim of well under a second for a full ramp is not met.
+``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``, the model on a full 1024-conversion ramp at ``tt``, and the sizing at all fifteen conditions.
+Run as ``taskset -c 6 python3 benches/speed.py`` on the final sizing, with the machine's other cores running the tests, it printed 0.38 s of processor for the model on the 24 conversions after 0.74 s to set up the corner's loop, 44.5 s for ngspice, a ratio of 117 (40 with the set-up), 0.65 s for the model on the full ramp, within the architecture's 1 s, and 78.7 s for the sizing at the fifteen conditions, within its 3 minutes.
+``tests/test_sizing.py`` holds the worst error of the full ramp at ``tt``, on the tables' loop of the sized candidate, to the one that the model gave before it was vectorised, -0.45899 mV, within 0.1 %.
+The case and its generator are in ``tests/cases/model/``.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
 Checks of the model

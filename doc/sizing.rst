@@ -2,6 +2,7 @@ Sizing of the reference buffer
 ==============================
 
 ``fusref size`` chooses the decoupling capacitance, the currents and the devices of the reference buffer ``refbuf`` so that the load model of Load model keeps the reference error within its target at every corner, while the active current meets its limit at every corner and crossing.
+It runs the model at all fifteen conditions of the design and reports each.
 It writes the result to ``build/sizing/refbuf.json``, with every device's W, L and fingers, and prints a report.
 ``make`` runs it on ``designs/sar10.toml`` from the committed device tables and bias tables.
 ``fusref netlist`` writes the buffer's schematic from the same file, ``fusref calibrate`` runs that schematic (Misses and limits of the sizing), and the layout generator of a later issue reads the file as well.
@@ -73,10 +74,11 @@ The schematic's own run of ``fusref calibrate`` gives the cell's current within 
 Conditions
 ----------
 
-The sizing runs every corner of the locked limits file and every crossing of the design file.
-The error, the pole ratio, the pass device's saturation and the wake are sized at the four corners.
-The active current is held at every corner and crossing (DR17).
-The model's error at the crossings is reported but not sized, because the crossings are run once outside CI before the corners count as closed.
+The sizing runs every corner of the locked limits file and every crossing of the design file, fifteen conditions.
+The error, the pole ratio, the pass device's saturation and the wake are judged at the four corners.
+The active current is held at every corner and at the seven crossings of the corners' supply, temperature and passives (DR17).
+The four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` are run and reported, and bind nothing until the switch bank and the buffer are sized for them.
+The model's error at the crossings and the skewed conditions is reported but not sized, because the switch bank of the design file cannot charge its plates in time at the cold ones, which ``make crossings`` shows (Reference buffer and switch bank, section Corner crossings).
 
 ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
@@ -140,7 +142,9 @@ The search
 1. The decap runs from the droop bound up by factors of 1.4 and 2 while it fits the area bound.
    The quiescent current of the pass device takes 10, 15, 25 and 40 uA.
 2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined twice.
-   The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input, and every pair at once.
+   The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input, at every condition and for every pair at once.
+   A candidate whose operating point the model cannot find at some condition is left out, the search goes on with the next tail, and the report counts the candidates left out by condition.
+   A search in which no candidate tried has an operating point at every condition is refused, naming the conditions.
 3. Each tail gives one candidate by rule.
    The pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every corner, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, 0.15 V above the tail node.
    R1, with the replica's own 1 / g_m in series, is as large as keeps p2 at 1.02 times the pole ratio at every corner and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared.
@@ -151,6 +155,9 @@ The search
    The wakes start after the 1 ms sleep, from 0 V and from ``vdd`` (SR1), with conversions running from the rising edge of ``en``.
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
+
+The sizing at the fifteen conditions took 78.7 s of processor on one core in ``make speed``'s run (Load model, Integration), against the 3 minutes that the architecture allows.
+Every case of the search runs every condition, so no condition is left out for time.
 
 The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
 The sleep drift integrates the leakage of the pass device up and of the bleeders down over the sleep, from the tables at V_GS of 0.
@@ -347,12 +354,46 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - -0.79
      - 61.6
      - -0.35
+   * - ``sf_cold``
+     - 1.95
+     - 3.89
+     - 10.42, 30.96
+     - -15.091
+     - -1.87
+     - 42.3
+     - -0.01
+   * - ``sf_hot``
+     - 5.03
+     - 10.86
+     - 6.91, 5.85
+     - -0.041
+     - -1.07
+     - 151.4
+     - -70.00
+   * - ``fs_cold``
+     - 1.88
+     - 3.76
+     - 9.39, 5.02
+     - -1.946
+     - -1.06
+     - 39.7
+     - -0.01
+   * - ``fs_hot``
+     - 4.35
+     - 9.46
+     - 8.07, 6.60
+     - -0.115
+     - -1.57
+     - 140.3
+     - -20.99
 
 The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
 Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale, at every condition.
-The worst corner error is -0.630 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current 148.9 uA at ``ff_hot``, against the limit of 150 uA.
+The worst corner error is -0.630 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current of the corners and crossings 148.9 uA at ``ff_hot``, against the limit of 150 uA.
+At the skewed conditions the model predicts 151.4 uA at ``sf_hot``, over the limit, and -15.091 mV with a wake of 2.745 us at ``sf_cold``, the worst error of all fifteen conditions.
+``tests/test_sizing.py`` lists the current at ``sf_hot`` as a strict miss.
 The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.93 mV at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 6.14 nA, at ``ff_hot``.
+The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 7.98 nA, at ``sf_hot``.
 The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.495 us after ``en`` rises.
 That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.00 us, since while the boost lasts the model's loop sits off V_q by more than the band.
 The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.578 us, within the 1.75 us of the enable limit less the margin.

@@ -185,6 +185,8 @@ class Setting:
         self.temperature_coefficient = temperature_coefficient
         nfet, pfet = library.table(NFET, self.typical), library.table(PFET, self.typical)
         parts, _ = bias_geometry(library, self.typical)
+        self.bias_parts = parts
+        self.resistor_terms = kits.resistor_terms(RESISTOR_WIDTH, "typ", design.kit)
         cells = {(c.process, float(c.temp)): library.bias(c, parts) for c in self.conditions}
         typical_cell = library.bias(self.typical, parts)
         self.resistance = typical_cell.resistance(self.typical.vdd, BIAS_CURRENT)
@@ -258,7 +260,7 @@ class Setting:
             "replica_sink": device(NFET, replica_current / sink_per_um, MIRROR_LENGTH),
             "bleeder": device(NFET, choices.quiescent / sink_per_um, MIRROR_LENGTH),
             "power_down": device(PFET, 1.0, SWITCH_LENGTH),
-            **bias_geometry(self.library, self.typical)[0],
+            **self.bias_parts,
         }
         if choices.boost > 1:
             for name in ("tail", "replica_sink", "bleeder"):
@@ -266,7 +268,8 @@ class Setting:
                 devices[name + "_boost"] = device(base.kind, base.w * (choices.boost - 1), base.l, base.count)
         check_lengths(devices)
         resistors = {name: {"device": "res_xhigh_po", "w": RESISTOR_WIDTH,
-                            "l": kits.resistor_length(value, RESISTOR_WIDTH, "typ", design.kit), "ohm": value}
+                            "l": kits.resistor_length(value, RESISTOR_WIDTH, "typ", design.kit, self.resistor_terms),
+                            "ohm": value}
                      for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
         currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
                     "replica": replica_current}
@@ -482,20 +485,34 @@ def switch_resistance(design, library, condition, on, swing_start):
     highest = float(swing_start.max()) if swing_start.size else 0.0
     count = max(2, int(np.ceil(highest / SWING_STEP)) + 1)
     middles = (np.arange(count) + 0.5) * SWING_STEP
-    currents = on.reshape(-1, on.shape[-1]) @ reference_currents(design, library, condition, middles).T
-    if np.any(currents <= 0):
-        raise BufferError("switch", f"an edge at {condition.name} has no reference switch that conducts")
-    # cumulative integral of V / I(V) at the grid's boundaries, 0 at V = 0
-    integral = np.concatenate([np.zeros((currents.shape[0], 1)),
-                               np.cumsum(middles / currents * SWING_STEP, axis=1)], axis=1)
+    on = on.reshape(-1, on.shape[-1])
     flat = swing_start.ravel()
     position = flat / SWING_STEP
     index = np.minimum(position.astype(np.int64), count - 1)
     fraction = position - index
-    rows = np.arange(flat.size)
-    area = integral[rows, index] + fraction * (integral[rows, index + 1] - integral[rows, index])
-    linear = SWITCH_PROBE / (on.reshape(-1, on.shape[-1]) @ reference_currents(design, library, condition,
-                                                                              np.array([SWITCH_PROBE]))[0])
+    lengths = {part.l for part in (design.switches[name].reference for name in design.plate_names) if part}
+    if len(lengths) == 1:
+        # one length: every edge's current is its pfets' total width times one curve, so one integral serves all
+        length = lengths.pop()
+        pfet = library.table(PFET, condition)
+        widths = on @ np.array([0.0 if design.switches[name].reference is None else design.switches[name].reference.w
+                                for name in design.plate_names])
+        per_um = np.asarray(pfet.current(length, design.vref, middles), dtype=float)
+        if np.any(widths <= 0) or np.any(per_um <= 0):
+            raise BufferError("switch", f"an edge at {condition.name} has no reference switch that conducts")
+        integral = np.concatenate([[0.0], np.cumsum(middles / per_um * SWING_STEP)])
+        area = (integral[index] + fraction * (integral[index + 1] - integral[index])) / widths
+        linear = SWITCH_PROBE / (widths * float(pfet.current(length, design.vref, SWITCH_PROBE)))
+    else:
+        currents = on @ reference_currents(design, library, condition, middles).T
+        if np.any(currents <= 0):
+            raise BufferError("switch", f"an edge at {condition.name} has no reference switch that conducts")
+        # cumulative integral of V / I(V) at the grid's boundaries, 0 at V = 0
+        integral = np.concatenate([np.zeros((currents.shape[0], 1)),
+                                   np.cumsum(middles / currents * SWING_STEP, axis=1)], axis=1)
+        rows = np.arange(flat.size)
+        area = integral[rows, index] + fraction * (integral[rows, index + 1] - integral[rows, index])
+        linear = SWITCH_PROBE / (on @ reference_currents(design, library, condition, np.array([SWITCH_PROBE]))[0])
     mean = np.where(flat > SWING_STEP, area / np.maximum(flat, SWING_STEP), linear)
     return mean.reshape(swing_start.shape)
 

@@ -76,7 +76,19 @@ def evaluate(text, names, field):
 
 
 def logical_lines(path):
-    """Lines of a SPICE file with continuations joined and comments dropped."""
+    """Lines of a SPICE file with continuations joined and comments dropped, read once while the file is unchanged."""
+    status = path.stat()
+    key = (str(path.resolve()), status.st_mtime_ns, status.st_size)
+    if key not in READ:
+        READ[key] = tuple(read_lines(path))
+    return list(READ[key])
+
+
+# files read so far, by path, time and size, since the sizing reads the kit's resistor a few thousand times
+READ = {}
+
+
+def read_lines(path):
     lines = []
     for raw in path.read_text().splitlines():
         text = raw.split(";", 1)[0].strip()
@@ -211,9 +223,10 @@ def resistor_terms(width, passives="typ", kit="sky130A"):
     return slope, rest
 
 
-def resistor_length(ohm, width, passives="typ", kit="sky130A"):
-    """Length in um, to 0.01 um, of a res_xhigh_po of a width that reads `ohm` at a passive corner."""
-    slope, rest = resistor_terms(width, passives, kit)
+def resistor_length(ohm, width, passives="typ", kit="sky130A", terms=None):
+    """Length in um, to 0.01 um, of a res_xhigh_po of a width that reads `ohm` at a passive corner; terms, when
+    given, are resistor_terms of that width and corner."""
+    slope, rest = terms or resistor_terms(width, passives, kit)
     if not (math.isfinite(ohm) and ohm > 0 and ohm > rest):
         raise KitError("resistance", f"{ohm!r} ohm is no resistance that a res_xhigh_po {width} um wide can read")
     return round((ohm - rest) / slope, 2)

@@ -6,11 +6,32 @@ import numpy as np
 
 
 class ModelError(ValueError):
-    """A model input that cannot be simulated, or a run that did not settle, naming the field."""
+    """A model input that cannot be simulated, or a run that did not settle, naming the field and, where the loop
+    fails at some of its rows, those rows."""
 
-    def __init__(self, field, message):
+    def __init__(self, field, message, rows=()):
         super().__init__(f"{field}: {message}")
         self.field = field
+        self.rows = tuple(int(row) for row in rows)
+
+
+def locate(x, start, step, points):
+    """Segment index and fraction of x on a uniform grid; beyond the grid x is held at its ends."""
+    position = np.asarray((x - start) / step).clip(0.0, points - 1.0)
+    index = np.minimum(position.astype(np.int64), points - 2)
+    return index, position - index
+
+
+class Places:
+    """Where one variable falls on each grid it is read on, found once a grid."""
+
+    def __init__(self, x):
+        self.x, self.found = x, {}
+
+    def on(self, axis):
+        if axis not in self.found:
+            self.found[axis] = locate(self.x, *axis)
+        return self.found[axis]
 
 
 class Curve:
@@ -22,6 +43,8 @@ class Curve:
             raise ModelError("curve", "needs two or more finite points on a rising grid")
         self.start, self.step = float(start), float(step)
         self.rows, self.points = values.shape
+        self.axis = (self.start, self.step, self.points)
+        self.stride = self.points
         slopes = np.diff(values, axis=1) / self.step
         self.values = values
         self.flat = values.ravel()
@@ -36,10 +59,12 @@ class Curve:
 
     def at(self, x, rows):
         """Value and slope at x; beyond the grid the value is held at its end and the slope is the end segment's."""
-        position = np.clip((x - self.start) / self.step, 0.0, self.points - 1.0)
-        index = np.minimum(position.astype(np.int64), self.points - 2)
-        fraction = position - index
-        base = rows * self.points + index
+        return self.take(locate(x, *self.axis), rows * self.stride)
+
+    def take(self, place, offset):
+        """Value and slope at a place that locate found, in the rows that start at offset."""
+        index, fraction = place
+        base = offset + index
         slope = self.flat_slopes[base]
         return self.flat[base] + fraction * self.step * slope, slope
 
@@ -56,23 +81,30 @@ class Surface:
         self.start_x, self.step_x = float(start_x), float(step_x)
         self.start_y, self.step_y = float(start_y), float(step_y)
         self.rows, self.points_y, self.points_x = values.shape
+        self.axis_x = (self.start_x, self.step_x, self.points_x)
+        self.axis_y = (self.start_y, self.step_y, self.points_y)
+        self.stride = self.points_y * self.points_x
         self.values = values
         self.flat = values.ravel()
+        # the step to the next point in x, so that a read takes two values fewer
+        rise = np.diff(values, axis=2)
+        self.flat_rise = np.concatenate([rise, rise[:, :, -1:]], axis=2).ravel()
 
     def at(self, x, y, rows):
         """Value and its slopes in x and y, bilinear; beyond the grid the value is held and the slopes are the end's."""
-        px = np.clip((x - self.start_x) / self.step_x, 0.0, self.points_x - 1.0)
-        py = np.clip((y - self.start_y) / self.step_y, 0.0, self.points_y - 1.0)
-        ix = np.minimum(px.astype(np.int64), self.points_x - 2)
-        iy = np.minimum(py.astype(np.int64), self.points_y - 2)
-        fx, fy = px - ix, py - iy
-        base = (rows * self.points_y + iy) * self.points_x + ix
-        v00, v01 = self.flat[base], self.flat[base + 1]
-        v10, v11 = self.flat[base + self.points_x], self.flat[base + self.points_x + 1]
-        low = v00 + fx * (v01 - v00)
-        high = v10 + fx * (v11 - v10)
+        return self.take(locate(x, *self.axis_x), locate(y, *self.axis_y), rows * self.stride)
+
+    def take(self, place_x, place_y, offset):
+        """Value and slopes at places that locate found, in the rows that start at offset."""
+        (ix, fx), (iy, fy) = place_x, place_y
+        base = offset + iy * self.points_x + ix
+        above = base + self.points_x
+        v00, rise0 = self.flat[base], self.flat_rise[base]
+        v10, rise1 = self.flat[above], self.flat_rise[above]
+        low = v00 + fx * rise0
+        high = v10 + fx * rise1
         value = low + fy * (high - low)
-        slope_x = ((1 - fy) * (v01 - v00) + fy * (v11 - v10)) / self.step_x
+        slope_x = ((1 - fy) * rise0 + fy * rise1) / self.step_x
         return value, slope_x, (high - low) / self.step_y
 
 
@@ -162,75 +194,59 @@ class Loop:
         if self.linear and not np.all(self.transconductance > 0):
             raise ModelError("transconductance", "a linear input pair needs a positive transconductance")
 
+    def select(self, rows):
+        """The loop's values at some of its rows, gathered once for the many reads of a run."""
+        return Selection(self, rows)
+
     def parts(self, v, s, rows, scale):
         """The pair's current that pulls the pass gate down and the mirrored current that pushes it up, each with its
         slopes in vref and in V_SG."""
-        curve = self.curve_row[rows]
-        difference = self.vref_in[rows] - v
-        room, room_s = self.compliance.at(s, curve)
-        zero = 0 * v
-        if self.linear:
-            slope = self.transconductance[rows]
-            return slope * difference, -slope + zero, zero, zero, zero, zero
-        if self.pair_pull is not None:
-            current = scale * self.tail[rows]
-            pull, pull_s, pull_d = self.pair_pull.at(s, difference, curve)
-            push, push_s, push_d = self.pair_push.at(s, difference, curve)
-            return (current * pull, -current * pull_d, current * pull_s,
-                    current * push * room, -current * push_d * room, current * (push_s * room + push * room_s))
-        half = scale * self.tail[rows] / 2
-        width = self.linear_range[rows]
-        steer = np.tanh(difference / width)
-        floor, floor_s, floor_steer = self.pull_compliance.at(s, steer, curve)
-        push, pull = half * (1 - steer), half * (1 + steer)
-        steer_v = -(1 - steer * steer) / width
-        return (floor * pull, steer_v * (floor_steer * pull + floor * half), floor_s * pull,
-                floor * push * room, steer_v * (floor_steer * push * room - floor * half * room),
-                floor_s * push * room + floor * push * room_s)
+        return self.select(rows).parts(v, s, scale)
 
     def gate(self, v, s, rows, scale, lagged=None):
         """Net current that pulls the pass gate down (raising its V_SG), with its slopes in vref and in V_SG; with
         lagged, the mirror's pushing current is that, held over the step."""
-        pull, pull_v, pull_s, push, push_v, push_s = self.parts(v, s, rows, scale)
-        if lagged is None:
-            drive, drive_v, drive_s = pull - push, pull_v - push_v, pull_s - push_s
-        else:
-            drive, drive_v, drive_s = pull - lagged, pull_v, pull_s
-        bias = np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias[rows], self.gate_bias_boost[rows]))
-        resistance = self.gate_resistance[rows]
-        return drive - (s - bias) / resistance, drive_v, drive_s - 1 / resistance
+        return self.select(rows).gate(v, s, scale, lagged)
 
     def gate_load(self, s, rows):
         """Capacitance at the pass gate: the fixed part and the pass device's own C_gg at its V_SG times its width."""
-        return self.c_gate[rows] + self.pass_width[rows] * self.gate_capacitance.at(s, self.curve_row[rows])[0]
+        return self.select(rows).gate_load(s)
 
     def output(self, v, s, rows, scale):
         """Pass current less the bleeder's, with its slopes in vref and in V_SG, and the pass current alone."""
-        curve = self.curve_row[rows]
-        pass_, pass_s, pass_d = self.pass_current.at(s, self.vdd[rows] - v, curve)
-        bleed, bleed_v = self.bleeder.at(v, curve)
-        wp, wb = self.pass_width[rows], scale * self.bleeder_width[rows]
-        return wp * pass_ - wb * bleed, -wp * pass_d - wb * bleed_v, wp * pass_s, wp * pass_
+        return self.select(rows).output(v, s, scale)
 
     def equilibrium(self, scale=1.0, count=80):
-        """Quiescent vref and pass-gate V_SG of every row, by Newton's method from the replica's V_SG."""
-        rows = np.arange(self.count)
+        """Quiescent vref and pass-gate V_SG of every row; refuses a loop that has a row without one, naming the
+        rows."""
+        v, s, found = self.settle(scale, count)
+        if not found.all():
+            raise ModelError("loop", f"no operating point after {count} Newton steps",
+                             rows=np.flatnonzero(~found))
+        return v, s
+
+    def settle(self, scale=1.0, count=80):
+        """Quiescent vref and pass-gate V_SG of every row, by Newton's method from the replica's V_SG, and which rows
+        found theirs; a row whose Jacobian is singular stays where it is, not found."""
+        selection = self.select(np.arange(self.count))
         v = self.vref_in.copy()
         s = np.where(scale == 1, self.gate_bias, self.gate_bias_boost) + 0 * v
+        stuck = np.zeros(self.count, dtype=bool)
         for _ in range(count):
-            f1, a11, a12, _ = self.output(v, s, rows, scale)
+            f1, a11, a12, _ = selection.output(v, s, scale)
             f1 = f1 - self.sink
-            f2, a21, a22 = self.gate(v, s, rows, scale)
+            f2, a21, a22 = selection.gate(v, s, scale)
             det = a11 * a22 - a12 * a21
-            if np.any(det == 0):
-                raise ModelError("loop", "the operating point is singular")
-            dv = (f1 * a22 - f2 * a12) / det
-            ds = (a11 * f2 - a21 * f1) / det
+            stuck |= ~(np.abs(det) > 0)
+            det = np.where(stuck, 1.0, det)
+            dv = np.where(stuck, 0.0, (f1 * a22 - f2 * a12) / det)
+            ds = np.where(stuck, 0.0, (a11 * f2 - a21 * f1) / det)
             v = v - np.clip(dv, -0.02, 0.02)
             s = s - np.clip(ds, -0.05, 0.05)
-            if np.all(np.abs(dv) < 1e-12) and np.all(np.abs(ds) < 1e-12):
-                return v, s
-        raise ModelError("loop", f"no operating point after {count} Newton steps")
+            found = (np.abs(dv) < 1e-12) & (np.abs(ds) < 1e-12) & ~stuck
+            if found.all():
+                break
+        return v, s, found
 
     def small_signal(self, v=None, s=None):
         """G_m, the pass-gate pole p2, the crossover G_m / C_D and the output conductance at the operating point."""
@@ -243,6 +259,104 @@ class Loop:
         transconductance = -drive_v / gate_conductance * pass_s
         return Small(transconductance, gate_conductance / self.gate_load(s, rows), transconductance / self.c_out,
                      -output_v)
+
+
+class Selection:
+    """A loop's values at some of its rows, with each curve's offset to those rows' curve rows."""
+
+    def __init__(self, loop, rows):
+        self.loop = loop
+        self.rows = np.asarray(rows, dtype=np.int64)
+        for name in Loop.ROWS:
+            setattr(self, name, getattr(loop, name)[self.rows])
+        self.curve = loop.curve_row[self.rows]
+        self.offsets = {}
+
+    def offset(self, table):
+        key = id(table)
+        if key not in self.offsets:
+            self.offsets[key] = self.curve * table.stride
+        return self.offsets[key]
+
+    def subset(self, keep):
+        """The same loop at the rows that keep marks."""
+        return Selection(self.loop, self.rows[keep])
+
+    def room(self, places):
+        compliance = self.loop.compliance
+        return compliance.take(places.on(compliance.axis), self.offset(compliance))
+
+    def parts(self, v, s, scale, places=None):
+        """The pair's pulling and pushing currents with their slopes in vref and in V_SG, as Loop.parts."""
+        loop = self.loop
+        places = places or Places(s)
+        difference = self.vref_in - v
+        zero = 0 * v
+        if loop.linear:
+            slope = self.transconductance
+            return slope * difference, -slope + zero, zero, zero, zero, zero
+        room, room_s = self.room(places)
+        if loop.pair_pull is not None:
+            current = scale * self.tail
+            at_s, at_d = places.on(loop.pair_pull.axis_x), locate(difference, *loop.pair_pull.axis_y)
+            pull, pull_s, pull_d = loop.pair_pull.take(at_s, at_d, self.offset(loop.pair_pull))
+            push, push_s, push_d = loop.pair_push.take(at_s, at_d, self.offset(loop.pair_push))
+            return (current * pull, -current * pull_d, current * pull_s,
+                    current * push * room, -current * push_d * room, current * (push_s * room + push * room_s))
+        half = scale * self.tail / 2
+        width = self.linear_range
+        steer = np.tanh(difference / width)
+        surface = loop.pull_compliance
+        floor, floor_s, floor_steer = surface.take(places.on(surface.axis_x), locate(steer, *surface.axis_y),
+                                                   self.offset(surface))
+        push, pull = half * (1 - steer), half * (1 + steer)
+        steer_v = -(1 - steer * steer) / width
+        return (floor * pull, steer_v * (floor_steer * pull + floor * half), floor_s * pull,
+                floor * push * room, steer_v * (floor_steer * push * room - floor * half * room),
+                floor_s * push * room + floor * push * room_s)
+
+    def push(self, v, s, scale):
+        """The mirror's pushing current alone."""
+        loop = self.loop
+        if loop.pair_pull is None:
+            return self.parts(v, s, scale)[3]
+        places = Places(s)
+        surface = loop.pair_push
+        push = surface.take(places.on(surface.axis_x), locate(self.vref_in - v, *surface.axis_y),
+                            self.offset(surface))[0]
+        return scale * self.tail * push * self.room(places)[0]
+
+    def bias(self, scale):
+        """The V_SG to which R1 returns the gate: none before the bias starts, the replica's, or the boosted one's."""
+        if np.ndim(scale) == 0:
+            if scale <= 0:
+                return np.zeros(self.gate_bias.shape)
+            return self.gate_bias if scale == 1 else self.gate_bias_boost
+        return np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias, self.gate_bias_boost))
+
+    def gate(self, v, s, scale, lagged=None, places=None):
+        pull, pull_v, pull_s, push, push_v, push_s = self.parts(v, s, scale, places)
+        if lagged is None:
+            drive, drive_v, drive_s = pull - push, pull_v - push_v, pull_s - push_s
+        else:
+            drive, drive_v, drive_s = pull - lagged, pull_v, pull_s
+        resistance = self.gate_resistance
+        return drive - (s - self.bias(scale)) / resistance, drive_v, drive_s - 1 / resistance
+
+    def gate_load(self, s, places=None):
+        curve = self.loop.gate_capacitance
+        places = places or Places(s)
+        return self.c_gate + self.pass_width * curve.take(places.on(curve.axis), self.offset(curve))[0]
+
+    def output(self, v, s, scale, places=None):
+        loop = self.loop
+        places = places or Places(s)
+        surface, bleeder = loop.pass_current, loop.bleeder
+        pass_, pass_s, pass_d = surface.take(places.on(surface.axis_x), locate(self.vdd - v, *surface.axis_y),
+                                             self.offset(surface))
+        bleed, bleed_v = bleeder.take(locate(v, *bleeder.axis), self.offset(bleeder))
+        wp, wb = self.pass_width, scale * self.bleeder_width
+        return wp * pass_ - wb * bleed, -wp * pass_d - wb * bleed_v, wp * pass_s, wp * pass_
 
 
 @dataclass
@@ -305,28 +419,49 @@ def _even(length, longest):
 def phi_one(x):
     """(exp(x) - 1) / x for real x, with its limit at 0."""
     small = np.abs(x) < 1e-6
+    if not small.any():
+        return np.expm1(x) / x
     safe = np.where(small, 1.0, x)
     return np.where(small, 1 + x / 2, np.expm1(safe) / safe)
 
 
-def exponential_step(a11, a12, a21, a22, f1, f2):
-    """phi1(A) f for the 2 by 2 matrix A, element by element.
+class Phi:
+    """phi1(A) of the 2 by 2 matrix A, element by element, to apply to more than one vector.
 
     phi1(A) = u I + w (A - m I), with m half the trace, from the integral of
     exp(tA) over 0 to 1, whose eigenvalues are m +- q (real q) or m +- iq.
+    The complex pair and the near-double root are worked out only where
+    they occur.
     """
-    m = (a11 + a22) / 2
-    disc = ((a11 - a22) / 2) ** 2 + a12 * a21
-    q = np.sqrt(np.abs(disc))
-    real = disc >= 0
-    # real eigenvalues
-    upper, lower = phi_one(m + q), phi_one(m - q)
-    close = q < 1e-5 * (1 + np.abs(m))
-    qs = np.where(close, 1.0, q)
-    derivative = _phi_one_slope(m)
-    u_real = (upper + lower) / 2
-    w_real = np.where(close, derivative, (upper - lower) / (2 * qs))
-    # complex pair
+
+    def __init__(self, a11, a12, a21, a22):
+        m = (a11 + a22) / 2
+        disc = ((a11 - a22) / 2) ** 2 + a12 * a21
+        q = np.sqrt(np.abs(disc))
+        upper, lower = phi_one(m + q), phi_one(m - q)
+        close = q < 1e-5 * (1 + np.abs(m))
+        u = (upper + lower) / 2
+        if close.any():
+            w = np.where(close, _phi_one_slope(m), (upper - lower) / (2 * np.where(close, 1.0, q)))
+        else:
+            w = (upper - lower) / (2 * q)
+        pair = disc < 0
+        if pair.any():
+            k = np.flatnonzero(pair)
+            u, w = u.copy(), w.copy()
+            u[k], w[k] = _complex_pair(m[k], q[k], close[k])
+        self.u, self.w = u, w
+        self.a12, self.a21 = a12, a21
+        self.b11, self.b22 = a11 - m, a22 - m
+
+    def apply(self, f1, f2):
+        g1 = self.b11 * f1 + self.a12 * f2
+        g2 = self.a21 * f1 + self.b22 * f2
+        return self.u * f1 + self.w * g1, self.u * f2 + self.w * g2
+
+
+def _complex_pair(m, q, close):
+    """u and w of phi1 where the eigenvalues are m +- iq."""
     em = np.exp(np.minimum(m, 50.0))
     cosine, sine = np.cos(q), np.sin(q)
     size = m * m + q * q
@@ -336,12 +471,12 @@ def exponential_step(a11, a12, a21, a22, f1, f2):
     numerator_imag = em * sine
     re = np.where(tiny, 1 + m / 2, (numerator_real * m + numerator_imag * q) / size)
     im = (numerator_imag * m - numerator_real * q) / size
-    w_complex = np.where(close, derivative, im / qs)
-    u = np.where(real, u_real, re)
-    w = np.where(real, w_real, w_complex)
-    g1 = (a11 - m) * f1 + a12 * f2
-    g2 = a21 * f1 + (a22 - m) * f2
-    return u * f1 + w * g1, u * f2 + w * g2
+    return re, np.where(close, _phi_one_slope(m), im / np.where(close, 1.0, q))
+
+
+def exponential_step(a11, a12, a21, a22, f1, f2):
+    """phi1(A) f for the 2 by 2 matrix A, element by element."""
+    return Phi(a11, a12, a21, a22).apply(f1, f2)
 
 
 def _phi_one_slope(x):
@@ -358,47 +493,68 @@ class Stepper:
     taken as settled at the first step; the gate sees its mean over each step.
     """
 
-    def __init__(self, loop, rows):
-        self.loop, self.rows = loop, rows
-        self.sink = loop.sink[rows]
-        self.lag = loop.mirror_lag[rows]
+    def __init__(self, loop, rows, selection=None):
+        self.loop = loop
+        self.selection = selection or loop.select(rows)
+        self.rows = self.selection.rows
+        self.sink = self.selection.sink
+        self.lag = self.selection.mirror_lag
+        self.lagging = bool(np.any(self.lag > 0))
+        self.all_lagging = bool(np.all(self.lag > 0))
         self.mirror = None
+        self.decays = {}
+
+    def subset(self, keep):
+        """The stepper of the elements that keep marks, with their mirror currents."""
+        other = Stepper(self.loop, None, self.selection.subset(keep))
+        other.mirror = None if self.mirror is None else self.mirror[keep]
+        return other
 
     def lagged(self, target, end, dt):
         """The mirror's mean pushing current over dt, and its value at the end, with its target moving linearly from
         target to end over the step; the exact solution of the first-order lag."""
-        ratio = dt / np.maximum(self.lag, 1e-18)
-        slope = (end - target) / np.maximum(ratio, 1e-18)
-        decay = np.exp(-ratio)
+        if dt not in self.decays:
+            ratio = dt / np.maximum(self.lag, 1e-18)
+            decay = np.exp(-ratio)
+            self.decays[dt] = (np.maximum(ratio, 1e-18), decay, 1 - decay)
+        ratio, decay, rest = self.decays[dt]
+        slope = (end - target) / ratio
         start = self.mirror - target + slope
-        mean = (target + end) / 2 - slope + start * (1 - decay) / np.maximum(ratio, 1e-18)
+        mean = (target + end) / 2 - slope + start * rest / ratio
         final = end - slope + start * decay
+        if self.all_lagging:
+            return mean, final
         lagging = self.lag > 0
         return np.where(lagging, mean, (target + end) / 2), np.where(lagging, final, end)
 
     def step(self, v, s, dt, force, c_total, scale):
-        """One step; where the loop has a mirror lag, a first pass with the mirror's target held finds where the
-        target ends, and a second takes the target's linear move over the step."""
-        if not np.any(self.lag > 0):
-            return self._step(v, s, dt, force, c_total, scale, None)
-        target = self.loop.parts(v, s, self.rows, scale)[3]
-        if self.mirror is None:
-            self.mirror = target
-        mean, _ = self.lagged(target, target, dt)
-        v_end, s_end, _ = self._step(v, s, dt, force, c_total, scale, mean)
-        end = self.loop.parts(v_end, s_end, self.rows, scale)[3]
-        mean, self.mirror = self.lagged(target, end, dt)
-        return self._step(v, s, dt, force, c_total, scale, mean)
-
-    def _step(self, v, s, dt, force, c_total, scale, pushing):
-        loop, rows = self.loop, self.rows
-        out, out_v, out_s, pass_ = loop.output(v, s, rows, scale)
-        gate, gate_v, gate_s = loop.gate(v, s, rows, scale, pushing)
-        c_gate = loop.gate_load(s, rows)
+        """One step and the pass current at its start.  Where the loop has a mirror lag, a first pass with the
+        mirror's target held finds where the target ends, and a second takes the target's linear move over the
+        step; both share the step's Jacobian, in which the lagged mirror has no slope."""
+        loop = self.selection
+        places = Places(s)
+        out, out_v, out_s, pass_ = loop.output(v, s, scale, places)
+        pull, pull_v, pull_s, push, push_v, push_s = loop.parts(v, s, scale, places)
+        c_gate = loop.gate_load(s, places)
+        resistance = loop.gate_resistance
+        held = (s - loop.bias(scale)) / resistance
+        if self.lagging:
+            drive_v, drive_s = pull_v, pull_s
+        else:
+            drive_v, drive_s = pull_v - push_v, pull_s - push_s
+        phi = Phi(out_v / c_total * dt, out_s / c_total * dt, drive_v / c_gate * dt,
+                  (drive_s - 1 / resistance) / c_gate * dt)
         f1 = (out - self.sink - force) / c_total * dt
-        f2 = gate / c_gate * dt
-        d1, d2 = exponential_step(out_v / c_total * dt, out_s / c_total * dt, gate_v / c_gate * dt,
-                                  gate_s / c_gate * dt, f1, f2)
+        if not self.lagging:
+            d1, d2 = phi.apply(f1, ((pull - push) - held) / c_gate * dt)
+            return v + d1, s + d2, pass_
+        if self.mirror is None:
+            self.mirror = push
+        mean, _ = self.lagged(push, push, dt)
+        d1, d2 = phi.apply(f1, ((pull - mean) - held) / c_gate * dt)
+        end = loop.push(v + d1, s + d2, scale)
+        mean, self.mirror = self.lagged(push, end, dt)
+        d1, d2 = phi.apply(f1, ((pull - mean) - held) / c_gate * dt)
         return v + d1, s + d2, pass_
 
 
@@ -450,6 +606,32 @@ class Run:
     passes: int
 
 
+@dataclass
+class Trace:
+    """What a pass gave each conversion: the errors and the peak pass current of each bit cycle, the state at the end
+    of each bit cycle (vref, the pass gate's V_SG and the mirror's pushing current) and vref and V_SG at its end."""
+
+    errors: np.ndarray
+    peaks: np.ndarray
+    states: np.ndarray
+    end: np.ndarray
+
+    @classmethod
+    def empty(cls, count, bits):
+        return cls(np.zeros((count, bits)), np.zeros((count, bits)), np.zeros((count, bits, 3)), np.zeros((count, 2)))
+
+    def subset(self, which):
+        return Trace(self.errors[which], self.peaks[which], self.states[which], self.end[which])
+
+    def put(self, which, other, since=0):
+        """Takes the values of bit cycle `since` on of the other trace, whose elements are those that `which`
+        names."""
+        self.errors[which, since:] = other.errors[:, since:]
+        self.peaks[which, since:] = other.peaks[:, since:]
+        self.states[which, since:] = other.states[:, since:]
+        self.end[which] = other.end
+
+
 def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, tolerance=1e-9, passes=8, switches=None):
     """Errors of vref at the decision instants of each conversion, with residues carried between conversions.
 
@@ -458,9 +640,12 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
     previous[n] is the element converted just before n, or -1 where n starts
     from the operating point.  Conversions are simulated side by side and the
     carry from the one before is found by repeated passes, until no starting
-    state moves by more than the tolerance.  With switches, the charge flows
-    through the switches' large-signal resistance; without, as a first-order
-    pulse of time constant tau.
+    state moves by more than the tolerance.  In a pass after the first, a
+    conversion whose state comes within the tolerance of the last pass's at
+    the end of a bit cycle takes the last pass's values from there on, since
+    what an edge draws does not depend on the state.  With switches, the
+    charge flows through the switches' large-signal resistance; without, as a
+    first-order pulse of time constant tau.
     """
     rows = np.asarray(rows, dtype=np.int64)
     charge, ceq, tau = (np.asarray(a, dtype=float) for a in (charge, ceq, tau))
@@ -474,28 +659,27 @@ def convert(loop, rows, charge, ceq, tau, previous, timing, fineness=1, toleranc
         raise ModelError("edges", "ceq and tau cannot be negative")
     v_q, s_q = loop.equilibrium()
     start_v, start_s = v_q[rows].copy(), s_q[rows].copy()
-    errors = np.zeros((count, timing.bits))
-    peak = np.zeros(count)
+    trace = Trace.empty(count, timing.bits)
     unsettled = np.arange(count)
-    end_v, end_s = start_v.copy(), start_s.copy()
+    earlier = None
+    has = previous >= 0
     for number in range(1, passes + 1):
-        sub = Stepper(loop, rows[unsettled])
         drive = None if switches is None else (switches, loop.curve_row[rows[unsettled]],
                                                np.asarray(switches.width, dtype=float)[unsettled],
                                                np.asarray(switches.series, dtype=float)[unsettled],
                                                np.asarray(switches.swing, dtype=float)[unsettled])
-        out = _conversions(sub, start_v[unsettled], start_s[unsettled], charge[unsettled], ceq[unsettled],
-                           tau[unsettled], loop.c_out[rows[unsettled]], v_q[rows[unsettled]], timing, fineness,
-                           drive)
-        errors[unsettled], peak[unsettled], end_v[unsettled], end_s[unsettled] = out
-        has = previous >= 0
-        new_v = np.where(has, end_v[np.maximum(previous, 0)], v_q[rows])
-        new_s = np.where(has, end_s[np.maximum(previous, 0)], s_q[rows])
+        part = _conversions(Stepper(loop, rows[unsettled]), start_v[unsettled], start_s[unsettled],
+                            charge[unsettled], ceq[unsettled], tau[unsettled], loop.c_out[rows[unsettled]],
+                            v_q[rows[unsettled]], timing, fineness, drive, earlier, tolerance)
+        trace.put(unsettled, part)
+        new_v = np.where(has, trace.end[np.maximum(previous, 0), 0], v_q[rows])
+        new_s = np.where(has, trace.end[np.maximum(previous, 0), 1], s_q[rows])
         moved = (np.abs(new_v - start_v) > tolerance) | (np.abs(new_s - start_s) > tolerance)
         start_v, start_s = new_v, new_s
         if not moved.any():
-            return Run(errors, v_q, peak, number)
+            return Run(trace.errors, v_q, trace.peaks.max(axis=1), number)
         unsettled = np.flatnonzero(moved)
+        earlier = trace.subset(unsettled)
     raise ModelError("residue", f"the carry between conversions still moved after {passes} passes")
 
 
@@ -527,31 +711,55 @@ def _left_over(drive, q, t_q, x, c_edge, left, left_tau, t):
     return np.sign(q) * c_edge * x + rest
 
 
-def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, drive=None):
+def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, drive=None, earlier=None,
+                 tolerance=0.0):
     head, after = cycle_steps(timing, fineness, None if drive is None else drive[0].delay)
-    errors = np.zeros(charge.shape)
-    peak = np.zeros(v.shape)
+    steps = head + after
+    trace = Trace.empty(v.size, timing.bits)
+    active = np.arange(v.size)
     left, left_tau = np.zeros(v.shape), np.ones(v.shape)
     for bit in range(timing.bits):
         c_total = c_out + ceq[:, bit]
         q, t_q = charge[:, bit], tau[:, bit]
         x, c_edge = _edge_start(drive, bit, q)
+        peak = np.zeros(v.shape)
         t = 0.0
-        for number, dt in enumerate(head + after):
+        for number, dt in enumerate(steps):
             force, x = _edge_force(drive, bit, q, t_q, x, c_edge, left, left_tau, t, dt)
             v, s, pass_ = stepper.step(v, s, dt, force, c_total, 1.0)
             np.maximum(peak, pass_, out=peak)
             t += dt
             if number == len(head) - 1:
-                errors[:, bit] = v - v_q
+                trace.errors[active, bit] = v - v_q
         left = _left_over(drive, q, t_q, x, c_edge, left, left_tau, t)
         left_tau = t_q
+        mirror = np.zeros(v.shape) if stepper.mirror is None else stepper.mirror
+        trace.peaks[active, bit] = peak
+        trace.states[active, bit] = np.stack([v, s, mirror], axis=1)
+        if earlier is None:
+            continue
+        # the mirror's current is judged by the voltage that it gives across R1
+        known = earlier.states[active, bit]
+        same = (np.abs(v - known[:, 0]) <= tolerance) & (np.abs(s - known[:, 1]) <= tolerance) \
+            & (np.abs(mirror - known[:, 2]) * stepper.selection.gate_resistance <= tolerance)
+        if not same.any():
+            continue
+        trace.put(active[same], earlier.subset(active[same]), bit + 1)
+        keep = ~same
+        active = active[keep]
+        if not active.size:
+            return trace
+        v, s, left, left_tau = v[keep], s[keep], left[keep], left_tau[keep]
+        charge, ceq, tau, c_out, v_q = charge[keep], ceq[keep], tau[keep], c_out[keep], v_q[keep]
+        drive = None if drive is None else (drive[0],) + tuple(part[keep] for part in drive[1:])
+        stepper = stepper.subset(keep)
     # at the end of the conversion the plates leave vref for the input, and what is left is not drawn
     if timing.idle > 0:
-        steps = max(2, int(np.ceil(timing.idle / 10e-9)))
-        for _ in range(steps * fineness):
-            v, s, _ = stepper.step(v, s, timing.idle / (steps * fineness), 0.0, c_out, 1.0)
-    return errors, peak, v, s
+        count = max(2, int(np.ceil(timing.idle / 10e-9)))
+        for _ in range(count * fineness):
+            v, s, _ = stepper.step(v, s, timing.idle / (count * fineness), 0.0, c_out, 1.0)
+    trace.end[active] = np.stack([v, s], axis=1)
+    return trace
 
 
 def worst(errors):

@@ -7,8 +7,10 @@ import numpy as np
 from scipy import optimize
 
 from . import buffer as circuit
+from . import design as designs
 from . import load as load_sequence
 from . import model
+from . import tables as device_tables
 
 # candidates of the search
 QUIESCENT = (10e-6, 15e-6, 25e-6, 40e-6)
@@ -81,8 +83,11 @@ class Context:
             self.loads.append(Load(name, sequence, *([p[k] for p in per] for k in range(6))))
         self.switch_curve = circuit.switch_curve(design, self.library, self.conditions)
         self.saturation_density = None
-        # the error, the pole and the saturation are sized at the sign-off corners; the current at every condition
+        # every condition is run; the error, the pole, the saturation and the wake are judged at the sign-off
+        # corners and the current at the corners and crossings, while the skewed conditions are only reported until
+        # the switch bank and the buffer are sized for them
         self.corners = np.array([c.kind == "corner" for c in self.conditions])
+        self.judged = [c.name for c in self.conditions if c.process not in designs.SKEWED]
         self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "pd_current")}
 
 
@@ -279,24 +284,34 @@ def shape_width(context, choices, width):
     return context.setting.build(choices)
 
 
-def least_tails(context, pairs, picks, target):
+def least_tails(context, pairs, picks, target, skipped):
     """Least tail current that keeps the worst |e| at the target at every corner, for each (decap, quiescent) pair.
 
     Every pair is searched at once on a geometric grid of tails, refined
     around the first tail that meets the target; None where no tail does.
+    Every condition is run and the corners are judged.  A candidate without
+    an operating point at some condition is left out and added to skipped.
+    Returns the best of each pair and how many candidates were tried.
     """
     brackets = [(2e-6, 400e-6) for _ in pairs]
     best = [None] * len(pairs)
     open_pairs = list(range(len(pairs)))
+    tried = 0
     for _ in range(TAIL_ROUNDS):
         grids = {k: np.geomspace(*brackets[k], TAIL_GRID) for k in open_pairs}
-        buffers = [shape(context, pairs[k][0], pairs[k][1], float(tail)) for k in open_pairs for tail in grids[k]]
-        worst, _, _ = simulate(context, buffers, picks, only=np.flatnonzero(context.corners))
-        meets = (worst.max(axis=1) <= target).reshape(len(open_pairs), TAIL_GRID)
+        buffers = [shaped(context, pairs[k][0], pairs[k][1], float(tail), skipped)
+                   for k in open_pairs for tail in grids[k]]
+        usable = [buffer for buffer in buffers if buffer is not None]
+        tried += len(buffers)
+        meets = np.zeros(len(buffers), dtype=bool)
+        if usable:
+            worst, _, _ = simulate(context, usable, picks)
+            meets[[n for n, buffer in enumerate(buffers) if buffer is not None]] = \
+                worst[:, context.corners].max(axis=1) <= target
+        meets = meets.reshape(len(open_pairs), TAIL_GRID)
         still = []
         for row, k in enumerate(open_pairs):
             if not meets[row].any():
-                best[k] = None
                 continue
             first = int(np.argmax(meets[row]))
             best[k] = buffers[row * TAIL_GRID + first]
@@ -306,7 +321,37 @@ def least_tails(context, pairs, picks, target):
         open_pairs = still
         if not open_pairs:
             break
-    return best
+    return best, tried
+
+
+def shaped(context, decap, quiescent, tail, skipped):
+    """shape's candidate, or None where the model finds no operating point at some condition, which skipped then
+    records with those conditions."""
+    try:
+        return shape(context, decap, quiescent, tail)
+    except model.ModelError as error:
+        if not error.rows:
+            raise
+        names = [context.conditions[row % len(context.conditions)].name for row in error.rows]
+        skipped.append({"decap": decap, "quiescent": quiescent, "tail": tail,
+                        "conditions": sorted(set(names), key=names.index)})
+        return None
+
+
+def skip_report(skipped):
+    """One line on the candidates left out for want of an operating point, by condition."""
+    counts = {}
+    for entry in skipped:
+        for name in entry["conditions"]:
+            counts[name] = counts.get(name, 0) + 1
+    where = ", ".join(f"{name} {count}" for name, count in counts.items())
+    return f"candidates left out without an operating point: {len(skipped)}" + (f" (at {where})" if where else "")
+
+
+def check_skipped(tried, skipped):
+    """Refuses a search in which no candidate tried had an operating point at every condition."""
+    if tried <= len(skipped):
+        raise SizingError("search", f"no candidate has an operating point at every condition; {skip_report(skipped)}")
 
 
 def loop_checks(context, buffer):
@@ -338,11 +383,33 @@ def active_currents(context, buffer):
     return out
 
 
+class OffCurrent:
+    """Current per um of one device at V_GS 0 over its V_DS, a row for each condition, read as the device tables
+    read it."""
+
+    def __init__(self, context, kind, length):
+        tables = [context.library.table(kind, condition) for condition in context.conditions]
+        self.vds = tables[0].vds
+        for table in tables:
+            if not np.array_equal(table.vds, self.vds) or table.vgs[0] != 0.0:
+                raise SizingError("sleep", f"{table.path} has another V_DS grid or does not start at V_GS 0")
+        self.low = np.array([table.grid(length, "id")[0] for table in tables])
+        self.high = np.array([table.grid(length, "id")[1] for table in tables])
+        self.rows = np.arange(len(tables))
+
+    def __call__(self, vds):
+        j, t = device_tables.between(self.vds, vds, "vds")
+        low = self.low[self.rows, j] * (1 - t) + self.low[self.rows, j + 1] * t
+        high = self.high[self.rows, j] * (1 - t) + self.high[self.rows, j + 1] * t
+        return device_tables.blend(low, high, np.zeros(t.shape), True)
+
+
 def sleep_drift(context, buffer, duration=None, steps=2000):
     """vref after a sleep from the operating point, by condition; leakage of the pass device up and the bleeders down.
 
     The DAC's reference pfets have their gates at vdd in sleep, so their V_SG
     is negative and their leakage is left out; the tables start at V_GS = 0.
+    Every condition is stepped at once.
     """
     design, setting = context.design, context.setting
     duration = design.sizing.sleep if duration is None else duration
@@ -351,25 +418,22 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
     # the boost's bleeder is there only in a boosted buffer, whose drift is the one a wake starts from
     bleeders = sum(part.w * part.count for part in [buffer.devices["bleeder"], buffer.devices.get("bleeder_boost")]
                    if part is not None)
-    out = {}
-    for index, condition in enumerate(context.conditions):
-        nfet = context.library.table(circuit.NFET, condition)
-        pfet = context.library.table(circuit.PFET, condition)
-        width = buffer.devices["pass_device"].w
-        v = float(v_q[index])
-        c_out = float(loop.c_out[index])
-        dt = duration / steps
+    up = OffCurrent(context, circuit.PFET, circuit.PASS_LENGTH)
+    down = OffCurrent(context, circuit.NFET, circuit.MIRROR_LENGTH)
+    vdd = np.array([condition.vdd for condition in context.conditions])
+    width = buffer.devices["pass_device"].w
+    c_out = loop.c_out[:len(context.conditions)]
+    v = v_q[:len(context.conditions)].copy()
+    dt = duration / steps
 
-        def net(x):
-            up = width * float(pfet.current(circuit.PASS_LENGTH, 0.0, max(condition.vdd - x, 0.0)))
-            down = bleeders * float(nfet.current(circuit.MIRROR_LENGTH, 0.0, max(x, 0.0)))
-            return (up - down) / c_out
+    def net(x):
+        return (width * up(np.maximum(vdd - x, 0.0)) - bleeders * down(np.maximum(x, 0.0))) / c_out
 
-        for _ in range(steps):
-            half = v + net(v) * dt / 2
-            v = min(max(v + net(half) * dt, 0.0), condition.vdd)
-        out[condition.name] = {"start": float(v_q[index]), "end": v, "drift": v - float(v_q[index])}
-    return out
+    for _ in range(steps):
+        half = v + net(v) * dt / 2
+        v = np.minimum(np.maximum(v + net(half) * dt, 0.0), vdd)
+    return {condition.name: {"start": float(v_q[index]), "end": float(v[index]), "drift": float(v[index] - v_q[index])}
+            for index, condition in enumerate(context.conditions)}
 
 
 SLEEP_PATHS = {"pass_device": "vref", "bias_mirror": "vdd", "tail": "vdd", "tail_boost": "vdd",
@@ -535,17 +599,26 @@ def size(design, library=None, log=None):
     limit = context.limits["active_current"]
     decaps = [least * step for step in DECAP_STEPS if least * step <= most]
     # conversions that matter, from a first candidate run over every conversion
-    first = shape(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6)
+    skipped = []
+    first = shaped(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6, skipped)
+    if first is None:
+        raise SizingError("search", f"the first candidate has no operating point at "
+                                    f"{', '.join(skipped[0]['conditions'])}")
     _, results, _ = simulate(context, [first], None)
     picks = pick_conversions(results, context.corners)
     log(f"conversions ranked worst: {', '.join(f'{k} {len(v)}' for k, v in picks.items())}")
     pairs = [(decap, quiescent) for decap in decaps for quiescent in QUIESCENT]
     candidates = []
-    for (decap, quiescent), found in zip(pairs, least_tails(context, pairs, picks, target)):
+    found_tails, tried = least_tails(context, pairs, picks, target, skipped)
+    if skipped:
+        log(skip_report(skipped))
+    check_skipped(tried, skipped)
+    for (decap, quiescent), found in zip(pairs, found_tails):
         if found is None:
             log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: no tail meets the target")
             continue
-        totals = {name: value["total"] for name, value in active_currents(context, found).items()}
+        totals = {name: value["total"] for name, value in active_currents(context, found).items()
+                  if name in context.judged}
         ratio = worst_ratio(context, found)
         fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
         candidates.append((max(totals.values()), found, fits, ratio))
@@ -560,7 +633,14 @@ def size(design, library=None, log=None):
     # the candidates in order of current, until one keeps its pass device in saturation and wakes in time (DR5)
     refusals = []
     for _, chosen, _, _ in kept[:WAKE_CANDIDATES]:
-        chosen, worst, results, peak, failing = saturate(context, chosen, log)
+        try:
+            chosen, worst, results, peak, failing = saturate(context, chosen, log)
+        except model.ModelError as error:
+            if not error.rows:
+                raise
+            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: the widened pass device has no operating point "
+                            f"at {', '.join(context.conditions[row].name for row in error.rows)}")
+            continue
         if failing:
             refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: pass device out of saturation at "
                             f"{', '.join(failing)}")
@@ -582,7 +662,7 @@ def size(design, library=None, log=None):
     ratios = [(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]
     check_pole_ratio(np.concatenate(ratios), design.sizing.pole_ratio, "pole_ratio")
     check_sleep(sleep_current(context, chosen), context.limits["pd_current"])
-    return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates)
+    return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates, skipped)
 
 
 @dataclass
@@ -596,6 +676,7 @@ class Result:
     drift: dict
     boost_time: float
     candidates: list
+    skipped: list
 
 
 def oneshot(context, time):
@@ -661,6 +742,7 @@ def summary(result, command):
                   "sink_ua": buffer.choices.boost * buffer.currents["quiescent"] * 1e6},
         "devices": {name: part.json() for name, part in buffer.devices.items()},
         "peak_pass_ua": {name: value * 1e6 for name, value in result.peak.items()},
+        "skipped_candidates": result.skipped,
         "conditions": conditions,
     }
 
@@ -684,6 +766,7 @@ def report(data):
              f"sink {data['boost']['sink_ua']:.0f} uA",
              f"peak pass-device current {max(data['peak_pass_ua'].values()):.1f} uA, at "
              f"{max(data['peak_pass_ua'], key=data['peak_pass_ua'].get)}",
+             skip_report(data["skipped_candidates"]),
              "",
              f"{'device':<18} {'kind':<10} {'W um':>8} {'L um':>6} {'fingers':>7} {'count':>5}"]
     for name, part in data["devices"].items():

@@ -200,7 +200,7 @@ def ranked_worst(design, data, count, library=None):
     from . import sizing
     if data is None:
         raise StimulusError("--sizing", "the conversions that the model ranks worst need a sizing result")
-    context = sizing.Context(design, library)
+    context = sizing.Context(design, library, loads=False)
     corners = [index for index, condition in enumerate(context.conditions) if condition.kind == "corner"]
     inputs = load.ramp(design.sizing.ramp_conversions, design.vref)
     errors = sizing.predict(context, data, inputs, corners)

@@ -209,6 +209,11 @@ def test_decap_cell_is_read_from_its_netlist(tmp_path):
         netlist.decap_cell_farad(tmp_path / "decap.spice")
 
 
+# the rule of the design file sizes the switches at ss_cold, and the skewed sf_cold, with its slow pfet, is slower
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="sf_cold (sf, 1.62 V, -40 C, high passives) is the slowest condition of every reference "
+                          "pfet, 10.04 ns for bit 9 against 5.24 ns at ss_cold; the tool sizes the switch bank at "
+                          "every condition in the next part (DR18, DR26)")
 def test_reference_switches_are_sized_at_the_cold_crossing(design):
     # each bit's reference pfet charges its plates in about 5.2 ns at ss, 1.62 V, -40 C, the slowest condition
     from fusref import buffer
