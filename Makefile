@@ -9,7 +9,7 @@ CALIBRATION = build/sizing/calibration.json
 JOBS ?= 2
 TEMPCO = ss_hot ff_hot ff_cold
 
-.PHONY: all arrays size netlist stimulus calibrate tempco speed views coupling tables test clean
+.PHONY: all arrays size netlist stimulus calibrate tempco crossings speed views coupling tables test clean
 
 all: arrays size netlist stimulus calibrate
 
@@ -49,7 +49,22 @@ tempco: netlist stimulus
 	done; \
 	exit $$status
 
-# the model's time against ngspice's on the sar bench's conversions at tt, and on a full ramp
+# the benches at every condition of the design, as ngspice runs them and with the kit's temperature factor of
+# res_xhigh_po (DR13), then one table of their figures against the limits, run outside CI only
+crossings: calibrate stimulus
+	conditions=$$($(FUSREF) crossings --list) || exit 1; \
+	rm -rf build/crossings; mkdir -p build/crossings; \
+	signoff sim signoff/crossings.toml sar sine wake loop --corner $$(echo $$conditions | tr ' ' ',') --samples 0 \
+	  -j $(JOBS) --out build/crossings/ngspice > build/crossings/ngspice.txt; \
+	for condition in $$conditions; do \
+	  $(FUSREF) netlist $(DESIGN) --resistors-at $$condition --out-dir build/crossings/kit/$$condition || exit 1; \
+	  signoff sim signoff/crossings.toml wake sar --corner $$condition --samples 0 -j $(JOBS) \
+	    -D refbuf_schematic=build/crossings/kit/$$condition/refbuf.spice --out build/crossings/kit/$$condition/sim \
+	    > build/crossings/kit/$$condition/sim.txt; \
+	done; \
+	$(FUSREF) crossings
+
+# the model's time against ngspice's on the sar bench's conversions at tt, on a full ramp, and the sizing's time
 speed: all
 	$(PYTHON) benches/speed.py
 

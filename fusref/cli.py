@@ -91,6 +91,19 @@ def parser():
     calibrating.add_argument("--condition", action="append", default=[], metavar="NAME",
                              help="a corner or crossing of the design (default every one)")
     calibrating.add_argument("--compare", action="store_true", help="print the sizing's estimates against the runs")
+    crossing = commands.add_parser("crossings", help="figures of make crossings' runs against their limits, a line a "
+                                                     "condition and a law of res_xhigh_po",
+                                   description="The exit status is 1 while a binding figure misses its limit, and 2 "
+                                               "for a run folder or figure that cannot be read.")
+    crossing.add_argument("--config", default="signoff/crossings.toml",
+                          help="configuration whose corners, those it includes and its own, are the conditions "
+                               "(default %(default)s)")
+    crossing.add_argument("--runs", default="build/crossings", help="folder of the runs (default %(default)s)")
+    crossing.add_argument("--list", action="store_true",
+                          help="print the conditions, refused unless they are the design file's, and read "
+                               "no run")
+    crossing.add_argument("--design", default="designs/sar10.toml",
+                          help="design file that --list holds the conditions to (default %(default)s)")
     return top
 
 
@@ -263,6 +276,9 @@ def main(argv=None):
     if args.command == "calibrate":
         from . import calibrate
         return calibrate.run_command(args, words, refusals())
+    if args.command == "crossings":
+        from . import crossings
+        return crossings.run_command(args, refusals())
     if args.command == "weights":
         try:
             lines = weights.report(args.netlist, args.bits)
