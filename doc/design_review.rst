@@ -16,7 +16,7 @@ The stretch row ``dc_error_mc`` misses on the schematic, as Reference buffer and
 The fault ``mim_spacing`` must fail DRC, ``cdac_bottom_short`` LVS, ``no_bias_startup`` ``enable_time``, ``load_sign_flip`` ``model_agreement`` and ``half_output_device`` ``ref_error``.
 They are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off's fault run caught all five.
 The fault ``half_decap_error`` is an entry too, and its miss is listed for the reason of DR3.
-Where a finding still waits for a part that is not built, such as a layout or the corner crossings, the table names that part.
+Where a finding still waits for a part that is not built, such as a layout or the sizing of the switch bank, the table names that part.
 
 The last column of each table begins with the state of the cover.
 Covered means that a test or a sign-off check of the finding runs today.
@@ -289,7 +289,7 @@ The sizing carries the parts of them that belong to the tool.
        The model takes each reference switch's current curve at the condition from the pfet table, at V_SG equal to ``vref`` and with the body at the source, and the ground nfets' resistance at a V_DS of 20 mV.
        ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %, and ``tests/test_model.py`` holds the switches' delivery to hand values.
        ``sar`` and ``sine`` run the switch bank's schematic at the four corners, where the model reads within 17.3 % of ngspice (DR1).
-       The cold crossing, where R_on W is largest, is not run, under the row ``unbuilt:study:corner_crossings``.
+       ``make crossings`` runs the cold crossing and the skewed cold conditions, where R_on W is largest, and the switch bank misses there (DR18).
    * - DR16
      - moderate
      - The mean of ``vref`` while converting sits I_avg / G_m below its idle level, and a start transient biases V_q.
@@ -305,8 +305,78 @@ The sizing carries the parts of them that belong to the tool.
      - Every quiescent current follows the constant-gm cell, which draws more at the hot corners, so a current met at ``tt`` can break 150 uA at ``ff_hot``.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
      - Covered on the schematic.
-       ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every condition.
+       ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every corner and crossing.
+       It lists as a strict miss the skewed ``sf_hot``, where the sizing predicts 151.4 uA, since the skewed conditions bind nothing yet (DR26).
        With the kit's resistor factor the sizing predicts 148.9 uA at ``ff_hot``, its worst condition.
        ``sar`` measures ``active_current`` on the schematic, 69.7, 81.2, 65.4 and 113.6 uA at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot`` in the sign-off run, against the limit of 150 uA, with the resistors at their 27 C value (DR13).
        ``make tempco``, in own runs with the resistors scaled by the kit's factor, reads ``wake``'s ``active_ua`` at 109.15 uA at ``ss_hot``, 149.41 uA at ``ff_hot`` and 56.56 uA at ``ff_cold``, within 0.6 uA of the limit at ``ff_hot``.
        A signoff sim of ``sar`` at ``ff_hot`` with the resistors scaled, on the netlist of ``make tempco``, reads 148.75 uA.
+
+The review of the layout phase added the nine findings below, from a run of the first schematic at the seven crossings and the four skewed conditions.
+Most of them are fixed by parts of the plan that are not built yet, which the table names.
+
+.. list-table:: Findings of the review of the layout phase
+   :header-rows: 1
+   :widths: 8 8 30 27 27
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Test or run
+   * - DR18
+     - serious
+     - At ss, 1.62 V, -40 C a reference pfet at L 0.15 um has a |V_th| of 0.91 V against a V_SG of at most V_ref, so the bit-8 plate still draws 18 uA at its decision instant and ``ref_error`` reads 8.04 mV.
+     - The tool sizes the switch bank at every condition, and ``ss_cold`` or ``sf_cold`` becomes a sign-off corner.
+     - Not built yet, in the part that sizes the switch bank.
+       ``make crossings`` runs every bench at ``ss_cold`` and reads 8.039 mV on ``sar`` and a ``settle_us`` of 5.578 us (Sizing of the reference buffer, section Every condition).
+       ``tests/test_netlist.py`` lists as a strict miss that the design file's rule sizes the switches at ``ss_cold``, while ``sf_cold`` is slower for every bit.
+   * - DR19
+     - serious
+     - The sizing balances for the kit's resistor law while sign-off judges ngspice's, which drops tc1 and tc2.
+     - Every sizing check holds under both laws, with an allowance for the capacitance that the layout adds on ``vref``.
+     - Not built yet, in the part that re-centres the buffer.
+       ``make crossings`` runs ``sar`` and ``wake`` under both laws at every condition.
+   * - DR20
+     - serious
+     - ``active_ua`` at ``ff_hot`` with the kit's resistor law is 1.25 uA from the limit, and the burst after ``en`` rises is not measured.
+     - The sizing keeps 140 uA at every condition under both laws, and ``wake`` prints ``burst_ua``.
+     - Not built yet, in the parts that size the switch bank and re-centre the buffer.
+       ``make crossings`` reads the kit law's ``active_ua`` at every condition.
+   * - DR21
+     - serious
+     - More bias for the cold end costs about four times as much current at the hot end.
+     - The switch bank is sized first, and parts that need a current may take a bias that does not rise with temperature.
+     - Not built yet, in the part that re-centres the buffer.
+   * - DR22
+     - serious
+     - A wake window shorter than 6 conversions leaves ``burst_ua`` undefined.
+     - ``wake`` keeps its 6 conversions after the edge of ``en``.
+     - Partly covered.
+       ``wake`` converts for 6 conversions after the edge of ``en``, and ``burst_ua`` is not built yet.
+   * - DR23
+     - serious
+     - Once ``refbuf`` is drawn, the kit-law runs that swap a scaled schematic in would simulate the unscaled extracted netlist.
+     - The kit-law runs scale the extracted netlist and pass it as the cell's extracted netlist.
+     - Not built yet, in the part that lays out ``refbuf``.
+   * - DR24
+     - serious
+     - A second design file overwrites the first's build, and make compares only time stamps.
+     - Each design builds into its own folder stamped with the digest of its design file and tables.
+     - Not built yet, in the repair of the tool for other converters.
+   * - DR25
+     - serious
+     - No part owned the CI budget, and a fifth corner, the sizing at more conditions and the layout each add to it.
+     - Every part ends with one ``.ci/run`` within 50 minutes on 2 cores and a table of every bench run and fault build.
+     - Covered for the present parts.
+       The sizing runs every case at all fifteen conditions in 78.7 s of processor on one core, where the first model took 4.7 minutes at four (Load model, Integration).
+       The CI time of each part is given in its closing note.
+   * - DR26
+     - serious
+     - The plan's conditions took nfets and pfets from the same corner, and the skewed ``sf_cold`` was the worst condition of the first schematic, 9.22 mV on ``sar`` and 5.66 us on ``wake``.
+     - The four skewed conditions join the sizing, the calibration and ``make crossings``, and the tables are characterised at ``sf`` and ``fs``.
+     - Covered in the tool, and run outside CI.
+       ``designs/sar10.toml`` lists ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot``, ``make tables`` characterises both devices, the follower and the bias generator at ``sf`` and ``fs``, and ``tests/test_tables.py`` re-simulates one point of each new table within 1 % and holds the skew to the kit's sense.
+       The sizing, the calibration and the post scripts take every one of the fifteen conditions.
+       ``make crossings`` reads 9.223 mV on ``sar`` and 5.662 us on ``wake`` at ``sf_cold``, and 1.510 mV and 5.328 us at ``fs_cold`` (Sizing of the reference buffer, section Every condition).
+       The skewed conditions bind nothing in the sizing until the switch bank and the buffer are sized for them.

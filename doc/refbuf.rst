@@ -473,8 +473,8 @@ ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners
      - -0.660
 
 Every row that this run holds is met, and ``dc_error_mv`` stays within the 2 mV of the stretch row ``dc_error``.
-The sizing predicts 106.2 uA at ``ss_hot`` and 148.9 uA at ``ff_hot`` with the same factor, and 142.6 uA at ``ss_hot_low``, a crossing that no bench runs yet.
-At ``ff_hot`` the wake's ``active_ua`` is 0.6 uA below the 150 uA of ``active_current``, a row that ``sar`` holds and that ``make tempco`` does not run.
+The sizing predicts 106.2 uA at ``ss_hot`` and 148.9 uA at ``ff_hot`` with the same factor, and 142.6 uA at the crossing ``ss_hot_low``, where ``sar`` reads 144.52 uA under the kit's law in ``make crossings``.
+At ``ff_hot`` the wake's ``active_ua`` is 0.6 uA below the 150 uA of ``active_current``, a row that ``sar`` holds and that ``make tempco`` does not run, and ``make crossings`` reads 148.75 uA on ``sar`` there under the kit's law.
 
 The model's own figures of the schematic
 -----------------------------------------
@@ -542,14 +542,14 @@ Misses and limits
 
 The stretch row ``dc_error_mc`` misses on the schematic, with 20 of 40 samples past 2 mV.
 The input pair, 9.36 by 0.5 um a side, is sized for its g_m / I_D at a tail of 24.80 uA, and its offset reaches ``vref`` in full, as in any follower.
-With the resistors' temperature factor the wake's ``active_ua`` at ``ff_hot`` comes within 0.6 uA of the 150 uA of ``active_current``, which no run yet measures on ``sar`` with that factor.
+With the resistors' temperature factor ``sar`` reads 148.75 uA of ``active_ua`` at ``ff_hot`` and 149.85 uA at the skewed ``sf_hot`` in ``make crossings``, within 1.25 and 0.15 uA of the 150 uA of ``active_current``.
 
 The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
 On one worst edge of the sized amplifier the tables' loop still reads 37 % high at ``tt`` and 55 % high at ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
 With the calibration the model reads within 6.9 to 17.3 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
 
-No bench runs the corner crossings yet.
-The sizing's model predicts a wake of 2.745 us at ``ss_cold`` and of 2.412 us at ``ss_room_high``, past the enable row's 2 us, and -10.400 mV at ``ss_cold``, past ``ref_error``, so those crossings are likely to fail when they are run.
+``make crossings`` runs every bench at all fifteen conditions of the design, and Sizing of the reference buffer, section Every condition, gives its tables.
+The schematics miss ``ref_error`` at ``ss_cold``, ``sf_cold``, ``fs_cold`` and ``ss_room_high``, up to 9.223 mV at ``sf_cold``, ``enable_time`` at the three cold conditions, up to 5.662 us, and ``model_agreement`` at ``sf_cold``, ``ff_hot_low`` and ``ss_hot_low``, up to 57.2 %.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
 The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 73.3 to 79.7 pF in the calibration.

@@ -78,7 +78,7 @@ The sizing runs every corner of the locked limits file and every crossing of the
 The error, the pole ratio, the pass device's saturation and the wake are judged at the four corners.
 The active current is held at every corner and at the seven crossings of the corners' supply, temperature and passives (DR17).
 The four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` are run and reported, and bind nothing until the switch bank and the buffer are sized for them.
-The model's error at the crossings and the skewed conditions is reported but not sized, because the switch bank of the design file cannot charge its plates in time at the cold ones, which ``make crossings`` shows (Reference buffer and switch bank, section Corner crossings).
+The model's error at the crossings and the skewed conditions is reported but not sized, because the switch bank of the design file cannot charge its plates in time at the cold ones, which ``make crossings`` shows (Every condition).
 
 ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
@@ -397,6 +397,329 @@ The sleep drift is downwards at every condition, the bleeders leaking more than 
 The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.495 us after ``en`` rises.
 That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.00 us, since while the boost lasts the model's loop sits off V_q by more than the band.
 The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.578 us, within the 1.75 us of the enable limit less the margin.
+
+Every condition
+---------------
+
+``make crossings`` runs the benches ``sar``, ``sine``, ``wake`` and ``loop`` of Reference buffer and switch bank at all fifteen conditions of the design, on the schematics that ``make`` builds.
+``signoff/crossings.toml`` includes ``signoff/fusref.toml`` and adds the seven crossings and the four skewed conditions as corners, and one ``signoff sim`` runs the four benches at every condition with one ngspice thread a run.
+Then, at each condition, ``fusref netlist --resistors-at`` writes a copy of ``refbuf`` with every res_xhigh_po scaled by the kit's temperature factor, and ``signoff sim`` runs ``wake`` and ``sar`` on it, the kit's law that ngspice drops (DR13).
+``python3 -m fusref crossings`` reads each run's ``spec/values.csv`` and prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure.
+It refuses a run folder, a condition or a figure that is missing, and a figure that is not a finite number.
+The target exits with status 1 while a binding figure misses, and it runs outside CI.
+Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
+
+The tables below are that run's on the sized design of this manual, at commit e7b7e86, with seven jobs side by side.
+It took 29.2 minutes on the clock and 102 processor-minutes, of which the kit-law runs, one condition after another, took about half the clock time.
+The sign-off corners read as they do in sign-off.
+A figure past its limit is marked missed.
+
+.. list-table:: Every condition as ngspice runs it, from ``make crossings``
+   :header-rows: 1
+
+   * - Condition
+     - ``sar.ref_error_mv``
+     - ``sine.ref_error_mv``
+     - ``sar.model_error_pct``
+     - ``sine.model_error_pct``
+     - ``sar.active_ua``
+     - ``wake.settle_us``
+     - ``wake.sleep_ua``
+     - ``loop.pm_min_deg``
+     - ``loop.pm_max_deg``
+     - ``loop.dc_error_mv``
+     - ``sine.sfdr_db``
+   * - limit
+     - at most 0.98
+     - at most 0.98
+     - at most 30
+     - at most 30
+     - at most 150
+     - at most 2
+     - at most 1
+     - at least 45
+     - at least 45
+     - from -2 to 2, stretch
+     - at least 60, stretch
+   * - ``tt``
+     - 0.519
+     - 0.519
+     - 11.1
+     - 11.1
+     - 69.7
+     - 0.995
+     - 0.000132
+     - 83.8
+     - 81.9
+     - -1.058
+     - 68.6
+   * - ``ss_hot``
+     - 0.851
+     - 0.851
+     - 6.9
+     - 6.9
+     - 81.2
+     - 1.495
+     - 0.00565
+     - 83.7
+     - 82.4
+     - -1.557
+     - 68.5
+   * - ``ff_cold``
+     - 0.340
+     - 0.340
+     - 17.3
+     - 17.3
+     - 65.4
+     - 0.745
+     - 0.000213
+     - 84.0
+     - 81.9
+     - -0.720
+     - 70.1
+   * - ``ff_hot``
+     - 0.123
+     - 0.123
+     - 9.9
+     - 10.0
+     - 113.6
+     - 0.995
+     - 0.00891
+     - 83.2
+     - 82.2
+     - -0.625
+     - 68.5
+   * - ``ss_cold``
+     - 8.039 (missed)
+     - 8.038 (missed)
+     - 1.5
+     - 1.5
+     - 48.6
+     - 5.578 (missed)
+     - 7.07e-05
+     - 84.7
+     - 82.7
+     - -1.777
+     - 67.9
+   * - ``ff_hot_low``
+     - 0.241
+     - 0.241
+     - 36.8 (missed)
+     - 36.8 (missed)
+     - 110.7
+     - 0.912
+     - 0.00866
+     - 84.0
+     - 83.2
+     - -1.773
+     - 68.5
+   * - ``ss_hot_low``
+     - 0.273
+     - 0.274
+     - 38.3 (missed)
+     - 38.2 (missed)
+     - 110.2
+     - 0.828
+     - 0.00565
+     - 83.6
+     - 82.9
+     - -1.907
+     - 67.9
+   * - ``ss_room_low``
+     - 0.328
+     - 0.328
+     - 1.7
+     - 1.8
+     - 81.5
+     - 0.745
+     - 0.000126
+     - 83.5
+     - 82.0
+     - -1.201
+     - 68.7
+   * - ``ss_room_high``
+     - 1.019 (missed)
+     - 1.019 (missed)
+     - 17.8
+     - 17.8
+     - 61.8
+     - 1.328
+     - 0.000126
+     - 83.7
+     - 81.5
+     - -1.024
+     - 68.6
+   * - ``ff_room_low``
+     - 0.259
+     - 0.259
+     - 6.4
+     - 6.4
+     - 81.8
+     - 0.745
+     - 0.000154
+     - 83.9
+     - 82.4
+     - -1.114
+     - 68.6
+   * - ``ff_room_high``
+     - 0.768
+     - 0.768
+     - 13.1
+     - 13.1
+     - 62.1
+     - 0.578
+     - 0.000154
+     - 84.1
+     - 81.9
+     - -0.945
+     - 68.5
+   * - ``sf_cold``
+     - 9.223 (missed)
+     - 9.220 (missed)
+     - 57.2 (missed)
+     - 57.2 (missed)
+     - 48.1
+     - 5.662 (missed)
+     - 6.94e-05
+     - 85.5
+     - 85.3
+     - -1.965
+     - 67.2
+   * - ``sf_hot``
+     - 0.127
+     - 0.127
+     - 4.8
+     - 4.8
+     - 114.4
+     - 0.912
+     - 0.0107
+     - 83.0
+     - 82.0
+     - -0.668
+     - 68.5
+   * - ``fs_cold``
+     - 1.510 (missed)
+     - 1.510 (missed)
+     - 5.3
+     - 5.3
+     - 48.7
+     - 5.328 (missed)
+     - 7.03e-05
+     - 84.5
+     - 82.0
+     - -1.750
+     - 68.5
+   * - ``fs_hot``
+     - 0.215
+     - 0.215
+     - 11.4
+     - 11.4
+     - 109.5
+     - 0.995
+     - 0.00496
+     - 83.6
+     - 82.7
+     - -1.788
+     - 68.7
+
+.. list-table:: Every condition with res_xhigh_po at the kit's temperature factor, from the same run
+   :header-rows: 1
+
+   * - Condition
+     - ``sar.ref_error_mv``
+     - ``sar.active_ua``
+     - ``wake.settle_us``
+     - ``wake.sleep_ua``
+   * - limit
+     - at most 0.98
+     - at most 150
+     - at most 2
+     - at most 1
+   * - ``tt``
+     - 0.519
+     - 69.7
+     - 0.995
+     - 0.000132
+   * - ``ss_hot``
+     - 0.534
+     - 108.1
+     - 0.995
+     - 0.00565
+   * - ``ff_cold``
+     - 0.489
+     - 55.8
+     - 0.662
+     - 0.000213
+   * - ``ff_hot``
+     - 0.056
+     - 148.7
+     - 0.745
+     - 0.00891
+   * - ``ss_cold``
+     - 8.786 (missed)
+     - 41.7
+     - 5.662 (missed)
+     - 7.07e-05
+   * - ``ff_hot_low``
+     - 0.135
+     - 145.0
+     - 0.662
+     - 0.00866
+   * - ``ss_hot_low``
+     - 0.163
+     - 144.5
+     - 0.662
+     - 0.00565
+   * - ``ss_room_low``
+     - 0.328
+     - 81.5
+     - 0.745
+     - 0.000126
+   * - ``ss_room_high``
+     - 1.018 (missed)
+     - 61.8
+     - 1.328
+     - 0.000126
+   * - ``ff_room_low``
+     - 0.259
+     - 81.8
+     - 0.745
+     - 0.000154
+   * - ``ff_room_high``
+     - 0.767
+     - 62.2
+     - 0.578
+     - 0.000154
+   * - ``sf_cold``
+     - 9.861 (missed)
+     - 41.2
+     - 5.662 (missed)
+     - 6.95e-05
+   * - ``sf_hot``
+     - 0.060
+     - 149.9
+     - 0.662
+     - 0.0107
+   * - ``fs_cold``
+     - 1.866 (missed)
+     - 41.9
+     - 5.412 (missed)
+     - 7.03e-05
+   * - ``fs_hot``
+     - 0.113
+     - 143.5
+     - 0.745
+     - 0.00496
+
+
+The schematic misses ``ref_error`` and ``ref_error_sine`` at ``ss_cold``, ``sf_cold``, ``fs_cold`` and ``ss_room_high``, ``enable_time`` at the three cold conditions, and ``model_agreement`` and ``model_agreement_sine`` at ``sf_cold``, ``ff_hot_low`` and ``ss_hot_low``.
+At the three cold conditions the reference switches of the design file cannot charge their plates before the decision instants, as at ``ss_cold`` in DR18, and ``sf_cold``, with the slow pfet, is the worst at 9.223 mV on ``sar`` and 9.861 mV under the kit's law.
+The post script's calibrated model reads -14.497 mV there against ngspice's -9.223 mV, 57.2 % high, and the sizing's model -15.091 mV, and the cause of that disagreement has not been studied yet.
+At ``ff_hot_low`` and ``ss_hot_low`` the model reads 36.8 % and 38.3 % high, -0.330 mV against -0.241 mV and -0.378 mV against -0.273 mV.
+Every other binding figure is met at every condition under both laws.
+The largest active current is 149.85 uA, at ``sf_hot`` under the kit's law, 0.15 uA inside the limit, and 148.75 uA at ``ff_hot``.
+``ss_hot`` reads 0.851 mV under ngspice's law and 0.534 mV under the kit's, the difference of DR19.
+These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``, and the parts that size the switch bank and re-centre the buffer are to mend them.
 
 Misses and limits of the sizing
 -------------------------------
