@@ -370,7 +370,7 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - Every part ends with one ``.ci/run`` within 50 minutes on 2 cores and a table of every bench run and fault build.
      - Covered for the present parts.
        The sizing runs every case at all fifteen conditions in 78.7 s of processor on one core, where the first model took 4.7 minutes at four (Load model, Integration).
-       The CI time of each part is given in its closing note.
+       Reference buffer and switch bank, section CI budget, gives the bench runs of one sign-off in CI.
    * - DR26
      - serious
      - The plan's conditions took nfets and pfets from the same corner, and the skewed ``sf_cold`` was the worst condition of the first schematic, 9.22 mV on ``sar`` and 5.66 us on ``wake``.
