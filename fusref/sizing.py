@@ -383,27 +383,6 @@ def active_currents(context, buffer):
     return out
 
 
-class OffCurrent:
-    """Current per um of one device at V_GS 0 over its V_DS, a row for each condition, read as the device tables
-    read it."""
-
-    def __init__(self, context, kind, length):
-        tables = [context.library.table(kind, condition) for condition in context.conditions]
-        self.vds = tables[0].vds
-        for table in tables:
-            if not np.array_equal(table.vds, self.vds) or table.vgs[0] != 0.0:
-                raise SizingError("sleep", f"{table.path} has another V_DS grid or does not start at V_GS 0")
-        self.low = np.array([table.grid(length, "id")[0] for table in tables])
-        self.high = np.array([table.grid(length, "id")[1] for table in tables])
-        self.rows = np.arange(len(tables))
-
-    def __call__(self, vds):
-        j, t = device_tables.between(self.vds, vds, "vds")
-        low = self.low[self.rows, j] * (1 - t) + self.low[self.rows, j + 1] * t
-        high = self.high[self.rows, j] * (1 - t) + self.high[self.rows, j + 1] * t
-        return device_tables.blend(low, high, np.zeros(t.shape), True)
-
-
 def sleep_drift(context, buffer, duration=None, steps=2000):
     """vref after a sleep from the operating point, by condition; leakage of the pass device up and the bleeders down.
 
@@ -418,16 +397,18 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
     # the boost's bleeder is there only in a boosted buffer, whose drift is the one a wake starts from
     bleeders = sum(part.w * part.count for part in [buffer.devices["bleeder"], buffer.devices.get("bleeder_boost")]
                    if part is not None)
-    up = OffCurrent(context, circuit.PFET, circuit.PASS_LENGTH)
-    down = OffCurrent(context, circuit.NFET, circuit.MIRROR_LENGTH)
+    up = device_tables.Stack([context.library.table(circuit.PFET, c) for c in context.conditions], circuit.PASS_LENGTH)
+    down = device_tables.Stack([context.library.table(circuit.NFET, c) for c in context.conditions],
+                               circuit.MIRROR_LENGTH)
     vdd = np.array([condition.vdd for condition in context.conditions])
+    off = np.zeros(vdd.shape)
     width = buffer.devices["pass_device"].w
     c_out = loop.c_out[:len(context.conditions)]
     v = v_q[:len(context.conditions)].copy()
     dt = duration / steps
 
     def net(x):
-        return (width * up(np.maximum(vdd - x, 0.0)) - bleeders * down(np.maximum(x, 0.0))) / c_out
+        return (width * up.at(off, np.maximum(vdd - x, 0.0)) - bleeders * down.at(off, np.maximum(x, 0.0))) / c_out
 
     for _ in range(steps):
         half = v + net(v) * dt / 2

@@ -426,6 +426,14 @@ def blend(low, high, weight, logarithmic):
     return np.where(positive, geometric, linear)
 
 
+def interpolate(grid, k, s, j, t, logarithmic, rows=()):
+    """Values of a (vgs, vds) grid at the segments and weights that between found, V_DS linearly first, then V_GS,
+    geometrically where both values are positive; rows, when given, picks a grid of a stack for each point."""
+    low = grid[rows + (k, j)] * (1 - t) + grid[rows + (k, j + 1)] * t
+    high = grid[rows + (k + 1, j)] * (1 - t) + grid[rows + (k + 1, j + 1)] * t
+    return blend(low, high, s, logarithmic)
+
+
 @dataclass(frozen=True, eq=False)
 class DeviceTable:
     """One device at one process and temperature; values per um of width, arrays shaped (vgs, vds) per length."""
@@ -453,9 +461,7 @@ class DeviceTable:
         vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
         k, s = between(self.vgs, vgs, "vgs")
         j, t = between(self.vds, vds, "vds")
-        low = grid[k, j] * (1 - t) + grid[k, j + 1] * t
-        high = grid[k + 1, j] * (1 - t) + grid[k + 1, j + 1] * t
-        result = blend(low, high, s, logarithmic)
+        result = interpolate(grid, k, s, j, t, logarithmic)
         return result if result.ndim else float(result)
 
     def current(self, length, vgs, vds):
@@ -506,6 +512,32 @@ class DeviceTable:
                 weight = (want - low) / (high - low)
             result[place] = self.vgs[k] + weight * (self.vgs[k + 1] - self.vgs[k])
         return result if result.ndim else float(result)
+
+
+class Stack:
+    """One device's tables at several conditions, read at one point for each table, as each table reads itself."""
+
+    def __init__(self, tables, length, name="id"):
+        if not tables:
+            raise TableError("tables", "a stack needs one table or more")
+        self.vgs, self.vds = tables[0].vgs, tables[0].vds
+        for table in tables:
+            if table.device != tables[0].device or not (np.array_equal(table.vgs, self.vgs)
+                                                        and np.array_equal(table.vds, self.vds)):
+                raise TableError("table", f"{table.path} is not of {tables[0].device} on the grid of "
+                                          f"{tables[0].path}")
+        self.grids = np.array([table.grid(length, name) for table in tables])
+        self.rows = (np.arange(len(tables)),)
+        self.logarithmic = name != "cgg"
+
+    def at(self, vgs, vds):
+        """The value of the n-th table at the n-th V_GS and V_DS."""
+        vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+        if vgs.shape != self.rows[0].shape:
+            raise TableError("vgs", f"{vgs.size} points for a stack of {self.rows[0].size} tables")
+        k, s = between(self.vgs, vgs, "vgs")
+        j, t = between(self.vds, vds, "vds")
+        return interpolate(self.grids, k, s, j, t, self.logarithmic, self.rows)
 
 
 def read_rows(path, expected, columns, kit):

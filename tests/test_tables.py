@@ -425,3 +425,23 @@ def test_follower_table_with_a_row_twice_is_refused(tmp_path):
     (tmp_path / name).write_text("\n".join(lines) + "\n")
     with pytest.raises(tables.TableError, match="once"):
         tables.load_follower("tt", 27, tmp_path)
+
+
+def test_stack_reads_each_table_as_the_table_reads_itself():
+    stacked = [tables.load("pfet_01v8", process, temp, TABLES) for process, temp in (("sf", -40), ("ff", 125))]
+    stack = tables.Stack(stacked, 0.35)
+    # unequal points in both orders of the tables
+    for order in (stacked, stacked[::-1]):
+        values = tables.Stack(order, 0.35).at([0.0, 0.83], [1.37, 0.55])
+        assert list(values) == [order[0].current(0.35, 0.0, 1.37), order[1].current(0.35, 0.83, 0.55)]
+    assert stack.at([0.3, 0.3], [0.9, 0.9])[0] != stack.at([0.3, 0.3], [0.9, 0.9])[1]
+
+
+def test_stack_refuses_another_device_and_a_wrong_count_of_points():
+    with pytest.raises(tables.TableError, match="not of pfet_01v8"):
+        tables.Stack([tables.load("pfet_01v8", "tt", 27, TABLES), tables.load("nfet_01v8", "tt", 27, TABLES)], 0.35)
+    stack = tables.Stack([tables.load("nfet_01v8", "tt", 27, TABLES)], 1.0)
+    with pytest.raises(tables.TableError, match="2 points for a stack of 1"):
+        stack.at([0.0, 0.1], [0.5, 0.5])
+    with pytest.raises(tables.TableError):
+        tables.Stack([], 1.0)
