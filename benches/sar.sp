@@ -13,7 +13,7 @@ vvcm vcm 0 0.5
 
 xbuffer vdd 0 vref_in en vref vref refbuf
 xswitch top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt vin vcm vref 0 vdd_switch s sb t rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 rb8 rb9
-+ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 gt cdac10_sw
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 gt vref cdac10_sw
 xdac top b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 bt 0 cdac10
 
 .control

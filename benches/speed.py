@@ -20,6 +20,7 @@ def model_seconds(design, inputs, sizing_path, calibration_path):
     """Processor seconds of the model's set-up at the corner and of its run of the inputs, with the calibrated
     loop, and the errors."""
     data = sizing.read_result(sizing_path, design)
+    design = sizing.sized(design, data)
     raw = json.loads(Path(sizing_path).read_text())
     condition = next(c for c in design.conditions if c.name == CORNER)
     started = time.process_time()

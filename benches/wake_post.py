@@ -1,4 +1,4 @@
-"""Settling, sleep and active current of a wake run, from wake.txt in $SIGNOFF_DIR and the bench's timeline."""
+"""Settling and currents of a wake run, from wake.txt in $SIGNOFF_DIR and the bench's timeline."""
 
 import argparse
 import sys

@@ -239,7 +239,11 @@ The Tian double injection sits in the ``vref_sense`` connection of each, and ``b
 ``dc_error_mv`` is the minimum load's ``vref`` against ``vref_in`` at the operating point, since V_q is taken with the DAC idle and no DC load, and ``dc_error_max_load_mv`` beside it adds the 20 uA sink over G_m.
 
 ``wake`` holds three copies of the buffer, each with its switch bank and an extracted ``cdac10``, driven by ``benches/stimulus/wake.spice``.
-``fusref stimulus`` writes that file from the six ramp conversions that the model ranks worst, with ``benches/stimulus/wake.json`` beside it for the post script.
+``fusref stimulus`` writes that file with ``benches/stimulus/wake.json`` beside it for the post script.
+The first conversion after the wake is the ramp's conversion of highest input, and the other five are the ramp conversions of greatest edge charge, in the ramp's order.
+A plate at a high input while ``vref`` is still near 0 V forward-biases the drains of the reference pfets into their n-well, so the wake from 0 V meets that case at once.
+The switch banks' ``vdd`` port has a source of its own, so that the first copy's supply current is the buffer's alone.
+The n-well of each copy's reference pfets is on its ``vref`` through a zero-volt source, and the deck writes the second copy's current through it, positive out of the well into ``vref``.
 Each run starts from the operating point with ``en`` high and the DAC idle, and V_q of each copy is the mean of its ``vref`` over the second microsecond.
 ``en`` falls at 2 us and rises at 1002 us, and the conversions run from that edge for 6 us.
 A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for the last 20 us of the sleep, so the three copies wake after the sleep, from 0 V and from ``vdd``.
@@ -248,7 +252,10 @@ A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for 
 ``settle_fine_us`` is the time at which ``|e|`` comes into the band, interpolated between that instant and the next, so that samples never all print one value.
 ``sleep_ua`` is the first copy's mean supply current over the last 100 us of the sleep, and ``active_ua`` its mean over the last two conversions.
 ``boost_us`` is the time from the wake until the first copy's one-shot output falls through half of its level.
-The sleep current at ``tt`` is a tenth of a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
+``burst_ua`` is the first copy's mean supply current over the conversions from the wake, six conversion periods as the timeline gives them (DR20, DR22).
+``junction_ua`` is the greatest n-well current of the second copy over the same span, and ``junction_mean_ua`` its mean over the first conversion.
+The current through the probe also holds what the moves of the plates and of the pfets' gates couple into the well through their capacitances, so ``junction_ua`` is not the forward current of the junction alone.
+The sleep current at ``tt`` is well under a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
 
 ``sar`` and ``sine`` each hold one copy of the buffer with ``cdac10_sw`` and an extracted ``cdac10``, with ``vref_sense`` on ``vref``.
 The switch bank's ``vdd`` port, on which its input pfets sit, has a source of its own, so that ``active_ua`` is the buffer's ``vdd`` current alone.

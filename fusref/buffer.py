@@ -104,10 +104,18 @@ class Library:
             self.loaded[key] = bias_tables.load(condition.process, condition.temp, parts, self.folder, self.kit)
         return self.loaded[key]
 
-    def table(self, kind, condition):
-        key = (kind, condition.process, condition.temp)
+    def gate(self, condition):
+        """The DAC's input transmission gate."""
+        key = ("gate", condition.process, condition.temp)
         if key not in self.loaded:
-            self.loaded[key] = device_tables.load(kind, condition.process, condition.temp, self.folder, self.kit)
+            self.loaded[key] = device_tables.load_gate(condition.process, condition.temp, self.folder, self.kit)
+        return self.loaded[key]
+
+    def table(self, kind, condition, fingers=1):
+        key = (kind, condition.process, condition.temp, fingers)
+        if key not in self.loaded:
+            self.loaded[key] = device_tables.load(kind, condition.process, condition.temp, self.folder, self.kit,
+                                                  fingers)
         return self.loaded[key]
 
 
@@ -432,6 +440,29 @@ def dac_factor(design, condition):
 
 
 SWITCH_PROBE = 0.02
+# V_SD at which a reference pfet's many-finger current is taken against its one-finger current, for the model's
+# effective widths
+FINGER_SWING = 0.5
+
+
+def finger_factor(library, kind, condition, part, vgs, vds):
+    """Current of a device in its fingers against one finger of the same width: the kit's devices carry more per um
+    in many fingers, which the tables of one and two fingers give as 1 + 2 (I(2) / I(1) - 1) (1 - 1 / n)."""
+    if part.fingers == 1:
+        return 1.0
+    one = float(library.table(kind, condition).current(part.l, vgs, vds))
+    two = float(library.table(kind, condition, 2).current(part.l, vgs, vds))
+    return 1 + 2 * (two / one - 1) * (1 - 1 / part.fingers)
+
+
+def effective_widths(design, library, condition):
+    """Each plate's reference pfet width scaled by its finger factor at FINGER_SWING, 0 for the terminating unit."""
+    widths = []
+    for name in design.plate_names:
+        part = design.switches[name].reference
+        widths.append(0.0 if part is None else
+                      part.w * finger_factor(library, PFET, condition, part, design.vref, FINGER_SWING))
+    return np.array(widths)
 
 
 def switch_resistances(design, library, condition):
@@ -448,9 +479,11 @@ def switch_resistances(design, library, condition):
         switch = design.switches[name]
         part = switch.reference
         reference.append(np.inf if part is None else
-                         SWITCH_PROBE / (part.w * float(pfet.current(part.l, design.vref, SWITCH_PROBE))))
+                         SWITCH_PROBE / (part.w * float(pfet.current(part.l, design.vref, SWITCH_PROBE))
+                                         * finger_factor(library, PFET, condition, part, design.vref, SWITCH_PROBE)))
         part = switch.ground
-        ground.append(SWITCH_PROBE / (part.w * float(nfet.current(part.l, condition.vdd, SWITCH_PROBE))))
+        ground.append(SWITCH_PROBE / (part.w * float(nfet.current(part.l, condition.vdd, SWITCH_PROBE))
+                                      * finger_factor(library, NFET, condition, part, condition.vdd, SWITCH_PROBE)))
     return np.array(reference), np.array(ground)
 
 
@@ -462,11 +495,12 @@ def reference_currents(design, library, condition, swing):
     """Current of each plate's reference pfet, gate at 0 V and source at vref, at each V_SD of swing, (points,
     plates); 0 for the terminating unit, which has no reference switch."""
     pfet = library.table(PFET, condition)
+    widths = effective_widths(design, library, condition)
     columns = []
-    for name in [f"b{k}" for k in range(design.bits)] + ["bt"]:
+    for name, width in zip(design.plate_names, widths):
         part = design.switches[name].reference
         columns.append(np.zeros(swing.size) if part is None else
-                       part.w * np.asarray(pfet.current(part.l, design.vref, swing), dtype=float))
+                       width * np.asarray(pfet.current(part.l, design.vref, swing), dtype=float))
     return np.array(columns).T
 
 
@@ -495,8 +529,7 @@ def switch_resistance(design, library, condition, on, swing_start):
         # one length: every edge's current is its pfets' total width times one curve, so one integral serves all
         length = lengths.pop()
         pfet = library.table(PFET, condition)
-        widths = on @ np.array([0.0 if design.switches[name].reference is None else design.switches[name].reference.w
-                                for name in design.plate_names])
+        widths = on @ effective_widths(design, library, condition)
         per_um = np.asarray(pfet.current(length, design.vref, middles), dtype=float)
         if np.any(widths <= 0) or np.any(per_um <= 0):
             raise BufferError("switch", f"an edge at {condition.name} has no reference switch that conducts")
@@ -541,8 +574,7 @@ def switch_drive(design, library, condition, sequence):
     """Reference pfet width on vref after every edge in um, the resistance of the ground path in series with it, and
     the V_SD of the switches as they close, all shaped as the edges' charge."""
     _, ground = switch_resistances(design, library, condition)
-    widths = np.array([0.0 if design.switches[name].reference is None else design.switches[name].reference.w
-                       for name in design.plate_names])
+    widths = effective_widths(design, library, condition)
     on = sequence.on_reference
     capacitances = np.array(design.capacitances)
     rest = (~on) @ capacitances

@@ -552,7 +552,16 @@ def calibrate(design, sizing_path, netlist_path, decap_path="cells/decap.spice",
     with ThreadPoolExecutor(max_workers=min(jobs, len(chosen))) as pool:
         futures = [pool.submit(run_condition, design, condition, text, decap_path, Path(runs) / condition.name)
                    for condition in chosen]
-        results = [future.result() for future in futures]
+        results = []
+        for condition, future in zip(chosen, futures):
+            try:
+                results.append(future.result())
+            except CalibrationError as error:
+                # a crossing the buffer is not yet sized for stays in the file with its refusal, which every
+                # reader of its figures meets; a sign-off corner must calibrate
+                if condition.kind == "corner":
+                    raise
+                results.append({"refused": str(error), "kind": condition.kind})
     return {
         "written_by": command,
         "design": str(design.path),
@@ -671,7 +680,7 @@ def compare(calibration, estimated, copy="scaled"):
     """Rows of G_m, p2 and C_D, estimate against run, at each condition both have and at both loads."""
     rows = []
     for name, runs in calibration["conditions"].items():
-        if name not in estimated:
+        if name not in estimated or "refused" in runs:
             continue
         for figure, _, _, _ in FIGURES:
             for load, _ in LOADS:
@@ -710,6 +719,9 @@ def report(calibration):
     lines = [f"{'condition':<13} {'load':<8} {'G_m mS':>7} {'p2 Mrad/s':>9} {'fit':>7} {'C_D pF':>7} "
              f"{'p2/wc':>6} {'offset mV':>9} {'tail uA':>7} {'pass uA':>7} {'bias uA':>7} {'vdd uA':>7}"]
     for name, entry in calibration["conditions"].items():
+        if "refused" in entry:
+            lines.append(f"{name:<13} refused: {entry['refused']}")
+            continue
         for copy, loads in (("scaled", ("minimum", "maximum")), ("unscaled", ("minimum",))):
             for load in loads:
                 item = entry[copy][load]
@@ -819,15 +831,23 @@ def measured_rows(path, design, names, data, copy="scaled", load="minimum"):
         raise CalibrationError("--calibration", f"{path}: not a calibration ({error})") from None
     if calibration.get("design") != str(design.path):
         raise CalibrationError("--calibration", f"{path} calibrates {calibration.get('design')}, not {design.path}")
+    # the calibration runs refbuf alone, and the switch bank's reference pfets add their capacitance on vref
+    try:
+        switch_bank = float(data["switches"]["vref_farad"]["total"])
+    except (KeyError, TypeError, ValueError):
+        raise CalibrationError("--sizing", "the sizing result gives no capacitance of the switch bank on vref") from None
     if calibration.get("netlist_digest") != digest(netlists.refbuf(design, data, "").text()):
         raise CalibrationError("--calibration", f"{path} calibrates another netlist than the sizing result gives; "
                                                 f"run fusref netlist and fusref calibrate again")
     rows = {key: [] for key in ("gm_s", "p2_rad_s", "c_d_f", "gate_pole_rad_s", "mirror_lag_s")}
     for name in names:
+        if isinstance(conditions.get(name), dict) and "refused" in conditions[name]:
+            raise CalibrationError("--calibration", f"{path} has no figures of {name}, whose calibration was "
+                                                    f"refused: {conditions[name]['refused']}")
         try:
             figures = conditions[name][copy][load]
             for key in rows:
-                rows[key].append(float(figures[key]))
+                rows[key].append(float(figures[key]) + (switch_bank if key == "c_d_f" else 0.0))
         except (KeyError, TypeError, ValueError):
             raise CalibrationError("--calibration", f"{path} holds no {copy} {load}-load figures of {name}") from None
     return {key: np.array(values) for key, values in rows.items()}

@@ -111,10 +111,10 @@ def refusals():
     """The errors of the sizing and the model that name a field and end a command with exit status 2."""
     from . import buffer, design, kit, load, model, sizing, tables
 
-    from . import calibrate
+    from . import calibrate, switches
 
     return (design.DesignError, load.LoadError, tables.TableError, kit.KitError, buffer.BufferError,
-            model.ModelError, sizing.SizingError, calibrate.CalibrationError)
+            model.ModelError, sizing.SizingError, calibrate.CalibrationError, switches.SwitchError)
 
 
 def run_size(args, words):
@@ -149,6 +149,7 @@ def run_model(args):
     try:
         design = designs.load(args.design, args.set)
         data = sizing.read_result(args.sizing, design)
+        design = sizing.sized(design, data)
         context = sizing.Context(design)
         if args.sine:
             inputs, name = load.sine(args.sine[0], args.sine[1], design.vref), f"sine of {args.sine[0]} points"
@@ -220,6 +221,7 @@ def run_netlist(args, words):
     try:
         design = designs.load(args.design)
         data = sizing.read_result(args.sizing, design)
+        design = sizing.sized(design, data)
         sized_folders = (Path("build/cells").resolve(), Path("cells").resolve())
         if args.resistors_at and Path(args.out_dir).resolve() in sized_folders:
             raise netlist.NetlistError("--out-dir", f"{args.out_dir} holds the netlists as sized; a scaled copy goes "
@@ -248,6 +250,8 @@ def run_stimulus(args):
     try:
         design = designs.load(args.design, args.set)
         data = sizing.read_result(args.sizing, design) if args.bench == "sar" else None
+        if data is not None:
+            design = sizing.sized(design, data)
         made = stimulus.describe(design, args.bench, "python3 -m fusref " + shlex.join(words), data)
         paths = stimulus.write(made, args.out_dir)
     except (stimulus.StimulusError,) + refusals() as error:

@@ -185,6 +185,7 @@ def model_errors(design, timeline, corner, sizing_path=SIZING, calibration_path=
 
     try:
         data = sizing.read_result(sizing_path, design)
+        design = sizing.sized(design, data)
         raw = json.loads(Path(sizing_path).read_text())
         names = [condition.name for condition in design.conditions]
         if corner not in names:

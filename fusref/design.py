@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass, field as dataclass_field
+from dataclasses import dataclass, field as dataclass_field, replace
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +28,8 @@ SIZING_KEYS = {"error_target", "droop_limit", "pole_ratio", "mos_cap_density", "
                "sleep", "bias_start", "wake_margin", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
 CONDITION_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 DEVICE_KEYS = {"w", "l", "fingers"}
+SWITCH_KEYS = {"length", "least_width", "greatest_width", "greatest_input_width", "finger_width", "ground_ratio",
+               "drain_capacitance", "settle_target"}
 
 
 class DesignError(ValueError):
@@ -69,6 +71,21 @@ class Switch:
 
 
 @dataclass(frozen=True)
+class SwitchRule:
+    """What the designer chooses of the switch bank; fusref size picks the widths."""
+
+    lengths: dict              # um by device kind
+    least_width: float         # um
+    greatest_width: float      # um
+    greatest_input_width: float  # um, the input gate's bound, which holds where the sample cannot settle
+    finger_width: float        # um, one finger for each of these or part of one
+    ground_ratio: float        # the least ground nfet as a share of its plate's reference pfet
+    drain_capacitance: float   # F/m of width, what each switch's drain puts on its plate
+    target: float              # V, what the unsettled plates may move the top plate by
+    fixed: dict                # plate name to {kind: Device}, devices the file sets itself
+
+
+@dataclass(frozen=True)
 class Sizing:
     error_target: float        # V
     droop_limit: float         # V
@@ -102,7 +119,7 @@ class Design:
     vcm: float
     vref: float
     vdd: float
-    switches: dict
+    switch_rule: SwitchRule
     conditions: list
     limits: dict
     sizing: Sizing
@@ -110,6 +127,7 @@ class Design:
     bottom_ground: tuple = dataclass_field(default=())      # F, one a plate, the terminating unit last
     bottom_coupling: tuple = dataclass_field(default=())    # (plate, plate, F)
     break_before_make: float = 0.0                          # s from an edge until the plates to vref close
+    switches: dict = dataclass_field(default_factory=dict)  # plate name to Switch, once sized
 
     @property
     def plate_names(self):
@@ -119,6 +137,17 @@ class Design:
     def bottom_ground_farad(self):
         """Capacitance of each bottom plate to ground, beside its MiM, as an array; zeros when the file gives none."""
         return np.array(self.bottom_ground) if self.bottom_ground else np.zeros(self.bits + 1)
+
+    @property
+    def plate_ground_farad(self):
+        """Each bottom plate's capacitance to ground with the drains of its switches, once the bank is sized."""
+        drains = np.zeros(self.bits + 1)
+        for index, name in enumerate(self.plate_names):
+            switch = self.switches.get(name)
+            if switch is not None:
+                parts = (switch.reference, switch.ground, switch.input_nfet, switch.input_pfet)
+                drains[index] = sum(part.w for part in parts if part is not None) * 1e-6
+        return self.bottom_ground_farad + self.switch_rule.drain_capacitance * drains
 
     @property
     def bottom_coupling_farad(self):
@@ -296,24 +325,105 @@ def device(data, where, kind):
     return Device(kind, w, l, fingers)
 
 
-def switches(data, bits):
+def switch_rule(data, bits, lsb):
+    """The [switch] table: lengths, width bounds and the settling target, and any device a [switch.bN] fixes."""
+    where = "switch"
     if not isinstance(data, dict):
-        raise DesignError("switch", "must hold the tables [switch.b0] and onwards")
+        raise DesignError(where, "must be a table")
     names = [f"b{k}" for k in range(bits)] + ["bt"]
-    for name in data:
-        if name not in names:
-            raise DesignError(f"switch.{name}", f"unknown switch, the converter has {names[0]} to {names[-2]} and bt")
-    bank = {}
+    rule = {key: value for key, value in data.items() if key not in names}
+    table(rule, where, SWITCH_KEYS)
+    lengths = table(rule["length"], f"{where}.length", set(DEVICES))
+    lengths = {kind: measure(lengths, f"{where}.length", kind, "um") for kind in DEVICES}
+    for kind, value in lengths.items():
+        if value < LEAST_LENGTH - 1e-9:
+            raise DesignError(f"{where}.length.{kind}", f"{value:g} um is below the least length, {LEAST_LENGTH} um")
+    least = measure(rule, where, "least_width", "um")
+    greatest = measure(rule, where, "greatest_width", "um")
+    greatest_input = measure(rule, where, "greatest_input_width", "um")
+    if not least <= greatest_input:
+        raise DesignError(f"{where}.greatest_input_width", f"{greatest_input:g} um is below the least width, "
+                                                          f"{least:g} um")
+    finger = measure(rule, where, "finger_width", "um")
+    if least < LEAST_FINGER_WIDTH - 1e-9:
+        raise DesignError(f"{where}.least_width", f"{least:g} um is below the least finger width, "
+                                                  f"{LEAST_FINGER_WIDTH} um")
+    if not least <= greatest:
+        raise DesignError(f"{where}.greatest_width", f"{greatest:g} um is below the least width, {least:g} um")
+    if finger < least:
+        raise DesignError(f"{where}.finger_width", f"{finger:g} um is below the least width, {least:g} um")
+    fixed = {}
     for name in names:
-        where = f"switch.{name}"
         if name not in data:
-            raise DesignError(where, "missing")
-        keys = set(DEVICES) - ({"reference"} if name == "bt" else set())
-        entry = table(data[name], where, keys)
-        devices = {key: device(entry[key], f"{where}.{key}", DEVICES[key]) for key in sorted(keys)}
-        bank[name] = Switch(reference=devices.get("reference"), ground=devices["ground"],
-                            input_nfet=devices["input_nfet"], input_pfet=devices["input_pfet"])
-    return bank
+            continue
+        kinds = set(DEVICES) - ({"reference"} if name == "bt" else set())
+        entry = table(data[name], f"{where}.{name}", kinds, optional=kinds)
+        fixed[name] = {kind: device(entry[kind], f"{where}.{name}.{kind}", DEVICES[kind]) for kind in sorted(entry)}
+        for kind, part in fixed[name].items():
+            # the sizing reads every device of a kind at the rule's length and fingers
+            if abs(part.l - lengths[kind]) > 1e-9:
+                raise DesignError(f"{where}.{name}.{kind}.l", f"{part.l:g} um differs from the rule's length of "
+                                                              f"{kind}, {lengths[kind]:g} um")
+            if part.fingers != max(1, math.ceil(part.w / finger - 1e-9)):
+                raise DesignError(f"{where}.{name}.{kind}.fingers", f"{part.fingers} fingers for {part.w:g} um, "
+                                                                    f"where the rule takes one for each "
+                                                                    f"{finger:g} um or part of one")
+    ratio = number(rule["ground_ratio"], f"{where}.ground_ratio")
+    if not 0 <= ratio <= 1:
+        raise DesignError(f"{where}.ground_ratio", f"{ratio:g} is not a share from 0 to 1")
+    return SwitchRule(lengths=lengths, least_width=least, greatest_width=greatest,
+                      greatest_input_width=greatest_input, finger_width=finger, ground_ratio=ratio,
+                      drain_capacitance=measure(rule, where, "drain_capacitance", "F/m", "nonnegative"),
+                      target=measure(rule, where, "settle_target", "LSB") * lsb, fixed=fixed)
+
+
+def bank(entries, bits, where="switches"):
+    """Switches of every plate from {plate: {kind: device}} as a sizing result holds them; refuses a missing plate,
+    device or a size that is not above zero."""
+    names = [f"b{k}" for k in range(bits)] + ["bt"]
+    if not isinstance(entries, dict) or set(entries) != set(names):
+        raise DesignError(where, f"needs the switches of {', '.join(names)}")
+    result = {}
+    for name in names:
+        kinds = set(DEVICES) - ({"reference"} if name == "bt" else set())
+        entry = entries[name]
+        if not isinstance(entry, dict) or set(entry) != kinds:
+            raise DesignError(f"{where}.{name}", f"needs {', '.join(sorted(kinds))}")
+        parts = {}
+        for kind in sorted(kinds):
+            part = entry[kind]
+            if not isinstance(part, dict) or part.get("device") != DEVICES[kind]:
+                raise DesignError(f"{where}.{name}.{kind}", f"is not a {DEVICES[kind]}")
+            values = {key: part.get(key) for key in ("w", "l", "fingers")}
+            if isinstance(values["w"], (int, float)) and isinstance(values["l"], (int, float)) \
+                    and not isinstance(values["fingers"], bool) and isinstance(values["fingers"], int) \
+                    and values["w"] > 0 and values["l"] > 0 and values["fingers"] > 0 \
+                    and math.isfinite(values["w"]) and math.isfinite(values["l"]):
+                parts[kind] = Device(DEVICES[kind], float(values["w"]), float(values["l"]), values["fingers"])
+            else:
+                raise DesignError(f"{where}.{name}.{kind}", f"{values} is not a size above zero")
+        result[name] = Switch(reference=parts.get("reference"), ground=parts["ground"],
+                              input_nfet=parts["input_nfet"], input_pfet=parts["input_pfet"])
+    return result
+
+
+def fixed_bank(rule, bits):
+    """The bank when the file fixes every device of every plate, as a short test design does; else empty."""
+    names = [f"b{k}" for k in range(bits)] + ["bt"]
+    bank_ = {}
+    for name in names:
+        kinds = set(DEVICES) - ({"reference"} if name == "bt" else set())
+        parts = rule.fixed.get(name, {})
+        if set(parts) != kinds:
+            return {}
+        bank_[name] = Switch(reference=parts.get("reference"), ground=parts["ground"],
+                             input_nfet=parts["input_nfet"], input_pfet=parts["input_pfet"])
+    return bank_
+
+
+def with_switches(design, switches):
+    """The design with its switch bank, as fusref size chose it."""
+    return replace(design, switches=switches)
 
 
 def sizing(data, lsb):
@@ -403,6 +513,7 @@ def load(path, overrides=None):
             raise DesignError(f"{item.kind}.{item.name}.name", "names a condition twice")
         seen.add(item.name)
 
+    rule = switch_rule(data["switch"], bits, vref / 2 ** bits)
     return Design(
         path=path, kit=kit_name, limits_path=limits_path, tables_path=tables_path,
         bits=bits, unit_side=side,
@@ -411,7 +522,8 @@ def load(path, overrides=None):
         parasitic_run=text(converter, where, "parasitic_run"),
         clock=clock, sampling_cycles=count(converter, where, "sampling_cycles"),
         decision_before_end=before_end, vcm=vcm, vref=vref, vdd=vdd,
-        switches=switches(data["switch"], bits),
+        switch_rule=rule,
+        switches=fixed_bank(rule, bits),
         conditions=conditions, limits=limits,
         sizing=sizing(data["sizing"], vref / 2 ** bits),
         overrides=overrides,

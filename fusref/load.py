@@ -120,8 +120,9 @@ def sequence(design, inputs):
     charge = np.where(on_reference, step, 0.0) @ capacitances
     switched = on_reference @ capacitances
     ceq = switched * (floating - switched) / floating
-    # the bottom plates' own parasitics, to ground and to each other, which the plates on vref also charge
-    ground, coupling = design.bottom_ground_farad, design.bottom_coupling_farad
+    # the bottom plates' own parasitics, to ground with their switches' drains and to each other, which the plates
+    # on vref also charge
+    ground, coupling = design.plate_ground_farad, design.bottom_coupling_farad
     moved = after - before
     own = moved * ground + moved * coupling.sum(axis=1) - moved @ coupling
     charge = charge + np.where(on_reference, own, 0.0).sum(axis=2)
@@ -146,6 +147,29 @@ def wake_conversions(charge, window, period):
     charge is (conversions, bits).  The last conversion may run past the
     window, so that conversions fill it to its end.
     """
+    order, count = charge_ranking(charge, window, period)
+    return np.sort(order[:count])
+
+
+def wake_from_high(inputs, charge, window, period):
+    """Conversions of a run that fill a wake's window, its conversion of highest input first, then those that
+    wake_conversions ranks first without that one, in the run's order.
+
+    A plate at a high input while vref is still near 0 V forward-biases the
+    reference pfets' drains into their n-well, so a wake from 0 V meets that
+    case at its first conversion.
+    """
+    order, count = charge_ranking(charge, window, period)
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.shape != (order.size,) or not np.all(np.isfinite(inputs)):
+        raise LoadError("inputs", f"need {order.size} finite inputs, one a conversion of the charge")
+    first = int(np.argmax(inputs))
+    rest = np.sort(order[order != first][:count - 1])
+    return np.concatenate(([first], rest)).astype(int)
+
+
+def charge_ranking(charge, window, period):
+    """(conversions in falling order of their largest edge charge, how many fill the window) of a run's charge."""
     charge = np.asarray(charge, dtype=float)
     if charge.ndim != 2 or not charge.size or not np.all(np.isfinite(charge)):
         raise LoadError("charge", "need a finite (conversions, bits) array of edge charges")
@@ -157,8 +181,7 @@ def wake_conversions(charge, window, period):
                                   f"{charge.shape[0]} of the run")
     # many ramp conversions share the greatest peak exactly, and numpy's default sort, which is not stable,
     # picks among them; a stable sort would pick others and change the sizing's result
-    order = np.argsort(-np.abs(charge).max(axis=1))
-    return np.sort(order[:count])
+    return np.argsort(-np.abs(charge).max(axis=1)), count
 
 
 def summary(design, result):

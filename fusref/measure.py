@@ -29,10 +29,12 @@ INJECTED = 1.0
 INJECTED_TOLERANCE = 1e-6
 LOOP_COLUMNS = ("sense_voltage", "output_voltage", "probe_current")
 OPERATING_COLUMNS = ("vref_in", "vref_min", "vref_max")
-WAKE_COLUMNS = ("vref_a", "vref_b", "vref_c", "supply_a", "boost_a")
+# junction_b is the current of copy b's reference pfets' n-well, positive out of the well into vref, the direction
+# in which a plate above vref forward-biases the drains
+WAKE_COLUMNS = ("vref_a", "vref_b", "vref_c", "supply_a", "boost_a", "junction_b")
 # wake copies by the start they wake from, with their columns
 COPIES = (("sleep", "vref_a"), ("low", "vref_b"), ("high", "vref_c"))
-TIMELINE_KEYS = ("quiet", "wake", "window", "decisions", "band", "sleep_window")
+TIMELINE_KEYS = ("quiet", "wake", "window", "decisions", "band", "sleep_window", "conversions", "conversion_period")
 
 
 class MeasureError(ValueError):
@@ -396,6 +398,18 @@ def mean_current(times, current, start, stop, window_field="sleep_window"):
     return window_mean(times, current, start, stop, "current", window_field)
 
 
+def peak_current(times, current, start, stop, window_field="burst"):
+    """Greatest current in A over [start, stop], sign kept, the ends interpolated."""
+    times, current = waveform(times, current, "current")
+    start, stop = finite_number(start, window_field), finite_number(stop, window_field)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(window_field, f"{start:.9g} s to {stop:.9g} s is not a window inside the record, "
+                                         f"{times[0]:.9g} s to {times[-1]:.9g} s")
+    inside = current[(times > start) & (times < stop)]
+    ends = np.interp([start, stop], times, current)
+    return float(max(ends.max(), inside.max(initial=-math.inf)))
+
+
 @dataclass(frozen=True)
 class Timeline:
     """Instants of the wake bench in s, and the band in V; quiet is the whole quiet active window."""
@@ -406,6 +420,8 @@ class Timeline:
     decisions: tuple
     band: float
     sleep_window: tuple
+    conversions: int
+    conversion_period: float
 
 
 def timeline_data(path, keys, windows):
@@ -438,13 +454,16 @@ def timeline_data(path, keys, windows):
 def read_timeline(path):
     """The wake bench's timeline from its JSON file: quiet (the quiet active window) and sleep_window as
     [start, stop] in s, wake (the rising edge of en) and window in s, decisions as a list of instants in s,
-    band in V.  Other keys are left alone."""
+    band in V, conversions as a list of the conversions after the wake and conversion_period in s.  Only the
+    number of conversions is read, and other keys are left alone."""
     data, pairs = timeline_data(path, TIMELINE_KEYS, ("quiet", "sleep_window"))
-    if not isinstance(data["decisions"], list) or not data["decisions"]:
-        raise MeasureError("decisions", f"{path}: not a list of instants")
+    for key in ("decisions", "conversions"):
+        if not isinstance(data[key], list) or not data[key]:
+            raise MeasureError(key, f"{path}: not a list of one or more")
     decisions = tuple(finite_number(value, "decisions") for value in data["decisions"])
-    wake, window, band = (finite_number(data[key], key) for key in ("wake", "window", "band"))
-    for key, value in (("window", window), ("band", band)):
+    wake, window, band, period = (finite_number(data[key], key)
+                                  for key in ("wake", "window", "band", "conversion_period"))
+    for key, value in (("window", window), ("band", band), ("conversion_period", period)):
         if value <= 0:
             raise MeasureError(key, f"{path}: {value:g} is not positive")
     if pairs["quiet"][1] > wake:
@@ -452,17 +471,22 @@ def read_timeline(path):
     if pairs["quiet"][1] - pairs["quiet"][0] < QUIET_SPAN * (1 - 1e-9):
         raise MeasureError("quiet", f"{path}: lasts {(pairs['quiet'][1] - pairs['quiet'][0]) * 1e6:g} us, less than "
                                     f"the {QUIET_SPAN * 1e6:g} us over which V_q is taken")
-    return Timeline(pairs["quiet"], wake, window, decisions, band, pairs["sleep_window"])
+    return Timeline(pairs["quiet"], wake, window, decisions, band, pairs["sleep_window"], len(data["conversions"]),
+                    period)
 
 
 def wake_figures(folder, timeline_path):
-    """Settling and sleep figures of a wake run's folder, in the order printed, each in the unit its name says.
+    """Settling, current and junction figures of a wake run's folder, in the order printed, each in the unit its
+    name says.
 
     V_q of each copy is the mean of its vref over the last 1 us of the quiet active window.
     settle_us is the worst of the three wakes.  settle_fine_us is the analog figure of that
     worst wake, the copy with the greatest settle_us and, among equals, the greatest analog
     figure; since the analog figure lies between settle_us and the next decision instant, it is
-    also the greatest analog figure of the three.
+    also the greatest analog figure of the three.  The burst is the timeline's conversions from
+    the wake, one conversion period each.  burst_ua is the mean supply current of copy a over
+    it, junction_ua the greatest n-well current of copy b over it, positive out of the well
+    into vref, and junction_mean_ua the mean of that current over the first conversion.
     """
     timeline = read_timeline(timeline_path)
     record = read_columns(Path(folder) / "wake.txt", WAKE_COLUMNS, scale="time")
@@ -480,6 +504,13 @@ def wake_figures(folder, timeline_path):
             raise MeasureError(field, f"{record.path}, {column}: {error.message}") from None
     worst = max((copy for copy, _ in COPIES), key=lambda copy: (settle[copy], fine[copy]))
     supply = record.columns["supply_a"]
+    # the burst first, so that a record which ends inside it is refused by its name
+    burst_end = timeline.wake + timeline.conversions * timeline.conversion_period
+    burst = along(record, "supply_a", mean_current, times, supply, timeline.wake, burst_end, "burst")
+    well = record.columns["junction_b"]
+    junction = along(record, "junction_b", peak_current, times, well, timeline.wake, burst_end, "burst")
+    junction_mean = along(record, "junction_b", mean_current, times, well, timeline.wake,
+                          timeline.wake + timeline.conversion_period, "burst")
     sleep = along(record, "supply_a", mean_current, times, supply, *timeline.sleep_window)
     if sleep < SLEEP_FLOOR:
         raise MeasureError("supply_a", f"{record.path}: the sleep current reads {sleep * 1e9:.3f} nA, below "
@@ -494,6 +525,9 @@ def wake_figures(folder, timeline_path):
     figures["sleep_ua"] = sleep * 1e6
     figures["active_ua"] = active * 1e6
     figures["boost_us"] = boost * 1e6
+    figures["burst_ua"] = burst * 1e6
+    figures["junction_ua"] = junction * 1e6
+    figures["junction_mean_ua"] = junction_mean * 1e6
     return figures
 
 

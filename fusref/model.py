@@ -712,7 +712,7 @@ def _left_over(drive, q, t_q, x, c_edge, left, left_tau, t):
 
 
 def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, drive=None, earlier=None,
-                 tolerance=0.0):
+                 tolerance=0.0, record=None):
     head, after = cycle_steps(timing, fineness, None if drive is None else drive[0].delay)
     steps = head + after
     trace = Trace.empty(v.size, timing.bits)
@@ -729,6 +729,8 @@ def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, 
             v, s, pass_ = stepper.step(v, s, dt, force, c_total, 1.0)
             np.maximum(peak, pass_, out=peak)
             t += dt
+            if record is not None:
+                record[:, bit, number] = v - v_q
             if number == len(head) - 1:
                 trace.errors[active, bit] = v - v_q
         left = _left_over(drive, q, t_q, x, c_edge, left, left_tau, t)
@@ -760,6 +762,23 @@ def _conversions(stepper, v, s, charge, ceq, tau, c_out, v_q, timing, fineness, 
             v, s, _ = stepper.step(v, s, timing.idle / (count * fineness), 0.0, c_out, 1.0)
     trace.end[active] = np.stack([v, s], axis=1)
     return trace
+
+
+def droop(loop, rows, charge, ceq, tau, timing, switches=None):
+    """vref less its operating point after every edge of each conversion, each from the operating point, as
+    (conversions, bits, steps) with the times of the steps' ends from the edge."""
+    rows = np.asarray(rows, dtype=np.int64)
+    charge, ceq, tau = (np.asarray(a, dtype=float) for a in (charge, ceq, tau))
+    v_q, s_q = loop.equilibrium()
+    head, after = cycle_steps(timing, 1, None if switches is None else switches.delay)
+    times = np.cumsum(head + after)
+    record = np.zeros((rows.size, timing.bits, times.size))
+    drive = None if switches is None else (switches, loop.curve_row[rows], np.asarray(switches.width, dtype=float),
+                                           np.asarray(switches.series, dtype=float),
+                                           np.asarray(switches.swing, dtype=float))
+    _conversions(Stepper(loop, rows), v_q[rows].copy(), s_q[rows].copy(), charge, ceq, tau, loop.c_out[rows],
+                 v_q[rows], timing, 1, drive, record=record)
+    return times, record
 
 
 def worst(errors):

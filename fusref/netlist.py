@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import design as designs
 from . import tables as device_tables
 from .arrays import rules
 from .design import Device
@@ -185,7 +186,8 @@ def gate_capacitors(design, data):
     """nfet gate capacitors that add to the decap cell's MiM the sized C_D at tt, as (width, count)."""
     total = sized_value(data, "decap.total")
     cell = decap_cell_farad()
-    rest = total - cell
+    # the switch bank's reference pfets are part of C_D
+    rest = total - cell - sized_value(data, "switches.vref_farad.total")
     if rest <= 0:
         return 0.0, 0
     typical = design.conditions[0]
@@ -319,22 +321,24 @@ def cdac10_sw(design, command):
     bits = design.bits
     plates = [f"b{k}" for k in range(bits)] + ["bt"]
     gates = ["s", "sb", "t"] + [f"rb{k}" for k in range(bits)] + [f"g{k}" for k in range(bits)] + ["gt"]
-    schematic = Schematic(f"cdac{bits}_sw", ["top"] + plates + ["vin", "vcm", "vref", "vss", "vdd"] + gates, command)
+    schematic = Schematic(f"cdac{bits}_sw", ["top"] + plates + ["vin", "vcm", "vref", "vss", "vdd"] + gates + ["well"],
+                          command)
     add = schematic.mos
     for index, plate in enumerate(plates):
         key = plate
         switch = design.switches.get(key)
         if switch is None:
-            raise NetlistError(f"switch.{key}", "missing from the design file")
+            raise NetlistError(f"switch.{key}", "missing from the sizing result")
         ground = "gt" if plate == "bt" else f"g{index}"
         add(f"input_n_{plate}", switch.input_nfet, plate, "s", "vin", "vss")
         add(f"input_p_{plate}", switch.input_pfet, plate, "sb", "vin", "vdd")
         add(f"ground_{plate}", switch.ground, plate, ground, "vss", "vss")
         if plate != "bt":
             if switch.reference is None:
-                raise NetlistError(f"switch.{key}.reference", "missing from the design file")
-            # the reference pfets sit in an n-well on vref, as the model's tables take them (body at source)
-            add(f"reference_{plate}", switch.reference, plate, f"rb{index}", "vref", "vref")
+                raise NetlistError(f"switch.{key}.reference", "missing from the sizing result")
+            # the reference pfets' n-well has its own pin, which the benches tie to vref through a probe of the
+            # current that a plate below vref's level draws out of it
+            add(f"reference_{plate}", switch.reference, plate, f"rb{index}", "vref", "well")
     add("top", TOP_SWITCH, "top", "t", "vcm", "vss")
     return schematic
 
@@ -345,6 +349,12 @@ def write(design, data, command, folder, resistors_at=None):
     With resistors_at, the name of a condition, refbuf alone is written, its
     res_xhigh_po lengths scaled by the kit's temperature factor there.
     """
+    if not design.switches:
+        try:
+            design = designs.with_switches(design, designs.bank((data.get("switches") or {}).get("bank"),
+                                                               design.bits, "switches.bank"))
+        except designs.DesignError as error:
+            raise NetlistError(error.field, str(error).split(": ", 1)[1]) from None
     if resistors_at is None:
         texts = {"refbuf": refbuf(design, data, command).text(), "cdac10_sw": cdac10_sw(design, command).text()}
     else:

@@ -10,6 +10,7 @@ from . import buffer as circuit
 from . import design as designs
 from . import load as load_sequence
 from . import model
+from . import switches as switch_bank
 from . import tables as device_tables
 
 # candidates of the search
@@ -19,7 +20,15 @@ POLE_MARGIN = 1.02
 SHAPE_ROUNDS = 3
 RESISTANCE_ROUNDS = 3
 TAIL_GRID = 8
-TAIL_ROUNDS = 3
+TAIL_ROUNDS = 4
+TAIL_STEP = 1.005
+# quiescent and tail currents at tt of the buffer whose droop the switch bank is sized against, weaker than the
+# search keeps
+DROOP_PROBE = (25e-6, 15e-6)
+# the share of the settling target that the bank is sized to against the probe's droop, which leaves the rest for
+# the chosen buffer's droop being another
+DROOP_MARGIN = 0.8
+TAIL_STEPS = 6
 SUBSET = 3
 BOOSTS = (1.5, 2.0, 3.0, 4.0, 6.0)
 BOOST_TIMES = tuple(t * 1e-7 for t in range(2, 13))
@@ -570,16 +579,44 @@ def boost_design(context, buffer):
     return None, None, None, None, tried
 
 
-def size(design, library=None, log=None):
-    """The sized buffer and decoupling of a design, with every figure of its report."""
-    log = log or (lambda text: None)
+def droop_of(context, buffer, picks):
+    """vref's droop after each edge at every condition, the least over the conversions picked of each load, for
+    the switch bank's sizing."""
+    loop = context.setting.loop([buffer])
+    conditions = len(context.conditions)
+    lowest = None
+    for item in context.loads:
+        chosen = np.asarray(picks[item.name])
+        condition = np.repeat(np.arange(conditions), chosen.size)
+        conversion = np.tile(chosen, conditions)
+        switches = model.Switches(context.switch_curve, np.array(item.width)[condition, conversion],
+                                  np.array(item.series)[condition, conversion],
+                                  np.array(item.swing)[condition, conversion], context.design.break_before_make)
+        times, record = model.droop(loop, condition, np.array(item.charge)[condition, conversion],
+                                    np.array(item.ceq)[condition, conversion],
+                                    np.array(item.tau)[condition, conversion], context.timing, switches)
+        least = record.reshape(conditions, chosen.size, *record.shape[1:]).min(axis=1)
+        lowest = least if lowest is None else np.minimum(lowest, least)
+    # the droop before the first step's end is taken as the first step's
+    return switch_bank.Droop(np.concatenate([[0.0], times]), np.concatenate([lowest[:, :, :1], lowest], axis=2))
+
+
+def size_switches(design, library, log, droop=None, start=None, margin=1.0):
+    setting = circuit.Setting(design, library)
+    bank, settled, _ = switch_bank.size(design, library, setting.conditions, setting.dac_factor, droop, start, log,
+                                        margin)
+    return bank, settled
+
+
+def first_candidate(design, library, bank, log):
+    """The context of a design with its bank, the decaps of the search, and the conversions that a first
+    candidate, run over every conversion, ranks worst."""
+    if bank is not None:
+        design = designs.with_switches(design, switch_bank.devices(design, bank))
     context = Context(design, library)
     least, most = decap_bounds(context)
     log(f"decap between {least * 1e12:.1f} pF (droop) and {most * 1e12:.1f} pF (area)")
-    target = design.sizing.error_target
-    limit = context.limits["active_current"]
     decaps = [least * step for step in DECAP_STEPS if least * step <= most]
-    # conversions that matter, from a first candidate run over every conversion
     skipped = []
     first = shaped(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6, skipped)
     if first is None:
@@ -588,6 +625,34 @@ def size(design, library=None, log=None):
     _, results, _ = simulate(context, [first], None)
     picks = pick_conversions(results, context.corners)
     log(f"conversions ranked worst: {', '.join(f'{k} {len(v)}' for k, v in picks.items())}")
+    return context, decaps, picks, first, skipped
+
+
+def size(design, library=None, log=None):
+    """The sized switch bank, buffer and decoupling of a design, with every figure of its report.
+
+    The switch bank is sized first with vref at its level, then again from
+    those widths with vref drooping as the sized buffer's model gives it;
+    where that widens a switch, the buffer's checks are run again with the
+    wider bank.
+    """
+    log = log or (lambda text: None)
+    library = library or circuit.Library(design.tables_path, design.kit)
+    bank = sample = None
+    if not design.switches:
+        bank, sample = size_switches(design, library, log)
+    context, decaps, picks, first, skipped = first_candidate(design, library, bank, log)
+    if bank is not None:
+        # the bank again with vref drooping as the model gives it for a buffer weaker than the search keeps, at the
+        # least decap, and the search on that bank
+        probe = shaped(context, decaps[0], DROOP_PROBE[0], DROOP_PROBE[1], skipped) or first
+        wider, _ = size_switches(design, library, log, droop_of(context, probe, picks), bank, DROOP_MARGIN)
+        if any(not np.array_equal(wider.widths[kind], bank.widths[kind]) for kind in switch_bank.KINDS):
+            bank = wider
+            context, decaps, picks, first, skipped = first_candidate(design, library, bank, log)
+        design = context.design
+    target = design.sizing.error_target
+    limit = context.limits["active_current"]
     pairs = [(decap, quiescent) for decap in decaps for quiescent in QUIESCENT]
     candidates = []
     found_tails, tried = least_tails(context, pairs, picks, target, skipped)
@@ -626,6 +691,22 @@ def size(design, library=None, log=None):
             refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: pass device out of saturation at "
                             f"{', '.join(failing)}")
             continue
+        # the tail was found on the conversions ranked worst; over every conversion it may take a grid step more
+        for _ in range(TAIL_STEPS):
+            if worst[:, context.corners].max() <= target:
+                break
+            log(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[:, context.corners].max() * 1e3:.4f} mV at a corner "
+                f"over every conversion; the tail raised by {(TAIL_STEP - 1) * 100:g} %")
+            raised = shape(context, chosen.choices.decap, chosen.choices.quiescent, chosen.choices.tail * TAIL_STEP)
+            if chosen.choices.width > raised.choices.width:
+                raised = shape_width(context, raised.choices, chosen.choices.width)
+            chosen, worst, results, peak, failing = saturate(context, raised, log)
+        currents = {name: value["total"] for name, value in active_currents(context, chosen).items()
+                    if name in context.judged}
+        if failing or not keep(currents, limit):
+            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: with the tail raised, "
+                            f"{'the pass device leaves saturation' if failing else 'the current passes its limit'}")
+            continue
         if worst[:, context.corners].max() > target:
             refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[:, context.corners].max() * 1e3:.3f} mV "
                             f"at a corner over every conversion")
@@ -639,11 +720,23 @@ def size(design, library=None, log=None):
     else:
         raise SizingError("search", "no candidate is left: " + "; ".join(refusals))
     chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
+    settled = None
+    if bank is not None:
+        plates = switch_bank.Plates(design, library, context.conditions, context.setting.dac_factor)
+        settled = switch_bank.evaluate(plates, switch_bank.bank_of(design, design.switches),
+                                       switch_bank.conversion_edges(design), switch_bank.sampling_inputs(design),
+                                       droop_of(context, chosen, picks), sampling=False)
+        # the input gates are the first pass's, and so is their sample
+        settled.sampling, settled.sampling_parts = sample.sampling, sample.sampling_parts
+        missed = [case for case in switch_bank.cases(design, settled) if case[3][0] != "input"]
+        if missed:
+            raise switch_bank.refusal(design, plates, missed[0], "misses with the chosen buffer's droop, which is "
+                                                                 "deeper than the probe's")
     checks = loop_checks(context, chosen)
     ratios = [(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]
     check_pole_ratio(np.concatenate(ratios), design.sizing.pole_ratio, "pole_ratio")
     check_sleep(sleep_current(context, chosen), context.limits["pd_current"])
-    return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates, skipped)
+    return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates, skipped, settled)
 
 
 @dataclass
@@ -658,6 +751,7 @@ class Result:
     boost_time: float
     candidates: list
     skipped: list
+    settled: object = None
 
 
 def oneshot(context, time):
@@ -724,8 +818,21 @@ def summary(result, command):
         "devices": {name: part.json() for name, part in buffer.devices.items()},
         "peak_pass_ua": {name: value * 1e6 for name, value in result.peak.items()},
         "skipped_candidates": result.skipped,
+        "switches": switch_summary(context, result.settled),
         "conditions": conditions,
     }
+
+
+def switch_summary(context, settled):
+    """The switch bank, what it puts on vref, and the settling of its plates at every condition."""
+    design = context.design
+    bank = {name: {kind: getattr(switch, kind).json() for kind in designs.DEVICES
+                   if getattr(switch, kind) is not None}
+            for name, switch in design.switches.items()}
+    entry = {"bank": bank, "vref_farad": switch_bank.vref_capacitance(design, context.library, design.switches)}
+    if settled is not None:
+        entry["settling_lsb"] = switch_bank.worst_by_condition(design, settled, context.conditions)
+    return entry
 
 
 def report(data):
@@ -764,6 +871,21 @@ def report(data):
                      f"{entry['sleep_na']:>8.3f} {entry['sleep_drift_mv']:>+9.2f} {settle:>9.3f}")
     lines.append("settle is the worst wake after the sleep, from 0 V and from vdd, at both ends of the RC span, "
                  "into the band of the error target")
+    switches = data["switches"]
+    lines += ["", f"{'plate':<6} {'reference W um':>14} {'ground W um':>11} {'input W um':>10}"]
+    for name, entry in switches["bank"].items():
+        reference = entry["reference"]["w"] if "reference" in entry else 0.0
+        lines.append(f"{name:<6} {reference:>14.2f} {entry['ground']['w']:>11.2f} {entry['input_nfet']['w']:>10.2f}")
+    on_vref = switches["vref_farad"]
+    lines.append(f"the reference pfets put {on_vref['total'] * 1e12:.3f} pF on vref ({on_vref['gate'] * 1e12:.3f} pF "
+                 f"of gate, {on_vref['well'] * 1e12:.3f} pF of n-well), counted in C_D")
+    if "settling_lsb" in switches:
+        lines += ["", f"{'condition':<13} {'decision LSB':>12} {'by':>4} {'sample LSB':>10} {'by':>4}"]
+        for name, entry in switches["settling_lsb"].items():
+            lines.append(f"{name:<13} {entry['conversion']['lsb']:>+12.4f} {entry['conversion']['plate']:>4} "
+                         f"{entry['sampling']['lsb']:>+10.4f} {entry['sampling']['plate']:>4}")
+        lines.append("the top plate's error that the plates leave at the worst decision instant and at the end of "
+                     "sampling")
     return lines
 
 
@@ -785,7 +907,18 @@ def read_result(path, design):
         raise SizingError("--sizing", f"{path} sized {data.get('design')} with overrides {data.get('overrides')}, "
                                       f"not {design.path} with {list(design.overrides)}")
     data["choices"] = circuit.Choices(**fields)
+    try:
+        data["bank"] = designs.bank(data["switches"]["bank"], design.bits, "switches.bank")
+    except (KeyError, TypeError):
+        raise SizingError("--sizing", f"{path}: not a sizing result (no switch bank)") from None
+    except designs.DesignError as error:
+        raise SizingError("--sizing", f"{path}: {error}") from None
     return data
+
+
+def sized(design, data):
+    """The design with the switch bank of a sizing result that read_result has read."""
+    return designs.with_switches(design, data["bank"])
 
 
 def pick_conditions(context, names):

@@ -134,7 +134,8 @@ def conversion_moves(design, waves, wake, inputs, on_reference):
 
 
 def wake_bench(design, command):
-    """Quiet active, the sleep with the DAC idle, then the conversions of the ramp that the model ranks worst."""
+    """Quiet active, the sleep with the DAC idle, then the ramp's conversion of highest input and the conversions of
+    the ramp with the greatest edge charge."""
     limit = band(design)
     # whole conversions fill the window, so that every decision instant lies inside it
     share = WINDOW / design.conversion_period
@@ -147,7 +148,7 @@ def wake_bench(design, command):
                                             f"{SLEEP_WINDOW * 1e6:g} us over which the bench reads its current")
     ramp = load.sequence(design, load.ramp(design.sizing.ramp_conversions, design.vref))
     # the sizing ranks the charge at its first condition, tt with typical passives, where the DAC's factor is 1
-    chosen = load.wake_conversions(ramp.charge, WINDOW, design.conversion_period)
+    chosen = load.wake_from_high(ramp.inputs, ramp.charge, WINDOW, design.conversion_period)
     inputs, codes = ramp.inputs[chosen], ramp.codes[chosen]
     wake = QUIET + sleep
 
@@ -177,6 +178,7 @@ def wake_bench(design, command):
                         for index, value, code in zip(chosen, inputs, codes)],
         "force": [wake - FORCE_LEAD, wake - FORCE_RELEASE],
         "bit_period": bit,
+        "conversion_period": design.conversion_period,
         "end": wake + chosen.size * design.conversion_period,
     }
     return Stimulus("wake", command, waves, timeline)

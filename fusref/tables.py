@@ -10,6 +10,10 @@ BSIM4 instance values that ngspice can save leave out the overlap capacitances
 model's source and drain diffusion resistance.  The runs set gmin to 1e-15 S,
 so that the 1 pA per volt that ngspice's default gmin puts across each drain
 junction does not show as off current.
+
+The gate tables hold the DAC's input transmission gate, an nfet and a pfet in
+parallel with their bodies on vss and vdd, as the current from the plate into
+the input over a grid of both voltages at each supply of the design.
 """
 
 import math
@@ -45,6 +49,12 @@ FOLLOWER_GATES = (0.8, 0.9, 1.0, 1.1, 1.2)
 FOLLOWER_CURRENTS = tuple(10 ** (-10 + 0.1 * step) for step in range(51))
 FOLLOWER_DRAIN = 1.5
 FOLLOWER_COLUMNS = ("length_um", "vg", "id", "vs")
+# the input transmission gate of a bottom plate: an nfet and a pfet of FINGER_WIDTH each from vin to the plate, with
+# their bodies on vss and vdd, at every input and plate voltage of the converter's span
+GATE_DEVICE = "transmission gate"
+GATE_INPUTS = tuple(round(0.05 * step, 2) for step in range(21))
+GATE_PLATES = tuple(round(0.05 * step, 2) for step in range(21))
+GATE_COLUMNS = ("length_um", "vdd", "vin", "vplate", "current")
 
 
 class TableError(ValueError):
@@ -75,12 +85,17 @@ def temp_word(temp):
     return f"m{-whole}" if whole < 0 else str(whole)
 
 
-def file_name(device, process, temp):
-    return f"{check_device(device)}_{check_process(process)}_{temp_word(temp)}.csv"
+def file_name(device, process, temp, fingers=1):
+    middle = "" if fingers == 1 else f"_nf{fingers}"
+    return f"{check_device(device)}{middle}_{check_process(process)}_{temp_word(temp)}.csv"
 
 
 def follower_name(process, temp):
     return f"nfet_01v8_follower_{check_process(process)}_{temp_word(temp)}.csv"
+
+
+def gate_name(process, temp):
+    return f"gate_{check_process(process)}_{temp_word(temp)}.csv"
 
 
 def number_text(value):
@@ -112,6 +127,7 @@ class Group:
     lengths: tuple
     vds: tuple
     vgs: tuple
+    fingers: int = 1
 
 
 def deck(process, temps, groups, library):
@@ -125,7 +141,7 @@ def deck(process, temps, groups, library):
         lines += [f"vg_{n} g_{n} 0 dc {sign * group.vgs[0]:g} ac 1", f"vh_{n} h_{n} 0 dc {sign * group.vgs[0]:g} ac 0"]
         for i, length in enumerate(group.lengths):
             for j, vds in enumerate(group.vds):
-                tag, size = f"{n}_{i}_{j}", f"w={FINGER_WIDTH:g} l={length:g} nf=1"
+                tag, size = f"{n}_{i}_{j}", f"w={FINGER_WIDTH * group.fingers:g} l={length:g} nf={group.fingers}"
                 lines += [f"va_{tag} da_{tag} 0 dc {sign * vds:g} ac 0",
                           f"vs_{tag} g_{n} ga_{tag} dc 0",
                           f"xa_{tag} da_{tag} ga_{tag} 0 0 sky130_fd_pr__{group.device} {size}",
@@ -239,7 +255,7 @@ def simulate(process, temps, groups, folder, kit="sky130A"):
                         # either device a rise at the gate or the drain draws current out of that node
                         current = operating[k][j] * (-1 if group.device == "nfet_01v8" else 1)
                         gate, drain, capacitive = small[k][3 * j: 3 * j + 3]
-                        values.append(tuple(value / FINGER_WIDTH
+                        values.append(tuple(value / (FINGER_WIDTH * group.fingers)
                                             for value in (current, -gate, -drain, capacitive / omega)))
                     steps[k][i] = values
             per_temp.append(steps)
@@ -247,9 +263,10 @@ def simulate(process, temps, groups, folder, kit="sky130A"):
     return result
 
 
-def characterise(device, process, temp, folder, kit="sky130A"):
-    """Table rows (length, vds, vgs, id, gm, gds, cgg) per um of one device at one process and temperature."""
-    group = Group(check_device(device), LENGTHS, VDS, VGS)
+def characterise(device, process, temp, folder, kit="sky130A", fingers=1):
+    """Table rows (length, vds, vgs, id, gm, gds, cgg) per um of one device at one process and temperature, in
+    fingers fingers of FINGER_WIDTH each."""
+    group = Group(check_device(device), LENGTHS, VDS, VGS, fingers)
     values = simulate(process, [temp], [group], folder, kit)[0][0]
     rows = []
     for i, length in enumerate(LENGTHS):
@@ -301,6 +318,64 @@ def characterise_follower(process, temp, folder, kit="sky130A"):
     return rows
 
 
+def gate_deck(process, temp, vdds, library):
+    """Deck that steps the input and the plate of a transmission gate at each length and vdd through their grids."""
+    lines = [f"* fusref tables: transmission gate of nfet_01v8 and pfet_01v8 at {process}",
+             f'.lib "{library}" {process}',
+             f".temp {temp:g}",
+             f".option gmin={GMIN:g}",
+             f"vin in 0 dc {GATE_INPUTS[0]:g}",
+             f"vplate plate 0 dc {GATE_PLATES[0]:g}"]
+    names = []
+    for m, vdd in enumerate(vdds):
+        lines.append(f"vdd_{m} vdd_{m} 0 dc {vdd:g}")
+        for i, length in enumerate(LENGTHS):
+            tag, size = f"{i}_{m}", f"w={FINGER_WIDTH:g} l={length:g} nf=1"
+            # each gate has its own plate source in series, whose branch current ngspice counts from its
+            # positive node through it to its negative node: here from the plate into the gate, and on to vin
+            lines += [f"vp_{tag} plate p_{tag} dc 0",
+                      f"xn_{tag} p_{tag} vdd_{m} in 0 sky130_fd_pr__nfet_01v8 {size}",
+                      f"xp_{tag} p_{tag} 0 in vdd_{m} sky130_fd_pr__pfet_01v8 {size}"]
+            names.append(f"i(vp_{tag})")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
+    for vin in GATE_INPUTS:
+        lines.append(f"alter vin dc = {vin:g}")
+        for vplate in GATE_PLATES:
+            lines += [f"alter vplate dc = {vplate:g}", "op", "wrdata gate.txt " + " ".join(names), "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def characterise_gate(process, temp, vdds, folder, kit="sky130A"):
+    """Rows (length, vdd, vin, vplate, current) of the transmission gate at one process and temperature, for each
+    vdd; the current flows from the plate into vin, per um of the width of each device."""
+    check_process(process)
+    temp_word(temp)
+    if not vdds or list(vdds) != sorted(set(vdds)):
+        raise TableError("vdd", f"{list(vdds)!r} are not rising supplies without a repeat")
+    folder = prepare(folder)
+    text, names = gate_deck(process, temp, vdds, kits.library(kit))
+    ngspice(text, folder, "gate")
+    records = read_records(folder / "gate.txt", names, len(GATE_INPUTS) * len(GATE_PLATES))
+    rows = []
+    for i, length in enumerate(LENGTHS):
+        for m, vdd in enumerate(vdds):
+            for k, vin in enumerate(GATE_INPUTS):
+                for j, vplate in enumerate(GATE_PLATES):
+                    current = records[k * len(GATE_PLATES) + j][m * len(LENGTHS) + i] / FINGER_WIDTH
+                    rows.append((length, vdd, vin, vplate, current))
+    check_gate(rows, f"the gate at {process}, {temp:g} C")
+    return rows
+
+
+def check_gate(rows, where):
+    """Refuse a gate whose current does not run from the higher of its plate and input to the lower."""
+    for length, vdd, vin, vplate, current in rows:
+        if vplate != vin and not current * (vplate - vin) > 0:
+            raise TableError("current", f"{where}, L {length:g} um, vdd {vdd:g} V, vin {vin:g} V, vplate {vplate:g} V: "
+                                        f"{current:g} A/um does not flow from the higher side to the lower")
+
+
 def check_rows(rows, where):
     """Refuse a characterisation whose signs show a wrong sense or a dead run."""
     for length, vds, vgs, current, gm, gds, cgg in rows:
@@ -325,7 +400,11 @@ def simulator_version():
     return match.group(0)
 
 
-def header(device, process, temp, kit, command, simulator):
+def finger_note(fingers=1):
+    return f"w {FINGER_WIDTH:g} um, nf {fingers}, source and body together"
+
+
+def header(device, process, temp, kit, command, simulator, fingers=1):
     side = "V_SG, V_SD and |I_D|" if device == "pfet_01v8" else "V_GS, V_DS and I_D"
     return [f"# written by: {command}",
             f"# device: {device}",
@@ -333,7 +412,7 @@ def header(device, process, temp, kit, command, simulator):
             f"# process: {process}",
             f"# temp: {temp_word(temp)}",
             f"# simulator: {simulator}, .lib sky130.lib.spice {process}, .option gmin={GMIN:g}",
-            f"# finger: w {FINGER_WIDTH:g} um, nf 1, source and body together",
+            f"# finger: {finger_note(fingers)}",
             f"# values: {side} as magnitudes, per um of width, in V, A/um, S/um and F/um; "
             f"cgg is Im(I_g)/omega at {FREQUENCY / 1e6:g} MHz",
             ",".join(COLUMNS)]
@@ -346,7 +425,8 @@ def write_table(path, lines, rows):
 
 
 def build(design_path, jobs=1, folder="tables", runs="build/tables", command="", overrides=()):
-    """Characterise both devices at every (process, temp) pair of a design with jobs ngspice runs side by side.
+    """Characterise both devices, the follower and the input transmission gate at every (process, temp) pair of a
+    design with jobs ngspice runs side by side.
 
     Nothing is written to folder unless every run succeeds.
     """
@@ -356,8 +436,12 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
     kit = design.kit
     kits.library(kit)
     pairs = condition_pairs(design.conditions)
+    supplies = {pair: sorted({item.vdd for item in design.conditions if (item.process, float(item.temp)) == pair})
+                for pair in pairs}
     simulator = simulator_version()
-    tasks = [(device, process, temp) for process, temp in pairs for device in DEVICES + ("follower",)]
+    # each device again in two fingers, for the current per um of the switch bank's many-finger devices
+    kinds = DEVICES + ("follower", "gate") + tuple(f"{device}*2" for device in DEVICES)
+    tasks = [(device, process, temp) for process, temp in pairs for device in kinds]
     folders = queue.Queue()
     for number in range(min(jobs, len(tasks))):
         folders.put(Path(runs) / f"worker{number}")
@@ -367,7 +451,10 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
         try:
             if device == "follower":
                 return characterise_follower(process, temp, worker, kit)
-            return characterise(device, process, temp, worker, kit)
+            if device == "gate":
+                return characterise_gate(process, temp, supplies[(process, temp)], worker, kit)
+            name, _, fingers = device.partition("*")
+            return characterise(name, process, temp, worker, kit, int(fingers or 1))
         finally:
             folders.put(worker)
 
@@ -386,9 +473,20 @@ def build(design_path, jobs=1, folder="tables", runs="build/tables", command="",
                       ",".join(FOLLOWER_COLUMNS)]
             path.write_text("\n".join(lines + [f"{row[0]:g},{row[1]:g},{number_text(row[2])},{row[3]:.5f}"
                                                for row in rows]) + "\n")
+        elif device == "gate":
+            path = folder / gate_name(process, temp)
+            lines = header(GATE_DEVICE, process, temp, kit, command, simulator)[:6]
+            lines += [f"# gate: nfet_01v8 and pfet_01v8 each w {FINGER_WIDTH:g} um, nf 1, from vin to the plate; "
+                      f"the nfet's gate at vdd and body on vss, the pfet's gate at 0 and body on vdd",
+                      "# values: current from the plate into vin per um of the width of each device, in A/um",
+                      ",".join(GATE_COLUMNS)]
+            path.write_text("\n".join(lines + [",".join(f"{value:g}" for value in row[:4]) + "," + number_text(row[4])
+                                               for row in rows]) + "\n")
         else:
-            path = folder / file_name(device, process, temp)
-            write_table(path, header(device, process, temp, kit, command, simulator), rows)
+            name, _, fingers = device.partition("*")
+            fingers = int(fingers or 1)
+            path = folder / file_name(name, process, temp, fingers)
+            write_table(path, header(name, process, temp, kit, command, simulator, fingers), rows)
         written.append(path)
     # the constant-gm cell, whose sizes follow from the device tables just written
     from . import bias
@@ -591,13 +689,14 @@ def read_table(path, expected, columns, kit):
     return data, axes
 
 
-def load(device, process, temp, folder="tables", kit="sky130A"):
-    """The committed table of a device at a process and temperature."""
+def load(device, process, temp, folder="tables", kit="sky130A", fingers=1):
+    """The committed table of a device at a process and temperature, in one finger or in the fingers given."""
     check_device(device)
     check_process(process)
-    path = Path(folder) / file_name(device, process, temp)
+    path = Path(folder) / file_name(device, process, temp, fingers)
     data, (lengths, vds, vgs) = read_table(path, {"device": device, "kit": kit, "process": process,
-                                                  "temp": temp_word(temp)}, COLUMNS, kit)
+                                                  "temp": temp_word(temp), "finger": finger_note(fingers)},
+                                           COLUMNS, kit)
     lengths = tuple(lengths)
     shape = (len(lengths), len(vds), len(vgs))
     steps = np.diff(vgs)
@@ -653,3 +752,67 @@ def load_follower(process, temp, folder="tables", kit="sky130A"):
     block = data[:, 3].reshape(shape)
     sources = {length: np.ascontiguousarray(block[i]) for i, length in enumerate(lengths)}
     return FollowerTable(process, float(temp), path, lengths, gates, currents, sources)
+
+
+@dataclass(frozen=True, eq=False)
+class GateTable:
+    """The input transmission gate's current from the plate into vin per um, arrays shaped (vin, vplate) per
+    length and vdd.
+
+    The input and plate grids are the same, so the bilinear current is as antisymmetric as ngspice's and stays
+    at the junctions' few fA/um wherever the plate is at the input, on the grid or between its points.
+    """
+
+    process: str
+    temp: float
+    path: Path
+    lengths: tuple
+    vdds: tuple
+    inputs: np.ndarray
+    plates: np.ndarray
+    currents: dict
+
+    def grid(self, length, vdd):
+        """The (vin, vplate) array of currents in A per um at a length and vdd of the table."""
+        return self.currents[self.pick(length, vdd)]
+
+    def current(self, length, vdd, vin, vplate):
+        """Current in A per um, bilinear in vin and vplate; refuses a point off the grid."""
+        vin, vplate = np.broadcast_arrays(np.asarray(vin, dtype=float), np.asarray(vplate, dtype=float))
+        k, s = between(self.inputs, vin, "vin")
+        j, t = between(self.plates, vplate, "vplate")
+        result = interpolate(self.grid(length, vdd), k, s, j, t, False)
+        return result if result.ndim else float(result)
+
+    def pick(self, length, vdd):
+        picked = []
+        for field, value, known, unit in (("length", length, self.lengths, "um"), ("vdd", vdd, self.vdds, "V")):
+            match = [item for item in known
+                     if isinstance(value, (int, float)) and not isinstance(value, bool) and abs(value - item) < 1e-9]
+            if not match:
+                raise TableError(field, f"{value!r} {unit} is not characterised in {self.path} "
+                                        f"({', '.join(f'{item:g}' for item in known)} {unit})")
+            picked.append(match[0])
+        return tuple(picked)
+
+
+def load_gate(process, temp, folder="tables", kit="sky130A"):
+    """The committed table of the input transmission gate at a process and temperature."""
+    check_process(process)
+    path = Path(folder) / gate_name(process, temp)
+    data = read_rows(path, {"device": GATE_DEVICE, "kit": kit, "process": process, "temp": temp_word(temp)},
+                     GATE_COLUMNS, kit)
+    if not data:
+        raise TableError("table", f"{path} holds no rows")
+    data = np.array(data)
+    axes = [np.array(sorted(set(data[:, k]))) for k in range(4)]
+    data = data[np.lexsort((data[:, 3], data[:, 2], data[:, 1], data[:, 0]))]
+    grid = np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, 4)
+    if (len(axes[2]) < 2 or not np.array_equal(axes[2], axes[3]) or len(data) != len(grid)
+            or not np.array_equal(data[:, :4], grid)):
+        raise TableError("table", f"{path} does not hold every length, vdd and the same vin and vplate grid once")
+    lengths, vdds = tuple(axes[0]), tuple(axes[1])
+    block = data[:, 4].reshape(tuple(len(axis) for axis in axes))
+    currents = {(length, vdd): np.ascontiguousarray(block[i, m])
+                for i, length in enumerate(lengths) for m, vdd in enumerate(vdds)}
+    return GateTable(process, float(temp), path, lengths, vdds, axes[2], axes[3], currents)

@@ -30,3 +30,14 @@ def here():
     os.chdir(ROOT)
     yield ROOT
     os.chdir(old)
+
+
+def sized_design(overrides=()):
+    """The default design with the switch bank of the sizing result that make writes."""
+    from fusref import design as designs, sizing
+
+    design = designs.load("designs/sar10.toml", overrides)
+    path = ROOT / "build" / "sizing" / "refbuf.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: make builds it before the tests run")
+    return designs.with_switches(design, sizing.read_result(path, designs.load("designs/sar10.toml"))["bank"])

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import sized_design
 from fusref import design as designs
 from fusref import kit, model, sizing
 from spice_runs import run_deck
@@ -90,7 +91,7 @@ def sized():
     try:
         if not RESULT.is_file():
             pytest.fail(f"{RESULT} is missing: make writes it before the tests run")
-        design = designs.load("designs/sar10.toml")
+        design = sized_design()
         context = sizing.Context(design)
         buffer = context.setting.build(sizing.read_result(RESULT, design)["choices"])
         yield context, buffer, context.setting.loop([buffer])

@@ -26,16 +26,14 @@ DRAINS = ("the sizing puts the stated 1 fF/um of drains on the pass gate beside 
           "the junctions that the netlister gives the schematic's drains")
 GAIN = "the tables' gate gain and pass-device g_m against the run's operating point"
 MISSES = {
-    ("tt", "p2_rad_s"): f"p2 309.7 against 319.7 Mrad/s (-3.13 %) and 303.1 against 318.6 Mrad/s (-4.86 %): {DRAINS}",
-    ("ss_hot", "gm_s"): f"G_m 3.512 against 3.632 mS (-3.28 %) at no load, 4.385 against 4.596 mS (-4.59 %) at 20 uA: "
+    ("tt", "p2_rad_s"): f"p2 296.7 against 308.1 Mrad/s (-3.70 %) and 290.1 against 305.6 Mrad/s (-5.06 %): {DRAINS}",
+    ("ss_hot", "gm_s"): f"G_m 3.624 against 3.615 mS (+0.23 %) at no load, 4.315 against 4.581 mS (-5.82 %) at 20 uA: "
                         f"{GAIN}",
-    ("ff_cold", "gm_s"): f"G_m 3.150 against 2.931 mS (+7.48 %) at no load, 4.884 against 4.610 mS (+5.94 %) at 20 uA: "
+    ("ff_cold", "gm_s"): f"G_m 3.098 against 2.916 mS (+6.25 %) at no load, 4.802 against 4.598 mS (+4.43 %) at 20 uA: "
                          f"{GAIN}",
-    ("ff_cold", "p2_rad_s"): f"p2 304.2 against 315.8 Mrad/s (-3.67 %) and 297.9 against 313.8 Mrad/s (-5.05 %): "
+    ("ff_cold", "p2_rad_s"): f"p2 291.2 against 303.1 Mrad/s (-3.93 %) and 284.9 against 299.5 Mrad/s (-4.90 %): "
                              f"{DRAINS}",
-    ("ff_hot", "gm_s"): f"G_m 5.048 against 4.978 mS (+1.41 %) at no load, 6.311 against 5.951 mS (+6.04 %) at 20 uA: "
-                        f"{GAIN}",
-    ("ff_hot", "p2_rad_s"): f"p2 474.6 against 506.1 Mrad/s (-6.23 %) and 468.8 against 504.2 Mrad/s (-7.01 %): "
+    ("ff_hot", "p2_rad_s"): f"p2 454.0 against 486.9 Mrad/s (-6.77 %) and 448.3 against 484.0 Mrad/s (-7.37 %): "
                             f"{DRAINS}",
 }
 
@@ -462,7 +460,14 @@ def test_model_takes_a_calibration_of_todays_netlist_only(sized, calibration, tm
     path = tmp_path / "calibration.json"
     path.write_text(json.dumps(calibration))
     rows = calibrate.measured_rows(path, design, list(CORNERS), data)
-    assert rows["c_d_f"][0] == calibration["conditions"]["tt"]["scaled"]["minimum"]["c_d_f"]
+    # the run's C_D of refbuf alone, with the switch bank's capacitance on vref that the sizing states
+    bank = data["switches"]["vref_farad"]["total"]
+    assert rows["c_d_f"][0] == pytest.approx(calibration["conditions"]["tt"]["scaled"]["minimum"]["c_d_f"] + bank,
+                                             rel=1e-12, abs=0)
+    assert bank > 0.5e-12
+    without = {key: value for key, value in data.items() if key != "switches"}
+    with pytest.raises(calibrate.CalibrationError, match="capacitance of the switch bank"):
+        calibrate.measured_rows(path, design, list(CORNERS), without)
     stale = dict(calibration, netlist_digest="0" * 64)
     path.write_text(json.dumps(stale))
     with pytest.raises(calibrate.CalibrationError, match="another netlist"):

@@ -94,30 +94,53 @@ def test_conditions_come_from_the_limits_file_then_the_crossings():
     assert design.limits == rows
 
 
-def test_switches_follow_the_provisional_rule():
+def test_switch_rule_holds_the_designers_choices():
     design = designs.load(SAR10)
-    assert sorted(design.switches) == sorted([f"b{k}" for k in range(10)] + ["bt"])
+    rule = design.switch_rule
+    assert design.switches == {}
+    assert rule.lengths == {kind: pytest.approx(0.15, rel=1e-9, abs=0) for kind in designs.DEVICES}
+    assert (rule.least_width, rule.greatest_width, rule.greatest_input_width, rule.finger_width) == (
+        pytest.approx(0.42, rel=1e-9, abs=0), pytest.approx(400, rel=1e-9, abs=0), pytest.approx(10, rel=1e-9, abs=0),
+        pytest.approx(5, rel=1e-9, abs=0))
+    assert rule.target == pytest.approx(0.25 / 1024, rel=1e-9, abs=0)
+    assert rule.fixed == {}
 
-    def up(width):
-        return math.ceil(round(width * 100, 6)) / 100
 
-    for k in range(11):
-        name = "bt" if k == 10 else f"b{k}"
-        switch = design.switches[name]
-        width = up(max(0.42, 0.1155 * 2 ** (0 if k == 10 else k)))
-        expected = {"ground": up(max(0.42, width / 4)), "input_nfet": up(max(0.42, width / 2)),
-                    "input_pfet": up(max(0.42, width / 2))}
-        if k < 10:
-            expected["reference"] = width
-        else:
-            assert switch.reference is None
-        for role, w in expected.items():
-            device = getattr(switch, role)
-            assert (device.w, device.l) == (pytest.approx(w, rel=1e-6, abs=0), pytest.approx(0.15, rel=1e-6, abs=0)), (name, role)
-            assert device.fingers == math.ceil(w / 5 - 1e-9), (name, role)
-            assert device.kind == ("pfet_01v8" if role in ("reference", "input_pfet") else "nfet_01v8")
-    assert design.switches["b9"].reference.w == pytest.approx(59.14, rel=1e-6, abs=0)
-    assert design.switches["b9"].reference.fingers == 12
+def test_a_file_that_fixes_every_device_has_its_bank():
+    design = designs.load(ROOT / "tests" / "cases" / "sar4.toml")
+    assert sorted(design.switches) == ["b0", "b1", "b2", "b3", "bt"]
+    assert design.switches["bt"].reference is None
+    assert design.switches["b3"].reference.kind == "pfet_01v8"
+
+
+def test_a_fixed_device_is_kept_and_the_rest_left_to_the_sizing(tmp_path):
+    path = garbled(tmp_path, 'settle_target = "0.25 LSB"\n',
+                   'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "20 um", l = "0.15 um", fingers = 4 }\n')
+    design = designs.load(path)
+    assert design.switches == {}
+    assert design.switch_rule.fixed["b9"]["reference"].w == pytest.approx(20, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("entry, field", [
+    ({"reference": {"device": "pfet_01v8", "w": 0.0, "l": 0.15, "fingers": 1}}, "switches.b0.reference"),
+    ({"reference": {"device": "pfet_01v8", "w": -1.0, "l": 0.15, "fingers": 1}}, "switches.b0.reference"),
+    ({"reference": {"device": "pfet_01v8", "w": 1.0, "l": 0.15, "fingers": 0}}, "switches.b0.reference"),
+    ({"reference": {"device": "nfet_01v8", "w": 1.0, "l": 0.15, "fingers": 1}}, "switches.b0.reference"),
+    ({"reference": None}, "switches.b0"),
+])
+def test_a_bank_with_a_size_not_above_zero_or_a_wrong_device_is_refused(entry, field):
+    part = {"w": 1.0, "l": 0.15, "fingers": 1}
+    good = {"reference": dict(part, device="pfet_01v8"), "ground": dict(part, device="nfet_01v8"),
+            "input_nfet": dict(part, device="nfet_01v8"), "input_pfet": dict(part, device="pfet_01v8")}
+    entries = {f"b{k}": dict(good) for k in range(10)}
+    entries["bt"] = {key: value for key, value in good.items() if key != "reference"}
+    designs.bank(entries, 10)
+    entries["b0"] = dict(good, **entry)
+    if entry == {"reference": None}:
+        del entries["b0"]["reference"]
+    with pytest.raises(designs.DesignError) as caught:
+        designs.bank(entries, 10)
+    assert caught.value.field == field
 
 
 def test_overrides_are_read_like_the_file():
@@ -205,17 +228,29 @@ def refused(tmp_path, capsys, path, *words):
     ('res = "high"\ncap = "high"', 'res = "high"', "crossing.ss_cold.cap"),
     ('name = "ff_hot_low"', 'name = "tt"', "crossing.tt.name"),
     ("vdd = 1.62", 'vdd = "1.62 V"', "crossing.ss_cold.vdd"),
-    ("[switch.b3]", "[switch.b13]", "switch.b13"),
-    ("[switch.bt]", "[switch.b10]", "switch.b10"),
-    ('[switch.b0]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n', "[switch.b0]\n",
-     "switch.b0.reference"),
-    ('[switch.bt]\n', '[switch.bt]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n',
+    ('settle_target = "0.25 LSB"\n', 'settle_target = "0.25 LSB"\n\n[switch.b13]\n', "switch.b13"),
+    ('settle_target = "0.25 LSB"\n',
+     'settle_target = "0.25 LSB"\n\n[switch.bt]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n',
      "switch.bt.reference"),
-    ('reference = { w = "59.14 um"', 'reference = { w = "59.14 nF"', "switch.b9.reference.w"),
-    ('reference = { w = "59.14 um", l = "0.15 um"', 'reference = { w = "59.14 um", l = "0.145 um"',
+    ('settle_target = "0.25 LSB"\n',
+     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 nF", l = "0.15 um", fingers = 12 }\n',
+     "switch.b9.reference.w"),
+    ('settle_target = "0.25 LSB"\n',
+     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.145 um", fingers = 12 }\n',
      "switch.b9.reference.l"),
-    ("fingers = 12", "fingers = 200", "switch.b9.reference.w"),
-    ("fingers = 12", "fingers = 0", "switch.b9.reference.fingers"),
+    ('settle_target = "0.25 LSB"\n',
+     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.15 um", fingers = 200 }\n',
+     "switch.b9.reference.w"),
+    ('settle_target = "0.25 LSB"', 'settle_target = "0.25 mV"', "switch.settle_target"),
+    ('greatest_width = "400 um"', 'greatest_width = "0.4 um"', "switch.greatest_width"),
+    ('greatest_input_width = "10 um"', 'greatest_input_width = "0.41 um"', "switch.greatest_input_width"),
+    ('least_width = "0.42 um"', 'least_width = "0.41 um"', "switch.least_width"),
+    ('input_pfet = "0.15 um" }', 'input_pfet = "0.145 um" }', "switch.length.input_pfet"),
+    (', input_pfet = "0.15 um" }', ' }', "switch.length.input_pfet"),
+    ('finger_width = "5 um"', 'finger_width = "0.2 um"', "switch.finger_width"),
+    ("ground_ratio = 0.25", "ground_ratio = 1.01", "switch.ground_ratio"),
+    ("ground_ratio = 0.25", 'ground_ratio = "0.25"', "switch.ground_ratio"),
+    ('drain_capacitance = "0.43 fF/um"', 'drain_capacitance = "0.43 fF"', "switch.drain_capacitance"),
     ('error_target = "0.65 LSB"', 'error_target = "0.65 mV"', "sizing.error_target"),
     ('mos_cap_density = "5 fF/um2"', 'mos_cap_density = "5 fF/um"', "sizing.mos_cap_density"),
     ("sine_cycles = 31", "sine_cycles = 32", "sizing.sine_cycles"),

@@ -231,7 +231,8 @@ def deck(design, inputs, codes):
 def test_load_sequence_against_ngspice(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    design = designs.load(SAR4)
+    # the deck's switches are ideal, so the switches' drains are left out of the load here
+    design = designs.load(SAR4, ['switch.drain_capacitance="0 F/m"'])
     assert design.top_parasitic == pytest.approx(40e-15, rel=1e-6, abs=0)
     inputs = [0.02 * design.vref, 0.30 * design.vref, 0.47 * design.vref, 0.53 * design.vref, 0.98 * design.vref]
     codes = [math.floor(value / design.vref * 16) for value in inputs]

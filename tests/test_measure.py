@@ -1,5 +1,6 @@
 """Figures of the loop and wake benches against hand values and an ngspice run of the loop probe."""
 
+import json
 import math
 import os
 import re
@@ -358,19 +359,33 @@ def test_reader_refuses_a_real_vector_for_a_complex_one(loop_run):
 
 # post scripts
 
-def write_wake(folder, copies):
-    """wake.txt as ngspice writes it, on the timeline of tests/cases/measure/wake.json: each copy quiet at its
-    level, then its errors at the six decision instants; supply_a 0.5 uA over the sleep window."""
+# the end of the six conversions after the wake, and a point past it
+TAIL = (1008e-6, 1009e-6)
+
+
+def write_wake(folder, copies, junction=(0.0, 0.0), tail=TAIL):
+    """wake.txt as ngspice writes it, on the timeline of tests/cases/measure/wake.json, with rows at the times of
+    tail after the last decision instant.
+
+    Each copy is quiet at its level, then at its errors at the six decision instants.  supply_a is 0.5 uA over
+    the sleep window, rises to 60 uA at the first decision, holds to 1008 us and rises to 150 uA at 1009 us.
+    junction_b is 0 but for 7 uA at 500 us in the sleep, junction[0] and junction[1] at the first and third
+    decisions and 10 uA at 1009 us.
+    """
     decisions = [WAKE + n * 1e-6 + 0.995e-6 for n in range(6)]
-    times = [0.0, 1e-6, 1.4e-6, 2e-6, 2.0001e-6, 500e-6, 902e-6, 1002e-6] + decisions + [1008e-6]
+    times = [0.0, 1e-6, 1.4e-6, 2e-6, 2.0001e-6, 500e-6, 902e-6, 1002e-6] + decisions + list(tail)
+    late = [time > 1008e-6 for time in tail]
     columns = []
     for level, errors in copies:
-        columns.append([level] * 8 + [level + error for error in errors] + [level + errors[-1]])
-    current = [40e-6] * 4 + [0.5e-6] * 4 + [60e-6] * 7
+        columns.append([level] * 8 + [level + error for error in errors] + [level + errors[-1]] * len(tail))
+    current = [40e-6] * 4 + [0.5e-6] * 4 + [60e-6] * 6 + [150e-6 if past else 60e-6 for past in late]
     # the boost node high through the sleep, falling from 1.8 V at the wake to 0 at the second decision
-    boost = [0.0] * 4 + [1.8] * 4 + [1.8, 0.0] + [0.0] * 5
-    lines = [" " + "".join(f"{name:<16}" for name in ("time", "vref_a", "vref_b", "vref_c", "supply_a", "boost_a"))]
-    for row in zip(times, *columns, current, boost):
+    boost = [0.0] * 4 + [1.8] * 4 + [1.8, 0.0] + [0.0] * (4 + len(tail))
+    well = [0.0] * 5 + [7e-6] + [0.0] * 2 + [junction[0], 0.0, junction[1], 0.0, 0.0, 0.0]
+    well += [10e-6 if past else 0.0 for past in late]
+    names = ("time", "vref_a", "vref_b", "vref_c", "supply_a", "boost_a", "junction_b")
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(times, *columns, current, boost, well):
         lines.append("".join(f"{value: .8e} " for value in row))
     (folder / "wake.txt").write_text("\n".join(lines) + "\n")
     return folder
@@ -388,7 +403,8 @@ def test_wake_post_end_to_end(tmp_path, low, high):
         copies.append((level, errors))
     figures = printed(post("wake_post.py", write_wake(tmp_path, copies), "--timeline", str(TIMELINE)))
     assert list(figures) == ["settle_us", "settle_fine_us", "settle_sleep_us", "settle_low_us", "settle_high_us",
-                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua", "active_ua", "boost_us"]
+                             "vq_sleep_mv", "vq_low_mv", "vq_high_mv", "sleep_ua", "active_ua", "boost_us",
+                             "burst_ua", "junction_ua", "junction_mean_ua"]
     settles = {copy: 0.995 + outside[copy] for copy in outside}
     for copy, value in settles.items():
         assert figures[f"settle_{copy}_us"] == pytest.approx(value, abs=1e-6)
@@ -401,6 +417,62 @@ def test_wake_post_end_to_end(tmp_path, low, high):
     assert figures["active_ua"] == pytest.approx(60.0, rel=1e-6, abs=0)
     # hand value: 1.8 V at the first decision, 0.995 us after the wake, falling linearly to 0 over the next 1 us
     assert figures["boost_us"] == pytest.approx(1.495, abs=1e-6)
+    assert figures["burst_ua"] == pytest.approx(BURST_UA, rel=1e-6, abs=0)
+    assert figures["junction_ua"] == 0 and figures["junction_mean_ua"] == 0
+
+
+# hand value: 0.5 to 60 uA over the first 0.995 us, 30.09875 uA us, then 60 uA for 5.005 us, 300.3 uA us, over 6 us
+BURST_UA = 330.39875 / 6
+
+
+@pytest.mark.parametrize("tail, refused", [((1008e-6,), False), ((1007.999e-6,), True)])
+def test_burst_current_against_hand_mean(tmp_path, tail, refused):
+    # the supply is 0.5 uA before the wake and rises to 150 uA after 1008 us, so a shifted window reads otherwise
+    folder = write_wake(tmp_path, [(1.0, [0.0] * 6)] * 3, tail=tail)
+    if refused:
+        with pytest.raises(measure.MeasureError, match="not a window inside the record") as error:
+            measure.wake_figures(folder, TIMELINE)
+        assert error.value.field == "burst"
+    else:
+        assert measure.wake_figures(folder, TIMELINE)["burst_ua"] == pytest.approx(BURST_UA, rel=1e-9, abs=0)
+
+
+def test_burst_follows_the_timeline_conversions(tmp_path):
+    timeline = tmp_path / "timeline.json"
+    data = json.loads(TIMELINE.read_text())
+    data["conversions"] = data["conversions"][:5]
+    timeline.write_text(json.dumps(data))
+    # hand value: as BURST_UA, with 60 uA for 4.005 us, over 5 us
+    figures = measure.wake_figures(write_wake(tmp_path, [(1.0, [0.0] * 6)] * 3), timeline)
+    assert figures["burst_ua"] == pytest.approx((30.09875 + 240.3) / 5, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("junction, peak, mean", [
+    # hand values: the mean over the first conversion is 0.5024875 of the first peak, from 0 at the wake to the
+    # peak at 0.995 us, then down to 0.995 of it at 1 us
+    ((3e-6, 1e-6), 3.0, 3 * 0.5024875),
+    ((1e-6, 3e-6), 3.0, 0.5024875),
+    # a reverse current of greater size is not the peak, the sign is kept
+    ((-5e-6, 1e-6), 1.0, -5 * 0.5024875),
+])
+def test_junction_peak_of_two_unequal_peaks(tmp_path, junction, peak, mean):
+    # 7 uA in the sleep and 10 uA after 1008 us lie outside the burst
+    figures = measure.wake_figures(write_wake(tmp_path, [(1.0, [0.0] * 6)] * 3, junction), TIMELINE)
+    assert figures["junction_ua"] == pytest.approx(peak, rel=1e-9, abs=0)
+    assert figures["junction_mean_ua"] == pytest.approx(mean, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("start, stop, expected", [(0.0, 3e-6, 3.0), (1.5e-6, 3e-6, 2.0), (2.5e-6, 3e-6, 0.75)])
+def test_peak_current_interpolates_its_ends(start, stop, expected):
+    times = np.array([0.0, 1e-6, 2e-6, 3e-6])
+    current = np.array([1.0, 3.0, 1.0, 0.5])
+    assert measure.peak_current(times, current, start, stop) == pytest.approx(expected, abs=1e-12)
+
+
+def test_peak_current_outside_the_record_is_refused():
+    with pytest.raises(measure.MeasureError, match="not a window inside") as error:
+        measure.peak_current(np.array([0.0, 1e-6]), np.array([1.0, 2.0]), 0.0, 1.1e-6)
+    assert error.value.field == "burst"
 
 
 BOOST_TIMES = np.array([0.0, 1e-6, 2e-6, 3e-6, 9e-6])
@@ -459,6 +531,9 @@ def quiet_wake(folder):
     (lambda folder: damage(folder / "wake.txt", 5, "e-", "x-"), ["wake.txt:6", "cannot read"]),
     (lambda folder: damage(folder / "wake.txt", 0, "vref_c", "vref_d"), ["vref_c", "no column"]),
     (lambda folder: damage(folder / "wake.txt", 0, "supply_a", "supply_b"), ["supply_a", "no column"]),
+    (lambda folder: damage(folder / "wake.txt", 0, "junction_b", "junction_a"), ["junction_b", "no column"]),
+    (lambda folder: damage(folder / "wake.txt", 9, "1.80000000e+00  0.00000000e+00", "1.80000000e+00  0.0000000o+00"),
+     ["wake.txt:10", "cannot read"]),
 ])
 def test_wake_post_refuses(tmp_path, spoil, words):
     spoil(quiet_wake(tmp_path))
@@ -469,6 +544,9 @@ def test_wake_post_refuses(tmp_path, spoil, words):
     ('"band"', '"limit"', ["band", "has no band"]),
     ('"quiet": [0, 2e-6]', '"quiet": [1.5e-6, 2e-6]', ["quiet", "less than the 1 us"]),
     ('"wake": 1.002e-3', '"wake": "1.002 ms"', ["wake", "not a finite number"]),
+    ('"conversion_period": 1e-6', '"period": 1e-6', ["conversion_period", "has no conversion_period"]),
+    ('"conversion_period": 1e-6', '"conversion_period": -1e-6', ["conversion_period", "not positive"]),
+    ('"conversions": [', '"conversions": 6, "ramp": [', ["conversions", "not a list"]),
 ])
 def test_wake_post_refuses_a_garbled_timeline(tmp_path, old, new, words):
     timeline = tmp_path / "timeline.json"

@@ -86,14 +86,16 @@ def test_decoupling_adds_up_to_the_sized_capacitance(sized, design):
     gate = [p for name, _, _, p in instances((ROOT / "cells" / "refbuf.spice").read_text()) if name == "Xdecap_gate"][0]
     table = tables.load("nfet_01v8", "tt", 27, ROOT / "tables")
     per_um = float(table.cgg(1.0, 1.0, 0.0))
-    total = cell + per_um * float(gate["w"]) * int(gate["m"])
+    # the switch bank's reference pfets on vref are part of C_D
+    total = cell + per_um * float(gate["w"]) * int(gate["m"]) + sized["switches"]["vref_farad"]["total"]
     assert total == pytest.approx(sized["decap"]["total"], rel=2e-3, abs=0)
 
 
-def test_switch_bank_has_the_design_file_switches(design):
+def test_switch_bank_has_the_sized_switches(sized, design):
     found = {name: (nodes, model, p) for name, nodes, model, p in
              instances((ROOT / "cells" / "cdac10_sw.spice").read_text())}
-    for key, switch in design.switches.items():
+    bank = designs.bank(sized["switches"]["bank"], design.bits)
+    for key, switch in bank.items():
         for role, part in (("reference", switch.reference), ("ground", switch.ground),
                            ("input_n", switch.input_nfet), ("input_p", switch.input_pfet)):
             if part is None:
@@ -102,8 +104,8 @@ def test_switch_bank_has_the_design_file_switches(design):
             nodes, model, p = found[f"X{role}_{key}"]
             assert model.endswith(part.kind) and float(p["w"]) == pytest.approx(part.w, rel=1e-6, abs=0)
             assert float(p["l"]) == part.l and int(p["nf"]) == part.fingers
-    # the reference pfets' n-well is on vref, as the model's tables take them
-    assert found["Xreference_b9"][0] == ["b9", "rb9", "vref", "vref"]
+    # the reference pfets' n-well has its own pin, which the benches tie to vref
+    assert found["Xreference_b9"][0] == ["b9", "rb9", "vref", "well"]
 
 
 @pytest.fixture(autouse=True)
@@ -209,32 +211,31 @@ def test_decap_cell_is_read_from_its_netlist(tmp_path):
         netlist.decap_cell_farad(tmp_path / "decap.spice")
 
 
-# the rule of the design file sizes the switches at ss_cold, and the skewed sf_cold, with its slow pfet, is slower
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="sf_cold (sf, 1.62 V, -40 C, high passives) is the slowest condition of every reference "
-                          "pfet, 10.04 ns for bit 9 against 5.24 ns at ss_cold; the tool sizes the switch bank at "
-                          "every condition in the next part (DR18, DR26)")
-def test_reference_switches_are_sized_at_the_cold_crossing(design):
-    # each bit's reference pfet charges its plates in about 5.2 ns at ss, 1.62 V, -40 C, the slowest condition
-    from fusref import buffer
-    library = buffer.Library(ROOT / "tables")
-    capacitances = design.capacitances[:-1]
-    slowest = {}
-    for condition in design.conditions:
-        reference, _ = buffer.switch_resistances(design, library, condition)
-        for bit, (resistance, capacitance) in enumerate(zip(reference[:-1], capacitances)):
-            tau = resistance * capacitance
-            if tau > slowest.get(bit, (0.0, ""))[0]:
-                slowest[bit] = (tau, condition.name)
-    assert {name for _, name in slowest.values()} == {"ss_cold"}
-    assert all(tau < 5.3e-9 for tau, _ in slowest.values())
-    assert all(tau > 5.0e-9 for bit, (tau, _) in slowest.items() if bit >= 2)
+def test_sized_bank_settles_at_every_condition_and_a_cold_one_binds(sized, design):
+    # DR18: what the sizing reports of its bank, every condition within the target at the decision instants
+    settling = sized["switches"]["settling_lsb"]
+    assert sorted(settling) == sorted(c.name for c in design.conditions)
+    target = design.switch_rule.target / design.lsb
+    errors = {name: abs(entry["conversion"]["lsb"]) for name, entry in settling.items()}
+    assert max(errors.values()) <= target
+    assert max(errors, key=errors.get) in ("ss_cold", "sf_cold", "fs_cold")
 
 
-def test_reference_switch_resistance_against_ngspice(tmp_path, design):
-    # the MSB's reference pfet at ss, -40 C, source and n-well on vref, 20 mV across: the tables' V / I against a run
+def test_every_ground_nfet_is_at_least_its_share_of_the_reference_pfet(sized, design):
+    # a plate that resets through a narrow nfet keeps the plate that joins vref drawing from it
+    bank = designs.bank(sized["switches"]["bank"], design.bits)
+    ratio = design.switch_rule.ground_ratio
+    for name in design.plate_names[:-1]:
+        assert bank[name].ground.w >= ratio * bank[name].reference.w - 0.01, name
+
+
+def test_reference_switch_resistance_against_ngspice(tmp_path):
+    # the MSB's reference pfet at ss, -40 C, source and n-well on vref, 20 mV across: the tables' V / I with the
+    # finger law against a run
+    from conftest import sized_design
     from fusref import buffer, kit
     from spice_runs import run_deck
+    design = sized_design()
     condition = next(c for c in design.conditions if c.name == "ss_cold")
     part = design.switches["b9"].reference
     reference, _ = buffer.switch_resistances(design, buffer.Library(ROOT / "tables"), condition)

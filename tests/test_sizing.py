@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import sized_design
 from fusref import buffer as circuit
 from fusref import design as designs
 from fusref import load
@@ -17,7 +18,7 @@ RESULT = ROOT / "build" / "sizing" / "refbuf.json"
 
 @pytest.fixture(scope="module")
 def context(here):
-    return sizing.Context(designs.load("designs/sar10.toml"))
+    return sizing.Context(sized_design())
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +56,7 @@ def test_current_that_cannot_be_judged_fails(currents):
 
 def test_area_that_leaves_no_decap_above_the_droop_bound_is_refused(here):
     # DR5: the buffer takes all but 1000 um2 of the area limit
-    design = designs.load("designs/sar10.toml", ['sizing.buffer_area="49000 um2"'])
+    design = sized_design(['sizing.buffer_area="49000 um2"'])
     with pytest.raises(sizing.SizingError, match="decap"):
         sizing.decap_bounds(sizing.Context(design))
 
@@ -66,12 +67,14 @@ def test_droop_bound_against_a_hand_value(context):
     share = circuit.split_decap(design, 1.0)
     # hand value: the largest edge, 5/16 C_tot V_ref with the parasitic term, at the high-capacitance corner,
     # over 50 mV, less its own C_eq, at the decap's own factor there; bit 8's plate also charges its own
-    # parasitics, V_ref against ground and every other plate and 2 V_ref against bit 9's, which falls
+    # parasitics, V_ref against ground with its switches' drains and every other plate and 2 V_ref against bit
+    # 9's, which falls
     high = [i for i, c in enumerate(context.conditions) if c.passives == "high"][0]
     factor = share["mim"] * context.setting.mim_factor[high] + share["mos"] * context.setting.gate_factor[high]
     total, floating = design.total_capacitance, design.total_capacitance + design.top_parasitic
     scale = context.setting.dac_factor[high]
-    ground, coupling = design.bottom_ground_farad[8], design.bottom_coupling_farad[8]
+    drains = sum(part.w for part in vars(design.switches["b8"]).values()) * 1e-6 * design.switch_rule.drain_capacitance
+    ground, coupling = design.bottom_ground_farad[8] + drains, design.bottom_coupling_farad[8]
     charge = scale * (total / 4 * design.vref * (1 + total / floating / 4)
                       + (ground + coupling.sum() + coupling[9]) * design.vref)
     ceq = scale * (total / 4 * (floating - total / 4) / floating + ground + coupling.sum())
@@ -136,10 +139,8 @@ def test_result_meets_the_current_and_error_and_draws_no_short_pfet(context, res
             assert part["l"] >= 0.35, name
 
 
-# the skewed conditions are run and reported, and bind once the buffer is sized for them
-@pytest.mark.xfail(raises=AssertionError, strict=True,
-                   reason="sf_hot (sf, 1.98 V, 125 C, low passives) is predicted at 151.4 uA with the kit's resistor "
-                          "law, over the 150 uA limit; the sizing judges the current at the corners and crossings")
+# the skewed conditions are run and reported, and bind once the buffer is sized for them; with the sized switch
+# bank sf_hot reads 144.8 uA
 def test_result_meets_the_current_at_the_skewed_conditions(context, result):
     skewed = [name for name in result["conditions"] if name not in context.judged]
     assert skewed == ["sf_cold", "sf_hot", "fs_cold", "fs_hot"]
@@ -307,7 +308,7 @@ def test_sleep_current_and_drift_at_ff_hot_against_hand_values(context, result):
 def short(here):
     """A context of 64-conversion loads at the corners and ss_cold, its least decap, and the conversions that a
     first candidate ranks worst."""
-    design = designs.load("designs/sar10.toml", ["sizing.ramp_conversions=64", "sizing.sine_points=64",
+    design = sized_design(["sizing.ramp_conversions=64", "sizing.sine_points=64",
                                                  "sizing.sine_cycles=7"])
     chosen = [c for c in design.conditions if c.kind == "corner" or c.name == "ss_cold"]
     context = sizing.Context(design, conditions=chosen)

@@ -146,13 +146,46 @@ def test_plate_states_hold_the_model_code(design, waves, timeline):
         assert held == conversion["code"] | 1
 
 
-def test_conversions_are_the_ones_the_sizing_ranks_worst(design, timeline):
+def test_conversions_are_the_highest_input_then_the_ones_the_sizing_ranks_worst(design, timeline):
     ramp = load.sequence(design, load.ramp(design.sizing.ramp_conversions, design.vref))
     # the sizing ranks the charge at its first condition
     charge = ramp.charge * buffer.dac_factor(design, design.conditions[0])
-    chosen = load.wake_conversions(charge, 6e-6, design.conversion_period)
-    assert [c["ramp_index"] for c in timeline["conversions"]] == list(chosen)
-    assert [c["input"] for c in timeline["conversions"]] == list(ramp.inputs[chosen])
+    # the five of greatest charge, the highest input not among them
+    ranked = load.wake_conversions(charge, 5e-6, design.conversion_period)
+    highest = design.sizing.ramp_conversions - 1
+    assert highest not in ranked
+    indices = [c["ramp_index"] for c in timeline["conversions"]]
+    assert indices == [highest] + list(ranked)
+    assert [c["input"] for c in timeline["conversions"]] == list(ramp.inputs[indices])
+
+
+def test_wake_starts_with_the_highest_input_of_the_ramp(design, timeline, waves):
+    conversions = timeline["conversions"]
+    assert len(conversions) == 6 and len(timeline["decisions"]) == 6 * BITS
+    highest = load.ramp(design.sizing.ramp_conversions, design.vref).max()
+    assert conversions[0]["input"] == highest and conversions[0]["code"] == 2 ** BITS - 1
+    assert all(c["input"] < highest for c in conversions[1:])
+    # the input is at its highest while the plates sample it after the wake
+    assert sample(waves, np.array([WAKE + BIT]))["vin"][0] == highest
+    assert timeline["conversion_period"] == pytest.approx(1e-6, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("inputs, charge, chosen", [
+    # the highest input first, then the two of greatest charge in the run's order
+    ([0.1, 0.2, 0.3, 0.4], [[3.0], [1.0], [2.0], [0.5]], [3, 0, 2]),
+    ([0.4, 0.3, 0.2, 0.1], [[0.5], [2.0], [1.0], [3.0]], [0, 1, 3]),
+    # the highest input among those of greatest charge is not repeated, the next in rank joins
+    ([0.1, 0.2, 0.3, 0.4], [[3.0], [1.0], [0.5], [2.0]], [3, 0, 1]),
+    ([0.4, 0.3, 0.2, 0.1], [[2.0], [0.5], [1.0], [3.0]], [0, 2, 3]),
+])
+def test_wake_from_high(inputs, charge, chosen):
+    assert load.wake_from_high(inputs, charge, 3e-6, 1e-6).tolist() == chosen
+
+
+def test_wake_from_high_refuses_inputs_unlike_the_charge():
+    for inputs in ([0.1, 0.2], [0.1, math.nan, 0.3]):
+        with pytest.raises(load.LoadError, match="inputs"):
+            load.wake_from_high(inputs, [[1.0], [2.0], [3.0]], 2e-6, 1e-6)
 
 
 @pytest.mark.parametrize("charge, chosen", [

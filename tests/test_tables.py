@@ -95,6 +95,8 @@ def test_committed_tables_cover_the_design():
     expected = {tables.file_name(device, process, temp) for device in tables.DEVICES for process, temp in pairs}
     expected |= {tables.follower_name(process, temp) for process, temp in pairs}
     expected |= {bias.file_name(process, temp) for process, temp in pairs}
+    expected |= {tables.gate_name(process, temp) for process, temp in pairs}
+    expected |= {tables.file_name(device, process, temp, 2) for device in tables.DEVICES for process, temp in pairs}
     assert {path.name for path in TABLES.glob("*.csv")} == expected
 
 
@@ -445,3 +447,152 @@ def test_stack_refuses_another_device_and_a_wrong_count_of_points():
         stack.at([0.0, 0.1], [0.5, 0.5])
     with pytest.raises(tables.TableError):
         tables.Stack([], 1.0)
+
+
+def test_gate_tables_hold_the_supplies_of_the_design():
+    conditions = design.load(DESIGN).conditions
+    for process, temp in tables.condition_pairs(conditions):
+        gate = tables.load_gate(process, temp, TABLES)
+        assert gate.path.read_text().splitlines()[0] == "# written by: python3 -m fusref tables designs/sar10.toml"
+        assert gate.vdds == tuple(sorted({item.vdd for item in conditions
+                                          if (item.process, float(item.temp)) == (process, temp)}))
+        assert gate.lengths == tables.LENGTHS and tuple(gate.inputs) == tables.GATE_INPUTS
+        assert tuple(gate.plates) == tables.GATE_PLATES
+
+
+def test_gate_point_against_a_fresh_run(tmp_path):
+    # an nfet and a pfet 5 um by 0.15 um from vin 0.7 V to a plate at 0.75 V, at ss, -40 C and 1.62 V
+    from spice_runs import run_deck
+    deck = "\n".join([
+        "* gate point", f'.lib "{kit.library()}" ss', ".temp -40", ".option gmin=1e-15",
+        "vdd vdd 0 dc 1.62", "vin in 0 dc 0.7", "vplate plate 0 dc 0.75",
+        "xn plate vdd in 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1",
+        "xp plate 0 in vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1",
+        ".control", "set wr_singlescale", "set wr_vecnames", "op",
+        # ngspice's branch current runs into the source's positive node, so the plate drives -i(vplate)
+        "let current = -i(vplate) / 5", "setplot new", "let current = op1.current",
+        "wrdata edge.txt current", ".endc", ".end", ""])
+    fresh = run_deck(deck, tmp_path / "run", ["current"], "ss -40 C", 120)[0]
+    stored = tables.load_gate("ss", -40, TABLES).current(0.15, 1.62, 0.7, 0.75)
+    assert fresh > 1e-6
+    assert stored == pytest.approx(fresh, rel=0.01, abs=0)
+
+
+@pytest.mark.parametrize("process, temp, vdd", [("tt", 27, 1.8), ("ss", -40, 1.62), ("ff", 125, 1.98)])
+def test_gate_current_is_none_at_the_input_and_changes_sign_across_it(process, temp, vdd):
+    gate = tables.load_gate(process, temp, TABLES)
+    # on the grid and between its points, where the bilinear current must stay at the junctions' leakage
+    vin = np.linspace(0.01, 0.99, 99)
+    for length in tables.LENGTHS:
+        assert np.all(np.abs(gate.current(length, vdd, vin, vin)) < 1e-13)
+        # at ss, -40 C and 1.62 V the gate of 0.35 um passes only 0.6 nA/um at 10 mV near vin 1.0 V
+        assert np.all(gate.current(length, vdd, vin, vin + 0.01) > 1e-12)
+        assert np.all(gate.current(length, vdd, vin, vin - 0.01) < -1e-12)
+    grid = gate.current(0.15, vdd, np.array(tables.GATE_INPUTS)[:, None], np.array(tables.GATE_PLATES))
+    assert grid.shape == (21, 21) and np.all(np.abs(np.diag(grid)) < 1e-13)
+
+
+def test_gate_reader_gives_the_grid_and_is_bilinear():
+    gate = tables.load_gate("sf", -40, TABLES)
+    rows = rows_of(TABLES / tables.gate_name("sf", -40))
+    for row in (rows[0], rows[777], rows[-1]):
+        args = (row["length_um"], row["vdd"], row["vin"], row["vplate"])
+        # the top of the grid is reached as a blend of weight 1, which leaves a rounding of 1e-20 A/um
+        assert gate.current(*args) == pytest.approx(row["current"], rel=1e-12, abs=1e-18)
+    corners = [gate.current(0.35, 1.62, vin, vplate) for vin in (0.3, 0.35) for vplate in (0.5, 0.55)]
+    assert gate.current(0.35, 1.62, 0.32, 0.53) == pytest.approx(
+        0.6 * (0.4 * corners[0] + 0.6 * corners[1]) + 0.4 * (0.4 * corners[2] + 0.6 * corners[3]), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("length, vdd, vin, vplate, field", [
+    (0.15, 1.8, 0.5, 0.5, "vdd"), (0.15, 1.63, 0.5, 0.5, "vdd"), (0.25, 1.62, 0.5, 0.5, "length"),
+    (0.15, 1.62, 1.01, 0.5, "vin"), (0.15, 1.62, -0.01, 0.5, "vin"), (0.15, 1.62, 0.5, 1.05, "vplate"),
+    (0.15, 1.62, float("nan"), 0.5, "vin")])
+def test_gate_point_off_the_table_is_refused(length, vdd, vin, vplate, field):
+    gate = tables.load_gate("ss", -40, TABLES)
+    with pytest.raises(tables.TableError) as error:
+        gate.current(length, vdd, vin, vplate)
+    assert error.value.field == field
+    if field == "vdd":
+        assert f"{vdd!r} V" in str(error.value) and "(1.62 V)" in str(error.value)
+    assert gate.current(0.15, 1.62, 1.0, 0.0) < 0 < gate.current(0.15, 1.62, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("change, field", [("number", "table"), ("row", "table"), ("twice", "table"),
+                                           ("short", "table"), ("header", "table"), ("device", "device"),
+                                           ("process", "process")])
+def test_garbled_gate_table_is_refused(tmp_path, change, field):
+    name = tables.gate_name("ss", -40)
+    lines = (TABLES / name).read_text().splitlines()
+    at = 300
+    if change == "number":
+        lines[at] = lines[at].replace(",", ",x", 1)
+    elif change == "row":
+        del lines[at]
+    elif change == "twice":
+        lines[at] = lines[at + 1]
+    elif change == "short":
+        lines = lines[:at]
+    elif change == "header":
+        lines[8] = lines[8].replace("vin,vplate", "vplate,vin")
+    elif change == "device":
+        lines[1] = "# device: nfet_01v8"
+    else:
+        lines[3] = "# process: tt"
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError) as error:
+        tables.load_gate("ss", -40, tmp_path)
+    assert error.value.field == field
+
+
+def test_missing_gate_table_or_kit_is_refused(tmp_path):
+    with pytest.raises(tables.TableError, match="gate_ss_m40.csv: no such file"):
+        tables.load_gate("ss", -40, tmp_path)
+    with pytest.raises(tables.TableError) as error:
+        tables.load_gate("ss", -40, TABLES, kit="nokit")
+    assert error.value.field == "kit" and "nokit" in str(error.value)
+
+
+def test_gate_whose_current_does_not_change_sign_is_refused(tmp_path):
+    good = [(0.15, 1.62, 0.5, 0.45, -1e-5), (0.15, 1.62, 0.5, 0.5, 1e-15), (0.15, 1.62, 0.5, 0.55, 1e-5)]
+    tables.check_gate(good, "case")
+    for bad in ((0.15, 1.62, 0.5, 0.45, 1e-5), (0.15, 1.62, 0.5, 0.55, -1e-5), (0.15, 1.62, 0.5, 0.55, 0.0)):
+        with pytest.raises(tables.TableError, match=f"vin 0.5 V, vplate {bad[3]:g} V") as error:
+            tables.check_gate(good[:1] + [bad], "case")
+        assert error.value.field == "current"
+    with pytest.raises(tables.TableError) as error:
+        tables.characterise_gate("ss", -40, [1.8, 1.62], tmp_path / "run")
+    assert error.value.field == "vdd" and not (tmp_path / "run").exists()
+
+
+def many_finger_current(tmp_path, fingers):
+    """ngspice's current per um of a pfet 5 um a finger by 0.15 um, V_SG 1.0 V and V_SD 0.5 V, at sf, -40 C."""
+    from spice_runs import run_deck
+    width = 5 * fingers
+    deck = "\n".join([
+        "* pfet in fingers", f'.lib "{kit.library()}" sf', ".temp -40", ".option gmin=1e-15",
+        "vs s 0 dc 1.0", "vd d 0 dc 0.5", "vg g 0 dc 0",
+        f"x1 d g s s sky130_fd_pr__pfet_01v8 w={width} l=0.15 nf={fingers}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "op",
+        f"let current = i(vd) / {width}", "setplot new", "let current = op1.current",
+        "wrdata edge.txt current", ".endc", ".end", ""])
+    return run_deck(deck, tmp_path / f"nf{fingers}", ["current"], "sf -40 C", 120)[0]
+
+
+def test_two_finger_table_against_a_fresh_run(tmp_path):
+    stored = tables.load("pfet_01v8", "sf", -40, TABLES, fingers=2).current(0.15, 1.0, 0.5)
+    assert stored == pytest.approx(many_finger_current(tmp_path, 2), rel=0.01, abs=0)
+
+
+def test_finger_law_against_a_twelve_finger_run(tmp_path):
+    # the law from the tables of one and two fingers, I(12) = I(1) + 2 (I(2) - I(1)) 11/12, against ngspice; at this
+    # bias twelve fingers carry about 10 % more per um than one, which the test also holds
+    from fusref import buffer
+    condition = next(c for c in design.load(DESIGN).conditions if c.name == "sf_cold")
+    part = design.Device("pfet_01v8", 60.0, 0.15, 12)
+    library = buffer.Library(TABLES)
+    single = float(tables.load("pfet_01v8", "sf", -40, TABLES).current(0.15, 1.0, 0.5))
+    law = single * buffer.finger_factor(library, "pfet_01v8", condition, part, 1.0, 0.5)
+    fresh = many_finger_current(tmp_path, 12)
+    assert law == pytest.approx(fresh, rel=0.01, abs=0)
+    assert fresh / single == pytest.approx(1.10, abs=0.03)

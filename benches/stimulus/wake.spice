@@ -107,28 +107,26 @@ vrb1 rb1 0 pwl(
 + 0 {vdd}
 + 0.00100283383333 {vdd}
 + 0.00100283393333 0
-+ 0.00100291666667 0
-+ 0.00100291676667 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.00100383383333 {vdd}
 + 0.00100383393333 0
-+ 0.001004 0
-+ 0.0010040001 {vdd}
++ 0.00100391666667 0
++ 0.00100391676667 {vdd}
 + 0.00100483383333 {vdd}
 + 0.00100483393333 0
-+ 0.00100491666667 0
-+ 0.00100491676667 {vdd}
++ 0.001005 0
++ 0.0010050001 {vdd}
 + 0.00100583383333 {vdd}
 + 0.00100583393333 0
 + 0.00100591666667 0
 + 0.00100591676667 {vdd}
 + 0.00100683383333 {vdd}
 + 0.00100683393333 0
-+ 0.001007 0
-+ 0.0010070001 {vdd}
++ 0.00100691666667 0
++ 0.00100691676667 {vdd}
 + 0.00100783383333 {vdd}
 + 0.00100783393333 0
-+ 0.00100791666667 0
-+ 0.00100791676667 {vdd}
 + )
 vrb2 rb2 0 pwl(
 + 0 {vdd}
@@ -142,41 +140,43 @@ vrb2 rb2 0 pwl(
 + 0.0010040001 {vdd}
 + 0.0010047505 {vdd}
 + 0.0010047506 0
-+ 0.00100483333333 0
-+ 0.00100483343333 {vdd}
++ 0.001005 0
++ 0.0010050001 {vdd}
 + 0.0010057505 {vdd}
 + 0.0010057506 0
-+ 0.001006 0
-+ 0.0010060001 {vdd}
++ 0.00100583333333 0
++ 0.00100583343333 {vdd}
 + 0.0010067505 {vdd}
 + 0.0010067506 0
-+ 0.00100683333333 0
-+ 0.00100683343333 {vdd}
++ 0.001007 0
++ 0.0010070001 {vdd}
 + 0.0010077505 {vdd}
 + 0.0010077506 0
++ 0.00100783333333 0
++ 0.00100783343333 {vdd}
 + )
 vrb3 rb3 0 pwl(
 + 0 {vdd}
 + 0.00100266716667 {vdd}
 + 0.00100266726667 0
-+ 0.00100275 0
-+ 0.0010027501 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.00100366716667 {vdd}
 + 0.00100366726667 0
 + 0.00100375 0
 + 0.0010037501 {vdd}
 + 0.00100466716667 {vdd}
 + 0.00100466726667 0
-+ 0.001005 0
-+ 0.0010050001 {vdd}
++ 0.00100475 0
++ 0.0010047501 {vdd}
 + 0.00100566716667 {vdd}
 + 0.00100566726667 0
 + 0.001006 0
 + 0.0010060001 {vdd}
 + 0.00100666716667 {vdd}
 + 0.00100666726667 0
-+ 0.00100675 0
-+ 0.0010067501 {vdd}
++ 0.001007 0
++ 0.0010070001 {vdd}
 + 0.00100766716667 {vdd}
 + 0.00100766726667 0
 + 0.00100775 0
@@ -202,8 +202,8 @@ vrb4 rb4 0 pwl(
 + 0.0010060001 {vdd}
 + 0.00100658383333 {vdd}
 + 0.00100658393333 0
-+ 0.00100666666667 0
-+ 0.00100666676667 {vdd}
++ 0.001007 0
++ 0.0010070001 {vdd}
 + 0.00100758383333 {vdd}
 + 0.00100758393333 0
 + 0.00100766666667 0
@@ -213,8 +213,8 @@ vrb5 rb5 0 pwl(
 + 0 {vdd}
 + 0.0010025005 {vdd}
 + 0.0010025006 0
-+ 0.00100258333333 0
-+ 0.00100258343333 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.0010035005 {vdd}
 + 0.0010035006 0
 + 0.00100358333333 0
@@ -229,8 +229,8 @@ vrb5 rb5 0 pwl(
 + 0.00100558343333 {vdd}
 + 0.0010065005 {vdd}
 + 0.0010065006 0
-+ 0.001007 0
-+ 0.0010070001 {vdd}
++ 0.00100658333333 0
++ 0.00100658343333 {vdd}
 + 0.0010075005 {vdd}
 + 0.0010075006 0
 + )
@@ -238,8 +238,8 @@ vrb6 rb6 0 pwl(
 + 0 {vdd}
 + 0.00100241716667 {vdd}
 + 0.00100241726667 0
-+ 0.0010025 0
-+ 0.0010025001 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.00100341716667 {vdd}
 + 0.00100341726667 0
 + 0.0010035 0
@@ -265,8 +265,8 @@ vrb7 rb7 0 pwl(
 + 0 {vdd}
 + 0.00100233383333 {vdd}
 + 0.00100233393333 0
-+ 0.00100241666667 0
-+ 0.00100241676667 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.00100333383333 {vdd}
 + 0.00100333393333 0
 + 0.00100341666667 0
@@ -292,8 +292,8 @@ vrb8 rb8 0 pwl(
 + 0 {vdd}
 + 0.0010022505 {vdd}
 + 0.0010022506 0
-+ 0.00100233333333 0
-+ 0.00100233343333 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.0010032505 {vdd}
 + 0.0010032506 0
 + 0.00100333333333 0
@@ -319,8 +319,8 @@ vrb9 rb9 0 pwl(
 + 0 {vdd}
 + 0.00100216716667 {vdd}
 + 0.00100216726667 0
-+ 0.00100225 0
-+ 0.0010022501 {vdd}
++ 0.001003 0
++ 0.0010030001 {vdd}
 + 0.00100316716667 {vdd}
 + 0.00100316726667 0
 + 0.00100325 0
@@ -379,22 +379,18 @@ vg1 g1 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.00100283333333 {vdd}
 + 0.00100283343333 0
-+ 0.00100291716667 0
-+ 0.00100291726667 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.00100383333333 {vdd}
 + 0.00100383343333 0
++ 0.00100391716667 0
++ 0.00100391726667 {vdd}
++ 0.001004 {vdd}
++ 0.0010040001 0
 + 0.00100416716667 0
 + 0.00100416726667 {vdd}
 + 0.00100483333333 {vdd}
 + 0.00100483343333 0
-+ 0.00100491716667 0
-+ 0.00100491726667 {vdd}
-+ 0.001005 {vdd}
-+ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100583333333 {vdd}
@@ -407,12 +403,14 @@ vg1 g1 0 pwl(
 + 0.00100616726667 {vdd}
 + 0.00100683333333 {vdd}
 + 0.00100683343333 0
++ 0.00100691716667 0
++ 0.00100691726667 {vdd}
++ 0.001007 {vdd}
++ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100783333333 {vdd}
 + 0.00100783343333 0
-+ 0.00100791716667 0
-+ 0.00100791726667 {vdd}
 + )
 vg2 g2 0 pwl(
 + 0 {vdd}
@@ -430,26 +428,24 @@ vg2 g2 0 pwl(
 + 0.00100416726667 {vdd}
 + 0.00100475 {vdd}
 + 0.0010047501 0
-+ 0.00100483383333 0
-+ 0.00100483393333 {vdd}
-+ 0.001005 {vdd}
-+ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100575 {vdd}
 + 0.0010057501 0
++ 0.00100583383333 0
++ 0.00100583393333 {vdd}
++ 0.001006 {vdd}
++ 0.0010060001 0
 + 0.00100616716667 0
 + 0.00100616726667 {vdd}
 + 0.00100675 {vdd}
 + 0.0010067501 0
-+ 0.00100683383333 0
-+ 0.00100683393333 {vdd}
-+ 0.001007 {vdd}
-+ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100775 {vdd}
 + 0.0010077501 0
++ 0.00100783383333 0
++ 0.00100783393333 {vdd}
 + )
 vg3 g3 0 pwl(
 + 0 {vdd}
@@ -459,10 +455,6 @@ vg3 g3 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.00100266666667 {vdd}
 + 0.00100266676667 0
-+ 0.0010027505 0
-+ 0.0010027506 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.00100366666667 {vdd}
@@ -475,6 +467,10 @@ vg3 g3 0 pwl(
 + 0.00100416726667 {vdd}
 + 0.00100466666667 {vdd}
 + 0.00100466676667 0
++ 0.0010047505 0
++ 0.0010047506 {vdd}
++ 0.001005 {vdd}
++ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100566666667 {vdd}
@@ -483,10 +479,6 @@ vg3 g3 0 pwl(
 + 0.00100616726667 {vdd}
 + 0.00100666666667 {vdd}
 + 0.00100666676667 0
-+ 0.0010067505 0
-+ 0.0010067506 {vdd}
-+ 0.001007 {vdd}
-+ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100766666667 {vdd}
@@ -518,10 +510,6 @@ vg4 g4 0 pwl(
 + 0.00100616726667 {vdd}
 + 0.00100658333333 {vdd}
 + 0.00100658343333 0
-+ 0.00100666716667 0
-+ 0.00100666726667 {vdd}
-+ 0.001007 {vdd}
-+ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100758333333 {vdd}
@@ -537,10 +525,6 @@ vg5 g5 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.0010025 {vdd}
 + 0.0010025001 0
-+ 0.00100258383333 0
-+ 0.00100258393333 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.0010035 {vdd}
@@ -569,6 +553,10 @@ vg5 g5 0 pwl(
 + 0.00100616726667 {vdd}
 + 0.0010065 {vdd}
 + 0.0010065001 0
++ 0.00100658383333 0
++ 0.00100658393333 {vdd}
++ 0.001007 {vdd}
++ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.0010075 {vdd}
@@ -582,10 +570,6 @@ vg6 g6 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.00100241666667 {vdd}
 + 0.00100241676667 0
-+ 0.0010025005 0
-+ 0.0010025006 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.00100341666667 {vdd}
@@ -633,10 +617,6 @@ vg7 g7 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.00100233333333 {vdd}
 + 0.00100233343333 0
-+ 0.00100241716667 0
-+ 0.00100241726667 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.00100333333333 {vdd}
@@ -684,10 +664,6 @@ vg8 g8 0 pwl(
 + 0.00100216726667 {vdd}
 + 0.00100225 {vdd}
 + 0.0010022501 0
-+ 0.00100233383333 0
-+ 0.00100233393333 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.00100316716667 0
 + 0.00100316726667 {vdd}
 + 0.00100325 {vdd}
@@ -731,10 +707,6 @@ vg9 g9 0 pwl(
 + 0 {vdd}
 + 0.001002 {vdd}
 + 0.0010020001 0
-+ 0.0010022505 0
-+ 0.0010022506 {vdd}
-+ 0.001003 {vdd}
-+ 0.0010030001 0
 + 0.0010032505 0
 + 0.0010032506 {vdd}
 + 0.001004 {vdd}
@@ -796,15 +768,15 @@ vforce force 0 pwl(
 + 0.0010019991 0
 + )
 vvin vin 0 pwl(
-+ 0 0.02099609375
-+ 0.00100217666667 0.02099609375
-+ 0.00100217676667 0.02294921875
-+ 0.00100317666667 0.02294921875
-+ 0.00100317676667 0.02392578125
-+ 0.00100417666667 0.02392578125
-+ 0.00100417676667 0.02880859375
-+ 0.00100517666667 0.02880859375
-+ 0.00100517676667 0.03466796875
-+ 0.00100617666667 0.03466796875
-+ 0.00100617676667 0.03662109375
++ 0 0.99951171875
++ 0.00100217666667 0.99951171875
++ 0.00100217676667 0.02099609375
++ 0.00100317666667 0.02099609375
++ 0.00100317676667 0.02294921875
++ 0.00100417666667 0.02294921875
++ 0.00100417676667 0.02392578125
++ 0.00100517666667 0.02392578125
++ 0.00100517676667 0.02880859375
++ 0.00100617666667 0.02880859375
++ 0.00100617676667 0.03466796875
 + )

@@ -16,6 +16,16 @@ vcm = "0.5 V"
 vref = "1.0 V"
 vdd = "1.8 V"
 
+[switch]
+length = { reference = "0.15 um", ground = "0.15 um", input_nfet = "0.15 um", input_pfet = "0.15 um" }
+least_width = "0.42 um"
+greatest_width = "400 um"
+greatest_input_width = "10 um"
+finger_width = "5 um"
+ground_ratio = 0.25
+drain_capacitance = "0.43 fF/um"
+settle_target = "0.25 LSB"
+
 [switch.b0]
 reference = { w = "0.42 um", l = "0.15 um", fingers = 1 }
 ground = { w = "0.42 um", l = "0.15 um", fingers = 1 }
