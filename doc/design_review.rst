@@ -58,7 +58,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        In the model the switches too deliver each edge's charge through the large-signal current of the reference pfets.
        A pfet passing 1.0 V saturates, and at ``tt`` the pfet table gives it 12.7 uA/um at a V_SD of 0.5 V, where its resistance at 20 mV would give 35 uA/um.
        ``tests/test_model_spice.py`` runs one worst edge in ngspice with an ideal VCCS into R1 and C at the gate, the kit's pfet_01v8 and nfet_01v8 and 100 pF, and the model agrees within 1.5 % at ``tt`` and 6.5 % at ``ss_hot``, where the model with a linear pass device reads 6 and 3 times too high.
-       ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice, and the tables' loop without the calibration reads 37 % high at ``tt`` and 55 % at ``ss_hot`` at the decision instant, listed as misses for the reason of DR14.
+       ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice, and the tables' loop without the calibration reads 52 % high at ``tt`` and 62 % at ``ss_hot`` at the decision instant, listed as misses for the reason of DR14.
        On the whole converting buffer the calibrated model reads within 17.3 % of ngspice at every corner, in ``sar`` and in ``sine`` (DR1).
    * - DR3
      - serious
@@ -283,13 +283,13 @@ The sizing carries the parts of them that belong to the tool.
    * - DR15
      - serious
      - A pfet passing 1.0 V has an R_on W of 14.4 kohm um at ``tt`` and 62.4 at ss, -40 C, so one switch resistance cannot serve every corner.
-     - The design file gives the switch devices, and the model takes each switch's resistance at the condition from the tables.
+     - The sizing picks the switch devices, and the model takes each switch's resistance at the condition from the tables.
      - Covered in the model, and on the schematic at the four corners.
-       ``designs/sar10.toml`` gives W, L and fingers of every switch.
-       The model takes each reference switch's current curve at the condition from the pfet table, at V_SG equal to ``vref`` and with the body at the source, and the ground nfets' resistance at a V_DS of 20 mV.
+       The sizing result gives W, L and fingers of every switch (DR18).
+       The model takes each reference switch's current curve at the condition from the pfet table, at V_SG equal to ``vref`` and with the body at the source, and the ground nfets' resistance at a V_DS of 20 mV, each with the current that the kit's devices gain per um in many fingers, from the tables of one and of two fingers.
        ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %, and ``tests/test_model.py`` holds the switches' delivery to hand values.
        ``sar`` and ``sine`` run the switch bank's schematic at the four corners, where the model reads within 17.3 % of ngspice (DR1).
-       ``make crossings`` runs the cold crossing and the skewed cold conditions, where R_on W is largest, and the switch bank misses there (DR18).
+       ``tests/test_netlist.py`` holds the b9 pfet's V / I at ``ss_cold`` to an ngspice run within 5 %, and ``tests/test_tables.py`` holds the finger law to a run of twelve fingers within 1 %.
    * - DR16
      - moderate
      - The mean of ``vref`` while converting sits I_avg / G_m below its idle level, and a start transient biases V_q.
@@ -328,9 +328,11 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - serious
      - At ss, 1.62 V, -40 C a reference pfet at L 0.15 um has a |V_th| of 0.91 V against a V_SG of at most V_ref, so the bit-8 plate still draws 18 uA at its decision instant and ``ref_error`` reads 8.04 mV.
      - The tool sizes the switch bank at every condition, and ``ss_cold`` or ``sf_cold`` becomes a sign-off corner.
-     - Not built yet, in the part that sizes the switch bank.
-       ``make crossings`` runs every bench at ``ss_cold`` and reads 8.039 mV on ``sar`` and a ``settle_us`` of 5.578 us (Sizing of the reference buffer, section Every condition).
-       ``tests/test_netlist.py`` lists as a strict miss that the design file's rule sizes the switches at ``ss_cold``, while ``sf_cold`` is slower for every bit.
+     - Covered in the tool for the switch bank, and the corner waits for the buffer's re-centring.
+       ``fusref size`` sizes every plate's switches so that the plates leave at most 0.25 LSB on the top plate at each decision instant at all fifteen conditions, 0.182 LSB at worst at ``sf_cold`` (Sizing of the reference buffer, section The switch bank).
+       ``tests/test_switches.py`` holds the plates' integration to the closed-form exponential from the kicked start at ``sf_cold`` within 2 %, and one edge of bit 8 at ``sf_cold`` to an ngspice run of the switch bank with the extracted ``cdac10`` on an ideal 1.0 V reference, -11.17 LSB against -9.51 LSB with the reference pfets narrowed, and within 0.01 LSB as sized.
+       It also holds the refusal of a bank that no width within the bound can settle, naming the worse of two missing bits in both orders.
+       The buffer's remaining error at the cold conditions is in ``make crossings`` (Sizing of the reference buffer, section Every condition).
    * - DR19
      - serious
      - The sizing balances for the kit's resistor law while sign-off judges ngspice's, which drops tc1 and tc2.
@@ -341,8 +343,9 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - serious
      - ``active_ua`` at ``ff_hot`` with the kit's resistor law is 1.25 uA from the limit, and the burst after ``en`` rises is not measured.
      - The sizing keeps 140 uA at every condition under both laws, and ``wake`` prints ``burst_ua``.
-     - Not built yet, in the parts that size the switch bank and re-centre the buffer.
-       ``make crossings`` reads the kit law's ``active_ua`` at every condition.
+     - Partly covered, the 140 uA aim waits for the buffer's re-centring.
+       ``wake`` prints ``burst_ua``, 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot`` in sign-off, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
+       The sizing predicts 142.9 uA at ``ff_hot`` and 145.3 uA at ``sf_hot`` with the kit's factor, and ``make crossings`` reads the kit law's ``active_ua`` at every condition.
    * - DR21
      - serious
      - More bias for the cold end costs about four times as much current at the hot end.
@@ -352,8 +355,9 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - serious
      - A wake window shorter than 6 conversions leaves ``burst_ua`` undefined.
      - ``wake`` keeps its 6 conversions after the edge of ``en``.
-     - Partly covered.
-       ``wake`` converts for 6 conversions after the edge of ``en``, and ``burst_ua`` is not built yet.
+     - Covered on the schematic.
+       ``wake`` converts for 6 conversions after the edge of ``en``, the first of the ramp's highest input, and prints ``burst_ua`` over them, 95.2 to 155.1 uA at the corners in sign-off.
+       ``tests/test_measure.py`` holds ``burst_ua`` to a hand mean on a synthetic record, and refuses a record that ends inside the six conversions, a missing one and a garbled one, and ``tests/test_stimulus.py`` holds the six conversions and the first one's input.
    * - DR23
      - serious
      - Once ``refbuf`` is drawn, the kit-law runs that swap a scaled schematic in would simulate the unscaled extracted netlist.

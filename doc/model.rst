@@ -125,10 +125,10 @@ An ngspice run of a 4-bit DAC with ideal switches and a 40 fF top-plate parasiti
 Device tables
 -------------
 
-``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 22 tables and 11 follower tables, and writes them to ``tables/``.
+``make tables`` characterises nfet_01v8 and pfet_01v8 in ngspice at every process and temperature that a condition of the design uses, 22 tables of one finger, 22 of two fingers and 11 follower tables, and writes them to ``tables/``.
 The eleven pairs are ``tt`` at 27 C, ``ss`` and ``ff`` at -40, 27 and 125 C, and ``sf`` and ``fs`` at -40 and 125 C.
-It also writes 11 tables of the bias generator, which Sizing of the reference buffer describes.
-It took 84 s here with eight runs side by side, and wrote the tables of ``tt``, ``ss`` and ``ff`` again byte for byte.
+It also writes 11 tables of the bias generator, which Sizing of the reference buffer describes, and 11 tables of the DAC's input transmission gate.
+It took 2 min 47 s here with eight runs side by side, and wrote the tables that were there before again byte for byte.
 The tables are committed, and ``make`` reads them without rebuilding them.
 Each run has its own folder under ``build/tables/`` and one ngspice thread, and eight run side by side.
 
@@ -138,6 +138,17 @@ g_m, g_ds and C_gg come from a small AC run at each point, C_gg as Im(I_g) / ome
 The reader interpolates linearly in V_DS and geometrically in V_GS where the current is positive, and refuses a length that is not characterised, a missing table, a table of another device, a process that is not one of the kit's corners and a kit that is not on the machine.
 A test re-simulates one point of each table in ngspice within 1 %, and another holds the skewed tables to the kit's sense, the ``sf`` nfet faster than the ``ss`` nfet and its pfet slower than the ``ff`` pfet, and the other way round for ``fs``.
 At -40 C, a V_GS of 0.8 V and a V_DS of 0.9 V the nfet at L 0.5 um carries 9.81 uA/um at ``sf``, 8.58 at ``ff`` and 5.15 at ``ss`` by the tables, and the pfet at L 0.35 um 0.29 nA/um at ``sf`` against 0.73 nA/um at ``ss``.
+
+The kit's devices carry more current per um in many fingers than in one.
+At ``sf``, -40 C, V_SG 1.0 V and V_SD 0.5 V a pfet at L 0.15 um carries 1.085 uA/um in one finger of 5 um, 1.145 in two and 1.196 in twelve (ngspice runs of the kit's model).
+The tables of two fingers, each finger 5 um as in the tables of one, give the law I(n) = I(1) + 2 (I(2) - I(1)) (1 - 1 / n) per um of a device of n fingers, which the switch bank's sizing and the model's switches take.
+``tests/test_tables.py`` re-simulates one point of a table of two fingers within 1 %, and holds the law to a run of twelve fingers within 1 %.
+The buffer's devices are still read at one finger.
+
+The gate tables hold the current per um from a plate into ``vin`` through an nfet and a pfet of 5 um at each length, the nfet's gate on ``vdd`` and body on ``vss``, the pfet's gate at 0 and body on ``vdd``, with the input and the plate from 0 to 1.0 V in steps of 50 mV, at each ``vdd`` of the design's conditions at that process and temperature.
+The reader interpolates bilinearly and refuses a length, a ``vdd`` or a voltage that the table does not hold.
+``tests/test_tables.py`` re-simulates one point at ``ss``, -40 C and 1.62 V within 1 %.
+Near a 50 mV cell's diagonal the bilinear current can read up to 40 % off ngspice where the gate hardly conducts, as at an input of 0.85 to 0.9 V at the cold 1.62 V conditions, where both devices are near their thresholds, the nfet with its body effect and the pfet with 0.62 V of reverse body bias.
 
 A follower table beside each nfet table holds the source of the nfet with its gate at 0.8 to 1.2 V, its drain at 1.5 V and its body on ``vss``, against the current forced out of it, 1e-10 to 1e-5 A/um.
 It gives the tail node of the input pair with the pair's body effect, about 60 mV lower than the current tables alone give at ``tt``.
@@ -299,7 +310,7 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
-On the sized amplifier the tables' model reads -429.8 uV against ngspice's -312.9 uV at ``tt`` and -592.1 uV against -382.3 uV at ``ss_hot``, 37 % and 55 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+On the sized amplifier the tables' model reads -412.0 uV against ngspice's -271.1 uV at ``tt`` and -613.1 uV against -378.1 uV at ``ss_hot``, 52 % and 62 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
 That bench closes its edge through one ideal switch of the first-order time constant and runs the model without the calibration, so it holds the tables' loop alone, where the conversion benches below hold the calibrated one.
 At the operating point its static offset agrees within 0.06 mV, its tail node within 9 mV and its pass gate's V_SG within 4 mV.
 On the sizing before the bias generator's own tables, whose edge the model read 39 % and 42 % high, its gate and ``vref`` followed ngspice's within a few percent through the first 20 ns of the edge.

@@ -3,7 +3,7 @@ Reference buffer and switch bank
 
 ``refbuf`` copies the 1.0 V of the bandgap onto ``vref``, which the bottom-plate switches of the DAC draw from.
 It holds a single-stage amplifier, a pfet pass device, an nfet bleeder, a constant-gm bias generator with its start-up, the power-down switch, the one-shot that boosts the wake, and the decoupling.
-``cdac10_sw`` is the DAC's switch bank, the bottom-plate switches of every bit and the terminating unit and the top-plate sampling switch.
+``cdac10_sw`` is the DAC's switch bank, the bottom-plate switches of every bit and the terminating unit and the top-plate sampling switch, whose widths the sizing picks.
 The tool's netlister writes both schematics from the sizing result and the design file, and sign-off holds the schematics to the specification until their layouts exist.
 
 The circuit
@@ -198,10 +198,69 @@ The switch bank
 ---------------
 
 Each bit has its input transmission gate, its ground nfet and its reference pfet, and the terminating unit has the first two.
-The reference pfets sit in an n-well on ``vref``, as the model's tables take them, and are sized so that each bit's plates charge in about 5.2 ns at ss, 1.62 V and -40 C, the slowest condition (DR9).
-The sizes are those of ``designs/sar10.toml``, which the model reads too, so the design file and the switch bank cannot differ.
+``fusref size`` picks every width, at L 0.15 um, so that what the plates leave unsettled at each decision instant moves the top plate by at most 0.25 LSB at all fifteen conditions (Sizing of the reference buffer, section The switch bank).
+The sizing result holds the widths, and the netlister writes them into ``cells/cdac10_sw.spice``.
+The reference pfets sit in an n-well of their own pin, ``well``, which every bench ties to ``vref``.
 The top-plate switch is an nfet of 8 um in two fingers at 0.15 um, which holds the top plate on ``vcm`` during sampling.
 Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
+
+.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit 1f1edec
+   :header-rows: 1
+
+   * - Plate
+     - Reference pfet
+     - Ground nfet
+     - Input nfet and pfet, each
+   * - ``b0``
+     - 0.67 in 1
+     - 0.42 in 1
+     - 1.42 in 1
+   * - ``b1``
+     - 1.89 in 1
+     - 0.48 in 1
+     - 4.29 in 1
+   * - ``b2``
+     - 2.92 in 1
+     - 0.73 in 1
+     - 6.36 in 2
+   * - ``b3``
+     - 4.02 in 1
+     - 1.01 in 1
+     - 8.95 in 2
+   * - ``b4``
+     - 6.14 in 2
+     - 1.54 in 1
+     - 10.00 in 2
+   * - ``b5``
+     - 9.75 in 2
+     - 2.44 in 1
+     - 10.00 in 2
+   * - ``b6``
+     - 24.45 in 5
+     - 6.12 in 2
+     - 10.00 in 2
+   * - ``b7``
+     - 77.32 in 16
+     - 19.33 in 4
+     - 10.00 in 2
+   * - ``b8``
+     - 167.71 in 34
+     - 41.93 in 9
+     - 10.00 in 2
+   * - ``b9``
+     - 359.21 in 72
+     - 89.81 in 18
+     - 10.00 in 2
+   * - ``bt``
+     - none
+     - 0.42 in 1
+     - 1.35 in 1
+
+The reference pfets add 0.836 pF on ``vref`` by the sizing's estimate, 0.818 pF of gate capacitance with every one of them on and 0.019 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
+The schematic holds the pfets' gate capacitance through the kit's model and leaves out the n-well's junction to the substrate.
+Each ground nfet is at least a quarter of its plate's reference pfet, the design file's ``ground_ratio``.
+Nfets of about 1 um, as the settling alone would give the larger plates, let a plate that resets fall slowly, and the plate that joins ``vref`` at the same edge goes on drawing from ``vref`` as the top plate follows, which on one bank of reference pfets read a ``ref_error`` at ``ss_hot`` of 1.078 mV with such nfets and 0.767 mV with nfets of a quarter of the pfets (own ``signoff sim`` runs of ``sar`` at ``ss_hot``, outside CI).
+The input gates stop at the design file's ``greatest_input_width`` of 10 um, since their drains load every plate that ``vref`` charges.
 
 .. list-table:: Ports of ``cdac10_sw``
    :header-rows: 1
@@ -220,6 +279,8 @@ Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
      - the bit's plate on ``vref`` while low
    * - ``g0`` to ``g9``, ``gt``
      - the bit's plate on ``vss`` while high
+   * - ``well``
+     - the n-well of the reference pfets, which the benches tie to ``vref``, ``wake`` through a probe of its current
 
 Running the netlister
 ---------------------
@@ -227,7 +288,7 @@ Running the netlister
 ``make`` runs ``python3 -m fusref netlist designs/sar10.toml`` after the sizing, and writes ``build/cells/refbuf.spice`` and ``build/cells/cdac10_sw.spice``.
 The committed copies in ``cells/`` must equal a fresh build at sign-off, and ``make views`` copies them over.
 The netlister refuses a sizing result with a missing device or resistor, a size that is not positive, a length below the kit's least or past its longest model, or a pfet of the buffer shorter than 0.35 um, and then writes nothing.
-Only nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po appear, and ``tests/test_netlist.py`` checks that, the sizes against the sizing result and the design file, and the refusals.
+Only nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_xhigh_po appear, and ``tests/test_netlist.py`` checks that, the sizes against the sizing result, and the refusals.
 
 The benches
 -----------
@@ -258,7 +319,7 @@ The current through the probe also holds what the moves of the plates and of the
 The sleep current at ``tt`` is well under a nanoampere, where the nodes still settling can give back more than leaks, so the bench lists it as printed, and the post script refuses a sleep current below -1 nA instead, which only a reversed sign or a wrong source gives.
 
 ``sar`` and ``sine`` each hold one copy of the buffer with ``cdac10_sw`` and an extracted ``cdac10``, with ``vref_sense`` on ``vref``.
-The switch bank's ``vdd`` port, on which its input pfets sit, has a source of its own, so that ``active_ua`` is the buffer's ``vdd`` current alone.
+The switch bank's ``vdd`` port, on which its input pfets sit, has a source of its own, so that ``active_ua`` is the buffer's ``vdd`` current alone, and its ``well`` is on ``vref``.
 The stimulus of each, committed under ``benches/stimulus/``, is written by ``python3 -m fusref stimulus designs/sar10.toml --bench sar`` or ``--bench sine`` from the code in ``fusref/stimulus.py``.
 It holds the switch controls, ``en``, the DAC input and a strobe, with the run's timeline beside it for the post script.
 Each run starts from the operating point with ``en`` high and the DAC idle, and stays quiet for 1 us.
@@ -310,62 +371,87 @@ Every binding row that the benches hold is met on the schematic at every corner,
      - ``ff_hot``
      - Limit
    * - ``pm_min_deg``
-     - 83.77
-     - 83.71
-     - 83.96
-     - 83.22
+     - 83.66
+     - 83.60
+     - 83.84
+     - 83.06
      - at least 45
    * - ``pm_max_deg``
-     - 81.91
-     - 82.41
-     - 81.95
-     - 82.17
+     - 81.70
+     - 82.22
+     - 81.72
+     - 81.94
      - at least 45
    * - ``dc_error_mv``
-     - -1.058
-     - -1.557
-     - -0.720
-     - -0.625
+     - -1.053
+     - -1.554
+     - -0.710
+     - -0.620
      - within 2, stretch
    * - ``dc_error_max_load_mv``
-     - -6.31
-     - -7.20
-     - -5.53
+     - -6.33
+     - -7.21
+     - -5.55
      - -4.85
      - none
    * - ``settle_us``
      - 0.995
-     - 1.495
-     - 0.745
+     - 1.662
+     - 0.662
      - 0.995
      - at most 2
    * - ``settle_fine_us``
-     - 0.999
-     - 1.544
-     - 0.763
-     - 1.084
+     - 1.000
+     - 1.712
+     - 0.744
+     - 1.117
      - none
    * - ``boost_us``
-     - 1.025
-     - 1.496
-     - 0.734
-     - 0.970
+     - 1.127
+     - 1.645
+     - 0.807
+     - 1.067
      - none
    * - ``sleep_ua``
-     - 0.00013
-     - 0.0057
-     - 0.00021
-     - 0.0089
+     - 5.2e-05
+     - 0.0049
+     - 3.3e-05
+     - 0.0078
      - at most 1
    * - ``active_ua``
-     - 70.7
-     - 82.3
-     - 66.2
-     - 114.3
+     - 68.5
+     - 79.8
+     - 64.1
+     - 110.4
      - none here
+   * - ``burst_ua``
+     - 95.2
+     - 117.1
+     - 86.9
+     - 155.1
+     - none
+   * - ``junction_ua``
+     - 7998
+     - 6195
+     - 9900
+     - 8366
+     - none
+   * - ``junction_mean_ua``
+     - 10.96
+     - 23.29
+     - 4.84
+     - 21.98
+     - none
 
-At every corner the last decision instant outside the band lies within 30 ns of the boost's end, the last before it at ``tt`` and ``ss_hot`` and the first after it at ``ff_cold`` and ``ff_hot``, so ``settle_us`` follows the one-shot's time.
-The boost lasts longest at ``ss_hot`` here, 1.496 us, because ngspice keeps the one-shot's resistor at its 27 C value there.
+At ``ss_hot`` the last decision instant outside the band, 1.662 us, lies 17 ns after the boost's end at 1.645 us, so ``settle_us`` follows the one-shot's time there, and at the other corners it comes before the boost's end.
+The boost lasts longest at ``ss_hot``, because ngspice keeps the one-shot's resistor at its 27 C value there.
+``active_ua`` is the steady-state current while converting, and ``active_current`` is judged on ``sar``'s figure of it.
+``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot``, 1.39 and 1.41 times ``active_ua``, and the specification has no row for it (DR20).
+In the wake from 0 V the plates sample a high input while ``vref`` is still near 0 V, which forward-biases the reference pfets' drains into their n-well.
+The net current out of the well over the first conversion, ``junction_mean_ua``, is 11.0 uA at ``tt`` and 23.3 uA at ``ss_hot``.
+The peak of the probe's current, ``junction_ua``, of 6.2 to 9.9 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
+The simulation has no vertical pnp of the well's p+ drains over the n-well into the substrate, so the substrate current that the forward bias injects is not seen.
+With the pnp's gain of the order of one to ten, the substrate could take 10 to 230 uA for about a microsecond at each wake from a long sleep, which can disturb substrate-sensitive neighbours and is a latch-up risk that the layout's guard rings and the well's taps must bound.
 
 .. list-table:: Figures of ``sar`` and ``sine`` at the corners
    :header-rows: 1
@@ -377,72 +463,74 @@ The boost lasts longest at ``ss_hot`` here, 1.496 us, because ngspice keeps the 
      - ``ff_hot``
      - Limit
    * - ``sar.ref_error_mv``
-     - 0.519
-     - 0.851
-     - 0.340
-     - 0.123
+     - 0.485
+     - 0.820
+     - 0.302
+     - 0.138
      - at most 0.98
    * - ``sar.spice_worst_mv``
-     - -0.519
-     - -0.851
-     - -0.340
-     - -0.123
+     - -0.485
+     - -0.820
+     - -0.302
+     - -0.138
      - none
    * - ``sar.model_worst_mv``
-     - -0.577
-     - -0.909
-     - -0.281
+     - -0.511
+     - -0.854
+     - -0.322
      - -0.135
      - none
    * - ``sar.model_error_pct``
-     - 11.1
-     - 6.9
-     - 17.3
-     - 9.9
+     - 5.4
+     - 4.2
+     - 6.5
+     - 2.1
      - at most 30
    * - ``sar.active_ua``
-     - 69.7
-     - 81.2
-     - 65.4
-     - 113.6
+     - 67.6
+     - 78.7
+     - 63.4
+     - 109.7
      - at most 150
    * - ``sine.ref_error_mv``
-     - 0.519
-     - 0.851
-     - 0.340
-     - 0.123
+     - 0.485
+     - 0.820
+     - 0.302
+     - 0.137
      - at most 0.98
    * - ``sine.spice_worst_mv``
-     - -0.519
-     - -0.851
-     - -0.340
-     - -0.123
+     - -0.485
+     - -0.820
+     - -0.302
+     - -0.137
      - none
    * - ``sine.model_worst_mv``
-     - -0.577
-     - -0.909
-     - -0.281
+     - -0.511
+     - -0.854
+     - -0.322
      - -0.135
      - none
    * - ``sine.model_error_pct``
-     - 11.1
-     - 6.9
-     - 17.3
-     - 10.0
+     - 5.4
+     - 4.2
+     - 6.5
+     - 2.0
      - at most 30
    * - ``sine.sfdr_db``
      - 68.6
      - 68.5
-     - 70.1
+     - 68.3
      - 68.5
      - at least 60, stretch
 
 The two benches' worst errors agree within 0.3 uV at every corner.
-The model reads a larger error than ngspice at ``tt``, ``ss_hot`` and ``ff_hot`` and a smaller one at ``ff_cold``, where it is furthest off.
+The model reads a larger error than ngspice at ``tt``, ``ss_hot`` and ``ff_cold`` and a smaller one at ``ff_hot``, and is furthest off at ``ff_cold``.
 ``vq_mv`` of ``sar`` and ``sine`` equals the wake's V_q at every corner to the printed digits.
 
-Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 0.578 to 0.995 us and ``boost_us`` from 1.002 to 1.047 us.
-Over the 40 samples of ``loop`` there, ``dc_error_mv`` ran from -6.52 to +6.35 mV, with a standard deviation of 3.07 mV, and 20 samples lie outside 2 mV, which misses the stretch row ``dc_error_mc``.
+Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 0.662 to 0.995 us and ``boost_us`` from 1.103 to 1.151 us.
+Over the 40 samples of ``loop`` there, 39 gave ``dc_error_mv`` from -6.84 to +6.81 mV, with a standard deviation of 3.25 mV, and 21 of them lie outside 2 mV, which misses the stretch row ``dc_error_mc``.
+In sample 1 the maximum-load copy's operating point sits at ``vref`` of -27 mV, a dead state of the buffer with the 20 uA sink on ``vref``, so its loop gain stays below -109 dB and the sample gives no figure.
+Whether the bias generator's start-up leaves that state in a transient has not been run.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
 ``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
@@ -547,13 +635,16 @@ The CI time of this issue's final run on 2 cores is given in the issue's closing
 Misses and limits
 -----------------
 
-The stretch row ``dc_error_mc`` misses on the schematic, with 20 of 40 samples past 2 mV.
-The input pair, 9.36 by 0.5 um a side, is sized for its g_m / I_D at a tail of 24.80 uA, and its offset reaches ``vref`` in full, as in any follower.
-With the resistors' temperature factor ``sar`` reads 148.75 uA of ``active_ua`` at ``ff_hot`` and 149.85 uA at the skewed ``sf_hot`` in ``make crossings``, within 1.25 and 0.15 uA of the 150 uA of ``active_current``.
+The stretch row ``dc_error_mc`` misses on the schematic, with 21 of the 39 samples that gave a figure past 2 mV, and one sample's maximum-load copy in a dead state (Results on the schematic).
+The input pair, 8.38 by 0.5 um a side, is sized for its g_m / I_D at a tail of 22.21 uA, and its offset reaches ``vref`` in full, as in any follower.
 
 The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
-On one worst edge of the sized amplifier the tables' loop still reads 37 % high at ``tt`` and 55 % high at ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
-With the calibration the model reads within 6.9 to 17.3 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
+On one worst edge of the sized amplifier the tables' loop still reads high at ``tt`` and ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
+With the calibration, and the switch bank's 0.836 pF on ``vref`` that the calibration's run of ``refbuf`` alone does not hold, the model reads within 2.1 to 6.5 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
+The switch bank's capacitance is the sizing's estimate with every reference pfet on, its most.
+
+The input gates stop at 10 um, and the sample misses the settling target at the cold 1.62 V conditions, by up to 107.5 LSB at ``ss_cold`` (Sizing of the reference buffer, section The switch bank).
+The rows measure ``vref`` and do not see it, and the converter's codes there carry it.
 
 ``make crossings`` runs every bench at all fifteen conditions of the design, and Sizing of the reference buffer, section Every condition, gives its tables.
 The schematics miss ``ref_error`` at ``ss_cold``, ``sf_cold``, ``fs_cold`` and ``ss_room_high``, up to 9.223 mV at ``sf_cold``, ``enable_time`` at the three cold conditions, up to 5.662 us, and ``model_agreement`` at ``sf_cold``, ``ff_hot_low`` and ``ss_hot_low``, up to 57.2 %.

@@ -1,7 +1,7 @@
 Sizing of the reference buffer
 ==============================
 
-``fusref size`` chooses the decoupling capacitance, the currents and the devices of the reference buffer ``refbuf`` so that the load model of Load model keeps the reference error within its target at every corner, while the active current meets its limit at every corner and crossing.
+``fusref size`` chooses the widths of the DAC's switch bank, and then the decoupling capacitance, the currents and the devices of the reference buffer ``refbuf`` so that the load model of Load model keeps the reference error within its target at every corner, while the active current meets its limit at every corner and crossing.
 It runs the model at all fifteen conditions of the design and reports each.
 It writes the result to ``build/sizing/refbuf.json``, with every device's W, L and fingers, and prints a report.
 ``make`` runs it on ``designs/sar10.toml`` from the committed device tables and bias tables.
@@ -77,8 +77,9 @@ Conditions
 The sizing runs every corner of the locked limits file and every crossing of the design file, fifteen conditions.
 The error, the pole ratio, the pass device's saturation and the wake are judged at the four corners.
 The active current is held at every corner and at the seven crossings of the corners' supply, temperature and passives (DR17).
-The four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` are run and reported, and bind nothing until the switch bank and the buffer are sized for them.
-The model's error at the crossings and the skewed conditions is reported but not sized, because the switch bank of the design file cannot charge its plates in time at the cold ones, which ``make crossings`` shows (Every condition).
+The switch bank's settling binds at every one of the fifteen conditions (The switch bank).
+The four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` are run and reported for the buffer, and bind nothing of it until the buffer is re-centred for them.
+The model's error at the crossings and the skewed conditions is reported but not sized, and ``make crossings`` runs the benches there (Every condition).
 
 ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
@@ -136,12 +137,127 @@ A design whose area bound leaves no decap above the droop bound is refused.
      - 1024, 1024, 31
      - the inputs of the sizing
 
+The switch bank
+---------------
+
+``fusref size`` sizes the DAC's switch bank before the buffer, and the buffer's search runs on that bank.
+The plates left unsettled at each decision instant may move the top plate by at most ``settle_target``, 0.25 LSB, at every one of the fifteen conditions.
+The top plate's error at an instant is the sum over the plates of C_k (V_k - V_target) / C_float, with C_float the DAC's capacitance and its top plate's parasitic, and V_target the level of the plate's switch there, ``vref`` or ``vss``.
+
+The sizing integrates the plates' voltages through each edge of the conversions of a set of trial codes.
+For each bit the codes hold its trial with the larger bits all kept and all reset, with the bit above kept and reset, and the conversions of both ends of the scale, 109 edges in all at every condition.
+Each edge starts from the levels that the load sequence gives, the plates that move float through the break before make, and every switch then carries its table's current, the reference pfets' gate at 0 V with source and n-well on ``vref``, the ground nfets' gate at ``vdd``, each with the many-finger law of the tables (Load model, Device tables).
+A plate that joins ``vref`` while a larger one resets is so dragged below ``vss`` by the floating top plate, -0.62 V for bit 8 at ``sf_cold``, and charges from there.
+The plates' capacitance to ground holds the extracted routing, the coupling between plates taken as capacitance to ground on both sides, and each switch's drain at the design file's 0.43 fF/um.
+The integration is the trapezoid rule, and backward Euler on a plate whose switch is much faster than the step, in steps of 20 ps growing to 0.5 ns.
+
+The sampling is judged the same way over the sampling window, 165 ns for the design file's two cycles, with the top plate held at ``vcm``, every plate starting at ``vss`` or at ``vref`` and the input from 0 to 1.0 V in steps of 50 mV, through the gate tables.
+
+.. list-table:: The ``[switch]`` table of the design file
+   :header-rows: 1
+
+   * - Key
+     - Value
+     - Use
+   * - ``length``
+     - 0.15 um
+     - every switch device
+   * - ``least_width``, ``greatest_width``
+     - 0.42 um, 400 um
+     - the span of the reference pfets and ground nfets
+   * - ``greatest_input_width``
+     - 10 um
+     - the input gates' bound, where the sample cannot settle
+   * - ``finger_width``
+     - 5 um
+     - one finger for each 5 um or part of one
+   * - ``ground_ratio``
+     - 0.25
+     - the least ground nfet as a share of its plate's reference pfet
+   * - ``drain_capacitance``
+     - 0.43 fF/um
+     - each switch's drain on its plate
+   * - ``settle_target``
+     - 0.25 LSB
+     - the top plate's error that the plates may leave
+
+A ``[switch.bN]`` table with a device of its own fixes that device, which must have the rule's length and fingers.
+Every width starts at the least and rounds up to 0.01 um.
+In each round each case that misses widens each plate's device whose part of the error passes the plate's share of the target, its share of the DAC's capacitance, by a step of 1 + 0.15 ln(part / share) of its width, at least 3 % and at most double.
+The ground nfets are then raised to their share of the reference pfets.
+A case none of whose devices can widen, at the bound or fixed by the file, is refused with the plate that gives most of it and the condition, the worst case of several.
+A sample that the input gates cannot settle within their bound is reported, not refused.
+
+The bank is sized first with ``vref`` at its level, and again from those widths with ``vref`` drooping after each edge as the model gives it, the least ``vref`` over the conversions that a first candidate ranks worst, for a buffer at the least decap with 25 uA of quiescent current and a tail of 15 uA at ``tt``, weaker than the search keeps, to 0.8 of the target.
+After the search the bank is judged once more with the chosen buffer's droop at the full target, and a miss is refused.
+The reference pfets' gate capacitance with every one of them on and their n-well over the substrate count in C_D.
+
+.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit 1f1edec
+   :header-rows: 1
+
+   * - Condition
+     - At a decision instant, LSB
+     - At the end of sampling, LSB
+   * - ``tt``
+     - -0.0009, ``b9``
+     - -0.000, ``b9``
+   * - ``ss_hot``
+     - -0.0009, ``b9``
+     - -0.001, ``b9``
+   * - ``ff_cold``
+     - -0.0011, ``b9``
+     - -0.000, ``b9``
+   * - ``ff_hot``
+     - -0.0000, ``b9``
+     - +0.000, ``b9``
+   * - ``ss_cold``
+     - -0.0288, ``b9``
+     - -107.492, ``b9``
+   * - ``ff_hot_low``
+     - -0.0001, ``b9``
+     - +0.000, ``b9``
+   * - ``ss_hot_low``
+     - -0.0003, ``b9``
+     - -0.000, ``b9``
+   * - ``ss_room_low``
+     - -0.0007, ``b9``
+     - -0.000, ``b9``
+   * - ``ss_room_high``
+     - -0.0021, ``b9``
+     - -0.016, ``b9``
+   * - ``ff_room_low``
+     - -0.0003, ``b9``
+     - -0.000, ``b9``
+   * - ``ff_room_high``
+     - -0.0009, ``b9``
+     - -0.000, ``b9``
+   * - ``sf_cold``
+     - -0.1820, ``b9``
+     - -63.888, ``b9``
+   * - ``sf_hot``
+     - -0.0001, ``b9``
+     - +0.000, ``b9``
+   * - ``fs_cold``
+     - -0.0039, ``b9``
+     - -29.653, ``b9``
+   * - ``fs_hot``
+     - -0.0001, ``b9``
+     - -0.000, ``b9``
+
+Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the droop of the buffer's model at that condition, -12.6 mV at the decision instants of the ramp, slows the reference pfets.
+The bank that results is wide, 359 um for the reference pfet of bit 9, 168 um for bit 8 and 77 um for bit 7, because the buffer is not yet sized for the cold conditions and its droop there is deep.
+The sample misses at the cold 1.62 V conditions, by 107.5 LSB at ``ss_cold``, 63.9 LSB at ``sf_cold`` and 29.7 LSB at ``fs_cold``, where the input gate hardly conducts for an input of 0.85 to 0.9 V (Load model, Device tables).
+A gate 400 um wide on bit 9 met the target there, and its drains then loaded the plates that ``vref`` charges so that no buffer kept the active current within 150 uA, so the gates stop at 10 um.
+The converter's codes at those conditions carry the sample's error, while the rows of the specification, which measure ``vref``, do not see it.
+An input switch that tracks there needs a gate drive above ``vdd`` or a pfet whose body follows its source, which the switch bank does not have.
+The sizing of the bank took 34 s of processor of the sizing's whole in its run, against the 3 minutes that the architecture allows for the sizing.
+
 The search
 ----------
 
 1. The decap runs from the droop bound up by factors of 1.4 and 2 while it fits the area bound.
    The quiescent current of the pass device takes 10, 15, 25 and 40 uA.
-2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined twice.
+2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined three times.
    The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input, at every condition and for every pair at once.
    A candidate whose operating point the model cannot find at some condition is left out, the search goes on with the next tail, and the report counts the candidates left out by condition.
    A search in which no candidate tried has an operating point at every condition is refused, naming the conditions.
@@ -151,6 +267,7 @@ The search
 4. A candidate is kept only if its predicted active current meets 150 uA at every corner and crossing and its pole ratio holds.
 5. The kept candidates are taken in order of their worst current.
    The model then runs every conversion of the ramp and the sine, with the carry between conversions, and the pass device is widened by a quarter until it carries the model's own peak current in saturation at every corner.
+   Where the worst error over every conversion passes the target, the tail is raised by 0.5 % at a time, at most six times, and the candidate is dropped if its current then passes the limit.
 6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every corner within the enable limit less the margin, at both ends of the span of its time.
    The wakes start after the 1 ms sleep, from 0 V and from ``vdd`` (SR1), with conversions running from the rising edge of ``en``.
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
@@ -167,7 +284,7 @@ A device longer than the tables go, the bias generator's pfets at 4 um, is taken
 Result for the default design
 -----------------------------
 
-These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the committed tables.
+These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the commit 1f1edec and its committed tables.
 
 .. list-table:: Sized values at ``tt``
    :header-rows: 1
@@ -175,21 +292,23 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - Figure
      - Value
    * - C_D
-     - 76.6 pF, 20.0 pF of MiM over 56.7 pF of gate capacitance, 11336 um2
+     - 78.9 pF, 20.5 pF of MiM over 58.3 pF of gate capacitance, 11664 um2
    * - bias generator
      - 2.5 uA a branch, 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um
    * - tail and pass device's quiescent current
-     - 24.80 uA and 25.0 uA
+     - 22.21 uA and 25.0 uA
    * - replica
      - 6.25 uA
    * - R1
-     - 38.4 kohm, res_xhigh_po 0.69 um by 12.17 um
+     - 44.0 kohm, res_xhigh_po 0.69 um by 13.96 um
    * - boost
-     - 4 times the tail, bleeder and replica for 1.00 us typical, 99 uA of tail and 100 uA of sink
+     - 4 times the tail, bleeder and replica for 1.10 us typical, 89 uA of tail and 100 uA of sink
    * - one-shot
-     - 848 kohm of res_xhigh_po 0.35 um by 114.97 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
+     - 933 kohm of res_xhigh_po 0.35 um by 126.46 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
    * - peak pass-device current
-     - 285 uA, at ``ff_hot``
+     - 292 uA, at ``ff_hot``
+
+C_D counts the 0.836 pF that the switch bank's reference pfets put on ``vref``.
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -200,27 +319,27 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Fingers
      - Count
    * - ``input_pair``
-     - 9.36
+     - 8.38
      - 0.5
      - 2
      - 2
    * - ``tail``
-     - 72.15
+     - 64.61
      - 1
-     - 15
+     - 13
      - 1
    * - ``load_mirror``
-     - 30.73
+     - 27.48
      - 0.5
-     - 7
+     - 6
      - 2
    * - ``pass_device``
-     - 17.72
+     - 17.48
      - 0.35
      - 4
      - 1
    * - ``replica``
-     - 4.43
+     - 4.37
      - 0.35
      - 1
      - 1
@@ -250,9 +369,9 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - 2
      - 2
    * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 216.48, 49.50, 197.60
+     - 193.83, 49.50, 197.60
      - 1
-     - 44, 10, 40
+     - 39, 10, 40
      - 1
 
 .. list-table:: Predicted figures by condition, from the same run
@@ -267,136 +386,136 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
      - Active current (uA)
      - Sleep drift (mV)
    * - ``tt``
-     - 3.12
-     - 6.47
-     - 7.62, 5.16
-     - -0.459
-     - -0.91
-     - 68.4
+     - 3.06
+     - 6.18
+     - 7.64, 5.17
+     - -0.425
+     - -0.93
+     - 66.2
      - -0.23
    * - ``ss_hot``
-     - 3.51
-     - 7.16
-     - 8.32, 6.79
-     - -0.630
-     - -1.55
-     - 106.2
-     - -25.79
+     - 3.62
+     - 7.18
+     - 7.95, 6.79
+     - -0.634
+     - -1.58
+     - 102.4
+     - -25.07
    * - ``ff_cold``
-     - 3.15
-     - 6.68
-     - 7.25, 4.58
-     - -0.340
-     - -0.55
-     - 55.0
+     - 3.10
+     - 6.38
+     - 7.26, 4.58
+     - -0.284
+     - -0.56
+     - 53.2
      - -0.01
    * - ``ff_hot``
-     - 5.05
-     - 10.90
-     - 6.93, 5.48
-     - -0.033
-     - -0.77
-     - 148.9
-     - -53.77
+     - 4.97
+     - 10.42
+     - 6.93, 5.60
+     - -0.034
+     - -0.81
+     - 142.9
+     - -52.27
    * - ``ss_cold``
-     - 1.85
-     - 3.71
-     - 10.41, 5.40
-     - -10.400
-     - -1.50
-     - 40.3
+     - 1.82
+     - 3.54
+     - 10.45, 5.41
+     - -3.428
+     - -1.53
+     - 39.4
      - -0.01
    * - ``ff_hot_low``
-     - 4.65
-     - 10.03
-     - 7.95, 7.39
-     - -0.118
-     - -1.75
-     - 145.9
-     - -53.78
+     - 4.58
+     - 9.60
+     - 7.94, 7.39
+     - -0.136
+     - -1.80
+     - 140.1
+     - -52.27
    * - ``ss_hot_low``
-     - 4.25
-     - 9.24
-     - 8.72, 7.14
-     - -0.180
-     - -1.93
-     - 142.6
-     - -27.50
+     - 4.18
+     - 8.83
+     - 8.74, 7.15
+     - -0.190
+     - -1.97
+     - 137.0
+     - -26.73
    * - ``ss_room_low``
-     - 3.48
-     - 7.48
-     - 7.58, 5.22
-     - -0.290
-     - -1.01
-     - 79.1
-     - -0.16
-   * - ``ss_room_high``
-     - 2.55
-     - 5.14
-     - 8.29, 4.75
-     - -0.938
-     - -0.88
-     - 59.6
+     - 3.42
+     - 7.14
+     - 7.61, 5.36
+     - -0.237
+     - -1.04
+     - 76.3
      - -0.15
+   * - ``ss_room_high``
+     - 2.67
+     - 5.24
+     - 7.79, 4.87
+     - -0.694
+     - -0.89
+     - 57.9
+     - -0.14
    * - ``ff_room_low``
-     - 3.72
-     - 7.93
-     - 7.40, 5.20
-     - -0.173
-     - -0.93
-     - 81.6
-     - -0.37
+     - 3.65
+     - 7.58
+     - 7.42, 5.21
+     - -0.176
+     - -0.95
+     - 78.6
+     - -0.36
    * - ``ff_room_high``
-     - 2.73
-     - 5.48
-     - 8.06, 4.72
-     - -0.540
-     - -0.79
-     - 61.6
-     - -0.35
+     - 2.87
+     - 5.59
+     - 7.55, 4.72
+     - -0.531
+     - -0.81
+     - 59.7
+     - -0.34
    * - ``sf_cold``
-     - 1.95
-     - 3.89
-     - 10.42, 30.96
-     - -15.091
-     - -1.87
-     - 42.3
+     - 1.92
+     - 3.72
+     - 10.43, 30.05
+     - -12.641
+     - -1.90
+     - 41.3
      - -0.01
    * - ``sf_hot``
-     - 5.03
-     - 10.86
-     - 6.91, 5.85
-     - -0.041
-     - -1.07
-     - 151.4
-     - -70.00
+     - 4.95
+     - 10.39
+     - 6.91, 5.64
+     - -0.043
+     - -1.10
+     - 145.3
+     - -68.04
    * - ``fs_cold``
-     - 1.88
-     - 3.76
-     - 9.39, 5.02
-     - -1.946
-     - -1.06
-     - 39.7
+     - 1.84
+     - 3.59
+     - 9.43, 5.03
+     - -1.737
+     - -1.07
+     - 38.8
      - -0.01
    * - ``fs_hot``
-     - 4.35
-     - 9.46
-     - 8.07, 6.60
-     - -0.115
-     - -1.57
-     - 140.3
-     - -20.99
+     - 4.28
+     - 9.04
+     - 8.09, 6.37
+     - -0.129
+     - -1.60
+     - 134.8
+     - -20.40
 
 The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
-Both reach the worst edge, which is the return of the MSB with the trial of bit 8 below mid-scale, at every condition.
-The worst corner error is -0.630 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current of the corners and crossings 148.9 uA at ``ff_hot``, against the limit of 150 uA.
-At the skewed conditions the model predicts 151.4 uA at ``sf_hot``, over the limit, and -15.091 mV with a wake of 2.745 us at ``sf_cold``, the worst error of all fifteen conditions.
-``tests/test_sizing.py`` lists the current at ``sf_hot`` as a strict miss.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.93 mV at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 7.98 nA, at ``sf_hot``.
-The wakes at the corners, after the sleep, from 0 V and from ``vdd``, settle within the band of the error target 1.495 us after ``en`` rises.
-That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.00 us, since while the boost lasts the model's loop sits off V_q by more than the band.
-The one exception is the wake of ``ff_cold`` from ``vdd``, which settles at the next decision instant, 1.578 us, within the 1.75 us of the enable limit less the margin.
+Both reach their worst error in the same bit cycle at every condition.
+That is bit cycle 1, the trial of bit 8, at ten conditions, and bit cycle 0, the trial of the MSB, at ``tt``, ``ff_cold``, ``ff_hot``, ``ff_room_low`` and ``ff_room_high``.
+The worst corner error is -0.634 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current of the corners and crossings 142.9 uA at ``ff_hot``, against the limit of 150 uA.
+At the skewed conditions the largest active current is 145.3 uA at ``sf_hot``, within the limit, and the model predicts -12.641 mV with a wake of 2.662 us at ``sf_cold``, the worst error of all fifteen conditions.
+``tests/test_sizing.py`` holds the active current of the skewed conditions within the limit as well.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.97 mV at ``ss_hot_low``.
+The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 7.30 nA, at ``sf_hot``.
+Every wake at the corners, after the sleep, from 0 V and from ``vdd``, settles within the band of the error target 1.662 us after ``en`` rises, within the 1.75 us of the enable limit less the margin.
+That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
 
 Every condition
 ---------------
@@ -724,27 +843,32 @@ These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``sign
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -10.400 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, and a wake of 2.745 us, past the enable limit of 2 us.
-In the previous sizing run the amplifier's swing there, 0.15 V above a tail node at 0.26 V, gave the pass device only 2.2 uA/um at the V_SD that the droop limit leaves, where the sizing's rule found 11.6 uA/um at ``ss_hot``, the least of the corners.
-A pass device wide enough for that crossing by the same rule would then have been about five times as wide, with about five times the gate capacitance.
-The sizing run does not print these densities, and they have not been worked out again for the present sizing.
-At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, the model predicts a wake of 2.412 us and -0.938 mV, past the error target, which the crossings are not sized to.
-Both crossings stay open under ``unbuilt:study:corner_crossings``.
-The model's static offset stays within the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners, at every condition, and comes closest to it at the crossings ``ss_hot_low`` and ``ff_hot_low``.
+The model predicts -3.428 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, past the error target, and a wake of 2.662 us, past the enable limit of 2 us.
+At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, it predicts -0.694 mV, past the error target, and a wake of 2.328 us, past the enable limit.
+At the skewed cold conditions, sf and fs at 1.62 V, -40 C and high passives, it predicts -12.641 mV and a wake of 2.662 us at ``sf_cold`` and -1.737 mV and a wake of 2.578 us at ``fs_cold``.
+The sizing does not hold the crossings or the skewed conditions to the error target or the enable limit.
+These conditions stay open under ``unbuilt:study:corner_crossings``.
+The model's static offset stays within the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners, at every condition, and comes closest to it at ``ss_hot_low``, -1.97 mV, and ``sf_cold``, -1.90 mV.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
 ``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
 ``make`` writes them to ``build/sizing/calibration.json``.
-The comparison below is ``python3 -m fusref calibrate designs/sar10.toml --compare`` on the schematic of the present sizing, with the resistors scaled by the kit's factor.
-In it 29 of the 66 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
-C_D holds within 0.5 % at every condition.
-At the corners G_m misses by -3.28 % and -4.59 % at ``ss_hot`` with no load and with the sink, by +7.48 % and +5.94 % at ``ff_cold`` and by +6.04 % at ``ff_hot`` with the sink, from the tables' gate gain and pass-device g_m against the run's operating point, and holds within 3 % at ``tt``.
-p2 misses by -3.13 % and -4.86 % at ``tt``, by -3.67 % and -5.05 % at ``ff_cold`` and by -6.23 % and -7.01 % at ``ff_hot``, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains, and holds at ``ss_hot``.
-The largest misses are at ``ss_cold``, -6.77 % in G_m and +7.96 % in p2 with no load.
+The comparison below sets the present sizing's estimates against the run in that file, which is of the schematic of the present sizing with the resistors scaled by the kit's factor.
+``python3 -m fusref calibrate designs/sar10.toml --compare`` makes the same comparison after a run of its own, and that command was not run for these figures.
+The file holds figures for all fifteen conditions, none of them refused, so ``sf_cold`` is compared with the rest.
+In the comparison 34 of the 90 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
+C_D reads 0.85 % to 1.03 % high at every condition.
+Its estimate includes the 0.836 pF that the switch bank's reference pfets put on ``vref``, which the calibration's run of ``refbuf`` alone does not hold, and that is about 1 % of C_D.
+At the corners G_m misses by -5.82 % at ``ss_hot`` with the sink and by +6.25 % and +4.43 % at ``ff_cold`` with no load and with the sink, from the tables' gate gain and pass-device g_m against the run's operating point, and holds within 3 % at ``tt`` and ``ff_hot``.
+p2 misses by -3.70 % and -5.06 % at ``tt``, by -3.93 % and -4.90 % at ``ff_cold`` and by -6.77 % and -7.37 % at ``ff_hot``, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains, and holds at ``ss_hot``.
+The largest misses are at ``sf_cold`` with the sink, -44.04 % in G_m and +126.99 % in p2.
+Apart from ``sf_cold``, the largest are -8.17 % in G_m at ``fs_cold`` with no load and -7.37 % in p2 at ``ff_hot`` with the sink.
 A test holds the estimates at the four corners to the run within 3 % and lists these misses.
 
-``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates (Load model, Loop model).
-With them the worst corner error on the ramp is -0.621 mV at ``ss_hot``, ``ss_cold`` reads -9.594 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.836 mV and -0.666 mV, past the error target.
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates, and adds the switch bank's 0.836 pF to the run's C_D (Load model, Loop model).
+With them the worst corner error on the ramp is -0.727 mV at ``ss_hot``, past the error target of 0.635 mV.
+``ss_cold`` reads -2.928 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.778 mV and -0.810 mV, past the error target as well.
+The skewed cold conditions ``sf_cold`` and ``fs_cold`` read -12.917 mV and -1.510 mV.
 The sizing itself runs on the estimates.
 The conversion benches hold the calibrated model to ngspice at the corners (Load model, Against the conversion benches).
 

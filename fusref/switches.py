@@ -246,7 +246,8 @@ def conversion_settling(plates, bank, edges, droop=None):
     def source(t):
         if droop is None:
             return np.full(rows.size, design.vref)
-        return design.vref + droop.at(t)[rows, cycles]
+        # the droop is timed from the edge, and the plates from the break before make
+        return design.vref + droop.at(t + design.break_before_make)[rows, cycles]
 
     def chord(voltage, level):
         """Conductance of each plate's switch from voltage to its source, in S."""

@@ -25,9 +25,9 @@ RECORDED = ["start", "quiet", "decided", "tailnode", "gatenode", "gatelow"]
 # Both corners miss. The model follows ngspice's operating point (offset, tail node, pass-gate V_SG) closely and reads
 # the error at the decision instant high; this test runs the tables' loop, not the loop that fusref calibrate gives.
 MISSES = {
-    "tt": "model -429.8 uV against ngspice -312.9 uV (difference -37.3 %): the model's error decays slower than "
+    "tt": "model -412.0 uV against ngspice -271.1 uV (difference -52.0 %): the model's error decays slower than "
           "ngspice's after the edge, which at omega_c t near 6 grows large at the decision instant (DR14)",
-    "ss_hot": "model -592.1 uV against ngspice -382.3 uV (difference -54.9 %), the same slower decay (DR14)",
+    "ss_hot": "model -613.1 uV against ngspice -378.1 uV (difference -62.1 %), the same slower decay (DR14)",
 }
 
 

@@ -140,7 +140,7 @@ def test_result_meets_the_current_and_error_and_draws_no_short_pfet(context, res
 
 
 # the skewed conditions are run and reported, and bind once the buffer is sized for them; with the sized switch
-# bank sf_hot reads 144.8 uA
+# bank sf_hot reads 145.3 uA
 def test_result_meets_the_current_at_the_skewed_conditions(context, result):
     skewed = [name for name in result["conditions"] if name not in context.judged]
     assert skewed == ["sf_cold", "sf_hot", "fs_cold", "fs_hot"]

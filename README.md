@@ -21,9 +21,9 @@ On a fresh clone two commands do all the set-up.
 
 `make speed` times the model against ngspice on the `sar` bench's conversions at `tt`, one `signoff sim` run of the bench, and prints the ratio, with the model's time on a full 1024-conversion ramp and the sizing's time at all fifteen conditions of the design. It is a benchmark, not a test, and gates nothing.
 
-`make tables` characterises nfet_01v8, pfet_01v8 and the buffer's constant-gm cell in ngspice at every process and temperature of the design's conditions, the kit's skewed corners `sf` and `fs` among them, and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
+`make tables` characterises nfet_01v8 and pfet_01v8 in one and in two fingers, the DAC's input transmission gate and the buffer's constant-gm cell in ngspice at every process and temperature of the design's conditions, the kit's skewed corners `sf` and `fs` among them, and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
 
-The tool's commands are `python3 -m fusref load`, `model`, `size`, `netlist`, `stimulus`, `calibrate` and `crossings`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, `size` sizes the buffer, `netlist` writes the schematics from the sizing result, `stimulus` writes a bench's switch controls from the model's codes, and `calibrate` measures G_m, p2, the gate pole with the mirror's lag, and C_D of the netlisted buffer, which `model --calibration` and the conversion benches' post scripts then take, and `crossings` prints the table of `make crossings` from the runs' `spec/values.csv` and the limits of the specification.
+The tool's commands are `python3 -m fusref load`, `model`, `size`, `netlist`, `stimulus`, `calibrate` and `crossings`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, `size` sizes the DAC's switch bank and the buffer, `netlist` writes the schematics from the sizing result, `stimulus` writes a bench's switch controls from the model's codes, and `calibrate` measures G_m, p2, the gate pole with the mirror's lag, and C_D of the netlisted buffer, which `model --calibration` and the conversion benches' post scripts then take, and `crossings` prints the table of `make crossings` from the runs' `spec/values.csv` and the limits of the specification.
 
 ## Tools the project needs
 
