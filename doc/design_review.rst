@@ -44,7 +44,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        ``tests/test_model.py`` holds one edge of a linear loop with p2 at 4.5 times the crossover to the two-pole closed form within 2 %, and the dominant pole with its residue of 2 to the same within 1 %.
        The sizing keeps p2 at 4.5 times the crossover or more at every corner and both loads, and ``tests/test_sizing.py`` refuses 4.49.
        ``sar`` and ``sine`` measure ``model_agreement`` and ``model_agreement_sine`` on the whole converting buffer at transistor level, on the schematics of ``refbuf`` and ``cdac10_sw`` with the extracted ``cdac10``.
-       In the sign-off run the model reads within 6.9 to 17.3 % of ngspice at the four corners on both benches, worst at ``ff_cold``, against the 30 % of the rows.
+       In the sign-off run the model reads within 2.0 to 6.5 % of ngspice at the four corners on both benches, worst at ``ff_cold``, against the 30 % of the rows.
        Both rows stay in ``signoff/pending`` only because the buffer and the switch bank have no layout, so no run takes an extracted buffer yet.
    * - DR2
      - serious
@@ -59,7 +59,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        A pfet passing 1.0 V saturates, and at ``tt`` the pfet table gives it 12.7 uA/um at a V_SD of 0.5 V, where its resistance at 20 mV would give 35 uA/um.
        ``tests/test_model_spice.py`` runs one worst edge in ngspice with an ideal VCCS into R1 and C at the gate, the kit's pfet_01v8 and nfet_01v8 and 100 pF, and the model agrees within 1.5 % at ``tt`` and 6.5 % at ``ss_hot``, where the model with a linear pass device reads 6 and 3 times too high.
        ``tests/test_amplifier_spice.py`` runs one worst edge of the sized buffer's own transistors, with an ideal tail, in ngspice, and the tables' loop without the calibration reads 52 % high at ``tt`` and 62 % at ``ss_hot`` at the decision instant, listed as misses for the reason of DR14.
-       On the whole converting buffer the calibrated model reads within 17.3 % of ngspice at every corner, in ``sar`` and in ``sine`` (DR1).
+       On the whole converting buffer the calibrated model reads within 6.5 % of ngspice at every corner, in ``sar`` and in ``sine`` (DR1).
    * - DR3
      - serious
      - Halving the decap from 100 pF to 50 pF at the same G_m makes the loop faster, and the error at the decision instant falls.
@@ -152,10 +152,9 @@ Not built yet means that the part that carries the fix and its test does not exi
        The DAC switches are sized at the cold corners.
      - Partly covered.
        ``refbuf`` has no series switch, and its power-down pfet pulls the pass gate to ``vdd``.
-       ``cdac10_sw`` takes the switches of the design file, whose reference pfets charge each bit in at most 5.24 ns at ss, 1.62 V and -40 C, the slowest condition, and ``tests/test_netlist.py`` checks that and the MSB's switch resistance against an ngspice run within 5 %.
-       No bench runs the cold crossing itself, which stays open with the other corner crossings under the row ``unbuilt:study:corner_crossings``.
-       There the sizing's model predicts -10.400 mV and a wake of 2.745 us in the sizing run of ``make``, and the calibrated model -9.594 mV in ``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json``.
-       An own ngspice run of the ``wake`` deck at that crossing exists only for the previous design, where it read a wake of 5.66 us and -9.3 mV at the decisions of bit 8, and it has not been repeated on the present design.
+       ``cdac10_sw`` takes the switches that the sizing picks at every condition (DR18), and ``tests/test_netlist.py`` checks the MSB's switch resistance against an ngspice run within 5 %.
+       Sign-off does not run the cold crossing, which stays open with the other corner crossings under the row ``unbuilt:study:corner_crossings``.
+       There the sizing's model predicts -3.428 mV and a wake of 2.662 us, and ``make crossings`` reads 2.207 mV on ``sar`` and a ``settle_us`` of 5.328 us (Sizing of the reference buffer, section Every condition).
    * - DR10
      - moderate
      - The res_xhigh_po resistor has a tc1 near -2.5e-3 per K and the MiM capacitor moves by about 11 %, so the one-shot RC runs from 0.60 to 1.54 times its typical value.
@@ -261,9 +260,9 @@ The sizing carries the parts of them that belong to the tool.
      - Partly covered.
        ``tests/test_kit.py`` holds the kit's factor to 0.78 at 125 C and 1.17 at -40 C against 25 C.
        The sizing predicts the bias current, G_m and the active current with the factor, and the bias current spans 0.57 to 2.04 times its ``tt`` value.
-       ``make tempco`` runs ``wake`` and ``loop`` on ``refbuf`` with every res_xhigh_po scaled by the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, and ``wake`` reads 109.15, 149.41 and 56.56 uA of active current there, against 106.2 and 148.9 uA that the sizing predicts at the first two.
-       There ``loop`` reads ``pm_min_deg`` of 84.0, 83.4 and 83.9 degrees, ``pm_max_deg`` of 83.5, 82.9 and 81.3 degrees and ``dc_error_mv`` of -1.853, -0.844 and -0.660 mV, and the wake's times are under DR10.
-       A sign-off simulation of ``sar`` at ``ff_hot`` on the scaled netlist of ``make tempco`` read 148.75 uA of ``active_ua``, 1.25 uA under the limit of 150 uA.
+       ``make tempco`` runs ``wake`` and ``loop`` on ``refbuf`` with every res_xhigh_po scaled by the kit's factor at ``ss_hot``, ``ff_hot`` and ``ff_cold``, and ``wake`` reads 105.51, 144.00 and 54.94 uA of active current there, against 102.4 and 142.9 uA that the sizing predicts at the first two.
+       There ``loop`` reads ``pm_min_deg`` of 83.9, 83.3 and 83.8 degrees, ``pm_max_deg`` of 83.3, 82.7 and 81.0 degrees and ``dc_error_mv`` of -1.855, -0.841 and -0.649 mV, and the wake's times are under DR10.
+       ``make crossings`` runs ``sar`` on the scaled netlist at every condition and reads 143.32 uA of ``active_ua`` at ``ff_hot`` and 144.36 uA at ``sf_hot``.
        The item ``kit:res_xhigh_po:temperature`` stands in ``signoff/pending`` with its 'tool:' reason.
    * - DR14
      - serious
@@ -273,13 +272,13 @@ The sizing carries the parts of them that belong to the tool.
      - Covered on the schematic, with the tables' estimates as listed misses.
        The sizing aims at 0.65 LSB at every corner, on the ramp and on the sine.
        ``fusref calibrate`` measures G_m, p2 and C_D of the netlisted buffer at every condition.
-       It also fits the gate pole and the load mirror's lag from the phase of the run's transconductance, and at ``tt`` gives p_g of 466 Mrad/s and tau_m of 1.27 ns, where the one-pole p2 is 320 Mrad/s.
+       It also fits the gate pole and the load mirror's lag from the phase of the run's transconductance, and at ``tt`` gives p_g of 436 Mrad/s and tau_m of 1.20 ns, where the one-pole p2 is 308 Mrad/s.
        ``fusref model --calibration`` takes them, and the post scripts of ``sar`` and ``sine`` run the model with G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy.
-       In ``fusref calibrate --compare`` on the scaled copy, 29 of the 66 estimates of the tables miss the run by more than 3 %, and C_D holds within 0.5 %.
-       At the corners G_m misses by -3.28 and -4.59 % at ``ss_hot``, by +7.48 and +5.94 % at ``ff_cold`` and by +6.04 % at ``ff_hot`` with the sink, and p2 misses at ``tt``, ``ff_cold`` and ``ff_hot`` by up to 7.01 %.
+       Against the scaled copy of the calibration, 34 of the 90 estimates of the tables miss the run by more than 3 %, and C_D reads 0.85 to 1.03 % high, since it counts the switch bank's 0.835 pF on ``vref``, which the run of ``refbuf`` alone leaves out (Sizing of the reference buffer, Misses and limits of the sizing).
+       At the corners G_m misses by -5.82 % at ``ss_hot`` with the sink and by +6.25 and +4.43 % at ``ff_cold``, and p2 misses at ``tt``, ``ff_cold`` and ``ff_hot`` by up to 7.37 %.
        ``tests/test_calibrate.py`` holds the estimates at the four corners to the run within 3 % and lists those as strict misses, and G_m at ``tt`` passes.
        A first form of the lag, which held the mirror's target over each step, moved by 13 to 17 % with steps four times finer, and the present form moves by at most 1.2 % on the ``sar`` conversions (Load model, Integration).
-       With the calibration the model reads within 17.3 % of ngspice on ``sar`` and ``sine`` at every corner (DR1).
+       With the calibration the model reads within 6.5 % of ngspice on ``sar`` and ``sine`` at every corner (DR1).
    * - DR15
      - serious
      - A pfet passing 1.0 V has an R_on W of 14.4 kohm um at ``tt`` and 62.4 at ss, -40 C, so one switch resistance cannot serve every corner.
@@ -288,7 +287,7 @@ The sizing carries the parts of them that belong to the tool.
        The sizing result gives W, L and fingers of every switch (DR18).
        The model takes each reference switch's current curve at the condition from the pfet table, at V_SG equal to ``vref`` and with the body at the source, and the ground nfets' resistance at a V_DS of 20 mV, each with the current that the kit's devices gain per um in many fingers, from the tables of one and of two fingers.
        ``tests/test_sizing.py`` holds the tables' R_on W of the pfet to the review's five figures within 5 %, and ``tests/test_model.py`` holds the switches' delivery to hand values.
-       ``sar`` and ``sine`` run the switch bank's schematic at the four corners, where the model reads within 17.3 % of ngspice (DR1).
+       ``sar`` and ``sine`` run the switch bank's schematic at the four corners, where the model reads within 6.5 % of ngspice (DR1).
        ``tests/test_netlist.py`` holds the b9 pfet's V / I at ``ss_cold`` to an ngspice run within 5 %, and ``tests/test_tables.py`` holds the finger law to a run of twelve fingers within 1 %.
    * - DR16
      - moderate
@@ -306,11 +305,11 @@ The sizing carries the parts of them that belong to the tool.
      - The sizing predicts the active current at every corner and crossing, with the bias following its resistor at the kit's coefficient, and keeps only a candidate that meets 150 uA at all of them.
      - Covered on the schematic.
        ``tests/test_sizing.py`` refuses a current 0.1 uA over the limit at one condition, in either order of the conditions, and checks the sized result at every corner and crossing.
-       It lists as a strict miss the skewed ``sf_hot``, where the sizing predicts 151.4 uA, since the skewed conditions bind nothing yet (DR26).
-       With the kit's resistor factor the sizing predicts 148.9 uA at ``ff_hot``, its worst condition.
-       ``sar`` measures ``active_current`` on the schematic, 69.7, 81.2, 65.4 and 113.6 uA at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot`` in the sign-off run, against the limit of 150 uA, with the resistors at their 27 C value (DR13).
-       ``make tempco``, in own runs with the resistors scaled by the kit's factor, reads ``wake``'s ``active_ua`` at 109.15 uA at ``ss_hot``, 149.41 uA at ``ff_hot`` and 56.56 uA at ``ff_cold``, within 0.6 uA of the limit at ``ff_hot``.
-       A signoff sim of ``sar`` at ``ff_hot`` with the resistors scaled, on the netlist of ``make tempco``, reads 148.75 uA.
+       It also holds the skewed conditions within the limit, where the sizing predicts 145.3 uA at ``sf_hot``.
+       With the kit's resistor factor the sizing predicts 142.9 uA at ``ff_hot``, the worst of the corners and crossings.
+       ``sar`` measures ``active_current`` on the schematic, 67.6, 78.7, 63.4 and 109.7 uA at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot`` in the sign-off run, against the limit of 150 uA, with the resistors at their 27 C value (DR13).
+       ``make tempco``, in own runs with the resistors scaled by the kit's factor, reads ``wake``'s ``active_ua`` at 105.51 uA at ``ss_hot``, 144.00 uA at ``ff_hot`` and 54.94 uA at ``ff_cold``.
+       ``make crossings`` reads 143.32 uA on ``sar`` at ``ff_hot`` with the resistors scaled, and 144.36 uA at ``sf_hot``.
 
 The review of the layout phase added the nine findings below, from a run of the first schematic at the seven crossings and the four skewed conditions.
 Most of them are fixed by parts of the plan that are not built yet, which the table names.
@@ -332,7 +331,7 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
        ``fusref size`` sizes every plate's switches so that the plates leave at most 0.25 LSB on the top plate at each decision instant at all fifteen conditions, 0.182 LSB at worst at ``sf_cold`` (Sizing of the reference buffer, section The switch bank).
        ``tests/test_switches.py`` holds the plates' integration to the closed-form exponential from the kicked start at ``sf_cold`` within 2 %, and one edge of bit 8 at ``sf_cold`` to an ngspice run of the switch bank with the extracted ``cdac10`` on an ideal 1.0 V reference, -11.17 LSB against -9.51 LSB with the reference pfets narrowed, and within 0.01 LSB as sized.
        It also holds the refusal of a bank that no width within the bound can settle, naming the worse of two missing bits in both orders.
-       The buffer's remaining error at the cold conditions is in ``make crossings`` (Sizing of the reference buffer, section Every condition).
+       The buffer's remaining error at the cold conditions, 2.207 mV at ``ss_cold`` and 5.611 mV at ``sf_cold`` on ``sar``, is in ``make crossings`` (Sizing of the reference buffer, section Every condition).
    * - DR19
      - serious
      - The sizing balances for the kit's resistor law while sign-off judges ngspice's, which drops tc1 and tc2.
@@ -373,8 +372,8 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - No part owned the CI budget, and a fifth corner, the sizing at more conditions and the layout each add to it.
      - Every part ends with one ``.ci/run`` within 50 minutes on 2 cores and a table of every bench run and fault build.
      - Covered for the present parts.
-       The sizing runs every case at all fifteen conditions in 78.7 s of processor on one core, where the first model took 4.7 minutes at four (Load model, Integration).
-       Reference buffer and switch bank, section CI budget, gives the bench runs of one sign-off in CI.
+       The sizing runs every case at all fifteen conditions, with the switch bank's, in 147.4 s of processor on one core, where the first model took 4.7 minutes at four (Load model, Integration).
+       Reference buffer and switch bank, section CI budget, gives the bench runs of one sign-off in CI, and the ``.ci/run`` of commit ca36ebf took 36.8 minutes on 2 cores.
    * - DR26
      - serious
      - The plan's conditions took nfets and pfets from the same corner, and the skewed ``sf_cold`` was the worst condition of the first schematic, 9.22 mV on ``sar`` and 5.66 us on ``wake``.
@@ -382,5 +381,5 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - Covered in the tool, and run outside CI.
        ``designs/sar10.toml`` lists ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot``, ``make tables`` characterises both devices, the follower and the bias generator at ``sf`` and ``fs``, and ``tests/test_tables.py`` re-simulates one point of each new table within 1 % and holds the skew to the kit's sense.
        The sizing, the calibration and the post scripts take every one of the fifteen conditions.
-       ``make crossings`` reads 9.223 mV on ``sar`` and 5.662 us on ``wake`` at ``sf_cold``, and 1.510 mV and 5.328 us at ``fs_cold`` (Sizing of the reference buffer, section Every condition).
-       The skewed conditions bind nothing in the sizing until the switch bank and the buffer are sized for them.
+       ``make crossings`` reads 5.611 mV on ``sar`` and 5.578 us on ``wake`` at ``sf_cold``, and 1.284 mV and 5.245 us at ``fs_cold``, with the switch bank sized at every condition (Sizing of the reference buffer, section Every condition).
+       The skewed conditions bind the switch bank's sizing, and bind nothing of the buffer until it is re-centred for them.

@@ -69,9 +69,10 @@ The top-plate parasitic, the routing coupling and the bottom plates' own parasit
      - 0.5 V, 1.0 V, 1.8 V
      - top-plate sampling voltage, reference and nominal supply
 
-The switch of each bit is given as devices, a reference pfet, a ground nfet and a transmission gate to the input, each with W, L and fingers.
-The model takes each switch's on-resistance at the condition from the device tables (DR15).
-The sizes are provisional until the switch bank is sized at the cold corners, and the file says so.
+The ``[switch]`` table gives what the designer chooses of the switch bank, the lengths, the bounds of the widths, the fingers' width, the ground nfet's least share of its reference pfet, the drains' capacitance and the settling target, and ``fusref size`` picks each bit's reference pfet, ground nfet and transmission gate to the input (Sizing of the reference buffer, section The switch bank).
+A ``[switch.bN]`` table with a device of its own fixes that device.
+The model takes the widths from the sizing result and each switch's on-resistance at the condition from the device tables (DR15).
+Each plate's capacitance to ground holds its switches' drains at the ``[switch]`` table's 0.43 fF/um, so the load sequence of a sized design carries them.
 The crossings of the architecture are ``[[crossing]]`` tables of the same form as the limits file's corners, seven crossings of the sign-off corners' supply, temperature and passives and the four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` (DR26).
 A condition takes one of the kit's five process corners, ``tt``, ``ss``, ``ff``, ``sf`` and ``fs``, and in this kit ``sf`` has the fast nfet with the slow pfet.
 The design file refuses any other process, such as a made-up ``nocorner``.
@@ -205,7 +206,7 @@ The switches therefore close ``break_before_make`` after the edge, and the charg
 
    \frac{dx}{dt} = -\frac{x}{C_x \left( x / I_S(x) + R_G C_G' / (C_G' + C_p) \right)}, \qquad q = C_x x, \quad C_x = Q' / x(0)
 
-with I_S(x) the table's current of the pfets on ``vref`` at V_SG = V_ref, R_G the ground nfets of the other plates in parallel, as V / I at a V_DS of 20 mV, and C_G' their capacitance.
+with I_S(x) the table's current of the pfets on ``vref`` at V_SG = V_ref, each pfet's width scaled by its finger law at a V_SD of 0.5 V, R_G the ground nfets of the other plates in parallel, as V / I at a V_DS of 20 mV with their finger law there, and C_G' their capacitance.
 Each step takes x at the resistance of the step's middle.
 Without the start at V_ref, a plate that leaves ``vref`` drags the lumped edge's V_SD to 1.77 V at the worst edge, where the run shows the joining plate about 0.2 V below ``vss``.
 The tables hold the body at the source, so the reference pfets are taken in an n-well on ``vref``, which the switch bank draws (DR15's figures).
@@ -244,8 +245,8 @@ On the full ramp at ``tt`` the second pass then runs about 50 steps where the fi
 On the sized design with the calibrated loop, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.6 % at ``tt``, 0.6 % at ``ss_hot``, 1.2 % at ``ff_cold`` and 1.1 % at ``ff_hot``, in a run outside CI.
 A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
 ``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``, the model on a full 1024-conversion ramp at ``tt``, and the sizing at all fifteen conditions.
-Run as ``taskset -c 6 python3 benches/speed.py`` on the final sizing, with the machine's other cores running the tests, it printed 0.38 s of processor for the model on the 24 conversions after 0.74 s to set up the corner's loop, 44.5 s for ngspice, a ratio of 117 (40 with the set-up), 0.65 s for the model on the full ramp, within the architecture's 1 s, and 78.7 s for the sizing at the fifteen conditions, within its 3 minutes.
-``tests/test_sizing.py`` holds the worst error of the full ramp at ``tt``, on the tables' loop of the sized candidate, to the one that the model gave before it was vectorised, -0.45899 mV, within 0.1 %.
+Run as ``taskset -c 6 python3 benches/speed.py`` on the final sizing, with two other cores running ``.ci/run``, it printed 0.38 s of processor for the model on the 24 conversions after 0.65 s to set up the corner's loop, 47.3 s for ngspice, a ratio of 125 (46 with the set-up), 0.68 s for the model on the full ramp, within the architecture's 1 s, and 147.4 s for the sizing at the fifteen conditions with the switch bank's, within its 3 minutes (commit ca36ebf).
+``tests/test_sizing.py`` holds the worst error of the full ramp at ``tt``, on the tables' loop of a fixed candidate with the switch bank of that commit's design file and without the switches' drains on the plates, to the one that the model gave before it was vectorised, -0.45899 mV, within 0.1 %.
 The case and its generator are in ``tests/cases/model/``.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
 
@@ -325,7 +326,7 @@ The ``sar`` and ``sine`` benches of Reference buffer and switch bank run the buf
 The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy, since ngspice keeps the resistors at their 27 C value.
 ``model_error_pct`` is ``100 |e_model - e_spice| / |e_spice|`` of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
 
-.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` on the committed schematics
+.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` in the ``.ci/run`` of commit ca36ebf
    :header-rows: 1
 
    * - Corner
@@ -335,44 +336,44 @@ The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibr
      - ``model_error_pct``
    * - ``tt``
      - ``sar``
-     - -0.577 mV
-     - -0.519 mV
-     - 11.1
+     - -0.511 mV
+     - -0.485 mV
+     - 5.4
    * - ``ss_hot``
      - ``sar``
-     - -0.909 mV
-     - -0.851 mV
-     - 6.9
+     - -0.854 mV
+     - -0.820 mV
+     - 4.1
    * - ``ff_cold``
      - ``sar``
-     - -0.281 mV
-     - -0.340 mV
-     - 17.3
+     - -0.322 mV
+     - -0.302 mV
+     - 6.5
    * - ``ff_hot``
      - ``sar``
      - -0.135 mV
-     - -0.123 mV
-     - 9.9
+     - -0.138 mV
+     - 2.1
    * - ``tt``
      - ``sine``
-     - -0.577 mV
-     - -0.519 mV
-     - 11.1
+     - -0.511 mV
+     - -0.485 mV
+     - 5.4
    * - ``ss_hot``
      - ``sine``
-     - -0.909 mV
-     - -0.851 mV
-     - 6.9
+     - -0.854 mV
+     - -0.820 mV
+     - 4.1
    * - ``ff_cold``
      - ``sine``
-     - -0.281 mV
-     - -0.340 mV
-     - 17.3
+     - -0.322 mV
+     - -0.302 mV
+     - 6.5
    * - ``ff_hot``
      - ``sine``
      - -0.135 mV
-     - -0.123 mV
-     - 10.0
+     - -0.137 mV
+     - 2.0
 
 Both benches find their worst error at the second edge of a conversion below mid-scale, the return of the MSB with the trial of bit 8, so their figures nearly agree.
 

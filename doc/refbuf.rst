@@ -204,7 +204,7 @@ The reference pfets sit in an n-well of their own pin, ``well``, which every ben
 The top-plate switch is an nfet of 8 um in two fingers at 0.15 um, which holds the top plate on ``vcm`` during sampling.
 Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
 
-.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit 1f1edec
+.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit ca36ebf
    :header-rows: 1
 
    * - Plate
@@ -236,27 +236,27 @@ Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
      - 2.44 in 1
      - 10.00 in 2
    * - ``b6``
-     - 24.45 in 5
-     - 6.12 in 2
+     - 24.41 in 5
+     - 6.11 in 2
      - 10.00 in 2
    * - ``b7``
-     - 77.32 in 16
-     - 19.33 in 4
+     - 77.27 in 16
+     - 19.32 in 4
      - 10.00 in 2
    * - ``b8``
-     - 167.71 in 34
-     - 41.93 in 9
+     - 167.79 in 34
+     - 41.95 in 9
      - 10.00 in 2
    * - ``b9``
-     - 359.21 in 72
-     - 89.81 in 18
+     - 357.91 in 72
+     - 89.48 in 18
      - 10.00 in 2
    * - ``bt``
      - none
      - 0.42 in 1
      - 1.35 in 1
 
-The reference pfets add 0.836 pF on ``vref`` by the sizing's estimate, 0.818 pF of gate capacitance with every one of them on and 0.019 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
+The reference pfets add 0.835 pF on ``vref`` by the sizing's estimate, 0.816 pF of gate capacitance with every one of them on and 0.019 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
 The schematic holds the pfets' gate capacitance through the kit's model and leaves out the n-well's junction to the substrate.
 Each ground nfet is at least a quarter of its plate's reference pfet, the design file's ``ground_ratio``.
 Nfets of about 1 um, as the settling alone would give the larger plates, let a plate that resets fall slowly, and the plate that joins ``vref`` at the same edge goes on drawing from ``vref`` as the top plate follows, which on one bank of reference pfets read a ``ref_error`` at ``ss_hot`` of 1.078 mV with such nfets and 0.767 mV with nfets of a quarter of the pfets (own ``signoff sim`` runs of ``sar`` at ``ss_hot``, outside CI).
@@ -328,7 +328,7 @@ The conversions follow one a microsecond.
 
 ``sar`` converts a ramp of 16 steps over the full scale and then the 8 conversions of the sizing's ramp of 1024 that the tables' model ranks worst.
 The sign-off corners take turns, each adding its worst conversion not yet chosen, so that the fast corners, whose errors are the smallest, have conversions of their own (``ranked_worst`` and ``worst_in_turn`` in ``fusref/stimulus.py``).
-For the present sizing they are conversions 0 to 7 of that ramp, codes below mid-scale whose second edge is the worst.
+For the present sizing they are conversions 0 to 5, 39 and 40 of that ramp, codes below mid-scale whose second edge is the worst.
 ``sine`` converts 64 points of a coherent sine with 7 cycles.
 
 The strobe rises at each decision instant, 5 ns before the end of its bit cycle, which makes every decision instant a breakpoint of the run.
@@ -358,7 +358,7 @@ In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous desig
 Results on the schematic
 ------------------------
 
-These figures come from one ``signoff run signoff/fusref.toml`` on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``.
+These figures come from the ``signoff run signoff/fusref.toml`` of the ``.ci/run`` of commit ca36ebf, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``.
 Every binding row that the benches hold is met on the schematic at every corner, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
 
 .. list-table:: Figures of ``loop`` and ``wake`` at the corners
@@ -402,7 +402,7 @@ Every binding row that the benches hold is met on the schematic at every corner,
      - at most 2
    * - ``settle_fine_us``
      - 1.000
-     - 1.712
+     - 1.713
      - 0.744
      - 1.117
      - none
@@ -419,8 +419,8 @@ Every binding row that the benches hold is met on the schematic at every corner,
      - 0.0078
      - at most 1
    * - ``active_ua``
-     - 68.5
-     - 79.8
+     - 68.6
+     - 79.9
      - 64.1
      - 110.4
      - none here
@@ -431,16 +431,16 @@ Every binding row that the benches hold is met on the schematic at every corner,
      - 155.1
      - none
    * - ``junction_ua``
-     - 7998
-     - 6195
-     - 9900
-     - 8366
+     - 7984
+     - 6183
+     - 9883
+     - 8351
      - none
    * - ``junction_mean_ua``
      - 10.96
      - 23.29
      - 4.84
-     - 21.98
+     - 21.99
      - none
 
 At ``ss_hot`` the last decision instant outside the band, 1.662 us, lies 17 ns after the boost's end at 1.645 us, so ``settle_us`` follows the one-shot's time there, and at the other corners it comes before the boost's end.
@@ -482,7 +482,7 @@ With the pnp's gain of the order of one to ten, the substrate could take 10 to 2
      - none
    * - ``sar.model_error_pct``
      - 5.4
-     - 4.2
+     - 4.1
      - 6.5
      - 2.1
      - at most 30
@@ -512,7 +512,7 @@ With the pnp's gain of the order of one to ten, the substrate could take 10 to 2
      - none
    * - ``sine.model_error_pct``
      - 5.4
-     - 4.2
+     - 4.1
      - 6.5
      - 2.0
      - at most 30
@@ -535,7 +535,7 @@ Whether the bias generator's start-up leaves that state in a transient has not b
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
 ``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
 
-.. list-table:: Own runs with the resistors' temperature factor, ``make tempco``
+.. list-table:: Own runs with the resistors' temperature factor, ``make tempco`` on commit ca36ebf
    :header-rows: 1
 
    * - Figure
@@ -543,33 +543,37 @@ ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners
      - ``ff_hot``
      - ``ff_cold``
    * - ``settle_us``
-     - 0.995
+     - 1.245
+     - 0.828
      - 0.745
-     - 0.662
    * - ``boost_us``
-     - 1.152
-     - 0.775
-     - 0.857
+     - 1.266
+     - 0.853
+     - 0.942
    * - ``active_ua``
-     - 109.2
-     - 149.4
-     - 56.6
+     - 105.5
+     - 144.0
+     - 54.9
+   * - ``burst_ua``
+     - 137.5
+     - 185.8
+     - 78.3
    * - ``sleep_ua``
-     - 0.0057
-     - 0.0089
-     - 0.00021
+     - 0.0049
+     - 0.0078
+     - 0.000033
    * - ``pm_min_deg``, ``pm_max_deg``
-     - 84.00, 83.46
-     - 83.39, 82.87
-     - 83.91, 81.29
+     - 83.91, 83.32
+     - 83.25, 82.68
+     - 83.79, 81.02
    * - ``dc_error_mv``
-     - -1.853
-     - -0.844
-     - -0.660
+     - -1.855
+     - -0.841
+     - -0.649
 
 Every row that this run holds is met, and ``dc_error_mv`` stays within the 2 mV of the stretch row ``dc_error``.
-The sizing predicts 106.2 uA at ``ss_hot`` and 148.9 uA at ``ff_hot`` with the same factor, and 142.6 uA at the crossing ``ss_hot_low``, where ``sar`` reads 144.52 uA under the kit's law in ``make crossings``.
-At ``ff_hot`` the wake's ``active_ua`` is 0.6 uA below the 150 uA of ``active_current``, a row that ``sar`` holds and that ``make tempco`` does not run, and ``make crossings`` reads 148.75 uA on ``sar`` there under the kit's law.
+The sizing predicts 102.4 uA at ``ss_hot`` and 142.9 uA at ``ff_hot`` with the same factor, and 145.3 uA at the skewed ``sf_hot``, where ``sar`` reads 144.36 uA under the kit's law in ``make crossings``.
+At ``ff_hot`` the wake's ``active_ua`` is 6.0 uA below the 150 uA of ``active_current``, and its burst over the six conversions from the wake is 185.8 uA.
 
 The model's own figures of the schematic
 -----------------------------------------
@@ -578,8 +582,8 @@ The model's own figures of the schematic
 It gives G_m, the pass-gate pole p2 and C_D, and from a fit of the transconductance's phase the gate pole and the mirror's lag, at no load and at a 20 uA sink.
 ``fusref model --calibration build/sizing/calibration.json`` runs the model with those in place of the tables' estimates (DR14).
 ``tests/test_calibrate.py`` holds the estimates to the run within 3 % at the four corners.
-C_D holds within 0.5 % everywhere.
-At the corners G_m misses by up to 7.5 %, at ``ff_cold``, and p2 by up to 7.0 %, at ``ff_hot``.
+C_D reads 0.85 to 1.03 % high everywhere, since the sizing counts in it the switch bank's 0.835 pF on ``vref``, which the run of ``refbuf`` alone leaves out.
+At the corners G_m misses by up to 6.3 %, at ``ff_cold``, and p2 by up to 7.4 %, at ``ff_hot``.
 Sizing of the reference buffer, Misses and limits of the sizing, gives each miss with its reason.
 Those cases stay in the test as listed misses.
 
@@ -595,9 +599,10 @@ CI budget
 ---------
 
 Sign-off runs a bench at the four corners, a row's samples at ``tt`` only, and a bench again at the four corners for every fault aimed at one of its rows.
-In the sign-off run of the figures above, on this machine's 8 cores under load, one run of ``sar`` took 77 to 85 s, one of ``sine`` 182 to 199 s, one of ``wake`` 56 to 61 s and one of ``loop`` 2 s.
-The post scripts of ``sar`` and ``sine`` took 6 to 7 s a run.
-The table takes the longest time of each range, and leaves out the post scripts of ``loop`` and ``wake``, whose times are not among these measurements.
+In the ``.ci/run`` of commit ca36ebf on a clean clone under ``taskset -c 0,1`` with an empty HOME, two runs side by side, one run of ``sar`` took 56 to 67 s, one of ``sine`` 125 to 152 s, one of ``wake`` 31 to 49 s and one of ``loop`` 1 to 2 s, each from the deck's writing to the end of its log.
+The post scripts took 2 to 4 s a run of ``sar`` and ``sine`` and under 1 s of ``wake`` and ``loop``.
+The faults' runs of ``sar`` took 48 to 113 s and of ``wake`` 32 to 73 s.
+The table takes the longest time of each range.
 
 .. list-table:: Bench runs of one sign-off in CI
    :header-rows: 1
@@ -612,24 +617,22 @@ The table takes the longest time of each range, and leaves out the post scripts 
      - 1.5
    * - ``wake``
      - 4 corners, the 40 samples of ``enable_time_mc`` and the 4 corners of ``no_bias_startup``, 48
-     - 61 s
-     - 48.8
+     - 49 s, 73 s in the fault
+     - 40.8
    * - ``sar``
      - 4 corners and the 4 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 16
-     - 85 s and 7 s of post script
-     - 24.5
+     - 67 s, 113 s in the faults, and 4 s of post script
+     - 28.1
    * - ``sine``
      - 4 corners
-     - 199 s and 7 s of post script
-     - 13.7
+     - 152 s and 4 s of post script
+     - 10.4
    * - all
      - 112
      -
-     - 88.5
+     - 80.8
 
-These times come from a loaded machine and not from the 2 cores of CI, and from the decks before they took the KLU solver, which runs each about a fifth faster.
-One ``.ci/run`` of the commit before the KLU solver, on a clean clone under ``taskset -c 0,1`` with an empty HOME, took 53.3 minutes, of which the sign-off's benches took 2015 s and its faults 598 s.
-The CI time of this issue's final run on 2 cores is given in the issue's closing note.
+That ``.ci/run`` took 2206 s, 36.8 minutes, of which the tests took 280 s, the sign-off's benches 1270 s and its faults 454 s, and ``make`` with the set-up most of the rest.
 ``wake`` is the largest part, and its 40 samples the largest of that.
 
 Misses and limits
@@ -640,14 +643,14 @@ The input pair, 8.38 by 0.5 um a side, is sized for its g_m / I_D at a tail of 2
 
 The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
 On one worst edge of the sized amplifier the tables' loop still reads high at ``tt`` and ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
-With the calibration, and the switch bank's 0.836 pF on ``vref`` that the calibration's run of ``refbuf`` alone does not hold, the model reads within 2.1 to 6.5 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
+With the calibration, and the switch bank's 0.835 pF on ``vref`` that the calibration's run of ``refbuf`` alone does not hold, the model reads within 2.1 to 6.5 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
 The switch bank's capacitance is the sizing's estimate with every reference pfet on, its most.
 
 The input gates stop at 10 um, and the sample misses the settling target at the cold 1.62 V conditions, by up to 107.5 LSB at ``ss_cold`` (Sizing of the reference buffer, section The switch bank).
 The rows measure ``vref`` and do not see it, and the converter's codes there carry it.
 
 ``make crossings`` runs every bench at all fifteen conditions of the design, and Sizing of the reference buffer, section Every condition, gives its tables.
-The schematics miss ``ref_error`` at ``ss_cold``, ``sf_cold``, ``fs_cold`` and ``ss_room_high``, up to 9.223 mV at ``sf_cold``, ``enable_time`` at the three cold conditions, up to 5.662 us, and ``model_agreement`` at ``sf_cold``, ``ff_hot_low`` and ``ss_hot_low``, up to 57.2 %.
+The schematics miss ``ref_error`` at ``ss_cold``, ``sf_cold`` and ``fs_cold``, up to 5.611 mV at ``sf_cold``, ``enable_time`` at the same three, up to 5.578 us, and ``model_agreement`` at ``sf_cold``, 114.1 %, with the switch bank settled and the buffer not yet re-centred there.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
 The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 73.3 to 79.7 pF in the calibration.

@@ -147,7 +147,7 @@ The top plate's error at an instant is the sum over the plates of C_k (V_k - V_t
 The sizing integrates the plates' voltages through each edge of the conversions of a set of trial codes.
 For each bit the codes hold its trial with the larger bits all kept and all reset, with the bit above kept and reset, and the conversions of both ends of the scale, 109 edges in all at every condition.
 Each edge starts from the levels that the load sequence gives, the plates that move float through the break before make, and every switch then carries its table's current, the reference pfets' gate at 0 V with source and n-well on ``vref``, the ground nfets' gate at ``vdd``, each with the many-finger law of the tables (Load model, Device tables).
-A plate that joins ``vref`` while a larger one resets is so dragged below ``vss`` by the floating top plate, -0.62 V for bit 8 at ``sf_cold``, and charges from there.
+A plate that joins ``vref`` while a larger one resets is so dragged below ``vss`` by the floating top plate, about -0.6 V for bit 8 at ``sf_cold``, and charges from there.
 The plates' capacitance to ground holds the extracted routing, the coupling between plates taken as capacitance to ground on both sides, and each switch's drain at the design file's 0.43 fF/um.
 The integration is the trapezoid rule, and backward Euler on a plate whose switch is much faster than the step, in steps of 20 ps growing to 0.5 ns.
 
@@ -192,7 +192,7 @@ The bank is sized first with ``vref`` at its level, and again from those widths 
 After the search the bank is judged once more with the chosen buffer's droop at the full target, and a miss is refused.
 The reference pfets' gate capacitance with every one of them on and their n-well over the substrate count in C_D.
 
-.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit 1f1edec
+.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit ca36ebf
    :header-rows: 1
 
    * - Condition
@@ -220,7 +220,7 @@ The reference pfets' gate capacitance with every one of them on and their n-well
      - -0.0003, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_low``
-     - -0.0007, ``b9``
+     - -0.0008, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_high``
      - -0.0021, ``b9``
@@ -232,7 +232,7 @@ The reference pfets' gate capacitance with every one of them on and their n-well
      - -0.0009, ``b9``
      - -0.000, ``b9``
    * - ``sf_cold``
-     - -0.1820, ``b9``
+     - -0.1815, ``b9``
      - -63.888, ``b9``
    * - ``sf_hot``
      - -0.0001, ``b9``
@@ -245,12 +245,12 @@ The reference pfets' gate capacitance with every one of them on and their n-well
      - -0.000, ``b9``
 
 Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the droop of the buffer's model at that condition, -12.6 mV at the decision instants of the ramp, slows the reference pfets.
-The bank that results is wide, 359 um for the reference pfet of bit 9, 168 um for bit 8 and 77 um for bit 7, because the buffer is not yet sized for the cold conditions and its droop there is deep.
+The bank that results is wide, 358 um for the reference pfet of bit 9, 168 um for bit 8 and 77 um for bit 7, because the buffer is not yet sized for the cold conditions and its droop there is deep.
 The sample misses at the cold 1.62 V conditions, by 107.5 LSB at ``ss_cold``, 63.9 LSB at ``sf_cold`` and 29.7 LSB at ``fs_cold``, where the input gate hardly conducts for an input of 0.85 to 0.9 V (Load model, Device tables).
-A gate 400 um wide on bit 9 met the target there, and its drains then loaded the plates that ``vref`` charges so that no buffer kept the active current within 150 uA, so the gates stop at 10 um.
+In sizing runs outside CI with the drains at 1 fF/um and an earlier bank, input gates of up to 394 um met the target there, and their drains so loaded the plates that ``vref`` charges that the best candidate drew 161.1 uA at its worst condition, and 151.3 uA with the gates at 40 um, so the gates stop at 10 um.
 The converter's codes at those conditions carry the sample's error, while the rows of the specification, which measure ``vref``, do not see it.
 An input switch that tracks there needs a gate drive above ``vdd`` or a pfet whose body follows its source, which the switch bank does not have.
-The sizing of the bank took 34 s of processor of the sizing's whole in its run, against the 3 minutes that the architecture allows for the sizing.
+The bank's first pass took 28.2 s of processor on one core (own run outside CI), of the 147.4 s that the whole sizing took in ``make speed``'s run (The search).
 
 The search
 ----------
@@ -273,7 +273,7 @@ The search
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
 
-The sizing at the fifteen conditions took 78.7 s of processor on one core in ``make speed``'s run (Load model, Integration), against the 3 minutes that the architecture allows.
+The sizing at the fifteen conditions, the switch bank's with it, took 147.4 s of processor on one core in ``make speed``'s run on commit ca36ebf (Load model, Integration), against the 3 minutes that the architecture allows.
 Every case of the search runs every condition, so no condition is left out for time.
 
 The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
@@ -284,7 +284,7 @@ A device longer than the tables go, the bias generator's pfets at 4 um, is taken
 Result for the default design
 -----------------------------
 
-These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the commit 1f1edec and its committed tables.
+These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the commit ca36ebf and its committed tables.
 
 .. list-table:: Sized values at ``tt``
    :header-rows: 1
@@ -308,7 +308,7 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - peak pass-device current
      - 292 uA, at ``ff_hot``
 
-C_D counts the 0.836 pF that the switch bank's reference pfets put on ``vref``.
+C_D counts the 0.835 pF that the switch bank's reference pfets put on ``vref``.
 
 .. list-table:: Devices, from ``build/sizing/refbuf.json``
    :header-rows: 1
@@ -528,8 +528,8 @@ It refuses a run folder, a condition or a figure that is missing, and a figure t
 The target exits with status 1 while a binding figure misses, and it runs outside CI.
 Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
 
-The tables below are that run's on the sized design of this manual, at commit e7b7e86, with seven jobs side by side.
-It took 29.2 minutes on the clock and 102 processor-minutes, of which the kit-law runs, one condition after another, took about half the clock time.
+The tables below are that run's on the sized design of this manual, at commit ca36ebf, with six jobs side by side.
+It took 25.4 minutes on the clock, of which the kit-law runs, one condition after another, took about half.
 The sign-off corners read as they do in sign-off.
 A figure past its limit is marked missed.
 
@@ -539,306 +539,376 @@ A figure past its limit is marked missed.
    * - Condition
      - ``sar.ref_error_mv``
      - ``sine.ref_error_mv``
-     - ``sar.model_error_pct``
-     - ``sine.model_error_pct``
-     - ``sar.active_ua``
      - ``wake.settle_us``
+     - ``sar.active_ua``
      - ``wake.sleep_ua``
      - ``loop.pm_min_deg``
      - ``loop.pm_max_deg``
-     - ``loop.dc_error_mv``
      - ``sine.sfdr_db``
+     - ``loop.dc_error_mv``
+     - ``sar.model_error_pct``
+     - ``sine.model_error_pct``
    * - limit
      - at most 0.98
      - at most 0.98
-     - at most 30
-     - at most 30
-     - at most 150
      - at most 2
+     - at most 150
      - at most 1
      - at least 45
      - at least 45
-     - from -2 to 2, stretch
      - at least 60, stretch
+     - from -2 to 2, stretch
+     - at most 30
+     - at most 30
    * - ``tt``
-     - 0.519
-     - 0.519
-     - 11.1
-     - 11.1
-     - 69.7
+     - 0.485
+     - 0.485
      - 0.995
-     - 0.000132
-     - 83.8
-     - 81.9
-     - -1.058
+     - 67.6
+     - 5.17e-05
+     - 83.7
+     - 81.7
      - 68.6
+     - -1.053
+     - 5.4
+     - 5.4
    * - ``ss_hot``
-     - 0.851
-     - 0.851
-     - 6.9
-     - 6.9
-     - 81.2
-     - 1.495
-     - 0.00565
-     - 83.7
-     - 82.4
-     - -1.557
-     - 68.5
-   * - ``ff_cold``
-     - 0.340
-     - 0.340
-     - 17.3
-     - 17.3
-     - 65.4
-     - 0.745
-     - 0.000213
-     - 84.0
-     - 81.9
-     - -0.720
-     - 70.1
-   * - ``ff_hot``
-     - 0.123
-     - 0.123
-     - 9.9
-     - 10.0
-     - 113.6
-     - 0.995
-     - 0.00891
-     - 83.2
+     - 0.820
+     - 0.820
+     - 1.662
+     - 78.7
+     - 0.00486
+     - 83.6
      - 82.2
-     - -0.625
      - 68.5
-   * - ``ss_cold``
-     - 8.039 (missed)
-     - 8.038 (missed)
-     - 1.5
-     - 1.5
-     - 48.6
-     - 5.578 (missed)
-     - 7.07e-05
-     - 84.7
-     - 82.7
-     - -1.777
-     - 67.9
-   * - ``ff_hot_low``
-     - 0.241
-     - 0.241
-     - 36.8 (missed)
-     - 36.8 (missed)
-     - 110.7
-     - 0.912
-     - 0.00866
-     - 84.0
-     - 83.2
-     - -1.773
-     - 68.5
-   * - ``ss_hot_low``
-     - 0.273
-     - 0.274
-     - 38.3 (missed)
-     - 38.2 (missed)
-     - 110.2
-     - 0.828
-     - 0.00565
-     - 83.6
-     - 82.9
-     - -1.907
-     - 67.9
-   * - ``ss_room_low``
-     - 0.328
-     - 0.328
-     - 1.7
-     - 1.8
-     - 81.5
-     - 0.745
-     - 0.000126
-     - 83.5
-     - 82.0
-     - -1.201
-     - 68.7
-   * - ``ss_room_high``
-     - 1.019 (missed)
-     - 1.019 (missed)
-     - 17.8
-     - 17.8
-     - 61.8
-     - 1.328
-     - 0.000126
-     - 83.7
-     - 81.5
-     - -1.024
-     - 68.6
-   * - ``ff_room_low``
-     - 0.259
-     - 0.259
-     - 6.4
-     - 6.4
-     - 81.8
-     - 0.745
-     - 0.000154
-     - 83.9
-     - 82.4
-     - -1.114
-     - 68.6
-   * - ``ff_room_high``
-     - 0.768
-     - 0.768
-     - 13.1
-     - 13.1
-     - 62.1
-     - 0.578
-     - 0.000154
-     - 84.1
-     - 81.9
-     - -0.945
-     - 68.5
-   * - ``sf_cold``
-     - 9.223 (missed)
-     - 9.220 (missed)
-     - 57.2 (missed)
-     - 57.2 (missed)
-     - 48.1
-     - 5.662 (missed)
-     - 6.94e-05
-     - 85.5
-     - 85.3
-     - -1.965
-     - 67.2
-   * - ``sf_hot``
-     - 0.127
-     - 0.127
-     - 4.8
-     - 4.8
-     - 114.4
-     - 0.912
-     - 0.0107
-     - 83.0
-     - 82.0
-     - -0.668
-     - 68.5
-   * - ``fs_cold``
-     - 1.510 (missed)
-     - 1.510 (missed)
-     - 5.3
-     - 5.3
-     - 48.7
-     - 5.328 (missed)
-     - 7.03e-05
-     - 84.5
-     - 82.0
-     - -1.750
-     - 68.5
-   * - ``fs_hot``
-     - 0.215
-     - 0.215
-     - 11.4
-     - 11.4
-     - 109.5
+     - -1.554
+     - 4.1
+     - 4.1
+   * - ``ff_cold``
+     - 0.302
+     - 0.302
+     - 0.662
+     - 63.4
+     - 3.27e-05
+     - 83.8
+     - 81.7
+     - 68.3
+     - -0.710
+     - 6.5
+     - 6.5
+   * - ``ff_hot``
+     - 0.138
+     - 0.137
      - 0.995
-     - 0.00496
+     - 109.7
+     - 0.00779
+     - 83.1
+     - 81.9
+     - 68.5
+     - -0.620
+     - 2.1
+     - 2.0
+   * - ``ss_cold``
+     - 2.207 (missed)
+     - 2.207 (missed)
+     - 5.328 (missed)
+     - 47.4
+     - 2.37e-05
+     - 84.6
+     - 82.5
+     - 66.8
+     - -1.769
+     - 14.9
+     - 14.9
+   * - ``ff_hot_low``
+     - 0.266
+     - 0.265
+     - 0.995
+     - 106.9
+     - 0.00768
+     - 83.8
+     - 83.0
+     - 68.5
+     - -1.763
+     - 29.7
+     - 29.9
+   * - ``ss_hot_low``
+     - 0.290
+     - 0.290
+     - 0.995
+     - 106.4
+     - 0.00486
      - 83.6
-     - 82.7
-     - -1.788
+     - 82.8
+     - 67.9
+     - -1.910
+     - 2.7
+     - 2.7
+   * - ``ss_room_low``
+     - 0.284
+     - 0.284
+     - 0.828
+     - 78.9
+     - 4.3e-05
+     - 83.4
+     - 81.9
      - 68.7
+     - -1.200
+     - 10.3
+     - 10.3
+   * - ``ss_room_high``
+     - 0.773
+     - 0.772
+     - 0.745
+     - 60.0
+     - 4.3e-05
+     - 83.6
+     - 81.3
+     - 68.6
+     - -1.020
+     - 0.8
+     - 0.9
+   * - ``ff_room_low``
+     - 0.271
+     - 0.271
+     - 0.828
+     - 79.1
+     - 6.58e-05
+     - 83.7
+     - 82.2
+     - 68.6
+     - -1.107
+     - 2.6
+     - 2.6
+   * - ``ff_room_high``
+     - 0.745
+     - 0.744
+     - 0.662
+     - 60.4
+     - 6.58e-05
+     - 84.0
+     - 81.7
+     - 68.5
+     - -0.937
+     - 8.9
+     - 9.0
+   * - ``sf_cold``
+     - 5.611 (missed)
+     - 5.609 (missed)
+     - 5.578 (missed)
+     - 47.7
+     - 2.32e-05
+     - 85.4
+     - 85.1
+     - 67.2
+     - -1.939
+     - 114.1 (missed)
+     - 114.1 (missed)
+   * - ``sf_hot``
+     - 0.136
+     - 0.136
+     - 0.995
+     - 110.4
+     - 0.00946
+     - 82.9
+     - 81.8
+     - 68.5
+     - -0.662
+     - 18.3
+     - 18.2
+   * - ``fs_cold``
+     - 1.284 (missed)
+     - 1.284 (missed)
+     - 5.245 (missed)
+     - 47.5
+     - 2.4e-05
+     - 84.4
+     - 81.8
+     - 67.4
+     - -1.749
+     - 6.4
+     - 6.4
+   * - ``fs_hot``
+     - 0.237
+     - 0.237
+     - 0.995
+     - 105.7
+     - 0.00421
+     - 83.5
+     - 82.5
+     - 68.7
+     - -1.791
+     - 5.1
+     - 5.2
 
 .. list-table:: Every condition with res_xhigh_po at the kit's temperature factor, from the same run
    :header-rows: 1
 
    * - Condition
      - ``sar.ref_error_mv``
-     - ``sar.active_ua``
      - ``wake.settle_us``
+     - ``sar.active_ua``
      - ``wake.sleep_ua``
    * - limit
      - at most 0.98
-     - at most 150
      - at most 2
+     - at most 150
      - at most 1
    * - ``tt``
-     - 0.519
-     - 69.7
+     - 0.485
      - 0.995
-     - 0.000132
+     - 67.6
+     - 5.17e-05
    * - ``ss_hot``
-     - 0.534
-     - 108.1
-     - 0.995
-     - 0.00565
+     - 0.520
+     - 1.245
+     - 104.5
+     - 0.00486
    * - ``ff_cold``
-     - 0.489
-     - 55.8
-     - 0.662
-     - 0.000213
+     - 0.437
+     - 0.745
+     - 54.1
+     - 3.27e-05
    * - ``ff_hot``
-     - 0.056
-     - 148.7
-     - 0.745
-     - 0.00891
+     - 0.065
+     - 0.828
+     - 143.3
+     - 0.00779
    * - ``ss_cold``
-     - 8.786 (missed)
-     - 41.7
-     - 5.662 (missed)
-     - 7.07e-05
+     - 2.630 (missed)
+     - 5.495 (missed)
+     - 40.9
+     - 2.37e-05
    * - ``ff_hot_low``
-     - 0.135
-     - 145.0
-     - 0.662
-     - 0.00866
+     - 0.154
+     - 0.745
+     - 139.7
+     - 0.00768
    * - ``ss_hot_low``
-     - 0.163
-     - 144.5
-     - 0.662
-     - 0.00565
+     - 0.177
+     - 0.745
+     - 139.2
+     - 0.00486
    * - ``ss_room_low``
-     - 0.328
-     - 81.5
-     - 0.745
-     - 0.000126
+     - 0.284
+     - 0.828
+     - 78.8
+     - 4.3e-05
    * - ``ss_room_high``
-     - 1.018 (missed)
-     - 61.8
-     - 1.328
-     - 0.000126
+     - 0.772
+     - 0.745
+     - 60.0
+     - 4.3e-05
    * - ``ff_room_low``
-     - 0.259
-     - 81.8
-     - 0.745
-     - 0.000154
+     - 0.271
+     - 0.828
+     - 79.1
+     - 6.58e-05
    * - ``ff_room_high``
-     - 0.767
-     - 62.2
-     - 0.578
-     - 0.000154
-   * - ``sf_cold``
-     - 9.861 (missed)
-     - 41.2
-     - 5.662 (missed)
-     - 6.95e-05
-   * - ``sf_hot``
-     - 0.060
-     - 149.9
+     - 0.744
      - 0.662
-     - 0.0107
-   * - ``fs_cold``
-     - 1.866 (missed)
-     - 41.9
-     - 5.412 (missed)
-     - 7.03e-05
-   * - ``fs_hot``
-     - 0.113
-     - 143.5
+     - 60.4
+     - 6.58e-05
+   * - ``sf_cold``
+     - 6.227 (missed)
+     - 5.578 (missed)
+     - 41.1
+     - 2.32e-05
+   * - ``sf_hot``
+     - 0.067
      - 0.745
-     - 0.00496
+     - 144.4
+     - 0.00946
+   * - ``fs_cold``
+     - 1.596 (missed)
+     - 5.328 (missed)
+     - 40.9
+     - 2.4e-05
+   * - ``fs_hot``
+     - 0.129
+     - 0.828
+     - 138.3
+     - 0.00421
 
+``wake`` prints the burst and the junction's current at every condition as well, which no row of the specification holds.
 
-The schematic misses ``ref_error`` and ``ref_error_sine`` at ``ss_cold``, ``sf_cold``, ``fs_cold`` and ``ss_room_high``, ``enable_time`` at the three cold conditions, and ``model_agreement`` and ``model_agreement_sine`` at ``sf_cold``, ``ff_hot_low`` and ``ss_hot_low``.
-At the three cold conditions the reference switches of the design file cannot charge their plates before the decision instants, as at ``ss_cold`` in DR18, and ``sf_cold``, with the slow pfet, is the worst at 9.223 mV on ``sar`` and 9.861 mV under the kit's law.
-The post script's calibrated model reads -14.497 mV there against ngspice's -9.223 mV, 57.2 % high, and the sizing's model -15.091 mV, and the cause of that disagreement has not been studied yet.
-At ``ff_hot_low`` and ``ss_hot_low`` the model reads 36.8 % and 38.3 % high, -0.330 mV against -0.241 mV and -0.378 mV against -0.273 mV.
+.. list-table:: The wake's burst under both laws, from the same run
+   :header-rows: 1
+
+   * - Condition
+     - ``wake.burst_ua``
+     - ``wake.burst_ua``, kit's law
+     - ``wake.junction_mean_ua``
+   * - ``tt``
+     - 95.2
+     - 95.2
+     - 10.96
+   * - ``ss_hot``
+     - 117.1
+     - 137.5
+     - 23.29
+   * - ``ff_cold``
+     - 86.9
+     - 78.3
+     - 4.84
+   * - ``ff_hot``
+     - 155.1
+     - 185.8
+     - 21.99
+   * - ``ss_cold``
+     - 65.6
+     - 60.6
+     - 0.26
+   * - ``ff_hot_low``
+     - 134.9
+     - 161.9
+     - 22.77
+   * - ``ss_hot_low``
+     - 127.1
+     - 152.8
+     - 21.44
+   * - ``ss_room_low``
+     - 99.2
+     - 99.1
+     - 9.85
+   * - ``ss_room_high``
+     - 90.5
+     - 90.5
+     - 10.91
+   * - ``ff_room_low``
+     - 103.3
+     - 103.3
+     - 10.58
+   * - ``ff_room_high``
+     - 94.2
+     - 94.3
+     - 11.78
+   * - ``sf_cold``
+     - 64.8
+     - 59.7
+     - 1.29
+   * - ``sf_hot``
+     - 149.5
+     - 179.8
+     - 22.38
+   * - ``fs_cold``
+     - 68.1
+     - 62.9
+     - 4.89
+   * - ``fs_hot``
+     - 134.3
+     - 160.6
+     - 21.89
+
+The schematic misses ``ref_error`` and ``ref_error_sine`` at ``ss_cold``, ``sf_cold`` and ``fs_cold``, 2.207, 5.611 and 1.284 mV on ``sar`` and 2.630, 6.228 and 1.596 mV under the kit's law, ``enable_time`` at the same three, up to 5.578 us at ``sf_cold``, and ``model_agreement`` and ``model_agreement_sine`` at ``sf_cold``.
+The switch bank settles at every condition by the sizing's measure (The switch bank), so what remains at the cold conditions is the buffer's own share, which its re-centring is to mend.
+At ``sf_cold`` the post script's calibrated model reads -12.012 mV against ngspice's -5.611 mV, 114 % high, and the sizing's model -12.641 mV, and the cause of that disagreement has not been studied yet.
+At ``ss_cold`` the model reads 14.9 % high, and at ``ff_hot_low`` 29.7 % high, -0.345 mV against -0.266 mV, within the 30 % of ``model_agreement`` by 0.3 %.
+``ss_room_high`` reads 0.773 mV, within the limit.
 Every other binding figure is met at every condition under both laws.
-The largest active current is 149.85 uA, at ``sf_hot`` under the kit's law, 0.15 uA inside the limit, and 148.75 uA at ``ff_hot``.
-``ss_hot`` reads 0.851 mV under ngspice's law and 0.534 mV under the kit's, the difference of DR19.
-These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``, and the parts that size the switch bank and re-centre the buffer are to mend them.
+The largest active current is 144.36 uA, at ``sf_hot`` under the kit's law, and 143.32 uA at ``ff_hot``, both inside the 150 uA limit and above the 140 uA aim.
+``ss_hot`` reads 0.820 mV under ngspice's law and 0.520 mV under the kit's, the difference of DR19.
+These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``, and the buffer's re-centring is to mend them.
 
 Misses and limits of the sizing
 -------------------------------
@@ -858,14 +928,14 @@ The comparison below sets the present sizing's estimates against the run in that
 The file holds figures for all fifteen conditions, none of them refused, so ``sf_cold`` is compared with the rest.
 In the comparison 34 of the 90 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
 C_D reads 0.85 % to 1.03 % high at every condition.
-Its estimate includes the 0.836 pF that the switch bank's reference pfets put on ``vref``, which the calibration's run of ``refbuf`` alone does not hold, and that is about 1 % of C_D.
+Its estimate includes the 0.835 pF that the switch bank's reference pfets put on ``vref``, which the calibration's run of ``refbuf`` alone does not hold, and that is about 1 % of C_D.
 At the corners G_m misses by -5.82 % at ``ss_hot`` with the sink and by +6.25 % and +4.43 % at ``ff_cold`` with no load and with the sink, from the tables' gate gain and pass-device g_m against the run's operating point, and holds within 3 % at ``tt`` and ``ff_hot``.
 p2 misses by -3.70 % and -5.06 % at ``tt``, by -3.93 % and -4.90 % at ``ff_cold`` and by -6.77 % and -7.37 % at ``ff_hot``, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains, and holds at ``ss_hot``.
 The largest misses are at ``sf_cold`` with the sink, -44.04 % in G_m and +126.99 % in p2.
 Apart from ``sf_cold``, the largest are -8.17 % in G_m at ``fs_cold`` with no load and -7.37 % in p2 at ``ff_hot`` with the sink.
 A test holds the estimates at the four corners to the run within 3 % and lists these misses.
 
-``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates, and adds the switch bank's 0.836 pF to the run's C_D (Load model, Loop model).
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates, and adds the switch bank's 0.835 pF to the run's C_D (Load model, Loop model).
 With them the worst corner error on the ramp is -0.727 mV at ``ss_hot``, past the error target of 0.635 mV.
 ``ss_cold`` reads -2.928 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.778 mV and -0.810 mV, past the error target as well.
 The skewed cold conditions ``sf_cold`` and ``fs_cold`` read -12.917 mV and -1.510 mV.

@@ -15,7 +15,7 @@ On a fresh clone two commands do all the set-up.
 
 `make tempco` runs the `wake` and `loop` benches on a copy of `refbuf` whose res_xhigh_po resistors are scaled by the kit's temperature factor at `ss_hot`, `ff_hot` and `ff_cold`, which ngspice leaves out. It stands in for the item `kit:res_xhigh_po:temperature` and gates nothing.
 
-`make crossings` runs the `sar`, `sine`, `wake` and `loop` benches at all fifteen conditions of `designs/sar10.toml`, the four sign-off corners and the seven crossings and four skewed-process conditions that `signoff/crossings.toml` adds to the project's configuration as corners, and `wake` and `sar` again at each on a copy of `refbuf` with its res_xhigh_po scaled by the kit's temperature factor, as `make tempco` does. It then prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure. It takes about 80 processor-minutes, runs outside CI, and fails while a binding figure misses. What `signoff sim` printed is in `build/crossings/ngspice.txt` and `build/crossings/kit/CONDITION/sim.txt`.
+`make crossings` runs the `sar`, `sine`, `wake` and `loop` benches at all fifteen conditions of `designs/sar10.toml`, the four sign-off corners and the seven crossings and four skewed-process conditions that `signoff/crossings.toml` adds to the project's configuration as corners, and `wake` and `sar` again at each on a copy of `refbuf` with its res_xhigh_po scaled by the kit's temperature factor, as `make tempco` does. It then prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure. It took 25.4 minutes with six jobs side by side on commit ca36ebf, runs outside CI, and fails while a binding figure misses. What `signoff sim` printed is in `build/crossings/ngspice.txt` and `build/crossings/kit/CONDITION/sim.txt`.
 
 `make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give, and the top-plate parasitic, the routing coupling and the bottom plates' parasitics that the design file takes. It is a study of the layout and gates nothing.
 
