@@ -452,7 +452,7 @@ def finger_factor(library, kind, condition, part, vgs, vds):
         return 1.0
     one = float(library.table(kind, condition).current(part.l, vgs, vds))
     two = float(library.table(kind, condition, 2).current(part.l, vgs, vds))
-    return 1 + 2 * (two / one - 1) * (1 - 1 / part.fingers)
+    return 1 + float(device_tables.finger_share(part.fingers)) * (two / one - 1)
 
 
 def effective_widths(design, library, condition):

@@ -184,7 +184,7 @@ class Plates:
         I(n) = I(1) + 2 (I(2) - I(1)) (1 - 1 / n)."""
         rule = self.design.switch_rule
         count = np.array([fingers(rule, width) if width > 0 else 1 for width in widths], dtype=float)
-        share = (2 * (1 - 1 / count))[None, :, None, None]
+        share = device_tables.finger_share(count)[None, :, None, None]
         single = self.single[kind][:, None]
         return single + share * (self.double[kind][:, None] - single)
 

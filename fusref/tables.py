@@ -400,6 +400,12 @@ def simulator_version():
     return match.group(0)
 
 
+def finger_share(fingers):
+    """Weight of the two-finger table's step over the one-finger table for a device of n fingers: the kit's devices
+    carry more per um in many fingers, and I(n) = I(1) + finger_share(n) (I(2) - I(1)) per um, 2 (1 - 1 / n)."""
+    return 2 * (1 - 1 / np.asarray(fingers, dtype=float))
+
+
 def finger_note(fingers=1):
     return f"w {FINGER_WIDTH:g} um, nf {fingers}, source and body together"
 
