@@ -632,9 +632,10 @@ def size(design, library=None, log=None):
     """The sized switch bank, buffer and decoupling of a design, with every figure of its report.
 
     The switch bank is sized first with vref at its level, then again from
-    those widths with vref drooping as the sized buffer's model gives it;
-    where that widens a switch, the buffer's checks are run again with the
-    wider bank.
+    those widths, to DROOP_MARGIN of its target, with vref drooping as the
+    model gives it for the DROOP_PROBE buffer, and the search runs on that
+    bank.  The chosen buffer's own droop is then checked against the full
+    target, and a miss is refused.
     """
     log = log or (lambda text: None)
     library = library or circuit.Library(design.tables_path, design.kit)
