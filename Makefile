@@ -62,6 +62,10 @@ crossings: calibrate stimulus
 	    -D refbuf_schematic=build/crossings/kit/$$condition/refbuf.spice --out build/crossings/kit/$$condition/sim \
 	    > build/crossings/kit/$$condition/sim.txt; \
 	done; \
+	worst=$$($(FUSREF) crossings --worst enable_time) || exit 1; \
+	signoff sim signoff/crossings.toml wake --corner $$worst --samples 40 -j $(JOBS) --out build/crossings/mismatch \
+	  > build/crossings/mismatch.txt; \
+	echo "40 mismatch samples of wake at $$worst, where enable_time is worst: build/crossings/mismatch.txt"; \
 	$(FUSREF) crossings
 
 # the model's time against ngspice's on the sar bench's conversions at tt, on a full ramp, and the sizing's time

@@ -1,9 +1,12 @@
-"""The constant-gm cell's current against its resistor, from ngspice runs of the netlister's own bias block.
+"""The bias block's currents against its resistors, from ngspice runs of the netlister's own bias block.
 
 The sizing's device tables hold every device with its body at its source,
-but the cell's wide nfet sits on vss with its source raised by I R, which
-costs it about a quarter of its current at tt. These tables hold the whole
-cell instead, at every process, temperature and supply of the design.
+but the constant-gm cell's wide nfet sits on vss with its source raised by
+I R, which costs it about a quarter of its current at tt, and the flat
+source's follower sits on its resistor.  These tables hold the whole block
+instead, the constant-gm cell and the flat source with its resistor
+FLAT_RATIO times the cell's, at every process, temperature and supply of
+the design.
 """
 
 import math
@@ -16,10 +19,12 @@ import numpy as np
 from . import kit as kits
 from . import tables as device_tables
 
-COLUMNS = ("vdd", "ohm", "current", "vgs", "vsg")
+COLUMNS = ("vdd", "ohm", "current", "vgs", "vsg", "flat", "flat_vgs", "supply")
 # the resistor is stepped over a factor of 4 each way of the tables' estimate, in equal ratios
 STEPS = 41
 SPAN = 4.0
+# a source below this current has not started
+STARTED = 1e-9
 
 
 def file_name(process, temp):
@@ -34,52 +39,62 @@ def geometry_note(parts):
 def deck(process, temp, supplies, parts, ohms, library):
     from . import netlist
 
-    cell = netlist.Schematic("bias_cell", ["vdd", "vss", "en", "enb", "nbias", "pbias"], "")
-    netlist.bias(cell, parts, None, ideal="rbias")
-    lines = [f"* fusref tables: constant-gm cell at {process}",
+    from .buffer import FLAT_RATIO
+
+    cell = netlist.Schematic("bias_cell", ["vdd", "vss", "en", "enb", "nbias", "pbias", "nflat"], "")
+    netlist.bias(cell, parts)
+    lines = [f"* fusref tables: bias block at {process}",
              f'.lib "{library}" {process}',
              f".temp {temp:g}",
              f".option gmin={device_tables.GMIN:g}",
-             f".param rbias={ohms[0]:g}"]
+             f".param rbias={ohms[0]:g} rflat={ohms[0] * FLAT_RATIO:g}"]
     lines += cell.text().splitlines()[1:]
     for index, vdd in enumerate(supplies):
         lines += [f"vdd{index} vdd{index} 0 {vdd:g}",
-                  f"xcell{index} vdd{index} 0 vdd{index} 0 nbias{index} pbias{index} bias_cell"]
-    names = [f"v(nbias{i}) v(pbias{i}) v(xcell{i}.degenerate)" for i in range(len(supplies))]
+                  f"xcell{index} vdd{index} 0 vdd{index} 0 nbias{index} pbias{index} nflat{index} bias_cell"]
+    names = [f"v(nbias{i}) v(pbias{i}) v(xcell{i}.degenerate) v(nflat{i}) v(xcell{i}.flat_level) i(vdd{i})"
+             for i in range(len(supplies))]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set appendwrite"]
     for ohm in ohms:
         lines += [f"alter @r.xcell{i}.rrbias[resistance] = {ohm:.6g}" for i in range(len(supplies))]
+        lines += [f"alter @r.xcell{i}.rrflat[resistance] = {ohm * FLAT_RATIO:.6g}" for i in range(len(supplies))]
         lines += ["op", "wrdata bias.txt " + " ".join(names), "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def characterise(process, temp, supplies, parts, guess, folder, kit="sky130A"):
-    """Rows (vdd, ohm, current, vgs, vsg) of the cell at one process and temperature, for each supply."""
+    """Rows of COLUMNS of the block at one process and temperature, for each supply."""
+    from .buffer import FLAT_RATIO
+
     folder = device_tables.prepare(folder)
     ohms = guess * np.geomspace(1 / SPAN, SPAN, STEPS)
     device_tables.ngspice(deck(process, temp, supplies, parts, ohms, kits.library(kit)), folder, "bias")
     names = [name for i in range(len(supplies))
-             for name in (f"v(nbias{i})", f"v(pbias{i})", f"v(xcell{i}.degenerate)")]
+             for name in (f"v(nbias{i})", f"v(pbias{i})", f"v(xcell{i}.degenerate)", f"v(nflat{i})",
+                          f"v(xcell{i}.flat_level)", f"i(vdd{i})")]
     records = device_tables.read_records(folder / "bias.txt", names, len(ohms))
     rows = []
     for index, vdd in enumerate(supplies):
         for ohm, record in zip(ohms, records):
-            nbias, pbias, degenerate = record[3 * index: 3 * index + 3]
-            rows.append((vdd, float(ohm), degenerate / ohm, nbias, vdd - pbias))
+            nbias, pbias, degenerate, nflat, level, supply = record[6 * index: 6 * index + 6]
+            rows.append((vdd, float(ohm), degenerate / ohm, nbias, vdd - pbias, level / (ohm * FLAT_RATIO), nflat,
+                         -supply))
     check(rows, f"{process}, {temp:g} C")
     return rows
 
 
 def check(rows, where):
-    """Refuses a cell that did not start or whose current does not fall as its resistor rises."""
+    """Refuses a block whose constant-gm cell or flat source did not start or whose current does not fall as its
+    resistor rises."""
     for vdd in sorted({row[0] for row in rows}):
-        currents = [row[2] for row in rows if row[0] == vdd]
-        if min(currents) <= 1e-9:
-            raise device_tables.TableError("current", f"the constant-gm cell at {where}, {vdd:g} V did not start")
-        if any(b >= a for a, b in zip(currents, currents[1:])):
-            raise device_tables.TableError("current", f"the constant-gm cell's current at {where}, {vdd:g} V does "
-                                                      f"not fall as its resistor rises")
+        for column, label in ((2, "constant-gm cell"), (5, "flat source")):
+            currents = [row[column] for row in rows if row[0] == vdd]
+            if min(currents) <= STARTED:
+                raise device_tables.TableError("current", f"the {label} at {where}, {vdd:g} V did not start")
+            if any(b >= a for a, b in zip(currents, currents[1:])):
+                raise device_tables.TableError("current", f"the {label}'s current at {where}, {vdd:g} V does not "
+                                                          f"fall as its resistor rises")
 
 
 def build(design, folder, runs, jobs, command, simulator):
@@ -108,29 +123,33 @@ def build(design, folder, runs, jobs, command, simulator):
     for (process, temp), rows in zip(pairs, results):
         path = Path(folder) / file_name(process, temp)
         lines = [f"# written by: {command}",
-                 "# device: constant-gm cell",
+                 "# device: bias block",
                  f"# kit: {design.kit}",
                  f"# process: {process}",
                  f"# temp: {device_tables.temp_word(temp)}",
-                 f"# simulator: {simulator}, .lib sky130.lib.spice {process}, an ideal resistor in place of the kit's",
+                 f"# simulator: {simulator}, .lib sky130.lib.spice {process}, ideal resistors in place of the kit's",
                  f"# cell: {geometry_note(parts)}",
-                 "# values: current is the wide branch's, V over the resistor; vgs of the diode nfet, vsg of the "
-                 "load pfet",
+                 f"# values: ohm is the constant-gm cell's resistor and the flat source's is {buffer.FLAT_RATIO} times "
+                 "it; current is the wide branch's, V over the resistor; vgs of the diode nfet, vsg of the load pfet; flat is the "
+                 "flat source's current, V over its resistor, and flat_vgs its output diode's V_GS; supply is the "
+                 "vdd current of the block",
                  ",".join(COLUMNS)]
-        lines += [f"{vdd:g},{ohm:.6g},{current:.6g},{vgs:.6f},{vsg:.6f}" for vdd, ohm, current, vgs, vsg in rows]
+        lines += [f"{vdd:g},{ohm:.6g},{current:.6g},{vgs:.6f},{vsg:.6f},{flat:.6g},{flat_vgs:.6f},{supply:.6g}"
+                  for vdd, ohm, current, vgs, vsg, flat, flat_vgs, supply in rows]
         path.write_text("\n".join(lines) + "\n")
         written.append(path)
     return written
 
 
 class BiasTable:
-    """The cell's current and its diodes' voltages against the resistor, at one process and temperature."""
+    """The block's currents and its diodes' voltages against the resistor, at one process and temperature."""
 
     def __init__(self, path, supplies):
         self.path, self.supplies = path, supplies
 
     def at(self, vdd, ohm):
-        """(current, vgs, vsg) at a supply of the table and a resistance inside its span, geometric in the resistance."""
+        """(current, vgs, vsg, flat, flat_vgs, supply) at a supply of the table and a resistance inside its span,
+        geometric in the resistance for the currents and linear for the voltages."""
         for known, (ohms, values) in self.supplies.items():
             if abs(known - vdd) < 1e-9:
                 break
@@ -140,9 +159,14 @@ class BiasTable:
             raise device_tables.TableError("ohm", f"{ohm:.0f} ohm is outside {self.path}'s {ohms[0]:.0f} to "
                                                   f"{ohms[-1]:.0f} ohm")
         place = np.log(ohm)
-        current = math.exp(float(np.interp(place, np.log(ohms), np.log(values[:, 0]))))
-        return current, float(np.interp(place, np.log(ohms), values[:, 1])), \
-            float(np.interp(place, np.log(ohms), values[:, 2]))
+
+        def current(column):
+            return math.exp(float(np.interp(place, np.log(ohms), np.log(values[:, column]))))
+
+        def voltage(column):
+            return float(np.interp(place, np.log(ohms), values[:, column]))
+
+        return current(0), voltage(1), voltage(2), current(3), voltage(4), current(5)
 
     def resistance(self, vdd, current):
         """The resistance at which the cell carries `current` at a supply of the table."""
@@ -160,16 +184,19 @@ class BiasTable:
 def load(process, temp, parts, folder="tables", kit="sky130A"):
     """The committed table of the cell at a process and temperature; refuses one written for other sizes."""
     path = Path(folder) / file_name(process, temp)
-    expected = {"device": "constant-gm cell", "kit": kit, "process": process, "temp": device_tables.temp_word(temp),
+    expected = {"device": "bias block", "kit": kit, "process": process, "temp": device_tables.temp_word(temp),
                 "cell": geometry_note(parts)}
     rows = device_tables.read_rows(path, expected, COLUMNS, kit)
     supplies = {}
     for vdd in sorted({row[0] for row in rows}):
         block = np.array(sorted(row[1:] for row in rows if row[0] == vdd))
         if len(block) < 2 or np.any(np.diff(block[:, 0]) <= 0) or np.any(np.diff(block[:, 1]) >= 0) \
-                or np.any(block[:, 1] <= 0):
+                or np.any(block[:, 1] <= 0) or np.any(np.diff(block[:, 4]) >= 0) or np.any(block[:, 4] <= 0) \
+                or np.any(block[:, 6] <= 0):
             raise device_tables.TableError("table", f"{path}: the current at {vdd:g} V does not fall as the "
                                                     f"resistance rises, or a resistance is given twice")
+        if block[:, [1, 4]].min() <= STARTED:
+            raise device_tables.TableError("table", f"{path}: a source at {vdd:g} V did not start")
         supplies[vdd] = (block[:, 0], block[:, 1:])
     if not supplies:
         raise device_tables.TableError("table", f"{path} holds no rows")

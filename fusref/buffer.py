@@ -15,9 +15,11 @@ from . import tables as device_tables
 from . import bias as bias_tables
 
 NFET, PFET = "nfet_01v8", "pfet_01v8"
+LOW_PFET = "pfet_01v8_lvt"
 
 # lengths by role; every pfet of the buffer has vdd across it in some mode, so none is below 0.35 um (DR8)
 INPUT_LENGTH = 0.5
+PASS_KIND = PFET
 PASS_LENGTH = 0.35
 LOAD_LENGTH = 0.5
 MIRROR_LENGTH = 1.0
@@ -28,6 +30,8 @@ LEAST_PFET_LENGTH = 0.35
 # densities by role, as gm/Id at tt (1/V)
 INPUT_GM_ID = 18.0
 MIRROR_GM_ID = 8.0
+# the load's diode at the pass device's V_SG at tt, so that both sides of the mirror see one V_SD
+LOAD_KIND = PFET
 LOAD_VSG = 1.0
 # the constant-gm cell's nfets near weak inversion, where its current follows U_T / R and not 1 / (mu R^2):
 # over the conditions with the kit's tc it spans 0.60 to 1.99 times tt, against 0.49 to 3.24 at gm/Id 8
@@ -41,6 +45,21 @@ BIAS_RATIO = 8
 BIAS_SCALE = 4
 # res_xhigh_po comes in fixed widths; the bias and gate resistors take 0.69 um
 RESISTOR_WIDTH = 0.69
+
+# the flat source: a follower holds the V_GS of its sensing nfet across a resistor sixteen times the constant-gm
+# cell's, and a pfet mirror returns that current to the sensing nfet and to its output diode.  V_GS falls as the
+# temperature rises and the kit's res_xhigh_po falls with it, so the current stays within a few per cent of tt under
+# the kit's law and falls by a fifth at 125 C under ngspice's.  Its pfets are low-threshold ones, because a pfet
+# diode of pfet_01v8 leaves the follower no V_DS at 1.62 V and -40 C; they sit on a supply that a pfet opens in
+# sleep, so no low-threshold device has a voltage across it then.
+FLAT_RATIO = 16
+FLAT_SENSE = Device(NFET, 20.0, MIRROR_LENGTH, 4)
+FLAT_FOLLOWER = Device(NFET, 16.0, MIRROR_LENGTH, 4)
+FLAT_MIRROR = Device(LOW_PFET, 4.0, 2.0)
+FLAT_DIODE = Device(NFET, 4.0, MIRROR_LENGTH)
+FLAT_SWITCH = Device(PFET, 4.0, 0.35)
+# a weak copy of the constant-gm cell's pfet starts the flat source, whose loop also holds at no current
+FLAT_START = Device(PFET, 0.42, 4.0)
 DECAP_UNIT = 20.0
 LARGEST_FINGER = 5.0
 
@@ -149,7 +168,9 @@ def bias_geometry(library, typical):
     length = MIRROR_LENGTH * BIAS_SCALE
     parts = {"bias_diode": device(NFET, nfet_diode * BIAS_SCALE, length),
              "bias_wide": device(NFET, nfet_diode * BIAS_RATIO * BIAS_SCALE, length),
-             "bias_mirror": device(PFET, pfet_diode * BIAS_SCALE, length, 2)}
+             "bias_mirror": device(PFET, pfet_diode * BIAS_SCALE, length, 2),
+             "flat_sense": FLAT_SENSE, "flat_follower": FLAT_FOLLOWER, "flat_mirror": FLAT_MIRROR,
+             "flat_diode": FLAT_DIODE, "flat_switch": FLAT_SWITCH, "flat_start": FLAT_START}
     return parts, bias_resistance(nfet, nfet_diode, BIAS_CURRENT)
 
 
@@ -175,16 +196,25 @@ class Buffer:
 
 @dataclass
 class Bias:
-    """The bias generator at one condition, the same for every candidate."""
+    """The bias generator at one condition, the same for every candidate: the constant-gm cell's current and its
+    diodes' voltages, the flat source's current and its output diode's V_GS, and the vdd current of both."""
 
     current: float
     vgs: float
     vsg: float
+    flat: float
+    flat_vgs: float
+    supply: float
     resistance: float
 
 
 class Setting:
-    """A design's conditions with the fixed bias generator, and the device curves the model reads at each."""
+    """A design's conditions with the fixed bias generator, and the device curves the model reads at each.
+
+    temperature_coefficient applies the kit's tc1 and tc2 of res_xhigh_po at
+    every condition when true and at none when false; None takes each
+    condition's own law.
+    """
 
     def __init__(self, design, library, conditions=None, temperature_coefficient=True):
         self.design, self.library = design, library
@@ -200,52 +230,65 @@ class Setting:
         self.resistance = typical_cell.resistance(self.typical.vdd, BIAS_CURRENT)
         self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
         # the load's diode at the pass device's V_SG, so that both sides of the mirror see one V_SD
-        self.load_density = float(pfet.current(LOAD_LENGTH, LOAD_VSG, LOAD_VSG))
+        load = library.table(LOAD_KIND, self.typical)
+        self.load_density = float(load.current(LOAD_LENGTH, LOAD_VSG, LOAD_VSG))
         self.bias, self.resistor_factor = [], []
         for condition in self.conditions:
-            factor = resistor_factor(design, condition, self.typical, temperature_coefficient)
-            current, vgs, vsg = cells[(condition.process, float(condition.temp))].at(condition.vdd,
-                                                                                     self.resistance * factor)
+            law = condition.law == "kit" if temperature_coefficient is None else temperature_coefficient
+            factor = resistor_factor(design, condition, self.typical, law)
+            values = cells[(condition.process, float(condition.temp))].at(condition.vdd, self.resistance * factor)
             self.resistor_factor.append(factor)
-            self.bias.append(Bias(current, vgs, vsg, self.resistance * factor))
+            self.bias.append(Bias(*values, self.resistance * factor))
         self.typical_bias = Bias(*typical_cell.at(self.typical.vdd, self.resistance), self.resistance)
-        # nfet mirrors of the bias at each condition against tt, at the V_DS of the tail and of the bleeder
-        per_um = lambda n, b, vds: float(n.current(MIRROR_LENGTH, b.vgs, vds))
+        # nfet mirrors of each source at each condition against tt, at the V_DS of the tail and of the bleeder
         tables = [(library.table(NFET, c), library.table(PFET, c)) for c in self.conditions]
-        self.tail_scale = np.array([per_um(n, b, 0.3) for (n, _), b in zip(tables, self.bias)]) \
-            / per_um(nfet, self.typical_bias, 0.3)
-        self.sink_scale = np.array([per_um(n, b, design.vref) for (n, _), b in zip(tables, self.bias)]) \
-            / per_um(nfet, self.typical_bias, design.vref)
+        # the tail on the constant-gm cell, whose current keeps the pair's gm; the bleeder and the replica's sink on
+        # the flat source
+        self.tail_scale = self.mirror_scale(tables, "vgs", 0.3)
+        self.sink_scale = self.mirror_scale(tables, "flat_vgs", design.vref)
         # the mirror of the input pair's load: its output device's current against its diode, over its V_SD
         grid = np.linspace(0.0, GRID_END, int(round(GRID_END / GRID_STEP)) + 1)
         surface = np.linspace(0.0, GRID_END, int(round(GRID_END / SURFACE_STEP)) + 1)
         rows, floors, self.tail_node = [], [], []
         for index, ((n, p), scale, condition) in enumerate(zip(tables, self.tail_scale, self.conditions)):
-            vsg = diode_vgs(p, LOAD_LENGTH, self.load_density * scale)
-            rows.append(p.current(LOAD_LENGTH, vsg, grid) / float(p.current(LOAD_LENGTH, vsg, vsg)))
+            load = library.table(LOAD_KIND, condition)
+            vsg = diode_vgs(load, LOAD_LENGTH, self.load_density * scale)
+            rows.append(load.current(LOAD_LENGTH, vsg, grid) / float(load.current(LOAD_LENGTH, vsg, vsg)))
             # the tail node from the follower table, whose body sits on vss as the pair's does
             follower = library.follower(condition)
             half = self.input_density * scale
             self.tail_node.append(follower.source(INPUT_LENGTH, design.vref, half))
             floors.append(self.pair(n, condition, index, half, vsg))
+        passes = [library.table(PASS_KIND, c) for c in self.conditions]
         self.curves = (
             model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
-                          np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for _, p in tables])),
+                          np.array([p.current(PASS_LENGTH, grid[None, :], surface[:, None]) for p in passes])),
             model.Curve(0.0, GRID_STEP, np.array(rows)),
-            model.Curve(0.0, GRID_STEP, np.array([n.current(MIRROR_LENGTH, b.vgs, grid)
+            model.Curve(0.0, GRID_STEP, np.array([n.current(MIRROR_LENGTH, b.flat_vgs, grid)
                                                   for (n, _), b in zip(tables, self.bias)])),
             model.Surface(0.0, PAIR_STEP, -DIFFERENCE_END, DIFFERENCE_STEP, np.array([f[0] for f in floors])),
             model.Surface(0.0, PAIR_STEP, -DIFFERENCE_END, DIFFERENCE_STEP, np.array([f[1] for f in floors])),
             model.Curve(0.0, GRID_STEP, np.array([p.cgg(PASS_LENGTH, grid, c.vdd - design.vref)
-                                                  for (_, p), c in zip(tables, self.conditions)])))
+                                                  for p, c in zip(passes, self.conditions)])))
         # inverse curves of the devices whose bias follows a candidate, so that a loop is built without searches
         self.fine = np.linspace(0.0, GRID_END, int(round(GRID_END / 0.002)) + 1)
         self.replica_current = [rising(p.current(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)))
-                                for _, p in tables]
-        self.replica_gm = [p.gm(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)) for _, p in tables]
+                                for p in passes]
+        self.replica_gm = [p.gm(PASS_LENGTH, self.fine, np.maximum(self.fine, 0.02)) for p in passes]
+        # the replica as the model's diode, its current per um at V_SD = V_SG
+        self.replica_curve = model.Curve(0.0, GRID_STEP, np.array([p.current(PASS_LENGTH, grid, np.maximum(grid, 0.02))
+                                                                   for p in passes]))
         self.mim_factor = np.array([mim_factor(design, c, DECAP_UNIT) for c in self.conditions])
         self.dac_factor = np.array([dac_factor(design, c) for c in self.conditions])
         self.gate_factor = np.array([gate_capacitor_factor(design, library, c) for c in self.conditions])
+
+    def mirror_scale(self, tables, source, vds):
+        """Current of an nfet mirror of one source ("vgs" of the constant-gm cell or "flat_vgs" of the flat source)
+        at each condition against tt, at a V_DS."""
+        typical = float(self.library.table(NFET, self.typical).current(MIRROR_LENGTH, getattr(self.typical_bias, source),
+                                                                          vds))
+        return np.array([float(n.current(MIRROR_LENGTH, getattr(b, source), vds))
+                         for (n, _), b in zip(tables, self.bias)]) / typical
 
     def build(self, choices):
         """The devices of a candidate at tt from its choices."""
@@ -255,14 +298,14 @@ class Setting:
                 and choices.resistance > 0 and choices.boost >= 1):
             raise BufferError("choices", f"cannot size {choices}")
         bias = self.typical_bias
-        passing = device(PFET, choices.width, PASS_LENGTH)
-        replica = Device(PFET, passing.w / passing.fingers, PASS_LENGTH, 1)
+        passing = device(PASS_KIND, choices.width, PASS_LENGTH)
+        replica = Device(PASS_KIND, passing.w / passing.fingers, PASS_LENGTH, 1)
         replica_current = choices.quiescent / passing.fingers
-        sink_per_um = float(nfet.current(MIRROR_LENGTH, bias.vgs, design.vref))
+        sink_per_um = float(nfet.current(MIRROR_LENGTH, bias.flat_vgs, design.vref))
         devices = {
             "input_pair": device(NFET, choices.tail / 2 / self.input_density, INPUT_LENGTH, 2),
             "tail": device(NFET, choices.tail / float(nfet.current(MIRROR_LENGTH, bias.vgs, 0.3)), MIRROR_LENGTH),
-            "load_mirror": device(PFET, choices.tail / 2 / self.load_density, LOAD_LENGTH, 2),
+            "load_mirror": device(LOAD_KIND, choices.tail / 2 / self.load_density, LOAD_LENGTH, 2),
             "pass_device": passing,
             "replica": replica,
             "replica_sink": device(NFET, replica_current / sink_per_um, MIRROR_LENGTH),
@@ -278,8 +321,9 @@ class Setting:
         resistors = {name: {"device": "res_xhigh_po", "w": RESISTOR_WIDTH,
                             "l": kits.resistor_length(value, RESISTOR_WIDTH, "typ", design.kit, self.resistor_terms),
                             "ohm": value}
-                     for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance))}
-        currents = {"bias": BIAS_CURRENT, "tail": choices.tail, "quiescent": choices.quiescent,
+                     for name, value in (("bias_resistor", self.resistance), ("gate_resistor", choices.resistance),
+                                         ("flat_resistor", self.resistance * FLAT_RATIO))}
+        currents = {"bias": bias.supply, "flat": bias.flat, "tail": choices.tail, "quiescent": choices.quiescent,
                     "replica": replica_current}
         return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap))
 
@@ -336,11 +380,12 @@ class Setting:
         index = min(int(position), values.size - 2)
         return float(values[index] + (position - index) * (values[index + 1] - values[index]))
 
-    def loop(self, buffers, sink=0.0):
-        """One model.Loop with a row for each buffer at each condition, buffers outermost."""
+    def loop(self, buffers, sink=0.0, allowance=0.0):
+        """One model.Loop with a row for each buffer at each condition, buffers outermost; allowance adds that many
+        farads on vref, the layout's, to every row."""
         design, library = self.design, self.library
         names = ("tail", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
-                 "gate_bias_boost", "curve_row", "pass_width", "bleeder_width")
+                 "gate_bias_boost", "curve_row", "pass_width", "bleeder_width", "replica_width", "replica_sink")
         rows = {name: [] for name in names}
         for buffer in buffers:
             devices, choices = buffer.devices, buffer.choices
@@ -350,22 +395,21 @@ class Setting:
                 replica = devices["replica"]
                 current = buffer.currents["replica"] * self.sink_scale[index]
                 bias = self.along(self.replica_current[index], self.fine, current / replica.w)
-                # the replica is a diode, so its own 1 / gm stands in series with R1
-                diode = 1 / (self.along(self.replica_current[index], self.replica_gm[index], current / replica.w)
-                             * replica.w)
                 boosted = self.along(self.replica_current[index], self.fine, current * choices.boost / replica.w)
                 drains = design.sizing.drain_capacitance * 1e-6 * (pair.w + devices["load_mirror"].w
                                                                    + devices["power_down"].w)
                 c_gate = drains
-                c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index]
+                c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index] \
+                    + allowance
+                # R1 alone; the model solves the replica's diode at each step
                 values = (tail, c_gate, c_out, condition.vdd, design.vref,
-                          choices.resistance * self.resistor_factor[index] + diode, bias, boosted, index,
-                          devices["pass_device"].w, devices["bleeder"].w)
+                          choices.resistance * self.resistor_factor[index], bias, boosted, index,
+                          devices["pass_device"].w, devices["bleeder"].w, replica.w, current)
                 for name, value in zip(names, values):
                     rows[name].append(value)
         surface, push, bleeder, pulling, pushing, gate = self.curves
         return model.Loop(surface, push, bleeder, sink=sink, pair_pull=pulling, pair_push=pushing,
-                          gate_capacitance=gate,
+                          gate_capacitance=gate, replica=self.replica_curve,
                           **{name: np.array(values) for name, values in rows.items()})
 
 

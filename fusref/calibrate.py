@@ -652,7 +652,7 @@ def estimates(design, data, names, sized=None):
         gate = drive_v / gate_s
         bleeder = loop.bleeder_width * loop.bleeder.at(v, loop.curve_row)[0]
         for index, condition in enumerate(chosen):
-            bias = setting.bias[index].current
+            bias = setting.bias[index].supply
             replica = built.currents["replica"] * setting.sink_scale[index]
             entry = {"gm_s": float(small.transconductance[index]), "p2_rad_s": float(small.gate_pole[index]),
                      "c_d_f": float(loop.c_out[index]),
@@ -661,11 +661,13 @@ def estimates(design, data, names, sized=None):
                      "offset_v": float(v[index] - design.vref), "tail_a": float(loop.tail[index]),
                      "pass_a": float(pass_[index]), "bleeder_a": float(bleeder[index]), "bias_a": float(bias),
                      "replica_a": float(replica),
-                     "supply_a": float(2 * bias + loop.tail[index] + pass_[index] + replica)}
+                     "supply_a": float(bias + loop.tail[index] + pass_[index] + replica)}
             out[condition.name][load] = entry
             if load == "minimum":
+                # the sizing's rows away from 27 C under the kit's law, which this Setting applies, carry /kit
+                key = f"{condition.name}/kit" if f"{condition.name}/kit" in conditions else condition.name
                 try:
-                    written = float(conditions[condition.name]["gm_ms"]) * 1e-3
+                    written = float(conditions[key]["gm_ms"]) * 1e-3
                 except (KeyError, TypeError, ValueError):
                     raise CalibrationError("--sizing", f"conditions.{condition.name}.gm_ms is missing or not a "
                                                        f"number") from None

@@ -103,7 +103,11 @@ def parser():
                           help="print the conditions, refused unless they are the design file's, and read "
                                "no run")
     crossing.add_argument("--design", default="designs/sar10.toml",
-                          help="design file that --list holds the conditions to (default %(default)s)")
+                          help="design file that --list holds the conditions to, and whose out_of_reach conditions "
+                               "--worst leaves out (default %(default)s)")
+    crossing.add_argument("--worst", metavar="ROW",
+                          help="print the condition at which a row's figure is worst under ngspice's law, among those "
+                               "that the design file does not put out of reach")
     return top
 
 

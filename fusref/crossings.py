@@ -157,7 +157,8 @@ def listed(config, design_path):
     missing = [name for name in crossings if name not in {item.name for item in conditions}]
     if missing:
         raise CrossingsError("corner", f"{config} lacks the conditions {', '.join(missing)} of {design_path}")
-    return [item.name for item in conditions]
+    # in the design file's order, whichever configuration, included or including, names each
+    return list(crossings)
 
 
 # run folders
@@ -254,6 +255,18 @@ def worst(limit, lines):
     return min(held, key=lambda line: limit.margin(line.values[limit.row]))
 
 
+def worst_condition(limits, lines, row, out_of_reach=()):
+    """The condition at which a row's figure is worst under ngspice's law, leaving out the conditions out of reach."""
+    if row not in limits:
+        raise CrossingsError("--worst", f"no [[spec]] row {row} without samples")
+    limit = limits[row]
+    chosen = [line for line in lines if line.law == "ngspice" and line.condition not in out_of_reach
+              and limit.row in line.values]
+    if not chosen:
+        raise CrossingsError("--worst", f"the runs hold no figure of {row} at a condition within reach")
+    return worst(limit, chosen).condition
+
+
 def cell(limit, line):
     if limit.row not in line.values:
         return LEFT_OUT
@@ -302,6 +315,13 @@ def run_command(args, refusals):
         return 2
     if args.list:
         print(" ".join(names))
+        return 0
+    if args.worst:
+        try:
+            print(worst_condition(limits, lines, args.worst, designs.load(args.design).sizing.out_of_reach))
+        except (CrossingsError,) + refusals as error:
+            print(f"fusref: error: {error}", file=sys.stderr)
+            return 2
         return 0
     text, missed = report(limits, lines)
     for line in text:

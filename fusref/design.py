@@ -25,7 +25,8 @@ CONVERTER_KEYS = {"resolution", "unit", "unit_coupling", "top_parasitic", "paras
                   "decision_before_end", "vcm", "vref", "vdd", "bottom_ground", "bottom_coupling",
                   "break_before_make"}
 SIZING_KEYS = {"error_target", "droop_limit", "pole_ratio", "mos_cap_density", "buffer_area", "drain_capacitance",
-               "sleep", "bias_start", "wake_margin", "boost_span", "ramp_conversions", "sine_points", "sine_cycles"}
+               "sleep", "bias_start", "wake_margin", "boost_span", "ramp_conversions", "sine_points", "sine_cycles",
+               "layout_allowance", "out_of_reach"}
 CONDITION_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 DEVICE_KEYS = {"w", "l", "fingers"}
 SWITCH_KEYS = {"length", "least_width", "greatest_width", "greatest_input_width", "finger_width", "ground_ratio",
@@ -48,6 +49,8 @@ class Condition:
     temp: float
     passives: str
     kind: str
+    # the law of res_xhigh_po's temperature: "ngspice", which drops the kit's tc1 and tc2, or "kit" (DR19)
+    law: str = "ngspice"
 
 
 @dataclass(frozen=True)
@@ -100,6 +103,10 @@ class Sizing:
     ramp_conversions: int
     sine_points: int
     sine_cycles: int
+    layout_allowance: float = 0.0  # F on vref that the layout adds, until the extracted refbuf gives it
+    # conditions, or conditions under one law as NAME/ngspice or NAME/kit, at which the error target and the wake
+    # are out of reach, reported and not held
+    out_of_reach: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -426,9 +433,17 @@ def with_switches(design, switches):
     return replace(design, switches=switches)
 
 
-def sizing(data, lsb):
+def sizing(data, lsb, names):
     where = "sizing"
-    table(data, where, SIZING_KEYS)
+    table(data, where, SIZING_KEYS, optional=("out_of_reach",))
+    reach = data.get("out_of_reach", [])
+    if not isinstance(reach, list) or not all(isinstance(name, str) for name in reach):
+        raise DesignError(f"{where}.out_of_reach", f"{reach!r} is not a list of condition names")
+    for entry in reach:
+        name, _, law = entry.partition("/")
+        if name not in names or law not in ("", "ngspice", "kit"):
+            raise DesignError(f"{where}.out_of_reach", f"{entry} is none of the design's conditions, alone or with "
+                                                       f"/ngspice or /kit")
     span = data["boost_span"]
     if not isinstance(span, list) or len(span) != 2:
         raise DesignError(f"{where}.boost_span", f"{span!r} is not a pair of numbers")
@@ -449,6 +464,8 @@ def sizing(data, lsb):
         ramp_conversions=count(data, where, "ramp_conversions"),
         sine_points=count(data, where, "sine_points", least=2),
         sine_cycles=count(data, where, "sine_cycles"),
+        layout_allowance=measure(data, where, "layout_allowance", "F", "nonnegative"),
+        out_of_reach=tuple(reach),
     )
     try:
         load_sequence.check_sine(result.sine_points, result.sine_cycles)
@@ -525,7 +542,7 @@ def load(path, overrides=None):
         switch_rule=rule,
         switches=fixed_bank(rule, bits),
         conditions=conditions, limits=limits,
-        sizing=sizing(data["sizing"], vref / 2 ** bits),
+        sizing=sizing(data["sizing"], vref / 2 ** bits, [item.name for item in conditions]),
         overrides=overrides,
         bottom_ground=bottom_ground(converter, where, bits),
         bottom_coupling=bottom_coupling(converter, where, bits),

@@ -4,6 +4,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+# Newton steps of the replica's V_SG from its quiescent value
+REPLICA_ROUNDS = 5
+
 
 class ModelError(ValueError):
     """A model input that cannot be simulated, or a run that did not settle, naming the field and, where the loop
@@ -156,9 +159,13 @@ class Loop:
     pair_pull: Surface = None
     pair_push: Surface = None
     mirror_lag: np.ndarray = 0.0
+    replica: Curve = None
+    replica_width: np.ndarray = 0.0
+    replica_sink: np.ndarray = 0.0
 
     ROWS = ("tail", "linear_range", "c_gate", "c_out", "vdd", "vref_in", "gate_resistance", "gate_bias",
-            "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance", "mirror_lag")
+            "gate_bias_boost", "pass_width", "bleeder_width", "sink", "transconductance", "mirror_lag",
+            "replica_width", "replica_sink")
 
     def __post_init__(self):
         if self.gate_bias_boost is None:
@@ -177,6 +184,8 @@ class Loop:
                 raise ModelError(name, "must be positive")
         if np.any(self.mirror_lag < 0):
             raise ModelError("mirror_lag", "cannot be negative")
+        if self.replica is not None and not (np.all(self.replica_width > 0) and np.all(self.replica_sink > 0)):
+            raise ModelError("replica", "a replica diode needs a positive width and sink current at every row")
         if self.curve_row is None:
             self.curve_row = np.arange(count) if self.pass_current.rows == count else np.zeros(count, np.int64)
         self.curve_row = np.broadcast_to(np.asarray(self.curve_row, dtype=np.int64), (count,)).copy()
@@ -188,7 +197,8 @@ class Loop:
         if (self.pair_pull is None) != (self.pair_push is None):
             raise ModelError("pair", "the input pair needs both its pulling and its pushing share")
         for curve in (self.pass_current, self.compliance, self.bleeder, self.pull_compliance, self.gate_capacitance,
-                      *([self.pair_pull, self.pair_push] if self.pair_pull is not None else [])):
+                      *([self.pair_pull, self.pair_push] if self.pair_pull is not None else []),
+                      *([self.replica] if self.replica is not None else [])):
             if self.curve_row.max() >= curve.rows or self.curve_row.min() < 0:
                 raise ModelError("curve_row", "names a curve row that does not exist")
         if self.linear and not np.all(self.transconductance > 0):
@@ -334,14 +344,42 @@ class Selection:
             return self.gate_bias if scale == 1 else self.gate_bias_boost
         return np.where(scale <= 0, 0.0, np.where(scale == 1, self.gate_bias, self.gate_bias_boost))
 
+    def held(self, s, scale):
+        """The current that R1 takes from the pass gate towards the replica, with its slope in the gate's V_SG.
+
+        Without a replica curve, R1 holds gate_resistance, the replica's
+        1 / g_m in series, and returns the gate to the replica's V_SG.  With
+        one, the replica is a diode whose own V_SG r solves
+        W I(r) = sink + (s - r) / R1 by Newton's method from its quiescent
+        V_SG: a large pull on the gate draws more current from the replica,
+        whose 1 / g_m then falls, which a fixed resistance does not follow.
+        """
+        loop = self.loop
+        start = self.bias(scale)
+        if loop.replica is None:
+            resistance = self.gate_resistance
+            return (s - start) / resistance, 1 / resistance + 0 * s
+        curve, offset = loop.replica, self.offset(loop.replica)
+        conductance = 1 / self.gate_resistance
+        sink = np.asarray(scale, dtype=float) * self.replica_sink
+        r = start + 0 * s
+        for _ in range(REPLICA_ROUNDS):
+            value, slope = curve.take(locate(r, *curve.axis), offset)
+            excess = self.replica_width * value - sink - (s - r) * conductance
+            r = np.clip(r - excess / (self.replica_width * slope + conductance), 0.0, curve.axis[0]
+                        + curve.axis[1] * (curve.axis[2] - 1))
+        slope = curve.take(locate(r, *curve.axis), offset)[1]
+        diode = self.replica_width * slope
+        return (s - r) * conductance, conductance * diode / (diode + conductance)
+
     def gate(self, v, s, scale, lagged=None, places=None):
         pull, pull_v, pull_s, push, push_v, push_s = self.parts(v, s, scale, places)
         if lagged is None:
             drive, drive_v, drive_s = pull - push, pull_v - push_v, pull_s - push_s
         else:
             drive, drive_v, drive_s = pull - lagged, pull_v, pull_s
-        resistance = self.gate_resistance
-        return drive - (s - self.bias(scale)) / resistance, drive_v, drive_s - 1 / resistance
+        current, conductance = self.held(s, scale)
+        return drive - current, drive_v, drive_s - conductance
 
     def gate_load(self, s, places=None):
         curve = self.loop.gate_capacitance
@@ -536,14 +574,13 @@ class Stepper:
         out, out_v, out_s, pass_ = loop.output(v, s, scale, places)
         pull, pull_v, pull_s, push, push_v, push_s = loop.parts(v, s, scale, places)
         c_gate = loop.gate_load(s, places)
-        resistance = loop.gate_resistance
-        held = (s - loop.bias(scale)) / resistance
+        held, conductance = loop.held(s, scale)
         if self.lagging:
             drive_v, drive_s = pull_v, pull_s
         else:
             drive_v, drive_s = pull_v - push_v, pull_s - push_s
         phi = Phi(out_v / c_total * dt, out_s / c_total * dt, drive_v / c_gate * dt,
-                  (drive_s - 1 / resistance) / c_gate * dt)
+                  (drive_s - conductance) / c_gate * dt)
         f1 = (out - self.sink - force) / c_total * dt
         if not self.lagging:
             d1, d2 = phi.apply(f1, ((pull - push) - held) / c_gate * dt)

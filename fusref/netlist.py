@@ -10,11 +10,11 @@ from .arrays import rules
 from .design import Device
 
 PREFIX = "sky130_fd_pr__"
-NFET, PFET = "nfet_01v8", "pfet_01v8"
+NFET, PFET, LOW_PFET = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
 MIM, RESISTOR = "cap_mim_m3_1", "res_xhigh_po"
 # the kit's smallest drawn sizes, in um
-LEAST_LENGTH = {NFET: 0.15, PFET: 0.15}
-LEAST_WIDTH = {NFET: 0.42, PFET: 0.42}
+LEAST_LENGTH = {NFET: 0.15, PFET: 0.15, LOW_PFET: 0.35}
+LEAST_WIDTH = {NFET: 0.42, PFET: 0.42, LOW_PFET: 0.42}
 LEAST_MIM = 1.0
 # res_xhigh_po comes in these body widths, each its own subcircuit
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
@@ -27,7 +27,8 @@ LONGEST = 8.0
 
 REFBUF_PORTS = ["vdd", "vss", "vref_in", "en", "vref", "vref_sense"]
 SIZED = ("input_pair", "tail", "load_mirror", "pass_device", "replica", "replica_sink", "bleeder", "power_down",
-         "bias_diode", "bias_wide", "bias_mirror", "tail_boost", "replica_sink_boost", "bleeder_boost")
+         "bias_diode", "bias_wide", "bias_mirror", "flat_sense", "flat_follower", "flat_mirror", "flat_diode",
+         "flat_switch", "flat_start", "tail_boost", "replica_sink_boost", "bleeder_boost")
 
 # small devices that the sizing does not size: logic, gating, start-up and the boost's switch
 LOGIC_NFET = Device(NFET, 0.42, 0.15)
@@ -134,7 +135,7 @@ def mos_parameters(width, length, fingers, count):
 
 def check_device(name, part):
     if part.kind not in LEAST_LENGTH:
-        raise NetlistError(name, f"{part.kind} is not nfet_01v8 or pfet_01v8")
+        raise NetlistError(name, f"{part.kind} is not one of {', '.join(LEAST_LENGTH)}")
     for label, value in (("w", part.w), ("l", part.l)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise NetlistError(name, f"{label} {value!r} is not a positive size")
@@ -218,17 +219,26 @@ def decap_cell_farad(path=DECAP_CELL):
     return total
 
 
-def bias(schematic, parts, resistor, ideal=None):
-    """The constant-gm cell with its gating and start-up; `ideal` puts an ideal resistor of that name in place of the
-    kit's, for the characterisation deck only."""
+IDEAL_NAMES = {"bias_resistor": "rbias", "flat_resistor": "rflat"}
+
+
+def bias(schematic, parts, resistors=None):
+    """The constant-gm cell and the flat source with their gating and start-up; without resistors, a map of name to
+    (width, length), ideal resistors named by IDEAL_NAMES stand in for the kit's, for the characterisation deck
+    only."""
     add = schematic.mos
+
+    def resistor(name, first, second):
+        if resistors is None:
+            schematic.instances.append(Instance(IDEAL_NAMES[name], IDEAL, [first, second],
+                                                {"value": IDEAL_NAMES[name]}))
+        else:
+            schematic.resistor(name, first, second, *resistors[name])
+
     add("bias_diode", parts["bias_diode"], "nbias", "nbias", "vss", "vss")
     # the wide nfet's body is on vss, so its source's rise costs current; the bias tables hold this
     add("bias_wide", parts["bias_wide"], "pbias", "nbias", "degenerate", "vss")
-    if ideal is None:
-        schematic.resistor("bias_resistor", "degenerate", "vss", *resistor)
-    else:
-        schematic.instances.append(Instance(ideal, IDEAL, ["degenerate", "vss"], {"value": ideal}))
+    resistor("bias_resistor", "degenerate", "vss")
     mirror = parts["bias_mirror"]
     single = Device(mirror.kind, mirror.w, mirror.l, mirror.fingers, 1)
     add("bias_load", single, "pbias", "pbias", "vdd", "vdd")
@@ -244,6 +254,18 @@ def bias(schematic, parts, resistor, ideal=None):
     add("startup_clear", GATING_NFET, "kick", "enb", "vss", "vss")
     add("startup_kick", STARTUP_KICK, "pbias", "kick", "vss", "vss")
 
+    # flat source, on a supply that is open in sleep
+    add("flat_switch", parts["flat_switch"], "flat_supply", "enb", "vdd", "vdd")
+    add("flat_sense", parts["flat_sense"], "flat_drive", "flat_level", "vss", "vss")
+    resistor("flat_resistor", "flat_level", "vss")
+    add("flat_follower", parts["flat_follower"], "flat_diode", "flat_drive", "flat_level", "vss")
+    add("flat_load", parts["flat_mirror"], "flat_diode", "flat_diode", "flat_supply", "flat_supply")
+    add("flat_source", parts["flat_mirror"], "flat_drive", "flat_diode", "flat_supply", "flat_supply")
+    add("flat_output", parts["flat_mirror"], "nflat", "flat_diode", "flat_supply", "flat_supply")
+    add("flat_diode", parts["flat_diode"], "nflat", "nflat", "vss", "vss")
+    add("flat_start", parts["flat_start"], "flat_drive", "pbias", "vdd", "vdd")
+    add("flat_off", GATING_NFET, "nflat", "enb", "vss", "vss")
+
 
 def refbuf(design, data, command, resistor_factor=1.0):
     """The buffer's schematic; resistor_factor lengthens every res_xhigh_po, for the own runs that stand in for the
@@ -257,7 +279,7 @@ def refbuf(design, data, command, resistor_factor=1.0):
             raise NetlistError(f"devices.{name}", f"a pfet of the buffer needs L of at least {LEAST_PFET_LENGTH} um "
                                                   f"(vdd is across it in sleep), not {part.l} um")
     resistors = {}
-    for name in ("bias_resistor", "gate_resistor"):
+    for name in ("bias_resistor", "gate_resistor", "flat_resistor"):
         resistors[name] = (sized_value(data, f"resistors.{name}.w"),
                            round(sized_value(data, f"resistors.{name}.l") * resistor_factor, 4))
     oneshot_resistor = (sized_value(data, "oneshot.resistor.w"),
@@ -272,7 +294,7 @@ def refbuf(design, data, command, resistor_factor=1.0):
     add("enable_p", LOGIC_PFET, "enb", "en", "vdd", "vdd")
     add("enable_n", LOGIC_NFET, "enb", "en", "vss", "vss")
 
-    bias(schematic, parts, resistors["bias_resistor"])
+    bias(schematic, parts, resistors)
 
     # one-shot boost after en rises
     schematic.resistor("oneshot_resistor", "en", "delay", *oneshot_resistor)
@@ -283,6 +305,8 @@ def refbuf(design, data, command, resistor_factor=1.0):
     add("ending_n", LOGIC_NFET, "boosted", "boosting", "vss", "vss")
     add("boost_on", BOOST_SWITCH, "nboost", "boosting", "nbias", "vss")
     add("boost_off", BOOST_SWITCH, "nboost", "boosted", "vss", "vss")
+    add("boost_flat_on", BOOST_SWITCH, "nboost_flat", "boosting", "nflat", "vss")
+    add("boost_flat_off", BOOST_SWITCH, "nboost_flat", "boosted", "vss", "vss")
 
     # amplifier
     add("tail", parts["tail"], "tail", "nbias", "vss", "vss")
@@ -297,14 +321,14 @@ def refbuf(design, data, command, resistor_factor=1.0):
     add("push", single, "gate", "mirror", "vdd", "vdd")
     schematic.resistor("gate_resistor", "gate", "replica", *resistors["gate_resistor"])
     add("replica", parts["replica"], "replica", "replica", "vdd", "vdd")
-    add("replica_sink", parts["replica_sink"], "replica", "nbias", "vss", "vss")
-    add("replica_sink_boost", parts["replica_sink_boost"], "replica", "nboost", "vss", "vss")
+    add("replica_sink", parts["replica_sink"], "replica", "nflat", "vss", "vss")
+    add("replica_sink_boost", parts["replica_sink_boost"], "replica", "nboost_flat", "vss", "vss")
 
     # output
     add("pass", parts["pass_device"], "vref", "gate", "vdd", "vdd")
     add("power_down", parts["power_down"], "gate", "en", "vdd", "vdd")
-    add("bleeder", parts["bleeder"], "vref", "nbias", "vss", "vss")
-    add("bleeder_boost", parts["bleeder_boost"], "vref", "nboost", "vss", "vss")
+    add("bleeder", parts["bleeder"], "vref", "nflat", "vss", "vss")
+    add("bleeder_boost", parts["bleeder_boost"], "vref", "nboost_flat", "vss", "vss")
 
     # decoupling
     schematic.cell("decap", "decap", ["vref", "vss"])

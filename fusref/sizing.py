@@ -14,13 +14,24 @@ from . import switches as switch_bank
 from . import tables as device_tables
 
 # candidates of the search
-QUIESCENT = (10e-6, 15e-6, 25e-6, 40e-6)
-DECAP_STEPS = (1.0, 1.4, 2.0)
+QUIESCENT = (30e-6, 40e-6, 50e-6)
+DECAP_STEPS = (1.0, 1.4)
+# the pass device's width against the rule's: at the cold low-supply conditions its gate reaches the tail node
+# before the rule's width carries the edge's current, while a wider one needs a smaller R1 for the pole
+WIDTHS = (1.5, 2.0)
+# quiescent and tail currents at tt and the widening of the first candidate, whose worst conversions the search runs,
+# and the widening of the droop probe below
+FIRST = (30e-6, 40e-6)
+FIRST_WIDEN = 1.5
+# the laws of res_xhigh_po's temperature that every check holds under (DR19)
+LAWS = ("ngspice", "kit")
 POLE_MARGIN = 1.02
 SHAPE_ROUNDS = 3
-RESISTANCE_ROUNDS = 3
+RESISTANCE_ROUNDS = 6
+# the least R1, a res_xhigh_po about 0.6 um long; a loop that needs less fails the pole ratio instead
+LEAST_RESISTANCE = 2e3
 TAIL_GRID = 8
-TAIL_ROUNDS = 4
+TAIL_ROUNDS = 3
 TAIL_STEP = 1.005
 # quiescent and tail currents at tt of the buffer whose droop the switch bank is sized against, weaker than the
 # search keeps
@@ -67,12 +78,43 @@ class Load:
     swing: list
 
 
-class Context:
-    """A design with its conditions, load sequences and limits, ready for the search."""
+def law_conditions(design, laws=LAWS):
+    """The design's conditions under each law, in order of law; a kit-law row is left out at the typical
+    temperature, where both laws give one resistor, and is named after its condition with /kit."""
+    typical = design.conditions[0]
+    rows = []
+    for law in laws:
+        if law not in LAWS:
+            raise SizingError("law", f"{law!r} is none of {', '.join(LAWS)}")
+        for condition in design.conditions:
+            if law == "kit" and "ngspice" in laws and condition.temp == typical.temp:
+                continue
+            rows.append(replace(condition, name=condition.name + ("/kit" if law == "kit" else ""), law=law))
+    return rows
 
-    def __init__(self, design, library=None, temperature_coefficient=True, loads=True, conditions=None):
+
+def held(design, condition):
+    """True unless the design file puts the row's condition, or the condition under the row's law, out of reach."""
+    name = condition.name.split("/")[0]
+    reach = design.sizing.out_of_reach
+    return name not in reach and f"{name}/{condition.law}" not in reach
+
+
+class Context:
+    """A design with its conditions, load sequences and limits, ready for the search.
+
+    With laws, the rows are the design's conditions under each law, each
+    with its own resistor factor, and allowance adds that capacitance on
+    vref in every run of the conversions and the wake.
+    """
+
+    def __init__(self, design, library=None, temperature_coefficient=True, loads=True, conditions=None, laws=None,
+                 allowance=0.0):
         self.design = design
         self.library = library or circuit.Library(design.tables_path, design.kit)
+        if laws is not None:
+            conditions, temperature_coefficient = law_conditions(design, laws), None
+        self.allowance = allowance
         self.setting = circuit.Setting(design, self.library, conditions, temperature_coefficient)
         self.conditions = self.setting.conditions
         sizing = design.sizing
@@ -92,11 +134,11 @@ class Context:
             self.loads.append(Load(name, sequence, *([p[k] for p in per] for k in range(6))))
         self.switch_curve = circuit.switch_curve(design, self.library, self.conditions)
         self.saturation_density = None
-        # every condition is run; the error, the pole, the saturation and the wake are judged at the sign-off
-        # corners and the current at the corners and crossings, while the skewed conditions are only reported until
-        # the switch bank and the buffer are sized for them
+        # every check holds at every row (DR19, DR26), but for the error and the wake at the conditions that the
+        # design file names out of reach; corners marks the sign-off corners for the reports
         self.corners = np.array([c.kind == "corner" for c in self.conditions])
-        self.judged = [c.name for c in self.conditions if c.process not in designs.SKEWED]
+        self.held = np.array([held(design, c) for c in self.conditions])
+        self.judged = [c.name for c in self.conditions]
         self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "pd_current")}
 
 
@@ -159,7 +201,7 @@ def simulate(context, buffers, picks=None, carry=False, only=None):
     """
     if carry and picks is not None:
         raise SizingError("carry", "a carry between conversions needs every conversion, in order")
-    loop = context.setting.loop(buffers)
+    loop = context.setting.loop(buffers, allowance=context.allowance)
     conditions = len(context.conditions)
     chosen_conditions = np.arange(conditions) if only is None else np.asarray(only)
     results = {}
@@ -187,8 +229,17 @@ def simulate(context, buffers, picks=None, carry=False, only=None):
     return worst, results, loop
 
 
+def misses(context, worst, target):
+    """The rows, by name, at which a candidate's worst |e| is past the target, among those that the sizing holds;
+    worst is one candidate's figure at each row.  Refuses figures that are not one finite value a row."""
+    worst = np.asarray(worst, dtype=float)
+    if worst.shape != (len(context.conditions),) or not np.all(np.isfinite(worst)):
+        raise SizingError("error", f"{worst.shape} figures for {len(context.conditions)} rows, or one is not finite")
+    return [c.name for c, value, held in zip(context.conditions, worst, context.held) if held and value > target]
+
+
 def pick_conversions(results, corners, per_condition=SUBSET):
-    """The conversions that give the largest |e| at each corner, for each load."""
+    """The conversions that give the largest |e| at each row that corners marks, for each load."""
     picks = {}
     for name, (errors, _, chosen) in results.items():
         scores = np.abs(errors).max(axis=3)
@@ -219,7 +270,7 @@ def pass_width(context, peak):
         least = []
         for index in np.flatnonzero(context.corners):
             condition = context.conditions[index]
-            pfet = context.library.table(circuit.PFET, condition)
+            pfet = context.library.table(circuit.PASS_KIND, condition)
             headroom = condition.vdd - design.vref - design.sizing.droop_limit
             saturation = circuit.density(pfet, circuit.PASS_LENGTH, 2 / (headroom - SATURATION_MARGIN), headroom)
             swing = float(pfet.current(circuit.PASS_LENGTH, swing_limit(context, index), headroom))
@@ -237,11 +288,9 @@ def saturated(context, buffer, peaks):
     design = context.design
     width = buffer.devices["pass_device"].w
     failing = []
-    for condition, peak, corner in zip(context.conditions, peaks, context.corners):
-        if not corner:
-            continue
+    for condition, peak in zip(context.conditions, peaks):
         headroom = condition.vdd - design.vref - design.sizing.droop_limit
-        pfet = context.library.table(circuit.PFET, condition)
+        pfet = context.library.table(circuit.PASS_KIND, condition)
         vsg = float(pfet.vgs_at(circuit.PASS_LENGTH, peak / width, headroom))
         gm = float(pfet.gm(circuit.PASS_LENGTH, vsg, headroom))
         if headroom < 2 * peak / width / gm + SATURATION_MARGIN:
@@ -250,17 +299,17 @@ def saturated(context, buffer, peaks):
 
 
 def worst_ratio(context, buffer):
-    """Least pass-gate pole over crossover of any corner at either load."""
-    return min(float((small.gate_pole / small.crossover)[context.corners].min())
+    """Least pass-gate pole over crossover of any row at either load."""
+    return min(float((small.gate_pole / small.crossover).min())
                for small in loop_checks(context, buffer).values())
 
 
-def shape(context, decap, quiescent, tail):
+def shape(context, decap, quiescent, tail, widen=1.0):
     """A candidate from its decap, quiescent and tail currents, by rule.
 
-    The pass device is as narrow as pass_width allows at the estimated peak
-    current, the quiescent current plus 0.75 Q wc of the two-pole recovery
-    from the largest charge.  R1 is as large as keeps the pass-gate pole
+    The pass device is widen times as wide as pass_width allows at the
+    estimated peak current, the quiescent current plus 0.75 Q wc of the
+    two-pole recovery from the largest charge.  R1 is as large as keeps the pass-gate pole
     POLE_MARGIN times the design's ratio above the crossover at every corner
     and both loads; the ratio falls as R1 squared, since G_m rises with R1 and
     p2 falls with it.
@@ -271,11 +320,11 @@ def shape(context, decap, quiescent, tail):
     crossover = 4e7
     resistance = 50e3
     for _ in range(SHAPE_ROUNDS):
-        width = max(pass_width(context, quiescent + 0.75 * charge * crossover), 0.42)
+        width = max(pass_width(context, quiescent + 0.75 * charge * crossover), 0.42) * widen
         choices = circuit.Choices(decap, quiescent, tail, width, resistance)
         for _ in range(RESISTANCE_ROUNDS):
             buffer = context.setting.build(choices)
-            resistance = resistance * math.sqrt(worst_ratio(context, buffer) / target)
+            resistance = max(resistance * math.sqrt(worst_ratio(context, buffer) / target), LEAST_RESISTANCE)
             choices = replace(choices, resistance=resistance)
         buffer = context.setting.build(choices)
         small = loop_checks(context, buffer)["minimum"]
@@ -289,16 +338,20 @@ def shape_width(context, choices, width):
     choices = replace(choices, width=width)
     for _ in range(RESISTANCE_ROUNDS):
         buffer = context.setting.build(choices)
-        choices = replace(choices, resistance=choices.resistance * math.sqrt(worst_ratio(context, buffer) / target))
+        choices = replace(choices, resistance=max(choices.resistance * math.sqrt(worst_ratio(context, buffer) / target),
+                                                  LEAST_RESISTANCE))
     return context.setting.build(choices)
 
 
-def least_tails(context, pairs, picks, target, skipped):
-    """Least tail current that keeps the worst |e| at the target at every corner, for each (decap, quiescent) pair.
+def least_tails(context, pairs, picks, target, skipped, sentinels=None):
+    """Least tail current that keeps the worst |e| at the target at every row, for each (decap, quiescent, widen)
+    of pairs.
 
     Every pair is searched at once on a geometric grid of tails, refined
     around the first tail that meets the target; None where no tail does.
-    Every condition is run and the corners are judged.  A candidate without
+    With sentinels, a subset of picks, each candidate is run on those first
+    and on the rest of picks only where it meets the target there, which
+    gives the same answer, since a miss on the subset is a miss.  A candidate without
     an operating point at some condition is left out and added to skipped.
     Returns the best of each pair and how many candidates were tried.
     """
@@ -308,15 +361,20 @@ def least_tails(context, pairs, picks, target, skipped):
     tried = 0
     for _ in range(TAIL_ROUNDS):
         grids = {k: np.geomspace(*brackets[k], TAIL_GRID) for k in open_pairs}
-        buffers = [shaped(context, pairs[k][0], pairs[k][1], float(tail), skipped)
+        buffers = [shaped(context, pairs[k][0], pairs[k][1], float(tail), skipped, pairs[k][2])
                    for k in open_pairs for tail in grids[k]]
         usable = [buffer for buffer in buffers if buffer is not None]
         tried += len(buffers)
         meets = np.zeros(len(buffers), dtype=bool)
+        places = [n for n, buffer in enumerate(buffers) if buffer is not None]
+        if usable and sentinels is not None:
+            worst, _, _ = simulate(context, usable, sentinels)
+            passing = [not misses(context, row, target) for row in worst]
+            places = [n for n, good in zip(places, passing) if good]
+            usable = [buffers[n] for n in places]
         if usable:
             worst, _, _ = simulate(context, usable, picks)
-            meets[[n for n, buffer in enumerate(buffers) if buffer is not None]] = \
-                worst[:, context.corners].max(axis=1) <= target
+            meets[places] = [not misses(context, row, target) for row in worst]
         meets = meets.reshape(len(open_pairs), TAIL_GRID)
         still = []
         for row, k in enumerate(open_pairs):
@@ -333,16 +391,16 @@ def least_tails(context, pairs, picks, target, skipped):
     return best, tried
 
 
-def shaped(context, decap, quiescent, tail, skipped):
+def shaped(context, decap, quiescent, tail, skipped, widen=1.0):
     """shape's candidate, or None where the model finds no operating point at some condition, which skipped then
     records with those conditions."""
     try:
-        return shape(context, decap, quiescent, tail)
+        return shape(context, decap, quiescent, tail, widen)
     except model.ModelError as error:
         if not error.rows:
             raise
         names = [context.conditions[row % len(context.conditions)].name for row in error.rows]
-        skipped.append({"decap": decap, "quiescent": quiescent, "tail": tail,
+        skipped.append({"decap": decap, "quiescent": quiescent, "tail": tail, "widen": widen,
                         "conditions": sorted(set(names), key=names.index)})
         return None
 
@@ -382,7 +440,7 @@ def active_currents(context, buffer):
     mean_charge = float(np.mean([item.sequence.charge.sum(axis=1).mean() for item in context.loads]))
     out = {}
     for index, condition in enumerate(context.conditions):
-        bias = 2 * context.setting.bias[index].current
+        bias = context.setting.bias[index].supply
         replica = buffer.currents["replica"] * context.setting.sink_scale[index]
         dac = mean_charge * context.setting.dac_factor[index] / design.conversion_period
         parts = {"bias": bias, "tail": float(loop.tail[index]), "pass": float(pass_[index]), "replica": replica,
@@ -406,7 +464,8 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
     # the boost's bleeder is there only in a boosted buffer, whose drift is the one a wake starts from
     bleeders = sum(part.w * part.count for part in [buffer.devices["bleeder"], buffer.devices.get("bleeder_boost")]
                    if part is not None)
-    up = device_tables.Stack([context.library.table(circuit.PFET, c) for c in context.conditions], circuit.PASS_LENGTH)
+    up = device_tables.Stack([context.library.table(circuit.PASS_KIND, c) for c in context.conditions],
+                             circuit.PASS_LENGTH)
     down = device_tables.Stack([context.library.table(circuit.NFET, c) for c in context.conditions],
                                circuit.MIRROR_LENGTH)
     vdd = np.array([condition.vdd for condition in context.conditions])
@@ -426,7 +485,8 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
             for index, condition in enumerate(context.conditions)}
 
 
-SLEEP_PATHS = {"pass_device": "vref", "bias_mirror": "vdd", "tail": "vdd", "tail_boost": "vdd",
+SLEEP_PATHS = {"pass_device": "vref", "bias_mirror": "vdd", "tail": "vdd", "tail_boost": "vdd", "flat_switch": "vdd",
+               "flat_start": "vdd",
                "replica_sink": "vdd", "replica_sink_boost": "vdd"}
 
 
@@ -439,8 +499,7 @@ def sleep_current(context, buffer):
     """
     out = {}
     for condition in context.conditions:
-        tables = {circuit.PFET: context.library.table(circuit.PFET, condition),
-                  circuit.NFET: context.library.table(circuit.NFET, condition)}
+        tables = {kind: context.library.table(kind, condition) for kind in (circuit.PFET, circuit.NFET, circuit.PASS_KIND)}
         total = 0.0
         for name, across in SLEEP_PATHS.items():
             if name not in buffer.devices:
@@ -460,7 +519,7 @@ def sleep_current(context, buffer):
 def wake(context, buffer, starts, boost, boost_times, conversions):
     """settle time of every condition, start and one-shot time, with conversions running from the rising edge of en."""
     design, setting = context.design, context.setting
-    loop = setting.loop([buffer])
+    loop = setting.loop([buffer], allowance=context.allowance)
     conditions = len(context.conditions)
     item = context.loads[0]
     combos = [(c, s, t) for t in range(len(boost_times)) for s in range(len(starts)) for c in range(conditions)]
@@ -535,7 +594,7 @@ def check_span(factors, span):
 def fitting_times(settle, corners, limit):
     """Indices of the one-shot times with which every wake at every corner settles within the limit.
 
-    settle is shaped (times, span ends, starts, conditions); the crossings are left out.
+    settle is shaped (times, span ends, starts, conditions); the rows that corners leaves out are not judged.
     """
     settle = np.asarray(settle, dtype=float)
     if settle.ndim != 4 or settle.shape[-1] != len(corners) or not np.all(np.isfinite(settle)):
@@ -571,7 +630,7 @@ def boost_design(context, buffer):
         times = [[t * s for _ in names] for t in BOOST_TIMES for s in span]
         settle = wake(context, boosted, starts, boost, times, conversions)
         settle = settle.reshape(len(BOOST_TIMES), len(span), len(starts), len(names))
-        good = fitting_times(settle, context.corners, limit)
+        good = fitting_times(settle, context.held, limit)
         tried.append((boost, settle))
         if good.size:
             chosen = good[good.size // 2]
@@ -597,6 +656,10 @@ def droop_of(context, buffer, picks):
                                     np.array(item.tau)[condition, conversion], context.timing, switches)
         least = record.reshape(conditions, chosen.size, *record.shape[1:]).min(axis=1)
         lowest = least if lowest is None else np.minimum(lowest, least)
+    # the deepest of each condition's laws, in the design's order of conditions, which the bank is sized at
+    names = [c.name for c in context.design.conditions]
+    base = [c.name.split("/")[0] for c in context.conditions]
+    lowest = np.array([lowest[[k for k, b in enumerate(base) if b == name]].min(axis=0) for name in names])
     # the droop before the first step's end is taken as the first step's
     return switch_bank.Droop(np.concatenate([[0.0], times]), np.concatenate([lowest[:, :, :1], lowest], axis=2))
 
@@ -613,19 +676,20 @@ def first_candidate(design, library, bank, log):
     candidate, run over every conversion, ranks worst."""
     if bank is not None:
         design = designs.with_switches(design, switch_bank.devices(design, bank))
-    context = Context(design, library)
+    context = Context(design, library, laws=LAWS, allowance=design.sizing.layout_allowance)
     least, most = decap_bounds(context)
     log(f"decap between {least * 1e12:.1f} pF (droop) and {most * 1e12:.1f} pF (area)")
     decaps = [least * step for step in DECAP_STEPS if least * step <= most]
     skipped = []
-    first = shaped(context, decaps[min(1, len(decaps) - 1)], QUIESCENT[1], 40e-6, skipped)
+    first = shaped(context, decaps[min(1, len(decaps) - 1)], *FIRST, skipped, FIRST_WIDEN)
     if first is None:
         raise SizingError("search", f"the first candidate has no operating point at "
                                     f"{', '.join(skipped[0]['conditions'])}")
     _, results, _ = simulate(context, [first], None)
-    picks = pick_conversions(results, context.corners)
+    picks = pick_conversions(results, context.held)
+    sentinels = pick_conversions(results, context.held, 1)
     log(f"conversions ranked worst: {', '.join(f'{k} {len(v)}' for k, v in picks.items())}")
-    return context, decaps, picks, first, skipped
+    return context, decaps, picks, sentinels, first, skipped
 
 
 def size(design, library=None, log=None):
@@ -642,34 +706,35 @@ def size(design, library=None, log=None):
     bank = sample = None
     if not design.switches:
         bank, sample = size_switches(design, library, log)
-    context, decaps, picks, first, skipped = first_candidate(design, library, bank, log)
+    context, decaps, picks, sentinels, first, skipped = first_candidate(design, library, bank, log)
     if bank is not None:
         # the bank again with vref drooping as the model gives it for a buffer weaker than the search keeps, at the
         # least decap, and the search on that bank
-        probe = shaped(context, decaps[0], DROOP_PROBE[0], DROOP_PROBE[1], skipped) or first
+        probe = shaped(context, decaps[0], DROOP_PROBE[0], DROOP_PROBE[1], skipped, FIRST_WIDEN) or first
         wider, _ = size_switches(design, library, log, droop_of(context, probe, picks), bank, DROOP_MARGIN)
         if any(not np.array_equal(wider.widths[kind], bank.widths[kind]) for kind in switch_bank.KINDS):
             bank = wider
-            context, decaps, picks, first, skipped = first_candidate(design, library, bank, log)
+            context, decaps, picks, sentinels, first, skipped = first_candidate(design, library, bank, log)
         design = context.design
     target = design.sizing.error_target
     limit = context.limits["active_current"]
-    pairs = [(decap, quiescent) for decap in decaps for quiescent in QUIESCENT]
+    pairs = [(decap, quiescent, widen) for decap in decaps for quiescent in QUIESCENT for widen in WIDTHS]
     candidates = []
-    found_tails, tried = least_tails(context, pairs, picks, target, skipped)
+    found_tails, tried = least_tails(context, pairs, picks, target, skipped, sentinels)
     if skipped:
         log(skip_report(skipped))
     check_skipped(tried, skipped)
-    for (decap, quiescent), found in zip(pairs, found_tails):
+    for (decap, quiescent, widen), found in zip(pairs, found_tails):
         if found is None:
-            log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: no tail meets the target")
+            log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA, pass {widen:g} times the rule: "
+                f"no tail meets the target")
             continue
         totals = {name: value["total"] for name, value in active_currents(context, found).items()
                   if name in context.judged}
         ratio = worst_ratio(context, found)
         fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
         candidates.append((max(totals.values()), found, fits, ratio))
-        log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA: tail "
+        log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA, pass {widen:g} times the rule: tail "
             f"{found.choices.tail * 1e6:6.2f} uA, pass {found.choices.width:5.1f} um, R1 "
             f"{found.choices.resistance / 1e3:5.1f} kohm, worst current {max(totals.values()) * 1e6:6.1f} uA"
             f"{'' if fits else ', refused'}")
@@ -694,13 +759,13 @@ def size(design, library=None, log=None):
             continue
         # the tail was found on the conversions ranked worst; over every conversion it may take a grid step more
         for _ in range(TAIL_STEPS):
-            if worst[:, context.corners].max() <= target:
+            if not misses(context, worst[0], target):
                 break
-            log(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[:, context.corners].max() * 1e3:.4f} mV at a corner "
-                f"over every conversion; the tail raised by {(TAIL_STEP - 1) * 100:g} %")
-            raised = shape(context, chosen.choices.decap, chosen.choices.quiescent, chosen.choices.tail * TAIL_STEP)
-            if chosen.choices.width > raised.choices.width:
-                raised = shape_width(context, raised.choices, chosen.choices.width)
+            log(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[0, context.held].max() * 1e3:.4f} mV over every "
+                f"conversion, past the target at {', '.join(misses(context, worst[0], target))}; the tail raised by "
+                f"{(TAIL_STEP - 1) * 100:g} %")
+            raised = shape_width(context, replace(chosen.choices, tail=chosen.choices.tail * TAIL_STEP),
+                                 chosen.choices.width)
             chosen, worst, results, peak, failing = saturate(context, raised, log)
         currents = {name: value["total"] for name, value in active_currents(context, chosen).items()
                     if name in context.judged}
@@ -708,9 +773,9 @@ def size(design, library=None, log=None):
             refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: with the tail raised, "
                             f"{'the pass device leaves saturation' if failing else 'the current passes its limit'}")
             continue
-        if worst[:, context.corners].max() > target:
-            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[:, context.corners].max() * 1e3:.3f} mV "
-                            f"at a corner over every conversion")
+        if misses(context, worst[0], target):
+            refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: {worst[0, context.held].max() * 1e3:.3f} mV "
+                            f"over every conversion, past the target at {', '.join(misses(context, worst[0], target))}")
             continue
         boost, boost_time, settle, drift, tried = boost_design(context, chosen)
         if boost is not None:
@@ -723,7 +788,8 @@ def size(design, library=None, log=None):
     chosen = context.setting.build(replace(chosen.choices, boost=boost, boost_time=boost_time))
     settled = None
     if bank is not None:
-        plates = switch_bank.Plates(design, library, context.conditions, context.setting.dac_factor)
+        # the bank's figures are the design's conditions, each at the deepest droop of its laws
+        plates = switch_bank.Plates(design, library, design.conditions, circuit.Setting(design, library).dac_factor)
         settled = switch_bank.evaluate(plates, switch_bank.bank_of(design, design.switches),
                                        switch_bank.conversion_edges(design), switch_bank.sampling_inputs(design),
                                        droop_of(context, chosen, picks), sampling=False)
@@ -734,7 +800,7 @@ def size(design, library=None, log=None):
             raise switch_bank.refusal(design, plates, missed[0], "misses with the chosen buffer's droop, which is "
                                                                  "deeper than the probe's")
     checks = loop_checks(context, chosen)
-    ratios = [(small.gate_pole / small.crossover)[context.corners] for small in checks.values()]
+    ratios = [small.gate_pole / small.crossover for small in checks.values()]
     check_pole_ratio(np.concatenate(ratios), design.sizing.pole_ratio, "pole_ratio")
     check_sleep(sleep_current(context, chosen), context.limits["pd_current"])
     return Result(context, chosen, worst, results, peak, settle, drift, boost_time, candidates, skipped, settled)
@@ -792,7 +858,8 @@ def summary(result, command):
                  "gbw_mhz": float(checks["minimum"].crossover[index] / (2 * math.pi) / 1e6),
                  "pole_ratio_minimum_load": ratio(checks["minimum"], index),
                  "pole_ratio_maximum_load": ratio(checks["maximum"], index),
-                 "bias_ua": context.setting.bias[index].current * 1e6,
+                 "bias_ua": context.setting.bias[index].supply * 1e6,
+                 "flat_ua": context.setting.bias[index].flat * 1e6,
                  "offset_mv": (v_q[index] - design.vref) * 1e3,
                  "active_ua": currents[name]["total"] * 1e6,
                  "sleep_na": sleep[name] * 1e9,
@@ -832,7 +899,7 @@ def switch_summary(context, settled):
             for name, switch in design.switches.items()}
     entry = {"bank": bank, "vref_farad": switch_bank.vref_capacitance(design, context.library, design.switches)}
     if settled is not None:
-        entry["settling_lsb"] = switch_bank.worst_by_condition(design, settled, context.conditions)
+        entry["settling_lsb"] = switch_bank.worst_by_condition(design, settled, design.conditions)
     return entry
 
 
@@ -842,7 +909,8 @@ def report(data):
     lines = [f"refbuf sized from {data['design']}",
              f"C_D {decap['total'] * 1e12:.1f} pF ({decap['mim'] * 1e12:.1f} pF MiM over {decap['mos'] * 1e12:.1f} pF "
              f"nfet gate), {decap['area_um2']:.0f} um2",
-             f"bias {currents['bias'] * 1e6:.2f} uA a branch, tail {currents['tail'] * 1e6:.2f} uA, "
+             f"bias block {currents['bias'] * 1e6:.2f} uA, flat source {currents['flat'] * 1e6:.2f} uA, "
+             f"tail {currents['tail'] * 1e6:.2f} uA, "
              f"pass device and bleeder {currents['quiescent'] * 1e6:.2f} uA, "
              f"replica {currents['replica'] * 1e6:.2f} uA "
              f"(at tt)",

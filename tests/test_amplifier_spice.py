@@ -25,9 +25,9 @@ RECORDED = ["start", "quiet", "decided", "tailnode", "gatenode", "gatelow"]
 # Both corners miss. The model follows ngspice's operating point (offset, tail node, pass-gate V_SG) closely and reads
 # the error at the decision instant high; this test runs the tables' loop, not the loop that fusref calibrate gives.
 MISSES = {
-    "tt": "model -412.0 uV against ngspice -271.1 uV (difference -52.0 %): the model's error decays slower than "
+    "tt": "model -267.78 uV against ngspice -142.24 uV (difference -88.3 %): the model's error decays slower than "
           "ngspice's after the edge, which at omega_c t near 6 grows large at the decision instant (DR14)",
-    "ss_hot": "model -613.1 uV against ngspice -378.1 uV (difference -62.1 %), the same slower decay (DR14)",
+    "ss_hot": "model -477.97 uV against ngspice -307.03 uV (difference -55.7 %), the same slower decay (DR14)",
 }
 
 
@@ -116,7 +116,7 @@ def bench(context, buffer, loop, name):
     charge, ceq, tau = worst_edge(context, row)
     return Bench(name, row, design.kit, condition.process, condition.temp, condition.vdd, design.vref,
                  buffer.devices, float(loop.tail[row]), buffer.choices.resistance * setting.resistor_factor[row],
-                 buffer.currents["replica"] * setting.sink_scale[row], setting.bias[row].vgs,
+                 buffer.currents["replica"] * setting.sink_scale[row], setting.bias[row].flat_vgs,
                  float(loop.c_out[row]), float(loop.c_gate[row]), charge, ceq, tau, design.decision_delay)
 
 

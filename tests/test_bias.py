@@ -1,4 +1,5 @@
-"""The constant-gm cell's tables and the kit's res_xhigh_po formula that sizes its resistors."""
+"""The bias block's tables, the flat source against a hand calculation, and the kit's res_xhigh_po formula that sizes
+the resistors."""
 
 import math
 import re
@@ -57,9 +58,13 @@ def test_table_gives_the_design_current_at_the_sized_resistor(parts):
     cells, _ = parts
     table = bias.load("tt", 27, cells, TABLES)
     ohm = table.resistance(1.8, 2.5e-6)
-    current, vgs, vsg = table.at(1.8, ohm)
+    current, vgs, vsg, flat, flat_vgs, supply = table.at(1.8, ohm)
     assert current == pytest.approx(2.5e-6, rel=1e-9, abs=0)
     assert 0.3 < vgs < 1.0 and 0.5 < vsg < 1.5
+    assert 1e-6 < flat < 4e-6 and 0.3 < flat_vgs < 1.0
+    # both branches of the cell and the flat source's three, with the start-up's weak pull-up and the flat source's
+    # start current beside them
+    assert 2 * current + 3 * flat < supply < 2 * current + 3 * flat + 1.2e-6
 
 
 def test_table_interpolates_geometrically_between_rows(parts, tmp_path):
@@ -67,7 +72,7 @@ def test_table_interpolates_geometrically_between_rows(parts, tmp_path):
     table = bias.load("tt", 27, cells, TABLES)
     ohms, values = table.supplies[1.8]
     middle = math.sqrt(ohms[10] * ohms[11])
-    current, _, _ = table.at(1.8, middle)
+    current = table.at(1.8, middle)[0]
     assert current == pytest.approx(math.sqrt(values[10, 0] * values[11, 0]), rel=1e-9, abs=0)
 
 
@@ -98,16 +103,28 @@ def test_table_refuses_other_sizes(parts, tmp_path):
         bias.load("tt", 27, parts[0], folder)
 
 
-def test_table_refuses_a_current_that_rises_with_the_resistor(parts, tmp_path):
+@pytest.mark.parametrize("column", [2, 5])
+def test_table_refuses_a_current_that_rises_with_the_resistor(parts, tmp_path, column):
     def swap(text):
         lines = text.splitlines()
         header = next(i for i, line in enumerate(lines) if line.startswith("vdd,"))
         first, second = lines[header + 1].split(","), lines[header + 2].split(",")
-        first[2], second[2] = second[2], first[2]
+        first[column], second[column] = second[column], first[column]
         lines[header + 1], lines[header + 2] = ",".join(first), ",".join(second)
         return "\n".join(lines) + "\n"
     with pytest.raises(tables.TableError, match="does not fall"):
         bias.load("tt", 27, parts[0], copy_table(tmp_path, swap))
+
+
+def test_table_refuses_a_flat_source_that_did_not_start(parts, tmp_path):
+    def stop(text):
+        lines = text.splitlines()
+        words = lines[-1].split(",")
+        words[5] = "1e-12"
+        lines[-1] = ",".join(words)
+        return "\n".join(lines) + "\n"
+    with pytest.raises(tables.TableError, match="did not start"):
+        bias.load("tt", 27, parts[0], copy_table(tmp_path, stop))
 
 
 def test_table_matches_a_fresh_run(parts, tmp_path):
@@ -116,20 +133,52 @@ def test_table_matches_a_fresh_run(parts, tmp_path):
         pytest.fail("ngspice is not on PATH")
     rows = bias.characterise("tt", 27.0, [1.8], cells, guess, tmp_path / "run")
     table = bias.load("tt", 27, cells, TABLES)
-    for vdd, ohm, current, vgs, vsg in rows[::10]:
-        assert table.at(vdd, ohm) == pytest.approx((current, vgs, vsg), rel=1e-5, abs=0)
+    for row in rows[::10]:
+        assert table.at(row[0], row[1]) == pytest.approx(row[2:], rel=1e-5, abs=0)
 
 
-@pytest.mark.parametrize("width, length", [(0.69, 9.95), (0.35, 107.56)])
-def test_resistor_formula_against_ngspice(tmp_path, width, length):
-    # 10 mV across, where the kit's voltage coefficients move the resistance by far less than the 1 % held here
-    from spice_runs import run_deck
-    model = f"sky130_fd_pr__res_xhigh_po_{'0p69' if width == 0.69 else '0p35'}"
-    deck = "\n".join([f"* res_xhigh_po {width} by {length} um", f'.lib "{kit.library()}" tt', ".temp 25",
-                      "vfeed feed 0 0.01", f"xresistor feed 0 0 {model} l={length:g}",
-                      ".control", "set wr_singlescale", "set wr_vecnames", "op",
-                      "let resistance = 0.01 / abs(i(vfeed))", "setplot new", "let resistance = op1.resistance",
-                      "wrdata edge.txt resistance", ".endc", ".end", ""])
-    found = run_deck(deck, tmp_path / "run", ["resistance"], f"{width} um", 120)[0]
-    slope, rest = kit.resistor_terms(width)
-    assert slope * length + rest == pytest.approx(found, rel=0.01, abs=0)
+def hand_flat(design_, condition, law, start):
+    """The flat source's current by hand: the sensing nfet's V_GS across its resistor, I = V_GS(I + start) / R, with
+    V_GS from the nfet table at the current that the mirror returns to it with the start current beside it, and R
+    from the kit's sheet and, under the kit's law, its tc1 and tc2."""
+    library = buffer.Library(TABLES)
+    typical = design_.conditions[0]
+    cell = bias.load(typical.process, typical.temp, buffer.bias_geometry(library, typical)[0], TABLES)
+    ohm = cell.resistance(typical.vdd, buffer.BIAS_CURRENT) * buffer.FLAT_RATIO
+    ohm *= buffer.resistor_factor(design_, condition, typical, law == "kit")
+    nfet = tables.load("nfet_01v8", condition.process, condition.temp, TABLES)
+    sense = buffer.FLAT_SENSE
+    current = 2e-6
+    for _ in range(30):
+        # the sensing nfet's drain sits a follower's V_GS above its gate, near 1.2 V
+        current = float(nfet.vgs_at(sense.l, (current + start) / sense.w, 1.2)) / ohm
+    return current
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ff_hot"])
+@pytest.mark.parametrize("law", ["ngspice", "kit"])
+def test_flat_source_against_a_hand_calculation(name, law):
+    design_ = design.load(DESIGN)
+    condition = next(c for c in design_.conditions if c.name == name)
+    setting = buffer.Setting(design_, buffer.Library(TABLES), [condition], law == "kit")
+    # the start pfet copies the constant-gm cell's load pfet in the ratio of their widths
+    mirror = setting.bias_parts["bias_mirror"]
+    start = setting.bias[0].current * buffer.FLAT_START.w / mirror.w
+    assert setting.bias[0].flat == pytest.approx(hand_flat(design_, condition, law, start), rel=0.05)
+
+
+def test_flat_source_does_not_rise_with_temperature_under_the_kit_law():
+    # against tt with its resistor's sheet corner taken out, which moves it by a fifth either way; a sign error in
+    # the temperature factor would put ff_hot near 1.6 times tt, as the constant-gm cell is at 2
+    design_ = design.load(DESIGN)
+    names = {c.name: c for c in design_.conditions}
+    chosen = [names["tt"], names["ss_cold"], names["ff_hot"]]
+    kit_law = buffer.Setting(design_, buffer.Library(TABLES), chosen, True)
+    spice_law = buffer.Setting(design_, buffer.Library(TABLES), chosen, False)
+    sheet = [buffer.resistor_factor(design_, c, chosen[0], False) for c in chosen]
+    flat = [b.flat * s / kit_law.bias[0].flat for b, s in zip(kit_law.bias, sheet)]
+    assert flat == pytest.approx([1.0, 1.0, 1.0], abs=0.12)
+    assert kit_law.bias[2].current / kit_law.bias[0].current > 1.8
+    # with the resistor flat, the falling V_GS leaves less current hot than cold
+    spice = [b.flat * s / spice_law.bias[0].flat for b, s in zip(spice_law.bias, sheet)]
+    assert spice[2] < 0.9 < 1.1 < spice[1]

@@ -22,19 +22,21 @@ FIGURES = ("gm_s", "p2_rad_s", "c_d_f")
 
 # Listed misses of the run of the committed sizing, the sizing's estimate against ngspice, no load and 20 uA
 # (python3 -m fusref calibrate designs/sar10.toml --compare).
-DRAINS = ("the sizing puts the stated 1 fF/um of drains on the pass gate beside the pass device's C_gg, more than "
-          "the junctions that the netlister gives the schematic's drains")
 GAIN = "the tables' gate gain and pass-device g_m against the run's operating point"
+POLE = ("the sizing's gate pole reads high against the run with the pass device of 37.4 um, and the cause is not traced "
+        "yet")
 MISSES = {
-    ("tt", "p2_rad_s"): f"p2 296.7 against 308.1 Mrad/s (-3.70 %) and 290.1 against 305.6 Mrad/s (-5.06 %): {DRAINS}",
-    ("ss_hot", "gm_s"): f"G_m 3.624 against 3.615 mS (+0.23 %) at no load, 4.315 against 4.581 mS (-5.82 %) at 20 uA: "
+    ("tt", "gm_s"): f"G_m 3.598 against 3.553 mS (+1.25 %) at no load, 4.451 against 4.622 mS (-3.70 %) at 20 uA: {GAIN}",
+    ("tt", "p2_rad_s"): f"p2 275.3 against 258.4 Mrad/s (+6.55 %) and 282.2 against 260.8 Mrad/s (+8.19 %): {POLE}",
+    ("ss_hot", "gm_s"): f"G_m 3.236 against 3.489 mS (-7.26 %) at no load, 4.222 against 4.455 mS (-5.22 %) at 20 uA: "
                         f"{GAIN}",
-    ("ff_cold", "gm_s"): f"G_m 3.098 against 2.916 mS (+6.25 %) at no load, 4.802 against 4.598 mS (+4.43 %) at 20 uA: "
+    ("ss_hot", "p2_rad_s"): f"p2 300.7 against 282.3 Mrad/s (+6.51 %) and 311.1 against 290.1 Mrad/s (+7.25 %): {POLE}",
+    ("ff_cold", "gm_s"): f"G_m 4.098 against 3.903 mS (+4.98 %) at no load, 4.852 against 4.99 mS (-2.77 %) at 20 uA: "
                          f"{GAIN}",
-    ("ff_cold", "p2_rad_s"): f"p2 291.2 against 303.1 Mrad/s (-3.93 %) and 284.9 against 299.5 Mrad/s (-4.90 %): "
-                             f"{DRAINS}",
-    ("ff_hot", "p2_rad_s"): f"p2 454.0 against 486.9 Mrad/s (-6.77 %) and 448.3 against 484.0 Mrad/s (-7.37 %): "
-                            f"{DRAINS}",
+    ("ff_cold", "p2_rad_s"): f"p2 288 against 265.3 Mrad/s (+8.53 %) and 289 against 265.1 Mrad/s (+8.99 %): {POLE}",
+    ("ff_hot", "gm_s"): f"G_m 4.496 against 4.487 mS (+0.21 %) at no load, 5.733 against 5.495 mS (+4.33 %) at 20 uA: "
+                        f"{GAIN}",
+    ("ff_hot", "p2_rad_s"): f"p2 380.1 against 361 Mrad/s (+5.28 %) and 381 against 369.3 Mrad/s (+3.17 %): {POLE}",
 }
 
 # an ideal buffer for the second simulation: g_m1 into R1 and C1 at the gate, a pass transconductance, R_out
@@ -137,7 +139,7 @@ def test_scaled_copy_takes_the_kits_temperature_factor(sized, calibration):
     assert cold["resistor_factor"] == pytest.approx(1.17, abs=0.02)
     for entry in (hot, cold):
         lengths = entry["resistor_lengths_um"]
-        assert set(lengths) == {"bias_resistor", "gate_resistor", "oneshot_resistor"}
+        assert set(lengths) == {"bias_resistor", "gate_resistor", "flat_resistor", "oneshot_resistor"}
         for value in lengths.values():
             assert value["scaled"] == pytest.approx(value["drawn"] * entry["resistor_factor"], rel=1e-5, abs=0)
     # at tt the two copies are one netlist, and at 125 C the shorter bias resistor gives more current

@@ -87,6 +87,27 @@ def test_worst_condition(limit, better, worse):
     assert crossings.worst(limit, [second, first]) is second
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_condition_of_a_row_within_reach(order):
+    # ngspice's law only, the conditions out of reach left out, in both orders of the lines
+    limits = {"enable_time": crossings.Limit("enable_time", "wake.settle_us", None, 2.0, "us")}
+    lines = [crossings.Line("ss_hot", "ngspice", {"enable_time": 1.7}),
+             crossings.Line("tt", "ngspice", {"enable_time": 1.2}),
+             crossings.Line("sf_cold", "ngspice", {"enable_time": 2.5}),
+             crossings.Line("tt", "kit", {"enable_time": 1.9})][::order]
+    assert crossings.worst_condition(limits, lines, "enable_time", ("sf_cold",)) == "ss_hot"
+    assert crossings.worst_condition(limits, lines, "enable_time") == "sf_cold"
+
+
+def test_worst_condition_of_an_unknown_row_or_of_no_line_fails():
+    limits = {"enable_time": crossings.Limit("enable_time", "wake.settle_us", None, 2.0, "us")}
+    lines = [crossings.Line("sf_cold", "ngspice", {"enable_time": 2.5})]
+    with pytest.raises(crossings.CrossingsError, match="--worst"):
+        crossings.worst_condition(limits, lines, "ref_error")
+    with pytest.raises(crossings.CrossingsError, match="--worst"):
+        crossings.worst_condition(limits, lines, "enable_time", ("sf_cold",))
+
+
 def test_missing_run_folder_refused(runs, capsys):
     shutil.rmtree(runs / "kit" / "sf_hot" / "sim")
     err = refused(capsys, runs)

@@ -222,7 +222,7 @@ def refused(tmp_path, capsys, path, *words):
     ("resolution = 10", "resolution = 1", "converter.resolution"),
     ('kit = "sky130A"', 'kit = "nokit"', "kit"),
     ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/absent.limits.toml"', "limits"),
-    ('limits = "signoff/fusref.limits.toml"', 'limits = "signoff/fusref.toml"', "limits.corner"),
+    ('limits = "signoff/fusref.limits.toml"', 'limits = "designs/sar10.toml"', "limits.corner"),
     ('process = "ss"', 'process = "nocorner"', "crossing.ss_cold.process"),
     ('res = "high"\ncap = "high"', 'res = "high"\ncap = "low"', "crossing.ss_cold.cap"),
     ('res = "high"\ncap = "high"', 'res = "high"', "crossing.ss_cold.cap"),

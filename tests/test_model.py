@@ -254,3 +254,41 @@ def test_saturated_switches_deliver_a_constant_current():
                                       np.array([0.0]), dt)
     assert current[0] == pytest.approx(width * level, rel=2e-3, abs=0)
     assert after[0] == pytest.approx(1.0 - width * level * dt / capacitance, rel=1e-4, abs=0)
+
+
+def replica_loop(r1=16e3, sink=5e-6, width=4.8):
+    """The linear loop with R1 alone and a replica diode of exponential current, n U_T of 40 mV."""
+    grid = np.linspace(0.0, 2.0, 401)
+    current = 1e-9 * np.exp(grid / 0.04) / 1e3
+    loop = linear_loop()
+    bias = float(0.04 * np.log(5e-6 / 4.8 * 1e3 / 1e-9))
+    return model.Loop(loop.pass_current, loop.compliance, loop.bleeder, tail=0.0, linear_range=1.0, c_gate=loop.c_gate,
+                      c_out=loop.c_out, vdd=1.8, vref_in=1.0, gate_resistance=r1, gate_bias=bias, linear=True,
+                      transconductance=loop.transconductance, replica=model.Curve(0.0, 0.005, [current]),
+                      replica_width=width, replica_sink=sink), bias
+
+
+def test_replica_diode_at_rest_is_r1_and_its_own_resistance():
+    # hand value: at the quiescent V_SG the gate sees R1 + n U_T / I_sink, 16 k + 8 k
+    loop, bias = replica_loop()
+    current, conductance = loop.select(np.arange(1)).held(np.array([bias]), 1.0)
+    # the curve is linear between points 5 mV apart, which leaves a few nA of an exponential
+    assert current[0] == pytest.approx(0.0, abs=1e-8)
+    # within the slope of the curve's 5 mV segments against the exponential's own
+    assert conductance[0] == pytest.approx(1 / (16e3 + 0.04 / 5e-6), rel=0.03)
+
+
+def test_replica_diode_under_a_large_pull_holds_its_node():
+    # 0.2 V more on the gate: the replica carries sink plus R1's current, and its V_SG has moved by n U_T ln of that
+    loop, bias = replica_loop()
+    current, conductance = loop.select(np.arange(1)).held(np.array([bias + 0.2]), 1.0)
+    moved = 0.2 - current[0] * 16e3
+    assert 5e-6 + current[0] == pytest.approx(5e-6 * np.exp(moved / 0.04), rel=5e-3)
+    # more current than a fixed R1 + 1 / g_m gives, and a lower resistance
+    assert current[0] > 0.2 / (16e3 + 0.04 / 5e-6) and 1 / conductance[0] < 16e3 + 0.04 / 5e-6
+
+
+@pytest.mark.parametrize("width, sink", [(0.0, 5e-6), (4.8, 0.0)])
+def test_replica_diode_without_width_or_sink_is_refused(width, sink):
+    with pytest.raises(model.ModelError, match="replica"):
+        replica_loop(width=width, sink=sink)

@@ -14,8 +14,8 @@ from fusref.cli import main
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = ROOT / "build" / "sizing" / "refbuf.json"
 DESIGN = ROOT / "designs" / "sar10.toml"
-KIT_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
-              "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69"}
+KIT_MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+              "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69"}
 
 
 @pytest.fixture(scope="module")
@@ -196,8 +196,9 @@ def test_scaled_copy_lengthens_every_resistor_by_the_kits_factor(tmp_path, sized
     assert main(["netlist", "designs/sar10.toml", "--resistors-at", "ss_hot", "--out-dir", str(tmp_path)]) == 0
     scaled = {name: p for name, _, _, p in instances((tmp_path / "refbuf.spice").read_text())}
     drawn = {name: p for name, _, _, p in instances((ROOT / "cells" / "refbuf.spice").read_text())}
-    for name in ("Xbias_resistor", "Xgate_resistor", "Xoneshot_resistor"):
-        assert float(scaled[name]["l"]) == pytest.approx(float(drawn[name]["l"]) * factor, abs=1e-4)
+    for name in ("Xbias_resistor", "Xgate_resistor", "Xflat_resistor", "Xoneshot_resistor"):
+        # six significant digits, as the netlister writes every number
+        assert float(scaled[name]["l"]) == pytest.approx(float(drawn[name]["l"]) * factor, rel=1e-5, abs=1e-4)
     assert not (tmp_path / "cdac10_sw.spice").exists()
 
 

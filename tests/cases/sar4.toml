@@ -71,3 +71,4 @@ boost_span = [0.6, 1.54]
 ramp_conversions = 16
 sine_points = 16
 sine_cycles = 3
+layout_allowance = "0 pF"

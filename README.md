@@ -15,13 +15,13 @@ On a fresh clone two commands do all the set-up.
 
 `make tempco` runs the `wake` and `loop` benches on a copy of `refbuf` whose res_xhigh_po resistors are scaled by the kit's temperature factor at `ss_hot`, `ff_hot` and `ff_cold`, which ngspice leaves out. It stands in for the item `kit:res_xhigh_po:temperature` and gates nothing.
 
-`make crossings` runs the `sar`, `sine`, `wake` and `loop` benches at all fifteen conditions of `designs/sar10.toml`, the four sign-off corners and the seven crossings and four skewed-process conditions that `signoff/crossings.toml` adds to the project's configuration as corners, and `wake` and `sar` again at each on a copy of `refbuf` with its res_xhigh_po scaled by the kit's temperature factor, as `make tempco` does. It then prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure. It took 25.4 minutes with six jobs side by side on commit ca36ebf, runs outside CI, and fails while a binding figure misses. What `signoff sim` printed is in `build/crossings/ngspice.txt` and `build/crossings/kit/CONDITION/sim.txt`.
+`make crossings` runs the `sar`, `sine`, `wake` and `loop` benches at all fifteen conditions of `designs/sar10.toml`, the five sign-off corners and the ten other crossings and skewed-process conditions that `signoff/crossings.toml` adds to the project's configuration as corners, and `wake` and `sar` again at each on a copy of `refbuf` with its res_xhigh_po scaled by the kit's temperature factor, as `make tempco` does. It then runs the 40 mismatch samples of `wake` at the condition where `enable_time` is worst among those within the sizing's reach, and prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure. It runs outside CI and fails while a binding figure misses. What `signoff sim` printed is in `build/crossings/ngspice.txt`, `build/crossings/kit/CONDITION/sim.txt` and `build/crossings/mismatch.txt`.
 
 `make coupling` extracts `cdac8` and `cdac10` with `signoff extract` and prints, for each bit, the extracted capacitance from its routing to the top plate and the DNL and INL that the weights give, and the top-plate parasitic, the routing coupling and the bottom plates' parasitics that the design file takes. It is a study of the layout and gates nothing.
 
 `make speed` times the model against ngspice on the `sar` bench's conversions at `tt`, one `signoff sim` run of the bench, and prints the ratio, with the model's time on a full 1024-conversion ramp and the sizing's time at all fifteen conditions of the design. It is a benchmark, not a test, and gates nothing.
 
-`make tables` characterises nfet_01v8 and pfet_01v8 in one and in two fingers, the DAC's input transmission gate and the buffer's constant-gm cell in ngspice at every process and temperature of the design's conditions, the kit's skewed corners `sf` and `fs` among them, and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
+`make tables` characterises nfet_01v8 and pfet_01v8 in one and in two fingers, the DAC's input transmission gate and the buffer's bias block, its constant-gm cell and flat source, in ngspice at every process and temperature of the design's conditions, the kit's skewed corners `sf` and `fs` among them, and writes the committed tables in `tables/`. `make` reads them and never rebuilds them, so it is run only after a change of the conditions or of the kit.
 
 The tool's commands are `python3 -m fusref load`, `model`, `size`, `netlist`, `stimulus`, `calibrate` and `crossings`, each with `--help`. `load` prints the charge that each edge of the DAC draws from `vref` for a ramp or a sine, `model` the worst reference error of the sized buffer at every condition, `size` sizes the DAC's switch bank and the buffer, `netlist` writes the schematics from the sizing result, `stimulus` writes a bench's switch controls from the model's codes, and `calibrate` measures G_m, p2, the gate pole with the mirror's lag, and C_D of the netlisted buffer, which `model --calibration` and the conversion benches' post scripts then take, and `crossings` prints the table of `make crossings` from the runs' `spec/values.csv` and the limits of the specification.
 
