@@ -64,7 +64,9 @@ def main(argv=None):
           f"{spice_seconds / (bench_seconds + setup):.0f} with the set-up")
     print(f"model, full ramp of {ramp.size} conversions at {CORNER}: {ramp_seconds:.2f} s of processor, "
           f"worst error {abs(errors).max() * 1e3:.4f} mV")
-    print(f"sizing at every one of the {len(design.conditions)} conditions: {sizing_seconds:.1f} s of processor")
+    rows = len(sizing.law_conditions(design))
+    print(f"sizing at every one of the {len(design.conditions)} conditions, {rows} rows under both laws: "
+          f"{sizing_seconds:.1f} s of processor")
     return 0
 
 

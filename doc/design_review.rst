@@ -11,10 +11,12 @@ The netlister writes the schematics of the buffer ``refbuf``, with its start-up 
 Neither has a layout yet.
 The benches ``loop``, ``wake``, ``sar`` and ``sine`` run both schematics at transistor level with the extracted ``cdac10`` and ``decap``.
 ``signoff run signoff/fusref.toml`` signs the arrays off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
-It holds the schematics to the specification, and every required row that the benches measure is met on the schematic at every corner and stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
+It holds the schematics to the specification at the four locked corners and at ``sf_cold``, the fifth.
+Every required row that the benches measure is met on the schematic at the four locked corners but ``model_agreement`` at ``ff_cold``, and ``ref_error``, ``enable_time`` and ``model_agreement`` miss at ``sf_cold``, which is out of reach of this topology; every row stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
 The stretch row ``dc_error_mc`` misses on the schematic, as Reference buffer and switch bank, section Misses and limits, describes.
 The fault ``mim_spacing`` must fail DRC, ``cdac_bottom_short`` LVS, ``no_bias_startup`` ``enable_time``, ``load_sign_flip`` ``model_agreement`` and ``half_output_device`` ``ref_error``.
-They are ``[[fault]]`` entries in ``signoff/fusref.toml``, and sign-off's fault run caught all five.
+They are ``[[fault]]`` entries in ``signoff/fusref.toml``.
+Sign-off catches ``mim_spacing`` and ``cdac_bottom_short``, and cannot judge the other three, since their rows miss at ``sf_cold`` without the fault; the locked list of pending rows has none for them, so sign-off fails on them.
 The fault ``half_decap_error`` is an entry too, and its miss is listed for the reason of DR3.
 Where a finding still waits for a part that is not built, such as a layout or the sizing of the switch bank, the table names that part.
 
@@ -331,25 +333,31 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
        ``fusref size`` sizes every plate's switches so that the plates leave at most 0.25 LSB on the top plate at each decision instant at all fifteen conditions, 0.182 LSB at worst at ``sf_cold`` (Sizing of the reference buffer, section The switch bank).
        ``tests/test_switches.py`` holds the plates' integration to the closed-form exponential from the kicked start at ``sf_cold`` within 2 %, and one edge of bit 8 at ``sf_cold`` to an ngspice run of the switch bank with the extracted ``cdac10`` on an ideal 1.0 V reference, -11.17 LSB against -9.51 LSB with the reference pfets narrowed, and within 0.01 LSB as sized.
        It also holds the refusal of a bank that no width within the bound can settle, naming the worse of two missing bits in both orders.
-       The buffer's remaining error at the cold conditions, 2.207 mV at ``ss_cold`` and 5.611 mV at ``sf_cold`` on ``sar``, is in ``make crossings`` (Sizing of the reference buffer, section Every condition).
+       With the buffer sized at every condition, ``make crossings`` on commit f626b9f reads 0.779 mV at ``ss_cold`` and 1.739 mV at ``sf_cold`` on ``sar`` under ngspice's law, the latter out of reach of this topology (Sizing of the reference buffer, sections Out of reach and Every condition).
    * - DR19
      - serious
      - The sizing balances for the kit's resistor law while sign-off judges ngspice's, which drops tc1 and tc2.
      - Every sizing check holds under both laws, with an allowance for the capacitance that the layout adds on ``vref``.
-     - Not built yet, in the part that re-centres the buffer.
+     - Covered in the tool.
+       The sizing holds 25 rows, every condition under ngspice's law and the ten away from 27 C under the kit's, with 2.4 pF of ``layout_allowance`` added to C_D in every run of the conversions and the wake (Sizing of the reference buffer, section Conditions).
+       ``tests/test_sizing.py`` refuses a candidate that misses at one row only, the first and the last, and one that holds under one law only, in both orders of the laws, and ``tests/test_sizing.py`` holds a case just past the target with the allowance added to a refusal.
+       ``ss_hot`` is held under the kit's law only, since within 150 uA the sizing's target there is out of reach under ngspice's (Sizing of the reference buffer, section Out of reach), and CI holds its sign-off figure to the row.
        ``make crossings`` runs ``sar`` and ``wake`` under both laws at every condition.
    * - DR20
      - serious
      - ``active_ua`` at ``ff_hot`` with the kit's resistor law is 1.25 uA from the limit, and the burst after ``en`` rises is not measured.
      - The sizing keeps 140 uA at every condition under both laws, and ``wake`` prints ``burst_ua``.
-     - Partly covered, the 140 uA aim waits for the buffer's re-centring.
+     - Covered in the tool and on the schematic.
+       The sizing predicts 133.5 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows; ``tests/test_sizing.py`` refuses 150.1 uA at one row, a kit-law row included.
        ``wake`` prints ``burst_ua``, 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot`` in sign-off, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
-       The sizing predicts 142.9 uA at ``ff_hot`` and 145.3 uA at ``sf_hot`` with the kit's factor, and ``make crossings`` reads the kit law's ``active_ua`` at every condition.
+       ``make crossings`` reads the kit law's ``active_ua`` at every condition.
    * - DR21
      - serious
      - More bias for the cold end costs about four times as much current at the hot end.
      - The switch bank is sized first, and parts that need a current may take a bias that does not rise with temperature.
-     - Not built yet, in the part that re-centres the buffer.
+     - Partly covered.
+       The bleeder and the replica's sink take the flat source, whose current stays within 12 % of ``tt`` under the kit's law once its sheet corner is taken out, against 2 times at ``ff_hot`` for the constant-gm cell; ``tests/test_bias.py`` holds it to a hand calculation from the kit's resistor and the nfet tables at ``tt``, ``ss_cold`` and ``ff_hot`` under both laws within 5 %.
+       The error at ``ss_cold``, ``sf_cold`` and ``fs_cold`` stays out of reach of this topology, with the five attempts in Sizing of the reference buffer, section Out of reach.
    * - DR22
      - serious
      - A wake window shorter than 6 conversions leaves ``burst_ua`` undefined.
@@ -372,14 +380,14 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - No part owned the CI budget, and a fifth corner, the sizing at more conditions and the layout each add to it.
      - Every part ends with one ``.ci/run`` within 50 minutes on 2 cores and a table of every bench run and fault build.
      - Covered for the present parts.
-       The sizing runs every case at all fifteen conditions, with the switch bank's, in 147.4 s of processor on one core, where the first model took 4.7 minutes at four (Load model, Integration).
-       Reference buffer and switch bank, section CI budget, gives the bench runs of one sign-off in CI, and the ``.ci/run`` of commit ca36ebf took 36.8 minutes on 2 cores.
+       The sizing runs every case at its 25 rows, with the switch bank's, in 258.1 s of processor on one core, past the architecture's 3 minutes by 78 s (Sizing of the reference buffer, section The search).
+       Reference buffer and switch bank, section CI budget, gives the bench runs and fault builds of one sign-off in CI with the fifth corner, and the ``.ci/run`` of commit f626b9f took 46.4 minutes on 2 cores.
    * - DR26
      - serious
      - The plan's conditions took nfets and pfets from the same corner, and the skewed ``sf_cold`` was the worst condition of the first schematic, 9.22 mV on ``sar`` and 5.66 us on ``wake``.
      - The four skewed conditions join the sizing, the calibration and ``make crossings``, and the tables are characterised at ``sf`` and ``fs``.
-     - Covered in the tool, and run outside CI.
+     - Covered in the tool, and ``sf_cold`` in CI.
        ``designs/sar10.toml`` lists ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot``, ``make tables`` characterises both devices, the follower and the bias generator at ``sf`` and ``fs``, and ``tests/test_tables.py`` re-simulates one point of each new table within 1 % and holds the skew to the kit's sense.
        The sizing, the calibration and the post scripts take every one of the fifteen conditions.
-       ``make crossings`` reads 5.611 mV on ``sar`` and 5.578 us on ``wake`` at ``sf_cold``, and 1.284 mV and 5.245 us at ``fs_cold``, with the switch bank sized at every condition (Sizing of the reference buffer, section Every condition).
-       The skewed conditions bind the switch bank's sizing, and bind nothing of the buffer until it is re-centred for them.
+       ``make crossings`` on commit f626b9f reads 1.739 mV on ``sar`` and 5.328 us on ``wake`` at ``sf_cold``, and 0.397 mV and 1.245 us at ``fs_cold`` (Sizing of the reference buffer, section Every condition).
+       The skewed conditions bind the switch bank's sizing and the buffer's, and ``sf_cold``, the worst, is the fifth sign-off corner.

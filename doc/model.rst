@@ -168,6 +168,8 @@ The model integrates both with the devices at their large-signal values.
    C_G(V_{SG}) \frac{dV_{SG}}{dt} = I_T \left[ p_N(V_{SG}, \Delta) - p_P(V_{SG}, \Delta)\, c_P(V_{SG}) \right]
    - \frac{V_{SG} - V_R}{R_1}, \qquad \Delta = V_{REF,IN} - v
 
+   W_R I_R(V_R) = I_{R,Q} + \frac{V_{SG} - V_R}{R_1}
+
 .. list-table:: Terms of the loop model
    :header-rows: 1
 
@@ -178,7 +180,7 @@ The model integrates both with the devices at their large-signal values.
    * - I_P
      - pass device current from the pfet table at its V_SG and V_SD
    * - I_B
-     - bleeder current from the nfet table at the bias generator's V_GS and V_DS = v
+     - bleeder current from the nfet table at the flat source's V_GS and V_DS = v
    * - i_DAC
      - the edge's charge through the reference switches at their large-signal resistance, below
    * - I_T
@@ -188,9 +190,16 @@ The model integrates both with the devices at their large-signal values.
    * - c_P
      - the room left to the pushing mirror pfet below vdd, from the table
    * - R_1, V_R
-     - gate resistor with the replica's own 1 / g_m in series, and the replica's V_SG, at which the pass device carries the bleeder's current
+     - gate resistor, and the replica's V_SG, which the model solves at each step by Newton's method from its quiescent value, where the pass device carries the bleeder's current
+   * - W_R I_R, I_R,Q
+     - the replica's current from the pfet table at V_SD = V_SG times its width, and its sink's current at the condition, times the bias scale
    * - C_G
      - pass device's C_gg at its V_SG from the table, and the drains at the gate
+
+The replica is a diode, so a large pull on the gate draws more current from it and its 1 / g_m falls.
+A fixed resistance of R_1 and the replica's quiescent 1 / g_m in series does not follow that, and on the ``sar`` bench's conversions at ``tt`` of a sizing with a pass device of 38.4 um, R_1 of 16.2 kohm and 5 uA in the replica, that form read -0.182 mV with the calibration where ngspice read -0.301 mV, 39 % low, in an own run of ``benches/conversion_post.py``'s model on ``make crossings``' records.
+With the replica solved at each step the same run read -0.259 mV, and the tables' loop -0.320 mV.
+At the operating point the slope of the solved current is 1 / (R_1 + 1 / g_mR), the small-signal form, so G_m, p2 and the calibration are unchanged.
 
 The shares come from the nfet table at the pair's length.
 The tail node sits where the two nfets together carry what the tail's own nfet gives there.
@@ -242,10 +251,10 @@ Conversions run side by side, every conversion at every condition and for every 
 The carry from one conversion into the next is found by repeated passes, until no starting state moves by more than 1 nV, and a carry that still moves after eight passes fails the run.
 What an edge draws from ``vref`` does not depend on the loop's state, so in a pass after the first a conversion whose ``vref``, pass-gate V_SG and mirror current (as a voltage across R_1) come within 1 nV of the last pass's at the end of a bit cycle takes the last pass's values from there on.
 On the full ramp at ``tt`` the second pass then runs about 50 steps where the first runs 527, and the worst error moves by less than 1e-12 V.
-On the sized design with the calibrated loop, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.6 % at ``tt``, 0.6 % at ``ss_hot``, 1.2 % at ``ff_cold`` and 1.1 % at ``ff_hot``, in a run outside CI.
+On the sized design of commit f626b9f with the calibrated loop and the replica solved at each step, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.31 % at ``tt``, 0.03 % at ``ss_hot``, 0.23 % at ``ff_cold``, 0.33 % at ``ff_hot`` and 0.35 % at ``sf_cold``, in a run outside CI.
 A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
 ``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``, the model on a full 1024-conversion ramp at ``tt``, and the sizing at all fifteen conditions.
-Run as ``taskset -c 6 python3 benches/speed.py`` on the final sizing, with two other cores running ``.ci/run``, it printed 0.38 s of processor for the model on the 24 conversions after 0.65 s to set up the corner's loop, 47.3 s for ngspice, a ratio of 125 (46 with the set-up), 0.68 s for the model on the full ramp, within the architecture's 1 s, and 147.4 s for the sizing at the fifteen conditions with the switch bank's, within its 3 minutes (commit ca36ebf).
+Run as ``taskset -c 7 python3 benches/speed.py`` on commit f626b9f, with other cores running ``.ci/run`` and ``make crossings``, it printed 0.53 s of processor for the model on the 24 conversions after 0.70 s to set up the corner's loop, 54.3 s for ngspice, a ratio of 102 (44 with the set-up), 0.95 s for the model on the full ramp, within the architecture's 1 s, and 258.1 s for the sizing at its 25 rows with the switch bank's.
 ``tests/test_sizing.py`` holds the worst error of the full ramp at ``tt``, on the tables' loop of a fixed candidate with the switch bank of that commit's design file and without the switches' drains on the plates, to the one that the model gave before it was vectorised, -0.45899 mV, within 0.1 %.
 The case and its generator are in ``tests/cases/model/``.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.
@@ -311,7 +320,7 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
-On the sized amplifier the tables' model reads -412.0 uV against ngspice's -271.1 uV at ``tt`` and -613.1 uV against -378.1 uV at ``ss_hot``, 52 % and 62 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+On the sized amplifier the tables' model reads -267.8 uV against ngspice's -142.2 uV at ``tt`` and -478.0 uV against -307.0 uV at ``ss_hot``, 88 % and 56 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
 That bench closes its edge through one ideal switch of the first-order time constant and runs the model without the calibration, so it holds the tables' loop alone, where the conversion benches below hold the calibrated one.
 At the operating point its static offset agrees within 0.06 mV, its tail node within 9 mV and its pass gate's V_SG within 4 mV.
 On the sizing before the bias generator's own tables, whose edge the model read 39 % and 42 % high, its gate and ``vref`` followed ngspice's within a few percent through the first 20 ns of the edge.
@@ -326,7 +335,7 @@ The ``sar`` and ``sine`` benches of Reference buffer and switch bank run the buf
 The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy, since ngspice keeps the resistors at their 27 C value.
 ``model_error_pct`` is ``100 |e_model - e_spice| / |e_spice|`` of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
 
-.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` in the ``.ci/run`` of commit ca36ebf
+.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` in the ``.ci/run`` of commit f626b9f
    :header-rows: 1
 
    * - Corner
@@ -336,46 +345,60 @@ The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibr
      - ``model_error_pct``
    * - ``tt``
      - ``sar``
-     - -0.511 mV
-     - -0.485 mV
-     - 5.4
+     - -0.332 mV
+     - -0.264 mV
+     - 26.0
    * - ``ss_hot``
      - ``sar``
-     - -0.854 mV
-     - -0.820 mV
-     - 4.1
+     - -0.690 mV
+     - -0.777 mV
+     - 11.2
    * - ``ff_cold``
      - ``sar``
-     - -0.322 mV
-     - -0.302 mV
-     - 6.5
+     - -0.051 mV
+     - -0.076 mV
+     - 32.1
    * - ``ff_hot``
      - ``sar``
-     - -0.135 mV
-     - -0.138 mV
-     - 2.1
+     - -0.190 mV
+     - -0.184 mV
+     - 2.9
+   * - ``sf_cold``
+     - ``sar``
+     - -2.453 mV
+     - -1.739 mV
+     - 41.1
    * - ``tt``
      - ``sine``
-     - -0.511 mV
-     - -0.485 mV
-     - 5.4
+     - -0.332 mV
+     - -0.264 mV
+     - 26.0
    * - ``ss_hot``
      - ``sine``
-     - -0.854 mV
-     - -0.820 mV
-     - 4.1
+     - -0.690 mV
+     - -0.777 mV
+     - 11.2
    * - ``ff_cold``
      - ``sine``
-     - -0.322 mV
-     - -0.302 mV
-     - 6.5
+     - -0.051 mV
+     - -0.076 mV
+     - 32.1
    * - ``ff_hot``
      - ``sine``
-     - -0.135 mV
-     - -0.137 mV
-     - 2.0
+     - -0.190 mV
+     - -0.184 mV
+     - 3.0
+   * - ``sf_cold``
+     - ``sine``
+     - -2.453 mV
+     - -1.739 mV
+     - 41.1
 
-Both benches find their worst error at the second edge of a conversion below mid-scale, the return of the MSB with the trial of bit 8, so their figures nearly agree.
+Both benches find their worst error at the first edges of a conversion, so their figures nearly agree.
+The model agrees within 30 % at ``tt``, ``ss_hot`` and ``ff_hot`` and misses at ``ff_cold`` and ``sf_cold``.
+At ``ff_cold`` it reads 0.5 to 0.7 of ngspice at every decision instant of the bench's conversions, the small edges of the last bits as well as the MSB's, against the calibration's G_m, gate pole and lag, and the cause is not traced yet.
+At ``sf_cold``, where the buffer is out of reach of its target (Sizing of the reference buffer, section Out of reach), the pass gate runs into the amplifier's tail node, and the model reads high.
+``signoff/pending`` lists both, and ``make crossings`` gives the agreement at every condition (Sizing of the reference buffer, section Every condition).
 
 The first ``sar`` run, on the previous sizing and with the model as it then stood, read -0.590 mV at ``tt`` where the model read -0.330 mV, 44 % apart.
 Three causes were found, each by an own ngspice run of the deck that sign-off wrote, and the model was mended for each.
@@ -403,7 +426,6 @@ On the present sizing the same model, with the one-pole p2, read 3.9 %, 5.3 %, 3
 At ``ff_cold`` the model's pass gate rose about 9 mV ahead of ngspice's within the first 2 ns of the worst edge, even with ngspice's own switch current in the model, while the pair's currents, the pass device's current at the same V_SG and C_D agreed within 3 %.
 The transconductance's phase shows the mirror's lag beside the gate pole, and with both from the calibration the model reads the figures of the table above.
 A first form of the lag that held the mirror's target over each step read closer at ``tt`` only through its step error, which Integration describes.
-With the run's tail current in place of the scaled one, and with R_1 alone in place of R_1 and the replica's 1 / g_m, the ``ff_cold`` figure moved by less than 1 %, and neither was kept.
 
 What the model leaves out
 -------------------------

@@ -2,7 +2,7 @@ Reference buffer and switch bank
 ================================
 
 ``refbuf`` copies the 1.0 V of the bandgap onto ``vref``, which the bottom-plate switches of the DAC draw from.
-It holds a single-stage amplifier, a pfet pass device, an nfet bleeder, a constant-gm bias generator with its start-up, the power-down switch, the one-shot that boosts the wake, and the decoupling.
+It holds a single-stage amplifier, a pfet pass device, an nfet bleeder, a bias block of a constant-gm cell with its start-up and a flat source, the power-down switch, the one-shot that boosts the wake, and the decoupling.
 ``cdac10_sw`` is the DAC's switch bank, the bottom-plate switches of every bit and the terminating unit and the top-plate sampling switch, whose widths the sizing picks.
 The tool's netlister writes both schematics from the sizing result and the design file, and sign-off holds the schematics to the specification until their layouts exist.
 
@@ -10,15 +10,24 @@ The circuit
 -----------
 
 The nfet input pair compares ``vref_in`` with ``vref_sense``, the Kelvin sense of ``vref`` taken at the DAC.
-Its pfet mirror load drives the pass gate, and the gate resistor R1 returns the gate to the V_SG of the replica, a one-finger copy of the pass device that carries a quarter of the bleeder's current.
+Its pfet mirror load drives the pass gate, and the gate resistor R1 returns the gate to the V_SG of the replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
 The pass device sources the charge of each bit cycle into ``vref``, and the bleeder sinks its quiescent current.
 The decoupling array is the dominant pole and the pass gate the second.
 
-The bias generator is a constant-gm cell of two branches.
+The bias block holds a constant-gm cell and a flat source.
+The cell has two branches.
 Its diode nfet and its wide nfet, eight times the diode, share a gate, the wide one has the res_xhigh_po bias resistor in its source, and a pfet mirror joins the branches.
-The tail, the bleeder and the replica's sink mirror the diode.
+The tail mirrors the cell's diode, so the input pair keeps its g_m over temperature.
 The cell's devices are drawn four times longer and wider than their density needs, because at a length of 1 um their threshold mismatch moved the current by 10 % each way and a wake sample with a quarter less current missed the enable row.
-The wide nfet's body is on ``vss``, so the sizing takes the cell from its own tables (Sizing of the reference buffer, The buffer).
+The wide nfet's body is on ``vss``, so the sizing takes the block from its own tables (Sizing of the reference buffer, The bias generator).
+
+The flat source gives the bleeder and the replica's sink a current that does not rise with temperature, since they need a current and not a transconductance (DR21).
+A follower nfet, 16 by 1 um, holds the V_GS of a sensing nfet, 20 by 1 um, across a res_xhigh_po sixteen times the cell's resistor, 502 kohm.
+A mirror of three pfet_01v8_lvt of 4 by 2 um returns that current to the sensing nfet's drain and to the output diode ``nflat``, an nfet of 4 by 1 um.
+V_GS falls with temperature and the kit's res_xhigh_po falls with it, so the current stays within 12 % of its ``tt`` value over the conditions under the kit's law once its resistor's sheet corner is taken out, while ngspice, which keeps the resistor flat, gives less current hot than cold.
+Its pfets are low-threshold ones because a diode of pfet_01v8 at 1.62 V and -40 C leaves the follower no V_DS above the sensing nfet's V_GS.
+They sit on ``flat_supply``, which the pfet ``flat_switch`` opens in sleep, so no low-threshold device has a voltage across it then.
+The loop of the flat source also holds at no current, so a pfet of 0.42 by 4 um on ``pbias`` feeds the sensing nfet's drain a twelfth of the cell's current once the cell runs.
 
 The start-up branch senses ``nbias``.
 A weak pull-up of three pfets in series, 24 um long in all, holds the node ``kick`` high while ``en`` is high, and a sense nfet on ``nbias`` pulls it low once the cell runs.
@@ -26,17 +35,17 @@ While ``kick`` is high an nfet pulls ``pbias`` down, which starts the mirror.
 In sleep ``kick`` is held at ``vss``.
 
 In sleep ``en`` is low.
-A pfet pulls ``pbias`` to ``vdd`` and an nfet pulls ``nbias`` to ``vss``, so the cell, the tail, the bleeder and the replica's sink carry no current.
+A pfet pulls ``pbias`` to ``vdd``, nfets pull ``nbias`` and ``nflat`` to ``vss``, and ``flat_switch`` opens the flat source's supply, so the bias block, the tail, the bleeder and the replica's sink carry no current.
 The power-down pfet pulls the pass gate to ``vdd``, and nothing drives ``vref``, which the decoupling holds.
 Every pfet is at least 0.35 um long, since each has ``vdd`` across it in some mode (DR8).
 
 The one-shot is a res_xhigh_po resistor from ``en`` into a MiM capacitor, followed by two inverters.
-While its node is below the first inverter's trip after ``en`` rises, an nfet switch joins the gates of the boost devices to ``nbias``, and the tail, the bleeder and the replica's sink carry four times their current.
+While its node is below the first inverter's trip after ``en`` rises, nfet switches join the gates of the tail's boost device to ``nbias`` and of the bleeder's and the replica's sink's to ``nflat``, and the tail, the bleeder and the replica's sink carry the boost factor times their current.
 When the boost ends a second nfet holds those gates at ``vss``.
 The first inverter is a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, and trips at 0.445 of ``vdd`` at ``tt``, 0.396 at ss, 1.62 V and -40 C and 0.531 at ``ff_hot`` by the tables.
 The sizing sets the resistor from the trip at ``tt`` and takes the trip at every condition into the boost's time, which then runs from 0.68 to 1.31 times typical over the conditions.
 
-The sized C_D is 76.6 pF at ``tt``, of which the sizing takes 20.0 pF as the MiM of the ``decap`` cell.
+The sized C_D is 78.6 pF at ``tt``, of which the sizing takes 20.5 pF as the MiM of the ``decap`` cell.
 The netlister reads 20.3 pF from the committed cell, instances it, and makes up the rest with nfet gate capacitors at a length of 1 um.
 It takes their C_gg from the nfet table at ``tt``.
 
@@ -78,7 +87,7 @@ It takes their C_gg from the nfet table at ``tt``.
      - driven by the amplifier
    * - wake
      - rising
-     - on, tail, bleeder and replica's sink at four times for the one-shot's time
+     - on, tail, bleeder and replica's sink at 1.5 times for the one-shot's time
      - driven by the amplifier
    * - sleep
      - low
@@ -91,7 +100,7 @@ Devices
 The sized devices come from ``build/sizing/refbuf.json``, which ``make`` writes, and every size is in the committed ``cells/refbuf.spice``.
 The netlister adds junction areas and perimeters to each device, for fingers that share their inner diffusions and strips 0.29 um long.
 
-.. list-table:: Devices of ``refbuf``
+.. list-table:: Devices of ``refbuf``, from ``cells/refbuf.spice``
    :header-rows: 1
 
    * - Instance
@@ -101,39 +110,39 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - Fingers
    * - ``pull``, ``sense``
      - nfet_01v8
-     - 9.36 each
+     - 7.78 each
      - 0.5
      - 2
    * - ``diode``, ``push``
      - pfet_01v8
-     - 30.73 each
+     - 25.50 each
      - 0.5
-     - 7
+     - 6
    * - ``tail``, ``tail_boost``
      - nfet_01v8
-     - 72.15, 216.48
+     - 59.88, 29.94
      - 1
-     - 15, 44
+     - 12, 6
    * - ``pass``
      - pfet_01v8
-     - 17.72
+     - 37.36
      - 0.35
-     - 4
+     - 8
    * - ``replica``
      - pfet_01v8
-     - 4.43
+     - 4.67
      - 0.35
      - 1
    * - ``replica_sink``, ``replica_sink_boost``
      - nfet_01v8
-     - 16.48, 49.50
+     - 17.48, 8.74
      - 1
-     - 4, 10
+     - 4, 2
    * - ``bleeder``, ``bleeder_boost``
      - nfet_01v8
-     - 65.80, 197.60
+     - 139.72, 69.86
      - 1
-     - 14, 40
+     - 28, 14
    * - ``bias_diode``, ``bias_wide``
      - nfet_01v8
      - 13.65, 109.12
@@ -144,6 +153,26 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - 5.18 each
      - 4
      - 2
+   * - ``flat_sense``, ``flat_follower``
+     - nfet_01v8
+     - 20.00, 16.00
+     - 1
+     - 4, 4
+   * - ``flat_load``, ``flat_source``, ``flat_output``
+     - pfet_01v8_lvt
+     - 4.00 each
+     - 2
+     - 1
+   * - ``flat_diode``
+     - nfet_01v8
+     - 4.00
+     - 1
+     - 1
+   * - ``flat_switch``, ``flat_start``
+     - pfet_01v8
+     - 4.00, 0.42
+     - 0.35, 4
+     - 1
    * - ``power_down``
      - pfet_01v8
      - 1.00
@@ -152,18 +181,23 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``gate_resistor``
      - res_xhigh_po_0p69
      - 0.69
-     - 12.17
-     - 38.4 kohm
+     - 7.73
+     - 24.4 kohm
    * - ``bias_resistor``
      - res_xhigh_po_0p69
      - 0.69
      - 9.95
      - 31.4 kohm
+   * - ``flat_resistor``
+     - res_xhigh_po_0p69
+     - 0.69
+     - 159.26
+     - 502 kohm
    * - ``oneshot_resistor``, ``oneshot_capacitor``
      - res_xhigh_po_0p35, cap_mim_m3_1
      - 0.35, 31.48
-     - 114.97, 31.48
-     - 848 kohm, 2.0 pF
+     - 80.48, 31.48
+     - 593 kohm, 2.0 pF
    * - ``delay_p``, ``delay_n``
      - pfet_01v8, nfet_01v8
      - 3.0, 0.42
@@ -181,7 +215,7 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - 1
    * - ``decap_gate``
      - nfet_01v8
-     - 99.71, 72 of them
+     - 99.11, 74 of them
      - 1
      - 20
    * - ``decap``
@@ -191,7 +225,7 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - 20.3 pF
 
 The enable inverter, the one-shot's second inverter and the gating switches are pfets of 1.0 by 0.35 um or 0.42 by 0.35 um and nfets of 0.42 by 0.15 um.
-The boost's switches are nfets of 1.0 by 0.15 um.
+The boost's switches are nfets of 1.0 by 0.15 um, and the flat source's gating nfet ``flat_off`` is 0.42 by 0.15 um.
 The resistor rows give the resistance in the last column, from the kit's formula of res_xhigh_po at typical passives.
 
 The switch bank
@@ -204,7 +238,7 @@ The reference pfets sit in an n-well of their own pin, ``well``, which every ben
 The top-plate switch is an nfet of 8 um in two fingers at 0.15 um, which holds the top plate on ``vcm`` during sampling.
 Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
 
-.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit ca36ebf
+.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit f626b9f
    :header-rows: 1
 
    * - Plate
@@ -236,27 +270,27 @@ Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
      - 2.44 in 1
      - 10.00 in 2
    * - ``b6``
-     - 24.41 in 5
-     - 6.11 in 2
+     - 22.45 in 5
+     - 5.62 in 2
      - 10.00 in 2
    * - ``b7``
-     - 77.27 in 16
-     - 19.32 in 4
+     - 70.46 in 15
+     - 17.62 in 4
      - 10.00 in 2
    * - ``b8``
-     - 167.79 in 34
-     - 41.95 in 9
+     - 150.52 in 31
+     - 37.63 in 8
      - 10.00 in 2
    * - ``b9``
-     - 357.91 in 72
-     - 89.48 in 18
+     - 350.45 in 71
+     - 87.62 in 18
      - 10.00 in 2
    * - ``bt``
      - none
      - 0.42 in 1
      - 1.35 in 1
 
-The reference pfets add 0.835 pF on ``vref`` by the sizing's estimate, 0.816 pF of gate capacitance with every one of them on and 0.019 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
+The reference pfets add 0.792 pF on ``vref`` by the sizing's estimate, 0.774 pF of gate capacitance with every one of them on and 0.018 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
 The schematic holds the pfets' gate capacitance through the kit's model and leaves out the n-well's junction to the substrate.
 Each ground nfet is at least a quarter of its plate's reference pfet, the design file's ``ground_ratio``.
 Nfets of about 1 um, as the settling alone would give the larger plates, let a plate that resets fall slowly, and the plate that joins ``vref`` at the same edge goes on drawing from ``vref`` as the top plate follows, which on one bank of reference pfets read a ``ref_error`` at ``ss_hot`` of 1.078 mV with such nfets and 0.767 mV with nfets of a quarter of the pfets (own ``signoff sim`` runs of ``sar`` at ``ss_hot``, outside CI).
@@ -358,8 +392,9 @@ In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous desig
 Results on the schematic
 ------------------------
 
-These figures come from the ``signoff run signoff/fusref.toml`` of the ``.ci/run`` of commit ca36ebf, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``.
-Every binding row that the benches hold is met on the schematic at every corner, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
+These figures come from a ``signoff run signoff/fusref.toml`` of commit f626b9f on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``, at the four locked corners and the fifth, ``sf_cold``.
+Every binding row that the benches hold is met on the schematic at the four locked corners but ``model_agreement`` at ``ff_cold``, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
+At ``sf_cold`` ``ref_error``, ``enable_time`` and ``model_agreement`` miss, out of reach of this topology (Sizing of the reference buffer, section Out of reach), and ``signoff/pending`` lists each.
 
 .. list-table:: Figures of ``loop`` and ``wake`` at the corners
    :header-rows: 1
@@ -369,89 +404,101 @@ Every binding row that the benches hold is met on the schematic at every corner,
      - ``ss_hot``
      - ``ff_cold``
      - ``ff_hot``
+     - ``sf_cold``
      - Limit
    * - ``pm_min_deg``
-     - 83.66
-     - 83.60
-     - 83.84
-     - 83.06
+     - 81.28
+     - 82.11
+     - 80.63
+     - 81.61
+     - 82.65
      - at least 45
    * - ``pm_max_deg``
-     - 81.70
-     - 82.22
-     - 81.72
-     - 81.94
+     - 80.00
+     - 80.78
+     - 79.58
+     - 80.43
+     - 81.96
      - at least 45
    * - ``dc_error_mv``
-     - -1.053
-     - -1.554
-     - -0.710
-     - -0.620
+     - -0.960
+     - -0.558
+     - -0.960
+     - 0.872
+     - -2.547
      - within 2, stretch
    * - ``dc_error_max_load_mv``
-     - -6.33
-     - -7.21
-     - -5.55
-     - -4.85
+     - -5.84
+     - -6.53
+     - -4.99
+     - -3.80
+     - -8.41
      - none
    * - ``settle_us``
-     - 0.995
+     - 1.495
+     - 1.495
+     - 1.495
      - 1.662
-     - 0.662
-     - 0.995
+     - 5.328
      - at most 2
    * - ``settle_fine_us``
-     - 1.000
-     - 1.713
-     - 0.744
-     - 1.117
+     - 1.577
+     - 1.538
+     - 1.572
+     - 1.738
+     - 5.391
      - none
    * - ``boost_us``
-     - 1.127
-     - 1.645
-     - 0.807
-     - 1.067
+     - 0.720
+     - 1.050
+     - 0.515
+     - 0.680
+     - 0.740
      - none
    * - ``sleep_ua``
-     - 5.2e-05
-     - 0.0049
-     - 3.3e-05
-     - 0.0078
+     - 4.2e-05
+     - 0.0026
+     - 3.5e-05
+     - 0.004
+     - 2.4e-05
      - at most 1
    * - ``active_ua``
-     - 68.6
+     - 84.4
      - 79.9
-     - 64.1
-     - 110.4
+     - 93.7
+     - 103.5
+     - 68.7
      - none here
    * - ``burst_ua``
-     - 95.2
-     - 117.1
-     - 86.9
-     - 155.1
+     - 81.8
+     - 77.8
+     - 91.3
+     - 103.0
+     - 65.7
      - none
    * - ``junction_ua``
-     - 7984
-     - 6183
-     - 9883
-     - 8351
+     - 7599
+     - 5861
+     - 9399
+     - 7923
+     - 7065
      - none
    * - ``junction_mean_ua``
-     - 10.96
-     - 23.29
-     - 4.84
-     - 21.99
+     - 10.67
+     - 23.82
+     - 4.76
+     - 21.76
+     - 1.50
      - none
 
-At ``ss_hot`` the last decision instant outside the band, 1.662 us, lies 17 ns after the boost's end at 1.645 us, so ``settle_us`` follows the one-shot's time there, and at the other corners it comes before the boost's end.
-The boost lasts longest at ``ss_hot``, because ngspice keeps the one-shot's resistor at its 27 C value there.
+``settle_us`` is 1.495 us at ``tt``, ``ss_hot`` and ``ff_cold`` and 1.662 us at ``ff_hot``, later than the boost's end at every corner.
 ``active_ua`` is the steady-state current while converting, and ``active_current`` is judged on ``sar``'s figure of it.
-``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot``, 1.39 and 1.41 times ``active_ua``, and the specification has no row for it (DR20).
+``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 81.8 uA at ``tt`` and 103.0 uA at ``ff_hot``, within 0.5 % of ``active_ua`` below it, since the boost is 1.5 times for 0.7 us, and the specification has no row for it (DR20).
 In the wake from 0 V the plates sample a high input while ``vref`` is still near 0 V, which forward-biases the reference pfets' drains into their n-well.
-The net current out of the well over the first conversion, ``junction_mean_ua``, is 11.0 uA at ``tt`` and 23.3 uA at ``ss_hot``.
-The peak of the probe's current, ``junction_ua``, of 6.2 to 9.9 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
+The net current out of the well over the first conversion, ``junction_mean_ua``, is 10.7 uA at ``tt`` and 23.8 uA at ``ss_hot``.
+The peak of the probe's current, ``junction_ua``, of 5.9 to 9.4 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
 The simulation has no vertical pnp of the well's p+ drains over the n-well into the substrate, so the substrate current that the forward bias injects is not seen.
-With the pnp's gain of the order of one to ten, the substrate could take 10 to 230 uA for about a microsecond at each wake from a long sleep, which can disturb substrate-sensitive neighbours and is a latch-up risk that the layout's guard rings and the well's taps must bound.
+With the pnp's gain of the order of one to ten, the substrate could take 10 to 240 uA for about a microsecond at each wake from a long sleep, which can disturb substrate-sensitive neighbours and is a latch-up risk that the layout's guard rings and the well's taps must bound.
 
 .. list-table:: Figures of ``sar`` and ``sine`` at the corners
    :header-rows: 1
@@ -461,119 +508,89 @@ With the pnp's gain of the order of one to ten, the substrate could take 10 to 2
      - ``ss_hot``
      - ``ff_cold``
      - ``ff_hot``
+     - ``sf_cold``
      - Limit
    * - ``sar.ref_error_mv``
-     - 0.485
-     - 0.820
-     - 0.302
-     - 0.138
+     - 0.264
+     - 0.777
+     - 0.076
+     - 0.184
+     - 1.739
      - at most 0.98
    * - ``sar.spice_worst_mv``
-     - -0.485
-     - -0.820
-     - -0.302
-     - -0.138
+     - -0.264
+     - -0.777
+     - -0.076
+     - -0.184
+     - -1.739
      - none
    * - ``sar.model_worst_mv``
-     - -0.511
-     - -0.854
-     - -0.322
-     - -0.135
+     - -0.332
+     - -0.690
+     - -0.051
+     - -0.190
+     - -2.453
      - none
    * - ``sar.model_error_pct``
-     - 5.4
-     - 4.1
-     - 6.5
-     - 2.1
+     - 26.0
+     - 11.2
+     - 32.1
+     - 2.9
+     - 41.1
      - at most 30
    * - ``sar.active_ua``
-     - 67.6
+     - 83.4
      - 78.7
-     - 63.4
-     - 109.7
+     - 93.0
+     - 102.7
+     - 67.4
      - at most 150
    * - ``sine.ref_error_mv``
-     - 0.485
-     - 0.820
-     - 0.302
-     - 0.137
+     - 0.264
+     - 0.777
+     - 0.076
+     - 0.184
+     - 1.739
      - at most 0.98
    * - ``sine.spice_worst_mv``
-     - -0.485
-     - -0.820
-     - -0.302
-     - -0.137
+     - -0.264
+     - -0.777
+     - -0.076
+     - -0.184
+     - -1.739
      - none
    * - ``sine.model_worst_mv``
-     - -0.511
-     - -0.854
-     - -0.322
-     - -0.135
+     - -0.332
+     - -0.690
+     - -0.051
+     - -0.190
+     - -2.453
      - none
    * - ``sine.model_error_pct``
-     - 5.4
-     - 4.1
-     - 6.5
-     - 2.0
+     - 26.0
+     - 11.2
+     - 32.1
+     - 3.0
+     - 41.1
      - at most 30
    * - ``sine.sfdr_db``
-     - 68.6
      - 68.5
-     - 68.3
+     - 69.3
      - 68.5
+     - 68.9
+     - 66.4
      - at least 60, stretch
 
 The two benches' worst errors agree within 0.3 uV at every corner.
-The model reads a larger error than ngspice at ``tt``, ``ss_hot`` and ``ff_cold`` and a smaller one at ``ff_hot``, and is furthest off at ``ff_cold``.
-``vq_mv`` of ``sar`` and ``sine`` equals the wake's V_q at every corner to the printed digits.
+The model reads a larger error than ngspice at ``tt``, ``ff_hot`` and ``sf_cold`` and a smaller one at ``ss_hot`` and ``ff_cold``.
+At ``ff_cold`` it reads 0.5 to 0.7 of ngspice at every decision instant of the bench's conversions, the small edges as well as the MSB's, and the cause is not traced yet.
 
-Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 0.662 to 0.995 us and ``boost_us`` from 1.103 to 1.151 us.
-Over the 40 samples of ``loop`` there, 39 gave ``dc_error_mv`` from -6.84 to +6.81 mV, with a standard deviation of 3.25 mV, and 21 of them lie outside 2 mV, which misses the stretch row ``dc_error_mc``.
-In sample 1 the maximum-load copy's operating point sits at ``vref`` of -27 mV, a dead state of the buffer with the 20 uA sink on ``vref``, so its loop gain stays below -109 dB and the sample gives no figure.
-Whether the bias generator's start-up leaves that state in a transient has not been run.
+Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 1.328 to 1.662 us.
+Over the 40 samples of ``loop`` there, 39 gave ``dc_error_mv``, 20 of them outside 2 mV, which misses the stretch row ``dc_error_mc``.
+In sample 14 the maximum-load copy's loop reads a phase of 90.2 deg, and the sample gives no figure.
 
-ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's rise nor the one-shot's change.
-``make tempco`` writes ``refbuf`` with every res_xhigh_po scaled by the kit's factor at each of those corners and runs ``wake`` and ``loop`` on it.
-
-.. list-table:: Own runs with the resistors' temperature factor, ``make tempco`` on commit ca36ebf
-   :header-rows: 1
-
-   * - Figure
-     - ``ss_hot``
-     - ``ff_hot``
-     - ``ff_cold``
-   * - ``settle_us``
-     - 1.245
-     - 0.828
-     - 0.745
-   * - ``boost_us``
-     - 1.266
-     - 0.853
-     - 0.942
-   * - ``active_ua``
-     - 105.5
-     - 144.0
-     - 54.9
-   * - ``burst_ua``
-     - 137.5
-     - 185.8
-     - 78.3
-   * - ``sleep_ua``
-     - 0.0049
-     - 0.0078
-     - 0.000033
-   * - ``pm_min_deg``, ``pm_max_deg``
-     - 83.91, 83.32
-     - 83.25, 82.68
-     - 83.79, 81.02
-   * - ``dc_error_mv``
-     - -1.855
-     - -0.841
-     - -0.649
-
-Every row that this run holds is met, and ``dc_error_mv`` stays within the 2 mV of the stretch row ``dc_error``.
-The sizing predicts 102.4 uA at ``ss_hot`` and 142.9 uA at ``ff_hot`` with the same factor, and 145.3 uA at the skewed ``sf_hot``, where ``sar`` reads 144.36 uA under the kit's law in ``make crossings``.
-At ``ff_hot`` the wake's ``active_ua`` is 6.0 uA below the 150 uA of ``active_current``, and its burst over the six conversions from the wake is 185.8 uA.
+ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's change nor the one-shot's.
+``make crossings`` runs ``wake`` and ``sar`` with every res_xhigh_po scaled by the kit's factor at every condition, and Sizing of the reference buffer, section Every condition, gives its table; ``make tempco`` runs ``wake`` and ``loop`` so at the corners alone.
 
 The model's own figures of the schematic
 -----------------------------------------
@@ -582,8 +599,8 @@ The model's own figures of the schematic
 It gives G_m, the pass-gate pole p2 and C_D, and from a fit of the transconductance's phase the gate pole and the mirror's lag, at no load and at a 20 uA sink.
 ``fusref model --calibration build/sizing/calibration.json`` runs the model with those in place of the tables' estimates (DR14).
 ``tests/test_calibrate.py`` holds the estimates to the run within 3 % at the four corners.
-C_D reads 0.85 to 1.03 % high everywhere, since the sizing counts in it the switch bank's 0.835 pF on ``vref``, which the run of ``refbuf`` alone leaves out.
-At the corners G_m misses by up to 6.3 %, at ``ff_cold``, and p2 by up to 7.4 %, at ``ff_hot``.
+C_D reads about 0.7 % high at the corners, since the sizing counts in it the switch bank's 0.792 pF on ``vref``, which the run of ``refbuf`` alone leaves out.
+At the corners G_m misses by up to 7.3 %, at ``ss_hot``, and p2 by up to 9.0 %, at ``ff_cold``, in the calibration of commit f626b9f.
 Sizing of the reference buffer, Misses and limits of the sizing, gives each miss with its reason.
 Those cases stay in the test as listed misses.
 
@@ -593,15 +610,15 @@ Planted fault
 ``tests/faults/no_bias_startup.patch`` drops the start-up branch from the netlister, and its build writes ``cells/refbuf.spice`` again.
 The operating point still finds the running cell, so V_q is sound, but after the sleep ``pbias`` at ``vdd`` and ``nbias`` at ``vss`` hold the cell at zero current.
 Sign-off's fault run must then fail ``enable_time``.
-In the sign-off runs of the present design it did, with ``wake`` at 6 us at all four corners.
+On the present design ``enable_time`` misses at ``sf_cold`` without the fault, 5.328 us, so sign-off cannot judge the fault and fails on it.
 
 CI budget
 ---------
 
-Sign-off runs a bench at the four corners, a row's samples at ``tt`` only, and a bench again at the four corners for every fault aimed at one of its rows.
-In the ``.ci/run`` of commit ca36ebf on a clean clone under ``taskset -c 0,1`` with an empty HOME, two runs side by side, one run of ``sar`` took 56 to 67 s, one of ``sine`` 125 to 152 s, one of ``wake`` 31 to 49 s and one of ``loop`` 1 to 2 s, each from the deck's writing to the end of its log.
-The post scripts took 2 to 4 s a run of ``sar`` and ``sine`` and under 1 s of ``wake`` and ``loop``.
-The faults' runs of ``sar`` took 48 to 113 s and of ``wake`` 32 to 73 s.
+Sign-off runs a bench at the five corners, a row's samples at ``tt`` only, and a bench again at the five corners for every fault aimed at one of its rows.
+In the ``.ci/run`` of commit f626b9f on a clean clone under ``taskset -c 0,1`` with an empty HOME, two runs side by side, one run of ``sar`` took 54 to 67 s, one of ``sine`` 135 to 143 s, one of ``wake`` 37 to 48 s and one of ``loop`` 1 to 2 s, each from the deck's writing to the end of its log.
+The post scripts took 2 to 3 s a run of ``sar`` and ``sine`` and under 1 s of ``wake`` and ``loop``.
+The faults' runs of ``sar`` took 58 to 126 s and of ``wake`` 35 to 84 s.
 The table takes the longest time of each range.
 
 .. list-table:: Bench runs of one sign-off in CI
@@ -612,45 +629,47 @@ The table takes the longest time of each range.
      - Time a run
      - Processor minutes
    * - ``loop``
-     - 4 corners and the 40 samples of ``dc_error_mc``, 44
+     - 5 corners and the 40 samples of ``dc_error_mc``, 45
      - 2 s
      - 1.5
    * - ``wake``
-     - 4 corners, the 40 samples of ``enable_time_mc`` and the 4 corners of ``no_bias_startup``, 48
-     - 49 s, 73 s in the fault
-     - 40.8
+     - 5 corners, the 40 samples of ``enable_time_mc`` and the 5 corners of ``no_bias_startup``, 50
+     - 48 s, 84 s in the fault
+     - 43.0
    * - ``sar``
-     - 4 corners and the 4 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 16
-     - 67 s, 113 s in the faults, and 4 s of post script
-     - 28.1
+     - 5 corners and the 5 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 20
+     - 67 s, 126 s in the faults, and 3 s of post script
+     - 38.1
    * - ``sine``
-     - 4 corners
-     - 152 s and 4 s of post script
-     - 10.4
+     - 5 corners
+     - 143 s and 3 s of post script
+     - 12.2
    * - all
-     - 112
+     - 160
      -
-     - 80.8
+     - 94.8
 
-That ``.ci/run`` took 2206 s, 36.8 minutes, of which the tests took 280 s, the sign-off's benches 1270 s and its faults 454 s, and ``make`` with the set-up most of the rest.
+That ``.ci/run`` took 2786 s, 46.4 minutes, within the 50 minutes of DR25, of which ``make`` with the set-up took about 5 minutes, the sizing 3.5 of them, the tests 328 s, the sign-off's benches 1489 s and its faults 636 s.
+That is 407 s more than the ``.ci/run`` of commit 23c0f1e at the four corners, 2379 s, most of it the fifth corner's benches and faults and about a minute the sizing at 25 rows; no bench's tolerance was changed, so no saving was needed.
 ``wake`` is the largest part, and its 40 samples the largest of that.
 
 Misses and limits
 -----------------
 
-The stretch row ``dc_error_mc`` misses on the schematic, with 21 of the 39 samples that gave a figure past 2 mV, and one sample's maximum-load copy in a dead state (Results on the schematic).
-The input pair, 8.38 by 0.5 um a side, is sized for its g_m / I_D at a tail of 22.21 uA, and its offset reaches ``vref`` in full, as in any follower.
+The stretch row ``dc_error_mc`` misses on the schematic, with 20 of the 39 samples that gave a figure past 2 mV, and one sample's maximum-load copy without a figure (Results on the schematic).
+At the fifth corner, ``sf_cold``, ``ref_error``, ``enable_time`` and ``model_agreement`` miss, out of reach of this topology (Sizing of the reference buffer, section Out of reach), so sign-off cannot judge the faults aimed at those rows, and ``signoff/pending`` lists them.
+The input pair, 7.78 by 0.5 um a side, is sized for its g_m / I_D at a tail of 20.61 uA, and its offset reaches ``vref`` in full, as in any follower.
 
 The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
 On one worst edge of the sized amplifier the tables' loop still reads high at ``tt`` and ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
-With the calibration, and the switch bank's 0.835 pF on ``vref`` that the calibration's run of ``refbuf`` alone does not hold, the model reads within 2.1 to 6.5 % of ngspice on the conversion benches at the corners, worst at ``ff_cold``, against the 30 % of ``model_agreement``.
+With the calibration the model reads within 30 % of ngspice on the conversion benches at ``tt``, ``ss_hot`` and ``ff_hot`` and misses at ``ff_cold``, 32.1 %, and ``sf_cold``, 41.1 % (Load model, Against the conversion benches).
 The switch bank's capacitance is the sizing's estimate with every reference pfet on, its most.
 
 The input gates stop at 10 um, and the sample misses the settling target at the cold 1.62 V conditions, by up to 107.5 LSB at ``ss_cold`` (Sizing of the reference buffer, section The switch bank).
 The rows measure ``vref`` and do not see it, and the converter's codes there carry it.
 
 ``make crossings`` runs every bench at all fifteen conditions of the design, and Sizing of the reference buffer, section Every condition, gives its tables.
-The schematics miss ``ref_error`` at ``ss_cold``, ``sf_cold`` and ``fs_cold``, up to 5.611 mV at ``sf_cold``, ``enable_time`` at the same three, up to 5.578 us, and ``model_agreement`` at ``sf_cold``, 114.1 %, with the switch bank settled and the buffer not yet re-centred there.
+The conditions where the schematics miss are in that section and in ``signoff/pending``.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
-The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 73.3 to 79.7 pF in the calibration.
+The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 74.6 to 81.5 pF in the calibration of commit f626b9f.

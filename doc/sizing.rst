@@ -74,12 +74,17 @@ The schematic's own run of ``fusref calibrate`` gives the cell's current within 
 Conditions
 ----------
 
-The sizing runs every corner of the locked limits file and every crossing of the design file, fifteen conditions.
-The error, the pole ratio, the pass device's saturation and the wake are judged at the four corners.
-The active current is held at every corner and at the seven crossings of the corners' supply, temperature and passives (DR17).
-The switch bank's settling binds at every one of the fifteen conditions (The switch bank).
-The four skewed conditions ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot`` are run and reported for the buffer, and bind nothing of it until the buffer is re-centred for them.
-The model's error at the crossings and the skewed conditions is reported but not sized, and ``make crossings`` runs the benches there (Every condition).
+The sizing runs every corner of the locked limits file and every crossing of the design file, fifteen conditions, each under two laws of res_xhigh_po's temperature (DR19).
+Under ngspice's law, which sign-off judges, the resistors keep their 27 C value, and under the kit's law they take its tc1 and tc2, as silicon does.
+At 27 C the two laws differ only at the passives corners, by the corner's tc1 over 2 C, so the sizing holds 25 rows, the fifteen conditions under ngspice's law and the ten away from 27 C under the kit's, the latter named with ``/kit``.
+``tests/test_sizing.py`` holds the four kit-law rows so left out, at ``ss_room_low``, ``ss_room_high``, ``ff_room_low`` and ``ff_room_high``, to their ngspice-law figures within 0.2 % in error and in current on the sized design.
+The error target, the wake, the pole ratio, the pass device's saturation, the active current and the sleep current hold at every row.
+The design file names the rows at which the error target and the wake are out of reach, ``ss_cold``, ``sf_cold`` and ``fs_cold`` under both laws and ``ss_hot`` under ngspice's (section Out of reach), and the sizing runs and reports them without holding them.
+The switch bank's settling binds at every one of the fifteen conditions (The switch bank), with the deeper droop of each condition's two laws.
+
+The layout will add capacitance on ``vref``, the MiM-over-MOS stack, the reference pfets' n-well and the routing, and in this topology more capacitance on ``vref`` means more error (DR19).
+``layout_allowance`` in the design file, 2.4 pF, about 3 % of C_D, stands in until the extracted ``refbuf`` gives it.
+Every run of the conversions and of the wake adds it to C_D, while the droop bound, the pole ratio and the sleep drift take C_D without it, where less capacitance is the worse case for each.
 
 ngspice ignores the kit's tc1 and tc2 of res_xhigh_po (DR13).
 The sizing reads them from the kit and applies them to the bias generator's resistor and to R1, with the sheet resistance of the passive corner.
@@ -188,92 +193,95 @@ The ground nfets are then raised to their share of the reference pfets.
 A case none of whose devices can widen, at the bound or fixed by the file, is refused with the plate that gives most of it and the condition, the worst case of several.
 A sample that the input gates cannot settle within their bound is reported, not refused.
 
-The bank is sized first with ``vref`` at its level, and again from those widths with ``vref`` drooping after each edge as the model gives it, the least ``vref`` over the conversions that a first candidate ranks worst, for a buffer at the least decap with 25 uA of quiescent current and a tail of 15 uA at ``tt``, weaker than the search keeps, to 0.8 of the target.
+The bank is sized first with ``vref`` at its level, and again from those widths with ``vref`` drooping after each edge as the model gives it, the least ``vref`` over the conversions that a first candidate ranks worst, for a buffer at the least decap with 25 uA of quiescent current, a tail of 15 uA at ``tt`` and a pass device 1.5 times the rule's, weaker than the search keeps, to 0.8 of the target.
+Each condition's droop is the deeper of its two laws.
 After the search the bank is judged once more with the chosen buffer's droop at the full target, and a miss is refused.
 The reference pfets' gate capacitance with every one of them on and their n-well over the substrate count in C_D.
 
-.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit ca36ebf
+.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit f626b9f
    :header-rows: 1
 
    * - Condition
      - At a decision instant, LSB
      - At the end of sampling, LSB
    * - ``tt``
-     - -0.0009, ``b9``
+     - -0.0008, ``b9``
      - -0.000, ``b9``
    * - ``ss_hot``
-     - -0.0009, ``b9``
+     - -0.0011, ``b8``
      - -0.001, ``b9``
    * - ``ff_cold``
-     - -0.0011, ``b9``
+     - -0.0005, ``b9``
      - -0.000, ``b9``
    * - ``ff_hot``
-     - -0.0000, ``b9``
-     - +0.000, ``b9``
+     - -0.0001, ``b8``
+     - 0.000, ``b9``
    * - ``ss_cold``
-     - -0.0288, ``b9``
+     - -0.0170, ``b9``
      - -107.492, ``b9``
    * - ``ff_hot_low``
-     - -0.0001, ``b9``
-     - +0.000, ``b9``
+     - -0.0002, ``b8``
+     - 0.000, ``b9``
    * - ``ss_hot_low``
      - -0.0003, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_low``
-     - -0.0008, ``b9``
+     - -0.0005, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_high``
-     - -0.0021, ``b9``
+     - -0.0019, ``b9``
      - -0.016, ``b9``
    * - ``ff_room_low``
-     - -0.0003, ``b9``
+     - -0.0002, ``b9``
      - -0.000, ``b9``
    * - ``ff_room_high``
      - -0.0009, ``b9``
      - -0.000, ``b9``
    * - ``sf_cold``
-     - -0.1815, ``b9``
+     - -0.0791, ``b9``
      - -63.888, ``b9``
    * - ``sf_hot``
-     - -0.0001, ``b9``
-     - +0.000, ``b9``
+     - -0.0003, ``b9``
+     - 0.000, ``b9``
    * - ``fs_cold``
-     - -0.0039, ``b9``
+     - -0.0030, ``b9``
      - -29.653, ``b9``
    * - ``fs_hot``
-     - -0.0001, ``b9``
+     - -0.0002, ``b9``
      - -0.000, ``b9``
 
-Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the droop of the buffer's model at that condition, -12.6 mV at the decision instants of the ramp, slows the reference pfets.
-The bank that results is wide, 358 um for the reference pfet of bit 9, 168 um for bit 8 and 77 um for bit 7, because the buffer is not yet sized for the cold conditions and its droop there is deep.
+Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the buffer's droop slows the reference pfets most.
+The bank that results is wide, 351 um for the reference pfet of bit 9, 151 um for bit 8 and 71 um for bit 7, because the buffer's droop at the cold conditions, which are out of its reach (section Out of reach), is deep.
 The sample misses at the cold 1.62 V conditions, by 107.5 LSB at ``ss_cold``, 63.9 LSB at ``sf_cold`` and 29.7 LSB at ``fs_cold``, where the input gate hardly conducts for an input of 0.85 to 0.9 V (Load model, Device tables).
 In sizing runs outside CI with the drains at 1 fF/um and an earlier bank, input gates of up to 394 um met the target there, and their drains so loaded the plates that ``vref`` charges that the best candidate drew 161.1 uA at its worst condition, and 151.3 uA with the gates at 40 um, so the gates stop at 10 um.
 The converter's codes at those conditions carry the sample's error, while the rows of the specification, which measure ``vref``, do not see it.
 An input switch that tracks there needs a gate drive above ``vdd`` or a pfet whose body follows its source, which the switch bank does not have.
-The bank's first pass took 28.2 s of processor on one core (own run outside CI), of the 147.4 s that the whole sizing took in ``make speed``'s run (The search).
+The whole sizing took 258.1 s of processor on one core in ``benches/speed.py``'s run on commit f626b9f (Load model, Integration), the bank's passes with it.
 
 The search
 ----------
 
-1. The decap runs from the droop bound up by factors of 1.4 and 2 while it fits the area bound.
-   The quiescent current of the pass device takes 10, 15, 25 and 40 uA.
-2. For each pair the least tail current that keeps the worst error at every corner within the target is found on a geometric grid of eight tails, refined three times.
-   The model runs the conversions that a first candidate ranked worst at any corner, three at each corner for each input, at every condition and for every pair at once.
+1. The decap runs from the droop bound up by a factor of 1.4 while it fits the area bound.
+   The quiescent current of the pass device takes 30, 40 and 50 uA, and the pass device 1.5 and 2 times the width of the rule in step 3.
+   A run with 20 uA and with the rule's own width as well found no candidate of those within 150 uA that holds every held row.
+2. For each of the 12 triples the least tail current that keeps the worst error at every held row within the target is found on a geometric grid of eight tails, refined twice.
+   The model runs the conversions that a first candidate, at 30 uA of quiescent current, a tail of 40 uA and 1.5 times the rule's width, ranked worst at any held row, three at each row for each input, at every row and for every triple at once.
+   Each candidate runs first on the one conversion a row that ranked worst, and on the rest only where it meets the target there, which gives the same answer, since a miss on a subset is a miss.
    A candidate whose operating point the model cannot find at some condition is left out, the search goes on with the next tail, and the report counts the candidates left out by condition.
    A search in which no candidate tried has an operating point at every condition is refused, naming the conditions.
 3. Each tail gives one candidate by rule.
-   The pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every corner, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, 0.15 V above the tail node.
-   R1, with the replica's own 1 / g_m in series, is as large as keeps p2 at 1.02 times the pole ratio at every corner and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared.
-4. A candidate is kept only if its predicted active current meets 150 uA at every corner and crossing and its pole ratio holds.
+   The rule's pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every sign-off corner, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, 0.15 V above the tail node, and the triple widens it.
+   R1, with the replica's own 1 / g_m in series, is as large as keeps p2 at 1.02 times the pole ratio at every row and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared, and never below 2 kohm.
+4. A candidate is kept only if its predicted active current meets 150 uA at every row and its pole ratio holds.
 5. The kept candidates are taken in order of their worst current.
-   The model then runs every conversion of the ramp and the sine, with the carry between conversions, and the pass device is widened by a quarter until it carries the model's own peak current in saturation at every corner.
+   The model then runs every conversion of the ramp and the sine, with the carry between conversions, and the pass device is widened by a quarter until it carries the model's own peak current in saturation at every row.
    Where the worst error over every conversion passes the target, the tail is raised by 0.5 % at a time, at most six times, and the candidate is dropped if its current then passes the limit.
-6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every corner within the enable limit less the margin, at both ends of the span of its time.
+6. The boost is the least factor of 1.5, 2, 3, 4 and 6 with which every wake settles at every held row within the enable limit less the margin, at both ends of the span of its time.
    The wakes start after the 1 ms sleep, from 0 V and from ``vdd`` (SR1), with conversions running from the rising edge of ``en``.
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
 
-The sizing at the fifteen conditions, the switch bank's with it, took 147.4 s of processor on one core in ``make speed``'s run on commit ca36ebf (Load model, Integration), against the 3 minutes that the architecture allows.
+The sizing at the 25 rows, the switch bank's with it, took 258.1 s of processor on one core in ``benches/speed.py``'s run on commit f626b9f, with another bench on other cores, against the 3 minutes that the architecture allows, which it passes by 78 s, and the CI budget counts it (Reference buffer and switch bank, section CI budget).
 Every case of the search runs every condition, so no condition is left out for time.
 
 The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
@@ -281,10 +289,59 @@ The sleep drift integrates the leakage of the pass device up and of the bleeders
 The sleep current sums the leakage of the devices that are off with a supply across them.
 A device longer than the tables go, the bias generator's pfets at 4 um, is taken at the tables' longest length of 1 um, an upper bound.
 
+Out of reach
+------------
+
+At ``ss_cold``, ``sf_cold`` and ``fs_cold``, 1.62 V and -40 C, the error target is out of reach of this topology within the pole rule and the current limit.
+At ``sf_cold`` a pfet_01v8 of 0.35 um carries 1.1 uA/um at a V_SG of 1.2 V and 0.16 uA/um at 1.1 V, by the tables, against 6.5 uA/um at 1.2 V at ``tt``.
+The amplifier pulls the pass gate no lower than its tail node, 0.28 V there, so the pass device has about 1.2 V of V_SG at most, little above its quiescent V_SG.
+A pass device wide enough to carry the edge's current at that V_SG loads the gate with so much C_gate that the pole rule, p2 at least 4.5 times the crossover for an overdamped loop (DR1), leaves a small R1 and a small G_m.
+The rows that miss stay open with their figures in ``signoff/pending``, and the design file lists the three conditions under ``out_of_reach``.
+At ``ss_cold`` and ``fs_cold`` the sizing's model reads high against ngspice, -1.312 and -0.607 mV under ngspice's law where ``make crossings`` on commit f626b9f reads 0.779 and 0.397 mV, within the 0.98 mV row, so only ``sf_cold`` misses the row in ngspice.
+
+``ss_hot`` is held under the kit's law and not under ngspice's.
+There the tail's slew of the pass gate binds: 6.7 % more tail current moved the model's worst error at ``ss_hot`` from -0.963 to -0.743 mV on an earlier sizing, and the least current that holds ``ss_hot`` under both laws was 159.6 uA at ``fs_hot/kit``, with 50 uA of quiescent current, a tail of 24.4 uA and the pass device 1.5 times the rule's, past the limit, in a run of ``fusref size`` with ``ss_hot`` held.
+ngspice keeps res_xhigh_po at its 27 C value there, so its R1 and its bias lack the kit's fall of a fifth at 125 C, and the sign-off figure at ``ss_hot``, which CI still holds to the 0.98 mV row, is the pessimistic one; silicon follows the kit's law, under which the sizing holds the target.
+
+The attempts below are own runs of the model on candidates built by the sizing's rule, all 25 rows with the layout allowance, not kept in the repository, with the model before it solved the replica's diode at each step, which read 30 to 40 % low at the hot corners (Load model, Loop model).
+The worst error is |e| over the conversions that a first candidate ranked worst, and the current the worst row's.
+
+.. list-table:: Attempts at the cold conditions
+   :header-rows: 1
+
+   * - Attempt
+     - Worst error at the cold conditions
+     - Worst current
+     - Outcome
+   * - the committed sizing of ca36ebf, the tail 1.5 and 2 times, all bias from the constant-gm cell
+     - 9.50 and 8.74 mV at ``sf_cold``, 2.67 and 2.36 mV at ``ss_cold``
+     - 172.5 and 199.6 uA
+     - the current passes its limit and the error barely moves, since the gate has no swing left
+   * - the same with the pass device 3, 4 and 6 times as wide and R1 set again by the pole rule
+     - 2.22, 1.34 and 3.84 mV at ``sf_cold``, 1.41, 0.80 and 6.30 mV at ``ss_cold``
+     - 135.8, 134.7 and 133.3 uA
+     - the wider device carries the edge, and past 4 times R1 falls faster than g_mP rises
+   * - a flat source for a share of the tail as well, 0.35 of it from the constant-gm cell, quiescent 30 uA, tail 36 uA, pass 69 um
+     - 0.57 mV at every row
+     - 131.5 uA
+     - meets only at a pole ratio of 2.2, below the rule, and at the ratio of 4.5 the best reads 2.0 to 2.9 mV at ``sf_cold/kit``
+   * - pfet_01v8_lvt of 1 um for the pass device, replica and load
+     - 2.6 mV at ``tt`` already
+     - 118 uA
+     - its C_gate per g_m is three times a pfet_01v8's of 0.35 um, so G_m falls to 1.86 mS at ``tt`` against 3.0 mS, and at 0.35 um it leaks 0.4 uA/um at ``ff_hot``
+   * - the pole rule eased to 3.0 and 2.3 times the crossover, flat source on the bleeder and the replica
+     - 0.77 mV and 0.51 mV at ``sf_cold/kit``
+     - 130.2 and 128.5 uA
+     - meets at 2.3, where the loop rings, against the overdamped loop of DR1
+
+With the bleeder and the replica's sink on the flat source and the tail on the constant-gm cell, the sizing below meets every held row within the aim of 140 uA.
+With the same model and ``ss_hot`` held under both laws, the least current was 159.6 uA with the bleeder on the flat source and 163.5 uA with it on the constant-gm cell, in two runs of ``fusref size``, so the flat source takes the bleeder's share.
+The next step for the cold conditions is an output stage that pulls the pass gate near ``vss``, such as an nfet mirror of the pair's current, which no attempt here tried.
+
 Result for the default design
 -----------------------------
 
-These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the commit ca36ebf and its committed tables.
+These figures come from ``python3 -m fusref size designs/sar10.toml``, the command that ``make`` runs, on the commit f626b9f and its committed tables.
 
 .. list-table:: Sized values at ``tt``
    :header-rows: 1
@@ -292,92 +349,29 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - Figure
      - Value
    * - C_D
-     - 78.9 pF, 20.5 pF of MiM over 58.3 pF of gate capacitance, 11664 um2
-   * - bias generator
-     - 2.5 uA a branch, 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um
+     - 78.6 pF, 20.5 pF of MiM over 58.2 pF of gate capacitance, 11634 um2
+   * - bias block
+     - 9.06 uA, the constant-gm cell at 2.5 uA a branch with 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um, and the flat source at 1.04 uA with 502 kohm, 0.69 um by 159.26 um
    * - tail and pass device's quiescent current
-     - 22.21 uA and 25.0 uA
+     - 20.61 uA from the constant-gm cell and 40.0 uA from the flat source
    * - replica
-     - 6.25 uA
+     - 5.00 uA
+   * - pass device
+     - 37.36 um in 8 fingers, twice the rule's width
    * - R1
-     - 44.0 kohm, res_xhigh_po 0.69 um by 13.96 um
+     - 24.4 kohm, res_xhigh_po 0.69 um by 7.73 um
    * - boost
-     - 4 times the tail, bleeder and replica for 1.10 us typical, 89 uA of tail and 100 uA of sink
-   * - one-shot
-     - 933 kohm of res_xhigh_po 0.35 um by 126.46 um and 2.0 pF of MiM, the RC to the first inverter's trip at 0.445 of ``vdd``
+     - 1.5 times the tail, bleeder and replica for 0.70 us typical, 31 uA of tail and 60 uA of sink
    * - peak pass-device current
-     - 292 uA, at ``ff_hot``
+     - 283 uA, at ``ss_hot/kit``
 
-C_D counts the 0.835 pF that the switch bank's reference pfets put on ``vref``.
+C_D counts the 0.792 pF that the switch bank's reference pfets put on ``vref``.
+Every device with its W, L and fingers is in Reference buffer and switch bank, section Devices.
 
-.. list-table:: Devices, from ``build/sizing/refbuf.json``
+.. list-table:: Predicted figures by row, from the same run
    :header-rows: 1
 
-   * - Device
-     - W (um)
-     - L (um)
-     - Fingers
-     - Count
-   * - ``input_pair``
-     - 8.38
-     - 0.5
-     - 2
-     - 2
-   * - ``tail``
-     - 64.61
-     - 1
-     - 13
-     - 1
-   * - ``load_mirror``
-     - 27.48
-     - 0.5
-     - 6
-     - 2
-   * - ``pass_device``
-     - 17.48
-     - 0.35
-     - 4
-     - 1
-   * - ``replica``
-     - 4.37
-     - 0.35
-     - 1
-     - 1
-   * - ``replica_sink``
-     - 16.48
-     - 1
-     - 4
-     - 1
-   * - ``bleeder``
-     - 65.80
-     - 1
-     - 14
-     - 1
-   * - ``power_down``
-     - 1.00
-     - 0.35
-     - 1
-     - 1
-   * - ``bias_diode``, ``bias_wide``
-     - 13.65, 109.12
-     - 4
-     - 3, 22
-     - 1
-   * - ``bias_mirror``
-     - 5.18
-     - 4
-     - 2
-     - 2
-   * - ``tail_boost``, ``replica_sink_boost``, ``bleeder_boost``
-     - 193.83, 49.50, 197.60
-     - 1
-     - 39, 10, 40
-     - 1
-
-.. list-table:: Predicted figures by condition, from the same run
-   :header-rows: 1
-
-   * - Condition
+   * - Row
      - G_m (mS)
      - GBW (MHz)
      - p2 / omega_c, minimum and maximum load
@@ -385,151 +379,254 @@ C_D counts the 0.835 pF that the switch bank's reference pfets put on ``vref``.
      - Offset (mV)
      - Active current (uA)
      - Sleep drift (mV)
+     - Wake (us)
    * - ``tt``
-     - 3.06
-     - 6.18
-     - 7.64, 5.17
-     - -0.425
-     - -0.93
-     - 66.2
-     - -0.23
+     - 3.60
+     - 7.28
+     - 6.02, 4.99
+     - -0.329
+     - -0.73
+     - 82.4
+     - -0.18
+     - 1.245
    * - ``ss_hot``
-     - 3.62
-     - 7.18
-     - 7.95, 6.79
-     - -0.634
-     - -1.58
-     - 102.4
-     - -25.07
+     - 2.62
+     - 5.19
+     - 7.31, 5.49
+     - -1.025
+     - -0.22
+     - 76.8
+     - -19.98
+     - 2.412
    * - ``ff_cold``
-     - 3.10
-     - 6.38
-     - 7.26, 4.58
-     - -0.284
-     - -0.56
-     - 53.2
+     - 4.31
+     - 8.91
+     - 5.83, 4.76
+     - -0.069
+     - -0.80
+     - 93.6
      - -0.01
+     - 1.245
    * - ``ff_hot``
-     - 4.97
-     - 10.42
-     - 6.93, 5.60
-     - -0.034
-     - -0.81
-     - 142.9
-     - -52.27
+     - 3.81
+     - 8.02
+     - 6.05, 5.06
+     - -0.168
+     - 0.91
+     - 102.3
+     - -41.64
+     - 1.412
    * - ``ss_cold``
-     - 1.82
-     - 3.54
-     - 10.45, 5.41
-     - -3.428
-     - -1.53
-     - 39.4
-     - -0.01
+     - 3.05
+     - 5.96
+     - 7.17, 5.53
+     - -1.312
+     - -2.52
+     - 71.8
+     - -0.00
+     - 2.495
    * - ``ff_hot_low``
-     - 4.58
-     - 9.60
-     - 7.94, 7.39
-     - -0.136
-     - -1.80
-     - 140.1
-     - -52.27
+     - 3.55
+     - 7.47
+     - 6.82, 5.46
+     - -0.283
+     - 0.23
+     - 100.1
+     - -41.66
+     - 0.995
    * - ``ss_hot_low``
-     - 4.18
-     - 8.83
-     - 8.74, 7.15
-     - -0.190
-     - -1.97
-     - 137.0
-     - -26.73
+     - 3.43
+     - 7.27
+     - 6.88, 5.56
+     - -0.307
+     - -0.21
+     - 101.5
+     - -21.31
+     - 0.995
    * - ``ss_room_low``
-     - 3.42
-     - 7.14
-     - 7.61, 5.36
-     - -0.237
-     - -1.04
-     - 76.3
-     - -0.15
+     - 4.02
+     - 8.43
+     - 6.08, 4.93
+     - -0.150
+     - -0.86
+     - 96.5
+     - -0.12
+     - 0.995
    * - ``ss_room_high``
-     - 2.67
-     - 5.24
-     - 7.79, 4.87
-     - -0.694
-     - -0.89
-     - 57.9
-     - -0.14
+     - 3.06
+     - 6.01
+     - 6.43, 4.92
+     - -0.565
+     - -0.82
+     - 74.2
+     - -0.11
+     - 1.328
    * - ``ff_room_low``
-     - 3.65
-     - 7.58
-     - 7.42, 5.21
-     - -0.176
-     - -0.95
-     - 78.6
-     - -0.36
+     - 4.25
+     - 8.84
+     - 5.71, 4.96
+     - -0.116
+     - -0.60
+     - 94.7
+     - -0.29
+     - 0.995
    * - ``ff_room_high``
-     - 2.87
-     - 5.59
-     - 7.55, 4.72
-     - -0.531
-     - -0.81
-     - 59.7
-     - -0.34
+     - 3.14
+     - 6.14
+     - 6.36, 4.63
+     - -0.487
+     - -0.54
+     - 72.9
+     - -0.27
+     - 1.328
    * - ``sf_cold``
-     - 1.92
-     - 3.72
-     - 10.43, 30.05
-     - -12.641
-     - -1.90
-     - 41.3
+     - 2.85
+     - 5.53
+     - 7.76, 5.49
+     - -2.805
+     - -2.65
+     - 69.0
      - -0.01
+     - 2.495
    * - ``sf_hot``
-     - 4.95
-     - 10.39
-     - 6.91, 5.64
-     - -0.043
-     - -1.10
-     - 145.3
-     - -68.04
+     - 3.60
+     - 7.57
+     - 6.28, 4.85
+     - -0.209
+     - 0.68
+     - 100.1
+     - -54.33
+     - 1.495
    * - ``fs_cold``
-     - 1.84
-     - 3.59
-     - 9.43, 5.03
-     - -1.737
-     - -1.07
-     - 38.8
-     - -0.01
+     - 3.14
+     - 6.13
+     - 6.62, 4.71
+     - -0.607
+     - -1.87
+     - 73.6
+     - -0.00
+     - 0.995
    * - ``fs_hot``
-     - 4.28
-     - 9.04
-     - 8.09, 6.37
-     - -0.129
-     - -1.60
-     - 134.8
-     - -20.40
+     - 3.80
+     - 8.06
+     - 6.24, 5.38
+     - -0.231
+     - -0.08
+     - 104.6
+     - -16.09
+     - 0.995
+   * - ``ss_hot/kit``
+     - 3.24
+     - 6.43
+     - 7.45, 5.90
+     - -0.559
+     - -0.23
+     - 100.2
+     - -19.98
+     - 0.995
+   * - ``ff_cold/kit``
+     - 4.10
+     - 8.46
+     - 5.42, 4.59
+     - -0.112
+     - -0.72
+     - 80.6
+     - -0.01
+     - 1.412
+   * - ``ff_hot/kit``
+     - 4.50
+     - 9.46
+     - 6.40, 5.03
+     - -0.067
+     - 0.95
+     - 130.8
+     - -41.64
+     - 1.245
+   * - ``ss_cold/kit``
+     - 2.69
+     - 5.25
+     - 6.88, 5.14
+     - -1.539
+     - -2.36
+     - 61.6
+     - -0.00
+     - 2.495
+   * - ``ff_hot_low/kit``
+     - 4.24
+     - 8.92
+     - 7.01, 5.73
+     - -0.139
+     - 0.29
+     - 128.1
+     - -41.66
+     - 0.995
+   * - ``ss_hot_low/kit``
+     - 4.31
+     - 9.14
+     - 6.66, 5.78
+     - -0.141
+     - -0.19
+     - 130.0
+     - -21.31
+     - 0.995
+   * - ``sf_cold/kit``
+     - 2.66
+     - 5.17
+     - 7.11, 4.88
+     - -3.494
+     - -2.42
+     - 59.0
+     - -0.01
+     - 2.578
+   * - ``sf_hot/kit``
+     - 4.24
+     - 8.92
+     - 6.61, 5.22
+     - -0.092
+     - 0.72
+     - 128.3
+     - -54.33
+     - 1.245
+   * - ``fs_cold/kit``
+     - 2.81
+     - 5.49
+     - 6.27, 4.91
+     - -0.927
+     - -1.85
+     - 63.1
+     - -0.00
+     - 2.412
+   * - ``fs_hot/kit``
+     - 4.29
+     - 9.08
+     - 6.83, 5.61
+     - -0.134
+     - -0.05
+     - 133.5
+     - -16.09
+     - 0.995
 
-The ramp and the sine give the same worst error at every condition to the digits shown, so the table gives one.
-Both reach their worst error in the same bit cycle at every condition.
-That is bit cycle 1, the trial of bit 8, at ten conditions, and bit cycle 0, the trial of the MSB, at ``tt``, ``ff_cold``, ``ff_hot``, ``ff_room_low`` and ``ff_room_high``.
-The worst corner error is -0.634 mV at ``ss_hot``, against the target of 0.635 mV, and the largest active current of the corners and crossings 142.9 uA at ``ff_hot``, against the limit of 150 uA.
-At the skewed conditions the largest active current is 145.3 uA at ``sf_hot``, within the limit, and the model predicts -12.641 mV with a wake of 2.662 us at ``sf_cold``, the worst error of all fifteen conditions.
-``tests/test_sizing.py`` holds the active current of the skewed conditions within the limit as well.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -1.97 mV at ``ss_hot_low``.
-The sleep drift is downwards at every condition, the bleeders leaking more than the pass device, and the sleep current is at most 7.30 nA, at ``sf_hot``.
-Every wake at the corners, after the sleep, from 0 V and from ``vdd``, settles within the band of the error target 1.662 us after ``en`` rises, within the 1.75 us of the enable limit less the margin.
-That is the last decision instant before the boost ends at the long end of the span, 1.54 times 1.10 us, since while the boost lasts the model's loop sits off V_q by more than the band.
+The ramp and the sine give the same worst error at every row to the digits shown, so the table gives one.
+The wake is the worst of the wakes after the sleep, from 0 V and from ``vdd``, at both ends of the one-shot's span, into the band of the error target.
+The worst held error is -0.565 mV at ``ss_room_high``, and ``ss_hot/kit`` reads -0.559 mV, against the target of 0.635 mV.
+The largest active current is 133.5 uA at ``fs_hot/kit``, within the aim of 140 uA and the limit of 150 uA.
+The rows out of reach read -1.025 mV at ``ss_hot``, -1.312 and -1.539 mV at ``ss_cold`` and ``ss_cold/kit``, -2.805 and -3.494 mV at ``sf_cold`` and ``sf_cold/kit``, and -0.607 and -0.927 mV at ``fs_cold`` and ``fs_cold/kit``, and their wakes take up to 2.578 us into the target's band.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.65 mV at ``sf_cold``.
+The sleep drift is downwards at every row, the bleeders leaking more than the pass device, and the sleep current is at most 2.62 nA, at ``sf_hot``.
 
 Every condition
 ---------------
 
 ``make crossings`` runs the benches ``sar``, ``sine``, ``wake`` and ``loop`` of Reference buffer and switch bank at all fifteen conditions of the design, on the schematics that ``make`` builds.
-``signoff/crossings.toml`` includes ``signoff/fusref.toml`` and adds the seven crossings and the four skewed conditions as corners, and one ``signoff sim`` runs the four benches at every condition with one ngspice thread a run.
+``signoff/crossings.toml`` includes ``signoff/fusref.toml``, whose fifth corner is ``sf_cold``, and adds the other ten conditions as corners, and one ``signoff sim`` runs the four benches at every condition with one ngspice thread a run.
 Then, at each condition, ``fusref netlist --resistors-at`` writes a copy of ``refbuf`` with every res_xhigh_po scaled by the kit's temperature factor, and ``signoff sim`` runs ``wake`` and ``sar`` on it, the kit's law that ngspice drops (DR13).
 ``python3 -m fusref crossings`` reads each run's ``spec/values.csv`` and prints one table of every figure against its limit, a line for each condition and law, with the worst condition of each figure.
 It refuses a run folder, a condition or a figure that is missing, and a figure that is not a finite number.
 The target exits with status 1 while a binding figure misses, and it runs outside CI.
 Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
 
-The tables below are that run's on the sized design of this manual, at commit ca36ebf, with six jobs side by side.
-It took 25.4 minutes on the clock, of which the kit-law runs, one condition after another, took about half.
+The tables below are that run's on the sized design of commit f626b9f, with five jobs side by side on cores of their own beside a ``.ci/run``.
+It took about 36 minutes on the clock, of which the kit-law runs, one condition after another, took about 16 and the 40 samples of ``wake`` about 7.
 The sign-off corners read as they do in sign-off.
 A figure past its limit is marked missed.
 
@@ -561,187 +658,187 @@ A figure past its limit is marked missed.
      - at most 30
      - at most 30
    * - ``tt``
-     - 0.485
-     - 0.485
-     - 0.995
-     - 67.6
-     - 5.17e-05
-     - 83.7
-     - 81.7
-     - 68.6
-     - -1.053
-     - 5.4
-     - 5.4
-   * - ``ss_hot``
-     - 0.820
-     - 0.820
-     - 1.662
-     - 78.7
-     - 0.00486
-     - 83.6
-     - 82.2
-     - 68.5
-     - -1.554
-     - 4.1
-     - 4.1
-   * - ``ff_cold``
-     - 0.302
-     - 0.302
-     - 0.662
-     - 63.4
-     - 3.27e-05
-     - 83.8
-     - 81.7
-     - 68.3
-     - -0.710
-     - 6.5
-     - 6.5
-   * - ``ff_hot``
-     - 0.138
-     - 0.137
-     - 0.995
-     - 109.7
-     - 0.00779
-     - 83.1
-     - 81.9
-     - 68.5
-     - -0.620
-     - 2.1
-     - 2.0
-   * - ``ss_cold``
-     - 2.207 (missed)
-     - 2.207 (missed)
-     - 5.328 (missed)
-     - 47.4
-     - 2.37e-05
-     - 84.6
-     - 82.5
-     - 66.8
-     - -1.769
-     - 14.9
-     - 14.9
-   * - ``ff_hot_low``
-     - 0.266
-     - 0.265
-     - 0.995
-     - 106.9
-     - 0.00768
-     - 83.8
-     - 83.0
-     - 68.5
-     - -1.763
-     - 29.7
-     - 29.9
-   * - ``ss_hot_low``
-     - 0.290
-     - 0.290
-     - 0.995
-     - 106.4
-     - 0.00486
-     - 83.6
-     - 82.8
-     - 67.9
-     - -1.910
-     - 2.7
-     - 2.7
-   * - ``ss_room_low``
-     - 0.284
-     - 0.284
-     - 0.828
-     - 78.9
-     - 4.3e-05
+     - 0.264
+     - 0.264
+     - 1.495
      - 83.4
-     - 81.9
-     - 68.7
-     - -1.200
-     - 10.3
-     - 10.3
-   * - ``ss_room_high``
-     - 0.773
-     - 0.772
-     - 0.745
-     - 60.0
-     - 4.3e-05
-     - 83.6
+     - 4.22e-05
      - 81.3
-     - 68.6
-     - -1.020
-     - 0.8
-     - 0.9
-   * - ``ff_room_low``
-     - 0.271
-     - 0.271
-     - 0.828
-     - 79.1
-     - 6.58e-05
-     - 83.7
-     - 82.2
-     - 68.6
-     - -1.107
-     - 2.6
-     - 2.6
-   * - ``ff_room_high``
-     - 0.745
-     - 0.744
-     - 0.662
-     - 60.4
-     - 6.58e-05
-     - 84.0
-     - 81.7
+     - 80.0
      - 68.5
-     - -0.937
-     - 8.9
-     - 9.0
+     - -0.960
+     - 26.0
+     - 26.0
+   * - ``ss_hot``
+     - 0.777
+     - 0.777
+     - 1.495
+     - 78.7
+     - 0.00256
+     - 82.1
+     - 80.8
+     - 69.3
+     - -0.558
+     - 11.2
+     - 11.2
+   * - ``ff_cold``
+     - 0.076
+     - 0.076
+     - 1.495
+     - 93.0
+     - 3.49e-05
+     - 80.6
+     - 79.6
+     - 68.5
+     - -0.960
+     - 32.1 missed
+     - 32.1 missed
+   * - ``ff_hot``
+     - 0.184
+     - 0.184
+     - 1.662
+     - 102.7
+     - 0.00403
+     - 81.6
+     - 80.4
+     - 68.9
+     - 0.872
+     - 2.922
+     - 3.041
    * - ``sf_cold``
-     - 5.611 (missed)
-     - 5.609 (missed)
-     - 5.578 (missed)
-     - 47.7
-     - 2.32e-05
-     - 85.4
-     - 85.1
-     - 67.2
-     - -1.939
-     - 114.1 (missed)
-     - 114.1 (missed)
-   * - ``sf_hot``
-     - 0.136
-     - 0.136
-     - 0.995
-     - 110.4
-     - 0.00946
-     - 82.9
-     - 81.8
-     - 68.5
-     - -0.662
-     - 18.3
-     - 18.2
-   * - ``fs_cold``
-     - 1.284 (missed)
-     - 1.284 (missed)
-     - 5.245 (missed)
-     - 47.5
-     - 2.4e-05
-     - 84.4
-     - 81.8
+     - 1.739 missed
+     - 1.739 missed
+     - 5.328 missed
      - 67.4
-     - -1.749
-     - 6.4
-     - 6.4
+     - 2.41e-05
+     - 82.6
+     - 82.0
+     - 66.4
+     - -2.547 missed
+     - 41.1 missed
+     - 41.1 missed
+   * - ``ss_cold``
+     - 0.779
+     - 0.779
+     - 1.328
+     - 73.6
+     - 2.44e-05
+     - 81.4
+     - 80.4
+     - 66.6
+     - -2.861 missed
+     - 11.4
+     - 11.3
+   * - ``ff_hot_low``
+     - 0.283
+     - 0.283
+     - 1.245
+     - 100.2
+     - 0.00395
+     - 82.3
+     - 81.2
+     - 68.9
+     - -0.193
+     - 2.823
+     - 2.941
+   * - ``ss_hot_low``
+     - 0.242
+     - 0.242
+     - 1.328
+     - 103.7
+     - 0.00256
+     - 81.8
+     - 80.9
+     - 69.3
+     - -0.595
+     - 12.4
+     - 12.4
+   * - ``ss_room_low``
+     - 0.115
+     - 0.115
+     - 1.328
+     - 99.0
+     - 3.85e-05
+     - 80.8
+     - 79.9
+     - 68.6
+     - -1.132
+     - 1.157
+     - 1.157
+   * - ``ss_room_high``
+     - 0.440
+     - 0.440
+     - 1.578
+     - 76.2
+     - 3.85e-05
+     - 81.2
+     - 79.8
+     - 68.6
+     - -1.040
+     - 13.5
+     - 13.5
+   * - ``ff_room_low``
+     - 0.140
+     - 0.140
+     - 1.412
+     - 94.2
+     - 4.92e-05
+     - 81.4
+     - 80.3
+     - 71.2
+     - -0.862
+     - 24.9
+     - 24.9
+   * - ``ff_room_high``
+     - 0.510
+     - 0.510
+     - 1.662
+     - 72.8
+     - 4.92e-05
+     - 81.8
+     - 80.2
+     - 71.2
+     - -0.795
+     - 0.208
+     - 0.226
+   * - ``sf_hot``
+     - 0.198
+     - 0.198
+     - 1.912
+     - 99.6
+     - 0.00485
+     - 81.5
+     - 80.3
+     - 68.9
+     - 0.979
+     - 7.868
+     - 7.757
+   * - ``fs_cold``
+     - 0.397
+     - 0.396
+     - 1.245
+     - 76.4
+     - 2.48e-05
+     - 81.0
+     - 80.0
+     - 66.6
+     - -3.146 missed
+     - 17.9
+     - 17.9
    * - ``fs_hot``
-     - 0.237
-     - 0.237
+     - 0.196
+     - 0.196
      - 0.995
-     - 105.7
-     - 0.00421
-     - 83.5
-     - 82.5
-     - 68.7
-     - -1.791
-     - 5.1
-     - 5.2
+     - 107.8
+     - 0.00227
+     - 81.7
+     - 80.8
+     - 71.2
+     - -0.856
+     - 20.0
+     - 20.1
 
-.. list-table:: Every condition with res_xhigh_po at the kit's temperature factor, from the same run
+.. list-table:: Every condition with the kit's temperature factor of res_xhigh_po, from ``make crossings``
    :header-rows: 1
 
    * - Condition
@@ -755,80 +852,80 @@ A figure past its limit is marked missed.
      - at most 150
      - at most 1
    * - ``tt``
-     - 0.485
-     - 0.995
-     - 67.6
-     - 5.17e-05
+     - 0.264
+     - 1.495
+     - 83.4
+     - 4.22e-05
    * - ``ss_hot``
-     - 0.520
+     - 0.423
      - 1.245
-     - 104.5
-     - 0.00486
+     - 102.3
+     - 0.00256
    * - ``ff_cold``
-     - 0.437
-     - 0.745
-     - 54.1
-     - 3.27e-05
+     - 0.130
+     - 1.662
+     - 80.1
+     - 3.49e-05
    * - ``ff_hot``
-     - 0.065
-     - 0.828
-     - 143.3
-     - 0.00779
-   * - ``ss_cold``
-     - 2.630 (missed)
-     - 5.495 (missed)
-     - 40.9
-     - 2.37e-05
-   * - ``ff_hot_low``
-     - 0.154
-     - 0.745
-     - 139.7
-     - 0.00768
-   * - ``ss_hot_low``
-     - 0.177
-     - 0.745
-     - 139.2
-     - 0.00486
-   * - ``ss_room_low``
-     - 0.284
-     - 0.828
-     - 78.8
-     - 4.3e-05
-   * - ``ss_room_high``
-     - 0.772
-     - 0.745
-     - 60.0
-     - 4.3e-05
-   * - ``ff_room_low``
-     - 0.271
-     - 0.828
-     - 79.1
-     - 6.58e-05
-   * - ``ff_room_high``
-     - 0.744
-     - 0.662
-     - 60.4
-     - 6.58e-05
+     - 0.085
+     - 1.412
+     - 130.8
+     - 0.00403
    * - ``sf_cold``
-     - 6.227 (missed)
-     - 5.578 (missed)
-     - 41.1
-     - 2.32e-05
+     - 2.189 missed
+     - 5.495 missed
+     - 57.9
+     - 2.41e-05
+   * - ``ss_cold``
+     - 1.055 missed
+     - 1.412
+     - 63.2
+     - 2.44e-05
+   * - ``ff_hot_low``
+     - 0.146
+     - 0.995
+     - 127.8
+     - 0.00395
+   * - ``ss_hot_low``
+     - 0.125
+     - 0.995
+     - 132.3
+     - 0.00256
+   * - ``ss_room_low``
+     - 0.115
+     - 1.328
+     - 99.0
+     - 3.85e-05
+   * - ``ss_room_high``
+     - 0.440
+     - 1.578
+     - 76.2
+     - 3.85e-05
+   * - ``ff_room_low``
+     - 0.140
+     - 1.412
+     - 94.2
+     - 4.92e-05
+   * - ``ff_room_high``
+     - 0.510
+     - 1.662
+     - 72.8
+     - 4.92e-05
    * - ``sf_hot``
-     - 0.067
-     - 0.745
-     - 144.4
-     - 0.00946
+     - 0.094
+     - 1.495
+     - 127.2
+     - 0.00485
    * - ``fs_cold``
-     - 1.596 (missed)
-     - 5.328 (missed)
-     - 40.9
-     - 2.4e-05
+     - 0.578
+     - 1.412
+     - 65.5
+     - 2.48e-05
    * - ``fs_hot``
-     - 0.129
-     - 0.828
-     - 138.3
-     - 0.00421
+     - 0.096
+     - 0.995
+     - 137.1
+     - 0.00227
 
 ``wake`` prints the burst and the junction's current at every condition as well, which no row of the specification holds.
 
@@ -840,107 +937,96 @@ A figure past its limit is marked missed.
      - ``wake.burst_ua``, kit's law
      - ``wake.junction_mean_ua``
    * - ``tt``
-     - 95.2
-     - 95.2
-     - 10.96
+     - 81.8
+     - 81.8
+     - 10.67
    * - ``ss_hot``
-     - 117.1
-     - 137.5
-     - 23.29
+     - 77.8
+     - 100.2
+     - 23.82
    * - ``ff_cold``
-     - 86.9
-     - 78.3
-     - 4.84
+     - 91.3
+     - 78.7
+     - 4.76
    * - ``ff_hot``
-     - 155.1
-     - 185.8
-     - 21.99
-   * - ``ss_cold``
-     - 65.6
-     - 60.6
-     - 0.26
-   * - ``ff_hot_low``
-     - 134.9
-     - 161.9
-     - 22.77
-   * - ``ss_hot_low``
-     - 127.1
-     - 152.8
-     - 21.44
-   * - ``ss_room_low``
-     - 99.2
-     - 99.1
-     - 9.85
-   * - ``ss_room_high``
-     - 90.5
-     - 90.5
-     - 10.91
-   * - ``ff_room_low``
-     - 103.3
-     - 103.3
-     - 10.58
-   * - ``ff_room_high``
-     - 94.2
-     - 94.3
-     - 11.78
+     - 103.0
+     - 130.3
+     - 21.76
    * - ``sf_cold``
-     - 64.8
-     - 59.7
-     - 1.29
+     - 65.7
+     - 56.5
+     - 1.50
+   * - ``ss_cold``
+     - 71.7
+     - 61.6
+     - 0.40
+   * - ``ff_hot_low``
+     - 98.7
+     - 125.1
+     - 22.92
+   * - ``ss_hot_low``
+     - 100.3
+     - 127.5
+     - 21.93
+   * - ``ss_room_low``
+     - 95.9
+     - 95.9
+     - 9.78
+   * - ``ss_room_high``
+     - 75.0
+     - 75.0
+     - 10.78
+   * - ``ff_room_low``
+     - 92.3
+     - 92.2
+     - 10.37
+   * - ``ff_room_high``
+     - 72.6
+     - 72.6
+     - 11.51
    * - ``sf_hot``
-     - 149.5
-     - 179.8
-     - 22.38
+     - 99.2
+     - 125.9
+     - 22.20
    * - ``fs_cold``
-     - 68.1
-     - 62.9
-     - 4.89
+     - 74.7
+     - 64.3
+     - 5.11
    * - ``fs_hot``
-     - 134.3
-     - 160.6
-     - 21.89
+     - 105.6
+     - 133.6
+     - 22.38
 
-The schematic misses ``ref_error`` and ``ref_error_sine`` at ``ss_cold``, ``sf_cold`` and ``fs_cold``, 2.207, 5.611 and 1.284 mV on ``sar`` and 2.630, 6.228 and 1.596 mV under the kit's law, ``enable_time`` at the same three, up to 5.578 us at ``sf_cold``, and ``model_agreement`` and ``model_agreement_sine`` at ``sf_cold``.
-The switch bank settles at every condition by the sizing's measure (The switch bank), so what remains at the cold conditions is the buffer's own share, which its re-centring is to mend.
-At ``sf_cold`` the post script's calibrated model reads -12.012 mV against ngspice's -5.611 mV, 114 % high, and the sizing's model -12.641 mV, and the cause of that disagreement has not been studied yet.
-At ``ss_cold`` the model reads 14.9 % high, and at ``ff_hot_low`` 29.7 % high, -0.345 mV against -0.266 mV, within the 30 % of ``model_agreement`` by 0.3 %.
-``ss_room_high`` reads 0.773 mV, within the limit.
-Every other binding figure is met at every condition under both laws.
-The largest active current is 144.36 uA, at ``sf_hot`` under the kit's law, and 143.32 uA at ``ff_hot``, both inside the 150 uA limit and above the 140 uA aim.
-``ss_hot`` reads 0.820 mV under ngspice's law and 0.520 mV under the kit's, the difference of DR19.
-These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``, and the buffer's re-centring is to mend them.
+Under ngspice's law the schematic misses ``ref_error``, ``ref_error_sine``, ``enable_time`` and ``model_agreement`` at ``sf_cold`` alone, 1.739 mV, 5.328 us and 41.1 %, the condition that the design file puts out of reach, and ``model_agreement`` at ``ff_cold``, 32.1 %.
+Under the kit's law ``ref_error`` misses at ``sf_cold``, 2.189 mV, and at ``ss_cold``, 1.055 mV, with ``enable_time`` 5.495 us at ``sf_cold``.
+``ss_cold`` reads 0.779 mV under ngspice's law and ``fs_cold`` 0.397 and 0.578 mV under the two laws, within the row, where the sizing's model read them past its target.
+The largest active current is 137.06 uA at ``fs_hot`` under the kit's law, within the 140 uA aim, and 107.8 uA under ngspice's.
+``ss_hot`` reads 0.777 mV under ngspice's law and 0.423 mV under the kit's, the difference of DR19.
+The stretch row ``dc_error`` misses at the three cold low-supply conditions, -3.146 mV at ``fs_cold`` at worst.
+``sf_cold`` is the worst cold condition, past ``ss_cold`` in every figure that misses, so it is the fifth sign-off corner.
+
+``make crossings`` then ran the 40 mismatch samples of ``wake`` at ``sf_hot``, where ``enable_time`` is worst among the conditions within reach, 1.912 us.
+The samples read from 1.662 to 1.995 us, within the 2 us of the row by 5 ns at the worst, sample 5.
+These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``.
 
 Misses and limits of the sizing
 -------------------------------
 
-The model predicts -3.428 mV at ``ss_cold``, the crossing of ss, 1.62 V, -40 C and high passives, past the error target, and a wake of 2.662 us, past the enable limit of 2 us.
-At ``ss_room_high``, the crossing of ss, 1.8 V, 27 C and high passives, it predicts -0.694 mV, past the error target, and a wake of 2.328 us, past the enable limit.
-At the skewed cold conditions, sf and fs at 1.62 V, -40 C and high passives, it predicts -12.641 mV and a wake of 2.662 us at ``sf_cold`` and -1.737 mV and a wake of 2.578 us at ``fs_cold``.
-The sizing does not hold the crossings or the skewed conditions to the error target or the enable limit.
-These conditions stay open under ``unbuilt:study:corner_crossings``.
-The model's static offset stays within the 2 mV of the stretch row ``dc_error``, which the ``loop`` bench measures at the corners, at every condition, and comes closest to it at ``ss_hot_low``, -1.97 mV, and ``sf_cold``, -1.90 mV.
+The sizing does not hold the error target and the wake at ``ss_cold``, ``sf_cold`` and ``fs_cold`` under either law and at ``ss_hot`` under ngspice's, where they are out of reach (section Out of reach), and reports them.
+``signoff/pending`` lists the sign-off rows that miss at ``sf_cold``, and ``unbuilt:study:corner_crossings`` those that miss at the other conditions of ``make crossings``.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
 ``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
 ``make`` writes them to ``build/sizing/calibration.json``.
-The comparison below sets the present sizing's estimates against the run in that file, which is of the schematic of the present sizing with the resistors scaled by the kit's factor.
-``python3 -m fusref calibrate designs/sar10.toml --compare`` makes the same comparison after a run of its own, and that command was not run for these figures.
-The file holds figures for all fifteen conditions, none of them refused, so ``sf_cold`` is compared with the rest.
-In the comparison 34 of the 90 estimates miss the run by more than 3 %, each difference below being the estimate against the run.
-C_D reads 0.85 % to 1.03 % high at every condition.
-Its estimate includes the 0.835 pF that the switch bank's reference pfets put on ``vref``, which the calibration's run of ``refbuf`` alone does not hold, and that is about 1 % of C_D.
-At the corners G_m misses by -5.82 % at ``ss_hot`` with the sink and by +6.25 % and +4.43 % at ``ff_cold`` with no load and with the sink, from the tables' gate gain and pass-device g_m against the run's operating point, and holds within 3 % at ``tt`` and ``ff_hot``.
-p2 misses by -3.70 % and -5.06 % at ``tt``, by -3.93 % and -4.90 % at ``ff_cold`` and by -6.77 % and -7.37 % at ``ff_hot``, because the stated 1 fF/um of drains at the pass gate is more than the junctions of the schematic's drains, and holds at ``ss_hot``.
-The largest misses are at ``sf_cold`` with the sink, -44.04 % in G_m and +126.99 % in p2.
-Apart from ``sf_cold``, the largest are -8.17 % in G_m at ``fs_cold`` with no load and -7.37 % in p2 at ``ff_hot`` with the sink.
-A test holds the estimates at the four corners to the run within 3 % and lists these misses.
+Against that file of commit f626b9f, the schematic with the resistors scaled by the kit's factor, 48 of the 90 estimates miss the run by more than 3 %.
+C_D reads 0.60 % to 0.78 % high at every condition, since the estimate counts the 0.792 pF that the switch bank's reference pfets put on ``vref`` and the calibration's run of ``refbuf`` alone does not.
+G_m misses by up to +9.95 % at ``sf_cold`` with the sink and -7.26 % at ``ss_hot`` with no load, and p2 reads high by up to 17.8 % at ``ss_cold`` with the sink and by 5 to 9 % at the corners.
+``tests/test_calibrate.py`` holds the estimates at the four locked corners to the run within 3 % and lists the misses of G_m and p2 there.
 
-``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json`` makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, in place of the estimates, and adds the switch bank's 0.835 pF to the run's C_D (Load model, Loop model).
-With them the worst corner error on the ramp is -0.727 mV at ``ss_hot``, past the error target of 0.635 mV.
-``ss_cold`` reads -2.928 mV, and the crossings ``ss_room_high`` and ``ff_room_high`` read -0.778 mV and -0.810 mV, past the error target as well.
-The skewed cold conditions ``sf_cold`` and ``fs_cold`` read -12.917 mV and -1.510 mV.
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json``, on commit f626b9f, makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, under the kit's law.
+On the ramp its worst error is -0.510 mV at ``ff_room_high`` among the conditions within reach, -0.349 mV at ``ss_hot``, and -1.059, -3.633 and -0.606 mV at ``ss_cold``, ``sf_cold`` and ``fs_cold``.
 The sizing itself runs on the estimates.
-The conversion benches hold the calibrated model to ngspice at the corners (Load model, Against the conversion benches).
+The conversion benches hold the calibrated model to ngspice at the sign-off corners (Load model, Against the conversion benches).
 
 Widths are rounded up to 0.01 um a finger and do not all land on the 5 nm grid.
 The resistor lengths come from the kit's own formula of res_xhigh_po, the sheet resistance times leff / weff with weff = w - 0.056 + 2 sw_polycd, the current-crowding term below 0.69 um and two heads, and leave out its voltage coefficients.

@@ -46,6 +46,8 @@ from . import tables
 
 LOADS = (("minimum", 0.0), ("maximum", sizing.MAXIMUM_LOAD_SINK))
 COPIES = ("scaled", "unscaled")
+# how near the sizing's ngspice-law G_m at a 27 C condition must be to the kit-law estimate
+ROOM_LAWS = 1e-3
 SUBCIRCUIT = "refbuf"
 SCALED_SUBCIRCUIT = "refbuf_scaled"
 RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -664,14 +666,17 @@ def estimates(design, data, names, sized=None):
                      "supply_a": float(bias + loop.tail[index] + pass_[index] + replica)}
             out[condition.name][load] = entry
             if load == "minimum":
-                # the sizing's rows away from 27 C under the kit's law, which this Setting applies, carry /kit
-                key = f"{condition.name}/kit" if f"{condition.name}/kit" in conditions else condition.name
+                # the sizing's rows away from 27 C under the kit's law, which this Setting applies, carry /kit; at
+                # 27 C the sizing holds ngspice's law alone, which differs from the kit's by the passives corner's
+                # tc1 over 2 C, well under 0.1 % of G_m
+                kit_row = f"{condition.name}/kit" in conditions
+                key, tolerance = (f"{condition.name}/kit", 1e-9) if kit_row else (condition.name, ROOM_LAWS)
                 try:
                     written = float(conditions[key]["gm_ms"]) * 1e-3
                 except (KeyError, TypeError, ValueError):
                     raise CalibrationError("--sizing", f"conditions.{condition.name}.gm_ms is missing or not a "
                                                        f"number") from None
-                if abs(entry["gm_s"] - written) > 1e-9 * written:
+                if abs(entry["gm_s"] - written) > tolerance * written:
                     raise CalibrationError("--sizing", f"conditions.{condition.name}.gm_ms is {written * 1e3:.6g}, "
                                                        f"where its buffer gives {entry['gm_s'] * 1e3:.6g} with the "
                                                        f"current tables; run fusref size again")

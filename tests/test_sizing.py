@@ -487,3 +487,23 @@ def test_case_just_past_the_target_with_the_allowance_is_refused(here, result):
     target = (worst[row] + bare[row]) / 2
     assert loaded.conditions[row].name in sizing.misses(loaded, worst, target)
     assert plain.conditions[row].name not in sizing.misses(plain, bare, target)
+
+
+def test_kit_law_rows_left_out_at_27_c_never_bind(here, result):
+    # DR25: at 27 C the laws differ only by the passives corner's tc1 over 2 C, so the rows that law_conditions
+    # leaves out read the ngspice law's figures within 0.2 %
+    design = sized_design()
+    data = sizing.read_result(RESULT, design)
+    rooms = [c for c in design.conditions if c.temp == 27 and c.passives != "typ"]
+    assert [c.name for c in rooms] == ["ss_room_low", "ss_room_high", "ff_room_low", "ff_room_high"]
+    figures = []
+    for law in (False, True):
+        context = sizing.Context(design, temperature_coefficient=law, conditions=rooms)
+        buffer = context.setting.build(data["choices"])
+        worst, _, _ = sizing.simulate(context, [buffer], None)
+        currents = sizing.active_currents(context, buffer)
+        figures.append((worst[0], np.array([currents[c.name]["total"] for c in rooms]),
+                        np.array(context.setting.resistor_factor)))
+    (spice, spice_current, spice_factor), (kit, kit_current, kit_factor) = figures
+    assert not np.allclose(kit_factor, spice_factor, rtol=1e-9, atol=0)
+    assert kit == pytest.approx(spice, rel=2e-3) and kit_current == pytest.approx(spice_current, rel=2e-3)
