@@ -16,7 +16,8 @@ Every required row that the benches measure is met on the schematic at the four 
 The stretch row ``dc_error_mc`` misses on the schematic, as Reference buffer and switch bank, section Misses and limits, describes.
 The fault ``mim_spacing`` must fail DRC, ``cdac_bottom_short`` LVS, ``no_bias_startup`` ``enable_time``, ``load_sign_flip`` ``model_agreement`` and ``half_output_device`` ``ref_error``.
 They are ``[[fault]]`` entries in ``signoff/fusref.toml``.
-Sign-off catches ``mim_spacing`` and ``cdac_bottom_short``, and cannot judge the other three, since their rows miss at ``sf_cold`` without the fault; the locked list of pending rows has none for them, so sign-off fails on them.
+Sign-off catches ``mim_spacing`` and ``cdac_bottom_short``, and cannot judge the other three, since their rows miss at ``sf_cold`` without the fault.
+The locked list of pending rows has none for them, so sign-off fails on them.
 The fault ``half_decap_error`` is an entry too, and its miss is listed for the reason of DR3.
 Where a finding still waits for a part that is not built, such as a layout or the sizing of the switch bank, the table names that part.
 
@@ -348,7 +349,8 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - ``active_ua`` at ``ff_hot`` with the kit's resistor law is 1.25 uA from the limit, and the burst after ``en`` rises is not measured.
      - The sizing keeps 140 uA at every condition under both laws, and ``wake`` prints ``burst_ua``.
      - Covered in the tool and on the schematic.
-       The sizing predicts 133.5 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows; ``tests/test_sizing.py`` refuses 150.1 uA at one row, a kit-law row included.
+       The sizing predicts 133.5 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows.
+       ``tests/test_sizing.py`` refuses 150.1 uA at one row, a kit-law row included.
        ``wake`` prints ``burst_ua``, 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot`` in sign-off, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
        ``make crossings`` reads the kit law's ``active_ua`` at every condition.
    * - DR21
@@ -356,7 +358,8 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - More bias for the cold end costs about four times as much current at the hot end.
      - The switch bank is sized first, and parts that need a current may take a bias that does not rise with temperature.
      - Partly covered.
-       The bleeder and the replica's sink take the flat source, whose current stays within 12 % of ``tt`` under the kit's law once its sheet corner is taken out, against 2 times at ``ff_hot`` for the constant-gm cell; ``tests/test_bias.py`` holds it to a hand calculation from the kit's resistor and the nfet tables at ``tt``, ``ss_cold`` and ``ff_hot`` under both laws within 5 %.
+       The bleeder and the replica's sink take the flat source, whose current stays within 12 % of ``tt`` under the kit's law once its sheet corner is taken out, against 2 times at ``ff_hot`` for the constant-gm cell.
+       ``tests/test_bias.py`` holds it to a hand calculation from the kit's resistor and the nfet tables at ``tt``, ``ss_cold`` and ``ff_hot`` under both laws within 5 %.
        The error at ``ss_cold``, ``sf_cold`` and ``fs_cold`` stays out of reach of this topology, with the five attempts in Sizing of the reference buffer, section Out of reach.
    * - DR22
      - serious

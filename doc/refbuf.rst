@@ -590,7 +590,8 @@ Over the 40 samples of ``loop`` there, 39 gave ``dc_error_mv``, 20 of them outsi
 In sample 14 the maximum-load copy's loop reads a phase of 90.2 deg, and the sample gives no figure.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's change nor the one-shot's.
-``make crossings`` runs ``wake`` and ``sar`` with every res_xhigh_po scaled by the kit's factor at every condition, and Sizing of the reference buffer, section Every condition, gives its table; ``make tempco`` runs ``wake`` and ``loop`` so at the corners alone.
+``make crossings`` runs ``wake`` and ``sar`` with every res_xhigh_po scaled by the kit's factor at every condition, and Sizing of the reference buffer, section Every condition, gives its table.
+``make tempco`` runs ``wake`` and ``loop`` so at the corners alone.
 
 The model's own figures of the schematic
 -----------------------------------------
@@ -650,7 +651,8 @@ The table takes the longest time of each range.
      - 94.8
 
 That ``.ci/run`` took 2786 s, 46.4 minutes, within the 50 minutes of DR25, of which ``make`` with the set-up took about 5 minutes, the sizing 3.5 of them, the tests 328 s, the sign-off's benches 1489 s and its faults 636 s.
-That is 407 s more than the ``.ci/run`` of commit 23c0f1e at the four corners, 2379 s, most of it the fifth corner's benches and faults and about a minute the sizing at 25 rows; no bench's tolerance was changed, so no saving was needed.
+That is 407 s more than the ``.ci/run`` of commit 23c0f1e at the four corners, 2379 s, most of it the fifth corner's benches and faults and about a minute the sizing at 25 rows.
+No bench's tolerance was changed, so no saving was needed.
 ``wake`` is the largest part, and its 40 samples the largest of that.
 
 Misses and limits
