@@ -397,6 +397,7 @@ The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibr
 Both benches find their worst error at the first edges of a conversion, so their figures nearly agree.
 The model agrees within 30 % at ``tt``, ``ss_hot`` and ``ff_hot`` and misses at ``ff_cold`` and ``sf_cold``.
 At ``ff_cold`` it reads 0.5 to 0.7 of ngspice at every decision instant of the bench's conversions, the small edges of the last bits as well as the MSB's, against the calibration's G_m, gate pole and lag, and the cause is not traced yet.
+The figure there is ill-conditioned (DR14): in own runs of the calibrated model outside CI, 5 % less G_m moved it from -0.051 to -0.080 mV, and the pass device 1.5 % narrower, the finger factor that the two-finger tables give its eight fingers there, to -0.094 mV, against ngspice's -0.076 mV.
 At ``sf_cold``, where the buffer is out of reach of its target (Sizing of the reference buffer, section Out of reach), the pass gate runs into the amplifier's tail node, and the model reads high.
 ``signoff/pending`` lists both, and ``make crossings`` gives the agreement at every condition (Sizing of the reference buffer, section Every condition).
 
