@@ -300,7 +300,7 @@ The rows that miss stay open with their figures in ``signoff/pending``, and the 
 At ``ss_cold`` and ``fs_cold`` the sizing's model reads high against ngspice, -1.312 and -0.607 mV under ngspice's law where ``make crossings`` on commit f626b9f reads 0.779 and 0.397 mV, within the 0.98 mV row, so only ``sf_cold`` misses the row in ngspice.
 
 ``ss_hot`` is held under the kit's law and not under ngspice's.
-There the tail's slew of the pass gate binds, and 6.7 % more tail current moved the model's worst error at ``ss_hot`` from -0.963 to -0.743 mV on an earlier sizing, and the least current that holds ``ss_hot`` under both laws was 159.6 uA at ``fs_hot/kit``, with 50 uA of quiescent current, a tail of 24.4 uA and the pass device 1.5 times the rule's, past the limit, in a run of ``fusref size`` with ``ss_hot`` held.
+There the tail's slew of the pass gate binds, and in a run of ``fusref size`` outside CI with ``ss_hot`` held under both laws and quiescent currents of 20 to 50 uA the least current was 159.6 uA at ``fs_hot/kit``, with 50 uA of quiescent current, a tail of 24.4 uA and the pass device 1.5 times the rule's, past the limit.
 ngspice keeps res_xhigh_po at its 27 C value there, so its R1 and its bias lack the kit's fall of a fifth at 125 C, and the sign-off figure at ``ss_hot``, which CI still holds to the 0.98 mV row, is the pessimistic one; silicon follows the kit's law, under which the sizing holds the target.
 
 The attempts below are own runs of the model on candidates built by the sizing's rule, all 25 rows with the layout allowance, not kept in the repository, with the model before it solved the replica's diode at each step, which read 30 to 40 % low at the hot corners (Load model, Loop model).

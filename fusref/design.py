@@ -13,7 +13,6 @@ from .arrays import rules
 
 # the kit's process corners; sf has the fast nfet with the slow pfet, fs the other way round
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SKEWED = ("sf", "fs")
 PASSIVES = ("typ", "low", "high")
 DEVICES = {"reference": "pfet_01v8", "ground": "nfet_01v8", "input_nfet": "nfet_01v8", "input_pfet": "pfet_01v8"}
 # least width of a finger and least length of the 1.8 V devices in the kit

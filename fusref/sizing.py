@@ -93,9 +93,14 @@ def law_conditions(design, laws=LAWS):
     return rows
 
 
+def base_name(condition):
+    """The design's name of a row's condition, without the /kit of a kit-law row."""
+    return condition.name.split("/")[0]
+
+
 def held(design, condition):
     """True unless the design file puts the row's condition, or the condition under the row's law, out of reach."""
-    name = condition.name.split("/")[0]
+    name = base_name(condition)
     reach = design.sizing.out_of_reach
     return name not in reach and f"{name}/{condition.law}" not in reach
 
@@ -138,7 +143,6 @@ class Context:
         # design file names out of reach; corners marks the sign-off corners for the reports
         self.corners = np.array([c.kind == "corner" for c in self.conditions])
         self.held = np.array([held(design, c) for c in self.conditions])
-        self.judged = [c.name for c in self.conditions]
         self.limits = {name: limit_of(design, name) for name in ("area", "active_current", "enable_time", "pd_current")}
 
 
@@ -658,7 +662,7 @@ def droop_of(context, buffer, picks):
         lowest = least if lowest is None else np.minimum(lowest, least)
     # the deepest of each condition's laws, in the design's order of conditions, which the bank is sized at
     names = [c.name for c in context.design.conditions]
-    base = [c.name.split("/")[0] for c in context.conditions]
+    base = [base_name(c) for c in context.conditions]
     lowest = np.array([lowest[[k for k, b in enumerate(base) if b == name]].min(axis=0) for name in names])
     # the droop before the first step's end is taken as the first step's
     return switch_bank.Droop(np.concatenate([[0.0], times]), np.concatenate([lowest[:, :, :1], lowest], axis=2))
@@ -729,8 +733,7 @@ def size(design, library=None, log=None):
             log(f"C_D {decap * 1e12:6.1f} pF, quiescent {quiescent * 1e6:5.1f} uA, pass {widen:g} times the rule: "
                 f"no tail meets the target")
             continue
-        totals = {name: value["total"] for name, value in active_currents(context, found).items()
-                  if name in context.judged}
+        totals = {name: value["total"] for name, value in active_currents(context, found).items()}
         ratio = worst_ratio(context, found)
         fits = keep(totals, limit) and ratio >= design.sizing.pole_ratio
         candidates.append((max(totals.values()), found, fits, ratio))
@@ -767,8 +770,7 @@ def size(design, library=None, log=None):
             raised = shape_width(context, replace(chosen.choices, tail=chosen.choices.tail * TAIL_STEP),
                                  chosen.choices.width)
             chosen, worst, results, peak, failing = saturate(context, raised, log)
-        currents = {name: value["total"] for name, value in active_currents(context, chosen).items()
-                    if name in context.judged}
+        currents = {name: value["total"] for name, value in active_currents(context, chosen).items()}
         if failing or not keep(currents, limit):
             refusals.append(f"{chosen.choices.decap * 1e12:.1f} pF: with the tail raised, "
                             f"{'the pass device leaves saturation' if failing else 'the current passes its limit'}")
