@@ -186,9 +186,9 @@ The model integrates both with the devices at their large-signal values.
    * - I_T
      - tail current at the condition, from the bias generator's mirror
    * - p_N, p_P
-     - shares of I_T in the input nfet that pulls the gate down and in its twin, whose current the mirror pushes back, solved from the tables for the tail node at each V_SG and Delta
+     - the currents that the sink pulls from the gate and the push pfet gives it, as multiples of I_T, three times the shares of I_T in the input nfet on ``vref_in`` and in its twin, solved from the tables for the tail node at each Delta, the pulling one with the turn mirror's copy and the sink's fall out of saturation at each V_SG
    * - c_P
-     - the room left to the pushing mirror pfet below vdd, from the table
+     - the room left to the push pfet below vdd, from the table
    * - R_1, V_R
      - gate resistor, and the replica's V_SG, which the model solves at each step by Newton's method from its quiescent value, where the pass device carries the bleeder's current
    * - W_R I_R, I_R,Q
@@ -202,9 +202,11 @@ With the replica solved at each step the same run read -0.259 mV, and the tables
 At the operating point the slope of the solved current is 1 / (R_1 + 1 / g_mR), the small-signal form, so G_m, p2 and the calibration are unchanged.
 
 The shares come from the nfet table at the pair's length.
-The tail node sits where the two nfets together carry what the tail's own nfet gives there.
-The pulling nfet has its drain on the pass gate and needs more V_GS as the gate nears the tail node, which then falls, and the tail's nfet gives less once the node falls under its saturation voltage.
+The tail node sits where the two nfets together carry what the tail's own nfet gives there, each with its drain on a pfet diode, and the tail's nfet gives less once the node falls under its saturation voltage.
 Both nfets take the body effect that the follower table shows at the balanced pair, since the current tables hold the body at the source.
+The pulling side reaches the gate through the turn mirror, whose copy has the sink diode's V_GS across it rather than its own diode's V_SG, and through the sink, whose current at the gate's voltage against that at its diode's V_GS the nfet table gives.
+The push pfet's current against its diode's is c_P.
+The two copies of the V_SD that differ from their diodes' leave the amplifier a static offset that the model carries, a few mV at the hot and cold conditions (Agreement with ngspice).
 At small Delta the pair has the slope g_m1, and near balance it is the tanh of a pair in weak inversion, which the model takes instead where no shares are given.
 
 A reference pfet passing 1.0 V has little overdrive and saturates.
@@ -320,9 +322,10 @@ The ngspice comparison of one worst edge gave these figures.
 With the tables' first grid of V_DS, which had no point between 0.5 and 1.0 V, and with C_G held at its value at the operating point, the model read the ``ss_hot`` edge 11 % above ngspice.
 The denser grid and C_G at the gate's V_SG brought it to 6.5 %.
 
-On the sized amplifier the tables' model reads -267.8 uV against ngspice's -142.2 uV at ``tt`` and -478.0 uV against -307.0 uV at ``ss_hot``, 88 % and 56 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
+On the sized amplifier the tables' model reads -265.7 uV against ngspice's -98.3 uV at ``tt`` and -541.4 uV against -358.1 uV at ``ss_hot``, 170 % and 51 % high, both listed as misses in ``tests/test_amplifier_spice.py``.
 That bench closes its edge through one ideal switch of the first-order time constant and runs the model without the calibration, so it holds the tables' loop alone, where the conversion benches below hold the calibrated one.
-At the operating point its static offset agrees within 0.06 mV, its tail node within 9 mV and its pass gate's V_SG within 4 mV.
+At the operating point its static offset agrees within 0.42 mV at ``tt`` and 0.86 mV at ``ss_hot``, its tail node within 13 mV and its pass gate's V_SG within 1 mV.
+The same file holds the amplifier's drive of a pass gate held 0.25 V from either rail, with ``vref_sense`` 50 mV to either side of ``vref_in``, to a second ngspice run of the amplifier alone at ``sf_cold`` and ``ff_hot`` within 15 %, which catches a sink or push pfet that leaves saturation early or a drive of the wrong sense.
 On the sizing before the bias generator's own tables, whose edge the model read 39 % and 42 % high, its gate and ``vref`` followed ngspice's within a few percent through the first 20 ns of the edge.
 After that its error decayed about 8 % slower, which at omega_c t near 6 grew to 40 % at the decision instant, the sensitivity of DR14.
 That trace has not been repeated on the present sizing.
@@ -335,7 +338,7 @@ The ``sar`` and ``sine`` benches of Reference buffer and switch bank run the buf
 The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibration's unscaled copy, since ngspice keeps the resistors at their 27 C value.
 ``model_error_pct`` is ``100 |e_model - e_spice| / |e_spice|`` of the two signed worst errors, and the row ``model_agreement`` allows 30 %.
 
-.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` in the ``.ci/run`` of commit f626b9f
+.. list-table:: Worst error of the model and of ngspice, from ``signoff run signoff/fusref.toml`` on the commit of the current-mirror amplifier
    :header-rows: 1
 
    * - Corner
@@ -345,61 +348,59 @@ The model there takes G_m, the gate pole, the mirror's lag and C_D of the calibr
      - ``model_error_pct``
    * - ``tt``
      - ``sar``
-     - -0.332 mV
-     - -0.264 mV
-     - 26.0
+     - -0.240 mV
+     - -0.225 mV
+     - 6.8
    * - ``ss_hot``
      - ``sar``
-     - -0.690 mV
      - -0.777 mV
-     - 11.2
+     - -0.744 mV
+     - 4.3
    * - ``ff_cold``
      - ``sar``
-     - -0.051 mV
-     - -0.076 mV
-     - 32.1
+     - -0.065 mV
+     - -0.054 mV
+     - 18.8
    * - ``ff_hot``
      - ``sar``
-     - -0.190 mV
-     - -0.184 mV
-     - 2.9
+     - -0.197 mV
+     - -0.177 mV
+     - 10.9
    * - ``sf_cold``
      - ``sar``
-     - -2.453 mV
-     - -1.739 mV
-     - 41.1
+     - -0.973 mV
+     - -0.799 mV
+     - 21.8
    * - ``tt``
      - ``sine``
-     - -0.332 mV
-     - -0.264 mV
-     - 26.0
+     - -0.240 mV
+     - -0.225 mV
+     - 6.8
    * - ``ss_hot``
      - ``sine``
-     - -0.690 mV
      - -0.777 mV
-     - 11.2
+     - -0.744 mV
+     - 4.3
    * - ``ff_cold``
      - ``sine``
-     - -0.051 mV
-     - -0.076 mV
-     - 32.1
+     - -0.065 mV
+     - -0.054 mV
+     - 18.8
    * - ``ff_hot``
      - ``sine``
-     - -0.190 mV
-     - -0.184 mV
-     - 3.0
+     - -0.197 mV
+     - -0.177 mV
+     - 10.9
    * - ``sf_cold``
      - ``sine``
-     - -2.453 mV
-     - -1.739 mV
-     - 41.1
+     - -0.973 mV
+     - -0.799 mV
+     - 21.7
 
 Both benches find their worst error at the first edges of a conversion, so their figures nearly agree.
-The model agrees within 30 % at ``tt``, ``ss_hot`` and ``ff_hot`` and misses at ``ff_cold`` and ``sf_cold``.
-At ``ff_cold`` it reads 0.5 to 0.7 of ngspice at every decision instant of the bench's conversions, the small edges of the last bits as well as the MSB's, against the calibration's G_m, gate pole and lag, and the cause is not traced yet.
-The figure there is ill-conditioned (DR14): in own runs of the calibrated model outside CI, 5 % less G_m moved it from -0.051 to -0.080 mV, and the pass device 1.5 % narrower, the finger factor that the two-finger tables give its eight fingers there, to -0.094 mV, against ngspice's -0.076 mV.
-At ``sf_cold``, where the buffer is out of reach of its target (Sizing of the reference buffer, section Out of reach), the pass gate runs into the amplifier's tail node, and the model reads high.
-``signoff/pending`` lists both, and ``make crossings`` gives the agreement at every condition (Sizing of the reference buffer, section Every condition).
+The model agrees within 30 % at the five corners and reads high at every one, by 21.8 % at ``sf_cold`` at most, where the reference pfets are near their threshold.
+At ``ff_cold`` the figure is ill-conditioned (DR14), since the error there is tens of uV: on the five-transistor amplifier before this one, in own runs of the calibrated model outside CI, 5 % less G_m moved it from -0.051 to -0.080 mV, against ngspice's -0.076 mV, and the model then read 32.1 % low there.
+``make crossings`` gives the agreement at every condition (Sizing of the reference buffer, section Every condition).
 
 The first ``sar`` run, on the previous sizing and with the model as it then stood, read -0.590 mV at ``tt`` where the model read -0.330 mV, 44 % apart.
 Three causes were found, each by an own ngspice run of the deck that sign-off wrote, and the model was mended for each.
@@ -423,7 +424,7 @@ Three causes were found, each by an own ngspice run of the deck that sign-off wr
      - the delivery through the switches' current curve, closing at ``break_before_make``
      - -0.424 mV
 
-On the present sizing the same model, with the one-pole p2, read 3.9 %, 5.3 %, 30.6 % and 9.6 % from ngspice at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``.
+On a later sizing of the five-transistor amplifier the same model, with the one-pole p2, read 3.9 %, 5.3 %, 30.6 % and 9.6 % from ngspice at ``tt``, ``ss_hot``, ``ff_cold`` and ``ff_hot``.
 At ``ff_cold`` the model's pass gate rose about 9 mV ahead of ngspice's within the first 2 ns of the worst edge, even with ngspice's own switch current in the model, while the pair's currents, the pass device's current at the same V_SG and C_D agreed within 3 %.
 The transconductance's phase shows the mirror's lag beside the gate pole, and with both from the calibration the model reads the figures of the table above.
 A first form of the lag that held the mirror's target over each step read closer at ``tt`` only through its step error, which Integration describes.

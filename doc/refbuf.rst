@@ -9,8 +9,12 @@ The tool's netlister writes both schematics from the sizing result and the desig
 The circuit
 -----------
 
-The nfet input pair compares ``vref_in`` with ``vref_sense``, the Kelvin sense of ``vref`` taken at the DAC.
-Its pfet mirror load drives the pass gate, and the gate resistor R1 returns the gate to the V_SG of the replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
+The nfet input pair compares ``vref_in`` with ``vref_sense``, the Kelvin sense of ``vref`` taken at the DAC, and works as a current-mirror amplifier.
+Each input nfet has a pfet diode for its drain.
+The push pfet, three units of the ``vref_sense`` side's diode, pulls the pass gate up.
+The ``vref_in`` side's diode feeds a pfet copy of itself into the nfet ``sink_diode``, and the sink, three units of that diode, pulls the pass gate down.
+The gate thus swings from about 0.2 V above ``vss`` to about 0.2 V below ``vdd``, and the pass device has nearly the whole supply as V_SG where its threshold is highest, at ``sf_cold``.
+The gate resistor R1 returns the gate to the V_SG of the replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
 The pass device sources the charge of each bit cycle into ``vref``, and the bleeder sinks its quiescent current.
 The decoupling array is the dominant pole and the pass gate the second.
 
@@ -45,7 +49,7 @@ When the boost ends a second nfet holds those gates at ``vss``.
 The first inverter is a pfet of 3 by 0.35 um against an nfet of 0.42 by 1 um, and trips at 0.445 of ``vdd`` at ``tt``, 0.396 at ss, 1.62 V and -40 C and 0.531 at ``ff_hot`` by the tables.
 The sizing sets the resistor from the trip at ``tt`` and takes the trip at every condition into the boost's time, which then runs from 0.68 to 1.31 times typical over the conditions.
 
-The sized C_D is 78.6 pF at ``tt``, of which the sizing takes 20.5 pF as the MiM of the ``decap`` cell.
+The sized C_D is 79.9 pF at ``tt``, of which the sizing takes 20.8 pF as the MiM of the ``decap`` cell.
 The netlister reads 20.3 pF from the committed cell, instances it, and makes up the rest with nfet gate capacitors at a length of 1 um.
 It takes their C_gg from the nfet table at ``tt``.
 
@@ -87,7 +91,7 @@ It takes their C_gg from the nfet table at ``tt``.
      - driven by the amplifier
    * - wake
      - rising
-     - on, tail, bleeder and replica's sink at 1.5 times for the one-shot's time
+     - on, tail, bleeder and replica's sink at 2 times for the one-shot's time
      - driven by the amplifier
    * - sleep
      - low
@@ -110,39 +114,49 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - Fingers
    * - ``pull``, ``sense``
      - nfet_01v8
-     - 7.78 each
+     - 3.18 each
      - 0.5
-     - 2
+     - 1
    * - ``diode``, ``push``
      - pfet_01v8
-     - 25.50 each
+     - 10.41, and ``push`` three of them
      - 0.5
-     - 6
+     - 3
+   * - ``turn_diode``, ``turn_copy``
+     - pfet_01v8
+     - 4.73 each
+     - 0.35
+     - 1
+   * - ``sink_diode``, ``sink``
+     - nfet_01v8
+     - 0.78, and ``sink`` three of them
+     - 0.5
+     - 1
    * - ``tail``, ``tail_boost``
      - nfet_01v8
-     - 59.88, 29.94
+     - 24.45 each
      - 1
-     - 12, 6
+     - 5
    * - ``pass``
      - pfet_01v8
-     - 37.36
+     - 24.50
      - 0.35
-     - 8
+     - 5
    * - ``replica``
      - pfet_01v8
-     - 4.67
+     - 4.90
      - 0.35
      - 1
    * - ``replica_sink``, ``replica_sink_boost``
      - nfet_01v8
-     - 17.48, 8.74
+     - 20.95 each
      - 1
-     - 4, 2
+     - 5
    * - ``bleeder``, ``bleeder_boost``
      - nfet_01v8
-     - 139.72, 69.86
+     - 104.79 each
      - 1
-     - 28, 14
+     - 21
    * - ``bias_diode``, ``bias_wide``
      - nfet_01v8
      - 13.65, 109.12
@@ -181,8 +195,8 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``gate_resistor``
      - res_xhigh_po_0p69
      - 0.69
-     - 7.73
-     - 24.4 kohm
+     - 9.86
+     - 31.1 kohm
    * - ``bias_resistor``
      - res_xhigh_po_0p69
      - 0.69
@@ -196,8 +210,8 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
    * - ``oneshot_resistor``, ``oneshot_capacitor``
      - res_xhigh_po_0p35, cap_mim_m3_1
      - 0.35, 31.48
-     - 80.48, 31.48
-     - 593 kohm, 2.0 pF
+     - 114.97, 31.48
+     - 848 kohm, 2.0 pF
    * - ``delay_p``, ``delay_n``
      - pfet_01v8, nfet_01v8
      - 3.0, 0.42
@@ -215,7 +229,7 @@ The netlister adds junction areas and perimeters to each device, for fingers tha
      - 1
    * - ``decap_gate``
      - nfet_01v8
-     - 99.11, 74 of them
+     - 99.51, 75 of them
      - 1
      - 20
    * - ``decap``
@@ -232,13 +246,13 @@ The switch bank
 ---------------
 
 Each bit has its input transmission gate, its ground nfet and its reference pfet, and the terminating unit has the first two.
-``fusref size`` picks every width, at L 0.15 um, so that what the plates leave unsettled at each decision instant moves the top plate by at most 0.25 LSB at all fifteen conditions (Sizing of the reference buffer, section The switch bank).
+``fusref size`` picks every width, at L 0.15 um, so that what the plates leave unsettled at each decision instant moves the top plate by at most 0.1 LSB at all fifteen conditions (Sizing of the reference buffer, section The switch bank).
 The sizing result holds the widths, and the netlister writes them into ``cells/cdac10_sw.spice``.
 The reference pfets sit in an n-well of their own pin, ``well``, which every bench ties to ``vref``.
 The top-plate switch is an nfet of 8 um in two fingers at 0.15 um, which holds the top plate on ``vcm`` during sampling.
 Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
 
-.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``build/sizing/refbuf.json`` of commit f626b9f
+.. list-table:: Widths of ``cdac10_sw`` in um and fingers, from ``cells/cdac10_sw.spice``
    :header-rows: 1
 
    * - Plate
@@ -246,49 +260,49 @@ Every gate is a port, driven by the bench's stimulus at 0 V or ``vdd``.
      - Ground nfet
      - Input nfet and pfet, each
    * - ``b0``
-     - 0.67 in 1
-     - 0.42 in 1
-     - 1.42 in 1
-   * - ``b1``
-     - 1.89 in 1
-     - 0.48 in 1
-     - 4.29 in 1
-   * - ``b2``
-     - 2.92 in 1
      - 0.73 in 1
-     - 6.36 in 2
+     - 0.42 in 1
+     - 1.61 in 1
+   * - ``b1``
+     - 2.09 in 1
+     - 0.53 in 1
+     - 4.88 in 1
+   * - ``b2``
+     - 3.16 in 1
+     - 0.79 in 1
+     - 7.34 in 2
    * - ``b3``
-     - 4.02 in 1
-     - 1.01 in 1
-     - 8.95 in 2
+     - 4.46 in 1
+     - 1.12 in 1
+     - 10.00 in 2
    * - ``b4``
-     - 6.14 in 2
-     - 1.54 in 1
+     - 6.60 in 2
+     - 1.65 in 1
      - 10.00 in 2
    * - ``b5``
-     - 9.75 in 2
-     - 2.44 in 1
+     - 10.85 in 3
+     - 2.72 in 1
      - 10.00 in 2
    * - ``b6``
-     - 22.45 in 5
-     - 5.62 in 2
+     - 26.06 in 6
+     - 6.52 in 2
      - 10.00 in 2
    * - ``b7``
-     - 70.46 in 15
-     - 17.62 in 4
+     - 87.61 in 18
+     - 21.91 in 5
      - 10.00 in 2
    * - ``b8``
-     - 150.52 in 31
-     - 37.63 in 8
+     - 253.13 in 51
+     - 63.29 in 13
      - 10.00 in 2
    * - ``b9``
-     - 350.45 in 71
-     - 87.62 in 18
+     - 400.00 in 80
+     - 100.00 in 20
      - 10.00 in 2
    * - ``bt``
      - none
      - 0.42 in 1
-     - 1.35 in 1
+     - 1.53 in 1
 
 The reference pfets add 0.792 pF on ``vref`` by the sizing's estimate, 0.774 pF of gate capacitance with every one of them on and 0.018 pF of n-well over the substrate, and the sizing counts it in C_D, so the decap's gate capacitors are that much smaller.
 The schematic holds the pfets' gate capacitance through the kit's model and leaves out the n-well's junction to the substrate.

@@ -10,16 +10,19 @@ It writes the result to ``build/sizing/refbuf.json``, with every device's W, L a
 The buffer
 ----------
 
-The buffer is a single stage.
-An nfet input pair with a pfet mirror load drives the gate of the pfet pass device, and a gate resistor R1 returns the gate to the V_SG of a replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
+The buffer is a single stage, a current-mirror amplifier.
+An nfet input pair drives a pfet diode on each side.
+The diode on the ``vref_sense`` side feeds the push pfet, three units of its size, which pulls the gate of the pfet pass device up.
+The diode on the ``vref_in`` side feeds a pfet copy of itself into an nfet diode, and the sink nfet, three units of that diode, pulls the gate down, so the gate swings to within about 0.2 V of ``vss`` and the pass device has nearly the whole supply as V_SG at the cold conditions.
+A gate resistor R1 returns the gate to the V_SG of a replica, a one-finger copy of the pass device that carries the bleeder's current divided by the pass device's fingers.
 The nfet bleeder sinks the pass device's quiescent current.
-A constant-gm bias generator of two branches, with an res_xhigh_po resistor, feeds the tail, the bleeder and the replica's sink through nfet mirrors.
-The diode of the load mirror sits at the pass device's V_SG, 1.0 V at ``tt``, so that both sides of the mirror see one V_SD and the amplifier has little offset of its own.
+A constant-gm bias generator of two branches, with an res_xhigh_po resistor, feeds the tail through an nfet mirror, and a flat source feeds the bleeder and the replica's sink.
+The pfet diodes sit at the pass device's V_SG, 1.0 V at ``tt``, so that the push pfet and its diode see about one V_SD and the amplifier has little offset of its own.
 During the boost that follows a rising ``en``, parallel devices raise the tail, the bleeder and the replica's sink together by the boost factor, so that an upward error has a sink and the pass device's current follows its bleeder.
 The power-down switch pulls the pass gate to ``vdd`` in sleep.
 The decoupling is MiM over nfet gate capacitors on one area.
 
-The linearised loop has G_m = g_m1 R1 g_mP and its second pole at the pass gate, p2 = 1 / (R1 C_gate).
+The linearised loop has G_m = 3 g_m1 R1 g_mP and its second pole at the pass gate, p2 = 1 / (R1 C_gate).
 R1 sets both, so the sizing sets R1 from the pole rule below rather than taking G_m and p2 apart.
 The resistor of the bias generator and R1 are of the same kind, so g_m1 R1 moves little over the conditions.
 
@@ -35,9 +38,15 @@ The resistor of the bias generator and R1 are of the same kind, so g_m1 R1 moves
    * - ``tail``, ``bleeder``, ``replica_sink``
      - nfet_01v8, 1.0 um
      - mirrors of the bias generator's diode at its V_GS, by width
-   * - ``load_mirror``
-     - pfet_01v8, 0.5 um, two
-     - its diode at a V_SG of 1.0 V at ``tt``
+   * - ``load_diode``, ``turn_mirror``
+     - pfet_01v8, 0.5 um, one and two
+     - at a V_SG of 1.0 V at ``tt``, half the tail each
+   * - ``push``
+     - pfet_01v8, 0.5 um
+     - three units of ``load_diode``
+   * - ``sink_diode``, ``sink``
+     - nfet_01v8, 0.5 um
+     - the diode at g_m / I_D of 12 at ``tt``, half the tail, and the sink three units of it
    * - ``pass_device``, ``replica``
      - pfet_01v8, 0.35 um
      - fingers of at most 5 um, the replica one of them
@@ -146,7 +155,7 @@ The switch bank
 ---------------
 
 ``fusref size`` sizes the DAC's switch bank before the buffer, and the buffer's search runs on that bank.
-The plates left unsettled at each decision instant may move the top plate by at most ``settle_target``, 0.25 LSB, at every one of the fifteen conditions.
+The plates left unsettled at each decision instant may move the top plate by at most ``settle_target``, 0.1 LSB, at every one of the fifteen conditions.
 The top plate's error at an instant is the sum over the plates of C_k (V_k - V_target) / C_float, with C_float the DAC's capacitance and its top plate's parasitic, and V_target the level of the plate's switch there, ``vref`` or ``vss``.
 
 The sizing integrates the plates' voltages through each edge of the conversions of a set of trial codes.
@@ -183,7 +192,7 @@ The sampling is judged the same way over the sampling window, 165 ns for the des
      - 0.43 fF/um
      - each switch's drain on its plate
    * - ``settle_target``
-     - 0.25 LSB
+     - 0.1 LSB
      - the top plate's error that the plates may leave
 
 A ``[switch.bN]`` table with a device of its own fixes that device, which must have the rule's length and fingers.
@@ -193,65 +202,67 @@ The ground nfets are then raised to their share of the reference pfets.
 A case none of whose devices can widen, at the bound or fixed by the file, is refused with the plate that gives most of it and the condition, the worst case of several.
 A sample that the input gates cannot settle within their bound is reported, not refused.
 
-The bank is sized first with ``vref`` at its level, and again from those widths with ``vref`` drooping after each edge as the model gives it, the least ``vref`` over the conversions that a first candidate ranks worst, for a buffer at the least decap with 25 uA of quiescent current, a tail of 15 uA at ``tt`` and a pass device 1.5 times the rule's, weaker than the search keeps, to 0.8 of the target.
+The bank is sized first with ``vref`` at its level, and again from those widths with ``vref`` drooping after each edge as the model gives it, the least ``vref`` over the conversions that a first candidate ranks worst, for a buffer at the least decap with 25 uA of quiescent current, a tail of 5 uA at ``tt`` and a pass device 1.5 times the rule's, weaker than the search keeps, to 0.8 of the target.
+The droop is taken from ``vref_in`` and so holds the amplifier's static offset, about -6.7 mV at ``sf_cold``, where the reference pfets are near their threshold.
 Each condition's droop is the deeper of its two laws.
 After the search the bank is judged once more with the chosen buffer's droop at the full target, and a miss is refused.
 The reference pfets' gate capacitance with every one of them on and their n-well over the substrate count in C_D.
 
-.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of commit f626b9f
+.. list-table:: The sized bank's worst top-plate error, from ``build/sizing/refbuf.json`` of the commit of the current-mirror amplifier
    :header-rows: 1
 
    * - Condition
      - At a decision instant, LSB
      - At the end of sampling, LSB
    * - ``tt``
-     - -0.0008, ``b9``
+     - -0.0007, ``b9``
      - -0.000, ``b9``
    * - ``ss_hot``
-     - -0.0011, ``b8``
+     - -0.0007, ``b9``
      - -0.001, ``b9``
    * - ``ff_cold``
-     - -0.0005, ``b9``
-     - -0.000, ``b9``
+     - -0.0004, ``b9``
+     - 0.000, ``b9``
    * - ``ff_hot``
-     - -0.0001, ``b8``
-     - 0.000, ``b9``
+     - -0.0001, ``b9``
+     - -0.000, ``b9``
    * - ``ss_cold``
-     - -0.0170, ``b9``
-     - -107.492, ``b9``
+     - -0.0090, ``b9``
+     - -107.561, ``b9``
    * - ``ff_hot_low``
-     - -0.0002, ``b8``
-     - 0.000, ``b9``
+     - -0.0001, ``b9``
+     - -0.000, ``b9``
    * - ``ss_hot_low``
-     - -0.0003, ``b9``
+     - -0.0002, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_low``
      - -0.0005, ``b9``
      - -0.000, ``b9``
    * - ``ss_room_high``
-     - -0.0019, ``b9``
+     - -0.0016, ``b9``
      - -0.016, ``b9``
    * - ``ff_room_low``
      - -0.0002, ``b9``
      - -0.000, ``b9``
    * - ``ff_room_high``
-     - -0.0009, ``b9``
+     - -0.0007, ``b9``
      - -0.000, ``b9``
    * - ``sf_cold``
-     - -0.0791, ``b9``
-     - -63.888, ``b9``
+     - -0.0183, ``b9``
+     - -63.925, ``b9``
    * - ``sf_hot``
-     - -0.0003, ``b9``
-     - 0.000, ``b9``
-   * - ``fs_cold``
-     - -0.0030, ``b9``
-     - -29.653, ``b9``
-   * - ``fs_hot``
      - -0.0002, ``b9``
      - -0.000, ``b9``
+   * - ``fs_cold``
+     - -0.0021, ``b9``
+     - -29.674, ``b9``
+   * - ``fs_hot``
+     - -0.0001, ``b9``
+     - -0.000, ``b9``
 
-Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the buffer's droop slows the reference pfets most.
-The bank that results is wide, 351 um for the reference pfet of bit 9, 151 um for bit 8 and 71 um for bit 7, because the buffer's droop at the cold conditions, which are out of its reach (section Out of reach), is deep.
+Every condition settles within the target at its decision instants, ``sf_cold`` closest, where the buffer's droop and the amplifier's static offset of -6.7 mV slow the reference pfets most.
+The target is 0.1 LSB, since at 0.25 LSB the bank, 120 to 152 um for bit 9, left ``vref`` 2.4 mV low at the first decisions of each conversion at ``sf_cold`` in ngspice, and at 0.15 LSB, 263 um for bit 9, 1.06 mV, against the row's 0.98 mV, in own ``signoff sim`` runs of the five corners on an earlier state of this design.
+The bank that results is wide, 400 um for the reference pfet of bit 9, at the bound, 253 um for bit 8 and 88 um for bit 7.
 The sample misses at the cold 1.62 V conditions, by 107.5 LSB at ``ss_cold``, 63.9 LSB at ``sf_cold`` and 29.7 LSB at ``fs_cold``, where the input gate hardly conducts for an input of 0.85 to 0.9 V (Load model, Device tables).
 In sizing runs outside CI with the drains at 1 fF/um and an earlier bank, input gates of up to 394 um met the target there, and their drains so loaded the plates that ``vref`` charges that the best candidate drew 161.1 uA at its worst condition, and 151.3 uA with the gates at 40 um, so the gates stop at 10 um.
 The converter's codes at those conditions carry the sample's error, while the rows of the specification, which measure ``vref``, do not see it.
@@ -263,14 +274,13 @@ The search
 
 1. The decap runs from the droop bound up by a factor of 1.4 while it fits the area bound.
    The quiescent current of the pass device takes 30, 40 and 50 uA, and the pass device 1.5 and 2 times the width of the rule in step 3.
-   A run with 20 uA and with the rule's own width as well found no candidate of those within 150 uA that holds every held row.
 2. For each of the 12 triples the least tail current that keeps the worst error at every held row within the target is found on a geometric grid of eight tails, refined twice.
    The model runs the conversions that a first candidate, at 30 uA of quiescent current, a tail of 40 uA and 1.5 times the rule's width, ranked worst at any held row, three at each row for each input, at every row and for every triple at once.
    Each candidate runs first on the one conversion a row that ranked worst, and on the rest only where it meets the target there, which gives the same answer, since a miss on a subset is a miss.
    A candidate whose operating point the model cannot find at some condition is left out, the search goes on with the next tail, and the report counts the candidates left out by condition.
    A search in which no candidate tried has an operating point at every condition is refused, naming the conditions.
 3. Each tail gives one candidate by rule.
-   The rule's pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every sign-off corner, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, 0.15 V above the tail node, and the triple widens it.
+   The rule's pass device is as narrow as carries the estimated peak current I_q + 0.75 Q omega_c at every held row, in saturation, V_SD of at least 2 I_D / g_m plus 50 mV, and within the amplifier's swing, the gate 0.2 V above ``vss``, and the triple widens it.
    R1, with the replica's own 1 / g_m in series, is as large as keeps p2 at 1.02 times the pole ratio at every row and both loads, the minimum load with the DAC on ``vss`` and the maximum with a 20 uA sink, since the ratio falls as R1 squared, and never below 2 kohm.
 4. A candidate is kept only if its predicted active current meets 150 uA at every row and its pole ratio holds.
 5. The kept candidates are taken in order of their worst current.
@@ -284,7 +294,7 @@ The search
 The sizing at the 25 rows, the switch bank's with it, took 258.1 s of processor on one core in ``benches/speed.py``'s run on commit f626b9f, with another bench on other cores, against the 3 minutes that the architecture allows, which it passes by 78 s, and the CI budget counts it (Reference buffer and switch bank, section CI budget).
 Every case of the search runs every condition, so no condition is left out for time.
 
-The active current of a condition is the bias generator's two branches, the tail, the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
+The active current of a condition is the bias generator's two branches, the amplifier's three tails (the tail, the turn mirror's copy of half of it and the push pfet's three halves), the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
 The sleep drift integrates the leakage of the pass device up and of the bleeders down over the sleep, from the tables at V_GS of 0.
 The sleep current sums the leakage of the devices that are off with a supply across them.
 A device longer than the tables go, the bias generator's pfets at 4 um, is taken at the tables' longest length of 1 um, an upper bound.
@@ -292,19 +302,24 @@ A device longer than the tables go, the bias generator's pfets at 4 um, is taken
 Out of reach
 ------------
 
-At ``ss_cold``, ``sf_cold`` and ``fs_cold``, 1.62 V and -40 C, the error target is out of reach of this topology within the pole rule and the current limit.
-At ``sf_cold`` a pfet_01v8 of 0.35 um carries 1.1 uA/um at a V_SG of 1.2 V and 0.16 uA/um at 1.1 V, by the tables, against 6.5 uA/um at 1.2 V at ``tt``.
-The amplifier pulls the pass gate no lower than its tail node, 0.28 V there, so the pass device has about 1.2 V of V_SG at most, little above its quiescent V_SG.
-A pass device wide enough to carry the edge's current at that V_SG loads the gate with so much C_gate that the pole rule, p2 at least 4.5 times the crossover for an overdamped loop (DR1), leaves a small R1 and a small G_m.
-The rows that miss stay open with their figures in ``signoff/pending``, and the design file lists the three conditions under ``out_of_reach``.
-At ``ss_cold`` and ``fs_cold`` the sizing's model reads high against ngspice, -1.312 and -0.607 mV under ngspice's law where ``make crossings`` on commit f626b9f reads 0.779 and 0.397 mV, within the 0.98 mV row, so only ``sf_cold`` misses the row in ngspice.
+At ``ss_cold``, ``sf_cold`` and ``fs_cold``, 1.62 V and -40 C, the sizing's model misses its error target of 0.635 mV, and the design file lists them under ``out_of_reach``, so the sizing runs and reports them without holding them.
+The model reads -0.859, -0.933 and -0.625 mV there under ngspice's law and -1.136, -1.126 and -0.913 mV under the kit's (section Result for the default design).
+Sign-off reads 0.799 mV at ``sf_cold`` on ``sar``, within the 0.98 mV row, where the model with the calibration reads 0.973 mV, a fifth high (Load model, Against the conversion benches).
+The model's wake at these conditions takes up to 2.495 us into the target's band, where ngspice's wake at ``sf_cold`` settles in 1.412 us.
+In an own run of ``fusref size`` on an earlier state of this design with ``sf_cold`` held under ngspice's law, the rule's pass device at ``sf_cold``, 45 to 69 um, took R1 to its floor of 2 kohm by the pole rule, and no candidate came within 150 uA, the least at 204.5 uA.
+
+At ``sf_cold`` a pfet_01v8 of 0.35 um carries 1.1 uA/um at a V_SG of 1.2 V and 10.3 uA/um at 1.42 V, with 0.57 V of V_SD, by the tables, against 6.7 uA/um at 1.2 V at ``tt``.
+The current-mirror amplifier pulls the pass gate to within about 0.2 V of ``vss``, so the pass device has up to 1.42 V of V_SG there.
+The five-transistor amplifier before it drove the gate from the output side of its pair and pulled it no lower than its tail node, 0.28 V there, which left about 1.2 V, little above the quiescent V_SG.
 
 ``ss_hot`` is held under the kit's law and not under ngspice's.
-There the tail's slew of the pass gate binds, and in a run of ``fusref size`` outside CI with ``ss_hot`` held under both laws and quiescent currents of 20 to 50 uA the least current was 159.6 uA at ``fs_hot/kit``, with 50 uA of quiescent current, a tail of 24.4 uA and the pass device 1.5 times the rule's, past the limit.
-ngspice keeps res_xhigh_po at its 27 C value there, so its R1 and its bias lack the kit's fall of a fifth at 125 C, and the sign-off figure at ``ss_hot``, which CI still holds to the 0.98 mV row, is the pessimistic one; silicon follows the kit's law, under which the sizing holds the target.
+The model reads -0.980 mV there under ngspice's law, and sign-off reads 0.744 mV, within the row.
+ngspice keeps res_xhigh_po at its 27 C value there, so its R1 and its bias lack the kit's fall of a fifth at 125 C, and the sign-off figure at ``ss_hot`` is the pessimistic one; silicon follows the kit's law, under which the sizing holds the target.
+A run with ``ss_hot`` held under both laws has not been made with the current-mirror amplifier.
 
-The attempts below are own runs of the model on candidates built by the sizing's rule, all 25 rows with the layout allowance, not kept in the repository, with the model before it solved the replica's diode at each step, which read 30 to 40 % low at the hot corners (Load model, Loop model).
-The worst error is |e| over the conversions that a first candidate ranked worst, and the current the worst row's.
+The first five attempts below are own runs of the model on candidates built by the sizing's rule for the five-transistor amplifier, all 25 rows with the layout allowance, not kept in the repository, with the model before it solved the replica's diode at each step, which read 30 to 40 % low at the hot corners (Load model, Loop model).
+Their worst error is |e| over the conversions that a first candidate ranked worst, and the current the worst row's.
+The last four are own ``signoff sim`` runs of ``sar`` and ``wake`` in ngspice with the current-mirror amplifier, the current the sizing's prediction at its worst row.
 
 .. list-table:: Attempts at the cold conditions
    :header-rows: 1
@@ -333,10 +348,26 @@ The worst error is |e| over the conversions that a first candidate ranked worst,
      - 0.77 mV and 0.51 mV at ``sf_cold/kit``
      - 130.2 and 128.5 uA
      - meets at 2.3, where the loop rings, against the overdamped loop of DR1
+   * - the current-mirror amplifier, push and sink one unit of their diodes, in the netlist of commit f626b9f by hand
+     - 0.891 mV at ``sf_cold``, 0.155 mV at ``tt`` and 0.517 mV at ``ss_hot``, waking in 1.41 us at ``sf_cold``
+     - 104.6 uA at ``tt`` in ngspice
+     - meets in ngspice, but sized again the amplifier's two tails left the least candidate at 176.5 uA
+   * - push and sink three units, the tail a third, the bank at a target of 0.25 LSB, 120 um for bit 9
+     - 2.37 mV at ``sf_cold`` and no wake within 5.5 us, 0.80 mV at ``ss_hot``
+     - 124.9 uA
+     - the reference pfets at ``sf_cold`` leave ``vref`` low at the first decisions; the same buffer with the bank of f626b9f, 350 um for bit 9, woke there in 1.41 us
+   * - the same with the bank at 0.15 LSB, 263 um for bit 9
+     - 1.06 mV at ``sf_cold``
+     - 125.8 uA
+     - misses the row by 8 %
+   * - the same with the bank at 0.1 LSB, 400 um for bit 9
+     - 0.815 mV at ``sf_cold``
+     - 130.0 uA
+     - meets every row at the five corners, and the committed design is this one sized again
 
+The current-mirror amplifier with outputs of three units won, since its gate reaches near ``vss`` where the pass device's threshold is highest.
+With three units the tail is a third of the gate's drive, and the amplifier draws three of these smaller tails, about what the five-transistor amplifier drew for the same drive, where outputs of one unit draw two full tails.
 With the bleeder and the replica's sink on the flat source and the tail on the constant-gm cell, the sizing below meets every held row within the aim of 140 uA.
-With the same model and ``ss_hot`` held under both laws, the least current was 159.6 uA with the bleeder on the flat source and 163.5 uA with it on the constant-gm cell, in two runs of ``fusref size``, so the flat source takes the bleeder's share.
-The next step for the cold conditions is an output stage that pulls the pass gate near ``vss``, such as an nfet mirror of the pair's current, which no attempt here tried.
 
 Result for the default design
 -----------------------------
@@ -349,23 +380,23 @@ These figures come from ``python3 -m fusref size designs/sar10.toml``, the comma
    * - Figure
      - Value
    * - C_D
-     - 78.6 pF, 20.5 pF of MiM over 58.2 pF of gate capacitance, 11634 um2
+     - 79.9 pF, 20.8 pF of MiM over 59.1 pF of gate capacitance, 11817 um2
    * - bias block
      - 9.06 uA, the constant-gm cell at 2.5 uA a branch with 31.4 kohm of res_xhigh_po 0.69 um by 9.95 um, and the flat source at 1.04 uA with 502 kohm, 0.69 um by 159.26 um
    * - tail and pass device's quiescent current
-     - 20.61 uA from the constant-gm cell and 40.0 uA from the flat source
+     - 8.41 uA from the constant-gm cell, so the amplifier draws 25.2 uA, and 30.0 uA from the flat source
    * - replica
-     - 5.00 uA
+     - 6.00 uA
    * - pass device
-     - 37.36 um in 8 fingers, twice the rule's width
+     - 24.50 um in 5 fingers, twice the rule's width
    * - R1
-     - 24.4 kohm, res_xhigh_po 0.69 um by 7.73 um
+     - 31.1 kohm, res_xhigh_po 0.69 um by 9.86 um
    * - boost
-     - 1.5 times the tail, bleeder and replica for 0.70 us typical, 31 uA of tail and 60 uA of sink
+     - 2 times the tail, bleeder and replica for 1.00 us typical, 17 uA of tail and 60 uA of sink
    * - peak pass-device current
-     - 283 uA, at ``ss_hot/kit``
+     - 304 uA, at ``ff_room_high``
 
-C_D counts the 0.792 pF that the switch bank's reference pfets put on ``vref``.
+C_D counts the 1.016 pF that the switch bank's reference pfets put on ``vref``.
 Every device with its W, L and fingers is in Reference buffer and switch bank, section Devices.
 
 .. list-table:: Predicted figures by row, from the same run
@@ -381,238 +412,238 @@ Every device with its W, L and fingers is in Reference buffer and switch bank, s
      - Sleep drift (mV)
      - Wake (us)
    * - ``tt``
-     - 3.60
-     - 7.28
-     - 6.02, 4.99
-     - -0.329
-     - -0.73
-     - 82.4
+     - 3.49
+     - 6.95
+     - 7.25, 5.50
+     - -0.320
+     - 0.10
+     - 78.1
      - -0.18
-     - 1.245
+     - 1.328
    * - ``ss_hot``
-     - 2.62
-     - 5.19
-     - 7.31, 5.49
-     - -1.025
+     - 2.64
+     - 5.17
+     - 8.49, 5.69
+     - -0.980
      - -0.22
-     - 76.8
-     - -19.98
+     - 75.3
+     - -19.69
      - 2.412
    * - ``ff_cold``
-     - 4.31
-     - 8.91
-     - 5.83, 4.76
-     - -0.069
-     - -0.80
-     - 93.6
+     - 4.58
+     - 9.31
+     - 6.49, 5.05
+     - -0.082
+     - 1.44
+     - 86.6
      - -0.01
-     - 1.245
+     - 1.328
    * - ``ff_hot``
      - 3.81
-     - 8.02
-     - 6.05, 5.06
-     - -0.168
-     - 0.91
-     - 102.3
-     - -41.64
-     - 1.412
+     - 7.89
+     - 7.43, 5.36
+     - -0.176
+     - 7.73
+     - 101.4
+     - -41.10
+     - 1.578
    * - ``ss_cold``
-     - 3.05
-     - 5.96
-     - 7.17, 5.53
-     - -1.312
-     - -2.52
-     - 71.8
-     - -0.00
-     - 2.495
+     - 3.04
+     - 5.84
+     - 7.72, 5.58
+     - -0.859
+     - -6.43
+     - 66.2
+     - -0.01
+     - 2.412
    * - ``ff_hot_low``
-     - 3.55
-     - 7.47
-     - 6.82, 5.46
-     - -0.283
-     - 0.23
-     - 100.1
-     - -41.66
-     - 0.995
+     - 3.34
+     - 6.92
+     - 8.56, 5.88
+     - -0.308
+     - 0.18
+     - 99.1
+     - -41.06
+     - 1.495
    * - ``ss_hot_low``
-     - 3.43
-     - 7.27
-     - 6.88, 5.56
-     - -0.307
-     - -0.21
-     - 101.5
-     - -21.31
-     - 0.995
+     - 3.33
+     - 6.95
+     - 8.42, 6.32
+     - -0.372
+     - -1.79
+     - 99.8
+     - -20.99
+     - 1.495
    * - ``ss_room_low``
-     - 4.02
-     - 8.43
-     - 6.08, 4.93
-     - -0.150
-     - -0.86
-     - 96.5
+     - 3.85
+     - 7.95
+     - 7.33, 5.64
+     - -0.174
+     - -1.22
+     - 91.2
      - -0.12
      - 0.995
    * - ``ss_room_high``
-     - 3.06
-     - 6.01
-     - 6.43, 4.92
-     - -0.565
-     - -0.82
-     - 74.2
+     - 3.13
+     - 6.06
+     - 7.39, 5.20
+     - -0.539
+     - -0.21
+     - 70.1
      - -0.11
-     - 1.328
+     - 1.412
    * - ``ff_room_low``
-     - 4.25
-     - 8.84
-     - 5.71, 4.96
-     - -0.116
-     - -0.60
-     - 94.7
-     - -0.29
-     - 0.995
+     - 4.28
+     - 8.76
+     - 6.78, 5.18
+     - -0.128
+     - 0.37
+     - 90.1
+     - -0.28
+     - 1.495
    * - ``ff_room_high``
-     - 3.14
-     - 6.14
-     - 6.36, 4.63
-     - -0.487
-     - -0.54
-     - 72.9
+     - 3.24
+     - 6.23
+     - 7.31, 4.70
+     - -0.421
+     - 1.43
+     - 69.4
      - -0.27
-     - 1.328
+     - 1.495
    * - ``sf_cold``
-     - 2.85
-     - 5.53
-     - 7.76, 5.49
-     - -2.805
-     - -2.65
-     - 69.0
+     - 3.20
+     - 6.11
+     - 7.47, 5.30
+     - -0.933
+     - -6.68
+     - 64.3
      - -0.01
      - 2.495
    * - ``sf_hot``
-     - 3.60
-     - 7.57
-     - 6.28, 4.85
-     - -0.209
-     - 0.68
-     - 100.1
-     - -54.33
-     - 1.495
+     - 3.62
+     - 7.50
+     - 7.66, 5.78
+     - -0.215
+     - 6.01
+     - 99.8
+     - -53.54
+     - 1.745
    * - ``fs_cold``
-     - 3.14
-     - 6.13
-     - 6.62, 4.71
-     - -0.607
-     - -1.87
-     - 73.6
-     - -0.00
+     - 3.27
+     - 6.27
+     - 7.22, 5.58
+     - -0.625
+     - -5.05
+     - 67.5
+     - -0.01
      - 0.995
    * - ``fs_hot``
-     - 3.80
-     - 8.06
-     - 6.24, 5.38
-     - -0.231
-     - -0.08
-     - 104.6
-     - -16.09
-     - 0.995
+     - 3.52
+     - 7.33
+     - 8.04, 6.08
+     - -0.283
+     - -0.21
+     - 102.1
+     - -15.95
+     - 1.495
    * - ``ss_hot/kit``
-     - 3.24
-     - 6.43
-     - 7.45, 5.90
-     - -0.559
-     - -0.23
-     - 100.2
-     - -19.98
-     - 0.995
+     - 3.31
+     - 6.48
+     - 8.66, 6.49
+     - -0.621
+     - -1.58
+     - 98.6
+     - -19.68
+     - 1.495
    * - ``ff_cold/kit``
-     - 4.10
-     - 8.46
-     - 5.42, 4.59
-     - -0.112
-     - -0.72
-     - 80.6
+     - 4.11
+     - 8.36
+     - 6.23, 4.59
+     - -0.092
+     - 1.80
+     - 74.5
      - -0.01
-     - 1.412
+     - 1.495
    * - ``ff_hot/kit``
      - 4.50
-     - 9.46
-     - 6.40, 5.03
-     - -0.067
-     - 0.95
-     - 130.8
-     - -41.64
-     - 1.245
+     - 9.32
+     - 7.69, 6.00
+     - -0.089
+     - 6.53
+     - 130.1
+     - -41.09
+     - 1.495
    * - ``ss_cold/kit``
-     - 2.69
-     - 5.25
-     - 6.88, 5.14
-     - -1.539
-     - -2.36
-     - 61.6
-     - -0.00
+     - 2.93
+     - 5.63
+     - 6.80, 4.83
+     - -1.136
+     - -5.76
+     - 56.7
+     - -0.01
      - 2.495
    * - ``ff_hot_low/kit``
-     - 4.24
-     - 8.92
-     - 7.01, 5.73
-     - -0.139
-     - 0.29
-     - 128.1
-     - -41.66
-     - 0.995
+     - 4.16
+     - 8.62
+     - 8.40, 6.70
+     - -0.177
+     - -1.28
+     - 127.4
+     - -41.05
+     - 1.495
    * - ``ss_hot_low/kit``
-     - 4.31
-     - 9.14
-     - 6.66, 5.78
-     - -0.141
-     - -0.19
-     - 130.0
-     - -21.31
-     - 0.995
+     - 3.92
+     - 8.19
+     - 8.67, 7.09
+     - -0.205
+     - -3.25
+     - 128.4
+     - -20.98
+     - 1.495
    * - ``sf_cold/kit``
-     - 2.66
-     - 5.17
-     - 7.11, 4.88
-     - -3.494
-     - -2.42
-     - 59.0
+     - 2.73
+     - 5.21
+     - 7.44, 5.05
+     - -1.126
+     - -6.15
+     - 55.0
      - -0.01
-     - 2.578
+     - 2.495
    * - ``sf_hot/kit``
-     - 4.24
-     - 8.92
-     - 6.61, 5.22
-     - -0.092
-     - 0.72
-     - 128.3
-     - -54.33
-     - 1.245
+     - 4.20
+     - 8.70
+     - 8.01, 6.19
+     - -0.126
+     - 4.78
+     - 128.4
+     - -53.53
+     - 1.495
    * - ``fs_cold/kit``
-     - 2.81
-     - 5.49
-     - 6.27, 4.91
-     - -0.927
-     - -1.85
-     - 63.1
-     - -0.00
+     - 2.67
+     - 5.12
+     - 7.63, 4.84
+     - -0.913
+     - -4.74
+     - 57.9
+     - -0.01
      - 2.412
    * - ``fs_hot/kit``
-     - 4.29
-     - 9.08
-     - 6.83, 5.61
-     - -0.134
-     - -0.05
-     - 133.5
-     - -16.09
-     - 0.995
+     - 4.12
+     - 8.60
+     - 8.42, 6.50
+     - -0.183
+     - -1.68
+     - 130.9
+     - -15.94
+     - 1.495
 
 The ramp and the sine give the same worst error at every row to the digits shown, so the table gives one.
 The wake is the worst of the wakes after the sleep, from 0 V and from ``vdd``, at both ends of the one-shot's span, into the band of the error target.
-The worst held error is -0.565 mV at ``ss_room_high``, and ``ss_hot/kit`` reads -0.559 mV, against the target of 0.635 mV.
-The largest active current is 133.5 uA at ``fs_hot/kit``, within the aim of 140 uA and the limit of 150 uA.
-The rows out of reach read -1.025 mV at ``ss_hot``, -1.312 and -1.539 mV at ``ss_cold`` and ``ss_cold/kit``, -2.805 and -3.494 mV at ``sf_cold`` and ``sf_cold/kit``, and -0.607 and -0.927 mV at ``fs_cold`` and ``fs_cold/kit``, and their wakes take up to 2.578 us into the target's band.
-The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, and the largest is -2.65 mV at ``sf_cold``.
-The sleep drift is downwards at every row, the bleeders leaking more than the pass device, and the sleep current is at most 2.62 nA, at ``sf_hot``.
+The worst held error is -0.621 mV at ``ss_hot/kit``, and ``ss_room_high`` reads -0.539 mV, against the target of 0.635 mV.
+The largest active current is 130.9 uA at ``fs_hot/kit``, within the aim of 140 uA and the limit of 150 uA.
+The rows out of reach read -0.980 mV at ``ss_hot``, -0.859 and -1.136 mV at ``ss_cold`` and ``ss_cold/kit``, -0.933 and -1.126 mV at ``sf_cold`` and ``sf_cold/kit``, and -0.625 and -0.913 mV at ``fs_cold`` and ``fs_cold/kit``, and their wakes take up to 2.495 us into the target's band.
+The offset is V_q against ``vref_in``, the static error of the model's amplifier without mismatch, from the push pfet and the sink working at other voltages than their diodes, and the largest are +7.73 mV at ``ff_hot`` and -6.68 mV at ``sf_cold``.
+The sleep drift is downwards at every row, the bleeders leaking more than the pass device, and the sleep current is at most 2.12 nA, at ``sf_hot``.
 
 Every condition
 ---------------

@@ -33,6 +33,16 @@ MIRROR_GM_ID = 8.0
 # the load's diode at the pass device's V_SG at tt, so that both sides of the mirror see one V_SD
 LOAD_KIND = PFET
 LOAD_VSG = 1.0
+# the pfet mirror that turns the pulling side towards the sink, at the least pfet length so that its lag stays well
+# below the push mirror's, which the calibration's fit of one mirror lag assumes
+TURN_LENGTH = 0.35
+# the nfet mirror that pulls the pass gate down, near weak inversion so that it stays saturated to within about
+# 0.2 V of vss
+SINK_LENGTH = 0.5
+SINK_GM_ID = 12.0
+# the push pfet and the sink nfet are this many units of their diodes, so the tail is a third of the gate's drive and
+# the amplifier draws 1.5 + OUTPUT_RATIO / 2 tails
+OUTPUT_RATIO = 3
 # the constant-gm cell's nfets near weak inversion, where its current follows U_T / R and not 1 / (mu R^2):
 # over the conditions with the kit's tc it spans 0.60 to 1.99 times tt, against 0.49 to 3.24 at gm/Id 8
 BIAS_GM_ID = 18.0
@@ -229,9 +239,11 @@ class Setting:
         typical_cell = library.bias(self.typical, parts)
         self.resistance = typical_cell.resistance(self.typical.vdd, BIAS_CURRENT)
         self.input_density = density(nfet, INPUT_LENGTH, INPUT_GM_ID, 0.4)
+        self.sink_density = density(nfet, SINK_LENGTH, SINK_GM_ID, 0.4)
         # the load's diode at the pass device's V_SG, so that both sides of the mirror see one V_SD
         load = library.table(LOAD_KIND, self.typical)
         self.load_density = float(load.current(LOAD_LENGTH, LOAD_VSG, LOAD_VSG))
+        self.turn_density = float(load.current(TURN_LENGTH, LOAD_VSG, LOAD_VSG))
         self.bias, self.resistor_factor = [], []
         for condition in self.conditions:
             law = condition.law == "kit" if temperature_coefficient is None else temperature_coefficient
@@ -258,7 +270,8 @@ class Setting:
             follower = library.follower(condition)
             half = self.input_density * scale
             self.tail_node.append(follower.source(INPUT_LENGTH, design.vref, half))
-            floors.append(self.pair(n, condition, index, half, vsg))
+            turn = diode_vgs(load, TURN_LENGTH, self.turn_density * scale)
+            floors.append(self.pair(n, load, condition, index, half, vsg, turn, self.sink_density * scale))
         passes = [library.table(PASS_KIND, c) for c in self.conditions]
         self.curves = (
             model.Surface(0.0, GRID_STEP, 0.0, SURFACE_STEP,
@@ -305,7 +318,11 @@ class Setting:
         devices = {
             "input_pair": device(NFET, choices.tail / 2 / self.input_density, INPUT_LENGTH, 2),
             "tail": device(NFET, choices.tail / float(nfet.current(MIRROR_LENGTH, bias.vgs, 0.3)), MIRROR_LENGTH),
-            "load_mirror": device(LOAD_KIND, choices.tail / 2 / self.load_density, LOAD_LENGTH, 2),
+            "load_diode": device(LOAD_KIND, choices.tail / 2 / self.load_density, LOAD_LENGTH),
+            "push": device(LOAD_KIND, choices.tail / 2 / self.load_density, LOAD_LENGTH, OUTPUT_RATIO),
+            "turn_mirror": device(LOAD_KIND, choices.tail / 2 / self.turn_density, TURN_LENGTH, 2),
+            "sink_diode": device(NFET, choices.tail / 2 / self.sink_density, SINK_LENGTH),
+            "sink": device(NFET, choices.tail / 2 / self.sink_density, SINK_LENGTH, OUTPUT_RATIO),
             "pass_device": passing,
             "replica": replica,
             "replica_sink": device(NFET, replica_current / sink_per_um, MIRROR_LENGTH),
@@ -327,16 +344,21 @@ class Setting:
                     "replica": replica_current}
         return Buffer(choices, devices, currents, resistors, split_decap(design, choices.decap))
 
-    def pair(self, nfet, condition, index, half, vsg):
-        """Shares of the nominal tail current in the pulling and the pushing input nfet, over the gate's V_SG and
-        vref_in - vref.
+    def pair(self, nfet, load, condition, index, half, vsg, turn, sink):
+        """Currents that pull the pass gate down and push it up, as multiples of the nominal tail current, over the
+        gate's V_SG and vref_in - vref.
 
-        The tail node sits where the two nfets together carry what the tail's
-        own nfet gives there: the pulling one with its drain on the pass gate,
-        which needs more V_GS as the gate nears the node, and its twin with its
-        drain on the load's diode.  Both take the body effect that the
-        follower table shows at the balanced pair, since the tables hold the
-        body at the source.
+        The tail node sits where the two input nfets together carry what the
+        tail's own nfet gives there, each with its drain on a pfet diode.
+        Both take the body effect that the follower table shows at the
+        balanced pair, since the tables hold the body at the source.  The
+        push pfet mirrors the twin's diode, OUTPUT_RATIO to one.  The pulling
+        nfet's current reaches the gate through two mirrors: a pfet copy of
+        its diode, whose drain sits at the V_GS of the sink's diode and not at
+        the diode's own V_SD, and the nfet sink, OUTPUT_RATIO units of its
+        diode, which leaves saturation as the gate nears vss.  vsg and turn
+        are the V_SG of the two pfet diodes and sink the sink diode's balanced
+        current per um.
         """
         design = self.design
         follower = self.library.follower(condition)
@@ -350,7 +372,7 @@ class Setting:
 
         def currents(node):
             pulling = nfet.current(INPUT_LENGTH, np.clip(design.vref - node - body, 0.0, GRID_END),
-                                   np.clip(condition.vdd - gate - node, 0.0, GRID_END))
+                                   np.clip(condition.vdd - turn - node, 0.0, GRID_END))
             twin = nfet.current(INPUT_LENGTH, np.clip(design.vref - difference - node - body, 0.0, GRID_END),
                                 np.clip(condition.vdd - vsg - node, 0.0, GRID_END))
             return pulling, twin
@@ -361,15 +383,28 @@ class Setting:
                 / float(nfet.current(MIRROR_LENGTH, bias, 0.3))
             return pulling + twin - tail
 
-        low = np.full(np.broadcast(gate, difference).shape, -0.5)
+        low = np.full(difference.shape, -0.5)
         high = np.full(low.shape, design.vref)
         for _ in range(PAIR_ROUNDS):
             middle = (low + high) / 2
             above = excess(middle) > 0
             low, high = np.where(above, middle, low), np.where(above, high, middle)
         pulling, twin = currents((low + high) / 2)
+        balanced = diode_vgs(nfet, SINK_LENGTH, sink)
+        copy = float(load.current(TURN_LENGTH, turn, condition.vdd - balanced)) \
+            / float(load.current(TURN_LENGTH, turn, turn))
+        # the sink diode's V_GS at the current that the pulling side gives it, which sets how near vss the sink
+        # stays saturated; a share too small for the table's rising part takes the least current it holds
+        carried = np.maximum(sink * 2 * pulling / total * copy, nfet.current(SINK_LENGTH, 0.3, 0.3))
+        sink_vgs = nfet.vgs_at(SINK_LENGTH, carried, balanced)
+        for _ in range(2):
+            sink_vgs = nfet.vgs_at(SINK_LENGTH, carried, sink_vgs)
+        floor = nfet.current(SINK_LENGTH, sink_vgs, np.clip(condition.vdd - gate, 0.0, GRID_END)) \
+            / nfet.current(SINK_LENGTH, sink_vgs, sink_vgs)
         # rows of vref_in - vref, columns of the gate's V_SG, as model.Surface holds them
-        return pulling / total, twin / total
+        shape = np.broadcast(gate, difference).shape
+        return (np.broadcast_to(OUTPUT_RATIO * pulling / total * copy * floor, shape),
+                np.broadcast_to(OUTPUT_RATIO * twin / total, shape))
 
     def along(self, current, values, want):
         """values at the V_GS of the fine grid where the rising current equals `want`, geometric in the current."""
@@ -391,13 +426,12 @@ class Setting:
             devices, choices = buffer.devices, buffer.choices
             for index, condition in enumerate(self.conditions):
                 tail = choices.tail * self.tail_scale[index]
-                pair = devices["input_pair"]
                 replica = devices["replica"]
                 current = buffer.currents["replica"] * self.sink_scale[index]
                 bias = self.along(self.replica_current[index], self.fine, current / replica.w)
                 boosted = self.along(self.replica_current[index], self.fine, current * choices.boost / replica.w)
-                drains = design.sizing.drain_capacitance * 1e-6 * (pair.w + devices["load_mirror"].w
-                                                                   + devices["power_down"].w)
+                drains = design.sizing.drain_capacitance * 1e-6 * sum(devices[name].w * devices[name].count
+                                                                      for name in ("sink", "push", "power_down"))
                 c_gate = drains
                 c_out = buffer.decap["mim"] * self.mim_factor[index] + buffer.decap["mos"] * self.gate_factor[index] \
                     + allowance

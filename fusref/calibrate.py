@@ -343,11 +343,13 @@ def transconductance(frequency, response):
 def mirror_fit(frequency, response):
     """(gate pole in rad/s, mirror lag in s, worst residual in degrees) of a transconductance's phase.
 
-    Half of the amplifier's drive reaches the pass gate at once and half
-    through the load mirror, so the phase lag is taken as atan(omega / p_g) +
-    atan(omega tau) - atan(omega tau / 2), fitted by least squares over the
-    points whose lag lies between the bounds of MIRROR_PHASE.  A lag that
-    fits no better than LAG_FLOOR reads as 0 and p_g as the one-pole p2.
+    Half of the amplifier's drive reaches the pass gate through the push
+    pfet's mirror and half through the turn and sink mirrors, whose lag is
+    taken as none since their nodes are several times faster, so the phase
+    lag is taken as atan(omega / p_g) + atan(omega tau) - atan(omega tau /
+    2), fitted by least squares over the points whose lag lies between the
+    bounds of MIRROR_PHASE.  A lag that fits no better than LAG_FLOOR reads
+    as 0 and p_g as the one-pole p2.
     """
     frequency, response = checked_response(frequency, response, "transconductance")
     omega = 2 * math.pi * frequency

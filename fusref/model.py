@@ -115,11 +115,12 @@ class Surface:
 class Loop:
     """The reference loop at each of its rows, a condition or a condition and a candidate.
 
-    The input pair steers its tail current with the error: its output side
-    pulls the pass gate down and the mirror of its other side pushes it up,
-    the pushing pfet giving less as it nears vdd, a curve of the gate's V_SG.
-    The shares of the two sides are surfaces of the gate's V_SG and of
-    vref_in - vref, solved from the tables for where the tail node sits; with
+    The input pair steers its tail current with the error: a mirror of its
+    output side pulls the pass gate down and the mirror of its other side
+    pushes it up, the pushing pfet giving less as it nears vdd, a curve of
+    the gate's V_SG.  The shares of the two sides are surfaces of the gate's
+    V_SG and of vref_in - vref, solved from the tables for where the tail
+    node sits and how the sink leaves saturation near vss; with
     no surfaces the pair is a tanh whose small-signal slope is gm1, and the
     pulling side's share a surface of the gate's V_SG and of the tanh.  The
     gate resistor R1 returns the gate to the replica's V_SG, the one at which

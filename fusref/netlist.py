@@ -26,7 +26,7 @@ DIFFUSION = 0.29
 LONGEST = 8.0
 
 REFBUF_PORTS = ["vdd", "vss", "vref_in", "en", "vref", "vref_sense"]
-SIZED = ("input_pair", "tail", "load_mirror", "pass_device", "replica", "replica_sink", "bleeder", "power_down",
+SIZED = ("input_pair", "tail", "load_diode", "push", "turn_mirror", "sink_diode", "sink", "pass_device", "replica", "replica_sink", "bleeder", "power_down",
          "bias_diode", "bias_wide", "bias_mirror", "flat_sense", "flat_follower", "flat_mirror", "flat_diode",
          "flat_switch", "flat_start", "tail_boost", "replica_sink_boost", "bleeder_boost")
 
@@ -313,12 +313,17 @@ def refbuf(design, data, command, resistor_factor=1.0):
     add("tail_boost", parts["tail_boost"], "tail", "nboost", "vss", "vss")
     pair = parts["input_pair"]
     single = Device(pair.kind, pair.w, pair.l, pair.fingers, 1)
-    add("pull", single, "gate", "vref_in", "tail", "vss")
+    add("pull", single, "turn", "vref_in", "tail", "vss")
     add("sense", single, "mirror", "vref_sense", "tail", "vss")
-    load = parts["load_mirror"]
-    single = Device(load.kind, load.w, load.l, load.fingers, 1)
-    add("diode", single, "mirror", "mirror", "vdd", "vdd")
-    add("push", single, "gate", "mirror", "vdd", "vdd")
+    add("diode", parts["load_diode"], "mirror", "mirror", "vdd", "vdd")
+    add("push", parts["push"], "gate", "mirror", "vdd", "vdd")
+    # the pulling side turned through a pfet and an nfet mirror, so the gate swings to near vss
+    turn = parts["turn_mirror"]
+    single = Device(turn.kind, turn.w, turn.l, turn.fingers, 1)
+    add("turn_diode", single, "turn", "turn", "vdd", "vdd")
+    add("turn_copy", single, "sink_bias", "turn", "vdd", "vdd")
+    add("sink_diode", parts["sink_diode"], "sink_bias", "sink_bias", "vss", "vss")
+    add("sink", parts["sink"], "gate", "sink_bias", "vss", "vss")
     schematic.resistor("gate_resistor", "gate", "replica", *resistors["gate_resistor"])
     add("replica", parts["replica"], "replica", "replica", "vdd", "vdd")
     add("replica_sink", parts["replica_sink"], "replica", "nflat", "vss", "vss")

@@ -16,8 +16,8 @@ from . import tables as device_tables
 # candidates of the search
 QUIESCENT = (30e-6, 40e-6, 50e-6)
 DECAP_STEPS = (1.0, 1.4)
-# the pass device's width against the rule's: at the cold low-supply conditions its gate reaches the tail node
-# before the rule's width carries the edge's current, while a wider one needs a smaller R1 for the pole
+# the pass device's width against the rule's: the rule's width carries the estimated peak only with the gate at the
+# end of its swing, while a wider one needs a smaller R1 for the pole
 WIDTHS = (1.5, 2.0)
 # quiescent and tail currents at tt and the widening of the first candidate, whose worst conversions the search runs,
 # and the widening of the droop probe below
@@ -34,8 +34,8 @@ TAIL_GRID = 8
 TAIL_ROUNDS = 3
 TAIL_STEP = 1.005
 # quiescent and tail currents at tt of the buffer whose droop the switch bank is sized against, weaker than the
-# search keeps
-DROOP_PROBE = (25e-6, 15e-6)
+# search keeps; its tail drives the gate with three times its half
+DROOP_PROBE = (25e-6, 5e-6)
 # the share of the settling target that the bank is sized to against the probe's droop, which leaves the rest for
 # the chosen buffer's droop being another
 DROOP_MARGIN = 0.8
@@ -48,7 +48,7 @@ WAKE_CANDIDATES = 4
 
 # the stated figures that stand in until the buffer has a schematic
 SATURATION_MARGIN = 0.05
-SWING_MARGIN = 0.15
+SWING_MARGIN = 0.2
 ONESHOT_CAPACITANCE = 2e-12
 ONESHOT_RESISTOR_WIDTH = 0.35
 MAXIMUM_LOAD_SINK = 20e-6
@@ -256,23 +256,23 @@ def pick_conversions(results, corners, per_condition=SUBSET):
 
 
 def swing_limit(context, index):
-    """Greatest V_SG that the amplifier gives the pass gate at a condition: its input nfet needs SWING_MARGIN of V_DS
-    above the tail node."""
+    """Greatest V_SG that the amplifier gives the pass gate at a condition: its nfet sink needs SWING_MARGIN of
+    V_DS."""
     condition = context.conditions[index]
-    return condition.vdd - context.setting.tail_node[index] - SWING_MARGIN
+    return condition.vdd - SWING_MARGIN
 
 
 def pass_width(context, peak):
-    """Least width of the pass device that gives `peak` A at every corner.
+    """Least width of the pass device that gives `peak` A at every row that the sizing holds.
 
-    At each corner the gate reaches no further than the amplifier's swing,
+    At each row the gate reaches no further than the amplifier's swing,
     and the V_SD is the supply less vref and the droop limit; the device must
     carry the peak there, and in saturation, V_SD >= 2 I / gm + margin.
     """
     if context.saturation_density is None:
         design = context.design
         least = []
-        for index in np.flatnonzero(context.corners):
+        for index in np.flatnonzero(context.held):
             condition = context.conditions[index]
             pfet = context.library.table(circuit.PASS_KIND, condition)
             headroom = condition.vdd - design.vref - design.sizing.droop_limit
@@ -447,7 +447,8 @@ def active_currents(context, buffer):
         bias = context.setting.bias[index].supply
         replica = buffer.currents["replica"] * context.setting.sink_scale[index]
         dac = mean_charge * context.setting.dac_factor[index] / design.conversion_period
-        parts = {"bias": bias, "tail": float(loop.tail[index]), "pass": float(pass_[index]), "replica": replica,
+        # the amplifier draws its tail, the copy of the pulling half and the push pfet's OUTPUT_RATIO halves
+        parts = {"bias": bias, "amplifier": (1.5 + circuit.OUTPUT_RATIO / 2) * float(loop.tail[index]), "pass": float(pass_[index]), "replica": replica,
                  "dac": dac}
         parts["total"] = sum(parts.values())
         out[condition.name] = parts
@@ -491,7 +492,7 @@ def sleep_drift(context, buffer, duration=None, steps=2000):
 
 SLEEP_PATHS = {"pass_device": "vref", "bias_mirror": "vdd", "tail": "vdd", "tail_boost": "vdd", "flat_switch": "vdd",
                "flat_start": "vdd",
-               "replica_sink": "vdd", "replica_sink_boost": "vdd"}
+               "replica_sink": "vdd", "replica_sink_boost": "vdd", "sink": "vdd"}
 
 
 def sleep_current(context, buffer):
@@ -643,9 +644,17 @@ def boost_design(context, buffer):
 
 
 def droop_of(context, buffer, picks):
-    """vref's droop after each edge at every condition, the least over the conversions picked of each load, for
-    the switch bank's sizing."""
+    """vref's droop from vref_in after each edge at every condition, the least over the conversions picked of each
+    load, for the switch bank's sizing.
+
+    The droop counts the amplifier's static offset as well, since the
+    reference pfets see the operating point and not vref_in; at the cold
+    conditions it is several mV below vref_in, where those pfets are near
+    their threshold.
+    """
     loop = context.setting.loop([buffer])
+    v_q, _ = loop.equilibrium()
+    offset = v_q - loop.vref_in
     conditions = len(context.conditions)
     lowest = None
     for item in context.loads:
@@ -658,6 +667,7 @@ def droop_of(context, buffer, picks):
         times, record = model.droop(loop, condition, np.array(item.charge)[condition, conversion],
                                     np.array(item.ceq)[condition, conversion],
                                     np.array(item.tau)[condition, conversion], context.timing, switches)
+        record = record + offset[condition][:, None, None]
         least = record.reshape(conditions, chosen.size, *record.shape[1:]).min(axis=1)
         lowest = least if lowest is None else np.minimum(lowest, least)
     # the deepest of each condition's laws, in the design's order of conditions, which the bank is sized at

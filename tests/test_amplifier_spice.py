@@ -25,9 +25,9 @@ RECORDED = ["start", "quiet", "decided", "tailnode", "gatenode", "gatelow"]
 # Both corners miss. The model follows ngspice's operating point (offset, tail node, pass-gate V_SG) closely and reads
 # the error at the decision instant high; this test runs the tables' loop, not the loop that fusref calibrate gives.
 MISSES = {
-    "tt": "model -267.78 uV against ngspice -142.24 uV (difference -88.3 %): the model's error decays slower than "
+    "tt": "model -265.65 uV against ngspice -98.26 uV (difference -170.4 %): the model's error decays slower than "
           "ngspice's after the edge, which at omega_c t near 6 grows large at the decision instant (DR14)",
-    "ss_hot": "model -477.97 uV against ngspice -307.03 uV (difference -55.7 %), the same slower decay (DR14)",
+    "ss_hot": "model -541.42 uV against ngspice -358.12 uV (difference -51.2 %), the same slower decay (DR14)",
 }
 
 
@@ -130,8 +130,10 @@ def model_edge(context, loop, bench):
 
 
 def instance(name, drain, gate, source, body, part):
+    """One device of a part, or its count of units in parallel where the part is a ratioed mirror's output."""
+    units = f" m={part.count}" if name in ("push", "sink") else ""
     return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{part.kind} w={part.w:.6g} l={part.l:g} "
-            f"nf={part.fingers}")
+            f"nf={part.fingers}{units}")
 
 
 def deck(bench):
@@ -144,12 +146,17 @@ def deck(bench):
              ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-19",
              f"vdd vdd 0 {bench.vdd:g}",
              f"vin vref_in 0 {bench.vref_in:g}",
-             # input pair, the side on vref_in pulling the pass gate down and the side on vref feeding the diode
-             instance("pull", "gate", "vref_in", "tail", "0", devices["input_pair"]),
+             # input pair, the side on vref_in turned onto the pass gate by two mirrors and the side on vref feeding
+             # the push pfet's diode
+             instance("pull", "turn", "vref_in", "tail", "0", devices["input_pair"]),
              instance("sense", "mirror", "vref", "tail", "0", devices["input_pair"]),
              f"itail tail 0 {bench.tail:.9g}",
-             instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_mirror"]),
-             instance("push", "gate", "mirror", "vdd", "vdd", devices["load_mirror"]),
+             instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_diode"]),
+             instance("push", "gate", "mirror", "vdd", "vdd", devices["push"]),
+             instance("turn_diode", "turn", "turn", "vdd", "vdd", devices["turn_mirror"]),
+             instance("turn_copy", "sinkbias", "turn", "vdd", "vdd", devices["turn_mirror"]),
+             instance("sink_diode", "sinkbias", "sinkbias", "0", "0", devices["sink_diode"]),
+             instance("sink", "gate", "sinkbias", "0", "0", devices["sink"]),
              # gate resistor and replica
              f"r1 gate replica {bench.resistance:.9g}",
              instance("replica", "replica", "replica", "vdd", "vdd", devices["replica"]),
@@ -236,3 +243,55 @@ def test_model_error_agrees_with_ngspice(sized, edges, name):
     edge = edges[name]
     assert np.sign(edge.model_error) == np.sign(edge.spice_error), edge.figures()
     assert abs(edge.difference()) <= agreement(sized[0]), edge.figures()
+
+
+# the gate held 0.25 V from each rail with the pair steered by 50 mV, where the sink and the push pfet give their
+# drive near the end of the swing
+DRIVES = (("sf_cold", 0.05, 0.25), ("sf_cold", -0.05, None), ("ff_hot", 0.05, 0.25), ("ff_hot", -0.05, None))
+DRIVE_AGREEMENT = 0.15
+
+
+def drive_deck(bench, difference, gate):
+    """The amplifier alone with an ideal tail, vref_sense below vref_in by difference and the gate held at gate."""
+    devices = bench.devices
+    return "\n".join([
+        f"* the amplifier's drive of a held pass gate at {bench.name}",
+        f'.lib "{kit.library(bench.kit)}" {bench.process}',
+        f".temp {bench.temp:g}",
+        f"vdd vdd 0 {bench.vdd:g}",
+        f"vin vref_in 0 {bench.vref_in:g}",
+        f"vsense vref 0 {bench.vref_in - difference:.9g}",
+        f"vgate gate 0 {gate:.9g}",
+        f"itail tail 0 {bench.tail:.9g}",
+        instance("pull", "turn", "vref_in", "tail", "0", devices["input_pair"]),
+        instance("sense", "mirror", "vref", "tail", "0", devices["input_pair"]),
+        instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_diode"]),
+        instance("push", "gate", "mirror", "vdd", "vdd", devices["push"]),
+        instance("turn_diode", "turn", "turn", "vdd", "vdd", devices["turn_mirror"]),
+        instance("turn_copy", "sinkbias", "turn", "vdd", "vdd", devices["turn_mirror"]),
+        instance("sink_diode", "sinkbias", "sinkbias", "0", "0", devices["sink_diode"]),
+        instance("sink", "gate", "sinkbias", "0", "0", devices["sink"]),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        # the current that the amplifier pulls out of the gate flows out of the held source's positive node
+        "let pulled = -i(vgate)",
+        "wrdata edge.txt pulled",
+        ".endc", ".end", ""])
+
+
+@pytest.mark.parametrize("name, difference, gate", DRIVES)
+def test_drive_near_each_rail_agrees_with_a_second_simulation(sized, tmp_path, name, difference, gate):
+    context, buffer, loop = sized
+    here = bench(context, buffer, loop, name)
+    held = here.vdd - 0.25 if gate is None else gate
+    (pulled,) = run_deck(drive_deck(here, difference, held), tmp_path / name, ["pulled"], name, TIMEOUT)
+    pull, _, _, push, _, _ = loop.select([here.row]).parts(np.array([here.vref_in - difference]),
+                                                           np.array([here.vdd - held]), 1.0)
+    modelled = float(pull[0] - push[0])
+    figures = (f"{name}: model {modelled * 1e6:+.3f} uA, ngspice {pulled * 1e6:+.3f} uA with the gate at {held:.2f} V "
+               f"and a tail of {here.tail * 1e6:.3f} uA")
+    # the pulling side takes the gate down, the pushing side up
+    assert np.sign(modelled) == np.sign(difference) == np.sign(pulled), figures
+    assert modelled == pytest.approx(pulled, rel=DRIVE_AGREEMENT, abs=0), figures

@@ -102,7 +102,7 @@ def test_switch_rule_holds_the_designers_choices():
     assert (rule.least_width, rule.greatest_width, rule.greatest_input_width, rule.finger_width) == (
         pytest.approx(0.42, rel=1e-9, abs=0), pytest.approx(400, rel=1e-9, abs=0), pytest.approx(10, rel=1e-9, abs=0),
         pytest.approx(5, rel=1e-9, abs=0))
-    assert rule.target == pytest.approx(0.25 / 1024, rel=1e-9, abs=0)
+    assert rule.target == pytest.approx(0.1 / 1024, rel=1e-9, abs=0)
     assert rule.fixed == {}
 
 
@@ -114,8 +114,8 @@ def test_a_file_that_fixes_every_device_has_its_bank():
 
 
 def test_a_fixed_device_is_kept_and_the_rest_left_to_the_sizing(tmp_path):
-    path = garbled(tmp_path, 'settle_target = "0.25 LSB"\n',
-                   'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "20 um", l = "0.15 um", fingers = 4 }\n')
+    path = garbled(tmp_path, 'settle_target = "0.1 LSB"\n',
+                   'settle_target = "0.1 LSB"\n\n[switch.b9]\nreference = { w = "20 um", l = "0.15 um", fingers = 4 }\n')
     design = designs.load(path)
     assert design.switches == {}
     assert design.switch_rule.fixed["b9"]["reference"].w == pytest.approx(20, rel=1e-9, abs=0)
@@ -228,20 +228,20 @@ def refused(tmp_path, capsys, path, *words):
     ('res = "high"\ncap = "high"', 'res = "high"', "crossing.ss_cold.cap"),
     ('name = "ff_hot_low"', 'name = "tt"', "crossing.tt.name"),
     ("vdd = 1.62", 'vdd = "1.62 V"', "crossing.ss_cold.vdd"),
-    ('settle_target = "0.25 LSB"\n', 'settle_target = "0.25 LSB"\n\n[switch.b13]\n', "switch.b13"),
-    ('settle_target = "0.25 LSB"\n',
-     'settle_target = "0.25 LSB"\n\n[switch.bt]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n',
+    ('settle_target = "0.1 LSB"\n', 'settle_target = "0.1 LSB"\n\n[switch.b13]\n', "switch.b13"),
+    ('settle_target = "0.1 LSB"\n',
+     'settle_target = "0.1 LSB"\n\n[switch.bt]\nreference = { w = "0.42 um", l = "0.15 um", fingers = 1 }\n',
      "switch.bt.reference"),
-    ('settle_target = "0.25 LSB"\n',
-     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 nF", l = "0.15 um", fingers = 12 }\n',
+    ('settle_target = "0.1 LSB"\n',
+     'settle_target = "0.1 LSB"\n\n[switch.b9]\nreference = { w = "59.14 nF", l = "0.15 um", fingers = 12 }\n',
      "switch.b9.reference.w"),
-    ('settle_target = "0.25 LSB"\n',
-     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.145 um", fingers = 12 }\n',
+    ('settle_target = "0.1 LSB"\n',
+     'settle_target = "0.1 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.145 um", fingers = 12 }\n',
      "switch.b9.reference.l"),
-    ('settle_target = "0.25 LSB"\n',
-     'settle_target = "0.25 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.15 um", fingers = 200 }\n',
+    ('settle_target = "0.1 LSB"\n',
+     'settle_target = "0.1 LSB"\n\n[switch.b9]\nreference = { w = "59.14 um", l = "0.15 um", fingers = 200 }\n',
      "switch.b9.reference.w"),
-    ('settle_target = "0.25 LSB"', 'settle_target = "0.25 mV"', "switch.settle_target"),
+    ('settle_target = "0.1 LSB"', 'settle_target = "0.1 mV"', "switch.settle_target"),
     ('greatest_width = "400 um"', 'greatest_width = "0.4 um"', "switch.greatest_width"),
     ('greatest_input_width = "10 um"', 'greatest_input_width = "0.41 um"', "switch.greatest_input_width"),
     ('least_width = "0.42 um"', 'least_width = "0.41 um"', "switch.least_width"),

@@ -268,8 +268,9 @@ def test_sleep_current_at_the_limit_is_taken():
 
 def test_active_current_at_tt_against_a_hand_sum(context, result):
     # the constant-gm cell's two branches, the flat source's three with its start current, a twelfth of a branch,
-    # the tail, the pass device at the bleeder's current, the replica, and the DAC's mean charge of the ramp and the
-    # sine at one conversion a microsecond; the start-up's weak pull-up is left out
+    # the tail with the turn's copy of half of it and the push pfet's three halves, the pass device at the bleeder's
+    # current, the replica, the DAC's mean charge of the ramp and the sine at one conversion a microsecond, and the
+    # start-up's weak pull-up, its 0.42 by 24 um taken from the table's 1 um pfet by the ratio of lengths
     buffer = context.setting.build(sizing.read_result(RESULT, context.design)["choices"])
     choices = buffer.choices
     fingers = buffer.devices["pass_device"].fingers
@@ -277,7 +278,9 @@ def test_active_current_at_tt_against_a_hand_sum(context, result):
     charges = [load.sequence(design, inputs).charge.sum(axis=1).mean()
                for inputs in (load.ramp(1024, design.vref), load.sine(1024, 31, design.vref))]
     flat = context.setting.bias[0].flat
-    hand = (2 * 2.5e-6 + 3 * flat + 0.42 / 5.18 * 2.5e-6 + choices.tail + choices.quiescent * (1 + 1 / fingers)
+    hand = (2 * 2.5e-6 + 3 * flat + 0.42 / 5.18 * 2.5e-6 + choices.tail * (1 + 0.5 + 1.5)
+            + choices.quiescent * (1 + 1 / fingers)
+            + float(context.library.table(circuit.PFET, context.conditions[0]).current(1.0, 1.8, 1.8)) * 0.42 / 24
             + np.mean(charges) / 1e-6)
     assert sizing.active_currents(context, buffer)["tt"]["total"] == pytest.approx(hand, rel=0.01, abs=0)
 
@@ -295,7 +298,9 @@ def test_sleep_current_and_drift_at_ff_hot_against_hand_values(context, result):
             + devices["flat_switch"].w * float(pfet.current(0.35, 0.0, 1.98))
             + devices["flat_start"].w * float(pfet.current(1.0, 0.0, 1.98))
             + (devices["tail"].w + devices["tail_boost"].w + devices["replica_sink"].w + devices["replica_sink_boost"].w)
-            * float(nfet.current(1.0, 0.0, 1.98)))
+            * float(nfet.current(1.0, 0.0, 1.98))
+            # the three units of the sink, their drains on the pass gate at vdd
+            + 3 * devices["sink"].w * float(nfet.current(0.5, 0.0, 1.98)))
     assert sizing.sleep_current(context, buffer)["ff_hot"] == pytest.approx(hand, rel=0.1, abs=0)
     # the drift: the pass device leaks up, both bleeders down, over the sleep into the decap
     bleed_leak = (devices["bleeder"].w + devices["bleeder_boost"].w) * float(nfet.current(1.0, 0.0, 1.0))
@@ -507,3 +512,18 @@ def test_kit_law_rows_left_out_at_27_c_never_bind(here, result):
     (spice, spice_current, spice_factor), (kit, kit_current, kit_factor) = figures
     assert not np.allclose(kit_factor, spice_factor, rtol=1e-9, atol=0)
     assert kit == pytest.approx(spice, rel=2e-3) and kit_current == pytest.approx(spice_current, rel=2e-3)
+
+
+def test_droop_for_the_bank_holds_the_amplifiers_offset(context, result):
+    # the reference pfets see the operating point, so the droop that the bank is sized against ends a cycle near the
+    # amplifier's static offset from vref_in, not near 0, at a condition where it is negative and one where it is
+    # positive
+    buffer = context.setting.build(sizing.read_result(RESULT, context.design)["choices"])
+    droop = sizing.droop_of(context, buffer, {item.name: np.array([0]) for item in context.loads})
+    v_q, _ = context.setting.loop([buffer]).equilibrium()
+    names = [c.name for c in context.conditions]
+    for name in ("sf_cold", "ff_hot"):
+        index = names.index(name)
+        offset = v_q[index] - context.design.vref
+        assert abs(offset) > 2e-3
+        assert droop.values[index, :, -1] == pytest.approx(np.full(droop.values.shape[1], offset), rel=0, abs=1e-3)
