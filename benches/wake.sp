@@ -40,6 +40,10 @@ shold_c vref_c vdd_c force 0 hold
 
 .model hold sw vt={vdd / 2} vh=0 ron=1 roff=1e15
 
+* the pass gates start the operating point's search near their level; at ff_hot_low the search otherwise ended
+* with every gate at 10 V and the gate resistor's body at -8 V, no physical state
+.nodeset v(xbuffer_a.gate)=0.8 v(xbuffer_b.gate)=0.8 v(xbuffer_c.gate)=0.8
+
 .control
 set wr_singlescale
 set wr_vecnames
