@@ -12,12 +12,11 @@ Neither has a layout yet.
 The benches ``loop``, ``wake``, ``sar`` and ``sine`` run both schematics at transistor level with the extracted ``cdac10`` and ``decap``.
 ``signoff run signoff/fusref.toml`` signs the arrays off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
 It holds the schematics to the specification at the four locked corners and at ``sf_cold``, the fifth.
-Every required row that the benches measure is met on the schematic at the four locked corners but ``model_agreement`` at ``ff_cold``, and ``ref_error``, ``enable_time`` and ``model_agreement`` miss at ``sf_cold``, which is out of reach of this topology; every row stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
-The stretch row ``dc_error_mc`` misses on the schematic, as Reference buffer and switch bank, section Misses and limits, describes.
+Every required row that the benches measure is met on the schematic at the five corners, and every row stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
+The stretch rows ``dc_error``, ``dc_error_mc`` and ``sfdr`` miss on the schematic, as Reference buffer and switch bank, section Misses and limits, describes.
 The fault ``mim_spacing`` must fail DRC, ``cdac_bottom_short`` LVS, ``no_bias_startup`` ``enable_time``, ``load_sign_flip`` ``model_agreement`` and ``half_output_device`` ``ref_error``.
 They are ``[[fault]]`` entries in ``signoff/fusref.toml``.
-Sign-off catches ``mim_spacing`` and ``cdac_bottom_short``, and cannot judge the other three, since their rows miss at ``sf_cold`` without the fault.
-The locked list of pending rows has none for them, so sign-off fails on them.
+Sign-off catches all five in the ``signoff run`` of commit 7599afd.
 The fault ``half_decap_error`` is an entry too, and its miss is listed for the reason of DR3.
 Where a finding still waits for a part that is not built, such as a layout or the sizing of the switch bank, the table names that part.
 
@@ -45,9 +44,10 @@ Not built yet means that the part that carries the fix and its test does not exi
      - Covered on the schematic.
        The model integrates the pass gate and ``vref`` together, so the second pole is in it, and with the calibration it also carries the lag of the load mirror (DR14).
        ``tests/test_model.py`` holds one edge of a linear loop with p2 at 4.5 times the crossover to the two-pole closed form within 2 %, and the dominant pole with its residue of 2 to the same within 1 %.
-       The sizing keeps p2 at 4.5 times the crossover or more at every corner and both loads, and ``tests/test_sizing.py`` refuses 4.49.
+       The sizing keeps p2 at 4.5 times the crossover or more at every corner and both loads by the tables' estimate, and ``tests/test_sizing.py`` refuses 4.49.
+       The calibration of commit 7599afd fits the gate pole at 5.0 to 6.9 times the crossover at the maximum load at the five corners, and the point where the transconductance's phase has fallen 45 degrees, which holds the push mirror's lag of 1.3 to 2.7 ns as well, at 3.31 to 4.59 times, and ``loop`` reads at least 77.8 deg of phase margin there.
        ``sar`` and ``sine`` measure ``model_agreement`` and ``model_agreement_sine`` on the whole converting buffer at transistor level, on the schematics of ``refbuf`` and ``cdac10_sw`` with the extracted ``cdac10``.
-       In the sign-off run the model reads within 2.0 to 6.5 % of ngspice at the four corners on both benches, worst at ``ff_cold``, against the 30 % of the rows.
+       In the ``signoff run`` of commit 7599afd the model reads within 4.3 to 21.8 % of ngspice at the five corners on both benches, worst at ``sf_cold``, against the 30 % of the rows.
        Both rows stay in ``signoff/pending`` only because the buffer and the switch bank have no layout, so no run takes an extracted buffer yet.
    * - DR2
      - serious
@@ -120,7 +120,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The short form of ``sar`` is the 16-code ramp and the 8 conversions that the model ranks worst, from the operating point, 25 us of simulated time, and ``sine`` simulates 65 us.
        In the sign-off run, on a machine of 8 cores under load, one run of ``sar`` took 77 to 85 s, one of ``sine`` 182 to 199 s, one of ``wake`` 56 to 61 s and one of ``loop`` 2 s.
        On that loaded machine a run of ``sar`` exceeds the 60 s that the previous budget gave it, and a run of ``sine`` the 150 s.
-       CI runs ``sar`` 16 times, at the 4 corners and again at the 4 corners for each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, ``sine`` 4 times, ``wake`` 48 times and ``loop`` 44 times (Reference buffer and switch bank, CI budget).
+       CI runs ``sar`` 20 times, at the 5 corners and again at the 5 corners for each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, ``sine`` 5 times, ``wake`` 50 times and ``loop`` 45 times (Reference buffer and switch bank, CI budget).
        These times do not come from the 2 cores of CI, and the CI time of this issue is given in the issue's closing note.
        The MOS part of the decap is not drawn yet, since the buffer has no layout.
        The second case of the second review, below, adds to this finding.
@@ -205,7 +205,7 @@ Not built yet means that the part that carries the fix and its test does not exi
      - Covered in the load sequence.
        ``tests/test_load.py`` holds the trial of the MSB to C_tot V_ref / 4 at inputs near zero, mid-scale and full scale, and the worst edge to 5/16 C_tot V_ref.
        An ngspice run of a 4-bit DAC with ideal switches and a top-plate parasitic gives every edge's charge within 0.005 % of the sequence.
-       The fault ``load_sign_flip`` is a ``[[fault]]`` entry that must fail ``model_agreement``, and in sign-off's fault run ``sar`` read 2753 to 5618 % there, so sign-off catches it.
+       The fault ``load_sign_flip`` is a ``[[fault]]`` entry that must fail ``model_agreement``, and in the fault run of the ``signoff run`` of commit 7599afd ``sar`` read 5434 to 10085 % at the five corners, so sign-off catches it.
 
 A second review of the plan added the two cases below.
 
@@ -331,10 +331,11 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - At ss, 1.62 V, -40 C a reference pfet at L 0.15 um has a |V_th| of 0.91 V against a V_SG of at most V_ref, so the bit-8 plate still draws 18 uA at its decision instant and ``ref_error`` reads 8.04 mV.
      - The tool sizes the switch bank at every condition, and ``ss_cold`` or ``sf_cold`` becomes a sign-off corner.
      - Covered in the tool for the switch bank, and the corner waits for the buffer's re-centring.
-       ``fusref size`` sizes every plate's switches so that the plates leave at most 0.25 LSB on the top plate at each decision instant at all fifteen conditions, 0.182 LSB at worst at ``sf_cold`` (Sizing of the reference buffer, section The switch bank).
+       ``fusref size`` sizes every plate's switches so that the plates leave at most 0.1 LSB on the top plate at each decision instant at all fifteen conditions, 0.018 LSB at worst at ``sf_cold``, against a droop that holds the amplifier's static offset (Sizing of the reference buffer, section The switch bank).
+       ``tests/test_sizing.py`` holds that droop to the model's offset at the end of a cycle at ``sf_cold`` and ``ff_hot`` within 1 mV.
        ``tests/test_switches.py`` holds the plates' integration to the closed-form exponential from the kicked start at ``sf_cold`` within 2 %, and one edge of bit 8 at ``sf_cold`` to an ngspice run of the switch bank with the extracted ``cdac10`` on an ideal 1.0 V reference, -11.17 LSB against -9.51 LSB with the reference pfets narrowed, and within 0.01 LSB as sized.
        It also holds the refusal of a bank that no width within the bound can settle, naming the worse of two missing bits in both orders.
-       With the buffer sized at every condition, ``make crossings`` on commit f626b9f reads 0.779 mV at ``ss_cold`` and 1.739 mV at ``sf_cold`` on ``sar`` under ngspice's law, the latter out of reach of this topology (Sizing of the reference buffer, sections Out of reach and Every condition).
+       With the current-mirror amplifier and the bank at 0.1 LSB, sign-off reads 0.799 mV on ``sar`` at ``sf_cold`` in the ``signoff run`` of commit 7599afd, and ``make crossings`` gives every condition (Sizing of the reference buffer, section Every condition).
    * - DR19
      - serious
      - The sizing balances for the kit's resistor law while sign-off judges ngspice's, which drops tc1 and tc2.
@@ -342,25 +343,27 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - Covered in the tool.
        The sizing holds 25 rows, every condition under ngspice's law and the ten away from 27 C under the kit's, with 2.4 pF of ``layout_allowance`` added to C_D in every run of the conversions and the wake (Sizing of the reference buffer, section Conditions).
        ``tests/test_sizing.py`` refuses a candidate that misses at one row only, the first and the last, and one that holds under one law only, in both orders of the laws, and ``tests/test_sizing.py`` holds a case just past the target with the allowance added to a refusal.
-       ``ss_hot`` is held under the kit's law only, since within 150 uA the sizing's target there is out of reach under ngspice's (Sizing of the reference buffer, section Out of reach), and CI holds its sign-off figure to the row.
+       ``ss_hot`` is held under the kit's law only (Sizing of the reference buffer, section Out of reach), and CI holds its sign-off figure, 0.744 mV, to the row.
        ``make crossings`` runs ``sar`` and ``wake`` under both laws at every condition.
    * - DR20
      - serious
      - ``active_ua`` at ``ff_hot`` with the kit's resistor law is 1.25 uA from the limit, and the burst after ``en`` rises is not measured.
      - The sizing keeps 140 uA at every condition under both laws, and ``wake`` prints ``burst_ua``.
      - Covered in the tool and on the schematic.
-       The sizing predicts 133.5 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows.
+       The sizing predicts 130.9 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows.
        ``tests/test_sizing.py`` refuses 150.1 uA at one row, a kit-law row included.
-       ``wake`` prints ``burst_ua``, 95.2 uA at ``tt`` and 155.1 uA at ``ff_hot`` in sign-off, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
+       ``wake`` prints ``burst_ua``, 83.4 uA at ``tt`` and 111.0 uA at ``ff_hot`` in the ``signoff run`` of commit 7599afd, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
        ``make crossings`` reads the kit law's ``active_ua`` at every condition.
    * - DR21
      - serious
      - More bias for the cold end costs about four times as much current at the hot end.
      - The switch bank is sized first, and parts that need a current may take a bias that does not rise with temperature.
-     - Partly covered.
+     - Covered on the schematic at the five corners, and the sizing's model still misses its target at the cold conditions.
        The bleeder and the replica's sink take the flat source, whose current stays within 12 % of ``tt`` under the kit's law once its sheet corner is taken out, against 2 times at ``ff_hot`` for the constant-gm cell.
        ``tests/test_bias.py`` holds it to a hand calculation from the kit's resistor and the nfet tables at ``tt``, ``ss_cold`` and ``ff_hot`` under both laws within 5 %.
-       The error at ``ss_cold``, ``sf_cold`` and ``fs_cold`` stays out of reach of this topology, with the five attempts in Sizing of the reference buffer, section Out of reach.
+       The cold end takes gate drive in place of bias: the current-mirror amplifier pulls the pass gate to within about 0.2 V of ``vss``, and its outputs of three units keep its current near the five-transistor amplifier's (Sizing of the reference buffer, section Out of reach, with nine attempts).
+       ``tests/test_amplifier_spice.py`` holds the amplifier's drive of a gate held 0.25 V from either rail to a second ngspice run at ``sf_cold`` and ``ff_hot`` within 15 %.
+       The sizing's model reads -0.933 mV at ``sf_cold`` against its target of 0.635 mV, and ngspice 0.799 mV against the row's 0.98 mV, so the design file keeps the cold conditions under ``out_of_reach``.
    * - DR22
      - serious
      - A wake window shorter than 6 conversions leaves ``burst_ua`` undefined.
@@ -392,5 +395,5 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - Covered in the tool, and ``sf_cold`` in CI.
        ``designs/sar10.toml`` lists ``sf_cold``, ``sf_hot``, ``fs_cold`` and ``fs_hot``, ``make tables`` characterises both devices, the follower and the bias generator at ``sf`` and ``fs``, and ``tests/test_tables.py`` re-simulates one point of each new table within 1 % and holds the skew to the kit's sense.
        The sizing, the calibration and the post scripts take every one of the fifteen conditions.
-       ``make crossings`` on commit f626b9f reads 1.739 mV on ``sar`` and 5.328 us on ``wake`` at ``sf_cold``, and 0.397 mV and 1.245 us at ``fs_cold`` (Sizing of the reference buffer, section Every condition).
+       Sign-off reads 0.799 mV on ``sar`` and 1.412 us on ``wake`` at ``sf_cold`` in the ``signoff run`` of commit 7599afd, and ``make crossings`` gives ``fs_cold`` (Sizing of the reference buffer, section Every condition).
        The skewed conditions bind the switch bank's sizing and the buffer's, and ``sf_cold``, the worst, is the fifth sign-off corner.

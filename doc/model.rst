@@ -256,7 +256,8 @@ On the full ramp at ``tt`` the second pass then runs about 50 steps where the fi
 On the sized design of commit f626b9f with the calibrated loop and the replica solved at each step, steps four times finer moved the worst error of the ``sar`` bench's 24 conversions by 0.31 % at ``tt``, 0.03 % at ``ss_hot``, 0.23 % at ``ff_cold``, 0.33 % at ``ff_hot`` and 0.35 % at ``sf_cold``, in a run outside CI.
 A first form of the lag that held the mirror's target over each step moved by 13 % at ``tt`` and 17 % at ``ff_cold`` with steps four times finer, and read within 30 % of ngspice only through that error.
 ``make speed`` runs ``benches/speed.py``, which times the calibrated model at ``tt`` on the ``sar`` bench's 24 conversions against ngspice's own run of the bench in ``signoff sim``, the model on a full 1024-conversion ramp at ``tt``, and the sizing at all fifteen conditions.
-Run as ``taskset -c 7 python3 benches/speed.py`` on commit f626b9f, with other cores running ``.ci/run`` and ``make crossings``, it printed 0.53 s of processor for the model on the 24 conversions after 0.70 s to set up the corner's loop, 54.3 s for ngspice, a ratio of 102 (44 with the set-up), 0.95 s for the model on the full ramp, within the architecture's 1 s, and 258.1 s for the sizing at its 25 rows with the switch bank's.
+Run as ``taskset -c 7 python3 benches/speed.py`` on commit 7599afd, with other cores running ``.ci/run`` and ``make crossings``, it printed 1.61 s of processor for the model on the 24 conversions after 0.53 s to set up the corner's loop, 85.3 s for ngspice, a ratio of 53 (40 with the set-up), 0.99 s for the model on the full ramp, at the architecture's 1 s, and 333.5 s for the sizing at its 25 rows with the switch bank's.
+A run just before it on the same core, beside a ``fusref model`` run there, printed 0.62 s, 67.0 s, 1.24 s and 337.6 s, so these times move by a third or more with what else the machine runs.
 ``tests/test_sizing.py`` holds the worst error of the full ramp at ``tt``, on the tables' loop of a fixed candidate with the switch bank of that commit's design file and without the switches' drains on the plates, to the one that the model gave before it was vectorised, -0.45899 mV, within 0.1 %.
 The case and its generator are in ``tests/cases/model/``.
 The bias scale multiplies the tail, the bleeder and the replica's current, so the same equations run the wake: 0 before the bias starts, the boost factor during the one-shot and 1 after.

@@ -354,6 +354,7 @@ A plate at a high input while ``vref`` is still near 0 V forward-biases the drai
 The switch banks' ``vdd`` port has a source of its own, so that the first copy's supply current is the buffer's alone.
 The n-well of each copy's reference pfets is on its ``vref`` through a zero-volt source, and the deck writes the second copy's current through it, positive out of the well into ``vref``.
 Each run starts from the operating point with ``en`` high and the DAC idle, and V_q of each copy is the mean of its ``vref`` over the second microsecond.
+A ``.nodeset`` of 0.8 V on each copy's pass gate starts the operating point's search, since at ``ff_hot_low`` the search otherwise ended with the gates at 10 V, no physical state, and at the five corners it moved no figure by more than 0.03 % in own ``signoff sim`` runs.
 ``en`` falls at 2 us and rises at 1002 us, and the conversions run from that edge for 6 us.
 A switch holds the second copy's ``vref`` at 0 V and the third's at ``vdd`` for the last 20 us of the sleep, so the three copies wake after the sleep, from 0 V and from ``vdd``.
 ``benches/wake_post.py`` refuses a run whose two halves of the V_q window differ by more than 2 uV (DR16).
@@ -406,9 +407,9 @@ In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous desig
 Results on the schematic
 ------------------------
 
-These figures come from a ``signoff run signoff/fusref.toml`` of commit f626b9f on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``, at the four locked corners and the fifth, ``sf_cold``.
-Every binding row that the benches hold is met on the schematic at the four locked corners but ``model_agreement`` at ``ff_cold``, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
-At ``sf_cold`` ``ref_error``, ``enable_time`` and ``model_agreement`` miss, out of reach of this topology (Sizing of the reference buffer, section Out of reach), and ``signoff/pending`` lists each.
+These figures come from a ``signoff run signoff/fusref.toml`` of commit 7599afd on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``, at the four locked corners and the fifth, ``sf_cold``.
+Every binding row that the benches hold is met on the schematic at the five corners, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
+The stretch rows ``sfdr``, at ``sf_cold``, and ``dc_error`` miss.
 
 .. list-table:: Figures of ``loop`` and ``wake`` at the corners
    :header-rows: 1
@@ -421,96 +422,96 @@ At ``sf_cold`` ``ref_error``, ``enable_time`` and ``model_agreement`` miss, out 
      - ``sf_cold``
      - Limit
    * - ``pm_min_deg``
-     - 81.28
-     - 82.11
-     - 80.63
-     - 81.61
-     - 82.65
+     - 80.73
+     - 82.02
+     - 79.70
+     - 81.62
+     - 81.08
      - at least 45
    * - ``pm_max_deg``
-     - 80.00
-     - 80.78
-     - 79.58
-     - 80.43
-     - 81.96
+     - 78.50
+     - 79.60
+     - 77.85
+     - 79.50
+     - 78.72
      - at least 45
    * - ``dc_error_mv``
-     - -0.960
-     - -0.558
-     - -0.960
-     - 0.872
-     - -2.547
+     - -0.490
+     - -1.271
+     - 1.107
+     - 7.694
+     - -7.072
      - within 2, stretch
    * - ``dc_error_max_load_mv``
-     - -5.84
-     - -6.53
-     - -4.99
-     - -3.80
-     - -8.41
+     - -5.37
+     - -7.34
+     - -2.86
+     - 3.03
+     - -12.68
      - none
    * - ``settle_us``
-     - 1.495
-     - 1.495
+     - 1.578
      - 1.495
      - 1.662
-     - 5.328
+     - 1.745
+     - 1.412
      - at most 2
    * - ``settle_fine_us``
-     - 1.577
-     - 1.538
-     - 1.572
-     - 1.738
-     - 5.391
+     - 1.647
+     - 1.560
+     - 1.731
+     - 1.821
+     - 1.493
      - none
    * - ``boost_us``
-     - 0.720
-     - 1.050
-     - 0.515
-     - 0.680
-     - 0.740
+     - 1.026
+     - 1.498
+     - 0.735
+     - 0.971
+     - 1.048
      - none
    * - ``sleep_ua``
-     - 4.2e-05
-     - 0.0026
-     - 3.5e-05
-     - 0.004
-     - 2.4e-05
+     - 8.8e-05
+     - 0.0055
+     - 7.1e-05
+     - 0.0099
+     - 4.9e-05
      - at most 1
    * - ``active_ua``
-     - 84.4
-     - 79.9
-     - 93.7
-     - 103.5
-     - 68.7
+     - 80.6
+     - 78.7
+     - 87.6
+     - 104.2
+     - 64.0
      - none here
    * - ``burst_ua``
-     - 81.8
-     - 77.8
-     - 91.3
-     - 103.0
-     - 65.7
+     - 83.4
+     - 84.2
+     - 89.5
+     - 111.0
+     - 65.0
      - none
    * - ``junction_ua``
-     - 7599
-     - 5861
-     - 9399
-     - 7923
-     - 7065
+     - 9628
+     - 7473
+     - 11860
+     - 10037
+     - 8969
      - none
    * - ``junction_mean_ua``
-     - 10.67
-     - 23.82
-     - 4.76
-     - 21.76
-     - 1.50
+     - 10.38
+     - 23.87
+     - 4.37
+     - 21.61
+     - 1.21
      - none
 
-``settle_us`` is 1.495 us at ``tt``, ``ss_hot`` and ``ff_cold`` and 1.662 us at ``ff_hot``, later than the boost's end at every corner.
+``settle_us`` is 1.412 us at ``sf_cold`` and at most 1.745 us, at ``ff_hot``, later than the boost's end at every corner.
 ``active_ua`` is the steady-state current while converting, and ``active_current`` is judged on ``sar``'s figure of it.
-``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 81.8 uA at ``tt`` and 103.0 uA at ``ff_hot``, within 0.5 % of ``active_ua`` below it, since the boost is 1.5 times for 0.7 us, and the specification has no row for it (DR20).
+``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 83.4 uA at ``tt`` and 111.0 uA at ``ff_hot``, 3.5 % and 6.5 % above ``active_ua``, since the boost doubles the tail, the bleeder and the replica's sink for about 1 us, and the specification has no row for it (DR20).
 In the wake from 0 V the plates sample a high input while ``vref`` is still near 0 V, which forward-biases the reference pfets' drains into their n-well.
-The net current out of the well over the first conversion, ``junction_mean_ua``, is 10.7 uA at ``tt`` and 23.8 uA at ``ss_hot``.
-The peak of the probe's current, ``junction_ua``, of 5.9 to 9.4 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
+The net current out of the well over the first conversion, ``junction_mean_ua``, is 10.4 uA at ``tt`` and 23.9 uA at ``ss_hot``.
+The peak of the probe's current, ``junction_ua``, of 7.5 to 11.9 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
 The simulation has no vertical pnp of the well's p+ drains over the n-well into the substrate, so the substrate current that the forward bias injects is not seen.
 With the pnp's gain of the order of one to ten, the substrate could take 10 to 240 uA for about a microsecond at each wake from a long sleep, which can disturb substrate-sensitive neighbours and is a latch-up risk that the layout's guard rings and the well's taps must bound.
 
@@ -525,83 +526,86 @@ With the pnp's gain of the order of one to ten, the substrate could take 10 to 2
      - ``sf_cold``
      - Limit
    * - ``sar.ref_error_mv``
-     - 0.264
-     - 0.777
-     - 0.076
-     - 0.184
-     - 1.739
+     - 0.225
+     - 0.744
+     - 0.054
+     - 0.177
+     - 0.799
      - at most 0.98
    * - ``sar.spice_worst_mv``
-     - -0.264
-     - -0.777
-     - -0.076
-     - -0.184
-     - -1.739
+     - -0.225
+     - -0.744
+     - -0.054
+     - -0.177
+     - -0.799
      - none
    * - ``sar.model_worst_mv``
-     - -0.332
-     - -0.690
-     - -0.051
-     - -0.190
-     - -2.453
+     - -0.240
+     - -0.777
+     - -0.065
+     - -0.197
+     - -0.973
      - none
    * - ``sar.model_error_pct``
-     - 26.0
-     - 11.2
-     - 32.1
-     - 2.9
-     - 41.1
+     - 6.8
+     - 4.3
+     - 18.8
+     - 10.9
+     - 21.8
      - at most 30
    * - ``sar.active_ua``
-     - 83.4
-     - 78.7
-     - 93.0
-     - 102.7
-     - 67.4
+     - 79.5
+     - 77.4
+     - 86.8
+     - 103.3
+     - 62.7
      - at most 150
    * - ``sine.ref_error_mv``
-     - 0.264
-     - 0.777
-     - 0.076
-     - 0.184
-     - 1.739
+     - 0.225
+     - 0.744
+     - 0.054
+     - 0.177
+     - 0.799
      - at most 0.98
    * - ``sine.spice_worst_mv``
-     - -0.264
-     - -0.777
-     - -0.076
-     - -0.184
-     - -1.739
+     - -0.225
+     - -0.744
+     - -0.054
+     - -0.177
+     - -0.799
      - none
    * - ``sine.model_worst_mv``
-     - -0.332
-     - -0.690
-     - -0.051
-     - -0.190
-     - -2.453
+     - -0.240
+     - -0.777
+     - -0.065
+     - -0.197
+     - -0.973
      - none
    * - ``sine.model_error_pct``
-     - 26.0
-     - 11.2
-     - 32.1
-     - 3.0
-     - 41.1
+     - 6.8
+     - 4.3
+     - 18.8
+     - 10.9
+     - 21.7
      - at most 30
    * - ``sine.sfdr_db``
-     - 68.5
-     - 69.3
-     - 68.5
-     - 68.9
-     - 66.4
+     - 67.4
+     - 70.0
+     - 71.6
+     - 65.1
+     - 57.8
      - at least 60, stretch
 
-The two benches' worst errors agree within 0.3 uV at every corner.
-The model reads a larger error than ngspice at ``tt``, ``ff_hot`` and ``sf_cold`` and a smaller one at ``ss_hot`` and ``ff_cold``.
-At ``ff_cold`` it reads 0.5 to 0.7 of ngspice at every decision instant of the bench's conversions, the small edges as well as the MSB's, and the cause is not traced yet.
+The two benches' worst errors agree within 0.2 uV at every corner.
+The model reads a larger error than ngspice at every corner, by 4.3 % at ``ss_hot`` to 21.8 % at ``sf_cold``.
 
-Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 1.328 to 1.662 us.
-Over the 40 samples of ``loop`` there, 39 gave ``dc_error_mv``, 20 of them outside 2 mV, which misses the stretch row ``dc_error_mc``.
-In sample 14 the maximum-load copy's loop reads a phase of 90.2 deg, and the sample gives no figure.
+``dc_error_mv`` is the amplifier's static offset with the loop's finite gain, -7.07 mV at ``sf_cold`` and 7.69 mV at ``ff_hot``.
+The push pfet works at the pass device's V_SG and the sink at the gate's voltage, while their diodes sit at their own V_GS, and at L 0.5 um that difference moves their currents by several percent, which the pair's g_m / I_D of 18 turns into mV.
+The model carries the same offset, +7.73 mV at ``ff_hot`` and -6.68 mV at ``sf_cold`` (Sizing of the reference buffer, section Result for the default design).
+
+Over the 40 mismatch samples of ``wake`` at ``tt`` in the same run, ``settle_us`` ran from 1.328 to 1.745 us.
+Over the 40 samples of ``loop`` there, ``dc_error_mv`` ran from -19.2 to 14.4 mV, a standard deviation of 8.4 mV, and 30 are outside 2 mV, which misses the stretch row ``dc_error_mc``.
+The input pair is 3.18 by 0.5 um a side and the sink's units 0.78 by 0.5 um, small for their threshold mismatch, and the spread has not been split by device.
 
 ngspice drops the temperature coefficient of res_xhigh_po (DR13), so the corners at 125 C and -40 C show neither the bias current's change nor the one-shot's.
 ``make crossings`` runs ``wake`` and ``sar`` with every res_xhigh_po scaled by the kit's factor at every condition, and Sizing of the reference buffer, section Every condition, gives its table.
@@ -614,18 +618,21 @@ The model's own figures of the schematic
 It gives G_m, the pass-gate pole p2 and C_D, and from a fit of the transconductance's phase the gate pole and the mirror's lag, at no load and at a 20 uA sink.
 ``fusref model --calibration build/sizing/calibration.json`` runs the model with those in place of the tables' estimates (DR14).
 ``tests/test_calibrate.py`` holds the estimates to the run within 3 % at the four corners.
-C_D reads about 0.7 % high at the corners, since the sizing counts in it the switch bank's 0.792 pF on ``vref``, which the run of ``refbuf`` alone leaves out.
-At the corners G_m misses by up to 7.3 %, at ``ss_hot``, and p2 by up to 9.0 %, at ``ff_cold``, in the calibration of commit f626b9f.
+C_D reads about 1 % high at the corners, since the sizing counts in it the switch bank's 1.016 pF on ``vref``, which the run of ``refbuf`` alone leaves out.
+At the corners G_m misses by up to 6.3 %, at ``ff_hot``, and p2 by up to 45.4 %, at ``tt``, in the calibration of commit 7599afd.
+The run's p2 is where the transconductance's phase has fallen 45 degrees, which holds the push mirror's lag of 1.3 to 2.7 ns, and the sizing's p2 is the gate pole alone, which the fit of the run's phase gives at 336.4 Mrad/s at ``tt`` against the sizing's 316.4 Mrad/s.
 Sizing of the reference buffer, Misses and limits of the sizing, gives each miss with its reason.
 Those cases stay in the test as listed misses.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 ``tests/faults/no_bias_startup.patch`` drops the start-up branch from the netlister, and its build writes ``cells/refbuf.spice`` again.
 The operating point still finds the running cell, so V_q is sound, but after the sleep ``pbias`` at ``vdd`` and ``nbias`` at ``vss`` hold the cell at zero current.
-Sign-off's fault run must then fail ``enable_time``.
-On the present design ``enable_time`` misses at ``sf_cold`` without the fault, 5.328 us, so sign-off cannot judge the fault and fails on it.
+Sign-off's fault run must then fail ``enable_time``, and in the ``signoff run`` of commit 7599afd ``wake`` reads 6 us, its end, at every corner.
+
+``tests/faults/half_output_device.patch`` reads the sizing result with the pass device at half its width, so the netlist carries half the output device.
+In the same run ``sar`` reads 1.377, 2.973, 0.618, 0.949 and 3.534 mV at ``tt``, ``ss_hot``, ``ff_cold``, ``ff_hot`` and ``sf_cold``, so ``ref_error`` fails at three corners.
 
 CI budget
 ---------
@@ -672,13 +679,12 @@ No bench's tolerance was changed, so no saving was needed.
 Misses and limits
 -----------------
 
-The stretch row ``dc_error_mc`` misses on the schematic, with 20 of the 39 samples that gave a figure past 2 mV, and one sample's maximum-load copy without a figure (Results on the schematic).
-At the fifth corner, ``sf_cold``, ``ref_error``, ``enable_time`` and ``model_agreement`` miss, out of reach of this topology (Sizing of the reference buffer, section Out of reach), so sign-off cannot judge the faults aimed at those rows, and ``signoff/pending`` lists them.
-The input pair, 7.78 by 0.5 um a side, is sized for its g_m / I_D at a tail of 20.61 uA, and its offset reaches ``vref`` in full, as in any follower.
+The stretch rows miss on the schematic: ``dc_error`` at ``sf_cold`` and ``ff_hot``, the amplifier's static offset, ``dc_error_mc`` with 30 of the 40 samples past 2 mV, and ``sfdr`` at ``sf_cold``, 57.8 dB (Results on the schematic).
+The input pair, 3.18 by 0.5 um a side, is sized for its g_m / I_D at a tail of 8.41 uA, and its offset reaches ``vref`` in full, as in any follower.
 
 The sizing's table estimates miss the schematic's own run in G_m and p2, the listed misses of ``tests/test_calibrate.py`` (The model's own figures of the schematic), so the model takes the run's figures with ``--calibration``.
 On one worst edge of the sized amplifier the tables' loop still reads high at ``tt`` and ``ss_hot`` (Load model, Checks of the model), listed as misses in ``tests/test_amplifier_spice.py``.
-With the calibration the model reads within 30 % of ngspice on the conversion benches at ``tt``, ``ss_hot`` and ``ff_hot`` and misses at ``ff_cold``, 32.1 %, and ``sf_cold``, 41.1 % (Load model, Against the conversion benches).
+With the calibration the model reads within 30 % of ngspice on the conversion benches at the five corners, 21.8 % at worst at ``sf_cold`` (Load model, Against the conversion benches).
 The switch bank's capacitance is the sizing's estimate with every reference pfet on, its most.
 
 The input gates stop at 10 um, and the sample misses the settling target at the cold 1.62 V conditions, by up to 107.5 LSB at ``ss_cold`` (Sizing of the reference buffer, section The switch bank).
@@ -688,4 +694,4 @@ The rows measure ``vref`` and do not see it, and the converter's codes there car
 The conditions where the schematics miss are in that section and in ``signoff/pending``.
 
 The switch bank has no gate drivers, so the bench's sources drive every gate and their charge does not reach ``vdd``.
-The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 74.6 to 81.5 pF in the calibration of commit f626b9f.
+The decap's gate capacitors are sized from the nfet table's C_gg at ``tt``, so C_D at the other conditions follows the kit's C_gg and the MiM's passives, 75.5 to 82.4 pF in the calibration of commit 7599afd.

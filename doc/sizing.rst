@@ -267,7 +267,7 @@ The sample misses at the cold 1.62 V conditions, by 107.5 LSB at ``ss_cold``, 63
 In sizing runs outside CI with the drains at 1 fF/um and an earlier bank, input gates of up to 394 um met the target there, and their drains so loaded the plates that ``vref`` charges that the best candidate drew 161.1 uA at its worst condition, and 151.3 uA with the gates at 40 um, so the gates stop at 10 um.
 The converter's codes at those conditions carry the sample's error, while the rows of the specification, which measure ``vref``, do not see it.
 An input switch that tracks there needs a gate drive above ``vdd`` or a pfet whose body follows its source, which the switch bank does not have.
-The whole sizing took 258.1 s of processor on one core in ``benches/speed.py``'s run on commit f626b9f (Load model, Integration), the bank's passes with it.
+The whole sizing took 333.5 s of processor on one core in ``benches/speed.py``'s run on commit 7599afd (Load model, Integration), the bank's eleven passes with it.
 
 The search
 ----------
@@ -291,7 +291,7 @@ The search
    The one-shot time is the middle one of the typical times, 0.2 to 1.2 us in steps of 0.1 us, that meet this, the later of two.
    A candidate that no boost wakes in time is dropped for the next (DR5).
 
-The sizing at the 25 rows, the switch bank's with it, took 258.1 s of processor on one core in ``benches/speed.py``'s run on commit f626b9f, with another bench on other cores, against the 3 minutes that the architecture allows, which it passes by 78 s, and the CI budget counts it (Reference buffer and switch bank, section CI budget).
+The sizing at the 25 rows, the switch bank's with it, took 333.5 s of processor on one core in ``benches/speed.py``'s run on commit 7599afd, with other benches on other cores, against the 3 minutes that the architecture allows, which it passes by 154 s, and the CI budget counts it (Reference buffer and switch bank, section CI budget).
 Every case of the search runs every condition, so no condition is left out for time.
 
 The active current of a condition is the bias generator's two branches, the amplifier's three tails (the tail, the turn mirror's copy of half of it and the push pfet's three halves), the pass device's quiescent current, the replica and the DAC's mean charge at 1 MS/s.
@@ -1043,19 +1043,21 @@ These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``sign
 Misses and limits of the sizing
 -------------------------------
 
-The sizing does not hold the error target and the wake at ``ss_cold``, ``sf_cold`` and ``fs_cold`` under either law and at ``ss_hot`` under ngspice's, where they are out of reach (section Out of reach), and reports them.
-``signoff/pending`` lists the sign-off rows that miss at ``sf_cold``, and ``unbuilt:study:corner_crossings`` those that miss at the other conditions of ``make crossings``.
+The sizing does not hold the error target and the wake at ``ss_cold``, ``sf_cold`` and ``fs_cold`` under either law and at ``ss_hot`` under ngspice's, where they are out of reach of its model (section Out of reach), and reports them.
+Sign-off meets every row at ``sf_cold`` and ``ss_hot``, and ``unbuilt:study:corner_crossings`` lists the rows that miss at the other conditions of ``make crossings``.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
 ``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
 ``make`` writes them to ``build/sizing/calibration.json``.
-Against that file of commit f626b9f, the schematic with the resistors scaled by the kit's factor, 48 of the 90 estimates miss the run by more than 3 %.
-C_D reads 0.60 % to 0.78 % high at every condition, since the estimate counts the 0.792 pF that the switch bank's reference pfets put on ``vref`` and the calibration's run of ``refbuf`` alone does not.
-G_m misses by up to +9.95 % at ``sf_cold`` with the sink and -7.26 % at ``ss_hot`` with no load, and p2 reads high by up to 17.8 % at ``ss_cold`` with the sink and by 5 to 9 % at the corners.
+Against that file of commit 7599afd, the schematic with the resistors scaled by the kit's factor, 49 of the 90 estimates miss the run by more than 3 %.
+C_D reads within 3 % at every condition, about 1 % high, since the estimate counts the 1.016 pF that the switch bank's reference pfets put on ``vref`` and the calibration's run of ``refbuf`` alone does not.
+G_m misses by up to +11.99 % at ``ff_room_low`` with no load and -6.62 % at ``fs_cold`` with no load.
+p2 reads high by 36.9 % to 55.0 %, at ``ff_hot`` and ``ss_cold`` with the sink, since the run's p2 is where the transconductance's phase has fallen 45 degrees, which holds the push mirror's lag beside the gate pole, and the sizing's is the gate pole alone.
+The gate pole that the calibration fits beside the lag, 336.4 Mrad/s at ``tt`` with no load, is within 6 % of the sizing's 316.4 Mrad/s there.
 ``tests/test_calibrate.py`` holds the estimates at the four locked corners to the run within 3 % and lists the misses of G_m and p2 there.
 
-``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json``, on commit f626b9f, makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, under the kit's law.
-On the ramp its worst error is -0.510 mV at ``ff_room_high`` among the conditions within reach, -0.349 mV at ``ss_hot``, and -1.059, -3.633 and -0.606 mV at ``ss_cold``, ``sf_cold`` and ``fs_cold``.
+``python3 -m fusref model designs/sar10.toml --calibration build/sizing/calibration.json``, on commit 7599afd, makes the model take each condition's G_m, gate pole, mirror lag and C_D with no load from the run, under the kit's law.
+On the ramp its worst error is -0.419 mV at ``ff_room_high`` among the conditions within reach, -0.550 mV at ``ss_hot``, and -1.014, -0.979 and -0.355 mV at ``ss_cold``, ``sf_cold`` and ``fs_cold``.
 The sizing itself runs on the estimates.
 The conversion benches hold the calibrated model to ngspice at the sign-off corners (Load model, Against the conversion benches).
 

@@ -281,12 +281,29 @@ def drive_deck(bench, difference, gate):
         ".endc", ".end", ""])
 
 
-@pytest.mark.parametrize("name, difference, gate", DRIVES)
-def test_drive_near_each_rail_agrees_with_a_second_simulation(sized, tmp_path, name, difference, gate):
+@pytest.fixture(scope="module")
+def drives(sized, tmp_path_factory):
+    """The held gate's current of each case of DRIVES in ngspice, the runs side by side."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
     context, buffer, loop = sized
-    here = bench(context, buffer, loop, name)
-    held = here.vdd - 0.25 if gate is None else gate
-    (pulled,) = run_deck(drive_deck(here, difference, held), tmp_path / name, ["pulled"], name, TIMEOUT)
+    root = tmp_path_factory.mktemp("drive")
+    cases = []
+    for number, (name, difference, gate) in enumerate(DRIVES):
+        here = bench(context, buffer, loop, name)
+        held = here.vdd - 0.25 if gate is None else gate
+        cases.append((here, difference, held, root / f"{name}_{number}"))
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        runs = [pool.submit(run_deck, drive_deck(here, difference, held), folder, ["pulled"], here.name, TIMEOUT)
+                for here, difference, held, folder in cases]
+        return [(here, difference, held, run.result()[0]) for (here, difference, held, _), run in zip(cases, runs)]
+
+
+@pytest.mark.parametrize("number", range(len(DRIVES)), ids=[f"{n}{d:+g}" for n, d, _ in DRIVES])
+def test_drive_near_each_rail_agrees_with_a_second_simulation(sized, drives, number):
+    _, _, loop = sized
+    here, difference, held, pulled = drives[number]
+    name = here.name
     pull, _, _, push, _, _ = loop.select([here.row]).parts(np.array([here.vref_in - difference]),
                                                            np.array([here.vdd - held]), 1.0)
     modelled = float(pull[0] - push[0])

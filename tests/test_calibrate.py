@@ -23,8 +23,9 @@ FIGURES = ("gm_s", "p2_rad_s", "c_d_f")
 # Listed misses of the run of the committed sizing, the sizing's estimate against ngspice, no load and 20 uA
 # (python3 -m fusref calibrate designs/sar10.toml --compare).
 GAIN = "the tables' gate gain and pass-device g_m against the run's operating point"
-POLE = ("the sizing's gate pole reads high against the gate pole that the run's phase fits beside the push mirror's lag, "
-        "and the cause is not traced yet")
+POLE = ("the run's p2 is where the transconductance's phase has fallen 45 degrees, which holds the push mirror's lag of 1.3 "
+        "to 2.7 ns at the corners beside the gate pole, and the tables' p2 is the gate pole alone; the gate pole that the "
+        "run's phase fits is 336.4 Mrad/s at tt at no load")
 MISSES = {
     ("tt", "p2_rad_s"): f"p2 316.4 against 223 Mrad/s (+41.93 %) and 324.4 against 223.1 Mrad/s (+45.38 %): {POLE}",
     ("ss_hot", "gm_s"): f"G_m 3.312 against 3.206 mS (+3.30 %) at no load: {GAIN}",
