@@ -656,8 +656,8 @@ It refuses a run folder, a condition or a figure that is missing, and a figure t
 The target exits with status 1 while a binding figure misses, and it runs outside CI.
 Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
 
-The tables below are that run's on the sized design of commit f626b9f, with five jobs side by side on cores of their own beside a ``.ci/run``.
-It took about 36 minutes on the clock, of which the kit-law runs, one condition after another, took about 16 and the 40 samples of ``wake`` about 7.
+The tables below are that run's on commit c159898, with five jobs side by side on cores of their own beside a ``.ci/run`` and other benches.
+It took about 52 minutes on the clock, of which the kit-law runs, one condition after another, took about 22 and the 40 samples of ``wake`` about 12.
 The sign-off corners read as they do in sign-off.
 A figure past its limit is marked missed.
 
@@ -689,185 +689,185 @@ A figure past its limit is marked missed.
      - at most 30
      - at most 30
    * - ``tt``
-     - 0.264
-     - 0.264
-     - 1.495
-     - 83.4
-     - 4.22e-05
-     - 81.3
-     - 80.0
-     - 68.5
-     - -0.960
-     - 26.0
-     - 26.0
-   * - ``ss_hot``
-     - 0.777
-     - 0.777
-     - 1.495
-     - 78.7
-     - 0.00256
-     - 82.1
-     - 80.8
-     - 69.3
-     - -0.558
-     - 11.2
-     - 11.2
-   * - ``ff_cold``
-     - 0.076
-     - 0.076
-     - 1.495
-     - 93.0
-     - 3.49e-05
-     - 80.6
-     - 79.6
-     - 68.5
-     - -0.960
-     - 32.1 missed
-     - 32.1 missed
-   * - ``ff_hot``
-     - 0.184
-     - 0.184
-     - 1.662
-     - 102.7
-     - 0.00403
-     - 81.6
-     - 80.4
-     - 68.9
-     - 0.872
-     - 2.922
-     - 3.041
-   * - ``sf_cold``
-     - 1.739 missed
-     - 1.739 missed
-     - 5.328 missed
-     - 67.4
-     - 2.41e-05
-     - 82.6
-     - 82.0
-     - 66.4
-     - -2.547 missed
-     - 41.1 missed
-     - 41.1 missed
-   * - ``ss_cold``
-     - 0.779
-     - 0.779
-     - 1.328
-     - 73.6
-     - 2.44e-05
-     - 81.4
-     - 80.4
-     - 66.6
-     - -2.861 missed
-     - 11.4
-     - 11.3
-   * - ``ff_hot_low``
-     - 0.283
-     - 0.283
-     - 1.245
-     - 100.2
-     - 0.00395
-     - 82.3
-     - 81.2
-     - 68.9
-     - -0.193
-     - 2.823
-     - 2.941
-   * - ``ss_hot_low``
-     - 0.242
-     - 0.242
-     - 1.328
-     - 103.7
-     - 0.00256
-     - 81.8
-     - 80.9
-     - 69.3
-     - -0.595
-     - 12.4
-     - 12.4
-   * - ``ss_room_low``
-     - 0.115
-     - 0.115
-     - 1.328
-     - 99.0
-     - 3.85e-05
-     - 80.8
-     - 79.9
-     - 68.6
-     - -1.132
-     - 1.157
-     - 1.157
-   * - ``ss_room_high``
-     - 0.440
-     - 0.440
+     - 0.225
+     - 0.225
      - 1.578
-     - 76.2
-     - 3.85e-05
-     - 81.2
-     - 79.8
-     - 68.6
-     - -1.040
-     - 13.5
-     - 13.5
-   * - ``ff_room_low``
-     - 0.140
-     - 0.140
-     - 1.412
-     - 94.2
-     - 4.92e-05
-     - 81.4
-     - 80.3
-     - 71.2
-     - -0.862
-     - 24.9
-     - 24.9
-   * - ``ff_room_high``
-     - 0.510
-     - 0.510
+     - 79.5
+     - 8.78e-05
+     - 80.7
+     - 78.5
+     - 67.4
+     - -0.490
+     - 6.8
+     - 6.8
+   * - ``ss_hot``
+     - 0.744
+     - 0.744
+     - 1.495
+     - 77.4
+     - 0.00555
+     - 82.0
+     - 79.6
+     - 70.0
+     - -1.271
+     - 4.3
+     - 4.3
+   * - ``ff_cold``
+     - 0.054
+     - 0.054
      - 1.662
-     - 72.8
-     - 4.92e-05
-     - 81.8
-     - 80.2
-     - 71.2
-     - -0.795
-     - 0.208
-     - 0.226
-   * - ``sf_hot``
-     - 0.198
-     - 0.198
-     - 1.912
-     - 99.6
-     - 0.00485
-     - 81.5
-     - 80.3
-     - 68.9
-     - 0.979
-     - 7.868
-     - 7.757
-   * - ``fs_cold``
-     - 0.397
-     - 0.396
+     - 86.8
+     - 7.08e-05
+     - 79.7
+     - 77.8
+     - 71.6
+     - 1.107
+     - 18.8
+     - 18.8
+   * - ``ff_hot``
+     - 0.177
+     - 0.177
+     - 1.745
+     - 103.3
+     - 0.00986
+     - 81.6
+     - 79.5
+     - 65.1
+     - 7.694 missed
+     - 10.9
+     - 10.9
+   * - ``sf_cold``
+     - 0.799
+     - 0.799
+     - 1.412
+     - 62.7
+     - 4.89e-05
+     - 81.1
+     - 78.7
+     - 57.8 missed
+     - -7.072 missed
+     - 21.8
+     - 21.7
+   * - ``ss_cold``
+     - 0.548
+     - 0.548
      - 1.245
-     - 76.4
-     - 2.48e-05
-     - 81.0
-     - 80.0
-     - 66.6
-     - -3.146 missed
-     - 17.9
-     - 17.9
-   * - ``fs_hot``
-     - 0.196
-     - 0.196
-     - 0.995
-     - 107.8
-     - 0.00227
-     - 81.7
-     - 80.8
-     - 71.2
-     - -0.856
+     - 67.5
+     - 4.78e-05
+     - 80.3
+     - 78.3
+     - 58.3 missed
+     - -7.587 missed
+     - 19.5
+     - 19.5
+   * - ``ff_hot_low``
+     - 0.319
+     - 0.319
+     - 1.245
+     - 99.7
+     - 0.00926
+     - 82.3
+     - 80.4
+     - 68.1
+     - -0.425
+     - 17.1
+     - 17.1
+   * - ``ss_hot_low``
+     - 0.308
+     - 0.308
+     - 1.328
+     - 101.9
+     - 0.00563
+     - 81.8
+     - 80.1
+     - 65.1
+     - -3.004 missed
+     - 7.9
+     - 7.9
+   * - ``ss_room_low``
+     - 0.123
+     - 0.123
+     - 1.495
+     - 93.6
+     - 7.83e-05
+     - 80.4
+     - 78.7
+     - 67.2
+     - -2.107 missed
      - 20.0
-     - 20.1
+     - 20.0
+   * - ``ss_room_high``
+     - 0.356
+     - 0.356
+     - 1.578
+     - 72.3
+     - 7.8e-05
+     - 80.6
+     - 78.2
+     - 68.5
+     - -0.993
+     - 2.6
+     - 2.6
+   * - ``ff_room_low``
+     - 0.131
+     - 0.131
+     - 1.495
+     - 90.4
+     - 0.000104
+     - 80.9
+     - 79.0
+     - 68.9
+     - -0.030
+     - 38.1 missed
+     - 38.1 missed
+   * - ``ff_room_high``
+     - 0.378
+     - 0.378
+     - 1.662
+     - 70.0
+     - 0.000104
+     - 81.2
+     - 78.4
+     - 71.6
+     - 1.095
+     - 11.2
+     - 11.2
+   * - ``sf_hot``
+     - 0.206
+     - 0.206
+     - 1.995
+     - 100.7
+     - 0.0117
+     - 81.6
+     - 79.4
+     - 72.6
+     - 6.082 missed
+     - 4.5
+     - 4.5
+   * - ``fs_cold``
+     - 0.352
+     - 0.352
+     - 1.245
+     - 69.8
+     - 4.98e-05
+     - 80.1
+     - 78.1
+     - 57.4 missed
+     - -6.838 missed
+     - 8.9
+     - 8.9
+   * - ``fs_hot``
+     - 0.242
+     - 0.242
+     - 0.995
+     - 105.3
+     - 0.00507
+     - 81.7
+     - 80.0
+     - 68.5
+     - -1.703
+     - 9.3
+     - 9.3
 
 .. list-table:: Every condition with the kit's temperature factor of res_xhigh_po, from ``make crossings``
    :header-rows: 1
@@ -883,80 +883,80 @@ A figure past its limit is marked missed.
      - at most 150
      - at most 1
    * - ``tt``
-     - 0.264
-     - 1.495
-     - 83.4
-     - 4.22e-05
-   * - ``ss_hot``
-     - 0.423
-     - 1.245
-     - 102.3
-     - 0.00256
-   * - ``ff_cold``
-     - 0.130
-     - 1.662
-     - 80.1
-     - 3.49e-05
-   * - ``ff_hot``
-     - 0.085
-     - 1.412
-     - 130.8
-     - 0.00403
-   * - ``sf_cold``
-     - 2.189 missed
-     - 5.495 missed
-     - 57.9
-     - 2.41e-05
-   * - ``ss_cold``
-     - 1.055 missed
-     - 1.412
-     - 63.2
-     - 2.44e-05
-   * - ``ff_hot_low``
-     - 0.146
-     - 0.995
-     - 127.8
-     - 0.00395
-   * - ``ss_hot_low``
-     - 0.125
-     - 0.995
-     - 132.3
-     - 0.00256
-   * - ``ss_room_low``
-     - 0.115
-     - 1.328
-     - 99.0
-     - 3.85e-05
-   * - ``ss_room_high``
-     - 0.440
+     - 0.225
      - 1.578
-     - 76.2
-     - 3.85e-05
-   * - ``ff_room_low``
-     - 0.140
-     - 1.412
-     - 94.2
-     - 4.92e-05
-   * - ``ff_room_high``
-     - 0.510
-     - 1.662
-     - 72.8
-     - 4.92e-05
-   * - ``sf_hot``
-     - 0.094
+     - 79.5
+     - 8.78e-05
+   * - ``ss_hot``
+     - 0.492
+     - 1.245
+     - 100.6
+     - 0.00558
+   * - ``ff_cold``
+     - 0.083
+     - 1.912
+     - 74.8
+     - 7.07e-05
+   * - ``ff_hot``
+     - 0.101
      - 1.495
-     - 127.2
-     - 0.00485
-   * - ``fs_cold``
-     - 0.578
+     - 131.7
+     - 0.0099
+   * - ``sf_cold``
+     - 0.965
+     - 1.662
+     - 54.0
+     - 4.89e-05
+   * - ``ss_cold``
+     - 0.663
      - 1.412
-     - 65.5
-     - 2.48e-05
-   * - ``fs_hot``
-     - 0.096
+     - 58.0
+     - 4.77e-05
+   * - ``ff_hot_low``
+     - 0.198
      - 0.995
-     - 137.1
-     - 0.00227
+     - 127.2
+     - 0.0093
+   * - ``ss_hot_low``
+     - 0.198
+     - 1.245
+     - 130.1
+     - 0.00566
+   * - ``ss_room_low``
+     - 0.123
+     - 1.495
+     - 93.6
+     - 7.83e-05
+   * - ``ss_room_high``
+     - 0.355
+     - 1.578
+     - 72.3
+     - 7.8e-05
+   * - ``ff_room_low``
+     - 0.131
+     - 1.495
+     - 90.3
+     - 0.000104
+   * - ``ff_room_high``
+     - 0.378
+     - 1.662
+     - 70.0
+     - 0.000104
+   * - ``sf_hot``
+     - 0.121
+     - 1.745
+     - 128.7
+     - 0.0118
+   * - ``fs_cold``
+     - 0.459
+     - 1.495
+     - 60.0
+     - 4.97e-05
+   * - ``fs_hot``
+     - 0.148
+     - 0.995
+     - 134.0
+     - 0.0051
 
 ``wake`` prints the burst and the junction's current at every condition as well, which no row of the specification holds.
 
@@ -968,77 +968,77 @@ A figure past its limit is marked missed.
      - ``wake.burst_ua``, kit's law
      - ``wake.junction_mean_ua``
    * - ``tt``
-     - 81.8
-     - 81.8
-     - 10.67
+     - 83.4
+     - 83.4
+     - 10.38
    * - ``ss_hot``
-     - 77.8
-     - 100.2
-     - 23.82
+     - 84.2
+     - 106.1
+     - 23.87
    * - ``ff_cold``
-     - 91.3
-     - 78.7
-     - 4.76
+     - 89.5
+     - 77.8
+     - 4.37
    * - ``ff_hot``
-     - 103.0
-     - 130.3
-     - 21.76
+     - 111.0
+     - 138.7
+     - 21.61
    * - ``sf_cold``
-     - 65.7
-     - 56.5
-     - 1.50
+     - 65.0
+     - 56.6
+     - 1.21
    * - ``ss_cold``
-     - 71.7
-     - 61.6
-     - 0.40
+     - 70.5
+     - 61.4
+     - 0.11
    * - ``ff_hot_low``
-     - 98.7
-     - 125.1
-     - 22.92
+     - 104.1
+     - 130.4
+     - 22.80
    * - ``ss_hot_low``
-     - 100.3
-     - 127.5
-     - 21.93
+     - 104.0
+     - 130.5
+     - 21.97
    * - ``ss_room_low``
-     - 95.9
-     - 95.9
-     - 9.78
+     - 95.2
+     - 95.2
+     - 9.47
    * - ``ss_room_high``
-     - 75.0
-     - 75.0
-     - 10.78
+     - 77.4
+     - 77.4
+     - 10.46
    * - ``ff_room_low``
-     - 92.3
-     - 92.2
-     - 10.37
+     - 93.1
+     - 93.1
+     - 10.09
    * - ``ff_room_high``
-     - 72.6
-     - 72.6
-     - 11.51
+     - 76.1
+     - 76.1
+     - 11.22
    * - ``sf_hot``
-     - 99.2
-     - 125.9
-     - 22.20
+     - 106.6
+     - 133.8
+     - 22.03
    * - ``fs_cold``
-     - 74.7
-     - 64.3
-     - 5.11
+     - 73.8
+     - 64.6
+     - 4.90
    * - ``fs_hot``
-     - 105.6
-     - 133.6
-     - 22.38
+     - 109.9
+     - 137.2
+     - 22.32
 
-Under ngspice's law the schematic misses ``ref_error``, ``ref_error_sine``, ``enable_time`` and ``model_agreement`` at ``sf_cold`` alone, 1.739 mV, 5.328 us and 41.1 %, the condition that the design file puts out of reach, and ``model_agreement`` at ``ff_cold``, 32.1 %.
-Under the kit's law ``ref_error`` misses at ``sf_cold``, 2.189 mV, and at ``ss_cold``, 1.055 mV, with ``enable_time`` 5.495 us at ``sf_cold``.
-``ss_cold`` reads 0.779 mV under ngspice's law and ``fs_cold`` 0.397 and 0.578 mV under the two laws, within the row, where the sizing's model read them past its target.
-The largest active current is 137.06 uA at ``fs_hot`` under the kit's law, within the 140 uA aim, and 107.8 uA under ngspice's.
-``ss_hot`` reads 0.777 mV under ngspice's law and 0.423 mV under the kit's, the difference of DR19.
-The stretch row ``dc_error`` misses at the three cold low-supply conditions, -3.146 mV at ``fs_cold`` at worst.
-``sf_cold`` is the worst cold condition, past ``ss_cold`` in every figure that misses, so it is the fifth sign-off corner.
+Under ngspice's law the schematic meets every binding row at every condition but ``model_agreement`` and ``model_agreement_sine`` at ``ff_room_low``, 38.1 %, where the model reads -0.181 mV against ngspice's -0.131 mV.
+The worst error is 0.799 mV at ``sf_cold``, and ``ss_cold`` and ``fs_cold``, where the sizing's model read past its target, read 0.548 and 0.352 mV.
+The slowest wake is 1.995 us at ``sf_hot``, 5 ns inside the row.
+Under the kit's law every row is met, the error at worst 0.965 mV at ``sf_cold``, 1.5 % inside the row, and the active current at worst 134.0 uA at ``fs_hot``, within the 140 uA aim, against 105.3 uA under ngspice's law.
+``ss_hot`` reads 0.744 mV under ngspice's law and 0.492 mV under the kit's, the difference of DR19.
+The stretch row ``dc_error`` misses at seven conditions, the amplifier's static offset, -7.587 mV at ``ss_cold`` and 7.694 mV at ``ff_hot`` at worst, and ``sfdr`` at the three cold low-supply conditions, 57.4 dB at ``fs_cold`` at worst.
+``sf_cold`` is the worst condition in ``ref_error`` under both laws, so it stays the fifth sign-off corner.
 
-``make crossings`` then ran the 40 mismatch samples of ``wake`` at ``sf_hot``, where ``enable_time`` is worst among the conditions within reach, 1.912 us.
-The samples read from 1.662 to 1.995 us, within the 2 us of the row by 5 ns at the worst, sample 5.
-These misses stand in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``.
+``make crossings`` then ran the 40 mismatch samples of ``wake`` at ``sf_hot``, where ``enable_time`` is worst among the conditions within reach, 1.995 us.
+The samples read from 1.828 to 1.995 us, within the 2 us of the row, sample 1 at the worst.
+The miss at ``ff_room_low`` stands in the reason of ``unbuilt:study:corner_crossings`` in ``signoff/pending``.
 
 Misses and limits of the sizing
 -------------------------------
