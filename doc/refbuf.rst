@@ -638,9 +638,9 @@ CI budget
 ---------
 
 Sign-off runs a bench at the five corners, a row's samples at ``tt`` only, and a bench again at the five corners for every fault aimed at one of its rows.
-In the ``.ci/run`` of commit f626b9f on a clean clone under ``taskset -c 0,1`` with an empty HOME, two runs side by side, one run of ``sar`` took 54 to 67 s, one of ``sine`` 135 to 143 s, one of ``wake`` 37 to 48 s and one of ``loop`` 1 to 2 s, each from the deck's writing to the end of its log.
-The post scripts took 2 to 3 s a run of ``sar`` and ``sine`` and under 1 s of ``wake`` and ``loop``.
-The faults' runs of ``sar`` took 58 to 126 s and of ``wake`` 35 to 84 s.
+In the ``.ci/run`` of commit d766507 on a clean clone under ``taskset -c 0,1`` with an empty HOME and no other work on the machine, two runs side by side, one run of ``sar`` took 67 to 84 s, one of ``sine`` 166 to 193 s, one of ``wake`` 43 to 68 s and one of ``loop`` 1 to 4 s, each from the deck's writing to the end of its log.
+The post scripts took up to 3 s a run.
+The faults' runs of ``sar`` took 67 to 167 s and of ``wake`` 61 to 171 s in the ``signoff run`` of commit 7599afd on eight cores beside the tests, the fault stage of this ``.ci/run`` having not ended when these figures were taken.
 The table takes the longest time of each range.
 
 .. list-table:: Bench runs of one sign-off in CI
@@ -652,29 +652,35 @@ The table takes the longest time of each range.
      - Processor minutes
    * - ``loop``
      - 5 corners and the 40 samples of ``dc_error_mc``, 45
-     - 2 s
-     - 1.5
+     - 4 s
+     - 3.0
    * - ``wake``
      - 5 corners, the 40 samples of ``enable_time_mc`` and the 5 corners of ``no_bias_startup``, 50
-     - 48 s, 84 s in the fault
-     - 43.0
+     - 68 s, 171 s in the fault
+     - 65.2
    * - ``sar``
      - 5 corners and the 5 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 20
-     - 67 s, 126 s in the faults, and 3 s of post script
-     - 38.1
+     - 84 s and 3 s of post script, 167 s in the faults
+     - 49.0
    * - ``sine``
      - 5 corners
-     - 143 s and 3 s of post script
-     - 12.2
+     - 193 s and 3 s of post script
+     - 16.3
    * - all
      - 160
      -
-     - 94.8
+     - 133.6
 
-That ``.ci/run`` took 2786 s, 46.4 minutes, within the 50 minutes of DR25, of which ``make`` with the set-up took about 5 minutes, the sizing 3.5 of them, the tests 328 s, the sign-off's benches 1489 s and its faults 636 s.
-That is 407 s more than the ``.ci/run`` of commit 23c0f1e at the four corners, 2379 s, most of it the fifth corner's benches and faults and about a minute the sizing at 25 rows.
-No bench's tolerance was changed, so no saving was needed.
-``wake`` is the largest part, and its 40 samples the largest of that.
+In that ``.ci/run`` ``make`` with the set-up took about 7.5 minutes, the sizing about 5.5 of them, the tests 344 s, and the sign-off's benches of the five corners and the samples about 30 minutes, so the benches of the faults began about 44 minutes after the start.
+The processor minutes above take the longest time of each range and so bound the work from above.
+At the time these figures were taken the run's faults had not ended, so its whole time is not given here, and on these figures it passes the 50 minutes of DR25.
+The fault ``half_decap_error`` now calibrates its patched netlist at the five corners before its runs.
+Every run is slower than on commit f626b9f, a run of ``sine`` by about a third, and the cause has not been traced.
+
+A study of the tolerances, own ``signoff sim`` runs of ``sar``, ``sine`` and ``wake`` at the five corners, gave these moves against the committed ``reltol`` of 1e-4.
+At 1e-3 ``model_error_pct`` moved by 2.4 % at ``sf_cold`` and ``junction_mean_ua`` by 4.2 % there, past the 2 % that a saving may move a figure.
+At 3e-4 every figure of ``sar`` and ``sine`` moved by at most 1.02 %, and ``junction_mean_ua`` at ``sf_cold`` by 2.18 %, and a run of ``sine`` or ``wake`` at ``tt`` took about 17 % less on an idle pair of cores.
+No tolerance is changed, since the saving of ``sar`` and ``sine`` alone is a few minutes of a ``.ci/run`` and ``wake``'s would move a figure past 2 %.
 
 Misses and limits
 -----------------
