@@ -640,7 +640,7 @@ CI budget
 Sign-off runs a bench at the five corners, a row's samples at ``tt`` only, and a bench again at the five corners for every fault aimed at one of its rows.
 In the ``.ci/run`` of commit d766507 on a clean clone under ``taskset -c 0,1`` with an empty HOME and no other work on the machine, two runs side by side, one run of ``sar`` took 67 to 84 s, one of ``sine`` 166 to 193 s, one of ``wake`` 43 to 68 s and one of ``loop`` 1 to 4 s, each from the deck's writing to the end of its log.
 The post scripts took up to 3 s a run.
-The faults' runs of ``sar`` took 67 to 167 s and of ``wake`` 61 to 171 s in the ``signoff run`` of commit 7599afd on eight cores beside the tests, the fault stage of this ``.ci/run`` having not ended when these figures were taken.
+The faults' runs of ``sar`` took 72 to 171 s and of ``wake`` 42 to 127 s.
 The table takes the longest time of each range.
 
 .. list-table:: Bench runs of one sign-off in CI
@@ -656,12 +656,12 @@ The table takes the longest time of each range.
      - 3.0
    * - ``wake``
      - 5 corners, the 40 samples of ``enable_time_mc`` and the 5 corners of ``no_bias_startup``, 50
-     - 68 s, 171 s in the fault
-     - 65.2
+     - 68 s, 127 s in the fault
+     - 61.6
    * - ``sar``
      - 5 corners and the 5 corners of each of ``load_sign_flip``, ``half_output_device`` and ``half_decap_error``, 20
-     - 84 s and 3 s of post script, 167 s in the faults
-     - 49.0
+     - 84 s and 3 s of post script, 171 s in the faults
+     - 50.0
    * - ``sine``
      - 5 corners
      - 193 s and 3 s of post script
@@ -669,11 +669,10 @@ The table takes the longest time of each range.
    * - all
      - 160
      -
-     - 133.6
+     - 130.9
 
-In that ``.ci/run`` ``make`` with the set-up took about 7.5 minutes, the sizing about 5.5 of them, the tests 344 s, and the sign-off's benches of the five corners and the samples about 30 minutes, so the benches of the faults began about 44 minutes after the start.
+That ``.ci/run`` took 3539 s, 59.0 minutes, past the 50 minutes of DR25 and within the 60 of the limit, of which ``make`` with the set-up took about 7.5 minutes, the sizing about 5.5 of them, the tests 344 s, the sign-off's benches 1954 s and its faults 832 s.
 The processor minutes above take the longest time of each range and so bound the work from above.
-At the time these figures were taken the run's faults had not ended, so its whole time is not given here, and on these figures it passes the 50 minutes of DR25.
 The fault ``half_decap_error`` now calibrates its patched netlist at the five corners before its runs.
 Every run is slower than on commit f626b9f, a run of ``sine`` by about a third, and the cause has not been traced.
 

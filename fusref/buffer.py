@@ -40,9 +40,10 @@ TURN_LENGTH = 0.35
 # 0.2 V of vss
 SINK_LENGTH = 0.5
 SINK_GM_ID = 12.0
-# the push pfet and the sink nfet are this many units of their diodes, so the tail is a third of the gate's drive and
-# the amplifier draws 1.5 + OUTPUT_RATIO / 2 tails
+# the push pfet and the sink nfet are this many units of their diodes, so the tail is a third of the gate's drive;
+# the amplifier draws its tail, the turn mirror's copy of half of it and the push pfet's OUTPUT_RATIO halves
 OUTPUT_RATIO = 3
+AMPLIFIER_TAILS = 1.5 + OUTPUT_RATIO / 2
 # the constant-gm cell's nfets near weak inversion, where its current follows U_T / R and not 1 / (mu R^2):
 # over the conditions with the kit's tc it spans 0.60 to 1.99 times tt, against 0.49 to 3.24 at gm/Id 8
 BIAS_GM_ID = 18.0
@@ -149,11 +150,11 @@ class Library:
 
 
 def diode_vgs(table, length, current, vds_guess=0.6):
-    """V_GS of a diode-connected device carrying `current` A per um."""
-    vgs = float(table.vgs_at(length, current, vds_guess))
+    """V_GS of a diode-connected device carrying `current` A per um, a float or an array of the current's shape."""
+    vgs = table.vgs_at(length, current, vds_guess)
     for _ in range(3):
-        vgs = float(table.vgs_at(length, current, vgs))
-    return vgs
+        vgs = table.vgs_at(length, current, vgs)
+    return float(vgs) if np.ndim(vgs) == 0 else vgs
 
 
 def density(table, length, gm_id, vds):
@@ -396,9 +397,7 @@ class Setting:
         # the sink diode's V_GS at the current that the pulling side gives it, which sets how near vss the sink
         # stays saturated; a share too small for the table's rising part takes the least current it holds
         carried = np.maximum(sink * 2 * pulling / total * copy, nfet.current(SINK_LENGTH, 0.3, 0.3))
-        sink_vgs = nfet.vgs_at(SINK_LENGTH, carried, balanced)
-        for _ in range(2):
-            sink_vgs = nfet.vgs_at(SINK_LENGTH, carried, sink_vgs)
+        sink_vgs = diode_vgs(nfet, SINK_LENGTH, carried, balanced)
         floor = nfet.current(SINK_LENGTH, sink_vgs, np.clip(condition.vdd - gate, 0.0, GRID_END)) \
             / nfet.current(SINK_LENGTH, sink_vgs, sink_vgs)
         # rows of vref_in - vref, columns of the gate's V_SG, as model.Surface holds them

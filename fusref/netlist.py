@@ -26,9 +26,10 @@ DIFFUSION = 0.29
 LONGEST = 8.0
 
 REFBUF_PORTS = ["vdd", "vss", "vref_in", "en", "vref", "vref_sense"]
-SIZED = ("input_pair", "tail", "load_diode", "push", "turn_mirror", "sink_diode", "sink", "pass_device", "replica", "replica_sink", "bleeder", "power_down",
-         "bias_diode", "bias_wide", "bias_mirror", "flat_sense", "flat_follower", "flat_mirror", "flat_diode",
-         "flat_switch", "flat_start", "tail_boost", "replica_sink_boost", "bleeder_boost")
+SIZED = ("input_pair", "tail", "load_diode", "push", "turn_mirror", "sink_diode", "sink", "pass_device", "replica",
+         "replica_sink", "bleeder", "power_down", "bias_diode", "bias_wide", "bias_mirror", "flat_sense",
+         "flat_follower", "flat_mirror", "flat_diode", "flat_switch", "flat_start", "tail_boost", "replica_sink_boost",
+         "bleeder_boost")
 
 # small devices that the sizing does not size: logic, gating, start-up and the boost's switch
 LOGIC_NFET = Device(NFET, 0.42, 0.15)
@@ -150,6 +151,11 @@ def check_device(name, part):
                                  f"{LEAST_WIDTH[part.kind]} um")
 
 
+def one_of(part):
+    """One device of a sized part that the sizing counts as several alike, a pair's side or a mirror's branch."""
+    return Device(part.kind, part.w, part.l, part.fingers, 1)
+
+
 def sized_device(data, name, group="devices"):
     """A device of the sizing result, refused with its name when missing or garbled; group is the dotted path of
     the record that holds it."""
@@ -239,10 +245,9 @@ def bias(schematic, parts, resistors=None):
     # the wide nfet's body is on vss, so its source's rise costs current; the bias tables hold this
     add("bias_wide", parts["bias_wide"], "pbias", "nbias", "degenerate", "vss")
     resistor("bias_resistor", "degenerate", "vss")
-    mirror = parts["bias_mirror"]
-    single = Device(mirror.kind, mirror.w, mirror.l, mirror.fingers, 1)
-    add("bias_load", single, "pbias", "pbias", "vdd", "vdd")
-    add("bias_source", single, "nbias", "pbias", "vdd", "vdd")
+    mirror = one_of(parts["bias_mirror"])
+    add("bias_load", mirror, "pbias", "pbias", "vdd", "vdd")
+    add("bias_source", mirror, "nbias", "pbias", "vdd", "vdd")
     add("bias_off_p", GATING_PFET, "pbias", "en", "vdd", "vdd")
     add("bias_off_n", GATING_NFET, "nbias", "enb", "vss", "vss")
 
@@ -311,17 +316,15 @@ def refbuf(design, data, command, resistor_factor=1.0):
     # amplifier
     add("tail", parts["tail"], "tail", "nbias", "vss", "vss")
     add("tail_boost", parts["tail_boost"], "tail", "nboost", "vss", "vss")
-    pair = parts["input_pair"]
-    single = Device(pair.kind, pair.w, pair.l, pair.fingers, 1)
-    add("pull", single, "turn", "vref_in", "tail", "vss")
-    add("sense", single, "mirror", "vref_sense", "tail", "vss")
+    pair = one_of(parts["input_pair"])
+    add("pull", pair, "turn", "vref_in", "tail", "vss")
+    add("sense", pair, "mirror", "vref_sense", "tail", "vss")
     add("diode", parts["load_diode"], "mirror", "mirror", "vdd", "vdd")
     add("push", parts["push"], "gate", "mirror", "vdd", "vdd")
     # the pulling side turned through a pfet and an nfet mirror, so the gate swings to near vss
-    turn = parts["turn_mirror"]
-    single = Device(turn.kind, turn.w, turn.l, turn.fingers, 1)
-    add("turn_diode", single, "turn", "turn", "vdd", "vdd")
-    add("turn_copy", single, "sink_bias", "turn", "vdd", "vdd")
+    turn = one_of(parts["turn_mirror"])
+    add("turn_diode", turn, "turn", "turn", "vdd", "vdd")
+    add("turn_copy", turn, "sink_bias", "turn", "vdd", "vdd")
     add("sink_diode", parts["sink_diode"], "sink_bias", "sink_bias", "vss", "vss")
     add("sink", parts["sink"], "gate", "sink_bias", "vss", "vss")
     schematic.resistor("gate_resistor", "gate", "replica", *resistors["gate_resistor"])

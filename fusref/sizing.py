@@ -447,9 +447,8 @@ def active_currents(context, buffer):
         bias = context.setting.bias[index].supply
         replica = buffer.currents["replica"] * context.setting.sink_scale[index]
         dac = mean_charge * context.setting.dac_factor[index] / design.conversion_period
-        # the amplifier draws its tail, the copy of the pulling half and the push pfet's OUTPUT_RATIO halves
-        parts = {"bias": bias, "amplifier": (1.5 + circuit.OUTPUT_RATIO / 2) * float(loop.tail[index]), "pass": float(pass_[index]), "replica": replica,
-                 "dac": dac}
+        parts = {"bias": bias, "amplifier": circuit.AMPLIFIER_TAILS * float(loop.tail[index]),
+                 "pass": float(pass_[index]), "replica": replica, "dac": dac}
         parts["total"] = sum(parts.values())
         out[condition.name] = parts
     return out

@@ -136,6 +136,21 @@ def instance(name, drain, gate, source, body, part):
             f"nf={part.fingers}{units}")
 
 
+def amplifier(bench):
+    """The amplifier's instances with an ideal tail: the input pair, the side on vref_in turned onto the pass gate by
+    two mirrors and the side on vref feeding the push pfet's diode."""
+    devices = bench.devices
+    return [instance("pull", "turn", "vref_in", "tail", "0", devices["input_pair"]),
+            instance("sense", "mirror", "vref", "tail", "0", devices["input_pair"]),
+            f"itail tail 0 {bench.tail:.9g}",
+            instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_diode"]),
+            instance("push", "gate", "mirror", "vdd", "vdd", devices["push"]),
+            instance("turn_diode", "turn", "turn", "vdd", "vdd", devices["turn_mirror"]),
+            instance("turn_copy", "sinkbias", "turn", "vdd", "vdd", devices["turn_mirror"]),
+            instance("sink_diode", "sinkbias", "sinkbias", "0", "0", devices["sink_diode"]),
+            instance("sink", "gate", "sinkbias", "0", "0", devices["sink"])]
+
+
 def deck(bench):
     """The buffer's loop with the kit's devices and ideal bias, the plate held at V_q - Q / C_eq until the edge."""
     devices = bench.devices
@@ -146,17 +161,7 @@ def deck(bench):
              ".options reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-19",
              f"vdd vdd 0 {bench.vdd:g}",
              f"vin vref_in 0 {bench.vref_in:g}",
-             # input pair, the side on vref_in turned onto the pass gate by two mirrors and the side on vref feeding
-             # the push pfet's diode
-             instance("pull", "turn", "vref_in", "tail", "0", devices["input_pair"]),
-             instance("sense", "mirror", "vref", "tail", "0", devices["input_pair"]),
-             f"itail tail 0 {bench.tail:.9g}",
-             instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_diode"]),
-             instance("push", "gate", "mirror", "vdd", "vdd", devices["push"]),
-             instance("turn_diode", "turn", "turn", "vdd", "vdd", devices["turn_mirror"]),
-             instance("turn_copy", "sinkbias", "turn", "vdd", "vdd", devices["turn_mirror"]),
-             instance("sink_diode", "sinkbias", "sinkbias", "0", "0", devices["sink_diode"]),
-             instance("sink", "gate", "sinkbias", "0", "0", devices["sink"]),
+             *amplifier(bench),
              # gate resistor and replica
              f"r1 gate replica {bench.resistance:.9g}",
              instance("replica", "replica", "replica", "vdd", "vdd", devices["replica"]),
@@ -253,7 +258,6 @@ DRIVE_AGREEMENT = 0.15
 
 def drive_deck(bench, difference, gate):
     """The amplifier alone with an ideal tail, vref_sense below vref_in by difference and the gate held at gate."""
-    devices = bench.devices
     return "\n".join([
         f"* the amplifier's drive of a held pass gate at {bench.name}",
         f'.lib "{kit.library(bench.kit)}" {bench.process}',
@@ -262,15 +266,7 @@ def drive_deck(bench, difference, gate):
         f"vin vref_in 0 {bench.vref_in:g}",
         f"vsense vref 0 {bench.vref_in - difference:.9g}",
         f"vgate gate 0 {gate:.9g}",
-        f"itail tail 0 {bench.tail:.9g}",
-        instance("pull", "turn", "vref_in", "tail", "0", devices["input_pair"]),
-        instance("sense", "mirror", "vref", "tail", "0", devices["input_pair"]),
-        instance("diode", "mirror", "mirror", "vdd", "vdd", devices["load_diode"]),
-        instance("push", "gate", "mirror", "vdd", "vdd", devices["push"]),
-        instance("turn_diode", "turn", "turn", "vdd", "vdd", devices["turn_mirror"]),
-        instance("turn_copy", "sinkbias", "turn", "vdd", "vdd", devices["turn_mirror"]),
-        instance("sink_diode", "sinkbias", "sinkbias", "0", "0", devices["sink_diode"]),
-        instance("sink", "gate", "sinkbias", "0", "0", devices["sink"]),
+        *amplifier(bench),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
