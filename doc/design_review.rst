@@ -9,7 +9,7 @@ The ``decap`` cell is drawn at 20 pF until the buffer layout draws the MOS part 
 The load sequence, the device tables, the load model, the sizing and the calibration are built, as Load model and Sizing of the reference buffer describe.
 The netlister writes the schematics of the buffer ``refbuf``, with its start-up circuit, and of the switch bank ``cdac10_sw``, as Reference buffer and switch bank describes.
 Neither has a layout yet.
-The benches ``loop``, ``wake``, ``sar`` and ``sine`` run both schematics at transistor level with the extracted ``cdac10`` and ``decap``.
+The benches ``loop``, ``wake``, ``sar`` and ``sine`` run both schematics at transistor level with the extracted ``cdac10`` and the decap without its extracted routing.
 ``signoff run signoff/fusref.toml`` signs the arrays off for DRC with the KLayout deck and with Magic's full rules, for LVS, extraction and LEF, for the comparison of the committed views with a fresh build, for the lock and for the faults.
 It holds the schematics to the specification at the four locked corners and at ``sf_cold``, the fifth.
 Every required row that the benches measure is met on the schematic at the five corners, and every row stays open until ``refbuf`` and ``cdac10_sw`` are laid out.
@@ -397,3 +397,8 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
        The sizing, the calibration and the post scripts take every one of the fifteen conditions.
        Sign-off reads 0.799 mV on ``sar`` and 1.412 us on ``wake`` at ``sf_cold`` in the ``signoff run`` of commit 7599afd, and ``make crossings`` gives ``fs_cold`` (Sizing of the reference buffer, section Every condition).
        The skewed conditions bind the switch bank's sizing and the buffer's, and ``sf_cold``, the worst, is the fifth sign-off corner.
+   * - DR27
+     - serious
+     - The benches simulate the decap without its extracted routing, and with the routing ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` under the kit's law.
+     - Sign-off simulates the extracted decap.
+     - Not built yet, in the layout of ``refbuf``.

@@ -407,7 +407,7 @@ In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous desig
 Results on the schematic
 ------------------------
 
-These figures come from a ``signoff run signoff/fusref.toml`` of commit 7599afd on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and ``decap``, at the four locked corners and the fifth, ``sf_cold``.
+These figures come from a ``signoff run signoff/fusref.toml`` of commit 7599afd on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and the decap without its extracted routing, at the four locked corners and the fifth, ``sf_cold``.
 Every binding row that the benches hold is met on the schematic at the five corners, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
 The stretch rows ``sfdr``, at ``sf_cold``, and ``dc_error`` miss.
 

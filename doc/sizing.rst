@@ -656,6 +656,7 @@ It refuses a run folder, a condition or a figure that is missing, and a figure t
 The target exits with status 1 while a binding figure misses, and it runs outside CI.
 Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
 
+The benches hold the extracted ``cdac10`` and the decap without its extracted routing, so the tables' figures are those of that decap.
 The tables below are that run's on commit c159898, with five jobs side by side on cores of their own beside a ``.ci/run`` and other benches.
 It took about 52 minutes on the clock, of which the kit-law runs, one condition after another, took about 22 and the 40 samples of ``wake`` about 12.
 The sign-off corners read as they do in sign-off.
@@ -903,8 +904,8 @@ A figure past its limit is marked missed.
      - 131.7
      - 0.0099
    * - ``sf_cold``
-     - 0.965
-     - 1.662
+     - 0.965, fails with the decap as extracted
+     - 1.662, fails with the decap as extracted
      - 54.0
      - 4.89e-05
    * - ``ss_cold``
@@ -1031,7 +1032,8 @@ A figure past its limit is marked missed.
 Under ngspice's law the schematic meets every binding row at every condition but ``model_agreement`` and ``model_agreement_sine`` at ``ff_room_low``, 38.1 %, where the model reads -0.181 mV against ngspice's -0.131 mV.
 The worst error is 0.799 mV at ``sf_cold``, and ``ss_cold`` and ``fs_cold``, where the sizing's model read past its target, read 0.548 and 0.352 mV.
 The slowest wake is 1.995 us at ``sf_hot``, 5 ns inside the row.
-Under the kit's law every row is met, the error at worst 0.965 mV at ``sf_cold``, 1.5 % inside the row, and the active current at worst 134.0 uA at ``fs_hot``, within the 140 uA aim, against 105.3 uA under ngspice's law.
+Under the kit's law every row is met with the decap without its extracted routing, and ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` once the decap is simulated as extracted.
+The active current under the kit's law is at worst 134.0 uA at ``fs_hot``, within the 140 uA aim, against 105.3 uA under ngspice's law.
 ``ss_hot`` reads 0.744 mV under ngspice's law and 0.492 mV under the kit's, the difference of DR19.
 The stretch row ``dc_error`` misses at seven conditions, the amplifier's static offset, -7.587 mV at ``ss_cold`` and 7.694 mV at ``ff_hot`` at worst, and ``sfdr`` at the three cold low-supply conditions, 57.4 dB at ``fs_cold`` at worst.
 ``sf_cold`` is the worst condition in ``ref_error`` under both laws, so it stays the fifth sign-off corner.
@@ -1044,7 +1046,7 @@ Misses and limits of the sizing
 -------------------------------
 
 The sizing does not hold the error target and the wake at ``ss_cold``, ``sf_cold`` and ``fs_cold`` under either law and at ``ss_hot`` under ngspice's, where they are out of reach of its model (section Out of reach), and reports them.
-Sign-off meets every row at ``sf_cold`` and ``ss_hot``, and ``unbuilt:study:corner_crossings`` lists the rows that miss at the other conditions of ``make crossings``.
+Under ngspice's law sign-off meets every row at ``sf_cold`` and ``ss_hot``, and ``unbuilt:study:corner_crossings`` lists the rows that miss at the other conditions of ``make crossings``.
 
 The sizing takes G_m, p2 and C_D from the tables, the stated gate-capacitor density and the stated drain capacitance.
 ``fusref calibrate`` runs an operating point and an AC analysis of the netlisted schematic with its decap cell at every condition, with no load and with the 20 uA sink, and gives the three figures (DR14).
