@@ -350,6 +350,7 @@ The Tian double injection sits in the ``vref_sense`` connection of each, and ``b
 ``wake`` holds three copies of the buffer, each with its switch bank and an extracted ``cdac10``, driven by ``benches/stimulus/wake.spice``.
 ``fusref stimulus`` writes that file with ``benches/stimulus/wake.json`` beside it for the post script.
 The first conversion after the wake is the ramp's conversion of highest input, and the other five are the ramp conversions of greatest edge charge, in the ramp's order.
+The ranking rounds each conversion's greatest edge charge to an attocoulomb and gives a tie to the earlier conversion, since half of the ramp's conversions share the greatest charge to within that, so the five are codes 0 to 4.
 A plate at a high input while ``vref`` is still near 0 V forward-biases the drains of the reference pfets into their n-well, so the wake from 0 V meets that case at once.
 The switch banks' ``vdd`` port has a source of its own, so that the first copy's supply current is the buffer's alone.
 The n-well of each copy's reference pfets is on its ``vref`` through a zero-volt source, and the deck writes the second copy's current through it, positive out of the well into ``vref``.

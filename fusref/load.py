@@ -24,6 +24,8 @@ class LoadError(ValueError):
 
 # the sine stays this fraction of half the full scale, 0.5 mV inside each end at vref 1.0 V
 SINE_AMPLITUDE = 0.999
+# the charge ranking rounds each conversion's peak to this, an attocoulomb, before ties fall to the earlier one
+CHARGE_RESOLUTION = 1e-18
 
 
 def ramp(count, vref):
@@ -142,7 +144,8 @@ def worst_edge(charge):
 
 
 def wake_conversions(charge, window, period):
-    """Conversions of a run, in its order, whose largest edge charge is greatest, as many as fill the window.
+    """Conversions of a run, in its order, whose largest edge charge is greatest, as many as fill the window;
+    the charges are rounded to CHARGE_RESOLUTION and ties go to the earlier conversion.
 
     charge is (conversions, bits).  The last conversion may run past the
     window, so that conversions fill it to its end.
@@ -179,9 +182,10 @@ def charge_ranking(charge, window, period):
     if count > charge.shape[0]:
         raise LoadError("window", f"{window * 1e6:g} us holds {count} conversions, more than the "
                                   f"{charge.shape[0]} of the run")
-    # many ramp conversions share the greatest peak exactly, and numpy's default sort, which is not stable,
-    # picks among them; a stable sort would pick others and change the sizing's result
-    return np.argsort(-np.abs(charge).max(axis=1)), count
+    # half of the ramp's conversions share the greatest peak to within its last bits, and numpy's default sort,
+    # which is not stable, broke those ties differently on two machines with the same numpy
+    peak = np.round(np.abs(charge).max(axis=1) / CHARGE_RESOLUTION)
+    return np.lexsort((np.arange(peak.size), -peak)), count
 
 
 def summary(design, result):

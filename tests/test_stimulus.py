@@ -197,6 +197,20 @@ def test_wake_conversions_rank_by_the_greatest_charge(charge, chosen):
     assert list(load.wake_conversions(charge, 2e-6, 1e-6)) == chosen
 
 
+@pytest.mark.parametrize("charge, chosen", [
+    # an exact tie goes to the earlier conversion in either order of the others
+    ([[3.3e-12], [1e-12], [3.3e-12]], [0]),
+    ([[1e-12], [3.3e-12], [3.3e-12]], [1]),
+    # within the resolution is a tie, just past it is not
+    ([[3.3e-12], [3.3e-12 + 0.4e-18], [1e-12]], [0]),
+    ([[3.3e-12 + 0.4e-18], [3.3e-12], [1e-12]], [0]),
+    ([[3.3e-12], [3.3e-12 + 2e-18], [1e-12]], [1]),
+    ([[3.3e-12 + 2e-18], [3.3e-12], [1e-12]], [0]),
+])
+def test_wake_conversions_break_ties_by_order(charge, chosen):
+    assert list(load.wake_conversions(charge, 1e-6, 1e-6)) == chosen
+
+
 def test_wake_conversions_fill_the_window():
     charge = [[float(n), 0.0] for n in range(4)]
     assert list(load.wake_conversions(charge, 2.5e-6, 1e-6)) == [1, 2, 3]

@@ -115,18 +115,20 @@ vrb1 rb1 0 pwl(
 + 0.00100391676667 {vdd}
 + 0.00100483383333 {vdd}
 + 0.00100483393333 0
-+ 0.001005 0
-+ 0.0010050001 {vdd}
++ 0.00100491666667 0
++ 0.00100491676667 {vdd}
 + 0.00100583383333 {vdd}
 + 0.00100583393333 0
-+ 0.00100591666667 0
-+ 0.00100591676667 {vdd}
++ 0.001006 0
++ 0.0010060001 {vdd}
 + 0.00100683383333 {vdd}
 + 0.00100683393333 0
-+ 0.00100691666667 0
-+ 0.00100691676667 {vdd}
++ 0.001007 0
++ 0.0010070001 {vdd}
 + 0.00100783383333 {vdd}
 + 0.00100783393333 0
++ 0.00100791666667 0
++ 0.00100791676667 {vdd}
 + )
 vrb2 rb2 0 pwl(
 + 0 {vdd}
@@ -136,24 +138,22 @@ vrb2 rb2 0 pwl(
 + 0.0010030001 {vdd}
 + 0.0010037505 {vdd}
 + 0.0010037506 0
-+ 0.001004 0
-+ 0.0010040001 {vdd}
++ 0.00100383333333 0
++ 0.00100383343333 {vdd}
 + 0.0010047505 {vdd}
 + 0.0010047506 0
-+ 0.001005 0
-+ 0.0010050001 {vdd}
++ 0.00100483333333 0
++ 0.00100483343333 {vdd}
 + 0.0010057505 {vdd}
 + 0.0010057506 0
 + 0.00100583333333 0
 + 0.00100583343333 {vdd}
 + 0.0010067505 {vdd}
 + 0.0010067506 0
-+ 0.001007 0
-+ 0.0010070001 {vdd}
++ 0.00100683333333 0
++ 0.00100683343333 {vdd}
 + 0.0010077505 {vdd}
 + 0.0010077506 0
-+ 0.00100783333333 0
-+ 0.00100783343333 {vdd}
 + )
 vrb3 rb3 0 pwl(
 + 0 {vdd}
@@ -171,12 +171,12 @@ vrb3 rb3 0 pwl(
 + 0.0010047501 {vdd}
 + 0.00100566716667 {vdd}
 + 0.00100566726667 0
-+ 0.001006 0
-+ 0.0010060001 {vdd}
++ 0.00100575 0
++ 0.0010057501 {vdd}
 + 0.00100666716667 {vdd}
 + 0.00100666726667 0
-+ 0.001007 0
-+ 0.0010070001 {vdd}
++ 0.00100675 0
++ 0.0010067501 {vdd}
 + 0.00100766716667 {vdd}
 + 0.00100766726667 0
 + 0.00100775 0
@@ -190,20 +190,20 @@ vrb4 rb4 0 pwl(
 + 0.0010030001 {vdd}
 + 0.00100358383333 {vdd}
 + 0.00100358393333 0
-+ 0.001004 0
-+ 0.0010040001 {vdd}
++ 0.00100366666667 0
++ 0.00100366676667 {vdd}
 + 0.00100458383333 {vdd}
 + 0.00100458393333 0
-+ 0.001005 0
-+ 0.0010050001 {vdd}
++ 0.00100466666667 0
++ 0.00100466676667 {vdd}
 + 0.00100558383333 {vdd}
 + 0.00100558393333 0
-+ 0.001006 0
-+ 0.0010060001 {vdd}
++ 0.00100566666667 0
++ 0.00100566676667 {vdd}
 + 0.00100658383333 {vdd}
 + 0.00100658393333 0
-+ 0.001007 0
-+ 0.0010070001 {vdd}
++ 0.00100666666667 0
++ 0.00100666676667 {vdd}
 + 0.00100758383333 {vdd}
 + 0.00100758393333 0
 + 0.00100766666667 0
@@ -233,6 +233,8 @@ vrb5 rb5 0 pwl(
 + 0.00100658343333 {vdd}
 + 0.0010075005 {vdd}
 + 0.0010075006 0
++ 0.00100758333333 0
++ 0.00100758343333 {vdd}
 + )
 vrb6 rb6 0 pwl(
 + 0 {vdd}
@@ -391,26 +393,24 @@ vg1 g1 0 pwl(
 + 0.00100416726667 {vdd}
 + 0.00100483333333 {vdd}
 + 0.00100483343333 0
++ 0.00100491716667 0
++ 0.00100491726667 {vdd}
++ 0.001005 {vdd}
++ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100583333333 {vdd}
 + 0.00100583343333 0
-+ 0.00100591716667 0
-+ 0.00100591726667 {vdd}
-+ 0.001006 {vdd}
-+ 0.0010060001 0
 + 0.00100616716667 0
 + 0.00100616726667 {vdd}
 + 0.00100683333333 {vdd}
 + 0.00100683343333 0
-+ 0.00100691716667 0
-+ 0.00100691726667 {vdd}
-+ 0.001007 {vdd}
-+ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100783333333 {vdd}
 + 0.00100783343333 0
++ 0.00100791716667 0
++ 0.00100791726667 {vdd}
 + )
 vg2 g2 0 pwl(
 + 0 {vdd}
@@ -424,10 +424,18 @@ vg2 g2 0 pwl(
 + 0.00100316726667 {vdd}
 + 0.00100375 {vdd}
 + 0.0010037501 0
++ 0.00100383383333 0
++ 0.00100383393333 {vdd}
++ 0.001004 {vdd}
++ 0.0010040001 0
 + 0.00100416716667 0
 + 0.00100416726667 {vdd}
 + 0.00100475 {vdd}
 + 0.0010047501 0
++ 0.00100483383333 0
++ 0.00100483393333 {vdd}
++ 0.001005 {vdd}
++ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100575 {vdd}
@@ -440,12 +448,14 @@ vg2 g2 0 pwl(
 + 0.00100616726667 {vdd}
 + 0.00100675 {vdd}
 + 0.0010067501 0
++ 0.00100683383333 0
++ 0.00100683393333 {vdd}
++ 0.001007 {vdd}
++ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100775 {vdd}
 + 0.0010077501 0
-+ 0.00100783383333 0
-+ 0.00100783393333 {vdd}
 + )
 vg3 g3 0 pwl(
 + 0 {vdd}
@@ -475,10 +485,18 @@ vg3 g3 0 pwl(
 + 0.00100516726667 {vdd}
 + 0.00100566666667 {vdd}
 + 0.00100566676667 0
++ 0.0010057505 0
++ 0.0010057506 {vdd}
++ 0.001006 {vdd}
++ 0.0010060001 0
 + 0.00100616716667 0
 + 0.00100616726667 {vdd}
 + 0.00100666666667 {vdd}
 + 0.00100666676667 0
++ 0.0010067505 0
++ 0.0010067506 {vdd}
++ 0.001007 {vdd}
++ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100766666667 {vdd}
@@ -498,18 +516,34 @@ vg4 g4 0 pwl(
 + 0.00100316726667 {vdd}
 + 0.00100358333333 {vdd}
 + 0.00100358343333 0
++ 0.00100366716667 0
++ 0.00100366726667 {vdd}
++ 0.001004 {vdd}
++ 0.0010040001 0
 + 0.00100416716667 0
 + 0.00100416726667 {vdd}
 + 0.00100458333333 {vdd}
 + 0.00100458343333 0
++ 0.00100466716667 0
++ 0.00100466726667 {vdd}
++ 0.001005 {vdd}
++ 0.0010050001 0
 + 0.00100516716667 0
 + 0.00100516726667 {vdd}
 + 0.00100558333333 {vdd}
 + 0.00100558343333 0
++ 0.00100566716667 0
++ 0.00100566726667 {vdd}
++ 0.001006 {vdd}
++ 0.0010060001 0
 + 0.00100616716667 0
 + 0.00100616726667 {vdd}
 + 0.00100658333333 {vdd}
 + 0.00100658343333 0
++ 0.00100666716667 0
++ 0.00100666726667 {vdd}
++ 0.001007 {vdd}
++ 0.0010070001 0
 + 0.00100716716667 0
 + 0.00100716726667 {vdd}
 + 0.00100758333333 {vdd}
@@ -561,6 +595,8 @@ vg5 g5 0 pwl(
 + 0.00100716726667 {vdd}
 + 0.0010075 {vdd}
 + 0.0010075001 0
++ 0.00100758383333 0
++ 0.00100758393333 {vdd}
 + )
 vg6 g6 0 pwl(
 + 0 {vdd}
@@ -770,13 +806,13 @@ vforce force 0 pwl(
 vvin vin 0 pwl(
 + 0 0.99951171875
 + 0.00100217666667 0.99951171875
-+ 0.00100217676667 0.02099609375
-+ 0.00100317666667 0.02099609375
-+ 0.00100317676667 0.02294921875
-+ 0.00100417666667 0.02294921875
-+ 0.00100417676667 0.02392578125
-+ 0.00100517666667 0.02392578125
-+ 0.00100517676667 0.02880859375
-+ 0.00100617666667 0.02880859375
-+ 0.00100617676667 0.03466796875
++ 0.00100217676667 0.00048828125
++ 0.00100317666667 0.00048828125
++ 0.00100317676667 0.00146484375
++ 0.00100417666667 0.00146484375
++ 0.00100417676667 0.00244140625
++ 0.00100517666667 0.00244140625
++ 0.00100517676667 0.00341796875
++ 0.00100617666667 0.00341796875
++ 0.00100617676667 0.00439453125
 + )
