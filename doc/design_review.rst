@@ -144,7 +144,7 @@ Not built yet means that the part that carries the fix and its test does not exi
        The sleep drift is budgeted with its sign, and the boost raises the bleeder together with the tail.
      - Covered on the schematic.
        The netlister refuses a pfet of the buffer shorter than 0.35 um, and ``tests/test_netlist.py`` checks every pfet of ``cells/refbuf.spice``.
-       ``wake`` reads 8.9 nA of sleep current and a wake of 0.995 us at ``ff_hot`` in the sign-off run, with the bleeder boosted with the tail.
+       ``wake`` reads 9.9 nA of sleep current and a wake of 1.745 us at ``ff_hot`` in the ``signoff run`` of commit d2e669b, with the bleeder boosted with the tail.
    * - DR9
      - moderate
      - A pfet passing 1.0 V with its gate at 0 V has an on-resistance times width of 15.9 kohm um at ``ss_hot``, 90 kohm um at ``ff_cold`` and 341 kohm um at ``ss``, 1.62 V and -40 C.
@@ -227,7 +227,7 @@ A second review of the plan added the two cases below.
      - Covered on the schematic.
        The sizing wakes the model at every corner after the 1 ms sleep, from 0 V and from ``vdd``, at both ends of the span of the one-shot's time.
        ``wake`` holds three copies, one after the sleep and two with ``vref`` held at 0 V and at ``vdd`` until the wake, and ``settle_us`` is the worst of them.
-       In the sign-off run of ``wake`` at the four corners it reads 1.495 us at worst, at ``ss_hot``, and over the 40 mismatch samples at ``tt`` it reads 0.578 to 0.995 us.
+       In the ``signoff run`` of commit d2e669b ``wake`` reads 1.745 us at worst at the five corners, at ``ff_hot``, and 1.328 to 1.745 us over the 40 mismatch samples at ``tt``.
    * - 2
      - The CI budget leaves out the 160 mismatch runs of ``wake``, 40 samples at each of four corners for ``enable_time_mc``.
        At the pace the plan implies, 20 us of converting circuit per minute on 2 cores, they need about 48 minutes alone and bring the total to about 81 minutes against the limit of 60.
@@ -352,7 +352,7 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - Covered in the tool and on the schematic.
        The sizing predicts 130.9 uA at worst, at ``fs_hot`` under the kit's law, within the 140 uA aim, and keeps only a candidate within 150 uA at all 25 rows.
        ``tests/test_sizing.py`` refuses 150.1 uA at one row, a kit-law row included.
-       ``wake`` prints ``burst_ua``, 83.4 uA at ``tt`` and 111.0 uA at ``ff_hot`` in the ``signoff run`` of commit 7599afd, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
+       ``wake`` prints ``burst_ua``, 83.5 uA at ``tt`` and 111.0 uA at ``ff_hot`` in the ``signoff run`` of commit d2e669b, and ``tests/test_measure.py`` holds it to a hand mean (Reference buffer and switch bank, section Results on the schematic).
        ``make crossings`` reads the kit law's ``active_ua`` at every condition.
    * - DR21
      - serious
@@ -369,7 +369,7 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
      - A wake window shorter than 6 conversions leaves ``burst_ua`` undefined.
      - ``wake`` keeps its 6 conversions after the edge of ``en``.
      - Covered on the schematic.
-       ``wake`` converts for 6 conversions after the edge of ``en``, the first of the ramp's highest input, and prints ``burst_ua`` over them, 95.2 to 155.1 uA at the corners in sign-off.
+       ``wake`` converts for 6 conversions after the edge of ``en``, the first of the ramp's highest input, and prints ``burst_ua`` over them, 65.1 to 111.0 uA at the five corners in the ``signoff run`` of commit d2e669b.
        ``tests/test_measure.py`` holds ``burst_ua`` to a hand mean on a synthetic record, and refuses a record that ends inside the six conversions, a missing one and a garbled one, and ``tests/test_stimulus.py`` holds the six conversions and the first one's input.
    * - DR23
      - serious
@@ -399,6 +399,6 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
        The skewed conditions bind the switch bank's sizing and the buffer's, and ``sf_cold``, the worst, is the fifth sign-off corner.
    * - DR27
      - serious
-     - The benches simulate the decap without its extracted routing, and with the routing ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` under the kit's law.
+     - The benches simulate the decap without its extracted routing, and with the routing ``ref_error`` and ``ref_error_sine`` fail at ``sf_cold`` under the kit's law.
      - Sign-off simulates the extracted decap.
      - Not built yet, in the layout of ``refbuf``.

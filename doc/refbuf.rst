@@ -408,7 +408,7 @@ In a run outside CI of the full ``sar`` deck at ``ff_hot`` on the previous desig
 Results on the schematic
 ------------------------
 
-These figures come from a ``signoff run signoff/fusref.toml`` of commit 7599afd on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and the decap without its extracted routing, at the four locked corners and the fifth, ``sf_cold``.
+These figures come from a ``signoff run signoff/fusref.toml`` of commit d2e669b on this machine, on the committed schematics of ``refbuf`` and ``cdac10_sw``, with the extracted ``cdac10`` and the decap without its extracted routing, at the four locked corners and the fifth, ``sf_cold``.
 Every binding row that the benches hold is met on the schematic at the five corners, and stays open in sign-off because ``refbuf`` and ``cdac10_sw`` have no layout yet.
 The stretch rows ``sfdr``, at ``sf_cold``, and ``dc_error`` miss.
 
@@ -480,17 +480,17 @@ The stretch rows ``sfdr``, at ``sf_cold``, and ``dc_error`` miss.
      - at most 1
    * - ``active_ua``
      - 80.6
-     - 78.7
-     - 87.6
+     - 78.8
+     - 87.7
      - 104.2
-     - 64.0
+     - 64.1
      - none here
    * - ``burst_ua``
-     - 83.4
+     - 83.5
      - 84.2
-     - 89.5
+     - 89.6
      - 111.0
-     - 65.0
+     - 65.1
      - none
    * - ``junction_ua``
      - 9628
@@ -509,7 +509,7 @@ The stretch rows ``sfdr``, at ``sf_cold``, and ``dc_error`` miss.
 
 ``settle_us`` is 1.412 us at ``sf_cold`` and at most 1.745 us, at ``ff_hot``, later than the boost's end at every corner.
 ``active_ua`` is the steady-state current while converting, and ``active_current`` is judged on ``sar``'s figure of it.
-``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 83.4 uA at ``tt`` and 111.0 uA at ``ff_hot``, 3.5 % and 6.5 % above ``active_ua``, since the boost doubles the tail, the bleeder and the replica's sink for about 1 us, and the specification has no row for it (DR20).
+``burst_ua``, the mean over the six conversions from the rising edge of ``en``, holds the boost and reads 83.5 uA at ``tt`` and 111.0 uA at ``ff_hot``, 3.5 % and 6.5 % above ``active_ua``, since the boost doubles the tail, the bleeder and the replica's sink for about 1 us, and the specification has no row for it (DR20).
 In the wake from 0 V the plates sample a high input while ``vref`` is still near 0 V, which forward-biases the reference pfets' drains into their n-well.
 The net current out of the well over the first conversion, ``junction_mean_ua``, is 10.4 uA at ``tt`` and 23.9 uA at ``ss_hot``.
 The peak of the probe's current, ``junction_ua``, of 7.5 to 11.9 mA, is mostly the charge that the plates' and the pfets' gates' moves couple through their capacitances, not the junction's forward current.
@@ -630,7 +630,7 @@ Planted faults
 
 ``tests/faults/no_bias_startup.patch`` drops the start-up branch from the netlister, and its build writes ``cells/refbuf.spice`` again.
 The operating point still finds the running cell, so V_q is sound, but after the sleep ``pbias`` at ``vdd`` and ``nbias`` at ``vss`` hold the cell at zero current.
-Sign-off's fault run must then fail ``enable_time``, and in the ``signoff run`` of commit 7599afd ``wake`` reads 6 us, its end, at every corner.
+Sign-off's fault run must then fail ``enable_time``, and in the ``signoff run`` of commit d2e669b ``wake`` reads 6 us, its end, at every corner.
 
 ``tests/faults/half_output_device.patch`` reads the sizing result with the pass device at half its width, so the netlist carries half the output device.
 In the same run ``sar`` reads 1.377, 2.973, 0.618, 0.949 and 3.534 mV at ``tt``, ``ss_hot``, ``ff_cold``, ``ff_hot`` and ``sf_cold``, so ``ref_error`` fails at three corners.

@@ -657,8 +657,8 @@ The target exits with status 1 while a binding figure misses, and it runs outsid
 Its runs are in ``build/crossings/``, and what ``signoff sim`` printed is beside them.
 
 The benches hold the extracted ``cdac10`` and the decap without its extracted routing, so the tables' figures are those of that decap.
-The tables below are that run's on commit c159898, with five jobs side by side on cores of their own beside a ``.ci/run`` and other benches.
-It took about 52 minutes on the clock, of which the kit-law runs, one condition after another, took about 22 and the 40 samples of ``wake`` about 12.
+The tables below are that run's on commit d2e669b, with four jobs side by side beside a ``signoff run`` and other benches.
+It took about 36 minutes on the clock, of which the runs under ngspice's law took about 15, the kit-law runs, one condition after another, about 12 and the 40 samples of ``wake`` about 6.
 The sign-off corners read as they do in sign-off.
 A figure past its limit is marked missed.
 
@@ -905,7 +905,7 @@ A figure past its limit is marked missed.
      - 0.0099
    * - ``sf_cold``
      - 0.965, fails with the decap as extracted
-     - 1.662, fails with the decap as extracted
+     - 1.662
      - 54.0
      - 4.89e-05
    * - ``ss_cold``
@@ -969,59 +969,59 @@ A figure past its limit is marked missed.
      - ``wake.burst_ua``, kit's law
      - ``wake.junction_mean_ua``
    * - ``tt``
-     - 83.4
-     - 83.4
+     - 83.5
+     - 83.5
      - 10.38
    * - ``ss_hot``
      - 84.2
      - 106.1
      - 23.87
    * - ``ff_cold``
-     - 89.5
-     - 77.8
+     - 89.6
+     - 77.9
      - 4.37
    * - ``ff_hot``
      - 111.0
-     - 138.7
+     - 138.8
      - 21.61
    * - ``sf_cold``
-     - 65.0
-     - 56.6
+     - 65.1
+     - 56.7
      - 1.21
    * - ``ss_cold``
      - 70.5
-     - 61.4
+     - 61.5
      - 0.11
    * - ``ff_hot_low``
-     - 104.1
+     - 104.2
      - 130.4
      - 22.80
    * - ``ss_hot_low``
      - 104.0
-     - 130.5
+     - 130.6
      - 21.97
    * - ``ss_room_low``
-     - 95.2
+     - 95.3
      - 95.2
      - 9.47
    * - ``ss_room_high``
      - 77.4
-     - 77.4
+     - 77.5
      - 10.46
    * - ``ff_room_low``
-     - 93.1
-     - 93.1
+     - 93.2
+     - 93.2
      - 10.09
    * - ``ff_room_high``
      - 76.1
      - 76.1
      - 11.22
    * - ``sf_hot``
-     - 106.6
-     - 133.8
+     - 106.7
+     - 133.9
      - 22.03
    * - ``fs_cold``
-     - 73.8
+     - 73.9
      - 64.6
      - 4.90
    * - ``fs_hot``
@@ -1032,7 +1032,8 @@ A figure past its limit is marked missed.
 Under ngspice's law the schematic meets every binding row at every condition but ``model_agreement`` and ``model_agreement_sine`` at ``ff_room_low``, 38.1 %, where the model reads -0.181 mV against ngspice's -0.131 mV.
 The worst error is 0.799 mV at ``sf_cold``, and ``ss_cold`` and ``fs_cold``, where the sizing's model read past its target, read 0.548 and 0.352 mV.
 The slowest wake is 1.995 us at ``sf_hot``, 5 ns inside the row.
-Under the kit's law every row is met with the decap without its extracted routing, and ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` once the decap is simulated as extracted.
+Under the kit's law every row is met with the decap without its extracted routing, and ``ref_error`` and ``ref_error_sine`` fail at ``sf_cold`` once the decap is simulated as extracted.
+In own ``signoff sim`` runs of ``sar``, ``sine`` and ``wake`` at ``sf_cold`` on commit d2e669b, with the kit-law copy of ``refbuf`` holding the decap's netlist as Magic extracts it, the wake still settles in 1.662 us.
 The active current under the kit's law is at worst 134.0 uA at ``fs_hot``, within the 140 uA aim, against 105.3 uA under ngspice's law.
 ``ss_hot`` reads 0.744 mV under ngspice's law and 0.492 mV under the kit's, the difference of DR19.
 The stretch row ``dc_error`` misses at seven conditions, the amplifier's static offset, -7.587 mV at ``ss_cold`` and 7.694 mV at ``ff_hot`` at worst, and ``sfdr`` at the three cold low-supply conditions, 57.4 dB at ``fs_cold`` at worst.
