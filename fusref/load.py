@@ -24,7 +24,7 @@ class LoadError(ValueError):
 
 # the sine stays this fraction of half the full scale, 0.5 mV inside each end at vref 1.0 V
 SINE_AMPLITUDE = 0.999
-# the charge ranking rounds each conversion's peak to this, an attocoulomb, before ties fall to the earlier one
+# the charge ranking rounds each conversion's peak to this, an attocoulomb
 CHARGE_RESOLUTION = 1e-18
 
 
@@ -182,10 +182,18 @@ def charge_ranking(charge, window, period):
     if count > charge.shape[0]:
         raise LoadError("window", f"{window * 1e6:g} us holds {count} conversions, more than the "
                                   f"{charge.shape[0]} of the run")
-    # half of the ramp's conversions share the greatest peak to within its last bits, and numpy's default sort,
-    # which is not stable, broke those ties differently on two machines with the same numpy
-    peak = np.round(np.abs(charge).max(axis=1) / CHARGE_RESOLUTION)
-    return np.lexsort((np.arange(peak.size), -peak)), count
+    return falling_order(np.abs(charge).max(axis=1), CHARGE_RESOLUTION), count
+
+
+def falling_order(values, resolution):
+    """Indices of values from the greatest down, each value rounded to resolution and ties to the earlier index.
+
+    Half of the ramp's conversions share the greatest edge charge to within
+    its last bits, and numpy's default sort, which is not stable, broke such
+    ties differently on two machines with the same numpy.
+    """
+    rounded = np.round(np.asarray(values, dtype=float) / resolution)
+    return np.lexsort((np.arange(rounded.size), -rounded))
 
 
 def summary(design, result):

@@ -243,14 +243,15 @@ def misses(context, worst, target):
 
 
 def pick_conversions(results, corners, per_condition=SUBSET):
-    """The conversions that give the largest |e| at each row that corners marks, for each load."""
+    """The conversions that give the largest |e| at each row that corners marks, for each load; an exact tie goes
+    to the earlier conversion."""
     picks = {}
     for name, (errors, _, chosen) in results.items():
         scores = np.abs(errors).max(axis=3)
         best = set()
         for b in range(scores.shape[0]):
             for c in np.flatnonzero(corners):
-                best.update(chosen[np.argsort(-scores[b, c])[:per_condition]].tolist())
+                best.update(chosen[np.argsort(-scores[b, c], kind="stable")[:per_condition]].tolist())
         picks[name] = np.array(sorted(best))
     return picks
 

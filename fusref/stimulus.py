@@ -221,8 +221,7 @@ def worst_in_turn(scores, count):
         raise StimulusError("scores", "need a finite (rows, conversions) array")
     if count > scores.shape[1]:
         raise StimulusError("scores", f"{count} conversions to choose from {scores.shape[1]}")
-    rounded = np.round(scores / RANK_RESOLUTION)
-    orders = [np.lexsort((np.arange(scores.shape[1]), -row)) for row in rounded]
+    orders = [load.falling_order(row, RANK_RESOLUTION) for row in scores]
     chosen, place = [], [0] * len(orders)
     while len(chosen) < count:
         turn = len(chosen) % len(orders)

@@ -44,6 +44,19 @@ def test_current_over_the_limit_at_one_condition_is_not_kept(currents):
     assert not sizing.keep(currents, 150e-6)
 
 
+@pytest.mark.parametrize("scores, picked", [
+    # the greatest in either order, and an exact tie to the earlier conversion in either order
+    ([1.0, 3.0, 2.0], [11]),
+    ([3.0, 1.0, 2.0], [10]),
+    ([1.0, 2.0, 2.0], [11]),
+    ([2.0, 2.0, 1.0], [10]),
+])
+def test_pick_conversions_takes_the_greatest_error(scores, picked):
+    errors = np.array(scores).reshape(1, 1, 3, 1)
+    picks = sizing.pick_conversions({"ramp": (errors, None, np.array([10, 11, 12]))}, np.array([True]), 1)
+    assert picks["ramp"].tolist() == picked
+
+
 def test_current_at_the_limit_everywhere_is_kept():
     assert sizing.keep({"tt": 150e-6, "ff_hot": 149e-6}, 150e-6)
 
