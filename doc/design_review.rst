@@ -399,6 +399,6 @@ Most of them are fixed by parts of the plan that are not built yet, which the ta
        The skewed conditions bind the switch bank's sizing and the buffer's, and ``sf_cold``, the worst, is the fifth sign-off corner.
    * - DR27
      - serious
-     - The benches simulate the decap without its extracted routing, and with the routing ``ref_error`` and ``ref_error_sine`` fail at ``sf_cold`` under the kit's law.
+     - The benches simulate the decap without its extracted routing, and with the routing ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` under the kit's law.
      - Sign-off simulates the extracted decap.
      - Not built yet, in the layout of ``refbuf``.

@@ -905,7 +905,7 @@ A figure past its limit is marked missed.
      - 0.0099
    * - ``sf_cold``
      - 0.965, fails with the decap as extracted
-     - 1.662
+     - 1.662, fails with the decap as extracted
      - 54.0
      - 4.89e-05
    * - ``ss_cold``
@@ -1032,8 +1032,9 @@ A figure past its limit is marked missed.
 Under ngspice's law the schematic meets every binding row at every condition but ``model_agreement`` and ``model_agreement_sine`` at ``ff_room_low``, 38.1 %, where the model reads -0.181 mV against ngspice's -0.131 mV.
 The worst error is 0.799 mV at ``sf_cold``, and ``ss_cold`` and ``fs_cold``, where the sizing's model read past its target, read 0.548 and 0.352 mV.
 The slowest wake is 1.995 us at ``sf_hot``, 5 ns inside the row.
-Under the kit's law every row is met with the decap without its extracted routing, and ``ref_error`` and ``ref_error_sine`` fail at ``sf_cold`` once the decap is simulated as extracted.
-In own ``signoff sim`` runs of ``sar``, ``sine`` and ``wake`` at ``sf_cold`` on commit d2e669b, with the kit-law copy of ``refbuf`` holding the decap's netlist as Magic extracts it, the wake still settles in 1.662 us.
+Under the kit's law every row is met with the decap without its extracted routing, and ``ref_error``, ``ref_error_sine`` and ``enable_time`` fail at ``sf_cold`` once the decap is simulated as extracted.
+Own ``signoff sim`` runs at ``sf_cold`` with the kit-law copy of ``refbuf`` holding the decap's netlist as Magic extracts it show the three failures, those of ``sar`` and ``sine`` on commit d2e669b and that of ``wake`` on commit 514806b with its time step held to 1 ns over the conversions.
+There the error at the decisions stays past 1 LSB after the wake, so the wake never settles into the band.
 The active current under the kit's law is at worst 134.0 uA at ``fs_hot``, within the 140 uA aim, against 105.3 uA under ngspice's law.
 ``ss_hot`` reads 0.744 mV under ngspice's law and 0.492 mV under the kit's, the difference of DR19.
 The stretch row ``dc_error`` misses at seven conditions, the amplifier's static offset, -7.587 mV at ``ss_cold`` and 7.694 mV at ``ff_hot`` at worst, and ``sfdr`` at the three cold low-supply conditions, 57.4 dB at ``fs_cold`` at worst.
